@@ -1,0 +1,711 @@
+package require Tcl 8.6
+
+namespace eval kb {
+    variable rule
+    variable desc
+    array set desc {}
+
+    # row template and drawing rules, all in um
+    array set rule {
+        height      3.78
+        site        0.48
+        grid        0.005
+        rail_half   0.22
+        nmos_top    1.22
+        pmos_bottom 2.08
+        nmos_floor  0.48
+        pmos_ceiling 3.30
+        gate_to_cont 0.19
+        dogbone_shift 0.03
+        cont        0.16
+        diff_enc    0.07
+        m1_end      0.05
+        m1_width    0.16
+        diff_space  0.21
+        poly_space  0.18
+        poly_enc    0.07
+        poly_active 0.07
+        pad_area    0.09
+        wmin        0.15
+        lmin        0.13
+        dogbone     0.30
+        edge        0.15
+        tap_pitch   0.48
+        tap_first   0.24
+        tap_half    0.15
+        well_bottom 1.75
+        well_top    4.17
+        well_side   0.24
+        psd_side    0.07
+        psd_bottom  1.76
+        psd_top     3.60
+        psd_tap     0.18
+    }
+}
+
+# description entry point, used by the files in layout/cells
+proc kb::cell {name body} {
+    variable desc
+    set desc($name) $body
+    return $name
+}
+
+proc kb::fail {cell message} {
+    return -code error -errorcode [list KB LAYOUT $cell] "$cell: $message"
+}
+
+proc kb::snap {value} {
+    variable rule
+    set g $rule(grid)
+    return [expr {round($value / $g) * $g}]
+}
+
+proc kb::fmt {value} {
+    return [format %.3f $value]
+}
+
+# distance from a gate centre to its contact centre; the generator moves the
+# contacts of a device narrower than a contact's diffusion out by 0.03 um
+proc kb::cont_offset {device} {
+    variable rule
+    set offset [expr {[dict get $device l] / 2.0 + $rule(gate_to_cont)}]
+    if {[dict get $device w] < $rule(dogbone) - 1e-9} {
+        set offset [expr {$offset + $rule(dogbone_shift)}]
+    }
+    return $offset
+}
+
+# contacted pitch between two gates that share a diffusion (Gat.a, 2 Cnt.f and Cnt.a, finding R9)
+proc kb::shared_pitch {a b} {
+    return [expr {[cont_offset $a] + [cont_offset $b]}]
+}
+
+# half extent of a device's diffusion from its gate centre
+proc kb::diff_half {device} {
+    variable rule
+    return [expr {[cont_offset $device] + $rule(cont) / 2.0 + $rule(diff_enc)}]
+}
+
+proc kb::break_pitch {a b} {
+    variable rule
+    return [expr {[diff_half $a] + $rule(diff_space) + [diff_half $b]}]
+}
+
+proc kb::device_spec {cell index row spec} {
+    variable rule
+    if {[llength $spec] < 3 || [llength $spec] > 4} {
+        fail $cell "column $index: $row device needs {left right w ?l?}, got {$spec}"
+    }
+    lassign $spec left right w l
+    if {$l eq ""} {set l $rule(lmin)}
+    foreach net [list $left $right] {
+        if {$net eq "" || $net eq "-"} {fail $cell "column $index: $row device has an empty diffusion net"}
+    }
+    foreach {what value least} [list w $w $rule(wmin) l $l $rule(lmin)] {
+        if {![string is double -strict $value]} {
+            fail $cell "column $index: $row $what is not a number: $value"
+        }
+        if {$value < $least - 1e-9} {
+            fail $cell "column $index: $row $what [fmt $value] um is below the kit's least [fmt $least] um"
+        }
+        if {abs([snap $value] - $value) > 1e-9} {
+            fail $cell "column $index: $row $what $value um is off the 0.005 um grid"
+        }
+    }
+    return [dict create left $left right $right w [expr {double($w)}] l [expr {double($l)}]]
+}
+
+# read one column of a description and check what it names
+proc kb::read_column {cell index column} {
+    if {[catch {dict size $column}]} {fail $cell "column $index is not a key-value list"}
+    foreach key [dict keys $column] {
+        if {$key ni {gate pgate ngate p n space x}} {fail $cell "column $index: unknown key $key"}
+    }
+    set col [dict create index $index space 0.0]
+    foreach row {p n} {
+        if {[dict exists $column $row]} {
+            dict set col $row [device_spec $cell $index $row [dict get $column $row]]
+        }
+    }
+    if {![dict exists $col p] && ![dict exists $col n]} {fail $cell "column $index has no device"}
+    if {[dict exists $column gate]} {
+        if {[dict exists $column pgate] || [dict exists $column ngate]} {
+            fail $cell "column $index gives gate and also pgate or ngate"
+        }
+        set g [dict get $column gate]
+        foreach row {p n} {if {[dict exists $col $row]} {dict set col ${row}gate $g}}
+    } else {
+        foreach row {p n} {
+            if {[dict exists $column ${row}gate]} {dict set col ${row}gate [dict get $column ${row}gate]}
+        }
+    }
+    foreach row {p n} {
+        if {[dict exists $col $row] && (![dict exists $col ${row}gate] || [dict get $col ${row}gate] in {"" -})} {
+            fail $cell "column $index: the [expr {$row eq "p" ? "PMOS" : "NMOS"}] has no gate net"
+        }
+    }
+    if {[dict exists $col p] && [dict exists $col n]} {
+        set strap [expr {[dict get $col pgate] eq [dict get $col ngate]}]
+        if {$strap && [dict get $col p l] != [dict get $col n l]} {
+            fail $cell "column $index: a gate strap needs equal l in both rows"
+        }
+    } else {
+        set strap 0
+    }
+    dict set col strap $strap
+    foreach key {space x} {
+        if {[dict exists $column $key]} {
+            set value [dict get $column $key]
+            if {![string is double -strict $value]} {fail $cell "column $index: $key is not a number: $value"}
+            dict set col $key [expr {double($value)}]
+        }
+    }
+    return $col
+}
+
+proc kb::gate_length {col} {
+    foreach row {n p} {if {[dict exists $col $row]} {return [dict get $col $row l]}}
+}
+
+# least distance between the gate centres of two neighbouring columns
+proc kb::least_pitch {cell a b} {
+    variable rule
+    set least 0.0
+    set reason ""
+    foreach row {p n} {
+        if {![dict exists $a $row] || ![dict exists $b $row]} {continue}
+        set da [dict get $a $row]
+        set db [dict get $b $row]
+        if {[dict get $da right] eq [dict get $db left]} {
+            set need [shared_pitch $da $db]
+            set why "share a contacted diffusion in the $row row, which needs [fmt $need] um (Gat.a, 2 Cnt.f and Cnt.a)"
+            # the taller diffusion must clear the shorter device's gate poly
+            set ta [expr {max([dict get $da w], $rule(dogbone))}]
+            set tb [expr {max([dict get $db w], $rule(dogbone))}]
+            if {abs($ta - $tb) > 1e-9} {
+                if {$ta > $tb} {set tall $da; set short $db} else {set tall $db; set short $da}
+                set clear [expr {[diff_half $tall] + [dict get $short l] / 2.0 + $rule(poly_active)}]
+                if {$clear > $need + 1e-9} {
+                    set need $clear
+                    set why "share a diffusion of two heights in the $row row, which needs [fmt $need] um (Gat.d)"
+                }
+            }
+        } else {
+            set need [break_pitch $da $db]
+            set why "break the diffusion in the $row row, which needs [fmt $need] um (Act.b)"
+        }
+        if {$need > $least} {
+            set least $need
+            set reason $why
+        }
+    }
+    if {$reason eq ""} {
+        set need [expr {([gate_length $a] + [gate_length $b]) / 2.0 + 0.18}]
+        set least $need
+        set reason "lie in different rows, which needs [fmt $need] um of poly space"
+    }
+    return [list $least $reason]
+}
+
+proc kb::track_y {cell tracks name} {
+    if {[dict exists $tracks $name]} {return [dict get $tracks $name]}
+    if {[string is double -strict $name]} {return [expr {double($name)}]}
+    fail $cell "unknown track $name"
+}
+
+# gate terminal: gK, gK+D, gK-D, gK.p, gK:L
+proc kb::parse_gate {cell term ncols} {
+    if {![regexp {^g(\d+)(?::(\d+))?(?:\.([pn]))?([+-][0-9.]+)?$} $term -> first last row offset]} {
+        return ""
+    }
+    if {$last eq ""} {set last $first}
+    if {$offset eq ""} {set offset 0}
+    if {$first >= $ncols || $last >= $ncols || $last < $first} {
+        fail $cell "terminal $term names a column that does not exist"
+    }
+    return [list $first $last $row $offset]
+}
+
+proc kb::parse_diff {cell term ncols} {
+    if {![regexp {^(\d+)([LR])\.([pn])$} $term -> index side row]} {return ""}
+    if {$index >= $ncols} {fail $cell "terminal $term names a column that does not exist"}
+    return [list $index $side $row]
+}
+
+proc kb::rect {layer net x1 y1 x2 y2} {
+    return [list $layer $net [snap $x1] [snap $y1] [snap $x2] [snap $y2]]
+}
+
+# y range of the contacts of a device centred at yc
+proc kb::cont_span {w yc} {
+    variable rule
+    set height [expr {max($w - 2 * $rule(diff_enc), $rule(cont))}]
+    return [list [expr {$yc - $height / 2.0}] [expr {$yc + $height / 2.0}]]
+}
+
+proc kb::plan {name} {
+    variable desc
+    variable rule
+    if {![info exists desc($name)]} {fail $name "no description is loaded"}
+    set body $desc($name)
+    if {[catch {dict size $body}]} {fail $name "the description is not a key-value list"}
+    foreach key [dict keys $body] {
+        if {$key ni {ports columns wires nmos_top pmos_bottom tracks probes}} {fail $name "unknown key $key"}
+    }
+    foreach key {ports columns wires} {
+        if {![dict exists $body $key]} {fail $name "the description has no $key"}
+    }
+    set ports [dict get $body ports]
+    foreach power {VDD VSS} {
+        if {$power ni $ports} {fail $name "ports must include $power"}
+    }
+    set nt $rule(nmos_top)
+    set pb $rule(pmos_bottom)
+    if {[dict exists $body nmos_top]} {set nt [dict get $body nmos_top]}
+    if {[dict exists $body pmos_bottom]} {set pb [dict get $body pmos_bottom]}
+    set tracks [dict create lo [expr {$nt + 0.22}] hi [expr {$pb - 0.22}]]
+    if {[dict exists $body tracks]} {set tracks [dict merge $tracks [dict get $body tracks]]}
+
+    # columns and their gate centres
+    set cols {}
+    set index 0
+    foreach column [dict get $body columns] {
+        lappend cols [read_column $name $index $column]
+        incr index
+    }
+    set ncols [llength $cols]
+    if {$ncols == 0} {fail $name "the description has no columns"}
+    set placed {}
+    set explicit [dict exists [lindex $cols 0] x]
+    for {set i 0} {$i < $ncols} {incr i} {
+        set col [lindex $cols $i]
+        if {$i == 0} {
+            set x [expr {[dict exists $col x] ? [dict get $col x] : 0.0}]
+        } else {
+            set prev [lindex $placed end]
+            lassign [least_pitch $name $prev $col] least reason
+            set least [expr {$least + [dict get $col space]}]
+            if {[dict exists $col x]} {
+                set x [dict get $col x]
+                set pitch [expr {$x - [dict get $prev x]}]
+                if {$pitch < $least - 1e-6} {
+                    fail $name "columns [expr {$i - 1]} and $i are [fmt $pitch] um apart; they $reason"
+                }
+            } else {
+                set x [expr {[dict get $prev x] + $least}]
+            }
+        }
+        dict set col x [snap $x]
+        lappend placed $col
+    }
+    set cols $placed
+
+    # poly contacts that stick out of a column widen its extent
+    set wires [dict get $body wires]
+    set left_ext 0.0
+    set right_ext 0.0
+    foreach col [list [lindex $cols 0] [lindex $cols end]] {
+        foreach row {p n} {
+            if {[dict exists $col $row]} {
+                set half [diff_half [dict get $col $row]]
+                if {$half > $left_ext} {set left_ext $half}
+                if {$half > $right_ext} {set right_ext $half}
+            }
+        }
+    }
+    set first [dict get [lindex $cols 0] x]
+    set last [dict get [lindex $cols end] x]
+    set span [expr {$last - $first + $left_ext + $right_ext + 2 * $rule(edge)}]
+    set width [expr {ceil($span / $rule(site) - 1e-9) * $rule(site)}]
+    if {$explicit} {
+        set shift 0.0
+        if {$first - $left_ext < $rule(edge) - 1e-6} {
+            fail $name "column 0 at x = [fmt $first] um leaves less than [fmt $rule(edge)] um of diffusion margin"
+        }
+        set width [expr {ceil(($last + $right_ext + $rule(edge)) / $rule(site) - 1e-9) * $rule(site)}]
+    } else {
+        set shift [snap [expr {($width - $span) / 2.0 + $rule(edge) + $left_ext - $first}]]
+    }
+    set width [snap $width]
+    set moved {}
+    foreach col $cols {
+        dict set col x [snap [expr {[dict get $col x] + $shift}]]
+        lappend moved $col
+    }
+    set cols $moved
+
+    # devices, their contacts and the gate poly
+    set devices {}
+    set rects {}
+    set contacts [dict create]
+    foreach col $cols {
+        set i [dict get $col index]
+        set x [dict get $col x]
+        foreach row {n p} {
+            if {![dict exists $col $row]} {continue}
+            set d [dict get $col $row]
+            set w [dict get $d w]
+            set l [dict get $d l]
+            set tall [expr {max($w, $rule(dogbone))}]
+            if {$row eq "n"} {
+                set yc [snap [expr {$nt - $tall / 2.0}]]
+                if {$yc - $tall / 2.0 < $rule(nmos_floor) - 1e-6} {
+                    fail $name "column $i: NMOS w [fmt $w] um reaches below y = [fmt $rule(nmos_floor)] um"
+                }
+            } else {
+                set yc [snap [expr {$pb + $tall / 2.0}]]
+                if {$yc + $tall / 2.0 > $rule(pmos_ceiling) + 1e-6} {
+                    fail $name "column $i: PMOS w [fmt $w] um reaches above y = [fmt $rule(pmos_ceiling)] um"
+                }
+            }
+            set type [expr {$row eq "n" ? "sg13_lv_nmos" : "sg13_lv_pmos"}]
+            lappend devices [dict create type $type x $x y $yc w $w l $l column $i row $row \
+                gate [dict get $col ${row}gate] left [dict get $d left] right [dict get $d right]]
+            dict set col ${row}yc $yc
+            lassign [cont_span $w $yc] y1 y2
+            set offset [cont_offset $d]
+            foreach side {L R} sign {-1 1} net [list [dict get $d left] [dict get $d right]] {
+                set cx [snap [expr {$x + $sign * $offset}]]
+                dict set contacts $i$side.$row [dict create net $net x $cx y1 $y1 y2 $y2 row $row]
+                lappend rects [rect m1 $net [expr {$cx - 0.13}] $y1 [expr {$cx + 0.13}] $y2]
+            }
+        }
+        if {[dict get $col strap]} {
+            set l [dict get $col n l]
+            set bottom [expr {[dict get $col nyc] + [dict get $col n w] / 2.0}]
+            set top [expr {[dict get $col pyc] - [dict get $col p w] / 2.0}]
+            lappend rects [rect poly [dict get $col ngate] [expr {$x - $l / 2.0}] $bottom [expr {$x + $l / 2.0}] $top]
+        }
+        lset cols $i $col
+    }
+
+    # shared junctions set apart beyond the least pitch get a diffusion bridge
+    for {set i 1} {$i < $ncols} {incr i} {
+        set a [lindex $cols [expr {$i - 1}]]
+        set b [lindex $cols $i]
+        foreach row {n p} {
+            if {![dict exists $a $row] || ![dict exists $b $row]} {continue}
+            if {[dict get $a $row right] ne [dict get $b $row left]} {continue}
+            set ca [dict get $contacts [expr {$i - 1}]R.$row]
+            set cb [dict get $contacts ${i}L.$row]
+            if {[dict get $cb x] - [dict get $ca x] > 1e-6} {
+                set y1 [expr {max([dict get $ca y1], [dict get $cb y1]) - $rule(diff_enc)}]
+                set y2 [expr {min([dict get $ca y2], [dict get $cb y2]) + $rule(diff_enc)}]
+                lappend rects [rect ${row}diff [dict get $ca net] [dict get $ca x] $y1 [dict get $cb x] $y2]
+            }
+        }
+    }
+
+    # power contacts go straight to their rails
+    dict for {key c} $contacts {
+        set net [dict get $c net]
+        set row [dict get $c row]
+        if {$net eq "VSS" && $row eq "n"} {
+            lappend rects [rect m1 VSS [expr {[dict get $c x] - 0.13}] 0 [expr {[dict get $c x] + 0.13}] [dict get $c y1]]
+        } elseif {$net eq "VDD" && $row eq "p"} {
+            lappend rects [rect m1 VDD [expr {[dict get $c x] - 0.13}] [dict get $c y2] [expr {[dict get $c x] + 0.13}] $rule(height)]
+        } elseif {$net in {VDD VSS}} {
+            fail $name "contact $key puts $net in the [expr {$row eq "n" ? "NMOS" : "PMOS"}] row, which has no rail to reach"
+        }
+    }
+
+    # wires by track
+    set links {}
+    set pins [dict create]
+    set windex 0
+    foreach wire $wires {
+        if {[llength $wire] < 3} {fail $name "wire $windex needs {net track terminal ...}"}
+        set net [lindex $wire 0]
+        set y [track_y $name $tracks [lindex $wire 1]]
+        set options {}
+        set terms {}
+        foreach word [lrange $wire 2 end] {
+            if {[string match -* $word]} {
+                if {$word ni {-up -down -left -right}} {fail $name "wire $net: unknown option $word"}
+                lappend options $word
+            } else {
+                lappend terms $word
+            }
+        }
+        set xs {}
+        set ends {}
+        set objects {}
+        set gate_pads 0
+        foreach term $terms {
+            set g [parse_gate $name $term $ncols]
+            set s [parse_diff $name $term $ncols]
+            if {$g ne ""} {
+                lassign $g k last row offset
+                set gates {}
+                for {set j $k} {$j <= $last} {incr j} {
+                    set col [lindex $cols $j]
+                    if {$row ne ""} {
+                        if {![dict exists $col $row]} {fail $name "terminal $term: column $j has no $row device"}
+                        set gnet [dict get $col ${row}gate]
+                    } else {
+                        set gnets {}
+                        foreach r {n p} {if {[dict exists $col ${r}gate]} {lappend gnets [dict get $col ${r}gate]}}
+                        if {[llength [lsort -unique $gnets]] > 1} {
+                            fail $name "terminal $term: column $j has two gate nets, name .p or .n"
+                        }
+                        set gnet [lindex $gnets 0]
+                    }
+                    if {$gnet ne $net} {fail $name "terminal $term of wire $net: column $j's gate is $gnet"}
+                    lappend objects g$j[expr {$row eq "" ? "" : ".$row"}]
+                }
+                set x0 [dict get [lindex $cols $k] x]
+                set x1 [dict get [lindex $cols $last] x]
+                set cx [snap [expr {($x0 + $x1) / 2.0 + $offset}]]
+                set l [gate_length [lindex $cols $k]]
+                set px1 [expr {min($x0 - $l / 2.0, $cx - $rule(cont) / 2.0 - $rule(poly_enc))}]
+                set px2 [expr {max($x1 + $l / 2.0, $cx + $rule(cont) / 2.0 + $rule(poly_enc))}]
+                set half [expr {$rule(cont) / 2.0 + $rule(poly_enc)}]
+                lappend rects [rect poly $net $px1 [expr {$y - $half}] $px2 [expr {$y + $half}]]
+                lappend rects [rect pc $net [expr {$cx - 0.08}] [expr {$y - 0.08}] [expr {$cx + 0.08}] [expr {$y + 0.08}]]
+                # reach the track from a device that has no strap
+                for {set j $k} {$j <= $last} {incr j} {
+                    set col [lindex $cols $j]
+                    if {[dict get $col strap]} {continue}
+                    set xj [dict get $col x]
+                    foreach r {n p} {
+                        if {![dict exists $col $r]} {continue}
+                        if {$row ne "" && $r ne $row} {continue}
+                        set lj [dict get $col $r l]
+                        if {$r eq "n"} {
+                            set from [expr {[dict get $col nyc] + [dict get $col n w] / 2.0}]
+                            lappend rects [rect poly $net [expr {$xj - $lj / 2.0}] $from [expr {$xj + $lj / 2.0}] $y]
+                        } else {
+                            set to [expr {[dict get $col pyc] - [dict get $col p w] / 2.0}]
+                            lappend rects [rect poly $net [expr {$xj - $lj / 2.0}] $y [expr {$xj + $lj / 2.0}] $to]
+                        }
+                    }
+                }
+                lappend xs $cx
+                lappend ends [list $cx 0.13]
+                incr gate_pads
+            } elseif {$s ne ""} {
+                lassign $s k side row
+                set key $k$side.$row
+                set c [dict get $contacts $key]
+                if {[dict get $c net] ne $net} {
+                    fail $name "terminal $term of wire $net: that contact is [dict get $c net]"
+                }
+                set cx [dict get $c x]
+                if {$row eq "n"} {
+                    lappend rects [rect m1 $net [expr {$cx - 0.08}] [dict get $c y2] [expr {$cx + 0.08}] [expr {$y + 0.08}]]
+                } else {
+                    lappend rects [rect m1 $net [expr {$cx - 0.08}] [expr {$y - 0.08}] [expr {$cx + 0.08}] [dict get $c y1]]
+                }
+                lappend objects [contact_object $contacts $cols $key]
+                lappend xs $cx
+                lappend ends [list $cx 0.08]
+            } else {
+                fail $name "wire $net: cannot read terminal $term"
+            }
+        }
+        if {[llength $terms] == 0} {fail $name "wire $net has no terminal"}
+        set lo [lindex [lsort -real -index 0 $ends] 0]
+        set hi [lindex [lsort -real -index 0 $ends] end]
+        set x1 [expr {[lindex $lo 0] - [lindex $lo 1]}]
+        set x2 [expr {[lindex $hi 0] + [lindex $hi 1]}]
+        set y1 [expr {$y - 0.08}]
+        set y2 [expr {$y + 0.08}]
+        if {[llength $terms] == 1 && $gate_pads == 1} {
+            # a lone contact is a pin: grow it to the least Metal1 area
+            set along [lsearch -all -inline -regexp $options {^-(up|down|left|right)$}]
+            if {[llength $along] > 1} {fail $name "wire $net: give one of -up, -down, -left and -right"}
+            switch -- [lindex $along 0] {
+                -left - -right {
+                    set grow [expr {$rule(pad_area) / ($y2 - $y1) - ($x2 - $x1)}]
+                }
+                default {
+                    set grow [expr {$rule(pad_area) / ($x2 - $x1) - ($y2 - $y1)}]
+                }
+            }
+            set grow [expr {ceil($grow / $rule(grid) - 1e-9) * $rule(grid)}]
+            switch -- [lindex $along 0] {
+                -up {set y2 [expr {$y2 + $grow}]}
+                -left {set x1 [expr {$x1 - $grow}]}
+                -right {set x2 [expr {$x2 + $grow}]}
+                default {set y1 [expr {$y1 - $grow}]}
+            }
+        }
+        lappend rects [rect m1 $net $x1 $y1 $x2 $y2]
+        dict lappend pins $net [list $x1 $y1 $x2 $y2]
+        lappend links [list $net $objects]
+        incr windex
+    }
+
+    # a contact pad on no wire and no rail is grown to the least Metal1 area, away from the middle
+    set used {}
+    foreach link $links {lappend used {*}[lindex $link 1]}
+    dict for {key c} $contacts {
+        if {[dict get $c net] in {VDD VSS}} {continue}
+        set object [contact_object $contacts $cols $key]
+        if {$object ne $key || $object in $used} {continue}
+        set y1 [dict get $c y1]
+        set y2 [dict get $c y2]
+        set area [expr {0.26 * ($y2 - $y1)}]
+        if {$area >= $rule(pad_area)} {continue}
+        set grow [expr {ceil(($rule(pad_area) / 0.26 - ($y2 - $y1)) / $rule(grid) - 1e-9) * $rule(grid)}]
+        if {[dict get $c row] eq "n"} {set y1 [expr {$y1 - $grow}]} else {set y2 [expr {$y2 + $grow}]}
+        set cx [dict get $c x]
+        lappend rects [rect m1 [dict get $c net] [expr {$cx - 0.13}] $y1 [expr {$cx + 0.13}] $y2]
+    }
+
+    check_nets $name $cols $contacts $links $ports
+    check_shorts $name [concat $rects [rails $width]]
+
+    # inner nets that benches probe are labelled on their first piece of Metal1
+    set probes {}
+    if {[dict exists $body probes]} {
+        foreach net [dict get $body probes] {
+            set found ""
+            foreach r $rects {
+                if {[lindex $r 0] eq "m1" && [lindex $r 1] eq $net} {set found [lrange $r 2 5]; break}
+            }
+            if {$found eq ""} {fail $name "probe $net has no Metal1"}
+            lappend probes $net $found
+        }
+    }
+
+    return [dict create name $name width $width height $rule(height) ports $ports \
+        columns $cols devices $devices rects $rects contacts $contacts tracks $tracks pins $pins probes $probes]
+}
+
+# a contact and the contact it shares a diffusion with are one object
+proc kb::contact_object {contacts cols key} {
+    regexp {^(\d+)([LR])\.([pn])$} $key -> k side row
+    if {$side eq "L" && $k > 0} {
+        set a [lindex $cols [expr {$k - 1}]]
+        set b [lindex $cols $k]
+        if {[dict exists $a $row] && [dict exists $b $row] && [dict get $a $row right] eq [dict get $b $row left]} {
+            return "[expr {$k - 1}]R.$row"
+        }
+    }
+    return $key
+}
+
+proc kb::rails {width} {
+    variable rule
+    set h $rule(height)
+    set r $rule(rail_half)
+    return [list [rect m1 VSS 0 [expr {-$r}] $width $r] [rect m1 VDD 0 [expr {$h - $r}] $width [expr {$h + $r}]]]
+}
+
+# every net must form one piece through diffusion, straps and wires
+proc kb::check_nets {name cols contacts links ports} {
+    set parent [dict create]
+    set owner [dict create]
+    dict for {key c} $contacts {
+        set object [contact_object $contacts $cols $key]
+        dict set parent $object $object
+        dict set owner $object [dict get $c net]
+    }
+    foreach col $cols {
+        set i [dict get $col index]
+        if {[dict get $col strap]} {
+            dict set parent g$i g$i
+            dict set owner g$i [dict get $col ngate]
+        } else {
+            foreach row {n p} {
+                if {[dict exists $col $row]} {
+                    dict set parent g$i.$row g$i.$row
+                    dict set owner g$i.$row [dict get $col ${row}gate]
+                }
+            }
+        }
+    }
+    foreach link $links {
+        lassign $link net objects
+        set fixed {}
+        foreach object $objects {
+            if {![dict exists $parent $object] && [regexp {^g(\d+)\.[pn]$} $object -> j]} {
+                set object g$j
+            }
+            if {![dict exists $parent $object] && [regexp {^g(\d+)$} $object -> j]} {
+                fail $name "wire $net names gate $j without .p or .n, but its column has two gates"
+            }
+            lappend fixed $object
+        }
+        set root [find_root $parent [lindex $fixed 0]]
+        foreach object [lrange $fixed 1 end] {
+            set other [find_root $parent $object]
+            if {$other ne $root} {dict set parent $other $root}
+        }
+    }
+    set pieces [dict create]
+    set driven [dict create]
+    dict for {object net} $owner {
+        if {$net in {VDD VSS}} {continue}
+        dict set pieces $net [find_root $parent $object] [list]
+        if {![string match g* $object]} {dict set driven $net 1}
+    }
+    dict for {object net} $owner {
+        if {$net in {VDD VSS}} {continue}
+        set root [find_root $parent $object]
+        dict set pieces $net $root [concat [dict get $pieces $net $root] [list $object]]
+    }
+    dict for {net groups} $pieces {
+        if {[dict size $groups] > 1} {
+            set shown {}
+            dict for {root members} $groups {lappend shown "{[join $members { }]}"}
+            fail $name "net $net is in [dict size $groups] pieces: [join $shown { }]"
+        }
+        if {![dict exists $driven $net] && $net ni $ports} {
+            fail $name "gate net $net is neither a port nor driven by any device"
+        }
+        if {$net in $ports} {
+            set objects [lindex [dict values $groups] 0]
+            set wired 0
+            foreach link $links {if {[lindex $link 0] eq $net} {set wired 1}}
+            if {!$wired} {fail $name "port $net has no wire, so it has no pin"}
+        }
+    }
+    foreach port $ports {
+        if {$port in {VDD VSS}} {continue}
+        if {![dict exists $pieces $port]} {fail $name "port $port is not on any device"}
+    }
+}
+
+proc kb::find_root {parent object} {
+    while {[dict get $parent $object] ne $object} {set object [dict get $parent $object]}
+    return $object
+}
+
+# Metal1 of two nets may not touch
+proc kb::check_shorts {name rects} {
+    set metal {}
+    foreach r $rects {
+        if {[lindex $r 0] eq "m1"} {lappend metal $r}
+    }
+    set n [llength $metal]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $metal $i] - na ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $metal $j] - nb bx1 by1 bx2 by2
+            if {$na eq $nb} {continue}
+            if {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2} {
+                fail $name "Metal1 of $na ([fmt $ax1] [fmt $ay1] [fmt $ax2] [fmt $ay2]) touches Metal1 of $nb ([fmt $bx1] [fmt $by1] [fmt $bx2] [fmt $by2])"
+            }
+        }
+    }
+}
+
+# wells, implant hints and taps of the row template
+proc kb::template {width} {
+    variable rule
+    set h $rule(height)
+    set rects [rails $width]
+    lappend rects [rect nwell VDD [expr {-$rule(well_side)}] $rule(well_bottom) [expr {$width + $rule(well_side)}] $rule(well_top)]
+    lappend rects [rect psd VSS 0 [expr {-$rule(tap_half)}] $width $rule(tap_half)]
+    lappend rects [rect nsd VDD 0 [expr {$h - $rule(tap_half)}] $width [expr {$h + $rule(tap_half)}]]
+    for {set x $rule(tap_first)} {$x + $rule(cont) / 2.0 + $rule(diff_enc) <= $width + 1e-6} {set x [expr {$x + $rule(tap_pitch)}]} {
+        lappend rects [rect psc VSS [expr {$x - 0.08}] -0.08 [expr {$x + 0.08}] 0.08]
+        lappend rects [rect nsc VDD [expr {$x - 0.08}] [expr {$h - 0.08}] [expr {$x + 0.08}] [expr {$h + 0.08}]]
+    }
+    set hints [list \
+        [expr {-$rule(psd_side)}] $rule(psd_bottom) [expr {$width + $rule(psd_side)}] $rule(psd_top) \
+        [expr {-$rule(psd_side)}] [expr {-$rule(psd_tap)}] [expr {$width + $rule(psd_side)}] $rule(psd_tap)]
+    return [list $rects [lmap v $hints {snap $v}]]
+}

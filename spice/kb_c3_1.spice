@@ -1,5 +1,5 @@
 * kb_c3_1: three-input Muller C-element with a weak stacked keeper
-.subckt kb_c3_1 A B C Y VDD VSS
+.subckt kb_c3_1 Y A B C VDD VSS
 XP0 p1 A VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 XP1 p2 B p1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
 XP2 yb C p2 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1

@@ -1,5 +1,5 @@
 kb::cell kb_c3_1 {
-    ports {A B C Y VDD VSS}
+    ports {Y A B C VDD VSS}
     columns {
         {gate A p {VDD p1 1.12} n {VSS n1 0.74}}
         {gate B p {p1 p2 1.12} n {n1 n2 0.74}}

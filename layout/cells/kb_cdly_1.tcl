@@ -1,10 +1,10 @@
 kb::cell kb_cdly_1 {
-    ports {A X VDD VSS}
+    ports {X A VDD VSS}
     pmos_bottom 2.18
     columns {
         {gate A  p {n1 VDD 0.42} n {n1 VSS 0.42}}
-        {gate n1 p {VDD n2 1.0 0.28} n {VSS n2 0.42 0.28} space 0.02}
-        {gate n2 p {VDD n3 1.0 0.28} n {VSS n3 0.42 0.28}}
+        {gate n1 p {VDD n2 1.0 0.30} n {VSS n2 0.42 0.30} space 0.02}
+        {gate n2 p {VDD n3 1.0 0.30} n {VSS n3 0.42 0.30}}
         {gate n3 p {VDD X 1.12} n {VSS X 0.74}}
     }
     wires {

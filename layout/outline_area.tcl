@@ -1,0 +1,102 @@
+# tclsh layout/outline_area.tcl LEF LIMITS ROW ...
+#
+# Stands in for the sign-off command's CELL.area_um2 rows on row cells, which it
+# takes from the drawing's bounding box (NWell overhang and rails included)
+# where the placement outline is meant. Each named row is held to the SIZE of
+# its cell's MACRO in the LEF.
+
+proc fail {message} {
+    puts stderr "outline_area: $message"
+    exit 1
+}
+
+proc read_file {path} {
+    if {![file readable $path]} {fail "cannot read $path"}
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# SIZE of every MACRO in a LEF, in um
+proc lef_sizes {text} {
+    set sizes [dict create]
+    set macro ""
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {[regexp {^MACRO\s+(\S+)$} $line -> name]} {
+            set macro $name
+        } elseif {[regexp {^SIZE\s+(\S+)\s+BY\s+(\S+)\s*;$} $line -> w h]} {
+            if {$macro eq ""} {fail "SIZE outside a MACRO: $line"}
+            if {![string is double -strict $w] || ![string is double -strict $h]} {fail "unreadable SIZE: $line"}
+            dict set sizes $macro [list $w $h]
+        } elseif {[regexp {^END\s+(\S+)$} $line -> name] && $name eq $macro} {
+            set macro ""
+        }
+    }
+    return $sizes
+}
+
+# the [[spec]] rows of a limits file, each a dict of its keys
+proc spec_rows {text} {
+    set rows {}
+    set inside 0
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string match #* $line]} {continue}
+        if {[string match {\[*} $line]} {
+            if {$inside} {lappend rows $row}
+            set inside [expr {$line eq {[[spec]]}}]
+            set row [dict create]
+            continue
+        }
+        if {!$inside} {continue}
+        if {![regexp {^([A-Za-z_]+)\s*=\s*(.+)$} $line -> key value]} {
+            fail "line $number of the limits is not key = value: $line"
+        }
+        set value [string trim $value]
+        if {[regexp {^"(.*)"$} $value -> inner]} {set value $inner}
+        dict set row $key $value
+    }
+    if {$inside} {lappend rows $row}
+    return $rows
+}
+
+lassign $argv lef limits
+set wanted [lrange $argv 2 end]
+if {$lef eq "" || $limits eq "" || [llength $wanted] == 0} {
+    fail "usage: outline_area.tcl LEF LIMITS ROW ..."
+}
+set sizes [lef_sizes [read_file $lef]]
+set rows [dict create]
+foreach row [spec_rows [read_file $limits]] {
+    if {[dict exists $row name]} {dict set rows [dict get $row name] $row}
+}
+
+set unmet 0
+foreach name $wanted {
+    if {![dict exists $rows $name]} {fail "the limits have no row $name"}
+    set row [dict get $rows $name]
+    if {![dict exists $row figure] || ![regexp {^(\S+)\.area_um2$} [dict get $row figure] -> cell]} {
+        fail "row $name is not an area row"
+    }
+    if {![dict exists $sizes $cell]} {fail "row $name: $lef has no MACRO $cell"}
+    lassign [dict get $sizes $cell] w h
+    set area [expr {$w * $h}]
+    set bounds {}
+    set met 1
+    foreach {key test} {min {$area >= $limit} max {$area <= $limit}} {
+        if {![dict exists $row $key]} {continue}
+        set limit [dict get $row $key]
+        if {![string is double -strict $limit]} {fail "row $name: $key is not a number"}
+        lappend bounds "$key $limit"
+        if {![expr $test]} {set met 0}
+    }
+    if {[llength $bounds] == 0} {fail "row $name has no bound"}
+    set verdict [expr {$met ? "met" : "UNMET"}]
+    puts [format "%-12s %-10s outline %.2f x %.2f um = %.4f um2 (%s): %s" $name $cell $w $h $area [join $bounds ", "] $verdict]
+    if {!$met} {incr unmet}
+}
+exit [expr {$unmet > 0}]

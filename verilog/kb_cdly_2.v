@@ -1,0 +1,7 @@
+`timescale 1ns/1ps
+module kb_cdly_2 (A, X);
+  input A;
+  output X;
+
+  buf (X, A);
+endmodule

@@ -8,7 +8,7 @@ LAYOUT_LIB := layout/lib/plan.tcl layout/lib/draw.tcl layout/build.tcl
 GDS := $(CENTRAL:%=build/gds/%.gds)
 LEFS := $(CENTRAL:%=build/lef/%.lef)
 
-.PHONY: all layout lef views signoff unit test clean
+.PHONY: all layout lef views signoff unit outline test clean sizing
 
 all: signoff
 
@@ -37,7 +37,19 @@ signoff: layout lef
 unit:
 	tclsh tests/all.tcl
 
-test: unit signoff
+# stands in for the area rows that the sign-off command takes from the bounding box
+outline: lef
+	tclsh layout/outline_area.tcl build/lef/kb_central.lef signoff/kb_central.limits.toml c3_area cdly1_area cdly2_area
+
+test: unit outline signoff
 
 clean:
 	rm -rf build
+
+# schematic runs that set the widths and lengths, at the slow corner
+sizing: | build
+	mkdir -p build/sizing
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/
+	cd build/sizing && for deck in c3_stack cdly_length; do \
+	  PDK=ihp-sg13g2 ngspice -b ../../benches/sizing/$$deck.sp > $$deck.log 2>&1 || { cat $$deck.log; exit 1; }; \
+	  grep -E '^(wp|length|ratio|rise_ps|fall_ps) ' $$deck.log | sed "s/^/$$deck: /"; done

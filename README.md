@@ -1,0 +1,35 @@
+# Kibrel SG13G2 resilient flip-flop library
+
+Row cells for the IHP SG13G2 process (sg13_lv devices, 1.2 V) that block glitches on a flip-flop's data input and flag late or early data. The central circuit is the dual edge triggered flip-flop (DET-FF) of "Dependable Techniques for Noise Block and Delay Variation Detection/Correction", which samples D on both edges of one clock pulse and updates Q only when the two samples agree. The cells abut sg13g2_stdcell on its 3.78 um row and 0.48 um CoreSite.
+
+| cell | function | state |
+|---|---|---|
+| kb_c3_1 | three-input Muller C-element | drawn, DRC and LVS clean |
+| kb_cdly_1, kb_cdly_2 | delay stage, 1.5 times sg13g2_dlygate4sd1_1, drive 1 and 2 | drawn, DRC and LVS clean |
+| kb_detff_1, kb_detffw_1, kb_ddc_1 | DET-FF, with warning, with delay correction | not built |
+
+doc/cells.rst is the reference manual of the cells, doc/design_review.rst tracks the findings of the design review, and signoff/pending lists every open item with its reason.
+
+## Commands
+
+Build the layouts and LEF of the central group and run its sign-off:
+
+    make
+
+Run the project's own tests, then the whole sign-off of the central group (this is what CI runs):
+
+    make test
+
+`make sizing` repeats the schematic runs that set the device sizes, and `make views` copies a rebuilt LEF over the committed lef/kb_central.lef after a cell changes.
+
+## Tools
+
+- `signoff`, the sign-off command, which runs the kit's DRC, Magic and Netgen LVS, extraction, the LEF, abutment and originality checks, the Liberty checks and the benches of the specification. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+- Magic 8.3 with the kit's magicrc, whose device generator draws every transistor.
+- ngspice 45 with the kit's PSP103 models, KLayout and Netgen, which signoff calls.
+- tclsh 8.6 with tcltest, and GNU make.
+- The IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk).
+
+## Layout
+
+layout/lib/plan.tcl turns a cell description (an ordered list of device columns and a list of wires by track, in layout/cells/) into device placements and shapes, and refuses a description that breaks a spacing rule it knows or leaves a net in pieces. layout/lib/draw.tcl draws the plan in Magic: transistors from `magic::gencell sg13g2::sg13_lv_nmos` and `sg13g2::sg13_lv_pmos`, then poly, contacts, Metal1, rails, taps, NWell and the pSD hint, and writes a flat cell to build/mag, build/gds and build/lef.

@@ -12,6 +12,10 @@ if {[catch {
     set plan [kb::plan $cell]
     kb::draw $plan
     kb::write $cell [file join $build mag] [file join $build gds] [file join $build lef]
+    foreach {dir ext} {mag mag gds gds lef lef} {
+        set path [file join $build $dir $cell.$ext]
+        if {![file exists $path] || [file size $path] == 0} {error "Magic wrote no $path"}
+    }
 } message]} {
     puts stderr "layout of $cell failed: $message"
     exit 1

@@ -40,6 +40,16 @@ proc kb::place_device {parent name device} {
     if {$dx > 0} {move e [um $dx]} elseif {$dx < 0} {move w [um [expr {-$dx}]]}
     select cell $name
     if {$dy > 0} {move n [um $dy]} elseif {$dy < 0} {move s [um [expr {-$dy}]]}
+
+    # Magic reports a failed command and goes on, so check where the device went
+    select clear
+    select cell $name
+    lassign [box values] qx1 qy1
+    set wx [expr {[dict get $device x] + $lx1}]
+    set wy [expr {[dict get $device y] + $ly1}]
+    if {abs($qx1 - $wx) > 0.001 || abs($qy1 - $wy) > 0.001} {
+        error "device $name ([dict get $device type]) landed at $qx1 $qy1, not at $wx $wy"
+    }
     select clear
 }
 

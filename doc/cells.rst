@@ -1,0 +1,210 @@
+Kibrel SG13G2 cells
+===================
+
+The library holds row cells for IHP SG13G2 built from sg13_lv_nmos and sg13_lv_pmos at 1.2 V. Every cell abuts sg13g2_stdcell on the kit's 3.78 um row and 0.48 um CoreSite, and has the supply ports VDD and VSS on Metal1 rails. Port order in the schematics follows the kit, outputs first.
+
+Built cells
+-----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - ports
+     - function
+     - transistors
+     - size (um)
+   * - kb_c3_1
+     - Y A B C
+     - three-input Muller C-element: Y rises when A, B and C are 1, falls when all are 0, and holds otherwise
+     - 12
+     - 3.84 x 3.78
+   * - kb_cdly_1
+     - X A
+     - non-inverting delay stage, drive 1
+     - 8
+     - 4.32 x 3.78
+   * - kb_cdly_2
+     - X A
+     - non-inverting delay stage, drive 2
+     - 10
+     - 4.80 x 3.78
+
+kb_c3_1
+~~~~~~~
+
+Two series stacks of three devices (PMOS 1.12 um, NMOS 0.74 um) drive the inner node yb, and an inverter of the kit's inv_1 sizes drives Y. A keeper inverter from Y back to yb holds the state when the inputs disagree. Each side of the keeper is two 0.15 um devices in series, because one 0.15 um NMOS against the three-high PMOS stack slowed the fall of Y at the slow corner to about 1 ns in a first schematic run. The stack width was set with benches/sizing/c3_stack.sp (``make sizing``), the schematic at the slow corner (ss, 1.08 V, 125 C) with a 10 fF load:
+
+.. list-table::
+   :header-rows: 1
+
+   * - PMOS stack width (um)
+     - Y rise (ps)
+     - Y fall (ps)
+   * - 0.74
+     - 211
+     - 712
+   * - 0.84
+     - 213
+     - 538
+   * - 1.00
+     - 215
+     - 418
+   * - 1.12
+     - 217
+     - 370
+
+1.12 um is the widest PMOS that the row template's PMOS row holds, and was drawn.
+
+kb_cdly_1 and kb_cdly_2
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Four inverters in a chain. The first (0.42 um both) and the last (0.74 um NMOS, 1.12 um PMOS) have 0.13 um gates. The two inner stages (0.42 um NMOS, 1.0 um PMOS) have 0.30 um gates and set the delay. kb_cdly_2 repeats the output inverter, so the two cells differ only in drive. The target is 1.5 times the delay of sg13g2_dlygate4sd1_1 at the same slew and load.
+
+The schematic run benches/sizing/cdly_length.sp (``make sizing``, slow corner, 10 fF, 0.1 ns input ramp) gave the ratio to sg13g2_dlygate4sd1_1 against the inner gate length:
+
+.. list-table::
+   :header-rows: 1
+
+   * - inner length (um)
+     - 0.13
+     - 0.25
+     - 0.28
+     - 0.30
+     - 0.32
+   * - delay ratio, schematic
+     - 1.00
+     - 1.41
+     - 1.53
+     - 1.61
+     - 1.70
+
+``signoff sim signoff/kb_central.toml cdly`` on layouts drawn at 0.28 um and at 0.32 um gave 1.39 and 1.54 after extraction at the slow corner, so 0.30 um was drawn. The bench benches/cdly.sp, run by ``signoff run signoff/kb_central.toml`` on the extracted netlists of both cells and of the kit cell (slope 0.1 ns, load 10 fF, delays averaged over both edges), measured:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - sg13g2_dlygate4sd1_1 (ns)
+     - kb_cdly_1 (ns)
+     - kb_cdly_2 (ns)
+     - ratio 1
+     - ratio 2
+     - slew ratio at 100 fF, drive 2 over drive 1
+   * - typ_1p20V_25C
+     - 0.168
+     - 0.246
+     - 0.254
+     - 1.47
+     - 1.51
+     - 0.52
+   * - slow_1p08V_125C
+     - 0.258
+     - 0.379
+     - 0.390
+     - 1.47
+     - 1.51
+     - 0.52
+
+Area beside the kit
+~~~~~~~~~~~~~~~~~~~
+
+Sizes are the LEF outlines written by ``make lef`` and reported as CELL.area_um2 by the lvs check of ``signoff run signoff/kb_central.toml``. The kit has no C-element, so kb_c3_1 is set beside the kit cells of the same transistor count.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - area (um2)
+     - kit cell
+     - kit area (um2)
+     - ratio
+   * - kb_c3_1
+     - 14.52
+     - sg13g2_mux2_1 (12 transistors)
+     - 18.14
+     - 0.80
+   * - kb_c3_1
+     - 14.52
+     - sg13g2_xor2_1 (10 transistors)
+     - 14.52
+     - 1.00
+   * - kb_cdly_1
+     - 16.33
+     - sg13g2_dlygate4sd1_1
+     - 14.52
+     - 1.13
+   * - kb_cdly_2
+     - 18.14
+     - sg13g2_dlygate4sd1_1
+     - 14.52
+     - 1.25
+
+kb_cdly_1 has the outline of sg13g2_dlygate4sd3_1, the kit's own long-channel delay gate. Its extra width over sg13g2_dlygate4sd1_1 is the diffusion break between the second and third stages, which the layout needs because each inner node must reach the next gate without crossing another output's Metal1.
+
+Row template
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value (um)
+   * - height
+     - 3.78
+   * - width
+     - a multiple of 0.48
+   * - VSS and VDD rails, Metal1
+     - y from -0.22 to 0.22 and from 3.56 to 4.00
+   * - substrate and well taps
+     - diffusion 0.30 high under each rail, contacts every 0.48 from x = 0.24
+   * - NWell
+     - y from 1.75 to 4.17, 0.24 past both sides
+   * - pSD hint (MASKHINTS_PSD)
+     - y from 1.76 to 3.60 and from -0.18 to 0.18, 0.07 past both sides
+   * - NMOS diffusion
+     - top at 1.22, bottom at or above 0.48 (pSD.j, 0.30 from the tap's pSD)
+   * - PMOS diffusion
+     - bottom at 2.08 (2.18 in the delay cells), top at or below 3.30
+   * - tracks lo and hi
+     - 0.22 inside the NMOS top and the PMOS bottom
+   * - outline
+     - FIXED_BBOX, written as prBoundary (189/4)
+
+Cell descriptions
+-----------------
+
+A description in layout/cells/ lists device columns from left to right and wires by track. A column gives its gate net (or a pgate and an ngate), its PMOS and NMOS as left net, right net, width and length, and an optional extra space before it. Neighbouring devices whose facing nets agree share one contacted diffusion. The generator always contacts source and drain, so gates that share a diffusion are at least 0.51 um apart for 0.13 um gates (finding R9), and a description that places them closer is refused with the rule it breaks. A diffusion shared by devices of two heights keeps the taller diffusion 0.07 um from the shorter device's gate (Gat.d), and a broken diffusion keeps 0.21 um (Act.b).
+
+A wire names a net, a track and its terminals: ``gK`` is a poly contact on column K's gate (``gK+D`` shifts it by D um, ``gK:L`` bridges the gates of columns K to L in poly), and ``KL.n`` or ``KR.p`` is the left or right source or drain contact of column K in the NMOS or PMOS row, reached by a vertical Metal1 strap. Power contacts go to their rail without a wire. A lone gate contact is a pin and grows to the 0.09 um2 Metal1 area in the direction given (``-up``, ``-down``, ``-left`` or ``-right``). The planner refuses a net left in pieces, a gate net that nothing drives, a port without a pin and Metal1 of two nets that touch. Spacing between Metal1 shapes of different nets is left to the kit's DRC in sign-off.
+
+Known traps of the kit's generator and the remedy in layout/lib/draw.tcl:
+
+- gencell places an instance by its bounding box, so each device is moved afterwards until its gate centre lands on its column.
+- viasrc, viadrn and viagate default to 100 and doports to 1, which would add Metal2 and ports, so all four are set to 0.
+- A device narrower than 0.30 um gets dogbone contacts 0.03 um further from its gate, which the planner includes in its pitches.
+- ``save`` with a path renames the cell, so the cell is saved, written to GDS and written as LEF from inside each output folder.
+- FIXED_BBOX and MASKHINTS_PSD are read in the current units, microns.
+- ``lef write -nomaster`` is used, because plain ``lef write`` puts gate poly into input pins.
+
+The drawn cell is flattened before it is written, so no generated subcell name can clash when GDS files are merged.
+
+Cells not built yet
+-------------------
+
+The rules below come from the design review and from a second reading of the plan (doc/design_review.rst) and bind the cells when they are built.
+
+kb_detff_1
+  D must be stable from tsu before the rising edge to th after the falling edge of the same pulse. Liberty's hold_falling check of a path launched at a rising edge is taken against the previous falling edge and shows about half a period of slack, so a rising-edge launch into D inside the high phase would pass timing and fail on silicon. Data reaching a DET-FF must therefore be launched after the falling edge (a falling-edge flip-flop or a latch transparent while CLK is low behind a rising-edge flip-flop), and each routed block constrains rising-launched paths into D against the falling edge of the same pulse. A routed path of that kind is kept as a failing test.
+
+kb_detff_1 output stage
+  At the falling edge D may change just early enough for F to latch a new value while F still shows the old one, so E, F and CB can all match for a moment and flip QB, which the keeper then holds. The C-element is enabled only after F has settled and is still closed at the rising edge. The row ce_match_margin_ps holds that margin at the slow corner with mismatch, and q_steady_under_w fails any case where Q moves while W is 1.
+
+kb_detffw_1 and kb_ddc_1 warning
+  W falls one inverter and one complex gate after CLK rises. Their Liberty carries the arc CLK rising to W falling at every corner, fast included, so a flip-flop that captures W at the rising edge is timed for hold. The early-pulse rows require W = 0 through the next low phase only when D returns to its rising-edge value before F samples, and W = 1 when D still differs at the falling edge (rows early_return_w and early_held_w).
+
+kb_ddc_1 correction
+  On a warning QC takes the complement of the previous QC, kept in its own storage, and otherwise takes Q. QC = Q XOR WH alone is wrong on the second of two late transitions in a row, where Q still holds its old value (row qc_consecutive).
+
+Shift rings of the test die
+  A ring of DET-FFs has no reset, so it may start with any odd number of edges and keep that number. Each ring is closed through a kit NAND controlled from the scan register, which is held low for at least 32 slow clocks before each measurement, and the ring's test starts from a mixed state.

@@ -1,0 +1,102 @@
+Design review findings
+======================
+
+Each finding of the design review of the library plan, and each case of the second reading of the plan, is answered by a test or a run. A finding stays open until that test or run exists and passes. The runs named here are ``make test``, which runs tests/all.tcl, layout/outline_area.tcl and ``signoff run signoff/kb_central.toml``.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 40 22
+
+   * - finding
+     - failing case
+     - answered by
+     - state
+   * - R1
+     - one Liberty file and one routed block for two configurations
+     - ``signoff run signoff/kb_central.toml`` passing liberty and routed with only the central views built; lef/kb_central.lef is per group and passes rebuilt
+     - open: the LEF is split by group and passes; the Liberty and block/central are not built
+   * - R2
+     - ORFS removes the delay cells and ignores appended library files
+     - a check in the block's make target that the routed netlist holds every kb\_ instance, with a test that a netlist missing one fails
+     - open: block/central is not built
+   * - R3
+     - the die's sign-off is a whole block run
+     - ``signoff run signoff/kb_die.toml``
+     - open: the die is not built
+   * - R4
+     - the warning is live across the rising edge, and QC loses its correction
+     - detff_warn rows ce_cut_margin_ps, w_close_margin_ps, w_open_margin_ps, qc_hold and the early-pulse rows of detff_pulse
+     - open: the rows are written in signoff/kb_central.limits.toml; the cells and benches are not built
+   * - R5
+     - the Cd cut does not change the rows that the fault was aimed at
+     - the [[fault]] entry for the Cd cut passing in ``signoff run``
+     - open: kb_detffw_1 is not built
+   * - R6
+     - the period formula is set by tpW, but the chain has no W
+     - detff_timing, detff_warn and detff_period at both corners, and the goals period_agreement and tpw_le_tpq
+     - open: the goals are written; the benches are not built
+   * - R7
+     - a fixed bisection bracket cannot hold the constraints
+     - characteriser tests with a value just outside the first bracket on each side, and one that never brackets
+     - open: the characteriser is not built
+   * - R8
+     - characterisation runs about twice its budget
+     - the characteriser's printed transient count and core-minutes in doc/, and CI's wall time on two cores
+     - open: the characteriser is not built
+   * - R9
+     - a 0.48 um contacted poly pitch breaks Cnt.f
+     - drc of every cell in ``signoff run``, and tests/plan.test, where two contacted gates 0.48 um (and 0.505 um) apart are refused and 0.51 um passes
+     - met for kb_c3_1, kb_cdly_1 and kb_cdly_2; later cells are held by the same run
+   * - R10
+     - the warning window cannot hold 100 to 200 ps at the fast corner
+     - the kb_wwin_1 bench at every corner
+     - open: kb_wwin_1 is not built
+   * - kit_flop rows
+     - a binding row on a bench of kit cells alone gets no value
+     - kit_tsu_ns, kit_th_ns and kit_tpq_ns are stretch rows in the limits
+     - met in the specification; benches/kit_flop.sp is not built
+   * - table on kb_detff_1
+     - the C and CB swap patches kb_detff_1, so detff_table must run on it
+     - rows table_q1 to table_q7 bind detff_table on kb_detff_1, beside the rows of kb_detffw_1
+     - open: the rows are written; the bench and the cell are not built
+
+Cases of the second reading
+---------------------------
+
+The six cases were found by reading the plan. None of the parts they concern is built yet, so each rule is written into the part's description in doc/cells.rst (or into a specification row) and each case stands in signoff/pending under its case key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 30 20
+
+   * - case
+     - what holds for the plan
+     - answered by
+     - state
+   * - 1
+     - A rising-edge kit flip-flop that launches into D during the high phase passes setup and hold in timing analysis, because hold_falling is taken against the previous falling edge, yet the DET-FF never stores the data.
+     - the launch rule in doc/cells.rst, the constraint on rising-launched paths in block/central and a failing routed path
+     - not built yet, listed as case:rising_launch_into_detff
+   * - 2
+     - With QC = Q XOR WH, the second of two late transitions in a row gives the wrong QC, because Q still holds its old value. A behavioural model of the plan shows it: tests/cases/review/ddc_plan.v under Icarus Verilog (``iverilog tests/cases/review/ddc_plan.v && vvp a.out``) prints QC = 1 in cycle 2, where D at the falling edge is 0.
+     - row qc_consecutive on kb_ddc_1
+     - not built yet, listed as case:late_late_qc
+   * - 3
+     - W falls shortly after CLK rises, but the plan's explicit arcs give W only a CLK falling arc, so a hold failure on a flip-flop that captures W at the rising edge is not seen by timing analysis or by the Verilog delays.
+     - the arc CLK rising to W falling in the Liberty of kb_detffw_1 and kb_ddc_1 at every corner, and a routed path that captures W at the rising edge
+     - not built yet, listed as case:w_fall_at_rise
+   * - 4
+     - At the falling edge E, F and CB can match for a moment while F still shows its old value, so QB is discharged and the keeper holds the wrong value. The plan's argument covers only a momentary mismatch.
+     - rows ce_match_margin_ps and q_steady_under_w
+     - not built yet, listed as case:match_at_fall
+   * - 5
+     - A ring of 32 DET-FFs closed by an inverter has no defined start state and keeps any odd number of edges, so its pad frequency cannot be turned into a clock rate.
+     - the gated ring of doc/cells.rst and a test from a mixed start state
+     - not built yet, listed as case:ring_start
+   * - 6
+     - Requiring W = 0 for every D change in the first tcw contradicts the warning when D still differs at the falling edge.
+     - rows early_return_w and early_held_w, which replace the single early-pulse row
+     - specification fixed; the bench is not built, listed as case:early_pulse_w

@@ -208,7 +208,11 @@ proc kb::least_pitch {cell a b} {
 }
 
 proc kb::track_y {cell tracks name} {
-    if {[dict exists $tracks $name]} {return [dict get $tracks $name]}
+    if {[dict exists $tracks $name]} {
+        set y [dict get $tracks $name]
+        if {![string is double -strict $y]} {fail $cell "track $name is not a number: $y"}
+        return [expr {double($y)}]
+    }
     if {[string is double -strict $name]} {return [expr {double($name)}]}
     fail $cell "unknown track $name"
 }
@@ -220,6 +224,7 @@ proc kb::parse_gate {cell term ncols} {
     }
     if {$last eq ""} {set last $first}
     if {$offset eq ""} {set offset 0}
+    if {![string is double -strict $offset]} {fail $cell "terminal $term has an offset that is not a number"}
     if {$first >= $ncols || $last >= $ncols || $last < $first} {
         fail $cell "terminal $term names a column that does not exist"
     }
@@ -261,8 +266,12 @@ proc kb::plan {name} {
     }
     set nt $rule(nmos_top)
     set pb $rule(pmos_bottom)
-    if {[dict exists $body nmos_top]} {set nt [dict get $body nmos_top]}
-    if {[dict exists $body pmos_bottom]} {set pb [dict get $body pmos_bottom]}
+    foreach {key var} {nmos_top nt pmos_bottom pb} {
+        if {![dict exists $body $key]} {continue}
+        set value [dict get $body $key]
+        if {![string is double -strict $value]} {fail $name "$key is not a number: $value"}
+        set $var [expr {double($value)}]
+    }
     set tracks [dict create lo [expr {$nt + 0.22}] hi [expr {$pb - 0.22}]]
     if {[dict exists $body tracks]} {set tracks [dict merge $tracks [dict get $body tracks]]}
 
@@ -289,7 +298,7 @@ proc kb::plan {name} {
                 set x [dict get $col x]
                 set pitch [expr {$x - [dict get $prev x]}]
                 if {$pitch < $least - 1e-6} {
-                    fail $name "columns [expr {$i - 1]} and $i are [fmt $pitch] um apart; they $reason"
+                    fail $name "columns [expr {$i - 1}] and $i are [fmt $pitch] um apart; they $reason"
                 }
             } else {
                 set x [expr {[dict get $prev x] + $least}]

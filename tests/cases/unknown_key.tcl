@@ -1,0 +1,11 @@
+kb::cell unknown_key {
+    ports {Y A VDD VSS}
+    height 3.78
+    columns {
+        {gate A p {VDD Y 0.5} n {VSS Y 0.5}}
+    }
+    wires {
+        {A hi g0}
+        {Y lo 0R.n 0R.p}
+    }
+}

@@ -1,0 +1,10 @@
+kb::cell unknown_track {
+    ports {Y A VDD VSS}
+    columns {
+        {gate A p {VDD Y 0.5} n {VSS Y 0.5}}
+    }
+    wires {
+        {A mid g0}
+        {Y lo 0R.n 0R.p}
+    }
+}

@@ -1,0 +1,10 @@
+kb::cell wrong_contact {
+    ports {Y A VDD VSS}
+    columns {
+        {gate A p {VDD Y 0.5} n {VSS Y 0.5}}
+    }
+    wires {
+        {A hi g0}
+        {Y lo 0L.n 0R.p}
+    }
+}

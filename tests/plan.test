@@ -1,0 +1,481 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root layout lib plan.tcl]
+
+# the message of a typed refusal, or what happened instead
+proc refusal {name} {
+    if {![catch {kb::plan $name} message options]} {
+        return "planned"
+    }
+    set code [dict get $options -errorcode]
+    if {$code ne [list KB LAYOUT $name]} {
+        return "untyped error {$code}: $message"
+    }
+    return $message
+}
+
+# copy of a loaded description with one column moved; an empty x lets the plan place it
+proc place {base name column x} {
+    set body $kb::desc($base)
+    set columns [dict get $body columns]
+    set col [lindex $columns $column]
+    if {$x eq ""} {
+        set col [dict remove $col x]
+    } else {
+        dict set col x $x
+    }
+    lset columns $column $col
+    kb::cell $name [dict replace $body columns $columns]
+}
+
+# copy of a loaded description whose first wire also carries an option
+proc pin_along {base name along} {
+    set body $kb::desc($base)
+    set wires [dict get $body wires]
+    lset wires 0 [linsert [lindex $wires 0] end $along]
+    kb::cell $name [dict replace $body wires $wires]
+}
+
+proc within_tolerance {expected actual} {
+    if {[llength $expected] != [llength $actual]} {return 0}
+    foreach e $expected a $actual {
+        if {![string is double -strict $a] || abs($e - $a) > 1e-6} {return 0}
+    }
+    return 1
+}
+customMatch approx within_tolerance
+
+proc gate_x {plan} {
+    lmap col [dict get $plan columns] {dict get $col x}
+}
+
+# neighbouring columns that share a contacted diffusion: {cell left row pitch la lb}
+proc shared_junctions {plan} {
+    set found {}
+    set cols [dict get $plan columns]
+    for {set i 1} {$i < [llength $cols]} {incr i} {
+        set a [lindex $cols [expr {$i - 1}]]
+        set b [lindex $cols $i]
+        foreach row {p n} {
+            if {![dict exists $a $row] || ![dict exists $b $row]} {continue}
+            if {[dict get $a $row right] ne [dict get $b $row left]} {continue}
+            set pitch [expr {[dict get $b x] - [dict get $a x]}]
+            lappend found [list [dict get $plan name] [expr {$i - 1}] $row $pitch \
+                [dict get $a $row l] [dict get $b $row l]]
+        }
+    }
+    return $found
+}
+
+# Metal1 rectangles of one net in a plan
+proc metal_of {plan net} {
+    set found {}
+    foreach r [dict get $plan rects] {
+        lassign $r layer owner x1 y1 x2 y2
+        if {$layer eq "m1" && $owner eq $net} {lappend found [list $x1 $y1 $x2 $y2]}
+    }
+    return $found
+}
+
+proc area {box} {
+    lassign $box x1 y1 x2 y2
+    return [expr {($x2 - $x1) * ($y2 - $y1)}]
+}
+
+# nets of a description that leave the cell through one gate contact alone
+proc lone_gate_pins {name} {
+    set nets {}
+    foreach wire [dict get $kb::desc($name) wires] {
+        set terms [lsearch -all -inline -not -glob [lrange $wire 2 end] -*]
+        if {[llength $terms] == 1 && [string match g* [lindex $terms 0]]} {
+            lappend nets [lindex $wire 0]
+        }
+    }
+    return $nets
+}
+
+set real_cells {kb_c3_1 kb_cdly_1 kb_cdly_2}
+foreach cell $real_cells {source [file join $root layout cells $cell.tcl]}
+foreach path [glob -directory $cases *.tcl] {source $path}
+
+# gate nets
+test column-without-gate-net-is-refused-naming-the-column {
+    a column with devices but no gate key names column 1 and its PMOS
+} -body {
+    refusal no_gate
+} -result {no_gate: column 1: the PMOS has no gate net}
+
+test column-with-pgate-only-is-refused-for-its-nmos {
+    a column that gives pgate but no ngate for its NMOS is refused
+} -body {
+    refusal no_ngate
+} -result {no_ngate: column 0: the NMOS has no gate net}
+
+test gate-net-given-as-dash-is-refused {
+    a gate net written as - counts as no gate net
+} -body {
+    kb::cell dash_gate [dict replace $kb::desc(inv) columns {{gate - p {VDD Y 0.5} n {VSS Y 0.5}}}]
+    refusal dash_gate
+} -result {dash_gate: column 0: the PMOS has no gate net}
+
+# gate pitch over a shared contacted diffusion
+test shared-junction-gates-0.48-apart-are-refused {
+    two 0.13 um gates 0.48 um apart over one contacted diffusion leave no room for Gat.a, Cnt.f and Cnt.a
+} -body {
+    place shared_pitch shared_048 1 1.08
+    refusal shared_048
+} -match glob -result {shared_048: columns 0 and 1 are 0.480 um apart; they share a contacted diffusion in the * row, which needs 0.510 um *}
+
+test shared-junction-gates-0.505-apart-are-refused {
+    0.005 um short of the least contacted pitch is still refused
+} -body {
+    place shared_pitch shared_0505 1 1.105
+    refusal shared_0505
+} -match glob -result {shared_0505: columns 0 and 1 are 0.505 um apart; they share a contacted diffusion*}
+
+test shared-junction-gates-0.51-apart-plan {
+    two 0.13 um gates exactly 0.51 um apart over a contacted diffusion plan where they were put
+} -body {
+    gate_x [kb::plan shared_pitch]
+} -match approx -result {0.6 1.11}
+
+test shared-junction-placed-by-plan-is-0.51-apart {
+    without an explicit x the second gate lands 0.51 um after the first
+} -body {
+    place shared_pitch shared_free 0 ""
+    place shared_free shared_free 1 ""
+    set x [gate_x [kb::plan shared_free]]
+    expr {[lindex $x 1] - [lindex $x 0]}
+} -match approx -result 0.51
+
+test narrow-devices-on-a-shared-junction-keep-contacts-0.03-further-out {
+    0.15 um devices move their contacts out, so the least contacted pitch grows to 0.57 um
+} -body {
+    kb::cell shared_narrow [dict replace $kb::desc(shared_pitch) columns {
+        {gate A p {VDD Y 0.15} n {VSS m 0.15}}
+        {gate B p {Y VDD 0.15} n {m Y 0.15}}
+    }]
+    set x [gate_x [kb::plan shared_narrow]]
+    expr {[lindex $x 1] - [lindex $x 0]}
+} -match approx -result 0.57
+
+# Act.b, diffusion break
+test diffusion-break-0.005-short-of-act.b-is-refused {
+    two separate diffusions whose gates are 1.015 um apart leave less than 0.21 um of Act.b space
+} -body {
+    place diffusion_break break_1015 1 1.615
+    refusal break_1015
+} -match glob -result {break_1015: columns 0 and 1 are 1.015 um apart; they break the diffusion in the * row, which needs 1.020 um (Act.b)}
+
+test diffusion-break-0.48-apart-is-refused {
+    a diffusion break at the shared-junction pitch is refused
+} -body {
+    place diffusion_break break_048 1 1.08
+    refusal break_048
+} -match glob -result {break_048: columns 0 and 1 are 0.480 um apart; they break the diffusion*}
+
+test diffusion-break-at-least-pitch-1.02-plans {
+    two separate diffusions whose gates are exactly 1.02 um apart plan where they were put
+} -body {
+    gate_x [kb::plan diffusion_break]
+} -match approx -result {0.6 1.62}
+
+test diffusion-break-placed-by-plan-is-1.02-apart {
+    without an explicit x the second gate lands 1.02 um after the first
+} -body {
+    place diffusion_break break_free 0 ""
+    place break_free break_free 1 ""
+    set x [gate_x [kb::plan break_free]]
+    expr {[lindex $x 1] - [lindex $x 0]}
+} -match approx -result 1.02
+
+test first-column-too-near-the-cell-edge-is-refused {
+    a first gate at 0.5 um leaves less than 0.15 um between its diffusion and the cell edge
+} -body {
+    place diffusion_break edge_05 0 0.5
+    place edge_05 edge_05 1 1.52
+    refusal edge_05
+} -result {edge_05: column 0 at x = 0.500 um leaves less than 0.150 um of diffusion margin}
+
+# wires and nets
+test wire-naming-a-contact-of-another-net-is-refused {
+    wire Y that lists the VSS contact 0L.n is refused
+} -body {
+    refusal wrong_contact
+} -result {wrong_contact: terminal 0L.n of wire Y: that contact is VSS}
+
+test wire-naming-a-gate-of-another-net-is-refused {
+    wire Y that lists gate 0, whose net is A, is refused
+} -body {
+    refusal wrong_gate
+} -result {wrong_gate: terminal g0 of wire Y: column 0's gate is A}
+
+test gate-net-left-off-every-wire-is-refused {
+    gate n1 of column 1 on no wire leaves net n1 in two pieces
+} -body {
+    refusal unwired_gate
+} -match glob -result {unwired_gate: net n1 is in 2 pieces: * {g1}}
+
+test gate-net-with-no-driver-and-no-port-is-refused {
+    gate net en that no device drives and no port names is refused
+} -body {
+    refusal undriven_gate
+} -result {undriven_gate: gate net en is neither a port nor driven by any device}
+
+test port-without-a-wire-is-refused {
+    port A on a gate but on no wire has no pin
+} -body {
+    refusal unwired_port
+} -result {unwired_port: port A has no wire, so it has no pin}
+
+test overlapping-metal1-of-two-nets-is-refused {
+    pin A moved 0.1 um right onto the hi track of Y is a short
+} -body {
+    refusal metal_short
+} -match regexp -result {^metal_short: Metal1 of (A|Y) \([0-9. ]+\) touches Metal1 of (A|Y) \([0-9. ]+\)$}
+
+test short-check-names-both-nets {
+    the short message names A and Y, one each
+} -body {
+    set message [refusal metal_short]
+    lsort [regexp -all -inline {Metal1 of \S+} $message]
+} -result {{Metal1 of A} {Metal1 of Y}}
+
+test pin-grown-into-a-neighbouring-wire-is-refused {
+    pin A grown right into the Y wire beside it is a short
+} -body {
+    pin_along inv inv_right -right
+    refusal inv_right
+} -match glob -result {inv_right: Metal1 of * touches Metal1 of *}
+
+test buffer-with-every-net-wired-plans {
+    the two-column buffer, n1 wired from its drains to gate 1, plans
+} -body {
+    dict get [kb::plan buf] width
+} -match approx -result 1.92
+
+# missing or garbled input
+test description-never-loaded-is-refused {
+    a name with no description is refused
+} -body {
+    refusal nocell
+} -result {nocell: no description is loaded}
+
+test description-without-wires-is-refused {
+    a description with no wires key is refused
+} -body {
+    refusal no_wires
+} -result {no_wires: the description has no wires}
+
+test description-that-is-not-a-key-value-list-is-refused {
+    an odd-length description is refused
+} -body {
+    kb::cell odd_body {ports {Y A VDD VSS} columns}
+    refusal odd_body
+} -result {odd_body: the description is not a key-value list}
+
+test unknown-description-key-is-refused {
+    a top-level key height that the plan does not know is refused
+} -body {
+    refusal unknown_key
+} -result {unknown_key: unknown key height}
+
+test unknown-column-key-is-refused {
+    a column key flip that the plan does not know is refused
+} -body {
+    refusal unknown_column_key
+} -result {unknown_column_key: column 0: unknown key flip}
+
+test non-numeric-width-is-refused {
+    a PMOS width written as wide is refused
+} -body {
+    refusal width_word
+} -result {width_word: column 0: p w is not a number: wide}
+
+test width-below-0.15-is-refused {
+    an NMOS 0.14 um wide is below the kit's least width
+} -body {
+    refusal narrow
+} -result {narrow: column 0: n w 0.140 um is below the kit's least 0.150 um}
+
+test width-of-exactly-0.15-plans {
+    devices 0.15 um wide, the least width, plan
+} -body {
+    lmap device [dict get [kb::plan narrowest] devices] {dict get $device w}
+} -match approx -result {0.15 0.15}
+
+test width-off-the-0.005-grid-is-refused {
+    a PMOS 0.502 um wide is off the grid
+} -body {
+    kb::cell off_grid [dict replace $kb::desc(inv) columns {{gate A p {VDD Y 0.502} n {VSS Y 0.5}}}]
+    refusal off_grid
+} -result {off_grid: column 0: p w 0.502 um is off the 0.005 um grid}
+
+test unknown-track-is-refused {
+    wire A on a track mid that the description does not define is refused
+} -body {
+    refusal unknown_track
+} -result {unknown_track: unknown track mid}
+
+test unreadable-terminal-is-refused {
+    terminal gate0 fits neither the gate nor the contact form
+} -body {
+    refusal bad_terminal
+} -result {bad_terminal: wire A: cannot read terminal gate0}
+
+test terminal-naming-a-missing-column-is-refused {
+    terminal g9 in a one-column cell is refused
+} -body {
+    kb::cell far_gate [dict replace $kb::desc(inv) wires {{A hi g9} {Y lo 0R.n 0R.p}}]
+    refusal far_gate
+} -result {far_gate: terminal g9 names a column that does not exist}
+
+test garbled-gate-offset-is-refused-by-the-plan {
+    terminal g0+0.1.2 is refused as a cell error, not a raw arithmetic error
+} -body {
+    refusal bad_offset
+} -match glob -result {bad_offset: *g0+0.1.2*}
+
+test non-numeric-nmos_top-is-refused-by-the-plan {
+    nmos_top written as high is refused as a cell error, not a raw arithmetic error
+} -body {
+    refusal nmos_top_word
+} -match glob -result {nmos_top_word: *nmos_top*}
+
+test non-numeric-track-height-is-refused-by-the-plan {
+    track mid defined as centre is refused as a cell error, not a raw arithmetic error
+} -body {
+    refusal track_word
+} -match glob -result {track_word: *mid*}
+
+# lone gate contact as a pin
+test lone-gate-pin-grown-down-has-0.09-um2 {
+    pin A of the inverter, grown the default way, has at least 0.09 um2 of Metal1
+} -body {
+    set pad [metal_of [kb::plan inv] A]
+    list [llength $pad] [expr {[area [lindex $pad 0]] >= 0.09 - 1e-9}]
+} -result {1 1}
+
+test lone-gate-pin-grown-down-keeps-its-contact {
+    the grown pin still covers the poly contact on the hi track
+} -body {
+    set plan [kb::plan inv]
+    set x [lindex [gate_x $plan] 0]
+    set y [dict get $plan tracks hi]
+    lassign [lindex [metal_of $plan A] 0] x1 y1 x2 y2
+    set e 1e-6
+    expr {$x1 <= $x - 0.08 + $e && $x2 >= $x + 0.08 - $e && $y1 <= $y - 0.08 + $e && $y2 >= $y + 0.08 - $e}
+} -result 1
+
+foreach along {-up -left} {
+    test lone-gate-pin-grown$along-has-0.09-um2 "
+        pin A of the inverter, grown with $along, has at least 0.09 um2 of Metal1
+    " -body {
+        pin_along inv inv$along $along
+        set pad [metal_of [kb::plan inv$along] A]
+        list [llength $pad] [expr {[area [lindex $pad 0]] >= 0.09 - 1e-9}]
+    } -result {1 1}
+}
+
+test lone-gate-pin-grown-right-has-0.09-um2 {
+    pin A of the mirrored inverter, grown with -right, has at least 0.09 um2 of Metal1
+} -body {
+    pin_along inv_flipped inv_flipped_right -right
+    set pad [metal_of [kb::plan inv_flipped_right] A]
+    list [llength $pad] [expr {[area [lindex $pad 0]] >= 0.09 - 1e-9}]
+} -result {1 1}
+
+test lone-gate-pin-given-two-directions-is-refused {
+    a lone pin with both -up and -right is refused
+} -body {
+    kb::cell two_ways [dict replace $kb::desc(inv) wires {{A hi g0 -up -right} {Y lo 0R.n 0R.p}}]
+    refusal two_ways
+} -result {two_ways: wire A: give one of -up, -down, -left and -right}
+
+test lone-gate-pins-of-the-real-cells-have-0.09-um2 {
+    every pin of kb_c3_1, kb_cdly_1 and kb_cdly_2 made of one gate contact has at least 0.09 um2
+} -body {
+    set small {}
+    set seen 0
+    foreach cell $real_cells {
+        set plan [kb::plan $cell]
+        foreach net [lone_gate_pins $cell] {
+            incr seen
+            foreach box [metal_of $plan $net] {
+                if {[area $box] < 0.09 - 1e-9} {lappend small [list $cell $net $box]}
+            }
+        }
+    }
+    list $seen $small
+} -result {5 {}}
+
+# the real cells
+foreach cell $real_cells {
+    test $cell-plans-without-error "the description of $cell plans" -body {
+        dict get [kb::plan $cell] name
+    } -result $cell
+
+    test $cell-width-is-whole-sites "the width of $cell is a whole number of 0.48 um sites" -body {
+        set sites [expr {[dict get [kb::plan $cell] width] / 0.48}]
+        expr {abs($sites - round($sites)) < 1e-6 && $sites >= 1}
+    } -result 1
+}
+
+test real-cells-have-the-widths-of-their-sites {
+    kb_c3_1, kb_cdly_1 and kb_cdly_2 take 8, 9 and 10 sites
+} -body {
+    lmap cell $real_cells {dict get [kb::plan $cell] width}
+} -match approx -result {3.84 4.32 4.80}
+
+test real-cells-keep-0.51-between-0.13-gates-on-shared-junctions {
+    every contacted junction shared by two 0.13 um gates in the real cells has its gates at least 0.51 um apart
+} -body {
+    set close {}
+    set seen 0
+    foreach cell $real_cells {
+        foreach junction [shared_junctions [kb::plan $cell]] {
+            lassign $junction - - - pitch la lb
+            if {abs($la - 0.13) > 1e-9 || abs($lb - 0.13) > 1e-9} {continue}
+            incr seen
+            if {$pitch < 0.51 - 1e-6} {lappend close $junction}
+        }
+    }
+    list [expr {$seen > 0}] $close
+} -result {1 {}}
+
+test real-cells-keep-contact-and-gate-spacing-on-every-shared-junction {
+    on every shared contacted junction the gates are at least half of each length plus 0.11, 0.16 and 0.11 um apart
+} -body {
+    set close {}
+    foreach cell $real_cells {
+        foreach junction [shared_junctions [kb::plan $cell]] {
+            lassign $junction - - - pitch la lb
+            if {$pitch < $la / 2.0 + $lb / 2.0 + 0.38 - 1e-6} {lappend close $junction}
+        }
+    }
+    set close
+} -result {}
+
+test real-cells-put-a-site-track-over-every-signal-pin {
+    a Metal1 track at a whole multiple of 0.48 um crosses the labelled Metal1 of every signal pin of the real cells
+} -body {
+    set off {}
+    foreach cell $real_cells {
+        set plan [kb::plan $cell]
+        foreach port [dict get $plan ports] {
+            if {$port in {VDD VSS}} {continue}
+            set crossed 0
+            foreach r [metal_of $plan $port] {
+                lassign $r x1 - x2
+                if {floor($x2 / 0.48) * 0.48 >= $x1 - 1e-6} {set crossed 1}
+            }
+            if {!$crossed} {lappend off $cell/$port}
+        }
+    }
+    set off
+} -result {}
+
+cleanupTests

@@ -176,7 +176,7 @@ Cell descriptions
 
 A description in layout/cells/ lists device columns from left to right and wires by track. A column gives its gate net (or a pgate and an ngate), its PMOS and NMOS as left net, right net, width and length, and an optional extra space before it. Neighbouring devices whose facing nets agree share one contacted diffusion. The generator always contacts source and drain, so gates that share a diffusion are at least 0.51 um apart for 0.13 um gates (finding R9), and a description that places them closer is refused with the rule it breaks. A diffusion shared by devices of two heights keeps the taller diffusion 0.07 um from the shorter device's gate (Gat.d), and a broken diffusion keeps 0.21 um (Act.b).
 
-A wire names a net, a track and its terminals: ``gK`` is a poly contact on column K's gate (``gK+D`` shifts it by D um, ``gK:L`` bridges the gates of columns K to L in poly), and ``KL.n`` or ``KR.p`` is the left or right source or drain contact of column K in the NMOS or PMOS row, reached by a vertical Metal1 strap. Power contacts go to their rail without a wire. A lone gate contact is a pin and grows to the 0.09 um2 Metal1 area in the direction given (``-up``, ``-down``, ``-left`` or ``-right``). The planner refuses a net left in pieces, a gate net that nothing drives, a port without a pin and Metal1 of two nets that touch. Spacing between Metal1 shapes of different nets is left to the kit's DRC in sign-off.
+A wire names a net, a track and its terminals: ``gK`` is a poly contact on column K's gate (``gK+D`` shifts it by D um, ``gK:L`` bridges the gates of columns K to L in poly), and ``KL.n`` or ``KR.p`` is the left or right source or drain contact of column K in the NMOS or PMOS row, reached by a vertical Metal1 strap. Power contacts go to their rail without a wire. A lone gate contact is a pin and grows to the 0.09 um2 Metal1 area in the direction given (``-up``, ``-down``, ``-left`` or ``-right``). The planner refuses a net left in pieces, a gate net that nothing drives, a port without a pin and Metal1 of two nets that touch. Spacing between Metal1 or poly shapes of different nets, and a poly contact that reaches past the outline, are left to the kit's DRC in sign-off.
 
 Known traps of the kit's generator and the remedy in layout/lib/draw.tcl:
 

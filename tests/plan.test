@@ -162,6 +162,52 @@ test narrow-devices-on-a-shared-junction-keep-contacts-0.03-further-out {
     expr {[lindex $x 1] - [lindex $x 0]}
 } -match approx -result 0.57
 
+test two-heights-on-a-shared-junction-keep-gat.d-clear {
+    a 0.74 um diffusion shared with a 0.42 um device is held 0.07 um from the short gate, 0.54 um in all
+} -body {
+    kb::cell shared_heights [dict replace $kb::desc(shared_pitch) columns {
+        {gate A p {VDD Y 0.5} n {VSS m 0.74}}
+        {gate B p {Y VDD 0.5} n {m Y 0.42}}
+    }]
+    set x [gate_x [kb::plan shared_heights]]
+    expr {[lindex $x 1] - [lindex $x 0]}
+} -match approx -result 0.54
+
+test two-heights-0.005-short-of-gat.d-are-refused {
+    the same pair placed 0.535 um apart is refused with the rule it breaks
+} -body {
+    kb::cell heights_close [dict replace $kb::desc(shared_pitch) columns {
+        {gate A x 0.6 p {VDD Y 0.5} n {VSS m 0.74}}
+        {gate B x 1.135 p {Y VDD 0.5} n {m Y 0.42}}
+    }]
+    refusal heights_close
+} -match glob -result {heights_close: columns 0 and 1 are 0.535 um apart; they share a diffusion of two heights in the n row, which needs 0.540 um (Gat.d)}
+
+test length-below-0.13-is-refused {
+    a gate length of 0.125 um is under the kit's least
+} -body {
+    kb::cell short_gate [dict replace $kb::desc(inv) columns {
+        {gate A p {VDD Y 0.5 0.125} n {VSS Y 0.5 0.125}}
+    }]
+    refusal short_gate
+} -match glob -result {short_gate: column 0: p l 0.125 um is below the kit's least 0.130 um}
+
+test nmos-reaching-the-floor-plans-and-0.005-more-is-refused {
+    with its top at 1.22 um an NMOS of 0.74 um ends on the 0.48 um floor, and 0.745 um crosses it
+} -body {
+    kb::cell floor_exact [dict replace $kb::desc(inv) columns {{gate A p {VDD Y 0.5} n {VSS Y 0.74}}}]
+    kb::cell floor_past [dict replace $kb::desc(inv) columns {{gate A p {VDD Y 0.5} n {VSS Y 0.745}}}]
+    list [dict get [kb::plan floor_exact] width] [refusal floor_past]
+} -match glob -result {* {floor_past: column 0: NMOS w 0.745 um reaches below y = 0.480 um}}
+
+test pmos-reaching-the-ceiling-plans-and-0.005-more-is-refused {
+    with its bottom at 2.08 um a PMOS of 1.22 um ends on the 3.30 um ceiling, and 1.225 um crosses it
+} -body {
+    kb::cell ceiling_exact [dict replace $kb::desc(inv) columns {{gate A p {VDD Y 1.22} n {VSS Y 0.5}}}]
+    kb::cell ceiling_past [dict replace $kb::desc(inv) columns {{gate A p {VDD Y 1.225} n {VSS Y 0.5}}}]
+    list [dict get [kb::plan ceiling_exact] width] [refusal ceiling_past]
+} -match glob -result {* {ceiling_past: column 0: PMOS w 1.225 um reaches above y = 3.300 um}}
+
 # Act.b, diffusion break
 test diffusion-break-0.005-short-of-act.b-is-refused {
     two separate diffusions whose gates are 1.015 um apart leave less than 0.21 um of Act.b space

@@ -309,18 +309,15 @@ proc kb::plan {name} {
     }
     set cols $placed
 
-    # poly contacts that stick out of a column widen its extent
+    # diffusion reach of the end columns sets the outline
     set wires [dict get $body wires]
     set left_ext 0.0
     set right_ext 0.0
-    foreach col [list [lindex $cols 0] [lindex $cols end]] {
-        foreach row {p n} {
-            if {[dict exists $col $row]} {
-                set half [diff_half [dict get $col $row]]
-                if {$half > $left_ext} {set left_ext $half}
-                if {$half > $right_ext} {set right_ext $half}
-            }
-        }
+    foreach row {p n} {
+        set col [lindex $cols 0]
+        if {[dict exists $col $row]} {set left_ext [expr {max($left_ext, [diff_half [dict get $col $row]])}]}
+        set col [lindex $cols end]
+        if {[dict exists $col $row]} {set right_ext [expr {max($right_ext, [diff_half [dict get $col $row]])}]}
     }
     set first [dict get [lindex $cols 0] x]
     set last [dict get [lindex $cols end] x]

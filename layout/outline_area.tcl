@@ -1,9 +1,8 @@
 # tclsh layout/outline_area.tcl LEF LIMITS ROW ...
 #
-# Stands in for the sign-off command's CELL.area_um2 rows on row cells, which it
-# takes from the drawing's bounding box (NWell overhang and rails included)
-# where the placement outline is meant. Each named row is held to the SIZE of
-# its cell's MACRO in the LEF.
+# The sign-off command takes a row cell's CELL.area_um2 rows from the drawing's
+# bounding box, NWell overhang and rails included, so the named rows are held
+# here to the SIZE of the cell's MACRO instead.
 
 proc fail {message} {
     puts stderr "outline_area: $message"

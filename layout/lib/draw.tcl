@@ -1,5 +1,3 @@
-# Magic side of the row cell procedures: needs plan.tcl and the kit's magicrc
-
 proc kb::um {value} {
     return [format %.3fum $value]
 }

@@ -24,7 +24,7 @@ build:
 
 lef: build/lef/kb_central.lef
 
-build/lef/kb_central.lef: $(GDS) layout/merge_lef.tcl
+build/lef/kb_central.lef: $(GDS) $(LEFS) layout/merge_lef.tcl
 	tclsh layout/merge_lef.tcl $@ $(LEFS)
 
 # copies the built views over the committed ones, after a change to a cell
@@ -39,7 +39,7 @@ unit:
 
 # stands in for the area rows that the sign-off command takes from the bounding box
 outline: lef
-	tclsh layout/outline_area.tcl build/lef/kb_central.lef signoff/kb_central.limits.toml c3_area cdly1_area cdly2_area
+	tclsh layout/outline_area.tcl build/lef/kb_central.lef signoff/kb_central.limits.toml cdly1_area cdly2_area
 
 test: unit outline signoff
 

@@ -17,24 +17,7 @@ proc read_file {path} {
     return $text
 }
 
-# SIZE of every MACRO in a LEF, in um
-proc lef_sizes {text} {
-    set sizes [dict create]
-    set macro ""
-    foreach line [split $text \n] {
-        set line [string trim $line]
-        if {[regexp {^MACRO\s+(\S+)$} $line -> name]} {
-            set macro $name
-        } elseif {[regexp {^SIZE\s+(\S+)\s+BY\s+(\S+)\s*;$} $line -> w h]} {
-            if {$macro eq ""} {fail "SIZE outside a MACRO: $line"}
-            if {![string is double -strict $w] || ![string is double -strict $h]} {fail "unreadable SIZE: $line"}
-            dict set sizes $macro [list $w $h]
-        } elseif {[regexp {^END\s+(\S+)$} $line -> name] && $name eq $macro} {
-            set macro ""
-        }
-    }
-    return $sizes
-}
+source [file join [file dirname [file normalize [info script]]] lib lef.tcl]
 
 # the [[spec]] rows of a limits file, each a dict of its keys
 proc spec_rows {text} {
@@ -68,7 +51,7 @@ set wanted [lrange $argv 2 end]
 if {$lef eq "" || $limits eq "" || [llength $wanted] == 0} {
     fail "usage: outline_area.tcl LEF LIMITS ROW ..."
 }
-set sizes [lef_sizes [read_file $lef]]
+if {[catch {lef_sizes [read_file $lef]} sizes]} {fail "$lef: $sizes"}
 set rows [dict create]
 foreach row [spec_rows [read_file $limits]] {
     if {[dict exists $row name]} {dict set rows [dict get $row name] $row}

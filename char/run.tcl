@@ -1,0 +1,94 @@
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+foreach part {corners cells deck results liberty ngspice} {
+    source [file join $here $part.tcl]
+}
+source [file join $root layout lib lef.tcl]
+
+proc fail {message} {
+    puts stderr "char: $message"
+    exit 1
+}
+
+proc netlist {cell} {
+    set path [file join $::root build extracted $cell.spice]
+    if {![file readable $path]} {fail "no extracted netlist $path (run signoff extract)"}
+    return $path
+}
+
+lassign $argv command target
+if {$command eq "result"} {
+    set parts [file split $target]
+    if {[llength $parts] != 3} {fail "a result is CORNER/CELL/ARC, not $target"}
+    lassign $parts corner cell arc
+    set command [expr {$arc eq "leakage" ? "leakage" : "arc"}]
+    set argv [list $command $corner $cell $arc]
+}
+
+switch -- $command {
+    arc {
+        lassign $argv - corner cell arc
+        set folder [file join $root build char $corner $cell $arc]
+        if {[catch {
+            set spec [dict get [char::cell $cell] arcs $arc]
+            set text [char::arc_deck $cell $arc $corner [netlist $cell]]
+        } message]} {fail $message}
+        if {[catch {char::simulate $folder $text} run]} {fail $run}
+        lassign $run output cpu wall
+        set deck [file join $folder deck.sp]
+        set keys {}
+        for {set i 0} {$i < 7} {incr i} {for {set j 0} {$j < 7} {incr j} {lappend keys "$i $j"}}
+        set fields {}
+        foreach window [dict get [char::arc_events $spec 0.0186 0.001] windows] {
+            set tag [string index [lindex $window 2] 0]_[lindex $window 4]
+            foreach quantity {d s q c l v} {lappend fields ${quantity}_$tag}
+        }
+        if {[catch {
+            set points [char::parse_output $deck $output point $keys $fields]
+            set figures [char::reduce_arc $deck $spec [char::corner $corner] $points]
+        } message]} {fail $message}
+        set transients [llength $keys]
+    }
+    leakage {
+        lassign $argv - corner cell
+        set folder [file join $root build char $corner $cell leakage]
+        if {[catch {
+            set description [char::cell $cell]
+            set text [char::leakage_deck $cell $corner [netlist $cell]]
+        } message]} {fail $message}
+        if {[catch {char::simulate $folder $text} run]} {fail $run}
+        lassign $run output cpu wall
+        set deck [file join $folder deck.sp]
+        set keys {}
+        for {set k 0} {$k < [llength [dict get $description leakage]]} {incr k} {lappend keys $k}
+        set fields supply
+        foreach input [dict get $description inputs] {lappend fields in_[char::net $input]}
+        dict for {pin spec} [dict get $description pins] {lappend fields [string tolower $pin]}
+        if {[catch {
+            set points [char::parse_output $deck $output leakage $keys $fields]
+            set figures [dict create states [char::reduce_leakage $deck $description [char::corner $corner] $points]]
+        } message]} {fail $message}
+        set transients 0
+    }
+    liberty {
+        lassign $argv - corner lef out
+        if {[catch {
+            set sizes [lef_sizes [char::read_text $lef]]
+            set library [file rootname [file tail $out]]
+            set text [char::liberty $library $corner $sizes [file join $root build char $corner]]
+        } message]} {fail $message}
+        char::write_text $out $text
+        puts "wrote $out"
+        exit 0
+    }
+    default {
+        fail "usage: run.tcl result CORNER/CELL/ARC | arc CORNER CELL ARC | leakage CORNER CELL | liberty CORNER LEF OUT"
+    }
+}
+
+dict set figures transients $transients
+dict set figures cpu_s $cpu
+dict set figures wall_s $wall
+char::write_text [file join $folder result.tcl] "$figures\n"
+puts [format "%-16s %-22s %-8s %3d transients %7.1f s CPU %7.1f s wall" \
+    $corner $cell [file tail $folder] $transients $cpu $wall]

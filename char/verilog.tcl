@@ -1,0 +1,603 @@
+package require Tcl 8.6
+
+namespace eval char::verilog {
+    variable tokens {}
+    variable next 0
+    variable last_line 1
+}
+
+# Liberty reader
+
+# tokens of Liberty text, each {type text line}; type is word, string or the punctuation itself
+proc char::verilog::liberty_tokens {text} {
+    set tokens {}
+    set line 1
+    set position 0
+    set length [string length $text]
+    while {$position < $length} {
+        set char [string index $text $position]
+        if {[regexp -start $position {\A(?:\s|\\[ \t\r]*\n)+} $text match]} {
+            # whitespace and continuations
+        } elseif {[string range $text $position [expr {$position + 1}]] eq "/*"} {
+            set end [string first "*/" $text [expr {$position + 2}]]
+            if {$end < 0} {error "line $line: comment not closed"}
+            set match [string range $text $position [expr {$end + 1}]]
+        } elseif {$char eq "\""} {
+            if {![regexp -start $position {\A"((?:[^"\\]|\\.)*)"} $text match content]} {
+                error "line $line: string not closed"
+            }
+            regsub -all {\\[ \t\r]*\n} $content {} content
+            lappend tokens [list string [string map {\\\" \"} $content] $line]
+        } elseif {$char in {( ) \{ \} : ; ,}} {
+            set match $char
+            lappend tokens [list $char $char $line]
+        } elseif {[regexp -start $position {\A(?:[^\s(){}:;,"\\/]|/(?!\*))+} $text match]} {
+            lappend tokens [list word $match $line]
+        } else {
+            error "line $line: unexpected character $char"
+        }
+        incr line [regexp -all \n $match]
+        incr position [string length $match]
+    }
+    variable last_line $line
+    return $tokens
+}
+
+proc char::verilog::peek {} {
+    variable tokens
+    variable next
+    variable last_line
+    if {$next >= [llength $tokens]} {return [list end "the end of the file" $last_line]}
+    return [lindex $tokens $next]
+}
+
+proc char::verilog::take {} {
+    variable next
+    set token [peek]
+    incr next
+    return $token
+}
+
+# the arguments of NAME up to its closing parenthesis, the opening one taken
+proc char::verilog::arguments {name} {
+    set values {}
+    lassign [take] type text line
+    if {$type eq ")"} {return $values}
+    while 1 {
+        if {$type ni {word string}} {error "line $line: expected a value in the arguments of $name, found $text"}
+        lappend values $text
+        lassign [take] type text line
+        if {$type eq ")"} {return $values}
+        if {$type ne ","} {error "line $line: expected , or ) in the arguments of $name, found $text"}
+        lassign [take] type text line
+    }
+}
+
+proc char::verilog::expect_semicolon {name line} {
+    lassign [peek] type
+    if {$type ne ";"} {error "line $line: missing ; after $name"}
+    take
+}
+
+# one attribute or group as a dict: kind (simple, complex or group), name, line,
+# value for a simple attribute, args for the others, body for a group
+proc char::verilog::statement {} {
+    lassign [take] type name line
+    if {$type eq "\}"} {error "line $line: \} closes no open group"}
+    if {$type ne "word"} {error "line $line: expected an attribute or group name, found $name"}
+    lassign [take] type text at
+    if {$type eq ":"} {
+        lassign [take] type value at
+        if {$type ni {word string}} {error "line $line: $name has no value"}
+        expect_semicolon $name $line
+        return [dict create kind simple name $name line $line value $value]
+    }
+    if {$type ne "("} {error "line $line: $name is followed by $text, not by : or ("}
+    set values [arguments $name]
+    lassign [peek] type
+    if {$type ne "\{"} {
+        expect_semicolon $name $line
+        return [dict create kind complex name $name line $line args $values]
+    }
+    take
+    set body {}
+    while 1 {
+        lassign [peek] type text at
+        if {$type eq "end"} {
+            error "line $line: group $name ([join $values {, }]) is not closed by the end of the file (line $at)"
+        }
+        if {$type eq "\}"} {
+            take
+            break
+        }
+        lappend body [statement]
+    }
+    return [dict create kind group name $name line $line args $values body $body]
+}
+
+# the top-level statements of Liberty text
+proc char::verilog::liberty_parse {text} {
+    variable tokens [liberty_tokens $text]
+    variable next 0
+    set nodes {}
+    while {$next < [llength $tokens]} {
+        lappend nodes [statement]
+    }
+    return $nodes
+}
+
+# the statements of KIND and NAME in a group's body
+proc char::verilog::children {node kind name} {
+    set found {}
+    foreach child [dict get $node body] {
+        if {[dict get $child kind] eq $kind && [dict get $child name] eq $name} {
+            lappend found $child
+        }
+    }
+    return $found
+}
+
+# the value of a simple attribute, the last if repeated
+proc char::verilog::attribute {node name {default ""}} {
+    set value $default
+    foreach child [children $node simple $name] {
+        set value [dict get $child value]
+    }
+    return $value
+}
+
+proc char::verilog::numbers {texts where} {
+    set values {}
+    foreach text $texts {
+        foreach item [split $text ,] {
+            set item [string trim $item]
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $item]} {
+                error "$where: \"$item\" is not a number"
+            }
+            lappend values $item
+        }
+    }
+    return $values
+}
+
+# function translation
+
+proc char::verilog::function_tokens {text} {
+    set tokens {}
+    set position 0
+    while {$position < [string length $text]} {
+        if {[regexp -start $position {\A\s+} $text match]} {
+            # a space between operands is an and, which function_and finds without it
+        } elseif {[regexp -start $position {\A[A-Za-z_][A-Za-z0-9_]*} $text match]} {
+            lappend tokens [list name $match]
+        } elseif {[regexp -start $position {\A[0-9]+} $text match]} {
+            if {$match ni {0 1}} {error "unknown constant $match"}
+            lappend tokens [list constant $match]
+        } elseif {[string index $text $position] in {! ' & * | + ^ ( )}} {
+            set match [string index $text $position]
+            lappend tokens [list $match $match]
+        } else {
+            error "unknown operator [string index $text $position]"
+        }
+        incr position [string length $match]
+    }
+    return $tokens
+}
+
+# Liberty's precedence, highest first: ! and ', ^, & (or * or a space), | (or +)
+proc char::verilog::function_tree {text} {
+    variable function_tokens [function_tokens $text]
+    variable function_next 0
+    set tree [function_or]
+    if {[lindex [function_peek] 0] ne "end"} {error "unbalanced )"}
+    return $tree
+}
+
+proc char::verilog::function_peek {} {
+    variable function_tokens
+    variable function_next
+    if {$function_next >= [llength $function_tokens]} {return {end end}}
+    return [lindex $function_tokens $function_next]
+}
+
+proc char::verilog::function_or {} {
+    variable function_next
+    set tree [function_and]
+    while {[lindex [function_peek] 0] in {| +}} {
+        incr function_next
+        set tree [list or $tree [function_and]]
+    }
+    return $tree
+}
+
+proc char::verilog::function_and {} {
+    variable function_next
+    set tree [function_xor]
+    while 1 {
+        set type [lindex [function_peek] 0]
+        if {$type in {& *}} {
+            incr function_next
+        } elseif {$type ni {name constant ( !}} {
+            break
+        }
+        set tree [list and $tree [function_xor]]
+    }
+    return $tree
+}
+
+proc char::verilog::function_xor {} {
+    variable function_next
+    set tree [function_unary]
+    while {[lindex [function_peek] 0] eq "^"} {
+        incr function_next
+        set tree [list xor $tree [function_unary]]
+    }
+    return $tree
+}
+
+proc char::verilog::function_unary {} {
+    variable function_next
+    lassign [function_peek] type text
+    incr function_next
+    switch -- $type {
+        ! {set tree [list not [function_unary]]}
+        name {set tree [list name $text]}
+        constant {set tree [list constant $text]}
+        ( {
+            set tree [function_or]
+            if {[lindex [function_peek] 0] ne ")"} {error "unbalanced ("}
+            incr function_next
+        }
+        end {error "an operand is missing at the end"}
+        default {error "an operand is missing before $type"}
+    }
+    while {[lindex [function_peek] 0] eq "'"} {
+        incr function_next
+        set tree [list not $tree]
+    }
+    return $tree
+}
+
+proc char::verilog::tree_names {tree} {
+    switch -- [lindex $tree 0] {
+        name {return [list [lindex $tree 1]]}
+        constant {return {}}
+        not {return [tree_names [lindex $tree 1]]}
+        default {return [concat [tree_names [lindex $tree 1]] [tree_names [lindex $tree 2]]]}
+    }
+}
+
+# Verilog ranks & above ^, the reverse of Liberty, so a nested operator of another kind is bracketed
+proc char::verilog::tree_text {tree {outer ""}} {
+    lassign $tree kind first second
+    switch -- $kind {
+        name {return $first}
+        constant {return 1'b$first}
+        not {
+            set inner [tree_text $first not]
+            return "~$inner"
+        }
+    }
+    set symbol [dict get {and & or | xor ^} $kind]
+    set text "[tree_text $first $kind] $symbol [tree_text $second $kind]"
+    if {$outer ne "" && $outer ne $kind} {set text "($text)"}
+    return $text
+}
+
+# the statement driving OUTPUT from a function tree
+proc char::verilog::drive {output tree} {
+    lassign $tree kind first
+    if {$kind eq "name"} {return "buf ($output, $first);"}
+    if {$kind eq "not" && [lindex $first 0] eq "name"} {return "not ($output, [lindex $first 1]);"}
+    return "assign $output = [tree_text $tree];"
+}
+
+# tables and units
+
+proc char::verilog::identifier {name what} {
+    if {![regexp {^[A-Za-z_][A-Za-z0-9_$]*$} $name]} {error "$what $name is not a Verilog identifier"}
+    return $name
+}
+
+# a unit such as 1ns or 100ps in ns
+proc char::verilog::time_factor {text} {
+    set scales {ps 0.001 ns 1 us 1000}
+    if {![regexp {^(1|10|100)(ps|ns|us)$} [string trim $text] -> count unit]} {
+        error "time_unit \"$text\" is not 1, 10 or 100 ps, ns or us"
+    }
+    return [expr {$count * [dict get $scales $unit]}]
+}
+
+# capacitive_load_unit (1,pf) in pF
+proc char::verilog::load_factor {library} {
+    set units [children $library complex capacitive_load_unit]
+    if {[llength $units] == 0} {error "the library has no capacitive_load_unit"}
+    lassign [dict get [lindex $units end] args] count unit
+    set scales {ff 0.001 pf 1}
+    set unit [string tolower $unit]
+    if {![string is double -strict $count] || ![dict exists $scales $unit]} {
+        error "capacitive_load_unit ([join [dict get [lindex $units end] args] ,]) is not in ff or pf"
+    }
+    return [expr {$count * [dict get $scales $unit]}]
+}
+
+# the entry at the second index_1 and second index_2 value, with those two values
+proc char::verilog::table_entry {table templates where} {
+    set where "$where, [dict get $table name] (line [dict get $table line])"
+    set name [lindex [dict get $table args] 0]
+    if {![dict exists $templates $name]} {error "$where: the library has no table template $name"}
+    set template [dict get $templates $name]
+    set variables [list [attribute $template variable_1] [attribute $template variable_2]]
+    if {$variables ne {input_net_transition total_output_net_capacitance}} {
+        error "$where: template $name has variables [join $variables {, }], not input_net_transition, total_output_net_capacitance"
+    }
+    foreach index {index_1 index_2} {
+        set found [children $table complex $index]
+        if {[llength $found] == 0} {set found [children $template complex $index]}
+        if {[llength $found] == 0} {error "$where: no $index in the table or its template"}
+        set values [numbers [dict get [lindex $found end] args] "$where, $index"]
+        if {[llength $values] < 2} {error "$where: $index holds [llength $values] value, at least 2 needed"}
+        dict set indices $index $values
+    }
+    set index_1 [dict get $indices index_1]
+    set index_2 [dict get $indices index_2]
+    set found [children $table complex values]
+    if {[llength $found] == 0} {error "$where: no values"}
+    set values [numbers [dict get [lindex $found end] args] "$where, values"]
+    set expected [expr {[llength $index_1] * [llength $index_2]}]
+    if {[llength $values] != $expected} {
+        error "$where: [llength $values] values, [llength $index_1] x [llength $index_2] = $expected expected"
+    }
+    return [list [lindex $values [expr {[llength $index_2] + 1}]] [lindex $index_1 1] [lindex $index_2 1]]
+}
+
+# statetable
+
+# the always block and initial values of a statetable group
+proc char::verilog::statetable_lines {table inputs} {
+    set where "statetable (line [dict get $table line])"
+    if {[llength [dict get $table args]] != 2} {error "$where: expected two arguments, input pins and internal nodes"}
+    lassign [dict get $table args] columns nodes
+    foreach pin $columns {
+        if {$pin ni $inputs} {error "$where: $pin is not an input pin"}
+    }
+    if {[llength $nodes] == 0} {error "$where: no internal node"}
+    foreach node $nodes {
+        identifier $node "$where: internal node"
+        if {$node in $inputs} {error "$where: internal node $node is also a pin"}
+    }
+    set text [attribute $table table]
+    if {[string trim $text] eq ""} {error "$where: no table"}
+
+    set lines {}
+    set number 0
+    foreach row [split $text ,] {
+        incr number
+        set fields [split $row :]
+        if {[llength $fields] != 3} {error "$where: row $number \"[string trim $row]\" does not have three fields"}
+        lassign [lmap field $fields {regexp -all -inline {\S+} $field}] levels current following
+        set counts [list [llength $columns] [llength $nodes] [llength $nodes]]
+        set terms {}
+        foreach field [list $levels $current $following] count $counts what {inputs {current states} {next states}} {
+            if {[llength $field] != $count} {
+                error "$where: row $number \"[string trim $row]\" has [llength $field] $what, $count expected"
+            }
+        }
+        foreach signal [concat $columns $nodes] level [concat $levels $current] {
+            switch -- $level {
+                H {lappend terms "$signal === 1'b1"}
+                L {lappend terms "$signal === 1'b0"}
+                - {}
+                default {error "$where: row $number: input or current state $level is not H, L or -"}
+            }
+        }
+        set assignments {}
+        foreach node $nodes level $following {
+            switch -- $level {
+                H {lappend assignments "$node = 1'b1;"}
+                L {lappend assignments "$node = 1'b0;"}
+                N {lappend assignments "$node = $node;"}
+                X {lappend assignments "$node = 1'bx;"}
+                default {error "$where: row $number: next state $level is not H, L, N or X"}
+            }
+        }
+        set condition [expr {[llength $terms] ? [join $terms " && "] : "1'b1"}]
+        set action [expr {[llength $assignments] == 1 ? [lindex $assignments 0] : "begin [join $assignments { }] end"}]
+        set keyword [expr {$number == 1 ? "if" : "else if"}]
+        lappend lines "    $keyword ($condition) $action"
+    }
+
+    set body [list "  reg [join $nodes {, }];" "" \
+        "  // no reset, so each node starts at 0 as the sign-off logic check assumes"]
+    foreach node $nodes {lappend body "  initial $node = 1'b0;"}
+    lappend body "" "  always @([join $columns { or }]) begin" {*}$lines "  end"
+    return [list $nodes $body]
+}
+
+# modules
+
+proc char::verilog::cell_module {cell templates time load} {
+    set name [identifier [lindex [dict get $cell args] 0] cell]
+    set where "cell $name"
+    foreach group {ff latch ff_bank latch_bank bus bundle test_cell} {
+        if {[llength [children $cell group $group]] > 0} {error "$where: $group groups are not handled"}
+    }
+
+    # pins by direction
+    set inputs {}
+    set outputs {}
+    set output_groups {}
+    foreach group [children $cell group pin] {
+        set direction [attribute $group direction]
+        foreach pin [dict get $group args] {
+            identifier $pin "$where: pin"
+            if {$pin in $inputs || $pin in $outputs} {error "$where: pin $pin appears twice"}
+            switch -- $direction {
+                input {
+                    if {[llength [children $group group timing]] > 0} {
+                        error "$where: pin $pin: timing groups on an input pin are not handled"
+                    }
+                    lappend inputs $pin
+                }
+                output {
+                    lappend outputs $pin
+                    lappend output_groups $group
+                }
+                default {error "$where: pin $pin has direction \"$direction\", not input or output"}
+            }
+        }
+    }
+
+    set nodes {}
+    set state {}
+    set tables [children $cell group statetable]
+    if {[llength $tables] > 1} {error "$where: more than one statetable"}
+    if {[llength $tables] == 1} {
+        if {[catch {statetable_lines [lindex $tables 0] $inputs} result]} {error "$where: $result"}
+        lassign $result nodes state
+    }
+
+    # output drivers
+    set drivers {}
+    foreach pin $outputs group $output_groups {
+        set function [attribute $group function]
+        set node [attribute $group internal_node]
+        if {$node ne "" && $node ni $nodes} {error "$where: pin $pin: internal_node $node is not a statetable node"}
+        if {$function eq ""} {set function $node}
+        if {$function eq ""} {error "$where: output $pin has no function"}
+        if {[catch {function_tree $function} tree]} {
+            error "$where: pin $pin: cannot translate function \"$function\": $tree"
+        }
+        foreach signal [tree_names $tree] {
+            if {$signal ni $inputs && $signal ni $nodes} {
+                error "$where: pin $pin: function \"$function\" names $signal, which is neither an input pin nor a statetable node"
+            }
+        }
+        lappend drivers "  [drive $pin $tree]"
+    }
+
+    # greatest delay of each path
+    set timed {}
+    set rise {}
+    set fall {}
+    set points {}
+    foreach pin $outputs group $output_groups {
+        foreach timing [children $group group timing] {
+            set type [attribute $timing timing_type combinational]
+            if {$type ni {combinational combinational_rise combinational_fall}} {
+                error "$where: pin $pin: timing_type $type (line [dict get $timing line]) is not handled"
+            }
+            set related [attribute $timing related_pin]
+            if {[llength $related] == 0} {error "$where: pin $pin: a timing group (line [dict get $timing line]) has no related_pin"}
+            foreach from $related {
+                if {$from ni $inputs} {error "$where: pin $pin: related_pin $from is not an input pin"}
+                set key [list $from $pin]
+                dict set timed $key 1
+                foreach edge {rise fall} {
+                    foreach table [children $timing group cell_$edge] {
+                        lassign [table_entry $table $templates "$where, path $from to $pin"] value slew capacitance
+                        lappend points [list $slew $capacitance]
+                        if {![dict exists [set $edge] $key] || $value > [dict get [set $edge] $key]} {
+                            dict set $edge $key $value
+                        }
+                    }
+                }
+            }
+        }
+    }
+    set paths {}
+    foreach pin $outputs {
+        foreach from $inputs {
+            set key [list $from $pin]
+            if {![dict exists $timed $key]} {continue}
+            set has_rise [dict exists $rise $key]
+            set has_fall [dict exists $fall $key]
+            if {!$has_rise && !$has_fall} {error "$where: the path $from to $pin has timing groups but no cell_rise or cell_fall"}
+            if {!$has_fall} {error "$where: the path $from to $pin has a cell_rise table but no cell_fall"}
+            if {!$has_rise} {error "$where: the path $from to $pin has a cell_fall table but no cell_rise"}
+            set delays {}
+            foreach value [list [dict get $rise $key] [dict get $fall $key]] {
+                lappend delays [format %.6g [expr {$value * $time}]]
+            }
+            lappend paths "    ($from => $pin) = ([join $delays {, }]);"
+        }
+    }
+    set points [lsort -unique $points]
+    if {[llength $points] > 1} {
+        error "$where: the tables differ in their second index_1 or index_2 value: [join $points {; }]"
+    }
+
+    # module text
+    set ports [concat $outputs $inputs]
+    set lines [list [expr {[llength $ports] ? "module $name ([join $ports {, }]);" : "module $name;"}]]
+    if {[llength $outputs]} {lappend lines "  output [join $outputs {, }];"}
+    if {[llength $inputs]} {lappend lines "  input [join $inputs {, }];"}
+    if {[llength $state]} {lappend lines {*}$state}
+    lappend lines "" {*}$drivers
+    if {[llength $paths]} {
+        lassign [lindex $points 0] slew capacitance
+        set slew [format %.6g [expr {$slew * $time}]]
+        set capacitance [format %.6g [expr {$capacitance * $load}]]
+        lappend lines "" \
+            "  // delays: the greatest cell_rise and cell_fall entry at input slew $slew ns and load $capacitance pF" \
+            "  specify" {*}$paths "  endspecify"
+    }
+    lappend lines "endmodule"
+    return [join $lines \n]
+}
+
+# the Verilog text of a parsed Liberty file
+proc char::verilog::verilog_text {nodes source} {
+    set libraries {}
+    foreach node $nodes {
+        if {[dict get $node kind] eq "group" && [dict get $node name] eq "library"} {lappend libraries $node}
+    }
+    if {[llength $libraries] != 1} {error "$source holds [llength $libraries] library groups, 1 expected"}
+    set library [lindex $libraries 0]
+
+    set time [time_factor [attribute $library time_unit 1ns]]
+    set load [load_factor $library]
+    set templates {}
+    foreach template [children $library group lu_table_template] {
+        dict set templates [lindex [dict get $template args] 0] $template
+    }
+
+    set parts [list "// Generated by char/verilog.tcl (make verilog) from $source; do not edit.\n`timescale 1ns/1ps"]
+    set cells [children $library group cell]
+    if {[llength $cells] == 0} {error "$source holds no cell"}
+    foreach cell $cells {
+        lappend parts [cell_module $cell $templates $time $load]
+    }
+    return "[join $parts \n\n]\n"
+}
+
+proc char::verilog::main {arguments} {
+    if {[llength $arguments] != 2} {error "usage: tclsh char/verilog.tcl OUT.v IN.lib"}
+    lassign $arguments out in
+    if {![file isfile $in] || ![file readable $in]} {error "cannot read $in"}
+    set f [open $in]
+    set text [read $f]
+    close $f
+    if {[catch {liberty_parse $text} nodes]} {error "$in, $nodes"}
+    if {[catch {verilog_text $nodes [file tail $in]} text]} {error "$in: $text"}
+
+    # Write a temporary file beside OUT and rename it, so that a failure leaves no partial OUT.
+    set temporary "$out.[pid].tmp"
+    if {[catch {
+        set f [open $temporary w]
+        puts -nonewline $f $text
+        close $f
+        file rename -force $temporary $out
+    } message]} {
+        catch {close $f}
+        file delete $temporary
+        error "cannot write $out: $message"
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {char::verilog::main $argv} message]} {
+        puts stderr "verilog: $message"
+        exit 1
+    }
+}

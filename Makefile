@@ -8,7 +8,19 @@ LAYOUT_LIB := layout/lib/plan.tcl layout/lib/draw.tcl layout/build.tcl
 GDS := $(CENTRAL:%=build/gds/%.gds)
 LEFS := $(CENTRAL:%=build/lef/%.lef)
 
-.PHONY: all layout lef views signoff unit outline test clean sizing
+# characterisation: one deck a cell, arc and corner, one job a core
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+JOBS ?= $(shell nproc)
+CHAR_SIM := char/run.tcl char/corners.tcl char/cells.tcl char/deck.tcl char/results.tcl char/ngspice.tcl
+ARCS_kb_c3_1 := A B C
+ARCS_kb_cdly_1 := A
+ARCS_kb_cdly_2 := A
+results = $(foreach cell,$(CENTRAL),$(foreach arc,$(ARCS_$(cell)) leakage,build/char/$(1)/$(cell)/$(arc)/result.tcl))
+EXTRACTED := $(CENTRAL:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/kb_central_%.lib)
+VERILOG := build/verilog/kb_central.v
+
+.PHONY: all layout lef views signoff unit outline test clean sizing extract liberty verilog crosscheck compare cost
 
 all: signoff
 
@@ -27,11 +39,52 @@ lef: build/lef/kb_central.lef
 build/lef/kb_central.lef: $(GDS) $(LEFS) layout/merge_lef.tcl
 	tclsh layout/merge_lef.tcl $@ $(LEFS)
 
-# copies the built views over the committed ones, after a change to a cell
-views: lef
-	cp build/lef/kb_central.lef lef/kb_central.lef
+extract: $(EXTRACTED)
 
-signoff: layout lef
+$(EXTRACTED) &: $(GDS) $(CENTRAL:%=spice/%.spice)
+	signoff extract signoff/kb_central.toml $(CENTRAL)
+
+# kit cells, for comparison and for the cost of a flop transient
+build/extracted/sg13g2_%.spice:
+	signoff extract signoff/kb_central.toml sg13g2_$*
+
+.SECONDEXPANSION:
+build/char/%/result.tcl: build/extracted/$$(word 2,$$(subst /, ,$$*)).spice $(CHAR_SIM)
+	tclsh char/run.tcl result $*
+
+build/lib/kb_central_%.lib: $$(call results,$$*) build/lef/kb_central.lef char/liberty.tcl layout/lib/lef.tcl
+	tclsh char/run.tcl liberty $* build/lef/kb_central.lef $@
+
+liberty: extract lef
+	$(MAKE) -j$(JOBS) $(LIBS)
+
+$(VERILOG): build/lib/kb_central_typ_1p20V_25C.lib char/verilog.tcl
+	mkdir -p $(dir $@)
+	tclsh char/verilog.tcl $@ $<
+
+verilog: liberty
+	$(MAKE) $(VERILOG)
+
+# copies the built views over the committed ones, after a change to a cell
+views: lef verilog
+	cp build/lef/kb_central.lef lef/kb_central.lef
+	cp $(LIBS) lib/
+	cp $(VERILOG) verilog/kb_central.v
+
+# the characteriser's figures against second simulations and hand sums
+crosscheck: verilog
+	tclsh tests/all.tcl -testdir tests/sim
+
+# kb_cdly_1 and kb_cdly_2 beside the kit's delay gate, through the same decks
+compare: liberty build/extracted/sg13g2_dlygate4sd1_1.spice
+	$(MAKE) -j$(JOBS) $(foreach corner,$(CORNERS),build/char/$(corner)/sg13g2_dlygate4sd1_1/A/result.tcl)
+	tclsh char/compare.tcl $(CORNERS)
+
+# transients and CPU of each cell and corner, and one flop transient
+cost: build/extracted/sg13g2_dfrbp_1.spice
+	tclsh char/cost.tcl $(CORNERS)
+
+signoff: layout lef verilog
 	signoff run signoff/kb_central.toml
 
 unit:
@@ -41,7 +94,7 @@ unit:
 outline: lef
 	tclsh layout/outline_area.tcl build/lef/kb_central.lef signoff/kb_central.limits.toml cdly1_area cdly2_area
 
-test: unit outline signoff
+test: unit crosscheck outline signoff
 
 clean:
 	rm -rf build

@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-Each finding of the design review of the library plan, and each case of the second reading of the plan, is answered by a test or a run. A finding stays open until that test or run exists and passes. The runs named here are ``make test``, which runs tests/all.tcl, layout/outline_area.tcl and ``signoff run signoff/kb_central.toml``.
+Each finding of the design review of the library plan, and each case of the second reading of the plan, is answered by a test or a run. A finding stays open until that test or run exists and passes. The runs named here are ``make test``, which runs tests/all.tcl, the characteriser's second simulations (``make crosscheck``), layout/outline_area.tcl and ``signoff run signoff/kb_central.toml``.
 
 Findings of the design review
 -----------------------------
@@ -17,7 +17,7 @@ Findings of the design review
    * - R1
      - one Liberty file and one routed block for two configurations
      - ``signoff run signoff/kb_central.toml`` passing liberty and routed with only the central views built; lef/kb_central.lef is per group and passes rebuilt
-     - open: the LEF is split by group and passes; the Liberty and block/central are not built
+     - open: the LEF, both Liberty files and the Verilog are written per group and pass rebuilt; liberty passes for kb_c3_1, kb_cdly_1 and kb_cdly_2 and stays open for the three DET-FF cells, which are not characterised; block/central is not built
    * - R2
      - ORFS removes the delay cells and ignores appended library files
      - a check in the block's make target that the routed netlist holds every kb\_ instance, with a test that a netlist missing one fails
@@ -41,11 +41,11 @@ Findings of the design review
    * - R7
      - a fixed bisection bracket cannot hold the constraints
      - characteriser tests with a value just outside the first bracket on each side, and one that never brackets
-     - open: the characteriser is not built
+     - the search (char/search.tcl) passes tests/search.test, which holds those cases, eight doublings against one more, and a result at a bracket end; open until the constraints of kb_detff_1 are searched with it
    * - R8
      - characterisation runs about twice its budget
      - the characteriser's printed transient count and core-minutes in doc/, and CI's wall time on two cores
-     - open: the characteriser is not built
+     - open: doc/budget.rst holds the measured count, CPU time and cost per transient of kb_c3_1, kb_cdly_1 and kb_cdly_2 at both corners and refills the characterisation line from them; the DET-FF cells are not characterised yet
    * - R9
      - a 0.48 um contacted poly pitch breaks Cnt.f
      - drc of every cell in ``signoff run``, and tests/plan.test, where two contacted gates 0.48 um (and 0.505 um) apart are refused and 0.51 um passes

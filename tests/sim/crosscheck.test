@@ -1,0 +1,170 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+source [file join $root char corners.tcl]
+source [file join $root char verilog.tcl]
+
+proc read_text {path} {
+    if {![file readable $path]} {error "cannot read $path"}
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# a second simulation: the case deck under the corner's models, in its own folder
+proc simulate {name cell corner} {
+    set folder [file join $::root build crosscheck $corner $name]
+    file mkdir $folder
+    set body [lrange [split [read_text [file join $::root tests cases sim $name.sp]] \n] 1 end]
+    set lines [list "* crosscheck $name at $corner"]
+    lappend lines {*}[char::model_lines $corner]
+    lappend lines ".param vdd=[dict get [char::corner $corner] vdd]"
+    lappend lines ".include [file join $::root build extracted $cell.spice]"
+    lappend lines {*}$body
+    set f [open [file join $folder deck.sp] w]
+    puts $f [join $lines \n]
+    close $f
+    set osdi [file join [char::pdk_root] ihp-sg13g2 libs.tech ngspice osdi psp103.osdi]
+    set f [open [file join $folder .spiceinit] w]
+    puts $f "set num_threads=1\nosdi $osdi"
+    close $f
+    set output [exec bash -c "cd [list $folder] && ngspice -b deck.sp 2>&1"]
+    set values [dict create]
+    foreach line [split $output \n] {
+        if {[regexp -nocase {^error|failed!$} [string trim $line]]} {error "$name: $line"}
+        if {[regexp {^([a-z_]+)\s+=\s+(\S+)} $line -> key value] && [string is double -strict $value]} {
+            dict set values $key $value
+        }
+    }
+    return $values
+}
+
+# one table of the built Liberty: cell, output pin, related pin, the group's
+# when (or "" for none), table name
+proc table {corner cell pin related when name} {
+    set path [file join $::root build lib kb_central_$corner.lib]
+    set library [lindex [char::verilog::liberty_parse [read_text $path]] 0]
+    foreach group [char::verilog::children $library group cell] {
+        if {[dict get $group args] ne $cell} {continue}
+        foreach pingroup [char::verilog::children $group group pin] {
+            if {[dict get $pingroup args] ne $pin} {continue}
+            foreach kind {timing internal_power} {
+                foreach timing [char::verilog::children $pingroup group $kind] {
+                    if {[char::verilog::attribute $timing related_pin] ne $related} {continue}
+                    if {[char::verilog::attribute $timing when] ne $when} {continue}
+                    foreach found [char::verilog::children $timing group $name] {
+                        set values [char::verilog::numbers [dict get [lindex [char::verilog::children $found complex values] 0] args] $name]
+                        return $values
+                    }
+                }
+            }
+        }
+    }
+    error "no $name of $cell $pin from $related when '$when' in $path"
+}
+
+proc entry {values i j} {
+    return [lindex $values [expr {7 * $i + $j}]]
+}
+
+proc pin_attribute {corner cell pin name} {
+    set path [file join $::root build lib kb_central_$corner.lib]
+    set library [lindex [char::verilog::liberty_parse [read_text $path]] 0]
+    foreach group [char::verilog::children $library group cell] {
+        if {[dict get $group args] ne $cell} {continue}
+        foreach pingroup [char::verilog::children $group group pin] {
+            if {[dict get $pingroup args] eq $pin} {return [char::verilog::attribute $pingroup $name]}
+        }
+    }
+    error "no $name of $cell $pin in $path"
+}
+
+proc leakage {corner cell when} {
+    set path [file join $::root build lib kb_central_$corner.lib]
+    set library [lindex [char::verilog::liberty_parse [read_text $path]] 0]
+    foreach group [char::verilog::children $library group cell] {
+        if {[dict get $group args] ne $cell} {continue}
+        foreach state [char::verilog::children $group group leakage_power] {
+            if {[char::verilog::attribute $state when] eq $when} {return [char::verilog::attribute $state value]}
+        }
+    }
+    error "no leakage of $cell when $when in $path"
+}
+
+# relative difference, and whether it lies within a tolerance; the pair is
+# printed for the reference manual
+proc agrees {label measured table tolerance} {
+    set error [expr {abs($table - $measured) / abs($measured)}]
+    puts [format "  %-52s Liberty %-10s second run %-10.6g %+.2f%%" $label $table $measured [expr {100 * ($table - $measured) / $measured}]]
+    return [expr {$error <= $tolerance ? "agrees" : "differs by [format %.1f [expr {100 * $error}]]%: table $table, second run $measured"}]
+}
+
+# delay
+test delay-of-kb_cdly_1-at-both-edges {
+    at 18.6 ps and 300 fF, typical corner, cell_rise and cell_fall within 2% of a
+    plain transient, and the two edges more than 4% apart so a swap cannot pass
+} -body {
+    set corner typ_1p20V_25C
+    set run [simulate buffer_delay kb_cdly_1 $corner]
+    set rise [entry [table $corner kb_cdly_1 X A "" cell_rise] 0 6]
+    set fall [entry [table $corner kb_cdly_1 X A "" cell_fall] 0 6]
+    set measured_rise [expr {[dict get $run delay_rise] * 1e9}]
+    set measured_fall [expr {[dict get $run delay_fall] * 1e9}]
+    list [agrees "kb_cdly_1 cell_rise, ns" $measured_rise $rise 0.02] [agrees "kb_cdly_1 cell_fall, ns" $measured_fall $fall 0.02] \
+        [expr {abs($measured_rise - $measured_fall) / $measured_fall > 0.04}]
+} -result {agrees agrees 1}
+
+test delay-of-kb_c3_1-under-its-condition {
+    A to Y with B and C high at 329 ps and 39 fF, slow corner, within 2%
+} -body {
+    set corner slow_1p08V_125C
+    set run [simulate c_element_rise kb_c3_1 $corner]
+    set rise [entry [table $corner kb_c3_1 Y A "B&C" cell_rise] 3 2]
+    agrees "kb_c3_1 cell_rise from A when B&C, ns" [expr {[dict get $run delay_rise] * 1e9}] $rise 0.02
+} -result agrees
+
+# energy
+test energy-of-kb_cdly_1-at-both-edges {
+    at 96.6 ps and 23.4 fF, typical corner, the supply's charge over each half
+    period less the load's CV2 on the rising edge, within 5%, the edges 10% apart
+} -body {
+    set corner typ_1p20V_25C
+    set vdd [dict get [char::corner $corner] vdd]
+    set run [simulate buffer_energy kb_cdly_1 $corner]
+    set rise [entry [table $corner kb_cdly_1 X A "" rise_power] 1 1]
+    set fall [entry [table $corner kb_cdly_1 X A "" fall_power] 1 1]
+    set measured_rise [expr {(-[dict get $run charge_rise] * $vdd - 23.4e-15 * $vdd * $vdd) * 1e12}]
+    set measured_fall [expr {-[dict get $run charge_fall] * $vdd * 1e12}]
+    list [agrees "kb_cdly_1 rise_power, pJ" $measured_rise $rise 0.05] [agrees "kb_cdly_1 fall_power, pJ" $measured_fall $fall 0.05] \
+        [expr {abs($measured_rise - $measured_fall) / $measured_fall > 0.1}]
+} -result {agrees agrees 1}
+
+# capacitance
+test capacitance-of-kb_cdly_1-by-constant-current {
+    1 uA into A from 2% to 98% of VDD gives C = I t / (0.96 VDD), within 10%
+    of the Liberty's rise_capacitance
+} -body {
+    set corner typ_1p20V_25C
+    set vdd [dict get [char::corner $corner] vdd]
+    set run [simulate buffer_charge kb_cdly_1 $corner]
+    set measured [expr {1e-6 * [dict get $run charge_time] / (0.96 * $vdd) * 1e12}]
+    agrees "kb_cdly_1 A rise_capacitance, pF" $measured [pin_attribute $corner kb_cdly_1 A rise_capacitance] 0.1
+} -result agrees
+
+# leakage
+test leakage-of-kb_cdly_1-in-both-states {
+    operating points with A low and high, every source counted, within 2%
+    at the slow corner, where the two states lie more than 10% apart
+} -body {
+    set corner slow_1p08V_125C
+    set vdd [dict get [char::corner $corner] vdd]
+    set run [simulate buffer_leakage kb_cdly_1 $corner]
+    set low [expr {-[dict get $run supply_low] * $vdd * 1e12}]
+    set high [expr {(-[dict get $run supply_high] - [dict get $run input_high]) * $vdd * 1e12}]
+    list [agrees "kb_cdly_1 leakage when !A&!X, pW" $low [leakage $corner kb_cdly_1 !A&!X] 0.02] [agrees "kb_cdly_1 leakage when A&X, pW" $high [leakage $corner kb_cdly_1 A&X] 0.02] \
+        [expr {abs($low - $high) / $high > 0.1}]
+} -result {agrees agrees 1}
+
+cleanupTests

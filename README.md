@@ -4,31 +4,35 @@ Row cells for the IHP SG13G2 process (sg13_lv devices, 1.2 V) that block glitche
 
 | cell | function | state |
 |---|---|---|
-| kb_c3_1 | three-input Muller C-element | drawn, DRC and LVS clean |
-| kb_cdly_1, kb_cdly_2 | delay stage, 1.5 times sg13g2_dlygate4sd1_1, drive 1 and 2 | drawn, DRC and LVS clean |
+| kb_c3_1 | three-input Muller C-element | drawn, DRC and LVS clean, characterised at tt and ss |
+| kb_cdly_1, kb_cdly_2 | delay stage, 1.5 times sg13g2_dlygate4sd1_1, drive 1 and 2 | drawn, DRC and LVS clean, characterised at tt and ss |
 | kb_detff_1, kb_detffw_1, kb_ddc_1 | DET-FF, with warning, with delay correction | not built |
 
-doc/cells.rst is the reference manual of the cells, doc/design_review.rst tracks the findings of the design review, and signoff/pending lists every open item with its reason.
+The views of the central group are lef/kb_central.lef, lib/kb_central_typ_1p20V_25C.lib, lib/kb_central_slow_1p08V_125C.lib and verilog/kb_central.v. doc/cells.rst is the reference manual of the cells, doc/design_review.rst tracks the findings of the design review, and signoff/pending lists every open item with its reason.
 
 ## Commands
 
-Build the layouts and LEF of the central group and run its sign-off:
+Build the layouts, LEF, Liberty and Verilog of the central group and run its sign-off:
 
     make
 
-Run the project's own tests, then the whole sign-off of the central group (this is what CI runs):
+Run the project's own tests, the characteriser's comparisons with second simulations, then the whole sign-off of the central group (this is what CI runs):
 
     make test
 
-`make sizing` repeats the schematic runs that set the device sizes, and `make views` copies a rebuilt LEF over the committed lef/kb_central.lef after a cell changes.
+`make liberty` characterises the group (one ngspice job a core; `JOBS=N` sets the count) and `make verilog` writes its Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog over the committed files after a cell changes. `make compare` sets kb_cdly_1 and kb_cdly_2 beside sg13g2_dlygate4sd1_1 through the same decks, `make cost` prints the characteriser's transients and CPU time, and `make sizing` repeats the schematic runs that set the device sizes.
 
 ## Tools
 
 - `signoff`, the sign-off command, which runs the kit's DRC, Magic and Netgen LVS, extraction, the LEF, abutment and originality checks, the Liberty checks and the benches of the specification. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
 - Magic 8.3 with the kit's magicrc, whose device generator draws every transistor.
 - ngspice 45 with the kit's PSP103 models, KLayout and Netgen, which signoff calls.
-- tclsh 8.6 with tcltest, and GNU make.
+- tclsh 8.6 with tcltest, bash, GNU make, and Icarus Verilog for the tests of the generated Verilog.
 - The IHP SG13G2 kit under $PDK_ROOT (default /opt/pdk).
+
+## Characterisation
+
+char/ holds the characteriser. For each cell, arc and corner it writes one ngspice deck that loops over the 7 by 7 slew and load grid inside one process, runs it in its own folder under build/char, and reads the printed measures. The Liberty writer collects the results of a corner into one file of the group, and char/verilog.tcl turns the typical Liberty into the group's Verilog. The cells and their arcs are described in char/cells.tcl.
 
 ## Layout
 

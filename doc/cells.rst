@@ -142,6 +142,178 @@ Sizes are the LEF outlines written by ``make lef`` and reported as CELL.area_um2
 
 kb_cdly_1 has the outline of sg13g2_dlygate4sd3_1, the kit's own long-channel delay gate. Its extra width over sg13g2_dlygate4sd1_1 is the diffusion break between the second and third stages, which the layout needs because each inner node must reach the next gate without crossing another output's Metal1.
 
+Timing and power views
+----------------------
+
+The Liberty files lib/kb_central_typ_1p20V_25C.lib (tt, 1.2 V, 25 C) and lib/kb_central_slow_1p08V_125C.lib (ss, 1.08 V, 125 C) hold the cells of the central group that are built, and verilog/kb_central.v is generated from the typical file. All three are written by ``make liberty`` and ``make verilog`` from ngspice runs on the netlists that ``signoff extract`` writes, and the sign-off command compares each committed file with the rebuilt one. The units, thresholds and table indices are the kit's: ns, pF, pW and pJ, 50% delay, 20% to 80% slew, and the 7 by 7 grid of input slew (0.0186 to 2.5074 ns) and load (1 to 300 fF).
+
+Method
+~~~~~~
+
+Each arc is one deck at each corner, which loops over the 49 grid points inside one ngspice process with ``alterparam`` and ``reset``. The input is a straight ramp whose 20% to 80% time is the index slew. One transient at each point gives both output edges: the side inputs are set (with the fastest slew, 1 ns before the measured edge), the input rises, the side inputs change, and the input falls. A window after each edge lasts 1 ns plus two ramps plus 100 ns for each pF of load, and a run fails if the output is not within 1% of its rail at the window's end.
+
+From each window the deck takes the delay and the transition, the charge drawn from VDD, the charge through the input source, and the supply current over the 0.5 ns before the edge. The internal energy is the supply energy less that current over the window and, on a rising output, less the load's C V\ :sup:`2`. The input capacitance is the charge through the input source over the swing, at the first grid point. Leakage is an operating point of every input state, with the held states of kb_c3_1 seeded by ``.nodeset``, and it counts every source, because the gate current that an input at VDD draws from its driver is leakage of the cell too. Where an arc has several side states, each figure takes the slowest.
+
+The largest time step is 10 ps. One run of the kb_c3_1 deck for C at tt with a 4 ps step, on 2026-12-22, moved no delay by more than 0.8 ps and no transition by more than 1.2 ps. A step of a fiftieth of the ramp, tried first, made the 57 ps rise of Y under a 1.263 ns input ramp 10 ps too slow.
+
+kb_c3_1 is a ``statetable`` cell with the node IY. Y rises from A, B or C only while the other two are high and falls only while they are low, so each input has a rise arc with ``when`` B&C (for A) and a fall arc with ``when`` !B&!C, and leakage is given for all 14 input and held states. Its Verilog model starts in state 0, which is the state that the sign-off logic check assumes for a cell without a reset. The specify delay of each path is the table entry at 0.0966 ns and 23.4 fF.
+
+Second simulations
+~~~~~~~~~~~~~~~~~~
+
+``make crosscheck`` (tests/sim/crosscheck.test) compares one figure of each kind in the built Liberty with a plain ngspice deck written apart from the characteriser's (tests/cases/sim), under the same models. Its run on 2026-12-22 printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner and point
+     - Liberty
+     - second run
+     - bound
+   * - kb_cdly_1 cell_rise, cell_fall (ns)
+     - tt, 18.6 ps, 300 fF
+     - 1.0209, 0.8846
+     - 1.0212, 0.8849
+     - 2%
+   * - kb_c3_1 cell_rise from A when B&C (ns)
+     - ss, 329 ps, 39 fF
+     - 0.4452
+     - 0.4455
+     - 2%
+   * - kb_cdly_1 rise_power, fall_power (fJ)
+     - tt, 96.6 ps, 23.4 fF
+     - 13.89, 16.75
+     - 13.91, 16.74
+     - 5%
+   * - kb_cdly_1 rise_capacitance of A (fF)
+     - tt, 1 uA into A
+     - 1.803
+     - 1.822
+     - 10%
+   * - kb_cdly_1 leakage with A low and high (pW)
+     - ss
+     - 1508.8, 1273.9
+     - 1508.8, 1273.9
+     - 2%
+
+The delay and energy points were chosen where rise and fall differ by more than twice the bound, so a swapped edge fails. The second energy run integrates the supply over each half period of a pulse and subtracts the load's C V\ :sup:`2` itself, and the capacitance run charges A with a constant current. The leakage run is an operating point like the characteriser's, so it checks the states, the sum over sources and the units rather than the solver.
+
+Delay cells beside the kit
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make compare`` runs the characteriser's deck for sg13g2_dlygate4sd1_1, extracted by ``signoff extract`` like the library's cells, and prints the three cells at two grid points. Its run on 2026-12-22 gave (energy is rise plus fall internal energy):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - load (fF)
+     - cell
+     - rise (ns)
+     - fall (ns)
+     - energy (fJ)
+     - delay ratio
+     - energy ratio
+   * - typ_1p20V_25C
+     - 23.4
+     - sg13g2_dlygate4sd1_1
+     - 0.212
+     - 0.223
+     - 25.4
+     - 1.00
+     - 1.00
+   * - typ_1p20V_25C
+     - 23.4
+     - kb_cdly_1
+     - 0.289
+     - 0.306
+     - 30.6
+     - 1.37
+     - 1.20
+   * - typ_1p20V_25C
+     - 23.4
+     - kb_cdly_2
+     - 0.277
+     - 0.305
+     - 37.1
+     - 1.34
+     - 1.46
+   * - typ_1p20V_25C
+     - 180
+     - sg13g2_dlygate4sd1_1
+     - 0.643
+     - 0.566
+     - 25.6
+     - 1.00
+     - 1.00
+   * - typ_1p20V_25C
+     - 180
+     - kb_cdly_1
+     - 0.723
+     - 0.654
+     - 30.9
+     - 1.14
+     - 1.21
+   * - typ_1p20V_25C
+     - 180
+     - kb_cdly_2
+     - 0.497
+     - 0.487
+     - 38.0
+     - 0.81
+     - 1.48
+   * - slow_1p08V_125C
+     - 23.4
+     - sg13g2_dlygate4sd1_1
+     - 0.320
+     - 0.339
+     - 20.7
+     - 1.00
+     - 1.00
+   * - slow_1p08V_125C
+     - 23.4
+     - kb_cdly_1
+     - 0.438
+     - 0.467
+     - 24.4
+     - 1.37
+     - 1.18
+   * - slow_1p08V_125C
+     - 23.4
+     - kb_cdly_2
+     - 0.421
+     - 0.462
+     - 29.4
+     - 1.34
+     - 1.42
+   * - slow_1p08V_125C
+     - 180
+     - sg13g2_dlygate4sd1_1
+     - 0.996
+     - 0.914
+     - 20.8
+     - 1.00
+     - 1.00
+   * - slow_1p08V_125C
+     - 180
+     - kb_cdly_1
+     - 1.117
+     - 1.046
+     - 24.5
+     - 1.13
+     - 1.18
+   * - slow_1p08V_125C
+     - 180
+     - kb_cdly_2
+     - 0.766
+     - 0.762
+     - 30.1
+     - 0.80
+     - 1.45
+
+The input slew is 0.0966 ns throughout. The delay ratio of 1.5 holds at the light load of the cdly bench (1.47 at 10 fF). It falls with load, because kb_cdly_1 has the kit cell's output stage (0.74 and 1.12 um), so its long-channel inner stages add a nearly fixed 0.08 ns that becomes a smaller share of the total. kb_cdly_2, with two output stages, is faster than the kit cell at 180 fF. kb_cdly_1 takes about 1.2 times the kit cell's energy, from the gate area of its 0.30 um inner stages, and kb_cdly_2 about 1.45 times.
+
 Row template
 ------------
 

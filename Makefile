@@ -71,7 +71,7 @@ views: lef verilog
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/kb_central.v
 
-# the characteriser's figures against second simulations and hand sums
+# the characteriser's figures against second simulations
 crosscheck: verilog
 	tclsh tests/all.tcl -testdir tests/sim
 

@@ -78,6 +78,16 @@ proc char::breakpoints {events pin initial} {
     return $points
 }
 
+# the figures a delay deck echoes at each point, one set a measured window
+proc char::arc_fields {spec} {
+    set fields {}
+    foreach window [dict get [arc_events $spec [lindex $char::slews 0] [lindex $char::loads 0]] windows] {
+        set tag [string index [lindex $window 2] 0]_[lindex $window 4]
+        foreach quantity {d s q c l v} {lappend fields ${quantity}_$tag}
+    }
+    return $fields
+}
+
 proc char::format_time {ns} {
     return [format %.6gn $ns]
 }

@@ -38,13 +38,8 @@ switch -- $command {
         set deck [file join $folder deck.sp]
         set keys {}
         for {set i 0} {$i < 7} {incr i} {for {set j 0} {$j < 7} {incr j} {lappend keys "$i $j"}}
-        set fields {}
-        foreach window [dict get [char::arc_events $spec 0.0186 0.001] windows] {
-            set tag [string index [lindex $window 2] 0]_[lindex $window 4]
-            foreach quantity {d s q c l v} {lappend fields ${quantity}_$tag}
-        }
         if {[catch {
-            set points [char::parse_output $deck $output point $keys $fields]
+            set points [char::parse_output $deck $output point $keys [char::arc_fields $spec]]
             set figures [char::reduce_arc $deck $spec [char::corner $corner] $points]
         } message]} {fail $message}
         set transients [llength $keys]

@@ -2,67 +2,60 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-source [file join $root char corners.tcl]
-source [file join $root char verilog.tcl]
-
-proc read_text {path} {
-    if {![file readable $path]} {error "cannot read $path"}
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
+foreach part {corners results ngspice verilog} {
+    source [file join $root char $part.tcl]
 }
 
-# a second simulation: the case deck under the corner's models, in its own folder
+# a second simulation: the case deck under the corner's models, in its own
+# folder, and the "name = value" lines that its .meas statements print
 proc simulate {name cell corner} {
-    set folder [file join $::root build crosscheck $corner $name]
-    file mkdir $folder
-    set body [lrange [split [read_text [file join $::root tests cases sim $name.sp]] \n] 1 end]
+    set body [lrange [split [char::read_text [file join $::root tests cases sim $name.sp]] \n] 1 end]
     set lines [list "* crosscheck $name at $corner"]
     lappend lines {*}[char::model_lines $corner]
     lappend lines ".param vdd=[dict get [char::corner $corner] vdd]"
     lappend lines ".include [file join $::root build extracted $cell.spice]"
     lappend lines {*}$body
-    set f [open [file join $folder deck.sp] w]
-    puts $f [join $lines \n]
-    close $f
-    set osdi [file join [char::pdk_root] ihp-sg13g2 libs.tech ngspice osdi psp103.osdi]
-    set f [open [file join $folder .spiceinit] w]
-    puts $f "set num_threads=1\nosdi $osdi"
-    close $f
-    set output [exec bash -c "cd [list $folder] && ngspice -b deck.sp 2>&1"]
+    set output [lindex [char::simulate [file join $::root build crosscheck $corner $name] [join $lines \n]\n] 0]
     set values [dict create]
     foreach line [split $output \n] {
         if {[regexp -nocase {^error|failed!$} [string trim $line]]} {error "$name: $line"}
-        if {[regexp {^([a-z_]+)\s+=\s+(\S+)} $line -> key value] && [string is double -strict $value]} {
+        if {[regexp {^([a-z_]+)\s+=\s+(\S+)} $line -> key value] && [char::is_number $value]} {
             dict set values $key $value
         }
     }
     return $values
 }
 
-# one table of the built Liberty: cell, output pin, related pin, the group's
-# when (or "" for none), table name
-proc table {corner cell pin related when name} {
+# the group of one cell in the built Liberty of a corner
+proc cell_group {corner cell} {
     set path [file join $::root build lib kb_central_$corner.lib]
-    set library [lindex [char::verilog::liberty_parse [read_text $path]] 0]
+    set library [lindex [char::verilog::liberty_parse [char::read_text $path]] 0]
     foreach group [char::verilog::children $library group cell] {
-        if {[dict get $group args] ne $cell} {continue}
-        foreach pingroup [char::verilog::children $group group pin] {
-            if {[dict get $pingroup args] ne $pin} {continue}
-            foreach kind {timing internal_power} {
-                foreach timing [char::verilog::children $pingroup group $kind] {
-                    if {[char::verilog::attribute $timing related_pin] ne $related} {continue}
-                    if {[char::verilog::attribute $timing when] ne $when} {continue}
-                    foreach found [char::verilog::children $timing group $name] {
-                        set values [char::verilog::numbers [dict get [lindex [char::verilog::children $found complex values] 0] args] $name]
-                        return $values
-                    }
-                }
+        if {[dict get $group args] eq $cell} {return $group}
+    }
+    error "no cell $cell in $path"
+}
+
+proc pin_group {corner cell pin} {
+    foreach group [char::verilog::children [cell_group $corner $cell] group pin] {
+        if {[dict get $group args] eq $pin} {return $group}
+    }
+    error "no pin $pin of $cell at $corner"
+}
+
+# one table: output pin, related pin, the group's when (or "" for none), table name
+proc table {corner cell pin related when name} {
+    foreach kind {timing internal_power} {
+        foreach timing [char::verilog::children [pin_group $corner $cell $pin] group $kind] {
+            if {[char::verilog::attribute $timing related_pin] ne $related} {continue}
+            if {[char::verilog::attribute $timing when] ne $when} {continue}
+            foreach found [char::verilog::children $timing group $name] {
+                set values [lindex [char::verilog::children $found complex values] 0]
+                return [char::verilog::numbers [dict get $values args] $name]
             }
         }
     }
-    error "no $name of $cell $pin from $related when '$when' in $path"
+    error "no $name of $cell $pin from $related when '$when' at $corner"
 }
 
 proc entry {values i j} {
@@ -70,27 +63,14 @@ proc entry {values i j} {
 }
 
 proc pin_attribute {corner cell pin name} {
-    set path [file join $::root build lib kb_central_$corner.lib]
-    set library [lindex [char::verilog::liberty_parse [read_text $path]] 0]
-    foreach group [char::verilog::children $library group cell] {
-        if {[dict get $group args] ne $cell} {continue}
-        foreach pingroup [char::verilog::children $group group pin] {
-            if {[dict get $pingroup args] eq $pin} {return [char::verilog::attribute $pingroup $name]}
-        }
-    }
-    error "no $name of $cell $pin in $path"
+    return [char::verilog::attribute [pin_group $corner $cell $pin] $name]
 }
 
 proc leakage {corner cell when} {
-    set path [file join $::root build lib kb_central_$corner.lib]
-    set library [lindex [char::verilog::liberty_parse [read_text $path]] 0]
-    foreach group [char::verilog::children $library group cell] {
-        if {[dict get $group args] ne $cell} {continue}
-        foreach state [char::verilog::children $group group leakage_power] {
-            if {[char::verilog::attribute $state when] eq $when} {return [char::verilog::attribute $state value]}
-        }
+    foreach state [char::verilog::children [cell_group $corner $cell] group leakage_power] {
+        if {[char::verilog::attribute $state when] eq $when} {return [char::verilog::attribute $state value]}
     }
-    error "no leakage of $cell when $when in $path"
+    error "no leakage of $cell when $when at $corner"
 }
 
 # relative difference, and whether it lies within a tolerance; the pair is

@@ -52,13 +52,13 @@ build/extracted/sg13g2_%.spice:
 build/char/%/result.tcl: build/extracted/$$(word 2,$$(subst /, ,$$*)).spice $(CHAR_SIM)
 	tclsh char/run.tcl result $*
 
-build/lib/kb_central_%.lib: $$(call results,$$*) build/lef/kb_central.lef char/liberty.tcl layout/lib/lef.tcl
+build/lib/kb_central_%.lib: $$(call results,$$*) build/lef/kb_central.lef char/liberty.tcl char/results.tcl layout/lib/lef.tcl
 	tclsh char/run.tcl liberty $* build/lef/kb_central.lef $@
 
 liberty: extract lef
 	$(MAKE) -j$(JOBS) $(LIBS)
 
-$(VERILOG): build/lib/kb_central_typ_1p20V_25C.lib char/verilog.tcl
+$(VERILOG): build/lib/kb_central_typ_1p20V_25C.lib char/verilog.tcl char/lib_reader.tcl char/results.tcl
 	mkdir -p $(dir $@)
 	tclsh char/verilog.tcl $@ $<
 

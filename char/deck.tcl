@@ -6,6 +6,10 @@ namespace eval char {
     # Largest time step, ns. A fast output under a slow input ramp needs it:
     # steps of a fiftieth of the ramp put a 57 ps transition 10 ps too slow.
     variable max_step 0.01
+
+    # what a delay deck measures in each window: delay, output slew, supply
+    # charge, input charge, leakage current before the edge, final level
+    variable measures {d s q c l v}
 }
 
 proc char::net {pin} {
@@ -78,12 +82,18 @@ proc char::breakpoints {events pin initial} {
     return $points
 }
 
+# the suffix of a window's measures: input edge and side state, as r_0
+proc char::window_tag {window} {
+    lassign $window t0 who edge oedge k
+    return [string index $edge 0]_$k
+}
+
 # the figures a delay deck echoes at each point, one set a measured window
 proc char::arc_fields {spec} {
+    variable measures
     set fields {}
     foreach window [dict get [arc_events $spec [lindex $char::slews 0] [lindex $char::loads 0]] windows] {
-        set tag [string index [lindex $window 2] 0]_[lindex $window 4]
-        foreach quantity {d s q c l v} {lappend fields ${quantity}_$tag}
+        foreach quantity $measures {lappend fields ${quantity}_[window_tag $window]}
     }
     return $fields
 }
@@ -159,8 +169,8 @@ proc char::arc_deck {cellname arcname cornername netlist} {
             set echo "kbchar point $i $j"
             set win [dict get $plan window]
             foreach window [dict get $plan windows] {
-                lassign $window t0 who edge oedge k
-                set tag [string index $edge 0]_$k
+                lassign $window t0 who edge oedge
+                set tag [window_tag $window]
                 set start [format_time $t0]
                 set end [format_time [expr {$t0 + $win}]]
                 set quiet [format_time [expr {$t0 - 0.5 * $char::gap}]]
@@ -174,7 +184,7 @@ proc char::arc_deck {cellname arcname cornername netlist} {
                     "meas tran c_$tag integ i(vin_[net $who]) from=$start to=$end" \
                     "meas tran l_$tag avg i(vsupply) from=$quiet to=$start" \
                     "meas tran v_$tag find v($o) at=$end"
-                foreach quantity {d s q c l v} {
+                foreach quantity $char::measures {
                     append echo " ${quantity}_$tag=\$&${quantity}_$tag"
                 }
             }

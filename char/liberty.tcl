@@ -58,15 +58,6 @@ proc char::condition {sides} {
     return [list [join $when |] [join $cond " || "]]
 }
 
-proc char::read_result {path} {
-    if {![file readable $path]} {error "no characterisation result $path"}
-    set f [open $path]
-    set text [read $f]
-    close $f
-    if {[catch {dict size $text}]} {error "$path is not a result dict"}
-    return $text
-}
-
 proc char::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }

@@ -1,18 +1,3 @@
-proc char::write_text {path text} {
-    file mkdir [file dirname $path]
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-}
-
-proc char::read_text {path} {
-    if {![file readable $path]} {error "cannot read $path"}
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
-}
-
 proc char::spiceinit {} {
     set osdi [file join [pdk_root] ihp-sg13g2 libs.tech ngspice osdi psp103.osdi]
     return "set num_threads=1\nset ng_nomodcheck\nosdi $osdi\n"

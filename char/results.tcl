@@ -1,6 +1,31 @@
+namespace eval char {}
+
 # a plain decimal number; Tcl's own test also takes nan, inf and hex
 proc char::is_number {text} {
     return [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]
+}
+
+proc char::write_text {path text} {
+    file mkdir [file dirname $path]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+}
+
+proc char::read_text {path} {
+    if {![file readable $path]} {error "cannot read $path"}
+    set f [open $path]
+    set text [read $f]
+    close $f
+    return $text
+}
+
+# the figures that char/run.tcl wrote for one deck
+proc char::read_result {path} {
+    if {![file readable $path]} {error "no characterisation result $path"}
+    set text [read_text $path]
+    if {[catch {dict size $text}]} {error "$path is not a result dict"}
+    return $text
 }
 
 # The lines "kbchar KIND KEY... name=value ..." that a deck echoes, as a dict
@@ -78,9 +103,9 @@ proc char::reduce_arc {deck spec corner points} {
             set candidates {rise {} fall {}}
             set charges {rise {} fall {}}
             foreach window [dict get $plan windows] {
-                lassign $window t0 who edge oedge k
-                set tag [string index $edge 0]_$k
-                foreach quantity {d s q c l v} {
+                lassign $window t0 who edge oedge
+                set tag [window_tag $window]
+                foreach quantity $char::measures {
                     set $quantity [dict get $values ${quantity}_$tag]
                 }
                 set settled [expr {$oedge eq "rise" ? $v >= 0.99 * $vdd : $v <= 0.01 * $vdd}]

@@ -8,10 +8,7 @@ foreach part {corners cells deck results liberty} {
 }
 
 proc case_text {name} {
-    set f [open [file join $::cases $name]]
-    set text [read $f]
-    close $f
-    return $text
+    return [char::read_text [file join $::cases $name]]
 }
 
 proc parse_case {name} {

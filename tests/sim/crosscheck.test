@@ -2,7 +2,7 @@ package require tcltest 2.5
 namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-foreach part {corners results ngspice verilog} {
+foreach part {corners results ngspice lib_reader} {
     source [file join $root char $part.tcl]
 }
 
@@ -29,15 +29,15 @@ proc simulate {name cell corner} {
 # the group of one cell in the built Liberty of a corner
 proc cell_group {corner cell} {
     set path [file join $::root build lib kb_central_$corner.lib]
-    set library [lindex [char::verilog::liberty_parse [char::read_text $path]] 0]
-    foreach group [char::verilog::children $library group cell] {
+    set library [lindex [char::lib::parse [char::read_text $path]] 0]
+    foreach group [char::lib::children $library group cell] {
         if {[dict get $group args] eq $cell} {return $group}
     }
     error "no cell $cell in $path"
 }
 
 proc pin_group {corner cell pin} {
-    foreach group [char::verilog::children [cell_group $corner $cell] group pin] {
+    foreach group [char::lib::children [cell_group $corner $cell] group pin] {
         if {[dict get $group args] eq $pin} {return $group}
     }
     error "no pin $pin of $cell at $corner"
@@ -46,12 +46,12 @@ proc pin_group {corner cell pin} {
 # one table: output pin, related pin, the group's when (or "" for none), table name
 proc table {corner cell pin related when name} {
     foreach kind {timing internal_power} {
-        foreach timing [char::verilog::children [pin_group $corner $cell $pin] group $kind] {
-            if {[char::verilog::attribute $timing related_pin] ne $related} {continue}
-            if {[char::verilog::attribute $timing when] ne $when} {continue}
-            foreach found [char::verilog::children $timing group $name] {
-                set values [lindex [char::verilog::children $found complex values] 0]
-                return [char::verilog::numbers [dict get $values args] $name]
+        foreach timing [char::lib::children [pin_group $corner $cell $pin] group $kind] {
+            if {[char::lib::attribute $timing related_pin] ne $related} {continue}
+            if {[char::lib::attribute $timing when] ne $when} {continue}
+            foreach found [char::lib::children $timing group $name] {
+                set values [lindex [char::lib::children $found complex values] 0]
+                return [char::lib::numbers [dict get $values args] $name]
             }
         }
     }
@@ -63,12 +63,12 @@ proc entry {values i j} {
 }
 
 proc pin_attribute {corner cell pin name} {
-    return [char::verilog::attribute [pin_group $corner $cell $pin] $name]
+    return [char::lib::attribute [pin_group $corner $cell $pin] $name]
 }
 
 proc leakage {corner cell when} {
-    foreach state [char::verilog::children [cell_group $corner $cell] group leakage_power] {
-        if {[char::verilog::attribute $state when] eq $when} {return [char::verilog::attribute $state value]}
+    foreach state [char::lib::children [cell_group $corner $cell] group leakage_power] {
+        if {[char::lib::attribute $state when] eq $when} {return [char::lib::attribute $state value]}
     }
     error "no leakage of $cell when $when at $corner"
 }

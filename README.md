@@ -32,7 +32,7 @@ Run the project's own tests, the characteriser's comparisons with second simulat
 
 ## Characterisation
 
-char/ holds the characteriser. For each cell, arc and corner it writes one ngspice deck that loops over the 7 by 7 slew and load grid inside one process, runs it in its own folder under build/char, and reads the printed measures. The Liberty writer collects the results of a corner into one file of the group, and char/verilog.tcl turns the typical Liberty into the group's Verilog. The cells and their arcs are described in char/cells.tcl.
+char/ holds the characteriser. For each cell, arc and corner it writes one ngspice deck that loops over the 7 by 7 slew and load grid inside one process, runs it in its own folder under build/char, and reads the printed measures. The Liberty writer collects the results of a corner into one file of the group, and char/verilog.tcl turns the typical Liberty, read by char/lib_reader.tcl, into the group's Verilog. The cells and their arcs are described in char/cells.tcl.
 
 ## Layout
 

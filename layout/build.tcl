@@ -10,6 +10,7 @@ cd [file join $build mag]
 if {[catch {
     source [file join $root layout cells $cell.tcl]
     set plan [kb::plan $cell]
+    kb::check_spacing $plan
     kb::draw $plan
     kb::write $cell [file join $build mag] [file join $build gds] [file join $build lef]
     foreach {dir ext} {mag mag gds gds lef lef} {

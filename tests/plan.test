@@ -97,7 +97,7 @@ proc lone_gate_pins {name} {
     return $nets
 }
 
-set real_cells {kb_c3_1 kb_cdly_1 kb_cdly_2}
+set real_cells {kb_c3_1 kb_cdly_1 kb_cdly_2 kb_detff_1}
 foreach cell $real_cells {source [file join $root layout cells $cell.tcl]}
 foreach path [glob -directory $cases *.tcl] {source $path}
 
@@ -471,10 +471,10 @@ foreach cell $real_cells {
 }
 
 test real-cells-have-the-widths-of-their-sites {
-    kb_c3_1, kb_cdly_1 and kb_cdly_2 take 8, 9 and 10 sites
+    kb_c3_1, kb_cdly_1, kb_cdly_2 and kb_detff_1 take 8, 9, 10 and 36 sites
 } -body {
     lmap cell $real_cells {dict get [kb::plan $cell] width}
-} -match approx -result {3.84 4.32 4.80}
+} -match approx -result {3.84 4.32 4.80 17.28}
 
 test real-cells-keep-0.51-between-0.13-gates-on-shared-junctions {
     every contacted junction shared by two 0.13 um gates in the real cells has its gates at least 0.51 um apart
@@ -523,5 +523,182 @@ test real-cells-put-a-site-track-over-every-signal-pin {
     }
     set off
 } -result {}
+
+# Metal2 wires
+proc layer_of {plan layer net} {
+    set found {}
+    foreach r [dict get $plan rects] {
+        lassign $r l owner x1 y1 x2 y2
+        if {$l eq $layer && $owner eq $net} {lappend found [list $x1 $y1 $x2 $y2]}
+    }
+    return $found
+}
+
+# copy of m2_buf with its last wire replaced
+proc m2_variant {name wire} {
+    set body $kb::desc(m2_buf)
+    set wires [dict get $body wires]
+    lset wires end $wire
+    kb::cell $name [dict replace $body wires $wires]
+}
+
+test metal2-wire-joins-a-contact-a-metal1-wire-and-a-gate {
+    n1 reaches gate 1 only through Metal2, with a via on the PMOS contact, on its NMOS wire and on the gate pad
+} -body {
+    set plan [kb::plan m2_buf]
+    list [llength [layer_of $plan via1 n1]] [expr {[llength [layer_of $plan m2 n1]] > 0}]
+} -result {3 1}
+
+test metal2-wire-without-it-leaves-n1-in-pieces {
+    the same cell with the Metal2 wire taken out is refused, so the wire is what joins n1
+} -body {
+    set body $kb::desc(m2_buf)
+    kb::cell m2_none [dict replace $body wires [lrange [dict get $body wires] 0 end-1]]
+    refusal m2_none
+} -result {m2_none: net n1 is in 3 pieces: {0L.n} {0L.p} {g1}}
+
+test metal2-gate-terminal-without-a-track-is-refused {
+    a gate terminal of a Metal2 wire must say on which track its via lands
+} -body {
+    m2_variant m2_no_track {n1 m2 2.9 0L.p p0-0.255@lo g1}
+    refusal m2_no_track
+} -result {m2_no_track: Metal2 wire n1: terminal g1 gives no @track for its via}
+
+test metal2-point-via-off-every-metal1-wire-is-refused {
+    a point via 0.3 um beside the NMOS wire of n1 lands on nothing of n1
+} -body {
+    m2_variant m2_off {n1 m2 2.9 0L.p p0+0.045@lo g1@lo}
+    refusal m2_off
+} -result {m2_off: Metal2 wire n1: via p0+0.045@lo lands on no Metal1 wire of n1}
+
+test metal2-via-on-a-short-contact-is-refused {
+    a 0.42 um device's contact is 0.28 um of Metal1, too short for a via and its endcaps
+} -body {
+    set body $kb::desc(m2_buf)
+    set columns [dict get $body columns]
+    lset columns 0 {gate A p {n1 VDD 0.42} n {n1 VSS 0.5}}
+    kb::cell m2_short [dict replace $body columns $columns]
+    refusal m2_short
+} -result {m2_short: Metal2 wire n1: contact 0L.p is too short for a via; give it an @track}
+
+test metal2-garbled-terminal-is-refused {
+    a terminal with two @ signs is not read
+} -body {
+    m2_variant m2_garbled {n1 m2 2.9 0L.p p0-0.255@lo@hi g1@lo}
+    refusal m2_garbled
+} -result {m2_garbled: Metal2 wire n1: cannot read terminal p0-0.255@lo@hi}
+
+test metal2-of-two-nets-touching-is-refused {
+    a Metal2 trunk of A over the contact via of Y is a short
+} -body {
+    refusal m2_overlap
+} -match glob -result {m2_overlap: Metal2 of * touches Metal2 of *}
+
+test port-joined-by-metal2-alone-has-no-pin {
+    a port needs a Metal1 wire for its pin, so Metal2 alone is refused
+} -body {
+    kb::cell m2_pinless {
+        ports {X A VDD VSS}
+        columns {
+            {gate A p {X VDD 0.5} n {X VSS 0.5}}
+        }
+        wires {
+            {A hi g0}
+            {X m2 2.9 0L.p 0L.n@lo}
+        }
+    }
+    refusal m2_pinless
+} -result {m2_pinless: port X has no wire, so it has no pin}
+
+test bridged-contacts-0.435-apart-are-refused {
+    a shared junction set 0.435 um beyond its least pitch puts two contacts 0.005 um closer than M1.b allows
+} -body {
+    set body $kb::desc(buf)
+    set columns [dict get $body columns]
+    lset columns 1 [dict replace [lindex $columns 1] space 0.435]
+    kb::cell bridge_close [dict replace $body columns $columns]
+    refusal bridge_close
+} -match glob -result {bridge_close: columns 0 and 1 share a * diffusion whose contacts are 0.435 um apart; they must overlap or lie at least 0.440 um apart (Cnt.b, M1.b)}
+
+test bridged-contacts-0.44-apart-plan {
+    0.44 um between the two contacts of a bridged junction is enough
+} -body {
+    set body $kb::desc(buf)
+    set columns [dict get $body columns]
+    lset columns 1 [dict replace [lindex $columns 1] space 0.44]
+    kb::cell bridge_far [dict replace $body columns $columns]
+    refusal bridge_far
+} -result planned
+
+test bridged-contacts-0.165-apart-are-refused {
+    cuts 0.005 um further apart than their own width no longer overlap and are too close
+} -body {
+    set body $kb::desc(buf)
+    set columns [dict get $body columns]
+    lset columns 1 [dict replace [lindex $columns 1] space 0.165]
+    kb::cell bridge_near [dict replace $body columns $columns]
+    refusal bridge_near
+} -match glob -result {bridge_near: columns 0 and 1 share a * diffusion whose contacts are 0.165 um apart*}
+
+test metal1-wire-of-points-alone-is-refused {
+    a wire whose terminals are all points reaches nothing
+} -body {
+    set body $kb::desc(buf)
+    kb::cell points_only [dict replace $body wires [concat [dict get $body wires] {{X lo p0 p1}}]]
+    refusal points_only
+} -result {points_only: wire X reaches no gate or contact}
+
+# spacing of the drawn shapes
+proc spacing_case {layer gap} {
+    set plan [dict create name gap width 4.8 rects [list \
+        [list $layer a 1.0 1.5 1.5 1.7] [list $layer b [expr {1.5 + $gap}] 1.5 2.5 1.7]]]
+    if {[catch {kb::check_spacing $plan} message]} {return $message}
+    return clear
+}
+
+test metal1-0.175-apart-is-refused {
+    0.005 um short of M1.b
+} -body {
+    spacing_case m1 0.175
+} -result {gap: Metal1 of a (1.000 1.500 1.500 1.700) is 0.175 um from Metal1 of b (1.675 1.500 2.500 1.700), less than 0.180 um}
+
+test metal1-0.18-apart-is-clear {
+    exactly M1.b
+} -body {
+    spacing_case m1 0.18
+} -result clear
+
+test metal2-0.205-apart-is-refused {
+    0.005 um short of M2.b
+} -body {
+    spacing_case m2 0.205
+} -match glob -result {gap: Metal2 of a * is 0.205 um from Metal2 of b *, less than 0.210 um}
+
+test metal2-0.21-apart-is-clear {
+    exactly M2.b
+} -body {
+    spacing_case m2 0.21
+} -result clear
+
+test poly-0.175-apart-is-refused {
+    0.005 um short of the poly space
+} -body {
+    spacing_case poly 0.175
+} -match glob -result {gap: GatPoly of a * is 0.175 um from GatPoly of b *, less than 0.180 um}
+
+test corner-to-corner-space-is-the-diagonal {
+    shapes 0.12 um apart in x and in y are 0.17 um apart corner to corner, and refused
+} -body {
+    set plan [dict create name gap width 4.8 rects {{m1 a 1.0 1.0 1.5 1.5} {m1 b 1.62 1.62 2.0 2.0}}]
+    catch {kb::check_spacing $plan} message
+    set message
+} -result {gap: Metal1 of a (1.000 1.000 1.500 1.500) is 0.170 um from Metal1 of b (1.620 1.620 2.000 2.000), less than 0.180 um}
+
+test real-cells-keep-drawn-spacing {
+    every real cell's plan passes the spacing check
+} -body {
+    foreach cell $real_cells {kb::check_spacing [kb::plan $cell]}
+    set real_cells
+} -result {kb_c3_1 kb_cdly_1 kb_cdly_2 kb_detff_1}
 
 cleanupTests

@@ -40,6 +40,12 @@ namespace eval kb {
         psd_bottom  1.76
         psd_top     3.60
         psd_tap     0.18
+        via         0.19
+        via_m1      0.01
+        via_m1_end  0.05
+        via_m2_end  0.05
+        m2_width    0.20
+        bridge      0.44
     }
 }
 
@@ -394,7 +400,12 @@ proc kb::plan {name} {
             if {[dict get $a $row right] ne [dict get $b $row left]} {continue}
             set ca [dict get $contacts [expr {$i - 1}]R.$row]
             set cb [dict get $contacts ${i}L.$row]
-            if {[dict get $cb x] - [dict get $ca x] > 1e-6} {
+            set apart [expr {[dict get $cb x] - [dict get $ca x]}]
+            # overlapping cuts merge; cuts apart need Cnt.b, and their Metal1 pads M1.b
+            if {$apart > $rule(cont) + 1e-6 && $apart < $rule(bridge) - 1e-6} {
+                fail $name "columns [expr {$i - 1}] and $i share a $row diffusion whose contacts are [fmt $apart] um apart; they must overlap or lie at least [fmt $rule(bridge)] um apart (Cnt.b, M1.b)"
+            }
+            if {$apart > 1e-6} {
                 set y1 [expr {max([dict get $ca y1], [dict get $cb y1]) - $rule(diff_enc)}]
                 set y2 [expr {min([dict get $ca y2], [dict get $cb y2]) + $rule(diff_enc)}]
                 lappend rects [rect ${row}diff [dict get $ca net] [dict get $ca x] $y1 [dict get $cb x] $y2]
@@ -418,10 +429,18 @@ proc kb::plan {name} {
     # wires by track
     set links {}
     set pins [dict create]
+    set metal2 {}
+    set spans {}
+    set reached {}
     set windex 0
     foreach wire $wires {
         if {[llength $wire] < 3} {fail $name "wire $windex needs {net track terminal ...}"}
         set net [lindex $wire 0]
+        if {[lindex $wire 1] eq "m2"} {
+            lappend metal2 $wire
+            incr windex
+            continue
+        }
         set y [track_y $name $tracks [lindex $wire 1]]
         set options {}
         set terms {}
@@ -441,51 +460,9 @@ proc kb::plan {name} {
             set g [parse_gate $name $term $ncols]
             set s [parse_diff $name $term $ncols]
             if {$g ne ""} {
-                lassign $g k last row offset
-                set gates {}
-                for {set j $k} {$j <= $last} {incr j} {
-                    set col [lindex $cols $j]
-                    if {$row ne ""} {
-                        if {![dict exists $col $row]} {fail $name "terminal $term: column $j has no $row device"}
-                        set gnet [dict get $col ${row}gate]
-                    } else {
-                        set gnets {}
-                        foreach r {n p} {if {[dict exists $col ${r}gate]} {lappend gnets [dict get $col ${r}gate]}}
-                        if {[llength [lsort -unique $gnets]] > 1} {
-                            fail $name "terminal $term: column $j has two gate nets, name .p or .n"
-                        }
-                        set gnet [lindex $gnets 0]
-                    }
-                    if {$gnet ne $net} {fail $name "terminal $term of wire $net: column $j's gate is $gnet"}
-                    lappend objects g$j[expr {$row eq "" ? "" : ".$row"}]
-                }
-                set x0 [dict get [lindex $cols $k] x]
-                set x1 [dict get [lindex $cols $last] x]
-                set cx [snap [expr {($x0 + $x1) / 2.0 + $offset}]]
-                set l [gate_length [lindex $cols $k]]
-                set px1 [expr {min($x0 - $l / 2.0, $cx - $rule(cont) / 2.0 - $rule(poly_enc))}]
-                set px2 [expr {max($x1 + $l / 2.0, $cx + $rule(cont) / 2.0 + $rule(poly_enc))}]
-                set half [expr {$rule(cont) / 2.0 + $rule(poly_enc)}]
-                lappend rects [rect poly $net $px1 [expr {$y - $half}] $px2 [expr {$y + $half}]]
-                lappend rects [rect pc $net [expr {$cx - 0.08}] [expr {$y - 0.08}] [expr {$cx + 0.08}] [expr {$y + 0.08}]]
-                # reach the track from a device that has no strap
-                for {set j $k} {$j <= $last} {incr j} {
-                    set col [lindex $cols $j]
-                    if {[dict get $col strap]} {continue}
-                    set xj [dict get $col x]
-                    foreach r {n p} {
-                        if {![dict exists $col $r]} {continue}
-                        if {$row ne "" && $r ne $row} {continue}
-                        set lj [dict get $col $r l]
-                        if {$r eq "n"} {
-                            set from [expr {[dict get $col nyc] + [dict get $col n w] / 2.0}]
-                            lappend rects [rect poly $net [expr {$xj - $lj / 2.0}] $from [expr {$xj + $lj / 2.0}] $y]
-                        } else {
-                            set to [expr {[dict get $col pyc] - [dict get $col p w] / 2.0}]
-                            lappend rects [rect poly $net [expr {$xj - $lj / 2.0}] $y [expr {$xj + $lj / 2.0}] $to]
-                        }
-                    }
-                }
+                lassign [gate_pad $name $net $term $g $y $cols] pad_rects pad_objects cx
+                lappend rects {*}$pad_rects
+                lappend objects {*}$pad_objects
                 lappend xs $cx
                 lappend ends [list $cx 0.13]
                 incr gate_pads
@@ -496,6 +473,7 @@ proc kb::plan {name} {
                 if {[dict get $c net] ne $net} {
                     fail $name "terminal $term of wire $net: that contact is [dict get $c net]"
                 }
+                lappend reached $key
                 set cx [dict get $c x]
                 if {$row eq "n"} {
                     lappend rects [rect m1 $net [expr {$cx - 0.08}] [dict get $c y2] [expr {$cx + 0.08}] [expr {$y + 0.08}]]
@@ -505,11 +483,19 @@ proc kb::plan {name} {
                 lappend objects [contact_object $contacts $cols $key]
                 lappend xs $cx
                 lappend ends [list $cx 0.08]
+            } elseif {[regexp {^p(\d+)([+-][0-9.]+)?$} $term -> k offset]} {
+                # a point only stretches the track, for instance to put a pin on a site line
+                if {$k >= $ncols} {fail $name "terminal $term names a column that does not exist"}
+                if {$offset eq ""} {set offset 0}
+                set cx [snap [expr {[dict get [lindex $cols $k] x] + $offset}]]
+                lappend xs $cx
+                lappend ends [list $cx 0.08]
             } else {
                 fail $name "wire $net: cannot read terminal $term"
             }
         }
         if {[llength $terms] == 0} {fail $name "wire $net has no terminal"}
+        if {[llength $objects] == 0} {fail $name "wire $net reaches no gate or contact"}
         set lo [lindex [lsort -real -index 0 $ends] 0]
         set hi [lindex [lsort -real -index 0 $ends] end]
         set x1 [expr {[lindex $lo 0] - [lindex $lo 1]}]
@@ -538,17 +524,24 @@ proc kb::plan {name} {
         }
         lappend rects [rect m1 $net $x1 $y1 $x2 $y2]
         dict lappend pins $net [list $x1 $y1 $x2 $y2]
-        lappend links [list $net $objects]
+        lappend links [list $net $objects m1]
+        lappend spans [list $net $y $x1 $x2 $objects]
         incr windex
     }
 
+    # Metal2 wires land on the pads, contacts and Metal1 wires above
+    foreach wire $metal2 {
+        lassign [m2_wire $name $wire $tracks $cols $contacts $spans] wire_rects objects keys
+        lappend rects {*}$wire_rects
+        lappend reached {*}$keys
+        lappend links [list [lindex $wire 0] $objects m2]
+    }
+
     # a contact pad on no wire and no rail is grown to the least Metal1 area, away from the middle
-    set used {}
-    foreach link $links {lappend used {*}[lindex $link 1]}
     dict for {key c} $contacts {
-        if {[dict get $c net] in {VDD VSS}} {continue}
+        if {[dict get $c net] in {VDD VSS} || $key in $reached} {continue}
         set object [contact_object $contacts $cols $key]
-        if {$object ne $key || $object in $used} {continue}
+        if {$object ne $key && abs([dict get $contacts $object x] - [dict get $c x]) < 1e-6} {continue}
         set y1 [dict get $c y1]
         set y2 [dict get $c y2]
         set area [expr {0.26 * ($y2 - $y1)}]
@@ -577,6 +570,161 @@ proc kb::plan {name} {
 
     return [dict create name $name width $width height $rule(height) ports $ports \
         columns $cols devices $devices rects $rects contacts $contacts tracks $tracks pins $pins probes $probes]
+}
+
+# poly pad and contact of a gate terminal on a track, with the poly that reaches it
+proc kb::gate_pad {name net term parsed y cols} {
+    variable rule
+    lassign $parsed k last row offset
+    set rects {}
+    set objects {}
+    for {set j $k} {$j <= $last} {incr j} {
+        set col [lindex $cols $j]
+        if {$row ne ""} {
+            if {![dict exists $col $row]} {fail $name "terminal $term: column $j has no $row device"}
+            set gnet [dict get $col ${row}gate]
+        } else {
+            set gnets {}
+            foreach r {n p} {if {[dict exists $col ${r}gate]} {lappend gnets [dict get $col ${r}gate]}}
+            if {[llength [lsort -unique $gnets]] > 1} {
+                fail $name "terminal $term: column $j has two gate nets, name .p or .n"
+            }
+            set gnet [lindex $gnets 0]
+        }
+        if {$gnet ne $net} {fail $name "terminal $term of wire $net: column $j's gate is $gnet"}
+        lappend objects g$j[expr {$row eq "" ? "" : ".$row"}]
+    }
+    set x0 [dict get [lindex $cols $k] x]
+    set x1 [dict get [lindex $cols $last] x]
+    set cx [snap [expr {($x0 + $x1) / 2.0 + $offset}]]
+    set l [gate_length [lindex $cols $k]]
+    set px1 [expr {min($x0 - $l / 2.0, $cx - $rule(cont) / 2.0 - $rule(poly_enc))}]
+    set px2 [expr {max($x1 + $l / 2.0, $cx + $rule(cont) / 2.0 + $rule(poly_enc))}]
+    set half [expr {$rule(cont) / 2.0 + $rule(poly_enc)}]
+    lappend rects [rect poly $net $px1 [expr {$y - $half}] $px2 [expr {$y + $half}]]
+    lappend rects [rect pc $net [expr {$cx - 0.08}] [expr {$y - 0.08}] [expr {$cx + 0.08}] [expr {$y + 0.08}]]
+
+    # reach the track from a device that has no strap
+    for {set j $k} {$j <= $last} {incr j} {
+        set col [lindex $cols $j]
+        if {[dict get $col strap]} {continue}
+        set xj [dict get $col x]
+        foreach r {n p} {
+            if {![dict exists $col $r]} {continue}
+            if {$row ne "" && $r ne $row} {continue}
+            set lj [dict get $col $r l]
+            if {$r eq "n"} {
+                set from [expr {[dict get $col nyc] + [dict get $col n w] / 2.0}]
+                lappend rects [rect poly $net [expr {$xj - $lj / 2.0}] $from [expr {$xj + $lj / 2.0}] $y]
+            } else {
+                set to [expr {[dict get $col pyc] - [dict get $col p w] / 2.0}]
+                lappend rects [rect poly $net [expr {$xj - $lj / 2.0}] $y [expr {$xj + $lj / 2.0}] $to]
+            }
+        }
+    }
+    return [list $rects $objects $cx]
+}
+
+# a Metal2 wire {NET m2 Y TERMINAL@TRACK ...}: each terminal reaches its Metal1
+# track, a Via1 lands there, and Metal2 drops from the trunk at Y to every via
+proc kb::m2_wire {name wire tracks cols contacts spans} {
+    variable rule
+    set net [lindex $wire 0]
+    if {[llength $wire] < 5} {fail $name "Metal2 wire $net needs {net m2 y terminal@track terminal@track ...}"}
+    set trunk [track_y $name $tracks [lindex $wire 2]]
+    set ncols [llength $cols]
+    set rects {}
+    set objects {}
+    set keys {}
+    set vias {}
+    foreach word [lrange $wire 3 end] {
+        if {![regexp {^([^@]+)(?:@([^@]+))?$} $word -> term track]} {
+            fail $name "Metal2 wire $net: cannot read terminal $word"
+        }
+        set g [parse_gate $name $term $ncols]
+        set s [parse_diff $name $term $ncols]
+        set point [regexp {^p(\d+)([+-][0-9.]+)?$} $term -> k offset]
+        if {$track ne ""} {
+            set y [track_y $name $tracks $track]
+        } elseif {$g ne "" || $point} {
+            fail $name "Metal2 wire $net: terminal $word gives no @track for its via"
+        }
+        if {$point} {
+            # a via on a Metal1 wire of the same net, column K's x plus the offset
+            if {$k >= $ncols} {fail $name "terminal $term names a column that does not exist"}
+            if {$offset eq ""} {set offset 0}
+            set cx [snap [expr {[dict get [lindex $cols $k] x] + $offset}]]
+            set found 0
+            foreach span $spans {
+                lassign $span snet sy sx1 sx2 sobjects
+                if {$snet eq $net && abs($sy - $y) < 1e-9 && $cx >= $sx1 - 1e-9 && $cx <= $sx2 + 1e-9} {
+                    lappend objects {*}$sobjects
+                    set found 1
+                    break
+                }
+            }
+            if {!$found} {fail $name "Metal2 wire $net: via $word lands on no Metal1 wire of $net"}
+        } elseif {$g ne ""} {
+            lassign [gate_pad $name $net $term $g $y $cols] pad_rects pad_objects cx
+            lappend rects {*}$pad_rects
+            lappend objects {*}$pad_objects
+        } elseif {$s ne ""} {
+            lassign $s k side row
+            set key $k$side.$row
+            set c [dict get $contacts $key]
+            if {[dict get $c net] ne $net} {
+                fail $name "terminal $term of Metal2 wire $net: that contact is [dict get $c net]"
+            }
+            set cx [dict get $c x]
+            lappend keys $key
+            if {$track eq ""} {
+                # the via sits on the contact's own Metal1, which must hold its endcaps
+                set y [expr {([dict get $c y1] + [dict get $c y2]) / 2.0}]
+                if {[dict get $c y2] - [dict get $c y1] < $rule(via) + 2 * $rule(via_m1_end) - 1e-9} {
+                    fail $name "Metal2 wire $net: contact $term is too short for a via; give it an @track"
+                }
+            } elseif {$row eq "n"} {
+                lappend rects [rect m1 $net [expr {$cx - 0.08}] [dict get $c y2] [expr {$cx + 0.08}] $y]
+            } else {
+                lappend rects [rect m1 $net [expr {$cx - 0.08}] $y [expr {$cx + 0.08}] [dict get $c y1]]
+            }
+            lappend objects [contact_object $contacts $cols $key]
+        } else {
+            fail $name "Metal2 wire $net: cannot read terminal $term"
+        }
+
+        # Via1 with its Metal1 and Metal2 enclosures, endcaps (V1.c1 and M2.c1) to the sides;
+        # a gate pad that carries only the via is widened to the least Metal1 area (M1.d)
+        set v [expr {$rule(via) / 2.0}]
+        set m1_half [expr {$v + $rule(via_m1_end)}]
+        set m1_high [expr {$v + $rule(via_m1)}]
+        if {$g ne ""} {
+            set m1_half [expr {max($m1_half, ceil($rule(pad_area) / (4 * $m1_high) / $rule(grid) - 1e-9) * $rule(grid))}]
+        }
+        lappend rects [rect m1 $net [expr {$cx - $m1_half}] [expr {$y - $m1_high}] \
+            [expr {$cx + $m1_half}] [expr {$y + $m1_high}]]
+        lappend rects [rect m2 $net [expr {$cx - $v - $rule(via_m2_end)}] [expr {$y - $rule(m2_width) / 2.0}] \
+            [expr {$cx + $v + $rule(via_m2_end)}] [expr {$y + $rule(m2_width) / 2.0}]]
+        # Magic's via1 box carries a 5 nm border around the cut it writes
+        set box [expr {$v + 0.005}]
+        lappend rects [rect via1 $net [expr {$cx - $box}] [expr {$y - $box}] [expr {$cx + $box}] [expr {$y + $box}]]
+        lappend vias [list $cx $y]
+    }
+
+    # trunk and drops
+    set half [expr {$rule(m2_width) / 2.0}]
+    set xs [lsort -real [lmap via $vias {lindex $via 0}]]
+    set reach [expr {$rule(via) / 2.0 + $rule(via_m2_end)}]
+    lappend rects [rect m2 $net [expr {[lindex $xs 0] - $reach}] [expr {$trunk - $half}] \
+        [expr {[lindex $xs end] + $reach}] [expr {$trunk + $half}]]
+    foreach via $vias {
+        lassign $via cx y
+        if {abs($y - $trunk) < 1e-9} {continue}
+        # as wide as the via pads, so two pads on one drop leave no notch (M2.b)
+        lappend rects [rect m2 $net [expr {$cx - $reach}] [expr {min($y, $trunk) - $half}] \
+            [expr {$cx + $reach}] [expr {max($y, $trunk) + $half}]]
+    }
+    return [list $rects $objects $keys]
 }
 
 # a contact and the contact it shares a diffusion with are one object
@@ -664,7 +812,7 @@ proc kb::check_nets {name cols contacts links ports} {
         if {$net in $ports} {
             set objects [lindex [dict values $groups] 0]
             set wired 0
-            foreach link $links {if {[lindex $link 0] eq $net} {set wired 1}}
+            foreach link $links {if {[lindex $link 0] eq $net && [lindex $link 2] eq "m1"} {set wired 1}}
             if {!$wired} {fail $name "port $net has no wire, so it has no pin"}
         }
     }
@@ -679,20 +827,49 @@ proc kb::find_root {parent object} {
     return $object
 }
 
-# Metal1 of two nets may not touch
+# metal of two nets may not touch, on Metal1 or on Metal2
 proc kb::check_shorts {name rects} {
-    set metal {}
-    foreach r $rects {
-        if {[lindex $r 0] eq "m1"} {lappend metal $r}
+    foreach {layer label} {m1 Metal1 m2 Metal2} {
+        set metal {}
+        foreach r $rects {
+            if {[lindex $r 0] eq $layer} {lappend metal $r}
+        }
+        set n [llength $metal]
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $metal $i] - na ax1 ay1 ax2 ay2
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                lassign [lindex $metal $j] - nb bx1 by1 bx2 by2
+                if {$na eq $nb} {continue}
+                if {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2} {
+                    fail $name "$label of $na ([fmt $ax1] [fmt $ay1] [fmt $ax2] [fmt $ay2]) touches $label of $nb ([fmt $bx1] [fmt $by1] [fmt $bx2] [fmt $by2])"
+                }
+            }
+        }
     }
-    set n [llength $metal]
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $metal $i] - na ax1 ay1 ax2 ay2
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            lassign [lindex $metal $j] - nb bx1 by1 bx2 by2
-            if {$na eq $nb} {continue}
-            if {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2} {
-                fail $name "Metal1 of $na ([fmt $ax1] [fmt $ay1] [fmt $ax2] [fmt $ay2]) touches Metal1 of $nb ([fmt $bx1] [fmt $by1] [fmt $bx2] [fmt $by2])"
+}
+
+# drawn shapes of two nets keep the kit's least space (M1.b, M2.b, Gat.b);
+# the build runs it on each plan before drawing
+proc kb::check_spacing {plan} {
+    set name [dict get $plan name]
+    set rects [concat [dict get $plan rects] [rails [dict get $plan width]]]
+    foreach {layer label least} {m1 Metal1 0.18 m2 Metal2 0.21 poly GatPoly 0.18} {
+        set shapes {}
+        foreach r $rects {
+            if {[lindex $r 0] eq $layer} {lappend shapes $r}
+        }
+        set n [llength $shapes]
+        for {set i 0} {$i < $n} {incr i} {
+            lassign [lindex $shapes $i] - na ax1 ay1 ax2 ay2
+            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+                lassign [lindex $shapes $j] - nb bx1 by1 bx2 by2
+                if {$na eq $nb} {continue}
+                set dx [expr {max(0.0, max($bx1 - $ax2, $ax1 - $bx2))}]
+                set dy [expr {max(0.0, max($by1 - $ay2, $ay1 - $by2))}]
+                set gap [expr {hypot($dx, $dy)}]
+                if {$gap < $least - 1e-6} {
+                    fail $name "$label of $na ([fmt $ax1] [fmt $ay1] [fmt $ax2] [fmt $ay2]) is [fmt $gap] um from $label of $nb ([fmt $bx1] [fmt $by1] [fmt $bx2] [fmt $by2]), less than [fmt $least] um"
+                }
             }
         }
     }

@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-CENTRAL := kb_c3_1 kb_cdly_1 kb_cdly_2
+CENTRAL := kb_c3_1 kb_cdly_1 kb_cdly_2 kb_detff_1
 LAYOUT_LIB := layout/lib/plan.tcl layout/lib/draw.tcl layout/build.tcl
 
 GDS := $(CENTRAL:%=build/gds/%.gds)
@@ -11,10 +11,11 @@ LEFS := $(CENTRAL:%=build/lef/%.lef)
 # characterisation: one deck a cell, arc and corner, one job a core
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 JOBS ?= $(shell nproc)
-CHAR_SIM := char/run.tcl char/corners.tcl char/cells.tcl char/deck.tcl char/results.tcl char/ngspice.tcl
+CHAR_SIM := char/run.tcl char/corners.tcl char/cells.tcl char/deck.tcl char/results.tcl char/ngspice.tcl char/search.tcl char/flop.tcl
 ARCS_kb_c3_1 := A B C
 ARCS_kb_cdly_1 := A
 ARCS_kb_cdly_2 := A
+ARCS_kb_detff_1 := CLK setup_rise setup_fall hold_rise hold_fall pulse_high pulse_low
 results = $(foreach cell,$(CENTRAL),$(foreach arc,$(ARCS_$(cell)) leakage,build/char/$(1)/$(cell)/$(arc)/result.tcl))
 EXTRACTED := $(CENTRAL:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/kb_central_%.lib)
@@ -52,8 +53,8 @@ build/extracted/sg13g2_%.spice:
 build/char/%/result.tcl: build/extracted/$$(word 2,$$(subst /, ,$$*)).spice $(CHAR_SIM)
 	tclsh char/run.tcl result $*
 
-build/lib/kb_central_%.lib: $$(call results,$$*) build/lef/kb_central.lef char/liberty.tcl char/results.tcl layout/lib/lef.tcl
-	tclsh char/run.tcl liberty $* build/lef/kb_central.lef $@
+build/lib/kb_central_%.lib: $$(call results,$$*) build/lef/kb_central.lef char/liberty.tcl char/results.tcl char/flop.tcl layout/lib/lef.tcl
+	tclsh char/run.tcl liberty $* build/lef/kb_central.lef $@ $(CENTRAL)
 
 liberty: extract lef
 	$(MAKE) -j$(JOBS) $(LIBS)
@@ -82,7 +83,7 @@ compare: liberty build/extracted/sg13g2_dlygate4sd1_1.spice
 
 # transients and CPU of each cell and corner, and one flop transient
 cost: build/extracted/sg13g2_dfrbp_1.spice
-	tclsh char/cost.tcl $(CORNERS)
+	tclsh char/cost.tcl "$(CENTRAL)" $(CORNERS)
 
 signoff: layout lef verilog
 	signoff run signoff/kb_central.toml
@@ -92,7 +93,7 @@ unit:
 
 # stands in for the area rows that the sign-off command takes from the bounding box
 outline: lef
-	tclsh layout/outline_area.tcl build/lef/kb_central.lef signoff/kb_central.limits.toml cdly1_area cdly2_area
+	tclsh layout/outline_area.tcl build/lef/kb_central.lef signoff/kb_central.limits.toml cdly1_area cdly2_area detff_area
 
 test: unit crosscheck outline signoff
 
@@ -103,6 +104,6 @@ clean:
 sizing: | build
 	mkdir -p build/sizing
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/
-	cd build/sizing && for deck in c3_stack cdly_length; do \
+	cd build/sizing && for deck in c3_stack cdly_length detff_keeper; do \
 	  PDK=ihp-sg13g2 ngspice -b ../../benches/sizing/$$deck.sp > $$deck.log 2>&1 || { cat $$deck.log; exit 1; }; \
-	  grep -E '^(wp|length|ratio|rise_ps|fall_ps) ' $$deck.log | sed "s/^/$$deck: /"; done
+	  grep -E '^(wp|length|latch|ratio|rise_ps|fall_ps|stored) ' $$deck.log | sed "s/^/$$deck: /"; done

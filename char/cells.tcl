@@ -14,10 +14,23 @@ namespace eval char {
 #             dict of the other inputs' levels, and the worst one is kept
 #   leakage   list of {when W inputs {pin level ...} nodes {net level ...}}
 #             where nodes seed the stored state of the operating point
+#   flop      in place of arcs, for a cell whose outputs move at the falling
+#             clock edge: {clock C data D outputs {pin inverted ...}
+#             seeds {net expression ...} wait W settle S}, where each seed
+#             is a Tcl expression of clk, d, ir (the sample of the rising
+#             edge), iq (the stored output) and f (the sample of the falling
+#             edge), and the outputs settle within W ns and S ns/pF of load
+#             after the clock's ramp
 proc char::define {name description} {
     variable cells
-    foreach key {ports inputs pins arcs leakage} {
+    set required [expr {[dict exists $description flop] ? {ports inputs pins flop leakage} : {ports inputs pins arcs leakage}}]
+    foreach key $required {
         if {![dict exists $description $key]} {error "cell $name has no $key"}
+    }
+    if {[dict exists $description flop]} {
+        check_flop $name $description
+        dict set cells $name $description
+        return
     }
     dict for {arc spec} [dict get $description arcs] {
         foreach key {pin output sense init rise fall} {
@@ -33,6 +46,27 @@ proc char::define {name description} {
         }
     }
     dict set cells $name $description
+}
+
+proc char::check_flop {name description} {
+    set flop [dict get $description flop]
+    foreach key {clock data outputs seeds wait settle} {
+        if {![dict exists $flop $key]} {error "flop of $name has no $key"}
+    }
+    foreach key {clock data} {
+        if {[dict get $flop $key] ni [dict get $description inputs]} {
+            error "flop of $name: $key [dict get $flop $key] is not an input"
+        }
+    }
+    dict for {pin inverted} [dict get $flop outputs] {
+        if {![dict exists $description pins $pin]} {error "flop of $name: output $pin is not a pin"}
+        if {$inverted ni {0 1}} {error "flop of $name: output $pin must be inverted 0 or 1"}
+    }
+    foreach key {wait settle} {
+        if {![string is double -strict [dict get $flop $key]] || !([dict get $flop $key] > 0)} {
+            error "flop of $name: $key must be a positive number"
+        }
+    }
 }
 
 proc char::cell {name} {
@@ -103,3 +137,71 @@ char::define kb_c3_1 [dict create \
            rise {{A 1 B 1}} fall {{A 0 B 0}}}
     } \
     leakage [char::c_element_leakage {A B C} Y yb]]
+
+# internal levels of a flop from its inputs and stored values
+proc char::flop_seeds {flop clk d ir iq f} {
+    set levels {}
+    dict for {net expression} [dict get $flop seeds] {
+        set level [expr $expression]
+        if {$level ni {0 1}} {error "seed of $net gives $level"}
+        dict set levels $net $level
+    }
+    return $levels
+}
+
+# Every input level and stored state of a flop whose samples are ir and iq:
+# the when names only pins, since OpenSTA refuses internal nodes there, so
+# both levels of ir fall under one condition. While the clock is low the
+# sample f is seeded equal to iq, which every stored state allows.
+proc char::flop_leakage {flop} {
+    set states {}
+    set clock [dict get $flop clock]
+    set data [dict get $flop data]
+    foreach clk {0 1} {
+        foreach d {0 1} {
+            foreach ir {0 1} {
+                foreach iq {0 1} {
+                    set f [expr {$clk ? $d : $iq}]
+                    set nodes [flop_seeds $flop $clk $d $ir $iq $f]
+                    set terms [list [expr {$clk ? $clock : "!$clock"}] [expr {$d ? $data : "!$data"}]]
+                    dict for {pin inverted} [dict get $flop outputs] {
+                        set level [expr {$iq ^ $inverted}]
+                        dict set nodes $pin $level
+                        if {!$inverted} {lappend terms [expr {$level ? $pin : "!$pin"}]}
+                    }
+                    lappend states [list when [join $terms &] inputs [list $clock $clk $data $d] nodes $nodes]
+                }
+            }
+        }
+    }
+    return $states
+}
+
+# dual edge triggered flip-flop: IR samples D at the rising edge, and IQ
+# takes D at the falling edge where it equals IR
+set char::detff_flop {
+    clock CLK data D
+    outputs {Q 0 QB 1}
+    seeds {
+        M {$clk ? $ir : $d} MB {$clk ? !$ir : !$d}
+        E {$ir} EB {!$ir}
+        F {$clk ? $d : $f} FB {$clk ? !$d : !$f}
+        QI {!$iq} K {$iq}
+    }
+    wait 3.0 settle 60
+}
+char::define kb_detff_1 [dict create \
+    ports {Q QB CLK D VDD VSS} \
+    inputs {CLK D} \
+    pins {Q {function IQ} QB {function !IQ}} \
+    statetable {
+        inputs "CLK D" node "IR IQ"
+        rows {
+            "R L : - - : L N" "R H : - - : H N"
+            "F L : L - : N L" "F H : H - : N H"
+            "F L : H - : N N" "F H : L - : N N"
+            "L - : - - : N N" "H - : - - : N N"
+        }
+    } \
+    flop $char::detff_flop \
+    leakage [char::flop_leakage $char::detff_flop]]

@@ -4,15 +4,16 @@ foreach part {corners results liberty ngspice} {
     source [file join $here $part.tcl]
 }
 
-if {[llength $argv] == 0} {
-    puts stderr "cost: usage: cost.tcl CORNER ..."
+if {[llength $argv] < 2} {
+    puts stderr "cost: usage: cost.tcl \"CELL ...\" CORNER ..."
     exit 1
 }
+set cells [lindex $argv 0]
 puts [format "%-16s %-12s %5s %10s %10s %9s %12s" corner cell decks transients "CPU s" "wall s" "CPU s each"]
 set total_transients 0
 set total_cpu 0.0
-foreach corner $argv {
-    foreach cell $char::group_cells {
+foreach corner [lrange $argv 1 end] {
+    foreach cell $cells {
         set decks [glob -nocomplain -directory [file join $root build char $corner $cell] -types d *]
         if {[llength $decks] == 0} {
             puts stderr "cost: no results of $cell at $corner"

@@ -1,7 +1,4 @@
-namespace eval char {
-    # the cells of the central group that the Liberty holds, in order
-    variable group_cells {kb_c3_1 kb_cdly_1 kb_cdly_2}
-}
+namespace eval char {}
 
 proc char::number_text {value} {
     set text [format %.6g $value]
@@ -30,6 +27,31 @@ proc char::table_lines {indent name template values} {
         lappend lines "$pad    $row[expr {$i < 6 ? ", \\" : " \\"}]"
     }
     lappend lines "$pad  );" "$pad\}"
+    return $lines
+}
+
+# a table of any rank: indices is a list of index lists, values flat with the last index fastest
+proc char::grid_lines {indent name template indices values} {
+    set pad [string repeat " " $indent]
+    set count 1
+    foreach index $indices {set count [expr {$count * [llength $index]}]}
+    if {[llength $values] != $count} {error "table $name has [llength $values] values, $count expected"}
+    set lines [list "$pad$name ($template) \{"]
+    set k 0
+    foreach index $indices {lappend lines "$pad  index_[incr k] ([quoted_list $index]);"}
+    if {[llength $indices] < 2} {
+        lappend lines "$pad  values ([quoted_list $values]);"
+    } else {
+        set width [llength [lindex $indices end]]
+        lappend lines "$pad  values ( \\"
+        set rows [expr {[llength $values] / $width}]
+        for {set i 0} {$i < $rows} {incr i} {
+            set row [quoted_list [lrange $values [expr {$width * $i}] [expr {$width * $i + $width - 1}]]]
+            lappend lines "$pad    $row[expr {$i < $rows - 1 ? ", \\" : " \\"}]"
+        }
+        lappend lines "$pad  );"
+    }
+    lappend lines "$pad\}"
     return $lines
 }
 
@@ -63,7 +85,7 @@ proc char::mean {values} {
 }
 
 # the library header, with the kit's units, thresholds and templates
-proc char::liberty_header {library cornername} {
+proc char::liberty_header {library cornername {flops 0}} {
     variable slews
     variable loads
     set corner [corner $cornername]
@@ -121,6 +143,24 @@ proc char::liberty_header {library cornername} {
         "    index_1 ([quoted_list $slews]);" \
         "    index_2 ([quoted_list $loads]);" \
         "  \}"
+    if {$flops} {
+        variable constraint_slews
+        lappend lines \
+            "  lu_table_template (CONSTRAINT_3x3) \{" \
+            "    variable_1 : related_pin_transition;" \
+            "    variable_2 : constrained_pin_transition;" \
+            "    index_1 ([quoted_list $constraint_slews]);" \
+            "    index_2 ([quoted_list $constraint_slews]);" \
+            "  \}" \
+            "  lu_table_template (WIDTH_3) \{" \
+            "    variable_1 : constrained_pin_transition;" \
+            "    index_1 ([quoted_list $constraint_slews]);" \
+            "  \}" \
+            "  power_lut_template (POWER_7) \{" \
+            "    variable_1 : input_transition_time;" \
+            "    index_1 ([quoted_list $slews]);" \
+            "  \}"
+    }
     return $lines
 }
 
@@ -130,14 +170,18 @@ proc char::liberty_cell {name area folder} {
     set cell [cell $name]
     set lines [list "  cell ($name) \{" "    area : [number_text $area];"]
 
-    # leakage of every state
+    # leakage of every state; states under one condition share its mean
     set states [dict get [read_result [file join $folder $name leakage result.tcl]] states]
     set values {}
-    foreach state $states {lappend values [lindex $state 1]}
-    lappend lines "    cell_leakage_power : [number_text [mean $values]];"
+    set conditions {}
     foreach state $states {
         lassign $state when value
-        lappend lines "    leakage_power () \{" "      value : [number_text $value];" \
+        lappend values $value
+        dict lappend conditions $when $value
+    }
+    lappend lines "    cell_leakage_power : [number_text [mean $values]];"
+    dict for {when value} $conditions {
+        lappend lines "    leakage_power () \{" "      value : [number_text [mean $value]];" \
             "      when : \"$when\";" "    \}"
     }
 
@@ -154,13 +198,18 @@ proc char::liberty_cell {name area folder} {
         lappend lines "    \}"
     }
 
+    if {[dict exists $cell flop]} {
+        lappend lines {*}[flop_pins $cell $name $folder] "  \}"
+        return $lines
+    }
+
     # outputs, with one timing and one internal_power group a condition
     set capacitance [dict create]
     dict for {pin spec} [dict get $cell pins] {
         lappend lines "    pin ($pin) \{" "      direction : output;" \
             "      function : \"[dict get $spec function]\";"
-        if {[dict exists $cell statetable]} {
-            lappend lines "      internal_node : \"[dict get $cell statetable node]\";"
+        if {[dict exists $cell statetable] && [dict get $spec function] in [dict get $cell statetable node]} {
+            lappend lines "      internal_node : \"[dict get $spec function]\";"
         }
         lappend lines "      max_capacitance : [number_text [lindex $loads end]];"
         set power {}
@@ -225,10 +274,90 @@ proc char::liberty_cell {name area folder} {
     return $lines
 }
 
-proc char::liberty {library cornername sizes folder} {
-    variable group_cells
-    set lines [liberty_header $library $cornername]
-    foreach name $group_cells {
+# the pins of a flop: outputs timed from the falling clock edge, the
+# clock's pulse widths and the data input's setup and hold
+proc char::flop_pins {cell name folder} {
+    variable loads
+    variable slews
+    variable constraint_slews
+    set flop [dict get $cell flop]
+    set clock [dict get $flop clock]
+    set data [dict get $flop data]
+    set result [read_result [file join $folder $name $clock result.tcl]]
+    set lines {}
+    dict for {pin spec} [dict get $cell pins] {
+        if {![dict exists $flop outputs $pin]} {error "cell $name: output $pin has no flop entry"}
+        set tables [dict get $result tables $pin]
+        lappend lines "    pin ($pin) \{" "      direction : output;" \
+            "      function : \"[dict get $spec function]\";"
+        if {[dict get $spec function] in [dict get $cell statetable node]} {
+            lappend lines "      internal_node : \"[dict get $spec function]\";"
+        }
+        lappend lines "      max_capacitance : [number_text [lindex $loads end]];" \
+            "      timing () \{" "        related_pin : \"$clock\";" \
+            "        timing_sense : non_unate;" "        timing_type : falling_edge;"
+        foreach edge {rise fall} {
+            lappend lines {*}[table_lines 8 cell_$edge TIMING_DELAY_7x7 [dict get $tables delay_$edge]]
+            lappend lines {*}[table_lines 8 ${edge}_transition TIMING_DELAY_7x7 [dict get $tables transition_$edge]]
+        }
+        lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$clock\";"
+        foreach edge {rise fall} {
+            lappend lines {*}[table_lines 8 ${edge}_power POWER_7x7 [dict get $tables energy_$edge]]
+        }
+        lappend lines "      \}" "    \}"
+    }
+
+    # clock and data
+    foreach pin [list $clock $data] {
+        set capacitance [dict get $result capacitance $pin]
+        set rise [dict get $capacitance rise]
+        set fall [dict get $capacitance fall]
+        lappend lines "    pin ($pin) \{" "      direction : input;"
+        if {$pin eq $clock} {lappend lines "      clock : true;"}
+        lappend lines "      capacitance : [number_text [expr {($rise + $fall) / 2.0}]];" \
+            "      rise_capacitance : [number_text $rise];" \
+            "      fall_capacitance : [number_text $fall];" \
+            "      max_transition : [number_text [lindex $slews end]];" \
+            "      internal_power () \{"
+        set power [dict get $result power $pin]
+        foreach edge {rise fall} {
+            if {$pin eq $clock} {
+                lappend lines {*}[grid_lines 8 ${edge}_power POWER_7 [list $slews] [dict get $power $edge]]
+            } else {
+                lappend lines "        ${edge}_power (scalar) \{" "          values (\"[number_text [dict get $power $edge]]\");" "        \}"
+            }
+        }
+        lappend lines "      \}"
+        if {$pin eq $clock} {
+            lappend lines "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : min_pulse_width;"
+            foreach {edge job} {rise pulse_high fall pulse_low} {
+                set table [dict get [read_result [file join $folder $name $job result.tcl]] table]
+                lappend lines {*}[grid_lines 8 ${edge}_constraint WIDTH_3 [list $constraint_slews] $table]
+            }
+            lappend lines "      \}"
+        } else {
+            foreach {type kind} {setup_rising setup hold_falling hold} {
+                lappend lines "      timing () \{" "        related_pin : \"$clock\";" "        timing_type : $type;"
+                foreach edge {rise fall} {
+                    set table [dict get [read_result [file join $folder $name ${kind}_$edge result.tcl]] table]
+                    lappend lines {*}[grid_lines 8 ${edge}_constraint CONSTRAINT_3x3 [list $constraint_slews $constraint_slews] $table]
+                }
+                lappend lines "      \}"
+            }
+        }
+        lappend lines "    \}"
+    }
+    return $lines
+}
+
+# the Liberty text of a corner for the given cells, in their order
+proc char::liberty {library cornername sizes folder cells} {
+    set flops 0
+    foreach name $cells {
+        if {[dict exists [cell $name] flop]} {set flops 1}
+    }
+    set lines [liberty_header $library $cornername $flops]
+    foreach name $cells {
         if {![dict exists $sizes $name]} {error "the LEF has no MACRO $name"}
         lassign [dict get $sizes $name] width height
         lappend lines {*}[liberty_cell $name [expr {$width * $height}] $folder]

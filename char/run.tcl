@@ -1,6 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
-foreach part {corners cells deck results liberty ngspice} {
+foreach part {corners cells deck results liberty ngspice search flop} {
     source [file join $here $part.tcl]
 }
 source [file join $root layout lib lef.tcl]
@@ -22,6 +22,9 @@ if {$command eq "result"} {
     if {[llength $parts] != 3} {fail "a result is CORNER/CELL/ARC, not $target"}
     lassign $parts corner cell arc
     set command [expr {$arc eq "leakage" ? "leakage" : "arc"}]
+    if {$command eq "arc" && ![catch {char::cell $cell} description] && [dict exists $description flop]} {
+        set command [expr {$arc eq [dict get $description flop clock] ? "clock" : "constraint"}]
+    }
     set argv [list $command $corner $cell $arc]
 }
 
@@ -44,12 +47,33 @@ switch -- $command {
         } message]} {fail $message}
         set transients [llength $keys]
     }
+    clock {
+        lassign $argv - corner cell arc
+        set folder [file join $root build char $corner $cell $arc]
+        if {[catch {char::clock_job $cell $corner [netlist $cell] $folder} figures]} {fail $figures}
+        set transients [dict get $figures transients]
+        set cpu [dict get $figures cpu_s]
+        set wall [dict get $figures wall_s]
+    }
+    constraint {
+        lassign $argv - corner cell job
+        set folder [file join $root build char $corner $cell $job]
+        if {[catch {char::constraint_search $cell $job $corner [netlist $cell] $folder} figures]} {fail $figures}
+        set transients [dict get $figures transients]
+        set cpu [dict get $figures cpu_s]
+        set wall [dict get $figures wall_s]
+    }
     leakage {
         lassign $argv - corner cell
         set folder [file join $root build char $corner $cell leakage]
         if {[catch {
             set description [char::cell $cell]
-            set text [char::leakage_deck $cell $corner [netlist $cell]]
+            set flop [dict exists $description flop]
+            if {$flop} {
+                set text [char::flop_leakage_deck $cell $corner [netlist $cell]]
+            } else {
+                set text [char::leakage_deck $cell $corner [netlist $cell]]
+            }
         } message]} {fail $message}
         if {[catch {char::simulate $folder $text} run]} {fail $run}
         lassign $run output cpu wall
@@ -59,25 +83,29 @@ switch -- $command {
         set fields supply
         foreach input [dict get $description inputs] {lappend fields in_[char::net $input]}
         dict for {pin spec} [dict get $description pins] {lappend fields [string tolower $pin]}
+        if {$flop} {lappend fields {*}[char::flop_leakage_fields $description]}
         if {[catch {
             set points [char::parse_output $deck $output leakage $keys $fields]
+            if {$flop} {char::check_leakage_nodes $deck $description [char::corner $corner] $points}
             set figures [dict create states [char::reduce_leakage $deck $description [char::corner $corner] $points]]
         } message]} {fail $message}
-        set transients 0
+        set transients [expr {$flop ? [llength $keys] : 0}]
     }
     liberty {
         lassign $argv - corner lef out
+        set cells [lrange $argv 4 end]
+        if {[llength $cells] == 0} {fail "liberty: no cell given"}
         if {[catch {
             set sizes [lef_sizes [char::read_text $lef]]
             set library [file rootname [file tail $out]]
-            set text [char::liberty $library $corner $sizes [file join $root build char $corner]]
+            set text [char::liberty $library $corner $sizes [file join $root build char $corner] $cells]
         } message]} {fail $message}
         char::write_text $out $text
         puts "wrote $out"
         exit 0
     }
     default {
-        fail "usage: run.tcl result CORNER/CELL/ARC | arc CORNER CELL ARC | leakage CORNER CELL | liberty CORNER LEF OUT"
+        fail "usage: run.tcl result CORNER/CELL/ARC | arc CORNER CELL ARC | clock CORNER CELL ARC | constraint CORNER CELL JOB | leakage CORNER CELL | liberty CORNER LEF OUT CELL..."
     }
 }
 

@@ -199,9 +199,51 @@ proc char::verilog::table_entry {table templates where} {
     return [list [lindex $values [expr {[llength $index_2] + 1}]] [lindex $index_1 1] [lindex $index_2 1]]
 }
 
+# The entry of a constraint table at the second value of each index, and
+# those values; the variables are the related and constrained pin's slews.
+proc char::verilog::constraint_entry {table templates where} {
+    set where "$where, [dict get $table name] (line [dict get $table line])"
+    set name [lindex [dict get $table args] 0]
+    if {![dict exists $templates $name]} {error "$where: the library has no table template $name"}
+    set template [dict get $templates $name]
+    set indices {}
+    foreach number {1 2 3} {
+        set variable [attribute $template variable_$number]
+        if {$variable eq ""} {break}
+        if {$variable ni {related_pin_transition constrained_pin_transition}} {
+            error "$where: template $name has variable_$number $variable, not related_pin_transition or constrained_pin_transition"
+        }
+        set found [children $table complex index_$number]
+        if {[llength $found] == 0} {set found [children $template complex index_$number]}
+        if {[llength $found] == 0} {error "$where: no index_$number in the table or its template"}
+        set values [numbers [dict get [lindex $found end] args] "$where, index_$number"]
+        if {[llength $values] < 2} {error "$where: index_$number holds [llength $values] value, at least 2 needed"}
+        lappend indices $values
+    }
+    if {[llength $indices] == 0} {error "$where: template $name has no variable"}
+    set found [children $table complex values]
+    if {[llength $found] == 0} {error "$where: no values"}
+    set values [numbers [dict get [lindex $found end] args] "$where, values"]
+    set expected 1
+    set position 0
+    set spot {}
+    foreach index $indices {
+        set expected [expr {$expected * [llength $index]}]
+        set position [expr {$position * [llength $index] + 1}]
+        lappend spot [lindex $index 1]
+    }
+    if {[llength $values] != $expected} {
+        error "$where: [llength $values] values, [join [lmap index $indices {llength $index}] { x }] = $expected expected"
+    }
+    return [list [lindex $values $position] $spot]
+}
+
 # statetable
 
-# the always block and initial values of a statetable group
+# The always blocks and initial values of a statetable group. A table
+# without edges becomes one block on every input; a table with R and F
+# entries becomes one edge-triggered block for each input and edge, whose
+# rows keep their order, and its rows without an edge must hold every node.
 proc char::verilog::statetable_lines {table inputs} {
     set where "statetable (line [dict get $table line])"
     if {[llength [dict get $table args]] != 2} {error "$where: expected two arguments, input pins and internal nodes"}
@@ -217,49 +259,109 @@ proc char::verilog::statetable_lines {table inputs} {
     set text [attribute $table table]
     if {[string trim $text] eq ""} {error "$where: no table"}
 
-    set lines {}
+    # rows as {number text levels current following edge}
+    set rows {}
     set number 0
+    set edged 0
     foreach row [split $text ,] {
         incr number
         set fields [split $row :]
-        if {[llength $fields] != 3} {error "$where: row $number \"[string trim $row]\" does not have three fields"}
+        set shown [string trim $row]
+        if {[llength $fields] != 3} {error "$where: row $number \"$shown\" does not have three fields"}
         lassign [lmap field $fields {regexp -all -inline {\S+} $field}] levels current following
         set counts [list [llength $columns] [llength $nodes] [llength $nodes]]
-        set terms {}
         foreach field [list $levels $current $following] count $counts what {inputs {current states} {next states}} {
             if {[llength $field] != $count} {
-                error "$where: row $number \"[string trim $row]\" has [llength $field] $what, $count expected"
+                error "$where: row $number \"$shown\" has [llength $field] $what, $count expected"
             }
         }
-        foreach signal [concat $columns $nodes] level [concat $levels $current] {
+        set edge {}
+        foreach pin $columns level $levels {
             switch -- $level {
-                H {lappend terms "$signal === 1'b1"}
-                L {lappend terms "$signal === 1'b0"}
-                - {}
-                default {error "$where: row $number: input or current state $level is not H, L or -"}
+                H - L - - {}
+                R - F {
+                    if {[llength $edge]} {error "$where: row $number \"$shown\": edges on two inputs are not handled"}
+                    set edge [list $pin $level]
+                }
+                ~R - ~F {error "$where: row $number \"$shown\": $level entries are not handled"}
+                default {error "$where: row $number: input $level is not H, L, R, F or -"}
             }
         }
-        set assignments {}
-        foreach node $nodes level $following {
-            switch -- $level {
-                H {lappend assignments "$node = 1'b1;"}
-                L {lappend assignments "$node = 1'b0;"}
-                N {lappend assignments "$node = $node;"}
-                X {lappend assignments "$node = 1'bx;"}
-                default {error "$where: row $number: next state $level is not H, L, N or X"}
-            }
+        foreach level $current {
+            if {$level ni {H L -}} {error "$where: row $number: current state $level is not H, L or -"}
         }
-        set condition [expr {[llength $terms] ? [join $terms " && "] : "1'b1"}]
-        set action [expr {[llength $assignments] == 1 ? [lindex $assignments 0] : "begin [join $assignments { }] end"}]
-        set keyword [expr {$number == 1 ? "if" : "else if"}]
-        lappend lines "    $keyword ($condition) $action"
+        foreach level $following {
+            if {$level ni {H L N X}} {error "$where: row $number: next state $level is not H, L, N or X"}
+        }
+        if {[llength $edge]} {set edged 1}
+        lappend rows [list $number $shown $levels $current $following $edge]
     }
 
     set body [list "  reg [join $nodes {, }];" "" \
         "  // no reset, so each node starts at 0 as the sign-off logic check assumes"]
     foreach node $nodes {lappend body "  initial $node = 1'b0;"}
-    lappend body "" "  always @([join $columns { or }]) begin" {*}$lines "  end"
+
+    if {!$edged} {
+        set lines {}
+        foreach row $rows {
+            lassign $row number shown levels current following
+            set condition [row_condition [concat $columns $nodes] [concat $levels $current] {}]
+            set assignments {}
+            foreach node $nodes level $following {
+                lappend assignments "$node = [dict get {H 1'b1 L 1'b0 N {} X 1'bx} $level][expr {$level eq "N" ? $node : ""}];"
+            }
+            set action [expr {[llength $assignments] == 1 ? [lindex $assignments 0] : "begin [join $assignments { }] end"}]
+            set keyword [expr {$number == 1 ? "if" : "else if"}]
+            lappend lines "    $keyword ($condition) $action"
+        }
+        lappend body "" "  always @([join $columns { or }]) begin" {*}$lines "  end"
+        return [list $nodes $body]
+    }
+
+    # edge-triggered blocks
+    set groups {}
+    foreach row $rows {
+        lassign $row number shown levels current following edge
+        if {[llength $edge] == 0} {
+            if {[lsort -unique $following] ne "N"} {
+                error "$where: row $number \"$shown\" sets a node without an edge, beside rows with edges, which is not handled"
+            }
+            continue
+        }
+        dict lappend groups $edge $row
+    }
+    dict for {edge group} $groups {
+        lassign $edge pin level
+        set lines {}
+        set first 1
+        foreach row $group {
+            lassign $row number shown levels current following
+            set condition [row_condition [concat $columns $nodes] [concat $levels $current] $pin]
+            set assignments {}
+            foreach node $nodes next $following {
+                if {$next ne "N"} {lappend assignments "$node <= [dict get {H 1'b1 L 1'b0 X 1'bx} $next];"}
+            }
+            set action [expr {[llength $assignments] == 0 ? "begin end" :
+                [llength $assignments] == 1 ? [lindex $assignments 0] : "begin [join $assignments { }] end"}]
+            lappend lines "    [expr {$first ? "if" : "else if"}] ($condition) $action"
+            set first 0
+        }
+        lappend body "" "  always @([dict get {R posedge F negedge} $level] $pin) begin" {*}$lines "  end"
+    }
     return [list $nodes $body]
+}
+
+# the test of a row's levels, leaving out the edge's own pin
+proc char::verilog::row_condition {signals levels skip} {
+    set terms {}
+    foreach signal $signals level $levels {
+        if {$signal eq $skip} {continue}
+        switch -- $level {
+            H {lappend terms "$signal === 1'b1"}
+            L {lappend terms "$signal === 1'b0"}
+        }
+    }
+    return [expr {[llength $terms] ? [join $terms " && "] : "1'b1"}]
 }
 
 # modules
@@ -272,6 +374,7 @@ proc char::verilog::cell_module {cell templates time load} {
     }
 
     # pins by direction
+    set limit_groups {}
     set inputs {}
     set outputs {}
     set output_groups {}
@@ -282,8 +385,12 @@ proc char::verilog::cell_module {cell templates time load} {
             if {$pin in $inputs || $pin in $outputs} {error "$where: pin $pin appears twice"}
             switch -- $direction {
                 input {
-                    if {[llength [children $group group timing]] > 0} {
-                        error "$where: pin $pin: timing groups on an input pin are not handled"
+                    foreach timing [children $group group timing] {
+                        set type [attribute $timing timing_type combinational]
+                        if {$type ni {setup_rising setup_falling hold_rising hold_falling min_pulse_width}} {
+                            error "$where: pin $pin: timing_type $type (line [dict get $timing line]) on an input pin is not handled"
+                        }
+                        lappend limit_groups [list $pin $timing]
                     }
                     lappend inputs $pin
                 }
@@ -300,9 +407,11 @@ proc char::verilog::cell_module {cell templates time load} {
     set state {}
     set tables [children $cell group statetable]
     if {[llength $tables] > 1} {error "$where: more than one statetable"}
+    set columns {}
     if {[llength $tables] == 1} {
         if {[catch {statetable_lines [lindex $tables 0] $inputs} result]} {error "$where: $result"}
         lassign $result nodes state
+        set columns [lindex [dict get [lindex $tables 0] args] 0]
     }
 
     # output drivers
@@ -332,7 +441,8 @@ proc char::verilog::cell_module {cell templates time load} {
     foreach pin $outputs group $output_groups {
         foreach timing [children $group group timing] {
             set type [attribute $timing timing_type combinational]
-            if {$type ni {combinational combinational_rise combinational_fall}} {
+            set kinds {combinational {} combinational_rise {} combinational_fall {} rising_edge posedge falling_edge negedge}
+            if {![dict exists $kinds $type]} {
                 error "$where: pin $pin: timing_type $type (line [dict get $timing line]) is not handled"
             }
             set related [attribute $timing related_pin]
@@ -340,7 +450,11 @@ proc char::verilog::cell_module {cell templates time load} {
             foreach from $related {
                 if {$from ni $inputs} {error "$where: pin $pin: related_pin $from is not an input pin"}
                 set key [list $from $pin]
-                dict set timed $key 1
+                set kind [dict get $kinds $type]
+                if {[dict exists $timed $key] && [dict get $timed $key] ne $kind} {
+                    error "$where: the path $from to $pin mixes combinational and edge timing groups"
+                }
+                dict set timed $key $kind
                 foreach edge {rise fall} {
                     foreach table [children $timing group cell_$edge] {
                         lassign [table_entry $table $templates "$where, path $from to $pin"] value slew capacitance
@@ -367,12 +481,56 @@ proc char::verilog::cell_module {cell templates time load} {
             foreach value [list [dict get $rise $key] [dict get $fall $key]] {
                 lappend delays [format %.6g [expr {$value * $time}]]
             }
-            lappend paths "    ($from => $pin) = ([join $delays {, }]);"
+            set kind [dict get $timed $key]
+            if {$kind eq ""} {
+                lappend paths "    ($from => $pin) = ([join $delays {, }]);"
+            } else {
+                # an edge-sensitive path names its data source: the statetable's one other input
+                set sources [lsearch -all -inline -not -exact $columns $from]
+                if {[llength $sources] != 1} {
+                    error "$where: the edge path $from to $pin needs one statetable input besides $from as its data source, and the statetable has [expr {[llength $sources] ? [join $sources {, }] : "none"}]"
+                }
+                lappend paths "    ($kind $from => ($pin : [lindex $sources 0])) = ([join $delays {, }]);"
+            }
         }
     }
     set points [lsort -unique $points]
     if {[llength $points] > 1} {
         error "$where: the tables differ in their second index_1 or index_2 value: [join $points {; }]"
+    }
+
+    # timing checks
+    set checks {}
+    set spots {}
+    foreach entry $limit_groups {
+        lassign $entry pin timing
+        set type [attribute $timing timing_type]
+        set at "$where, pin $pin, $type (line [dict get $timing line])"
+        set related [attribute $timing related_pin [expr {$type eq "min_pulse_width" ? $pin : ""}]]
+        if {[llength $related] != 1} {error "$at: needs one related_pin"}
+        if {$related ni $inputs} {error "$at: related_pin $related is not an input pin"}
+        if {$type eq "min_pulse_width" && $related ne $pin} {error "$at: a pulse width must be related to its own pin"}
+        set found 0
+        foreach {edge data} {rise posedge fall negedge} {
+            foreach table [children $timing group ${edge}_constraint] {
+                lassign [constraint_entry $table $templates $at] value spot
+                lappend spots {*}$spot
+                set value [format %.6g [expr {$value * $time}]]
+                incr found
+                switch -- $type {
+                    setup_rising {lappend checks "    \$setup($data $pin, posedge $related, $value);"}
+                    setup_falling {lappend checks "    \$setup($data $pin, negedge $related, $value);"}
+                    hold_rising {lappend checks "    \$hold(posedge $related, $data $pin, $value);"}
+                    hold_falling {lappend checks "    \$hold(negedge $related, $data $pin, $value);"}
+                    min_pulse_width {lappend checks "    \$width($data $pin, $value);"}
+                }
+            }
+        }
+        if {!$found} {error "$at: no rise_constraint or fall_constraint"}
+    }
+    set spots [lsort -real -unique $spots]
+    if {[llength $spots] > 1} {
+        error "$where: the constraint tables differ in the second value of an index: [join $spots {, }]"
     }
 
     # module text
@@ -382,13 +540,19 @@ proc char::verilog::cell_module {cell templates time load} {
     if {[llength $inputs]} {lappend lines "  input [join $inputs {, }];"}
     if {[llength $state]} {lappend lines {*}$state}
     lappend lines "" {*}$drivers
-    if {[llength $paths]} {
-        lassign [lindex $points 0] slew capacitance
-        set slew [format %.6g [expr {$slew * $time}]]
-        set capacitance [format %.6g [expr {$capacitance * $load}]]
-        lappend lines "" \
-            "  // delays: the greatest cell_rise and cell_fall entry at input slew $slew ns and load $capacitance pF" \
-            "  specify" {*}$paths "  endspecify"
+    if {[llength $paths] || [llength $checks]} {
+        lappend lines ""
+        if {[llength $paths]} {
+            lassign [lindex $points 0] slew capacitance
+            set slew [format %.6g [expr {$slew * $time}]]
+            set capacitance [format %.6g [expr {$capacitance * $load}]]
+            lappend lines "  // delays: the greatest cell_rise and cell_fall entry at input slew $slew ns and load $capacitance pF"
+        }
+        if {[llength $checks]} {
+            set slew [format %.6g [expr {[lindex $spots 0] * $time}]]
+            lappend lines "  // limits: the constraint entry at the second slew of each index, $slew ns"
+        }
+        lappend lines "  specify" {*}$paths {*}$checks "  endspecify"
     }
     lappend lines "endmodule"
     return [join $lines \n]

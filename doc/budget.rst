@@ -18,10 +18,10 @@ The architecture budgets CI at 57 minutes of wall time on a two-core machine. Th
      - 3.3
      - 2.5
      - ``make extract``
-   * - characterisation of the three cells, two corners
-     - 290
-     - 157
-     - ``make liberty JOBS=2``
+   * - characterisation of kb_c3_1, kb_cdly_1, kb_cdly_2 and kb_detff_1, two corners
+     - 1192
+     - not measured on two cores
+     - ``make liberty JOBS=8``, see below
    * - own tests
      - 0.7
      - 0.7
@@ -38,7 +38,7 @@ The architecture budgets CI at 57 minutes of wall time on a two-core machine. Th
 Characterisation
 ----------------
 
-``make cost`` prints the transients and CPU time of each cell and corner from the results of the last ``make liberty``. After the two-core run above it printed:
+``make cost`` prints the transients and CPU time of each cell and corner from the results of the last ``make liberty``. The figures below come from ``make liberty JOBS=8`` run on 2026-12-22 from an empty build/char in the work tree, on an eight-core machine that other jobs shared, on the netlists of ``signoff extract``. Each deck runs as one process on one core, so its CPU time does not depend on the other jobs. The run took 3 min 59 s of wall time, which is not comparable with the two-core stages above. ``make cost`` then printed:
 
 .. list-table::
    :header-rows: 1
@@ -53,62 +53,79 @@ Characterisation
      - kb_c3_1
      - 4
      - 147
-     - 97.1
-     - 0.660
+     - 77.5
+     - 0.527
    * - typ_1p20V_25C
      - kb_cdly_1
      - 2
      - 49
-     - 21.2
-     - 0.433
+     - 15.7
+     - 0.321
    * - typ_1p20V_25C
      - kb_cdly_2
      - 2
      - 49
-     - 25.8
-     - 0.526
+     - 23.1
+     - 0.471
+   * - typ_1p20V_25C
+     - kb_detff_1
+     - 8
+     - 667
+     - 459.3
+     - 0.689
    * - slow_1p08V_125C
      - kb_c3_1
      - 4
      - 147
-     - 96.8
-     - 0.658
+     - 78.1
+     - 0.531
    * - slow_1p08V_125C
      - kb_cdly_1
      - 2
      - 49
-     - 20.8
-     - 0.425
+     - 16.9
+     - 0.344
    * - slow_1p08V_125C
      - kb_cdly_2
      - 2
      - 49
-     - 27.6
-     - 0.564
+     - 19.7
+     - 0.401
+   * - slow_1p08V_125C
+     - kb_detff_1
+     - 8
+     - 673
+     - 501.8
+     - 0.746
 
-Each deck runs on one core, so its wall time equals its CPU time to within 0.1 s. The leakage deck of each cell is an operating point and counts no transient, and its CPU time (0.2 to 0.8 s) is included. In all, 490 transients took 4.8 core minutes, and the run took 2 min 37 s of wall time on two cores.
+In all, 1,830 transients took 19.9 core minutes. The leakage deck of each of the other cells is a set of operating points and counts no transient, and its CPU time is included. The leakage deck of kb_detff_1 holds each of its sixteen states for 50 ns of transient instead, because an operating point seeded by .nodeset loses the stored state, and these sixteen short transients are counted.
 
-The same command times a transient of a flip-flop: sg13g2_dfrbp_1, extracted by ``signoff extract``, clocked for 10 ns at the slow corner with 10 fF on Q and Q_N. A deck that runs it six times is compared with one that runs it once, so that the model loading drops out. One transient took 0.73 s of CPU with the characteriser's 10 ps largest step, and 1.24 s with 5 ps.
-
-The characterisation line of the whole central group is refilled from that cost and the transients that the DET-FF cells will need at each corner, counted from the plan:
+The decks of kb_detff_1 divide as follows:
 
 .. list-table::
    :header-rows: 1
 
-   * - part, each corner
-     - count
-     - transients
-   * - delay and power tables of kb_detff_1, kb_detffw_1 and kb_ddc_1, every output and both edges in one transient a grid point
-     - 3 x 49
-     - 147
-   * - setup_rising and hold_falling, both D edges, 3 by 3 slews, 10 transients a search (the two ends and 8 halvings of a 256 ps bracket around the neighbour's result)
-     - 3 x 2 x 2 x 9 x 10
-     - 1080
-   * - min_pulse_width of CLK high and low, 3 clock slews
-     - 3 x 2 x 3 x 10
-     - 180
-   * - total
-     -
-     - 1407
+   * - deck
+     - transients, typ / slow
+     - CPU (s), typ / slow
+   * - CLK, delay, transition and energy tables, 49 grid points of three clock pulses
+     - 49 / 49
+     - 172.3 / 179.7
+   * - setup_rise and setup_fall, 3 by 3 points
+     - 258 / 260
+     - 81.0 / 83.2
+   * - hold_rise and hold_fall, 3 by 3 points, two clock pulses a transient
+     - 256 / 260
+     - 154.7 / 174.0
+   * - pulse_high and pulse_low, 3 clock slews, two pulses a transient
+     - 88 / 88
+     - 44.3 / 57.4
+   * - leakage, 16 states
+     - 16 / 16
+     - 6.9 / 7.5
 
-Two corners give 2,814 transients, which at 0.73 s each take 34.2 core minutes. With the 4.8 core minutes measured for the three cells built, the central group needs about 39 core minutes and, spread over two cores, about 20 minutes of wall time, against the architecture's 30 and 15. The figure is a lower bound, because the DET-FF cells have more devices than the kit's flip-flop and their constraint transients cover at least one clock pulse. The searches are 90% of the DET-FF transients, so they are where transients are shared first (both D edges in one transient, and a narrower bracket once the neighbours agree), before any grid point, corner or check is dropped.
+Each constraint point costs 10 to 18 transients: a nominal run, the two ends of a 128 ps bracket around the neighbour's result, the doublings where a slew step moves the boundary further, and the halvings to 1 ps. The constraint transients run with a largest step of 50 ps, and the delay decks with 10 ps.
+
+The same command times a transient of a flip-flop: sg13g2_dfrbp_1, extracted by ``signoff extract``, clocked for 10 ns at the slow corner with 10 fF on Q and Q_N. A deck that runs it six times is compared with one that runs it once, so that the model loading drops out. In the run above one transient took 0.62 s of CPU with the characteriser's 10 ps largest step, and 0.99 s with 5 ps.
+
+kb_detff_1 took 16.0 core minutes at the two corners, against the 11.4 core minutes that the plan's count gave each DET-FF cell (469 transients a corner at 0.73 s). The CPU time a transient (0.69 and 0.75 s) is close to that estimate, but the cell ran 667 and 673 transients, because each constraint point takes a nominal run and more halvings and doublings than the count assumed. kb_detffw_1 and kb_ddc_1 are not built yet. If each costs what kb_detff_1 measured, the central group needs about 52 core minutes (3.9 for the three cells without a clock, 48.1 for the DET-FF cells), against the architecture's 30, so finding R8 is not met by this count. The hold searches (34% of the CPU time of kb_detff_1) and the delay decks (37%) are where time would be shared first, for example both D edges of a hold in one transient and a settling window set from the nominal delay of each grid point.

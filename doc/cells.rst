@@ -29,6 +29,11 @@ Built cells
      - non-inverting delay stage, drive 2
      - 10
      - 4.80 x 3.78
+   * - kb_detff_1
+     - Q QB CLK D
+     - dual edge triggered flip-flop: Q takes D at the falling edge of CLK when D at the rising edge agrees, and holds otherwise
+     - 42
+     - 17.28 x 3.78
 
 kb_c3_1
 ~~~~~~~
@@ -106,6 +111,33 @@ The schematic run benches/sizing/cdly_length.sp (``make sizing``, slow corner, 1
      - 1.51
      - 0.52
 
+kb_detff_1
+~~~~~~~~~~
+
+CLK is buffered into CB (one inverter) and C (two inverters). Three transmission-gate latches hold the samples, each a 0.42 um gate pair into an inverter with a weak feedback inverter (0.15 um wide, 0.30 um long):
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - latch
+     - holds during the low phase
+   * - M, MB
+     - open while CLK is low (PMOS on C, NMOS on CB)
+     - master of the rising sample
+   * - EB, E
+     - open while CLK is high (PMOS on CB, NMOS on C), fed from MB
+     - D at the rising edge
+   * - F, FB
+     - open while CLK is high, fed from D
+     - D at the falling edge
+
+The output stage is a clocked three-input C-element with PMOS gates on E, F and CEB and NMOS gates on E, F and CE, so its node QI (the complement of Q) is driven only in the low phase and only while E equals F. CE is NOR(CLK, C). It rises only once C has fallen, after F's latch has closed and settled, and falls as soon as CLK rises, before the slave latch moves E. CEB is its complement. A feedback inverter of 0.15 um by 0.60 um holds QI otherwise, driven through K (an inverter of 0.42 um), and Q and QB are driven from QI and K by separate inverters, so a disturbance on an output pin does not reach the stored node.
+
+The PMOS are at most 0.50 um wide and the NMOS at most 0.42 um, so that five Metal1 tracks fit between the rows (y = 1.12, 1.485, 1.85, 2.215 and 2.58 um). The keeper lengths were set with benches/sizing/detff_keeper.sp (``make sizing``), the schematic at the slow corner storing a 1 and then a 0. With a 0.40 um C-element keeper the PMOS stack could not lift QI and the 0 was not stored, while 0.50 um and 0.60 um stored both, and 0.60 um was drawn. A 0.13 um latch keeper could not be overwritten through its transmission gate, so the latch keepers are 0.30 um long.
+
+The layout (layout/cells/kb_detff_1.tcl) places the clock buffers, the NOR and the CEB inverter at the left, then the F latch, the master and slave latches, the C-element and the output inverters. Because the master latch opens on the opposite clock phases to the other two, C and CB cannot both follow one Metal1 track past the three transmission gates. They run in Metal2 instead, C at y = 0.66 um and CB at y = 3.12 um, and CE and CEB run to the C-element at y = 0.25 um and y = 3.53 um. The nodes E, EB, F, FB, C, CB, CE and CEB are labelled in the top cell for the benches.
+
 Area beside the kit
 ~~~~~~~~~~~~~~~~~~~
 
@@ -139,8 +171,64 @@ Sizes are the LEF outlines written by ``make lef`` and reported as CELL.area_um2
      - sg13g2_dlygate4sd1_1
      - 14.52
      - 1.25
+   * - kb_detff_1
+     - 65.32
+     - sg13g2_dfrbp_1
+     - 52.62
+     - 1.24
 
 kb_cdly_1 has the outline of sg13g2_dlygate4sd3_1, the kit's own long-channel delay gate. Its extra width over sg13g2_dlygate4sd1_1 is the diffusion break between the second and third stages, which the layout needs because each inner node must reach the next gate without crossing another output's Metal1.
+
+kb_detff_1 beside the kit flip-flop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/detff_timing.sp and benches/kit_flop.sp measure both cells by the same criteria on the netlists that ``signoff extract`` writes, with 0.0966 ns edges and one kb_detff_1 D input as load. sg13g2_dfrbp_1 is timed at its rising edge with RESET_B high. Setup, hold, high time and CLK to Q are from ``make test`` on 2026-12-22 (spec/values.csv of that sign-off run); leakage, the mean over the stored states of a 1 us hold, and energy, the supply energy of a 3.5 ns cycle in which Q toggles less leakage, are from ``signoff sim signoff/kb_central.toml detff_timing`` and ``kit_flop`` on the same day.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - kb_detff_1 tt
+     - sg13g2_dfrbp_1 tt
+     - kb_detff_1 ss
+     - sg13g2_dfrbp_1 ss
+   * - area (um2)
+     - 65.32
+     - 52.62
+     - 65.32
+     - 52.62
+   * - CLK to Q (ns)
+     - 1.080
+     - 0.204
+     - 1.501
+     - 0.309
+   * - setup (ns)
+     - 0.032
+     - 0.168
+     - 0.040
+     - 0.278
+   * - hold (ns)
+     - 0.074
+     - -0.022
+     - 0.116
+     - -0.012
+   * - least high time (ns)
+     - 0.462
+     - 
+     - 0.566
+     - 
+   * - leakage (nW)
+     - 0.526
+     - 0.534
+     - 2.18
+     - 2.67
+   * - energy a cycle (fJ)
+     - 127.9
+     - 72.8
+     - 93.6
+     - 57.8
+
+kb_detff_1 misses two rows of its specification (signoff/pending). CLK to Q is about five times the kit cell's, because QI rises through three 0.50 um PMOS in series against the C-element keeper, after CE, which rises about 0.48 ns after CLK falls at the slow corner. The least high time misses 0.5 ns at the slow corner, where storing 0 waits for EB to rise through the slave gate. Both follow from the five-track row, which holds the PMOS to 0.50 um and the NMOS to 0.42 um. The setup to the rising edge is short, because only the master latch must have taken D when CLK rises, and the cell's noise blocking needs D stable through the high phase as well (the least high time plus the hold).
 
 Timing and power views
 ----------------------
@@ -348,7 +436,11 @@ Cell descriptions
 
 A description in layout/cells/ lists device columns from left to right and wires by track. A column gives its gate net (or a pgate and an ngate), its PMOS and NMOS as left net, right net, width and length, and an optional extra space before it. Neighbouring devices whose facing nets agree share one contacted diffusion. The generator always contacts source and drain, so gates that share a diffusion are at least 0.51 um apart for 0.13 um gates (finding R9), and a description that places them closer is refused with the rule it breaks. A diffusion shared by devices of two heights keeps the taller diffusion 0.07 um from the shorter device's gate (Gat.d), and a broken diffusion keeps 0.21 um (Act.b).
 
-A wire names a net, a track and its terminals: ``gK`` is a poly contact on column K's gate (``gK+D`` shifts it by D um, ``gK:L`` bridges the gates of columns K to L in poly), and ``KL.n`` or ``KR.p`` is the left or right source or drain contact of column K in the NMOS or PMOS row, reached by a vertical Metal1 strap. Power contacts go to their rail without a wire. A lone gate contact is a pin and grows to the 0.09 um2 Metal1 area in the direction given (``-up``, ``-down``, ``-left`` or ``-right``). The planner refuses a net left in pieces, a gate net that nothing drives, a port without a pin and Metal1 of two nets that touch. Spacing between Metal1 or poly shapes of different nets, and a poly contact that reaches past the outline, are left to the kit's DRC in sign-off.
+A wire names a net, a track and its terminals: ``gK`` is a poly contact on column K's gate (``gK+D`` shifts it by D um, ``gK:L`` bridges the gates of columns K to L in poly), and ``KL.n`` or ``KR.p`` is the left or right source or drain contact of column K in the NMOS or PMOS row, reached by a vertical Metal1 strap. Power contacts go to their rail without a wire. A lone gate contact is a pin and grows to the 0.09 um2 Metal1 area in the direction given (``-up``, ``-down``, ``-left`` or ``-right``). A point ``pK+D`` only stretches a Metal1 wire along its track, for instance to bring a pin over a site line. A shared diffusion set further apart than its least pitch is bridged in diffusion, and its two contacts must overlap or lie at least 0.44 um apart (Cnt.b, and M1.b between their pads).
+
+A Metal2 wire ``{NET m2 Y TERMINAL ...}`` joins terminals that Metal1 cannot reach without crossing another net. Each terminal names the Metal1 track of its Via1 (``g7.n@t2`` puts a poly contact and a via on track t2, ``5L.p@t5`` runs a strap from the contact to t5, and ``p17@t1`` lands on a Metal1 wire of the same net), and a source or drain contact of at least 0.43 um takes its via directly. Metal2 runs along Y and drops to each via. A gate pad that carries only a via is widened to the 0.09 um2 Metal1 area, and a drop is as wide as the via pads so that no notch forms between two pads of one net. Metal2 in a cell is an obstruction in the LEF, except on a pin's own net.
+
+The planner refuses a net left in pieces, a gate net that nothing drives, a port without a Metal1 pin, and Metal1 or Metal2 of two nets that touch. Before drawing, the build also refuses Metal1 shapes of two nets closer than 0.18 um (M1.b), Metal2 closer than 0.21 um (M2.b) and drawn poly closer than 0.18 um, corner to corner included. Spacing to the generator's own shapes, and a poly contact that reaches past the outline, are left to the kit's DRC in sign-off.
 
 Known traps of the kit's generator and the remedy in layout/lib/draw.tcl:
 

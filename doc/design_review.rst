@@ -29,7 +29,7 @@ Findings of the design review
    * - R4
      - the warning is live across the rising edge, and QC loses its correction
      - detff_warn rows ce_cut_margin_ps, w_close_margin_ps, w_open_margin_ps, qc_hold and the early-pulse rows of detff_pulse
-     - open: the rows are written in signoff/kb_central.limits.toml; the cells and benches are not built
+     - open: ce_cut_margin_ps is met on kb_detff_1 (least 135 ps over 30 mismatch samples at the slow corner, benches/detff_timing.sp in ``make test`` on 2026-12-22); the warning rows and qc_hold wait for kb_detffw_1, kb_ddc_1 and their benches
    * - R5
      - the Cd cut does not change the rows that the fault was aimed at
      - the [[fault]] entry for the Cd cut passing in ``signoff run``
@@ -41,11 +41,11 @@ Findings of the design review
    * - R7
      - a fixed bisection bracket cannot hold the constraints
      - characteriser tests with a value just outside the first bracket on each side, and one that never brackets
-     - the search (char/search.tcl) passes tests/search.test, which holds those cases, eight doublings against one more, and a result at a bracket end; open until the constraints of kb_detff_1 are searched with it
+     - met: the search (char/search.tcl) passes tests/search.test, which holds those cases, eight doublings against one more, and a result at a bracket end, and char/flop.tcl searches every setup, hold and pulse width of kb_detff_1 with it at both corners
    * - R8
      - characterisation runs about twice its budget
      - the characteriser's printed transient count and core-minutes in doc/, and CI's wall time on two cores
-     - open: doc/budget.rst holds the measured count, CPU time and cost per transient of kb_c3_1, kb_cdly_1 and kb_cdly_2 at both corners and refills the characterisation line from them; the DET-FF cells are not characterised yet
+     - missed so far: doc/budget.rst holds the measured count and CPU time of every characterised cell; kb_detff_1 alone took 16.0 core minutes for its two corners, and the group measured so far 19.9, so the three DET-FF cells would need about 52 against the 30 of the budget
    * - R9
      - a 0.48 um contacted poly pitch breaks Cnt.f
      - drc of every cell in ``signoff run``, and tests/plan.test, where two contacted gates 0.48 um (and 0.505 um) apart are refused and 0.51 um passes
@@ -57,11 +57,11 @@ Findings of the design review
    * - kit_flop rows
      - a binding row on a bench of kit cells alone gets no value
      - kit_tsu_ns, kit_th_ns and kit_tpq_ns are stretch rows in the limits
-     - met in the specification; benches/kit_flop.sp is not built
+     - met: kit_tsu_ns, kit_th_ns and kit_tpq_ns are measured by benches/kit_flop.sp at both corners in ``signoff run`` and gate nothing
    * - table on kb_detff_1
      - the C and CB swap patches kb_detff_1, so detff_table must run on it
      - rows table_q1 to table_q7 bind detff_table on kb_detff_1, beside the rows of kb_detffw_1
-     - open: the rows are written; the bench and the cell are not built
+     - met for kb_detff_1: the seven rows pass at both corners, and the C and CB swap (tests/faults/c_cb_swap.patch) is caught by table_q7 and by lvs in the faults check of ``signoff run``; the kb_detffw_1 rows wait for that cell
 
 Cases of the second reading
 ---------------------------
@@ -91,7 +91,7 @@ The six cases were found by reading the plan. None of the parts they concern is 
    * - 4
      - At the falling edge E, F and CB can match for a moment while F still shows its old value, so QB is discharged and the keeper holds the wrong value. The plan's argument covers only a momentary mismatch.
      - rows ce_match_margin_ps and q_steady_under_w
-     - not built yet, listed as case:match_at_fall
+     - ce_match_margin_ps is met on kb_detff_1 (least 240 ps over 30 mismatch samples at the slow corner, ``make test`` on 2026-12-22); q_steady_under_w waits for kb_detffw_1, listed as case:match_at_fall
    * - 5
      - A ring of 32 DET-FFs closed by an inverter has no defined start state and keeps any odd number of edges, so its pad frequency cannot be turned into a clock rate.
      - the gated ring of doc/cells.rst and a test from a mixed start state

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases char]
-foreach part {corners cells deck results liberty} {
+foreach part {corners cells deck results liberty ngspice search flop lib_reader} {
     source [file join $root char $part.tcl]
 }
 
@@ -347,9 +347,625 @@ test liberty-cell-without-results-fails {
 } -returnCodes error -match glob -result {no characterisation result *kb_cdly_2/leakage/result.tcl}
 
 test liberty-without-the-macro-fails {
-    a LEF without one of the group's cells fails
+    a LEF without one of the cells asked for fails
 } -body {
-    char::liberty kb_central_typ typ_1p20V_25C {kb_cdly_1 {4.32 3.78} kb_cdly_2 {4.8 3.78}} [file join $cases results]
+    char::liberty kb_central_typ typ_1p20V_25C {kb_cdly_1 {4.32 3.78} kb_cdly_2 {4.8 3.78}} [file join $cases results] {kb_c3_1 kb_cdly_1}
 } -returnCodes error -result {the LEF has no MACRO kb_c3_1}
+
+test liberty-of-an-unknown-cell-fails {
+    a cell with no description fails before any result is read
+} -body {
+    char::liberty kb_central_typ typ_1p20V_25C {kb_none_1 {4.32 3.78}} [file join $cases results] kb_none_1
+} -returnCodes error -result {no characterisation description of kb_none_1}
+
+# flop description
+set detff [char::cell kb_detff_1]
+set flop [dict get $detff flop]
+
+proc flop_description {changes} {
+    set description $::detff
+    dict for {key value} $changes {dict set description flop $key $value}
+    return $description
+}
+
+test flop-without-settle-fails {
+    a flop description without its settling time is refused
+} -body {
+    set description $detff
+    dict unset description flop settle
+    char::define kb_test_1 $description
+} -returnCodes error -result {flop of kb_test_1 has no settle}
+
+test flop-clock-not-an-input-fails {
+    a clock that is not one of the inputs is refused
+} -body {
+    char::define kb_test_1 [flop_description {clock CK}]
+} -returnCodes error -result {flop of kb_test_1: clock CK is not an input}
+
+test flop-output-not-a-pin-fails {
+    an output that is not a pin is refused
+} -body {
+    char::define kb_test_1 [flop_description {outputs {Q 0 QN 1}}]
+} -returnCodes error -result {flop of kb_test_1: output QN is not a pin}
+
+test flop-settle-of-zero-fails {
+    a settling time of 0 ns/pF is refused
+} -body {
+    char::define kb_test_1 [flop_description {settle 0}]
+} -returnCodes error -result {flop of kb_test_1: settle must be a positive number}
+
+test flop-wait-of-zero-fails {
+    a settling wait of 0 ns is refused
+} -body {
+    char::define kb_test_1 [flop_description {wait 0}]
+} -returnCodes error -result {flop of kb_test_1: wait must be a positive number}
+
+test flop-small-settle-passes {
+    a settling time just above 0 is taken
+} -body {
+    char::define kb_test_1 [flop_description {settle 0.001}]
+    dict get [char::cell kb_test_1] flop settle
+} -result 0.001
+
+test flop-without-arcs-needs-no-arcs {
+    kb_detff_1 is described by its flop, with no arcs key
+} -body {
+    list [dict exists $detff arcs] [dict exists $detff flop]
+} -result {0 1}
+
+test seeds-of-the-high-phase {
+    with CLK high the master holds IR, F follows D and QI is the complement of IQ
+} -body {
+    char::flop_seeds $flop 1 0 1 0 1
+} -result {M 1 MB 0 E 1 EB 0 F 0 FB 1 QI 1 K 0}
+
+test seeds-of-the-low-phase {
+    with CLK low the master follows D and F keeps its sample
+} -body {
+    char::flop_seeds $flop 0 1 0 1 0
+} -result {M 1 MB 0 E 0 EB 1 F 0 FB 1 QI 0 K 1}
+
+test seed-out-of-range-fails {
+    a seed expression that gives 2 is refused
+} -body {
+    char::flop_seeds {seeds {E {$ir + 1}}} 0 0 1 0 0
+} -returnCodes error -result {seed of E gives 2}
+
+test leakage-states-of-the-detff {
+    sixteen states under eight conditions of pins alone, and a low-phase state whose samples differ seeds F equal to IQ
+} -body {
+    set states [dict get $detff leakage]
+    set whens [lsort -unique [lmap state $states {dict get $state when}]]
+    set inner [lsearch -all -inline -regexp $whens {IR|IQ}]
+    set state [lindex $states 6]
+    list [llength $states] [llength $whens] $inner [dict get $state when] [dict get $state nodes E] [dict get $state nodes F] [dict get $state nodes Q]
+} -result {16 8 {} !CLK&D&!Q 1 0 0}
+
+# waves
+test edge-is-centred {
+    a 0.1 ns edge at 1 ns starts at 0.95 ns from the last level and ends at 1.05 ns
+} -body {
+    char::wave_edge {{0 0}} 1.0 1 0.1
+} -result {{0 0} {0.95 0} {1.05 1}}
+
+test edge-just-after-the-last-breakpoint-passes {
+    an edge that starts one epsilon after the last breakpoint is taken
+} -body {
+    llength [char::wave_edge {{0 0} {1.0 1}} [expr {1.0 + 1e-6 + 0.05}] 0 0.1]
+} -result 4
+
+test edge-on-the-last-breakpoint-fails {
+    an edge that starts on the last breakpoint is refused
+} -body {
+    char::wave_edge {{0 0} {1.0 1}} 1.05 0 0.1
+} -returnCodes error -result {an edge at 1.05 ns starts before the wave's last breakpoint at 1 ns}
+
+test pulse-wider-than-its-ramp {
+    a 1 ns high pulse with 0.1 ns ramps reaches the rail for 0.9 ns
+} -body {
+    lmap point [char::wave_pulse {{0 0}} 1.0 1.0 0.1] {lmap value $point {format %.4f $value}}
+} -result {{0.0000 0.0000} {0.9500 0.0000} {1.0500 1.0000} {1.9500 1.0000} {2.0500 0.0000}}
+
+test pulse-of-half-its-ramp {
+    a pulse as wide as half its ramp reaches half the swing, as two superposed ramps do
+} -body {
+    lindex [char::wave_pulse {{0 0}} 1.0 0.05 0.1] 2 1
+} -result 0.5
+
+test low-pulse-of-half-its-ramp {
+    from the high level the same pulse dips to half the swing
+} -body {
+    lindex [char::wave_pulse {{0 1}} 1.0 0.05 0.1] 2 1
+} -result 0.5
+
+test pulse-of-no-width-is-flat {
+    a negative width gives four breakpoints at the starting level, each later than the one before
+} -body {
+    set wave [char::wave_pulse {{0 0}} 1.0 -0.2 0.1]
+    set times [lmap point $wave {lindex $point 0}]
+    list [lsort -unique -real [lmap point $wave {lindex $point 1}]] [expr {$times eq [lsort -real $times] && [llength [lsort -unique $times]] == 5}]
+} -result {0 1}
+
+test pulse-as-wide-as-its-ramp {
+    at a width equal to the ramp the two middle breakpoints stay one epsilon apart
+} -body {
+    set wave [char::wave_pulse {{0 0}} 1.0 0.1 0.1]
+    format %.7f [expr {[lindex $wave 3 0] - [lindex $wave 2 0]}]
+} -result 0.0000010
+
+# plans
+test clock-plan-windows {
+    eight windows in order, Q rising in f_1 and falling in f_2, QB the opposite
+} -body {
+    set plan [char::clock_plan $flop 0.0186 0.001 1.2]
+    lmap window [dict get $plan windows] {list [lindex $window 0] [lindex $window 1] [lindex $window 2] [lindex $window 5]}
+} -result {{d_r D rise {Q 0 QB 1}} {r_1 CLK rise {Q 0 QB 1}} {f_1 CLK fall {Q 1 QB 0}} {d_f D fall {Q 1 QB 0}} {r_2 CLK rise {Q 1 QB 0}} {f_2 CLK fall {Q 0 QB 1}} {r_3 CLK rise {Q 0 QB 1}} {f_3 CLK fall {Q 0 QB 1}}}
+
+test clock-plan-keeps-its-shape {
+    the fastest and the slowest grid point have the same breakpoint counts and stored state
+} -body {
+    set fast [char::clock_plan $flop 0.0186 0.001 1.2]
+    set slow [char::clock_plan $flop 2.5074 0.3 1.2]
+    char::same_shape $slow $fast
+    list [llength [dict get $fast waves CLK]] [llength [dict get $fast waves D]] [expr {[dict get $slow stop] > [dict get $fast stop]}]
+} -result {13 5 1}
+
+test clock-plan-measures-delays-of-moving-outputs {
+    delays and slews are measured only where an output moves, from the clock's 50% time
+} -body {
+    set plan [char::clock_plan $flop 0.0186 0.001 1.2]
+    set names [lmap measure [dict get $plan measures] {lindex $measure 0}]
+    list [lsearch -all -inline -regexp $names {^dq}] [lindex [dict get $plan measures] [lsearch $names dq_f_1] 1]
+} -result {{dq_f_1 dqb_f_1 dq_f_2 dqb_f_2} {trig at=4.2775n targ v(q) val=0.6 td=4.262n rise=1}}
+
+# the 50% time of the edge of PIN whose breakpoints start at index K
+proc middle {plan pin k} {
+    set wave [dict get $plan waves $pin]
+    expr {([lindex $wave $k 0] + [lindex $wave [expr {$k + 1}] 0]) / 2.0}
+}
+
+test setup-plan-puts-d-before-the-rise {
+    D's 50% time is the setup value before CLK's, for a positive and a negative value
+} -body {
+    set result {}
+    foreach value {0.1 -0.2} {
+        set plan [char::constraint_plan $flop setup rise 0.0186 0.51636 $value {s 0.4} 1.2]
+        lappend result [format %.6f [expr {[middle $plan CLK 1] - [middle $plan D 1]}]]
+    }
+    set result
+} -result {0.100000 -0.200000}
+
+test hold-plan-puts-d-after-the-fall {
+    in the first cycle D's 50% time is the hold value after CLK falls, and the second cycle's D returns after its own fall
+} -body {
+    set plan [char::constraint_plan $flop hold fall 0.0186 0.0186 0.05 {a 0.4} 1.2]
+    list [format %.6f [expr {[middle $plan D 1] - [middle $plan CLK 3]}]] [format %.6f [expr {[middle $plan D 5] - [middle $plan CLK 7]}]]
+} -result {0.050000 0.050000}
+
+test hold-plan-at-a-far-negative-value {
+    at -5 ns the second cycle's D return still follows its away edge, so the waves stay in order
+} -body {
+    set plan [char::constraint_plan $flop hold rise 0.0186 2.5074 -5 {a 0.4} 1.2]
+    set times [lmap point [dict get $plan waves D] {lindex $point 0}]
+    expr {$times eq [lsort -real $times]}
+} -result 1
+
+test pulse-plan-width {
+    the high pulse's 50% points are its width apart, and the nominal run lasts a ramp and the wait
+} -body {
+    set plan [char::constraint_plan $flop high rise 0.0186 0.0186 0.3 {u 0.4 n 0.7} 1.2]
+    set wave [dict get $plan waves CLK]
+    set nominal [char::constraint_plan $flop high rise 0.0186 0.0186 0 {} 1.2]
+    list [format %.6f [expr {([lindex $wave 3 0] + [lindex $wave 4 0]) / 2.0 - ([lindex $wave 1 0] + [lindex $wave 2 0]) / 2.0}]] \
+        [lsearch -all -inline -glob [lmap m [dict get $nominal measures] {lindex $m 0}] n_*]
+} -result {0.300000 {n_u n_n}}
+
+test trial-uses-the-search-step {
+    constraint trials run at the search's largest step, delay trials at the characteriser's
+} -body {
+    list [dict get [char::constraint_plan $flop low fall 0.0186 0.0186 0.3 {u 0.4 n 0.7} 1.2] step] \
+        [dict get [char::clock_plan $flop 0.0186 0.001 1.2] step]
+} -result {0.05 0.01}
+
+test unknown-constraint-fails {
+    a constraint kind the characteriser does not know is refused
+} -body {
+    char::constraint_plan $flop recovery rise 0.0186 0.0186 0.1 {} 1.2
+} -returnCodes error -result {unknown constraint recovery}
+
+# criteria
+proc setup_plan {} {
+    char::constraint_plan $::flop setup rise 0.0186 0.0186 0.1 {s 0.4} 1.2
+}
+
+test setup-passes-at-half-vdd {
+    Q exactly at 50% at 1.1 times its nominal delay, and settled, passes
+} -body {
+    char::judge [setup_plan] {b_s 0.6 e_s 1.2} 1.2 0
+} -result 1
+
+test setup-fails-just-under-half-vdd {
+    Q a hair under 50% at 1.1 times its nominal delay fails
+} -body {
+    char::judge [setup_plan] {b_s 0.5999 e_s 1.2} 1.2 0
+} -result 0
+
+test setup-settled-at-the-limit {
+    Q exactly 10% of VDD short of its rail at the end passes, a hair further fails
+} -body {
+    list [char::judge [setup_plan] {b_s 1.0 e_s 1.08} 1.2 0] [char::judge [setup_plan] {b_s 1.0 e_s 1.0799} 1.2 0]
+} -result {1 0}
+
+test hold-first-cycle-needs-no-delay {
+    in the hold trial the first cycle is judged on its end alone, and the second on its peak
+} -body {
+    set plan [char::constraint_plan $flop hold rise 0.0186 0.0186 0.1 {a 0.4} 1.2]
+    list [lmap check [dict get $plan checks] {lindex $check 0}] \
+        [char::judge $plan {e_a 0 p_b 0.12 e_b 0} 1.2 0] [char::judge $plan {e_a 0 p_b 0.1201 e_b 0} 1.2 0]
+} -result {{ends stands} 1 0}
+
+test nominal-run-gives-delays {
+    a nominal run returns each move's delay in ns
+} -body {
+    set plan [char::constraint_plan $flop high rise 0.0186 0.0186 0 {} 1.2]
+    char::judge $plan {n_u 4e-10 e_u 1.2 n_n 7e-10 e_n 0} 1.2 1
+} -result {u 0.4 n 0.7}
+
+test nominal-run-that-fails-is-an-error {
+    a nominal run whose Q ends on the wrong rail is an error, not a verdict
+} -body {
+    set plan [char::constraint_plan $flop high rise 0.0186 0.0186 0 {} 1.2]
+    char::judge $plan {n_u 4e-10 e_u 0 n_n 7e-10 e_n 0} 1.2 1
+} -returnCodes error -result {with D held far from the clock edges the cell fails check u}
+
+test judge-missing-value-fails {
+    a trial without the value of one check fails
+} -body {
+    char::judge [setup_plan] {e_s 1.2} 1.2 0
+} -returnCodes error -result {no value of b_s}
+
+test judge-garbled-value-fails {
+    a NaN value fails
+} -body {
+    char::judge [setup_plan] {b_s nan e_s 1.2} 1.2 0
+} -returnCodes error -result {b_s is not a number: nan}
+
+# commands of a trial
+test trial-commands {
+    every breakpoint is altered, the measured vectors alone are saved, and the echo names every measure
+} -body {
+    set lines [char::plan_commands [setup_plan] trial]
+    list [llength [lsearch -all $lines alterparam*]] [lsearch -inline $lines save*] [lindex [lsearch -inline $lines tran*] end] \
+        [lsearch -inline $lines echo*]
+} -result {17 {save v(q)} 0.05n {echo "kbchar trial b_s=$&b_s e_s=$&e_s"}}
+
+# retries on a stopped transient
+proc fake_trial {stops session lines fields} {
+    set step [lindex [lsearch -inline $lines tran*] end]
+    lappend ::tried $step
+    if {[llength $::tried] <= $stops} {
+        return -code error -errorcode {CHAR TIMESTEP} "trial stopped: Timestep too small"
+    }
+    return {b_s 1 e_s 1.2}
+}
+
+proc with_fake_trial {stops script} {
+    set ::tried {}
+    rename char::session_trial real_session_trial
+    proc char::session_trial {session lines fields} "fake_trial $stops \$session \$lines \$fields"
+    set code [catch {uplevel 1 $script} result options]
+    rename char::session_trial {}
+    rename real_session_trial char::session_trial
+    return -options $options $result
+}
+
+test retry-after-a-stopped-trial {
+    a trial stopped once runs again at 0.7 times its largest step
+} -body {
+    with_fake_trial 1 {char::session_plan fake [setup_plan]}
+    set ::tried
+} -result {0.05n 0.035n}
+
+test retry-twice-is-the-limit {
+    three stopped runs fail with the factors tried
+} -body {
+    with_fake_trial 3 {char::session_plan fake [setup_plan]}
+} -returnCodes error -result {trial stopped: Timestep too small, also at 0.7 and 0.5 times the largest step}
+
+test other-errors-are-not-retried {
+    an error that is not a stopped transient comes out at once
+} -body {
+    set ::tried {}
+    rename char::session_trial real_session_trial
+    proc char::session_trial {args} {lappend ::tried x; error "ngspice ended"}
+    set code [catch {char::session_plan fake [setup_plan]} result]
+    rename char::session_trial {}
+    rename real_session_trial char::session_trial
+    list $code $result $::tried
+} -result {1 {ngspice ended} x}
+
+# figures of the delay trials
+proc clock_points {overrides} {
+    set points {}
+    for {set i 0} {$i < 7} {incr i} {
+        for {set j 0} {$j < 7} {incr j} {
+            set plan [char::clock_plan $::flop [lindex $char::slews $i] [lindex $char::loads $j] 1.2]
+            set values {}
+            foreach window [dict get $plan windows] {
+                lassign $window tag pin edge start length levels
+                dict set values q_$tag -1.0e-14
+                dict set values c_$tag [expr {$edge eq "rise" ? -6e-15 : 6e-15}]
+                dict set values l_$tag 0
+                dict for {out level} $levels {
+                    dict set values v[char::net $out]_$tag [expr {$level * 1.2}]
+                    dict set values d[char::net $out]_$tag 3e-10
+                    dict set values s[char::net $out]_$tag 1e-10
+                }
+            }
+            dict set points "$i $j" [dict merge $values $overrides]
+        }
+    }
+    return $points
+}
+
+proc reduce_clock {overrides} {
+    char::reduce_clock deck.sp $::flop {vdd 1.2} [clock_points $overrides]
+}
+
+test clock-tables-land-on-their-edges {
+    Q rises and QB falls in f_1, Q falls and QB rises in f_2, each table in ns
+} -body {
+    set tables [dict get [reduce_clock {dq_f_1 4e-10 dqb_f_1 5e-10 dq_f_2 6e-10 dqb_f_2 7e-10}] tables]
+    lmap name {{Q delay_rise} {QB delay_fall} {Q delay_fall} {QB delay_rise}} {format %.3f [lindex [dict get $tables {*}$name] 0]}
+} -result {0.400 0.500 0.600 0.700}
+
+test clock-energy-is-shared {
+    the energy of f_1 less that of f_3 is shared by the two outputs, with the rising output's CV2 taken out
+} -body {
+    set tables [dict get [reduce_clock {q_f_1 -3e-14 q_f_3 -1e-14}] tables]
+    list [format %.6f [lindex [dict get $tables Q energy_rise] 0]] [format %.6f [lindex [dict get $tables QB energy_fall] 0]]
+} -result [lrepeat 2 [format %.6f [expr {(3e-14 * 1.2 - 0.001e-12 * 1.44 - 1e-14 * 1.2) / 2 * 1e12}]]]
+
+test clock-capacitance-is-the-greatest {
+    of two clock rises with different charge the greater is kept, in either order
+} -body {
+    set one [dict get [reduce_clock {c_r_1 -6e-15 c_r_2 -7.2e-15}] capacitance CLK rise]
+    set two [dict get [reduce_clock {c_r_1 -7.2e-15 c_r_2 -6e-15}] capacitance CLK rise]
+    list [format %.4f $one] [format %.4f $two]
+} -result {0.0060 0.0060}
+
+test clock-power-is-the-greatest-rise {
+    the clock's rise energy at each slew is the greatest of its three rises, in either order
+} -body {
+    set one [lindex [dict get [reduce_clock {q_r_1 -2e-14 q_r_3 -1e-14}] power CLK rise] 0]
+    set two [lindex [dict get [reduce_clock {q_r_1 -1e-14 q_r_3 -2e-14}] power CLK rise] 0]
+    list [format %.4f $one] [format %.4f $two]
+} -result {0.0240 0.0240}
+
+test clock-output-settled-at-1-percent {
+    Q exactly 1% short of VDD after f_1 has settled, a hair further has not
+} -body {
+    list [llength [dict get [reduce_clock {vq_f_1 1.188}] tables Q delay_rise]] \
+        [catch {reduce_clock {vq_f_1 1.1879}} message] $message
+} -result {49 1 {deck.sp: Q did not settle at 1 in window f_1 at slew 0.0186 ns, load 0.001 pF (1.1879 V at its end)}}
+
+test clock-wrong-charge-sign-fails {
+    a clock that gives back charge while rising fails
+} -body {
+    reduce_clock {c_r_2 6e-15}
+} -returnCodes error -match glob -result {deck.sp: input charge of window r_2 has the wrong sign *}
+
+test clock-zero-delay-fails {
+    a delay of zero fails
+} -body {
+    reduce_clock {dqb_f_2 0}
+} -returnCodes error -match glob -result {deck.sp: delay 0 s of QB in window f_2 *}
+
+# leakage of a flop
+test flop-leakage-deck-holds-each-state {
+    one .ic line holds every seeded net, and every state gets its own transient
+} -body {
+    set text [char::flop_leakage_deck kb_detff_1 typ_1p20V_25C /nowhere/kb_detff_1.spice]
+    list [regexp -all -line {^\.ic } $text] [regexp -all -line {^tran } $text] [regexp -line {^\.ic .*v\(xdut\.qi\)=\{seed_qi\*vdd\}} $text] \
+        [llength [char::flop_leakage_fields $detff]]
+} -result {1 16 1 10}
+
+proc leakage_points {override} {
+    set points {}
+    set k 0
+    foreach state [dict get $::detff leakage] {
+        set values {}
+        dict for {node level} [dict get $state nodes] {dict set values node_[string tolower $node] [expr {$level * 1.2}]}
+        dict set points $k $values
+        incr k
+    }
+    dict set points 3 [dict merge [dict get $points 3] $override]
+    return $points
+}
+
+test leakage-node-at-the-limit {
+    a net 10% of VDD from its seed holds the state, a hair further loses it
+} -body {
+    set state [lindex [dict get $detff leakage] 3]
+    set e [dict get $state nodes E]
+    set near [expr {$e ? 1.08 : 0.12}]
+    set far [expr {$e ? 1.0799 : 0.1201}]
+    char::check_leakage_nodes deck.sp $detff {vdd 1.2} [leakage_points [list node_e $near]]
+    catch {char::check_leakage_nodes deck.sp $detff {vdd 1.2} [leakage_points [list node_e $far]]} message
+    set message
+} -result {deck.sp: state !CLK&!D&Q lost E, seeded at 1 and ended at 1.0799 V}
+
+# searches
+test search-visits-neighbours {
+    a setup search walks the grid so that each point follows a neighbour
+} -body {
+    char::search_points setup
+} -result {{0 0} {0 1} {0 2} {1 2} {1 1} {1 0} {2 0} {2 1} {2 2}}
+
+test pulse-search-walks-the-clock-slews {
+    a pulse search visits the three clock slews
+} -body {
+    char::search_points high
+} -result {{0 0} {1 0} {2 0}}
+
+test unknown-search-job-fails {
+    a job that is no constraint is refused
+} -body {
+    char::job_kind removal_rise
+} -returnCodes error -result {unknown constraint job removal_rise}
+
+# Liberty of a flop
+proc grid {first count} {
+    set values {}
+    for {set k 0} {$k < $count} {incr k} {lappend values [format %.3f [expr {$first + 0.001 * $k}]]}
+    return $values
+}
+
+# a results folder of kb_detff_1 with distinct figures in each table
+proc flop_results {folder} {
+    set tables {}
+    set base 1
+    foreach out {Q QB} {
+        foreach name {delay_rise delay_fall transition_rise transition_fall energy_rise energy_fall} {
+            dict set tables $out $name [grid $base 49]
+            incr base
+        }
+    }
+    set clock [dict create tables $tables capacitance {CLK {rise 0.004 fall 0.006} D {rise 0.007 fall 0.005}} \
+        power [dict create CLK [dict create rise [grid 20 7] fall [grid 21 7]] D {rise -0.002 fall 0.006}]]
+    char::write_text [file join $folder kb_detff_1 CLK result.tcl] $clock
+    set base 30
+    foreach job {setup_rise setup_fall hold_rise hold_fall} {
+        char::write_text [file join $folder kb_detff_1 $job result.tcl] [list table [grid $base 9]]
+        incr base
+    }
+    char::write_text [file join $folder kb_detff_1 pulse_high result.tcl] [list table [grid 40 3]]
+    char::write_text [file join $folder kb_detff_1 pulse_low result.tcl] [list table [grid 41 3]]
+    set states {}
+    set k 0
+    foreach state [dict get $::detff leakage] {lappend states [list [dict get $state when] [expr {100 + 10 * ($k % 2) + $k}]]; incr k}
+    char::write_text [file join $folder kb_detff_1 leakage result.tcl] [list states $states]
+}
+
+set flop_folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] char_test_[pid]]
+flop_results $flop_folder
+set flop_lines [char::liberty_cell kb_detff_1 65.3 $flop_folder]
+
+test flop-leakage-shares-a-condition {
+    two states under one condition give their mean: 100 and 102 give 101, and the cell's figure is the mean of all sixteen
+} -body {
+    set text [join $flop_lines \n]
+    regexp {cell_leakage_power : ([0-9.]+);} $text -> cell
+    regexp {value : ([0-9.]+);\s+when : "!CLK&!D&!Q";} $text -> first
+    list [regexp -all {leakage_power \(\)} $text] $first $cell
+} -result {8 101 112.5}
+
+test flop-statetable-written {
+    the statetable keeps its rows and nodes, and only Q, whose function is a node, names it as internal_node
+} -body {
+    set text [join $flop_lines \n]
+    list [regexp {statetable \("CLK D", "IR IQ"\)} $text] [regexp -all {internal_node : "IQ";} $text] [regexp {F H : L - : N N} $text]
+} -result {1 1 1}
+
+test flop-statetable-read-back {
+    the Liberty reader returns the written statetable's arguments and eight rows
+} -body {
+    set nodes [char::lib::parse "library (x) \{\n[join $flop_lines \n]\n\}\n"]
+    set cell [lindex [char::lib::children [lindex $nodes 0] group cell] 0]
+    set table [lindex [char::lib::children $cell group statetable] 0]
+    list [dict get $table args] [llength [split [char::lib::attribute $table table] ,]]
+} -result {{{CLK D} {IR IQ}} 8}
+
+# the first value of the table NAME inside the group that starts with HEAD
+proc flop_entry {head name} {
+    set at [lsearch -glob $::flop_lines "*$head*"]
+    set at [lsearch -start $at -glob $::flop_lines "*$name (*"]
+    set row [lsearch -start $at -glob $::flop_lines "*values (*"]
+    if {![regexp {"(-?[0-9.]+)} [lindex $::flop_lines $row] -> value]} {
+        regexp {"(-?[0-9.]+)} [lindex $::flop_lines [incr row]] -> value
+    }
+    return $value
+}
+
+test flop-tables-land-on-their-pins {
+    each table of Q, QB, CLK and D comes from its own result
+} -body {
+    list [flop_entry {pin (Q)} cell_rise] [flop_entry {pin (QB)} fall_power] [flop_entry {pin (CLK)} rise_power] \
+        [flop_entry {pin (CLK)} fall_constraint] [flop_entry setup_rising fall_constraint] [flop_entry hold_falling rise_constraint]
+} -result {1 12 20 41 31 32}
+
+test flop-timing-types {
+    the outputs are falling_edge and non_unate, CLK has its pulse widths and D its setup and hold
+} -body {
+    set text [join $flop_lines \n]
+    list [regexp -all {timing_type : falling_edge;} $text] [regexp -all {timing_sense : non_unate;} $text] \
+        [regexp -all {timing_type : (min_pulse_width|setup_rising|hold_falling);} $text] [regexp {clock : true;} $text]
+} -result {2 2 3 1}
+
+test grid-of-one-index {
+    a table of one index writes its index and its values on one line each
+} -body {
+    set lines [char::grid_lines 2 rise_constraint WIDTH_3 {{0.1 0.2 0.3}} {1 2 3}]
+    list [llength $lines] [lindex $lines 1] [lindex $lines 2]
+} -result {4 {    index_1 ("0.1, 0.2, 0.3");} {    values ("1, 2, 3");}}
+
+test grid-of-two-indices {
+    a 2 by 3 table writes one row for each value of its first index
+} -body {
+    set lines [char::grid_lines 0 t C {{1 2} {3 4 5}} {1 2 3 4 5 6}]
+    list [string trimright [lindex $lines 4] { ,\\}] [string trimright [lindex $lines 5] { ,\\}] [lindex $lines 6]
+} -result {{    "1, 2, 3"} {    "4, 5, 6"} {  );}}
+
+test grid-short-of-a-value-fails {
+    five values for a 2 by 3 table fail
+} -body {
+    char::grid_lines 0 t C {{1 2} {3 4 5}} {1 2 3 4 5}
+} -returnCodes error -result {table t has 5 values, 6 expected}
+
+test header-templates-only-with-flops {
+    the constraint and pin power templates appear only in a library that holds a flop
+} -body {
+    list [llength [lsearch -all [char::liberty_header x typ_1p20V_25C 0] *CONSTRAINT_3x3*]] \
+        [llength [lsearch -all [char::liberty_header x typ_1p20V_25C 1] *CONSTRAINT_3x3*]]
+} -result {0 1}
+
+file delete -force $flop_folder
+
+# an ngspice session in pipe mode, on a resistor
+set session_folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] char_session_[pid]]
+
+proc open_resistor {} {
+    char::session_open $::session_folder "* divider\nv1 a 0 1\nr1 a b 1k\nr2 b 0 1k\n.end\n"
+}
+
+test session-runs-trials {
+    two trials in one session read their echoed values, and closing it counts them
+} -body {
+    set session [open_resistor]
+    set first [char::session_trial $session {{tran 1n 10n} {meas tran x find v(b) at=5n} {echo "kbchar trial x=$&x"} {destroy all}} x]
+    set second [char::session_trial $session {{tran 1n 10n} {meas tran x find v(a) at=5n} {echo "kbchar trial x=$&x"}} x]
+    lassign [char::session_close $session] cpu wall trials
+    list [format %.3f [dict get $first x]] [format %.3f [dict get $second x]] $trials [expr {$cpu >= 0 && $wall > 0}]
+} -result {0.500 1.000 2 1}
+
+test session-missing-vector-fails {
+    a trial that echoes a vector no measure made fails with the session's file and the trial
+} -body {
+    set session [open_resistor]
+    set code [catch {char::session_trial $session {{tran 1n 10n} {echo "kbchar trial x=$&nothing"}} x} message]
+    catch {char::session_close $session}
+    list $code $message
+} -match glob -result {1 {*session.sp, trial 1: ngspice reported on line *nothing*}}
+
+test session-missing-field-fails {
+    a trial whose echo lacks a field that was asked for fails
+} -body {
+    set session [open_resistor]
+    set code [catch {char::session_trial $session {{tran 1n 10n} {meas tran x find v(b) at=5n} {echo "kbchar trial x=$&x"}} {x y}} message]
+    catch {char::session_close $session}
+    list $code $message
+} -match glob -result {1 {*trial 1: line * has no value for y: *}}
+
+file delete -force $session_folder
 
 cleanupTests

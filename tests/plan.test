@@ -648,6 +648,26 @@ test metal1-wire-of-points-alone-is-refused {
     refusal points_only
 } -result {points_only: wire X reaches no gate or contact}
 
+test input-that-is-no-port-is-refused {
+    a port named among the inputs must be a signal port of the cell
+} -body {
+    kb::cell input_stray [dict replace $kb::desc(buf) inputs {B}]
+    refusal input_stray
+} -result {input_stray: input B is not a signal port}
+
+test supply-named-as-input-is-refused {
+    VDD is no signal and cannot be an input
+} -body {
+    kb::cell input_supply [dict replace $kb::desc(buf) inputs {VDD}]
+    refusal input_supply
+} -result {input_supply: input VDD is not a signal port}
+
+test transmission-gate-input-is-listed {
+    kb_detff_1 names D among its inputs, though D reaches only source and drain contacts
+} -body {
+    dict get [kb::plan kb_detff_1] inputs
+} -result {D}
+
 # spacing of the drawn shapes
 proc spacing_case {layer gap} {
     set plan [dict create name gap width 4.8 rects [list \

@@ -352,4 +352,76 @@ test neighbour-result-starts-the-next-point {
     list {*}[placed $result 0.35 above] [dict get $result evaluations]
 } -result {1 1 0 10}
 
+# a constraint job over its grid, with the session and the trials faked
+foreach part {corners cells deck results ngspice flop} {
+    source [file join $root char $part.tcl]
+}
+
+# boundary of each grid point, ns, by clock and data slew index
+set boundaries {{0 0} 0.01 {0 1} 0.30 {0 2} 1.40 {1 2} 1.30 {1 1} 0.20 {1 0} -0.10 {2 0} -0.30 {2 1} 0.00 {2 2} 1.20}
+
+proc fake_point {clock_slew data_slew} {
+    list [lsearch $char::constraint_slews $clock_slew] [lsearch $char::constraint_slews $data_slew]
+}
+
+proc with_fake_session {script} {
+    set ::first_tries {}
+    foreach name {session_open session_close run_trial} {rename char::$name real_$name}
+    proc char::session_open {folder text} {return fake}
+    proc char::session_close {session} {return {1.5 2.5 99}}
+    proc char::run_trial {session flop kind edge clock_slew data_slew nominal vdd sample value} {
+        set point [fake_point $clock_slew $data_slew]
+        if {$nominal eq ""} {return {s 0.4}}
+        if {[llength [dict get [dict merge [dict create $point {}] $::first_tries] $point]] < 2} {
+            dict lappend ::first_tries $point $value
+        }
+        return [expr {$value >= [dict get $::boundaries $point]}]
+    }
+    set code [catch {uplevel 1 $script} result options]
+    foreach name {session_open session_close run_trial} {
+        rename char::$name {}
+        rename real_$name char::$name
+    }
+    return -options $options $result
+}
+
+test grid-search-finds-every-boundary {
+    each of the nine points ends within 1 ps at or above its boundary, in the table's row order
+} -body {
+    set result [with_fake_session {char::constraint_search kb_detff_1 setup_rise typ_1p20V_25C /nowhere.spice /nowhere}]
+    set wrong {}
+    foreach point [lsort [dict keys $boundaries]] value [dict get $result table] {
+        set offset [expr {$value - [dict get $boundaries $point]}]
+        if {$offset < 0 || $offset > 0.001} {lappend wrong $point}
+    }
+    list [llength [dict get $result table]] $wrong [dict get $result transients] [dict get $result cpu_s]
+} -result {9 {} 99 1.5}
+
+test grid-search-starts-from-the-neighbour {
+    the first point starts from the first bracket, the second from 64 ps either side of the first's result
+} -body {
+    set result [with_fake_session {char::constraint_search kb_detff_1 setup_rise typ_1p20V_25C /nowhere.spice /nowhere}]
+    set first [lindex [dict get $result table] 0]
+    list [dict get $first_tries {0 0}] \
+        [lmap value [dict get $first_tries {0 1}] {format %.4f [expr {$value - $first}]}]
+} -result {{-0.1 0.3} {-0.0640 0.0640}}
+
+test grid-search-counts-the-nominal-run {
+    each point's evaluations count its nominal run beside the search's own
+} -body {
+    set result [with_fake_session {char::constraint_search kb_detff_1 setup_rise typ_1p20V_25C /nowhere.spice /nowhere}]
+    set evaluations [dict get $result evaluations]
+    set bare [char::bracket_search {works_above 0.01} -0.1 0.3]
+    expr {[dict get $evaluations {0 0}] - [dict get $bare evaluations]}
+} -result 1
+
+test grid-search-out-of-reach-fails {
+    a boundary past eight doublings of the neighbour's bracket fails the job with its kind and cell
+} -body {
+    dict set boundaries {1 0} 40.0
+    with_fake_session {char::constraint_search kb_detff_1 setup_rise typ_1p20V_25C /nowhere.spice /nowhere}
+} -cleanup {
+    dict set boundaries {1 0} -0.10
+} -returnCodes error -match glob -result {setup search of kb_detff_1 at typ_1p20V_25C: bracket_search: the bracket never closed in 8 doublings;*}
+
 cleanupTests

@@ -53,3 +53,41 @@ module kb_cdly_2 (X, A);
     (A => X) = (0.277125, 0.305332);
   endspecify
 endmodule
+
+module kb_detff_1 (Q, QB, CLK, D);
+  output Q, QB;
+  input CLK, D;
+  reg IR, IQ;
+
+  // no reset, so each node starts at 0 as the sign-off logic check assumes
+  initial IR = 1'b0;
+  initial IQ = 1'b0;
+
+  always @(posedge CLK) begin
+    if (D === 1'b0) IR <= 1'b0;
+    else if (D === 1'b1) IR <= 1'b1;
+  end
+
+  always @(negedge CLK) begin
+    if (D === 1'b0 && IR === 1'b0) IQ <= 1'b0;
+    else if (D === 1'b1 && IR === 1'b1) IQ <= 1'b1;
+    else if (D === 1'b0 && IR === 1'b1) begin end
+    else if (D === 1'b1 && IR === 1'b0) begin end
+  end
+
+  buf (Q, IQ);
+  not (QB, IQ);
+
+  // delays: the greatest cell_rise and cell_fall entry at input slew 0.0966 ns and load 0.0234 pF
+  // limits: the constraint entry at the second slew of each index, 0.51636 ns
+  specify
+    (negedge CLK => (Q : D)) = (0.705895, 1.18543);
+    (negedge CLK => (QB : D)) = (1.24533, 0.730596);
+    $width(posedge CLK, 0.638969);
+    $width(negedge CLK, 0.941438);
+    $setup(posedge D, posedge CLK, 0.136875);
+    $setup(negedge D, posedge CLK, 0.173406);
+    $hold(negedge CLK, posedge D, -0.323844);
+    $hold(negedge CLK, negedge D, 0.0264375);
+  endspecify
+endmodule

@@ -1,5 +1,6 @@
 kb::cell kb_detff_1 {
     ports {Q QB CLK D VDD VSS}
+    inputs {D}
     nmos_top 0.90
     pmos_bottom 2.80
     tracks {t1 1.12 t2 1.485 t3 1.85 t4 2.215 t5 2.58 low 0.66 floor 0.25 high 3.12 top 3.53}

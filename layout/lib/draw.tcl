@@ -130,8 +130,10 @@ proc kb::draw {plan} {
     return $name
 }
 
-# a port that drives a gate only is an input, one on a diffusion an output
+# a port that drives a gate only is an input, one on a diffusion an output,
+# unless the description lists it among its inputs (a transmission-gate input)
 proc kb::pin_direction {plan port} {
+    if {$port in [dict get $plan inputs]} {return input}
     dict for {key c} [dict get $plan contacts] {
         if {[dict get $c net] eq $port} {return output}
     }

@@ -261,12 +261,19 @@ proc kb::plan {name} {
     set body $desc($name)
     if {[catch {dict size $body}]} {fail $name "the description is not a key-value list"}
     foreach key [dict keys $body] {
-        if {$key ni {ports columns wires nmos_top pmos_bottom tracks probes}} {fail $name "unknown key $key"}
+        if {$key ni {ports inputs columns wires nmos_top pmos_bottom tracks probes}} {fail $name "unknown key $key"}
     }
     foreach key {ports columns wires} {
         if {![dict exists $body $key]} {fail $name "the description has no $key"}
     }
     set ports [dict get $body ports]
+    set inputs {}
+    if {[dict exists $body inputs]} {
+        set inputs [dict get $body inputs]
+        foreach port $inputs {
+            if {$port ni $ports || $port in {VDD VSS}} {fail $name "input $port is not a signal port"}
+        }
+    }
     foreach power {VDD VSS} {
         if {$power ni $ports} {fail $name "ports must include $power"}
     }
@@ -568,7 +575,7 @@ proc kb::plan {name} {
         }
     }
 
-    return [dict create name $name width $width height $rule(height) ports $ports \
+    return [dict create name $name width $width height $rule(height) ports $ports inputs $inputs \
         columns $cols devices $devices rects $rects contacts $contacts tracks $tracks pins $pins probes $probes]
 }
 

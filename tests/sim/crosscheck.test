@@ -147,4 +147,57 @@ test leakage-of-kb_cdly_1-in-both-states {
         [expr {abs($low - $high) / $high > 0.1}]
 } -result {agrees agrees 1}
 
+# the DET-FF
+
+# one constraint table: input pin, timing_type, table name
+proc constraint {corner cell pin type name} {
+    foreach timing [char::lib::children [pin_group $corner $cell $pin] group timing] {
+        if {[char::lib::attribute $timing timing_type] ne $type} {continue}
+        foreach found [char::lib::children $timing group $name] {
+            set values [lindex [char::lib::children $found complex values] 0]
+            return [char::lib::numbers [dict get $values args] $name]
+        }
+    }
+    error "no $name of $cell $pin in its $type group at $corner"
+}
+
+test delay-of-kb_detff_1-from-the-falling-edge {
+    at 96.6 ps and 23.4 fF, typical corner, Q's cell_rise and cell_fall from CLK
+    falling within 2% of a plain transient that starts from power-up, and the
+    two edges more than 4% apart so a swap cannot pass
+} -body {
+    set corner typ_1p20V_25C
+    set run [simulate detff_clock_q kb_detff_1 $corner]
+    set rise [entry [table $corner kb_detff_1 Q CLK "" cell_rise] 1 1]
+    set fall [entry [table $corner kb_detff_1 Q CLK "" cell_fall] 1 1]
+    set measured_rise [expr {[dict get $run delay_rise] * 1e9}]
+    set measured_fall [expr {[dict get $run delay_fall] * 1e9}]
+    list [agrees "kb_detff_1 cell_rise of Q from CLK, ns" $measured_rise $rise 0.02] \
+        [agrees "kb_detff_1 cell_fall of Q from CLK, ns" $measured_fall $fall 0.02] \
+        [expr {abs($measured_rise - $measured_fall) / $measured_fall > 0.04}]
+} -result {agrees agrees 1}
+
+test setup-of-kb_detff_1-for-a-rising-d {
+    at 516 ps on CLK and D, typical corner, the setup_rising rise_constraint
+    within 10 ps or 5% of a bisection inside ngspice that asks only for the
+    stored level 2.5 ns after the falling edge, and the fall_constraint
+    further than that from it so that a swapped edge cannot pass
+} -body {
+    set corner typ_1p20V_25C
+    set run [simulate detff_setup kb_detff_1 $corner]
+    set low [dict get $run setup_low]
+    set high [dict get $run setup]
+    if {$high - $low > 2e-12 || $low < -0.199e-9 || $high > 0.799e-9} {
+        error "the second bisection did not close inside its bracket: $low to $high s"
+    }
+    # the middle entry of the 3 by 3 tables
+    set rise [lindex [constraint $corner kb_detff_1 D setup_rising rise_constraint] 4]
+    set fall [lindex [constraint $corner kb_detff_1 D setup_rising fall_constraint] 4]
+    set measured [expr {$high * 1e9}]
+    set tolerance [expr {max(0.010, 0.05 * abs($measured))}]
+    puts [format "  %-52s Liberty %-10s second run %-10.6g %+.1f ps" "kb_detff_1 setup_rising rise_constraint, ns" $rise $measured [expr {1000 * ($rise - $measured)}]]
+    list [expr {abs($rise - $measured) <= $tolerance ? "agrees" : "differs by [format %.1f [expr {1000 * abs($rise - $measured)}]] ps"}] \
+        [expr {abs($fall - $measured) > $tolerance}]
+} -result {agrees 1}
+
 cleanupTests

@@ -1,0 +1,71 @@
+* kb_detff_1 through the rows of Table 1 of "Dependable Techniques for Noise Block and Delay Variation Detection/Correction" (Section 3)
+.param vdd=1.2
+
+* CLK and D are straight ramps of 0.0966 ns from 20% to 80%, an input slew of
+* the kit's Liberty tables, and Q drives the D input of a second kb_detff_1.
+.param slew=0.0966n
+.param ramp='slew/0.6'
+
+* Every row opens with a set pulse that stores its starting Q from D at both
+* edges, so no row depends on the power-up state or on the row before it.
+* Within a row (ns from its start): D at 0, set pulse 1 to 2, D at 3.5, row
+* pulse 5 to 6, D at 5.5, Q read at 8.8. Row 5 reads Q at 5.9, inside the
+* high phase. Row 6 holds CLK low for 8 ns and row 7 holds it high for 5 ns,
+* while D toggles every 0.4 ns.
+.param t1=0n t2=9n t3=18n t4=27n t5=36n t6=45n t7=54n tend=65n
+
+vdd vdd 0 {vdd}
+
+vclk clk 0 pwl(0 0
++ {t1+1n} 0 {t1+1n+ramp} {vdd} {t1+2n} {vdd} {t1+2n+ramp} 0
++ {t1+5n} 0 {t1+5n+ramp} {vdd} {t1+6n} {vdd} {t1+6n+ramp} 0
++ {t2+1n} 0 {t2+1n+ramp} {vdd} {t2+2n} {vdd} {t2+2n+ramp} 0
++ {t2+5n} 0 {t2+5n+ramp} {vdd} {t2+6n} {vdd} {t2+6n+ramp} 0
++ {t3+1n} 0 {t3+1n+ramp} {vdd} {t3+2n} {vdd} {t3+2n+ramp} 0
++ {t3+5n} 0 {t3+5n+ramp} {vdd} {t3+6n} {vdd} {t3+6n+ramp} 0
++ {t4+1n} 0 {t4+1n+ramp} {vdd} {t4+2n} {vdd} {t4+2n+ramp} 0
++ {t4+5n} 0 {t4+5n+ramp} {vdd} {t4+6n} {vdd} {t4+6n+ramp} 0
++ {t5+1n} 0 {t5+1n+ramp} {vdd} {t5+2n} {vdd} {t5+2n+ramp} 0
++ {t5+5n} 0 {t5+5n+ramp} {vdd} {t5+6n} {vdd} {t5+6n+ramp} 0
++ {t6+1n} 0 {t6+1n+ramp} {vdd} {t6+2n} {vdd} {t6+2n+ramp} 0
++ {t7+1n} 0 {t7+1n+ramp} {vdd} {t7+2n} {vdd} {t7+2n+ramp} 0
++ {t7+5n} 0 {t7+5n+ramp} {vdd} {t7+10n} {vdd} {t7+10n+ramp} 0)
+
+vd d 0 pwl(0 0
++ {t1+3.5n} 0 {t1+3.5n+ramp} {vdd}
++ {t2+3.5n} {vdd} {t2+3.5n+ramp} 0
++ {t3+3.5n} 0 {t3+3.5n+ramp} {vdd} {t3+5.5n} {vdd} {t3+5.5n+ramp} 0
++ {t4} 0 {t4+ramp} {vdd} {t4+3.5n} {vdd} {t4+3.5n+ramp} 0
++ {t4+5.5n} 0 {t4+5.5n+ramp} {vdd}
++ {t5} {vdd} {t5+ramp} 0 {t5+3.5n} 0 {t5+3.5n+ramp} {vdd}
++ {t6+3n} {vdd} {t6+3n+ramp} 0 {t6+3.4n} 0 {t6+3.4n+ramp} {vdd}
++ {t6+3.8n} {vdd} {t6+3.8n+ramp} 0 {t6+4.2n} 0 {t6+4.2n+ramp} {vdd}
++ {t6+4.6n} {vdd} {t6+4.6n+ramp} 0 {t6+5n} 0 {t6+5n+ramp} {vdd}
++ {t6+5.4n} {vdd} {t6+5.4n+ramp} 0 {t6+5.8n} 0 {t6+5.8n+ramp} {vdd}
++ {t6+6.2n} {vdd} {t6+6.2n+ramp} 0 {t6+6.6n} 0 {t6+6.6n+ramp} {vdd}
++ {t7} {vdd} {t7+ramp} 0 {t7+3.5n} 0 {t7+3.5n+ramp} {vdd}
++ {t7+5.5n} {vdd} {t7+5.5n+ramp} 0 {t7+5.9n} 0 {t7+5.9n+ramp} {vdd}
++ {t7+6.3n} {vdd} {t7+6.3n+ramp} 0 {t7+6.7n} 0 {t7+6.7n+ramp} {vdd}
++ {t7+7.1n} {vdd} {t7+7.1n+ramp} 0 {t7+7.5n} 0 {t7+7.5n+ramp} {vdd}
++ {t7+7.9n} {vdd} {t7+7.9n+ramp} 0 {t7+8.3n} 0 {t7+8.3n+ramp} {vdd}
++ {t7+8.7n} {vdd} {t7+8.7n+ramp} 0 {t7+9.1n} 0 {t7+9.1n+ramp} {vdd})
+
+xdut q qb clk d vdd 0 kb_detff_1
+xload qload qbload clk q vdd 0 kb_detff_1
+
+.tran 10p {tend} 0 10p
+
+* rows (1) to (4): Q after the row pulse's falling edge
+.meas tran q1 find par('v(q)/vdd') at={t1+8.8n}
+.meas tran q2 find par('v(q)/vdd') at={t2+8.8n}
+.meas tran q3 find par('v(q)/vdd') at={t3+8.8n}
+.meas tran q4 find par('v(q)/vdd') at={t4+8.8n}
+
+* Hold rows: Q at the end of the phase under test. In row 7, E and F are
+* both 1 for most of the long high phase, so a C-element that evaluated
+* while CLK is high would set Q.
+.meas tran q5 find par('v(q)/vdd') at={t5+5.9n}
+.meas tran q6 find par('v(q)/vdd') at={t6+8.8n}
+.meas tran q7 find par('v(q)/vdd') at={t7+9.9n}
+
+.end

@@ -1,0 +1,777 @@
+namespace eval char {
+    # the constraint grid: three of the kit's constraint slews, ns
+    variable constraint_slews {0.0186 0.51636 2.5074}
+
+    # Q is late when it crosses 50% after this many times its nominal delay
+    variable push_out 1.1
+
+    # an output within this share of VDD of its rail has settled, or stood
+    variable stand_share 0.1
+
+    # first bracket of each search and the half width of a bracket around
+    # the neighbour's result, ns
+    variable first_brackets {setup {-0.1 0.3} hold {-0.1 0.3} high {0.05 0.45} low {0.05 0.45}}
+    variable neighbour_halfwidth 0.064
+
+    # least spacing of two breakpoints of a wave, ns
+    variable epsilon 1e-6
+
+    # Largest time step of a constraint trial, ns. Against 10 ps, 50 ps
+    # moved the slow corner's setup and pulse width boundaries of the
+    # kb_detff_1 schematic by at most 5 ps for a third of the CPU time,
+    # inside the sign-off command's margin of 5% or 3% of the cell's delay.
+    variable search_step 0.05
+
+    # A trial that stops with "Timestep too small" runs again at these
+    # fractions of its largest step; with 10 ps, one slow clock fall of
+    # kb_detff_1 stopped on its first breakpoint and passed at 7 ps.
+    variable retry_steps {0.7 0.5}
+
+}
+
+# settling window after the start of a clock edge, ns
+proc char::flop_window {flop slew load} {
+    return [expr {[dict get $flop wait] + 2.0 * [ramp $slew] + [dict get $flop settle] * $load}]
+}
+
+# waves
+
+# A wave is a list of {time share} breakpoints, the share of VDD. An edge
+# is a straight ramp centred on its 50% time; a later edge must start after
+# the last breakpoint.
+proc char::wave_edge {wave middle to duration} {
+    variable epsilon
+    set start [expr {$middle - $duration / 2.0}]
+    lassign [lindex $wave end] last level
+    if {$start < $last + $epsilon} {
+        error "an edge at [format %.6g $middle] ns starts before the wave's last breakpoint at [format %.6g $last] ns"
+    }
+    lappend wave [list $start $level] [list [expr {$middle + $duration / 2.0}] $to]
+    return $wave
+}
+
+# A pulse to the other level and back with 50% times middle and
+# middle + width, whose two ramps are superposed as the sign-off command
+# superposes input edges: narrower than its ramp, the pulse stops at
+# width/ramp of the swing.
+proc char::wave_pulse {wave middle width duration} {
+    variable epsilon
+    lassign [lindex $wave end] last level
+    set start [expr {$middle - $duration / 2.0}]
+    if {$start < $last + $epsilon} {
+        error "a pulse at [format %.6g $middle] ns starts before the wave's last breakpoint at [format %.6g $last] ns"
+    }
+    set share [expr {min(1.0, max(0.0, $width) / $duration)}]
+    set top [expr {$level + (1 - 2 * $level) * $share}]
+    set times [list $start [expr {$start + $share * $duration}] \
+        [expr {$middle + max(0.0, $width) + $duration / 2.0 - $share * $duration}] \
+        [expr {$middle + max(0.0, $width) + $duration / 2.0}]]
+    set previous $last
+    foreach time $times share [list $level $top $top $level] {
+        set time [expr {max($time, $previous + $epsilon)}]
+        lappend wave [list $time $share]
+        set previous $time
+    }
+    return $wave
+}
+
+# plans
+
+# An empty plan: the waves start at the given levels, and state holds the
+# stored values that seed the internal nets.
+proc char::new_plan {flop clk d ir iq f load} {
+    set clock [dict get $flop clock]
+    set data [dict get $flop data]
+    return [dict create \
+        waves [dict create $clock [list [list 0 $clk]] $data [list [list 0 $d]]] \
+        state [list $clk $d $ir $iq $f] load $load stop 0 step $char::max_step measures {} checks {}]
+}
+
+proc char::add_measure {planvar name text} {
+    upvar 1 $planvar plan
+    dict lappend plan measures [list $name $text]
+}
+
+# the non-inverted output of a flop, which the constraints watch
+proc char::flop_output {flop} {
+    dict for {pin inverted} [dict get $flop outputs] {
+        if {!$inverted} {return $pin}
+    }
+    error "the flop has no output that is not inverted"
+}
+
+# A check that PIN moves to LEVEL after the clock's 50% time AT and has
+# settled by END. With no nominal delay the plan measures that delay;
+# with one, and BOUNDED, it also asks for the level at AT plus push_out
+# times the delay.
+proc char::check_moves {planvar name pin level at end nominal vdd {bounded 1}} {
+    upvar 1 $planvar plan
+    variable push_out
+    set direction [expr {$level ? "rise" : "fall"}]
+    set mid [expr {$char::delay_level * $vdd}]
+    if {$nominal eq ""} {
+        add_measure plan n_$name "trig at=[spice_time $at] targ v([net $pin]) val=$mid td=[spice_time $at] $direction=1"
+    } elseif {$bounded} {
+        if {![dict exists $nominal $name]} {error "no nominal delay of check $name"}
+        set late [expr {$at + $push_out * [dict get $nominal $name]}]
+        add_measure plan b_$name "find v([net $pin]) at=[spice_time $late]"
+    }
+    add_measure plan e_$name "find v([net $pin]) at=[spice_time $end]"
+    dict lappend plan checks [list [expr {$bounded || $nominal eq "" ? "moves" : "ends"}] $name $pin $level]
+    dict set plan stop [expr {max([dict get $plan stop], $end + 0.01)}]
+}
+
+# a check that PIN stays at LEVEL from FROM to TO
+proc char::check_stands {planvar name pin level from to} {
+    upvar 1 $planvar plan
+    set extreme [expr {$level ? "min" : "max"}]
+    add_measure plan p_$name "$extreme v([net $pin]) from=[spice_time $from] to=[spice_time $to]"
+    add_measure plan e_$name "find v([net $pin]) at=[spice_time $to]"
+    dict lappend plan checks [list stands $name $pin $level]
+    dict set plan stop [expr {max([dict get $plan stop], $to + 0.01)}]
+}
+
+proc char::spice_time {ns} {
+    return [format %.9gn $ns]
+}
+
+# whether a voltage lies within stand_share of VDD of the rail of LEVEL
+proc char::near_rail {volts level vdd} {
+    variable stand_share
+    return [expr {$level ? $volts >= (1 - $stand_share) * $vdd : $volts <= $stand_share * $vdd}]
+}
+
+# The figures of a constraint trial from its measures: with nominal delays
+# given, 1 where every check passes and 0 where one fails; without, the
+# delays of its move checks, which must all pass.
+proc char::judge {plan values vdd reference} {
+    variable stand_share
+    set delays {}
+    set failed {}
+    foreach check [dict get $plan checks] {
+        lassign $check kind name pin level
+        set fields [dict get {stands {p_ e_} ends {e_} moves {b_ e_}} $kind]
+        if {$reference && $kind ne "stands"} {set fields {n_ e_}}
+        foreach field [lmap prefix $fields {string cat $prefix $name}] {
+            if {![dict exists $values $field]} {error "no value of $field"}
+            if {![is_number [dict get $values $field]]} {error "$field is not a number: [dict get $values $field]"}
+        }
+        set ok [near_rail [dict get $values e_$name] $level $vdd]
+        if {$kind eq "stands"} {
+            set ok [expr {$ok && [near_rail [dict get $values p_$name] $level $vdd]}]
+        } elseif {$reference} {
+            if {$kind ne "moves"} {error "check $name of a nominal run must be a move"}
+            set delay [dict get $values n_$name]
+            if {$delay <= 0} {error "check $name: nominal delay $delay s is not positive"}
+            dict set delays $name [expr {$delay * 1e9}]
+        } elseif {$kind eq "moves"} {
+            set late [dict get $values b_$name]
+            set ok [expr {$ok && ($level ? $late >= $char::delay_level * $vdd : $late <= $char::delay_level * $vdd)}]
+        }
+        if {!$ok} {lappend failed $name}
+    }
+    if {$reference} {
+        if {[llength $failed]} {error "with D held far from the clock edges the cell fails check [join $failed {, }]"}
+        return $delays
+    }
+    return [expr {[llength $failed] == 0}]
+}
+
+# Delay, power and capacitance trial: three clock pulses, the first two
+# storing 1 and then 0 and the third storing 0 again, with D moved in the
+# low phase before the first two. Windows are {tag pin edge start length
+# outputs} with the output levels at the window's end. A window where no
+# output moves lasts its ramp and half a gap; in traces of the kb_detff_1
+# schematic its stored nets settled within 0.2 ns of the clock's ramp.
+proc char::clock_plan {flop slew load vdd} {
+    variable gap
+    variable lead
+    set clock [dict get $flop clock]
+    set data [dict get $flop data]
+    set fast [lindex $char::slews 0]
+    set plan [new_plan $flop 0 0 0 0 0 $load]
+    set iq 0
+    set t $lead
+    set windows {}
+    foreach step {{D 1 d_r} {CLK 1 r_1} {CLK 0 f_1} {D 0 d_f} {CLK 1 r_2} {CLK 0 f_2} {CLK 1 r_3} {CLK 0 f_3}} {
+        lassign $step which level tag
+        set pin [expr {$which eq "D" ? $data : $clock}]
+        set duration [ramp [expr {$which eq "D" ? $fast : $slew}]]
+        set t [expr {$t + $gap}]
+        set waves [dict get $plan waves]
+        dict set waves $pin [wave_edge [dict get $waves $pin] [expr {$t + $duration / 2.0}] $level $duration]
+        dict set plan waves $waves
+        if {$tag in {f_1 f_2}} {
+            set length [flop_window $flop $slew $load]
+            set iq [expr {$tag eq "f_1" ? 1 : 0}]
+        } else {
+            set length [expr {$duration + 0.5 * $gap}]
+        }
+        set levels {}
+        dict for {out inverted} [dict get $flop outputs] {dict set levels $out [expr {$iq ^ $inverted}]}
+        lappend windows [list $tag $pin [expr {$level ? "rise" : "fall"}] $t $length $levels]
+        set t [expr {$t + $length}]
+    }
+    dict set plan stop [expr {$t + $gap}]
+
+    set mid [expr {$char::delay_level * $vdd}]
+    set low [expr {$char::slew_low * $vdd}]
+    set high [expr {$char::slew_high * $vdd}]
+    set before {}
+    dict for {out inverted} [dict get $flop outputs] {dict set before $out $inverted}
+    foreach window $windows {
+        lassign $window tag pin edge start length levels
+        set from [spice_time $start]
+        set to [spice_time [expr {$start + $length}]]
+        add_measure plan q_$tag "integ i(vsupply) from=$from to=$to"
+        add_measure plan c_$tag "integ i(vin_[net $pin]) from=$from to=$to"
+        add_measure plan l_$tag "avg i(vsupply) from=[spice_time [expr {$start - 0.5 * $gap}]] to=$from"
+        dict for {out level} $levels {
+            set o [net $out]
+            if {$level != [dict get $before $out]} {
+                set oedge [expr {$level ? "rise" : "fall"}]
+                set first [expr {$level ? $low : $high}]
+                set second [expr {$level ? $high : $low}]
+                add_measure plan d${o}_$tag "trig at=[spice_time [expr {$start + [ramp $slew] / 2.0}]] targ v($o) val=$mid td=$from $oedge=1"
+                add_measure plan s${o}_$tag "trig v($o) val=$first td=$from $oedge=1 targ v($o) val=$second td=$from $oedge=1"
+            }
+            add_measure plan v${o}_$tag "find v($o) at=$to"
+        }
+        set before $levels
+    }
+    dict set plan windows $windows
+    return $plan
+}
+
+# Constraint trial of KIND (setup, hold, high, low) for the data edge EDGE
+# at VALUE ns, or the nominal run when NOMINAL is empty. Setup and hold are
+# from D's 50% time to the clock's, and a pulse is from 50% to 50%. Every
+# trial watches the flop's non-inverted output at the lightest load. The
+# nominal run waits a whole settling window after each clock edge, and its
+# pulses last a ramp and the flop's wait; a trial waits twice the nominal
+# delay, past which a late Q would fail anyway.
+proc char::constraint_plan {flop kind edge clock_slew data_slew value nominal vdd} {
+    variable gap
+    variable lead
+    set clock [dict get $flop clock]
+    set data [dict get $flop data]
+    set out [flop_output $flop]
+    set load [lindex $char::loads 0]
+    set rc [ramp $clock_slew]
+    set rd [ramp $data_slew]
+    set high [expr {$rc + $gap}]
+    set begin [expr {$lead + $gap}]
+    set v [expr {$edge eq "rise" ? 1 : 0}]
+    set w [expr {1 - $v}]
+    set reference [expr {$nominal eq ""}]
+    set settle [flop_window $flop $clock_slew $load]
+    foreach name {s a u n} {
+        if {$reference} {
+            dict set wait $name [expr {$rc / 2.0 + $settle}]
+        } elseif {[dict exists $nominal $name]} {
+            dict set wait $name [expr {$rc / 2.0 + 2.0 * [dict get $nominal $name] + 0.2}]
+        }
+    }
+
+    switch -- $kind {
+        setup {
+            # Criterion: Q takes D's new value within push_out times its
+            # nominal delay after the falling edge that follows.
+            if {$reference} {set value [expr {$rd + 2 * $gap}]}
+            set plan [new_plan $flop 0 $w $w $w $w $load]
+            set rise [expr {$begin + max($rc / 2.0, $rd / 2.0 + $value)}]
+            set fall [expr {$rise + $high}]
+            set change [expr {$rise - $value}]
+            dict set plan waves $data [wave_edge [dict get $plan waves $data] $change $v $rd]
+            dict set plan waves $clock [wave_edge [wave_edge [dict get $plan waves $clock] $rise 1 $rc] $fall 0 $rc]
+            set end [expr {max($fall + [dict get $wait s], $change + $rd / 2.0 + 0.2)}]
+            check_moves plan s $out $v $fall $end $nominal $vdd
+        }
+        hold {
+            # Criterion: the value stored at the falling edge is kept when
+            # D changes VALUE after it. Two cycles test it: in the first, Q
+            # must take the old D and hold it to the end of the trial,
+            # twice its nominal delay after the edge; in the second, where
+            # the samples differ, Q must stay.
+            # The high phase also lasts a data ramp, so that a slow D edge
+            # centred near the falling edge leaves the rising edge and the
+            # sample of the high phase alone.
+            if {$reference} {set value [expr {$rc / 2.0 + $settle}]}
+            set high [expr {$high + $rd}]
+            set plan [new_plan $flop 0 $w $w $v $v $load]
+            set rise [expr {$begin + max($rc / 2.0, $rd / 2.0 - $value - $high)}]
+            set fall [expr {$rise + $high}]
+            set change [expr {$fall + $value}]
+            set clk [wave_edge [wave_edge [dict get $plan waves $clock] $rise 1 $rc] $fall 0 $rc]
+            set d [wave_edge [dict get $plan waves $data] $change $v $rd]
+            set end [expr {max($fall + [dict get $wait a], $change + $rd / 2.0 + $gap)}]
+            check_moves plan a $out $w $fall $end $nominal $vdd 0
+
+            set rise [expr {$end + $gap + $rc / 2.0}]
+            set away [expr {$rise + $rc / 2.0 + $gap / 2.0 + $rd / 2.0}]
+            set fall [expr {$away + $rd / 2.0 + $gap / 2.0 + $rc / 2.0}]
+            set back [expr {max($fall + $value, $away + $rd + 0.01)}]
+            set fall [expr {$back - $value}]
+            set clk [wave_edge [wave_edge $clk $rise 1 $rc] $fall 0 $rc]
+            set d [wave_edge [wave_edge $d $away $w $rd] $back $v $rd]
+            dict set plan waves $clock $clk
+            dict set plan waves $data $d
+            set end [expr {max($fall, $back + $rd / 2.0) + [dict get $wait a]}]
+            check_stands plan b $out $w [expr {$fall - $rc / 2.0}] $end
+        }
+        high {
+            # Criterion: after a high pulse of VALUE Q takes D within
+            # push_out times its nominal delay, storing 1 and then 0.
+            if {$reference} {set value [expr {$rc + [dict get $flop wait]}]}
+            set plan [new_plan $flop 0 1 0 0 0 $load]
+            set first [expr {$begin + $rc / 2.0}]
+            set clk [wave_pulse [dict get $plan waves $clock] $first $value $rc]
+            set end [expr {$first + max($value, 0) + [dict get $wait u]}]
+            check_moves plan u $out 1 [expr {$first + $value}] $end $nominal $vdd
+            set d [wave_edge [dict get $plan waves $data] [expr {$end + $rd / 2.0}] 0 $rd]
+            set second [expr {$end + $rd + $gap + $rc / 2.0}]
+            set clk [wave_pulse $clk $second $value $rc]
+            dict set plan waves $clock $clk
+            dict set plan waves $data $d
+            set end [expr {$second + max($value, 0) + [dict get $wait n]}]
+            check_moves plan n $out 0 [expr {$second + $value}] $end $nominal $vdd
+        }
+        low {
+            # Criterion: a low pulse of VALUE lets Q take D within push_out
+            # times its nominal delay, storing 1 and then 0; a wide low
+            # phase between them sets the rising sample to 0.
+            if {$reference} {set value [expr {$rc + [dict get $flop wait]}]}
+            set plan [new_plan $flop 1 1 1 0 1 $load]
+            set first [expr {$begin + $rc / 2.0}]
+            set clk [wave_pulse [dict get $plan waves $clock] $first $value $rc]
+            set end [expr {$first + max($value, 0) + [dict get $wait u]}]
+            check_moves plan u $out 1 $first $end $nominal $vdd
+            set d [wave_edge [dict get $plan waves $data] [expr {$end + $rd / 2.0}] 0 $rd]
+            set wide [expr {$end + $rd + $gap + $rc / 2.0}]
+            set clk [wave_edge [wave_edge $clk $wide 0 $rc] [expr {$wide + $high}] 1 $rc]
+            set second [expr {$wide + $high + $rc + $gap}]
+            set clk [wave_pulse $clk $second $value $rc]
+            dict set plan waves $clock $clk
+            dict set plan waves $data $d
+            set end [expr {$second + max($value, 0) + [dict get $wait n]}]
+            check_moves plan n $out 0 $second $end $nominal $vdd
+        }
+        default {error "unknown constraint $kind"}
+    }
+    dict set plan step $char::search_step
+    return $plan
+}
+
+# decks
+
+# The netlist part of a flop deck. The waves and the load are parameters
+# with the breakpoint counts of the sample plan, and the stored state of
+# the sample is held during the operating point. A .nodeset does not hold
+# it: ngspice falls back to gmin stepping on these latches and drops it.
+proc char::flop_deck_head {cellname cornername netlist sample title} {
+    set cell [cell $cellname]
+    set flop [dict get $cell flop]
+    set vdd [dict get [corner $cornername] vdd]
+    set lines [list "* $cellname $title at $cornername"]
+    lappend lines {*}[model_lines $cornername]
+    lappend lines ".include $netlist"
+    set params [list "vdd=$vdd" "cload=[dict get $sample load]p"]
+    dict for {pin wave} [dict get $sample waves] {
+        set pwl {}
+        set k 0
+        foreach point $wave {
+            lassign $point t share
+            set name [string tolower $pin]_$k
+            lappend params "t_$name=[spice_time $t]" "l_$name=$share"
+            lappend pwl "{t_$name}" "{l_$name*vdd}"
+            incr k
+        }
+        lappend lines "vin_[net $pin] [net $pin] 0 pwl([join $pwl])"
+    }
+    lappend lines ".param [join $params]"
+    lappend lines "vsupply vdd 0 {vdd}"
+    set nodes {}
+    foreach port [dict get $cell ports] {lappend nodes [net $port]}
+    lappend lines "xdut [join $nodes] $cellname"
+    # Every output carries the load of the table being made, as the sign-off
+    # command's arcs check loads all outputs alike.
+    dict for {pin inverted} [dict get $flop outputs] {
+        lappend lines "cload_[net $pin] [net $pin] 0 {cload}"
+    }
+    set seeds {}
+    dict for {node level} [flop_seeds $flop {*}[dict get $sample state]] {
+        lappend seeds "v([probe $cell $node])=[expr {$level * $vdd}]"
+    }
+    lappend lines ".ic [join $seeds]"
+    return $lines
+}
+
+# the control lines of one trial, which ends by echoing "kbchar KEY name=value ..."
+proc char::plan_commands {plan key} {
+    set lines {}
+    dict for {pin wave} [dict get $plan waves] {
+        set k 0
+        foreach point $wave {
+            lassign $point t share
+            set name [string tolower $pin]_$k
+            lappend lines "alterparam t_$name=[spice_time $t]" "alterparam l_$name=$share"
+            incr k
+        }
+    }
+    lappend lines "alterparam cload=[dict get $plan load]p" "reset"
+    set saved {}
+    foreach measure [dict get $plan measures] {
+        foreach vector [regexp -all -inline {[vi]\([a-z0-9_.]+\)} [lindex $measure 1]] {
+            if {$vector ni $saved} {lappend saved $vector}
+        }
+    }
+    set stop [dict get $plan stop]
+    lappend lines "save [join [lsort $saved]]" \
+        "tran [spice_time [expr {$stop / 1000.0}]] [spice_time $stop] 0 [spice_time [dict get $plan step]]"
+    set echo "kbchar $key"
+    foreach measure [dict get $plan measures] {
+        lassign $measure name text
+        lappend lines "meas tran $name $text"
+        append echo " $name=\$&$name"
+    }
+    lappend lines "echo \"$echo\"" "destroy all"
+    return $lines
+}
+
+proc char::plan_fields {plan} {
+    set fields {}
+    foreach measure [dict get $plan measures] {lappend fields [lindex $measure 0]}
+    return $fields
+}
+
+proc char::same_shape {plan sample} {
+    dict for {pin wave} [dict get $sample waves] {
+        if {[llength [dict get $plan waves $pin]] != [llength $wave]} {
+            error "the wave of $pin has [llength [dict get $plan waves $pin]] breakpoints, the deck [llength $wave]"
+        }
+    }
+    if {[dict get $plan state] ne [dict get $sample state]} {error "the trial's stored state differs from the deck's seeds"}
+}
+
+# Runs PLAN in a session, again at a shorter largest step where ngspice
+# stops with "Timestep too small", and returns its measures.
+proc char::session_plan {session plan} {
+    variable retry_steps
+    set step [dict get $plan step]
+    foreach factor [concat 1 $retry_steps] {
+        dict set plan step [expr {$step * $factor}]
+        set code [catch {session_trial $session [plan_commands $plan trial] [plan_fields $plan]} values options]
+        if {$code == 0} {return $values}
+        if {[lrange [dict get $options -errorcode] 0 1] ne {CHAR TIMESTEP}} {
+            return -options $options $values
+        }
+    }
+    return -options $options "$values, also at [join $retry_steps { and }] times the largest step"
+}
+
+# The delay, power and capacitance job of a flop: its 49 trials in one
+# session. Returns the figures, the transients and the CPU and wall seconds.
+proc char::clock_job {cellname cornername netlist folder} {
+    variable slews
+    variable loads
+    check_index slew $slews 7
+    check_index load $loads 7
+    set flop [dict get [cell $cellname] flop]
+    set corner [corner $cornername]
+    set vdd [dict get $corner vdd]
+    set sample [clock_plan $flop [lindex $slews 0] [lindex $loads 0] $vdd]
+    set head [flop_deck_head $cellname $cornername $netlist $sample "[dict get $flop clock] to outputs"]
+    set session [session_open $folder [join [concat $head .end] \n]\n]
+    if {[catch {
+        set points {}
+        for {set i 0} {$i < 7} {incr i} {
+            for {set j 0} {$j < 7} {incr j} {
+                set plan [clock_plan $flop [lindex $slews $i] [lindex $loads $j] $vdd]
+                same_shape $plan $sample
+                dict set points "$i $j" [session_plan $session $plan]
+            }
+        }
+    } message options]} {
+        catch {session_close $session}
+        return -options $options $message
+    }
+    lassign [session_close $session] cpu wall transients
+    set figures [reduce_clock [file join $folder session.sp] $flop $corner $points]
+    return [dict merge $figures [dict create transients $transients cpu_s $cpu wall_s $wall]]
+}
+
+# Figures of the delay deck: for each output, delay, transition and energy
+# tables (ns and pJ) on its own edges; capacitance of the clock and data
+# inputs at the first grid point; and the clock's energy for each slew and
+# the data input's at the first slew, where no output moves. The energy of
+# a clock edge that moves the outputs, less that of one which does not, is
+# shared equally by the outputs that move.
+proc char::reduce_clock {deck flop corner points} {
+    variable slews
+    variable loads
+    set vdd [dict get $corner vdd]
+    set clock [dict get $flop clock]
+    set data [dict get $flop data]
+    set tables [dict create]
+    set clock_power {rise {} fall {}}
+    for {set i 0} {$i < 7} {incr i} {
+        for {set j 0} {$j < 7} {incr j} {
+            set slew [lindex $slews $i]
+            set load [lindex $loads $j]
+            set plan [clock_plan $flop $slew $load $vdd]
+            set values [dict get $points "$i $j"]
+            set where "at slew $slew ns, load $load pF"
+            set energy {}
+            set charge {}
+            set moves {}
+            set after {}
+            set before {}
+            dict for {out inverted} [dict get $flop outputs] {dict set before $out $inverted}
+            foreach window [dict get $plan windows] {
+                lassign $window tag pin edge start length levels
+                set moved {}
+                set charged 0.0
+                dict for {out level} $levels {
+                    set v [dict get $values v[net $out]_$tag]
+                    if {$level ? $v < 0.99 * $vdd : $v > 0.01 * $vdd} {
+                        error "$deck: $out did not settle at $level in window $tag $where ($v V at its end)"
+                    }
+                    if {$level != [dict get $before $out]} {
+                        lappend moved $out
+                        if {$level} {set charged [expr {$charged + $load * 1e-12 * $vdd * $vdd}]}
+                    }
+                }
+                set supply [expr {-[dict get $values q_$tag] * $vdd}]
+                set leakage [expr {-[dict get $values l_$tag] * $vdd * $length * 1e-9}]
+                dict set energy $tag [expr {($supply - $leakage - $charged) * 1e12}]
+                set c [dict get $values c_$tag]
+                set input [expr {$edge eq "rise" ? -$c : $c}]
+                if {$input <= 0} {error "$deck: input charge of window $tag has the wrong sign $where ($c C)"}
+                dict lappend charge "$pin $edge" [expr {$input / $vdd * 1e12}]
+                dict set moves $tag $moved
+                dict set after $tag $levels
+                set before $levels
+            }
+            foreach tag {f_1 f_2} {
+                set moved [dict get $moves $tag]
+                if {[llength $moved] == 0} {error "$deck: no output moved in window $tag $where"}
+                set share [expr {([dict get $energy $tag] - [dict get $energy f_3]) / [llength $moved]}]
+                foreach out $moved {
+                    set oedge [expr {[dict get $after $tag $out] ? "rise" : "fall"}]
+                    set d [dict get $values d[net $out]_$tag]
+                    set s [dict get $values s[net $out]_$tag]
+                    if {$d <= 0} {error "$deck: delay $d s of $out in window $tag $where"}
+                    if {$s <= 0} {error "$deck: transition $s s of $out in window $tag $where"}
+                    dict lappend tables "$out delay_$oedge" [expr {$d * 1e9}]
+                    dict lappend tables "$out transition_$oedge" [expr {$s * 1e9}]
+                    dict lappend tables "$out energy_$oedge" $share
+                }
+            }
+            if {$j == 0} {
+                dict lappend clock_power rise [tcl::mathfunc::max {*}[lmap tag {r_1 r_2 r_3} {dict get $energy $tag}]]
+                dict lappend clock_power fall [dict get $energy f_3]
+            }
+            if {$i == 0 && $j == 0} {
+                set capacitance {}
+                foreach pin [list $clock $data] {
+                    foreach edge {rise fall} {
+                        dict set capacitance $pin $edge [tcl::mathfunc::max {*}[dict get $charge "$pin $edge"]]
+                    }
+                }
+                set data_power [dict create rise [dict get $energy d_r] fall [dict get $energy d_f]]
+            }
+        }
+    }
+    set nested {}
+    dict for {key values} $tables {dict set nested {*}$key $values}
+    return [dict create tables $nested capacitance $capacitance \
+        power [dict create $clock $clock_power $data $data_power]]
+}
+
+# constraint searches
+
+# the points of a search in the order it visits them, each next to the one before
+proc char::search_points {kind} {
+    set points {}
+    if {$kind in {high low}} {
+        for {set i 0} {$i < 3} {incr i} {lappend points [list $i 0]}
+        return $points
+    }
+    for {set i 0} {$i < 3} {incr i} {
+        set order [expr {$i % 2 ? {2 1 0} : {0 1 2}}]
+        foreach j $order {lappend points [list $i $j]}
+    }
+    return $points
+}
+
+# kind and edge of a search job such as setup_rise or pulse_high
+proc char::job_kind {job} {
+    switch -- $job {
+        setup_rise {return {setup rise}}
+        setup_fall {return {setup fall}}
+        hold_rise {return {hold rise}}
+        hold_fall {return {hold fall}}
+        pulse_high {return {high rise}}
+        pulse_low {return {low fall}}
+    }
+    error "unknown constraint job $job"
+}
+
+# Runs one trial in an open session: 1 or 0, or the nominal delays when
+# NOMINAL is empty.
+proc char::run_trial {session flop kind edge clock_slew data_slew nominal vdd sample value} {
+    set plan [constraint_plan $flop $kind $edge $clock_slew $data_slew $value $nominal $vdd]
+    same_shape $plan $sample
+    return [judge $plan [session_plan $session $plan] $vdd [expr {$nominal eq ""}]]
+}
+
+# Searches every point of one constraint job in one ngspice session; the
+# first point starts from its kind's first bracket, every other one from a
+# bracket around its neighbour's result.
+proc char::constraint_search {cellname job cornername netlist folder} {
+    variable constraint_slews
+    variable first_brackets
+    variable neighbour_halfwidth
+    set flop [dict get [cell $cellname] flop]
+    set vdd [dict get [corner $cornername] vdd]
+    lassign [job_kind $job] kind edge
+    set sample [constraint_plan $flop $kind $edge [lindex $constraint_slews 0] [lindex $constraint_slews 0] \
+        [lindex [dict get $first_brackets $kind] 0] {} $vdd]
+    set head [flop_deck_head $cellname $cornername $netlist $sample $job]
+    set session [session_open $folder [join [concat $head .end] \n]\n]
+    set values {}
+    set evaluations {}
+    set nominals {}
+    set previous ""
+    if {[catch {
+        foreach point [search_points $kind] {
+            lassign $point i j
+            set clock_slew [lindex $constraint_slews $i]
+            set data_slew [lindex $constraint_slews $j]
+            set nominal [run_trial $session $flop $kind $edge $clock_slew $data_slew {} $vdd $sample 0]
+            set test [list char::run_trial $session $flop $kind $edge $clock_slew $data_slew $nominal $vdd $sample]
+            if {$previous eq ""} {
+                lassign [dict get $first_brackets $kind] low high
+            } else {
+                lassign [bracket_around $previous $neighbour_halfwidth] low high
+            }
+            set result [bracket_search $test $low $high -passes above]
+            set previous [dict get $result value]
+            dict set values $point $previous
+            dict set evaluations $point [expr {[dict get $result evaluations] + 1}]
+            dict set nominals $point $nominal
+        }
+    } message options]} {
+        catch {session_close $session}
+        return -options $options "$kind search of $cellname at $cornername: $message"
+    }
+    lassign [session_close $session] cpu wall transients
+    set table {}
+    foreach point [lsort [dict keys $values]] {lappend table [dict get $values $point]}
+    return [dict create kind $kind edge $edge table $table evaluations $evaluations nominal $nominals \
+        transients $transients cpu_s $cpu wall_s $wall]
+}
+
+# leakage
+
+# The leakage deck of a flop: each state is held by .ic through the
+# operating point and then left alone for settle_leakage ns, because an
+# operating point from .nodeset loses the stored state. The supply and the
+# inputs are read over the last fifth of that time, and every seeded net is
+# echoed so that a lost state shows.
+namespace eval char {
+    variable settle_leakage 50.0
+}
+
+proc char::flop_leakage_deck {cellname cornername netlist} {
+    variable settle_leakage
+    set cell [cell $cellname]
+    set vdd [dict get [corner $cornername] vdd]
+    set states [dict get $cell leakage]
+    if {[llength $states] == 0} {error "cell $cellname lists no leakage state"}
+    set first [lindex $states 0]
+    foreach state $states {
+        if {[lsort [dict keys [dict get $state nodes]]] ne [lsort [dict keys [dict get $first nodes]]]} {
+            error "leakage states of $cellname seed different nodes"
+        }
+    }
+
+    set lines [list "* $cellname leakage at $cornername"]
+    lappend lines {*}[model_lines $cornername]
+    lappend lines ".include $netlist"
+    set params [list "vdd=$vdd"]
+    foreach input [dict get $cell inputs] {
+        lappend params "level_[net $input]=[dict get $first inputs $input]"
+        lappend lines "vin_[net $input] [net $input] 0 {level_[net $input]*vdd}"
+    }
+    set seeds {}
+    dict for {node level} [dict get $first nodes] {
+        set name seed_[string tolower $node]
+        lappend params "$name=$level"
+        lappend seeds "v([probe $cell $node])={$name*vdd}"
+    }
+    lappend lines ".param [join $params]" ".ic [join $seeds]" "vsupply vdd 0 {vdd}"
+    set nodes {}
+    foreach port [dict get $cell ports] {lappend nodes [net $port]}
+    lappend lines "xdut [join $nodes] $cellname"
+
+    set from [spice_time [expr {0.8 * $settle_leakage}]]
+    set to [spice_time $settle_leakage]
+    lappend lines ".control" "set num_threads=1"
+    set k 0
+    foreach state $states {
+        foreach input [dict get $cell inputs] {
+            lappend lines "alterparam level_[net $input]=[dict get $state inputs $input]"
+        }
+        dict for {node level} [dict get $state nodes] {
+            lappend lines "alterparam seed_[string tolower $node]=$level"
+        }
+        lappend lines "reset" "tran [spice_time [expr {$settle_leakage / 500.0}]] $to"
+        lappend lines "meas tran supply_$k avg i(vsupply) from=$from to=$to" "let supply_$k = -supply_$k"
+        set echo "kbchar leakage $k supply=\$&supply_$k"
+        foreach input [dict get $cell inputs] {
+            set name input_[net $input]_$k
+            lappend lines "meas tran $name avg i(vin_[net $input]) from=$from to=$to" "let $name = -$name"
+            append echo " in_[net $input]=\$&$name"
+        }
+        dict for {node level} [dict get $state nodes] {
+            set name node_[string tolower $node]
+            lappend lines "meas tran ${name}_$k find v([probe $cell $node]) at=$to"
+            append echo " $name=\$&${name}_$k"
+        }
+        dict for {pin spec} [dict get $cell pins] {
+            set name out_[string tolower $pin]_$k
+            lappend lines "meas tran $name find v([net $pin]) at=$to"
+            append echo " [string tolower $pin]=\$&$name"
+        }
+        lappend lines "echo \"$echo\"" "destroy all"
+        incr k
+    }
+    lappend lines ".endc" ".end"
+    return [join $lines \n]\n
+}
+
+# the fields that the leakage deck of a flop echoes beyond the supply, inputs and outputs
+proc char::flop_leakage_fields {cell} {
+    set fields {}
+    dict for {node level} [dict get [lindex [dict get $cell leakage] 0] nodes] {
+        lappend fields node_[string tolower $node]
+    }
+    return $fields
+}
+
+# fails where a seeded net of a leakage state ended more than stand_share of VDD from its seed
+proc char::check_leakage_nodes {deck cell corner points} {
+    variable stand_share
+    set vdd [dict get $corner vdd]
+    set k 0
+    foreach state [dict get $cell leakage] {
+        dict for {node level} [dict get $state nodes] {
+            set v [dict get $points $k node_[string tolower $node]]
+            if {![near_rail $v $level $vdd]} {
+                error "$deck: state [dict get $state when] lost $node, seeded at $level and ended at $v V"
+            }
+        }
+        incr k
+    }
+}

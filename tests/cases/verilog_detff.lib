@@ -1,0 +1,102 @@
+library (verilog_detff) {
+  delay_model : table_lookup;
+  capacitive_load_unit (1,pf);
+  time_unit : "1ns";
+  lu_table_template (DELAY_2x2) {
+    variable_1 : input_net_transition;
+    variable_2 : total_output_net_capacitance;
+    index_1 ("0.01, 0.05");
+    index_2 ("0.001, 0.02");
+  }
+  lu_table_template (CONSTRAINT_2x3) {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.01, 0.05");
+    index_2 ("0.01, 0.05, 0.2");
+  }
+  lu_table_template (WIDTH_2) {
+    variable_1 : constrained_pin_transition;
+    index_1 ("0.01, 0.05");
+  }
+  cell (kb_detff) {
+    area : 60;
+    statetable ("CLK D", "IR IQ") {
+      table : "R L : - - : L N, \
+               R H : - - : H N, \
+               F L : L - : N L, \
+               F H : H - : N H, \
+               F L : H - : N N, \
+               F H : L - : N N, \
+               L - : - - : N N, \
+               H - : - - : N N";
+    }
+    pin (Q) {
+      direction : output;
+      function : "IQ";
+      internal_node : "IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (DELAY_2x2) {
+          values ("0.31, 0.32", "0.33, 0.34");
+        }
+        cell_fall (DELAY_2x2) {
+          values ("0.41, 0.42", "0.43, 0.44");
+        }
+      }
+    }
+    pin (QB) {
+      direction : output;
+      function : "!IQ";
+      timing () {
+        related_pin : "CLK";
+        timing_sense : non_unate;
+        timing_type : falling_edge;
+        cell_rise (DELAY_2x2) {
+          values ("0.51, 0.52", "0.53, 0.54");
+        }
+        cell_fall (DELAY_2x2) {
+          values ("0.61, 0.62", "0.63, 0.64");
+        }
+      }
+    }
+    pin (CLK) {
+      direction : input;
+      clock : true;
+      timing () {
+        related_pin : "CLK";
+        timing_type : min_pulse_width;
+        rise_constraint (WIDTH_2) {
+          values ("0.21, 0.22");
+        }
+        fall_constraint (WIDTH_2) {
+          values ("0.23, 0.24");
+        }
+      }
+    }
+    pin (D) {
+      direction : input;
+      timing () {
+        related_pin : "CLK";
+        timing_type : setup_rising;
+        rise_constraint (CONSTRAINT_2x3) {
+          values ("0.111, 0.112, 0.113", "0.121, 0.122, 0.123");
+        }
+        fall_constraint (CONSTRAINT_2x3) {
+          values ("0.131, 0.132, 0.133", "0.141, 0.142, 0.143");
+        }
+      }
+      timing () {
+        related_pin : "CLK";
+        timing_type : hold_falling;
+        rise_constraint (CONSTRAINT_2x3) {
+          values ("-0.051, -0.052, -0.053", "-0.061, -0.062, -0.063");
+        }
+        fall_constraint (CONSTRAINT_2x3) {
+          values ("0.071, 0.072, 0.073", "0.081, 0.082, 0.083");
+        }
+      }
+    }
+  }
+}

@@ -195,14 +195,11 @@ proc char::arc_deck {cellname arcname cornername netlist} {
     return [join $lines \n]\n
 }
 
-# One deck for the leakage of every listed state, each an operating point
-# whose stored nodes are seeded by .nodeset. Every source is read, because
-# the gate current that an input at VDD draws from its driver is leakage of
-# the cell too.
-proc char::leakage_deck {cellname cornername netlist} {
+# title, models, netlist and input sources of a leakage deck, with the
+# parameters and node seeds of its first state
+proc char::leakage_opening {cellname cornername netlist} {
     set cell [cell $cellname]
-    set corner [corner $cornername]
-    set vdd [dict get $corner vdd]
+    set vdd [dict get [corner $cornername] vdd]
     set states [dict get $cell leakage]
     if {[llength $states] == 0} {error "cell $cellname lists no leakage state"}
     set first [lindex $states 0]
@@ -226,6 +223,15 @@ proc char::leakage_deck {cellname cornername netlist} {
         lappend params "$name=$level"
         lappend seeds "v([probe $cell $node])={$name*vdd}"
     }
+    return [list $cell $states $lines $params $seeds]
+}
+
+# One deck for the leakage of every listed state, each an operating point
+# whose stored nodes are seeded by .nodeset. Every source is read, because
+# the gate current that an input at VDD draws from its driver is leakage of
+# the cell too.
+proc char::leakage_deck {cellname cornername netlist} {
+    lassign [leakage_opening $cellname $cornername $netlist] cell states lines params seeds
     lappend lines ".param [join $params]"
     if {[llength $seeds] > 0} {lappend lines ".nodeset [join $seeds]"}
     lappend lines "vsupply vdd 0 {vdd}"

@@ -685,31 +685,7 @@ namespace eval char {
 
 proc char::flop_leakage_deck {cellname cornername netlist} {
     variable settle_leakage
-    set cell [cell $cellname]
-    set vdd [dict get [corner $cornername] vdd]
-    set states [dict get $cell leakage]
-    if {[llength $states] == 0} {error "cell $cellname lists no leakage state"}
-    set first [lindex $states 0]
-    foreach state $states {
-        if {[lsort [dict keys [dict get $state nodes]]] ne [lsort [dict keys [dict get $first nodes]]]} {
-            error "leakage states of $cellname seed different nodes"
-        }
-    }
-
-    set lines [list "* $cellname leakage at $cornername"]
-    lappend lines {*}[model_lines $cornername]
-    lappend lines ".include $netlist"
-    set params [list "vdd=$vdd"]
-    foreach input [dict get $cell inputs] {
-        lappend params "level_[net $input]=[dict get $first inputs $input]"
-        lappend lines "vin_[net $input] [net $input] 0 {level_[net $input]*vdd}"
-    }
-    set seeds {}
-    dict for {node level} [dict get $first nodes] {
-        set name seed_[string tolower $node]
-        lappend params "$name=$level"
-        lappend seeds "v([probe $cell $node])={$name*vdd}"
-    }
+    lassign [leakage_opening $cellname $cornername $netlist] cell states lines params seeds
     lappend lines ".param [join $params]" ".ic [join $seeds]" "vsupply vdd 0 {vdd}"
     set nodes {}
     foreach port [dict get $cell ports] {lappend nodes [net $port]}

@@ -834,23 +834,40 @@ proc kb::find_root {parent object} {
     return $object
 }
 
+# the first two shapes of different nets on a layer less than LIMIT um apart,
+# corner to corner, each {layer net x1 y1 x2 y2} with the gap appended
+proc kb::close_pair {rects layer limit} {
+    set shapes {}
+    foreach r $rects {
+        if {[lindex $r 0] eq $layer} {lappend shapes $r}
+    }
+    set n [llength $shapes]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $shapes $i] - na ax1 ay1 ax2 ay2
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            lassign [lindex $shapes $j] - nb bx1 by1 bx2 by2
+            if {$na eq $nb} {continue}
+            set dx [expr {max(0.0, max($bx1 - $ax2, $ax1 - $bx2))}]
+            set dy [expr {max(0.0, max($by1 - $ay2, $ay1 - $by2))}]
+            set gap [expr {hypot($dx, $dy)}]
+            if {$gap < $limit} {return [list [lindex $shapes $i] [lindex $shapes $j] $gap]}
+        }
+    }
+    return {}
+}
+
+proc kb::shape_text {label r} {
+    lassign $r - net x1 y1 x2 y2
+    return "$label of $net ([fmt $x1] [fmt $y1] [fmt $x2] [fmt $y2])"
+}
+
 # metal of two nets may not touch, on Metal1 or on Metal2
 proc kb::check_shorts {name rects} {
     foreach {layer label} {m1 Metal1 m2 Metal2} {
-        set metal {}
-        foreach r $rects {
-            if {[lindex $r 0] eq $layer} {lappend metal $r}
-        }
-        set n [llength $metal]
-        for {set i 0} {$i < $n} {incr i} {
-            lassign [lindex $metal $i] - na ax1 ay1 ax2 ay2
-            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-                lassign [lindex $metal $j] - nb bx1 by1 bx2 by2
-                if {$na eq $nb} {continue}
-                if {$ax1 <= $bx2 && $bx1 <= $ax2 && $ay1 <= $by2 && $by1 <= $ay2} {
-                    fail $name "$label of $na ([fmt $ax1] [fmt $ay1] [fmt $ax2] [fmt $ay2]) touches $label of $nb ([fmt $bx1] [fmt $by1] [fmt $bx2] [fmt $by2])"
-                }
-            }
+        set pair [close_pair $rects $layer 1e-9]
+        if {$pair ne ""} {
+            lassign $pair a b
+            fail $name "[shape_text $label $a] touches [shape_text $label $b]"
         }
     }
 }
@@ -861,23 +878,10 @@ proc kb::check_spacing {plan} {
     set name [dict get $plan name]
     set rects [concat [dict get $plan rects] [rails [dict get $plan width]]]
     foreach {layer label least} {m1 Metal1 0.18 m2 Metal2 0.21 poly GatPoly 0.18} {
-        set shapes {}
-        foreach r $rects {
-            if {[lindex $r 0] eq $layer} {lappend shapes $r}
-        }
-        set n [llength $shapes]
-        for {set i 0} {$i < $n} {incr i} {
-            lassign [lindex $shapes $i] - na ax1 ay1 ax2 ay2
-            for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-                lassign [lindex $shapes $j] - nb bx1 by1 bx2 by2
-                if {$na eq $nb} {continue}
-                set dx [expr {max(0.0, max($bx1 - $ax2, $ax1 - $bx2))}]
-                set dy [expr {max(0.0, max($by1 - $ay2, $ay1 - $by2))}]
-                set gap [expr {hypot($dx, $dy)}]
-                if {$gap < $least - 1e-6} {
-                    fail $name "$label of $na ([fmt $ax1] [fmt $ay1] [fmt $ax2] [fmt $ay2]) is [fmt $gap] um from $label of $nb ([fmt $bx1] [fmt $by1] [fmt $bx2] [fmt $by2]), less than [fmt $least] um"
-                }
-            }
+        set pair [close_pair $rects $layer [expr {$least - 1e-6}]]
+        if {$pair ne ""} {
+            lassign $pair a b gap
+            fail $name "[shape_text $label $a] is [fmt $gap] um from [shape_text $label $b], less than [fmt $least] um"
         }
     }
 }

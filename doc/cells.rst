@@ -134,7 +134,7 @@ CLK is buffered into CB (one inverter) and C (two inverters). Three transmission
 
 The output stage is a clocked three-input C-element with PMOS gates on E, F and CEB and NMOS gates on E, F and CE, so its node QI (the complement of Q) is driven only in the low phase and only while E equals F. CE is NOR(CLK, C). It rises only once C has fallen, after F's latch has closed and settled, and falls as soon as CLK rises, before the slave latch moves E. CEB is its complement. A feedback inverter of 0.15 um by 0.60 um holds QI otherwise, driven through K (an inverter of 0.42 um), and Q and QB are driven from QI and K by separate inverters, so a disturbance on an output pin does not reach the stored node.
 
-The PMOS are at most 0.50 um wide and the NMOS at most 0.42 um, so that five Metal1 tracks fit between the rows (y = 1.12, 1.485, 1.85, 2.215 and 2.58 um). The keeper lengths were set with benches/sizing/detff_keeper.sp (``make sizing``), the schematic at the slow corner storing a 1 and then a 0. With a 0.40 um C-element keeper the PMOS stack could not lift QI and the 0 was not stored, while 0.50 um and 0.60 um stored both, and 0.60 um was drawn. A 0.13 um latch keeper could not be overwritten through its transmission gate, so the latch keepers are 0.30 um long.
+The PMOS are at most 0.50 um wide and the NMOS at most 0.42 um, so that five Metal1 tracks fit between the rows (y = 1.12, 1.485, 1.85, 2.215 and 2.58 um). The keeper lengths were set with benches/sizing/detff_keeper.sp (``make sizing``), the schematic at the slow corner storing a 1 and then a 0. With a 0.40 um C-element keeper the PMOS stack could not lift QI and the 0 was not stored, while 0.50 um and 0.60 um stored both, and 0.60 um was drawn. The same deck times CLK to Q against the keeper length (below, beside the kit flip-flop). A 0.13 um latch keeper could not be overwritten through its transmission gate, so the latch keepers are 0.30 um long.
 
 The layout (layout/cells/kb_detff_1.tcl) places the clock buffers, the NOR and the CEB inverter at the left, then the F latch, the master and slave latches, the C-element and the output inverters. Because the master latch opens on the opposite clock phases to the other two, C and CB cannot both follow one Metal1 track past the three transmission gates. They run in Metal2 instead, C at y = 0.66 um and CB at y = 3.12 um, and CE and CEB run to the C-element at y = 0.25 um and y = 3.53 um. The nodes E, EB, F, FB, C, CB, CE and CEB are labelled in the top cell for the benches.
 
@@ -228,7 +228,7 @@ benches/detff_timing.sp and benches/kit_flop.sp measure both cells by the same c
      - 93.6
      - 57.8
 
-kb_detff_1 misses two rows of its specification (signoff/pending). CLK to Q is about five times the kit cell's, because QI rises through three 0.50 um PMOS in series against the C-element keeper, after CE, which rises about 0.48 ns after CLK falls at the slow corner. The least high time misses 0.5 ns at the slow corner, where storing 0 waits for EB to rise through the slave gate. Both follow from the five-track row, which holds the PMOS to 0.50 um and the NMOS to 0.42 um. The setup to the rising edge is short, because only the master latch must have taken D when CLK rises, and the cell's noise blocking needs D stable through the high phase as well (the least high time plus the hold).
+kb_detff_1 misses two rows of its specification (signoff/pending). CLK to Q is about five times the kit cell's. On the schematic at the slow corner (benches/sizing/detff_keeper.sp, ``make sizing`` on 2026-12-22), CE rises 215 ps after CLK falls, QI crosses 50% at 666 ps and Q at 910 ps, so most of the time is QI rising through three 0.50 um PMOS in series against the C-element keeper. The extracted cell takes 1.501 ns, and the difference is the wiring, much of it the Metal2 lanes of C, CE and CEB across the cell. A longer keeper fights the stack less: with 0.80, 1.00 and 2.00 um the same run gives Q at 786, 736 and 672 ps, all above 0.6 ns before extraction, and the planner needs 37 sites for a 0.80 um keeper, over the detff_area row. A wider PMOS stack needs more sites than the area row allows. A floorplan with the CE and CEB gates beside the C-element, which would shorten those lanes, is not tried yet. The least high time misses 0.5 ns at the slow corner, where storing 0 waits for EB to rise through the slave gate. Both follow from the five-track row, which holds the PMOS to 0.50 um and the NMOS to 0.42 um. The setup to the rising edge is short, because only the master latch must have taken D when CLK rises, and the cell's noise blocking needs D stable through the high phase as well (the least high time plus the hold).
 
 Timing and power views
 ----------------------

@@ -1,4 +1,5 @@
-* kb_detff_1 keeper lengths against the rows that store, schematic at the slow corner
+* kb_detff_1 keeper lengths against the rows that store, and what the
+* C-element keeper costs in CLK to Q, schematic at the slow corner
 .lib cornerMOSlv.lib mos_ss
 .param vdd=1.08 lk=0.60u ll=0.30u
 .temp 125
@@ -52,7 +53,8 @@ vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 1n 30p 30p 1n 4n)
 vd d 0 pwl(0 0 3n 0 3.03n {vdd} 7.5n {vdd} 7.53n 0)
 x1 q qb clk d vdd 0 trial
-x2 qq qqb q d vdd 0 trial
+* the second flip-flop's D loads Q, as in benches/detff_timing.sp
+x2 qq qqb clk q vdd 0 trial
 
 .control
 set num_threads=1
@@ -76,6 +78,22 @@ foreach ll 0.13u 0.30u
   let stored = (q1 gt 0.9*1.08) and (q2 lt 0.1*1.08)
   echo "latch $ll"
   print stored
+end
+alterparam ll=0.30u
+* CLK falling to CE rising, QI rising and Q falling at 50%, at the falling
+* edge that stores 0 (10.03 ns).
+foreach lk 0.60u 0.80u 1.00u 2.00u
+  alterparam lk=$lk
+  reset
+  tran 5p 12n
+  meas tran tclk when v(clk)=0.54 fall=3
+  meas tran tce when v(x1.ce)=0.54 rise=3
+  meas tran tqi when v(x1.qi)=0.54 rise=2
+  meas tran tq when v(q)=0.54 fall=2
+  let ce_ps = floor((tce - tclk)*1e12 + 0.5)
+  let qi_ps = floor((tqi - tclk)*1e12 + 0.5)
+  let q_ps = floor((tq - tclk)*1e12 + 0.5)
+  echo "tpq $lk CE $&ce_ps ps, QI $&qi_ps ps, Q $&q_ps ps after CLK falls"
 end
 .endc
 .end

@@ -21,7 +21,7 @@ EXTRACTED := $(CENTRAL:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/kb_central_%.lib)
 VERILOG := build/verilog/kb_central.v
 
-.PHONY: all layout lef views signoff unit outline test clean sizing extract liberty verilog crosscheck compare cost
+.PHONY: all layout lef views signoff block unit outline test clean sizing extract liberty verilog crosscheck compare cost
 
 all: signoff
 
@@ -85,8 +85,29 @@ compare: liberty build/extracted/sg13g2_dlygate4sd1_1.spice
 cost: build/extracted/sg13g2_dfrbp_1.spice
 	tclsh char/cost.tcl "$(CENTRAL)" $(CORNERS)
 
-signoff: layout lef verilog
+signoff: layout lef verilog block
 	signoff run signoff/kb_central.toml
+
+# the central group placed and routed beside kit cells by the installed flow,
+# in a run folder of its own, then its kb_ instances, launch edges and slack
+FLOW_HOME ?= /opt/orfs/flow
+KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+BLOCK := build/block/central
+ROUTED := $(BLOCK)/results/ihp-sg13g2/central/base
+
+block: layout
+	rm -rf $(BLOCK)
+	mkdir -p $(BLOCK)
+	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=block/central/config.mk WORK_HOME=$(BLOCK) NUM_CORES=$(JOBS) \
+	  > $(BLOCK)/flow.log 2>&1 || { tail -n 40 $(BLOCK)/flow.log; exit 1; }
+	tclsh block/lib/instances.tcl block/central/central.v $(ROUTED)/6_final.v central \
+	  $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib lib/kb_central_typ_1p20V_25C.lib
+	tclsh block/lib/launch.tcl $(ROUTED)/6_final.v central block/central/central.sdc \
+	  $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib lib/kb_central_typ_1p20V_25C.lib
+	status=0; for corner in $(CORNERS); do \
+	  tclsh block/lib/slack.tcl $(ROUTED)/6_final.v central block/central/central.sdc $(ROUTED)/6_final.spef \
+	    $$corner signoff/pending $(KIT_LIB)/sg13g2_stdcell_$$corner.lib lib/kb_central_$$corner.lib || status=1; \
+	done > $(BLOCK)/slack.rpt; cat $(BLOCK)/slack.rpt; exit $$status
 
 unit:
 	tclsh tests/all.tcl

@@ -136,7 +136,7 @@ The output stage is a clocked three-input C-element with PMOS gates on E, F and 
 
 The PMOS are at most 0.50 um wide and the NMOS at most 0.42 um, so that five Metal1 tracks fit between the rows (y = 1.12, 1.485, 1.85, 2.215 and 2.58 um). The keeper lengths were set with benches/sizing/detff_keeper.sp (``make sizing``), the schematic at the slow corner storing a 1 and then a 0. With a 0.40 um C-element keeper the PMOS stack could not lift QI and the 0 was not stored, while 0.50 um and 0.60 um stored both, and 0.60 um was drawn. The same deck times CLK to Q against the keeper length (below, beside the kit flip-flop). A 0.13 um latch keeper could not be overwritten through its transmission gate, so the latch keepers are 0.30 um long.
 
-The layout (layout/cells/kb_detff_1.tcl) places the clock buffers, the NOR and the CEB inverter at the left, then the F latch, the master and slave latches, the C-element and the output inverters. Because the master latch opens on the opposite clock phases to the other two, C and CB cannot both follow one Metal1 track past the three transmission gates. They run in Metal2 instead, C at y = 0.66 um and CB at y = 3.12 um, and CE and CEB run to the C-element at y = 0.25 um and y = 3.53 um. The nodes E, EB, F, FB, C, CB, CE and CEB are labelled in the top cell for the benches.
+The layout (layout/cells/kb_detff_1.tcl) places the clock buffers, the NOR and the CEB inverter at the left, then the F latch, the master and slave latches, the C-element and the output inverters. Because the master latch opens on the opposite clock phases to the other two, C and CB cannot both follow one Metal1 track past the three transmission gates. They run in Metal2 instead, C at y = 0.66 um and CB at y = 3.12 um. CE and CEB run to the C-element in Metal3, at y = 1.485 um and 2.215 um, through a Via1 and a Via2 stacked on their Metal1. A first layout ran CE and CEB in Metal2 at y = 0.25 um and 3.53 um. It passed the cell's own checks, but in block/central the platform's power grid put a via stack on the rails where a stripe crossed the cell, and its Metal2 came within 0.005 um of those lanes (M2.b in the routed check). The nodes E, EB, F, FB, C, CB, CE and CEB are labelled in the top cell for the benches.
 
 Area beside the kit
 ~~~~~~~~~~~~~~~~~~~
@@ -228,7 +228,7 @@ benches/detff_timing.sp and benches/kit_flop.sp measure both cells by the same c
      - 93.6
      - 57.8
 
-kb_detff_1 misses two rows of its specification (signoff/pending). CLK to Q is about five times the kit cell's. On the schematic at the slow corner (benches/sizing/detff_keeper.sp, ``make sizing`` on 2026-12-22), CE rises 215 ps after CLK falls, QI crosses 50% at 666 ps and Q at 910 ps, so most of the time is QI rising through three 0.50 um PMOS in series against the C-element keeper. The extracted cell takes 1.501 ns, and the difference is the wiring, much of it the Metal2 lanes of C, CE and CEB across the cell. A longer keeper fights the stack less: with 0.80, 1.00 and 2.00 um the same run gives Q at 786, 736 and 672 ps, all above 0.6 ns before extraction, and the planner needs 37 sites for a 0.80 um keeper, over the detff_area row. A wider PMOS stack needs more sites than the area row allows. A floorplan with the CE and CEB gates beside the C-element, which would shorten those lanes, is not tried yet. The least high time misses 0.5 ns at the slow corner, where storing 0 waits for EB to rise through the slave gate. Both follow from the five-track row, which holds the PMOS to 0.50 um and the NMOS to 0.42 um. The setup to the rising edge is short, because only the master latch must have taken D when CLK rises, and the cell's noise blocking needs D stable through the high phase as well (the least high time plus the hold).
+kb_detff_1 misses two rows of its specification (signoff/pending). CLK to Q is about five times the kit cell's. On the schematic at the slow corner (benches/sizing/detff_keeper.sp, ``make sizing`` on 2026-12-22), CE rises 215 ps after CLK falls, QI crosses 50% at 666 ps and Q at 910 ps, so most of the time is QI rising through three 0.50 um PMOS in series against the C-element keeper. The extracted cell takes 1.501 ns, and the difference is the wiring, much of it the lanes of C, CE and CEB across the cell. A longer keeper fights the stack less: with 0.80, 1.00 and 2.00 um the same run gives Q at 786, 736 and 672 ps, all above 0.6 ns before extraction, and the planner needs 37 sites for a 0.80 um keeper, over the detff_area row. A wider PMOS stack needs more sites than the area row allows. A floorplan with the CE and CEB gates beside the C-element, which would shorten those lanes, is not tried yet. The least high time misses 0.5 ns at the slow corner, where storing 0 waits for EB to rise through the slave gate. Both follow from the five-track row, which holds the PMOS to 0.50 um and the NMOS to 0.42 um. The setup to the rising edge is short, because only the master latch must have taken D when CLK rises, and the cell's noise blocking needs D stable through the high phase as well (the least high time plus the hold).
 
 Timing and power views
 ----------------------
@@ -438,9 +438,9 @@ A description in layout/cells/ lists device columns from left to right and wires
 
 A wire names a net, a track and its terminals: ``gK`` is a poly contact on column K's gate (``gK+D`` shifts it by D um, ``gK:L`` bridges the gates of columns K to L in poly), and ``KL.n`` or ``KR.p`` is the left or right source or drain contact of column K in the NMOS or PMOS row, reached by a vertical Metal1 strap. Power contacts go to their rail without a wire. A lone gate contact is a pin and grows to the 0.09 um2 Metal1 area in the direction given (``-up``, ``-down``, ``-left`` or ``-right``). A point ``pK+D`` only stretches a Metal1 wire along its track, for instance to bring a pin over a site line. A shared diffusion set further apart than its least pitch is bridged in diffusion, and its two contacts must overlap or lie at least 0.44 um apart (Cnt.b, and M1.b between their pads).
 
-A Metal2 wire ``{NET m2 Y TERMINAL ...}`` joins terminals that Metal1 cannot reach without crossing another net. Each terminal names the Metal1 track of its Via1 (``g7.n@t2`` puts a poly contact and a via on track t2, ``5L.p@t5`` runs a strap from the contact to t5, and ``p17@t1`` lands on a Metal1 wire of the same net), and a source or drain contact of at least 0.43 um takes its via directly. Metal2 runs along Y and drops to each via. A gate pad that carries only a via is widened to the 0.09 um2 Metal1 area, and a drop is as wide as the via pads so that no notch forms between two pads of one net. Metal2 in a cell is an obstruction in the LEF, except on a pin's own net.
+A Metal2 wire ``{NET m2 Y TERMINAL ...}`` joins terminals that Metal1 cannot reach without crossing another net. Each terminal names the Metal1 track of its Via1 (``g7.n@t2`` puts a poly contact and a via on track t2, ``5L.p@t5`` runs a strap from the contact to t5, and ``p17@t1`` lands on a Metal1 wire of the same net), and a source or drain contact of at least 0.43 um takes its via directly. Metal2 runs along Y and drops to each via. A gate pad that carries only a via is widened to the 0.09 um2 Metal1 area, and a drop is as wide as the via pads so that no notch forms between two pads of one net. Metal2 in a cell is an obstruction in the LEF, except on a pin's own net. A Metal3 wire ``{NET m3 Y TERMINAL ...}`` is read the same way and stacks a Via2 on each Via1. The Metal2 under such a stack carries nothing else, so it is drawn upright at 0.29 by 0.50 um to meet the 0.144 um2 Metal2 area (M2.d).
 
-The planner refuses a net left in pieces, a gate net that nothing drives, a port without a Metal1 pin, and Metal1 or Metal2 of two nets that touch. Before drawing, the build also refuses Metal1 shapes of two nets closer than 0.18 um (M1.b), Metal2 closer than 0.21 um (M2.b) and drawn poly closer than 0.18 um, corner to corner included. Spacing to the generator's own shapes, and a poly contact that reaches past the outline, are left to the kit's DRC in sign-off.
+The planner refuses a net left in pieces, a gate net that nothing drives, a port without a Metal1 pin, and Metal1, Metal2 or Metal3 of two nets that touch. Before drawing, the build also refuses Metal1 shapes of two nets closer than 0.18 um (M1.b), Metal2 or Metal3 closer than 0.21 um (M2.b, M3.b) and drawn poly closer than 0.18 um, corner to corner included. It refuses Metal2 within 0.355 um of either rail and Metal3 within 0.31 um, because the platform's power grid drops a via stack on the rails wherever a stripe crosses a row. That stack holds Metal2 0.145 um and Metal3 0.10 um either side of the rail, and a cell cannot know where the stripes will fall. Spacing to the generator's own shapes, and a poly contact that reaches past the outline, are left to the kit's DRC in sign-off.
 
 Known traps of the kit's generator and the remedy in layout/lib/draw.tcl:
 
@@ -459,7 +459,7 @@ Cells not built yet
 The rules below come from the design review and from a second reading of the plan (doc/design_review.rst) and bind the cells when they are built.
 
 kb_detff_1
-  D must be stable from tsu before the rising edge to th after the falling edge of the same pulse. Liberty's hold_falling check of a path launched at a rising edge is taken against the previous falling edge and shows about half a period of slack, so a rising-edge launch into D inside the high phase would pass timing and fail on silicon. Data reaching a DET-FF must therefore be launched after the falling edge (a falling-edge flip-flop or a latch transparent while CLK is low behind a rising-edge flip-flop), and each routed block constrains rising-launched paths into D against the falling edge of the same pulse. A routed path of that kind is kept as a failing test.
+  D must be stable from tsu before the rising edge to th after the falling edge of the same pulse. Liberty's hold_falling check of a path launched at a rising edge is taken against the previous falling edge and shows about half a period of slack, so a rising-edge launch into D inside the high phase would pass timing and fail on silicon. Data reaching a DET-FF must therefore be launched after the falling edge (a falling-edge flip-flop or a latch transparent while CLK is low behind a rising-edge flip-flop), and block/lib/launch.tcl fails any path into D of a routed block that a rising clock edge launches. tests/cases/block/launch_flop.v, sg13g2_dfrbp_1 straight into D, is a case that the check must fail.
 
 kb_detff_1 output stage
   At the falling edge D may change just early enough for F to latch a new value while F still shows the old one, so E, F and CB can all match for a moment and flip QB, which the keeper then holds. The C-element is enabled only after F has settled and is still closed at the rising edge. The row ce_match_margin_ps holds that margin at the slow corner with mismatch, and q_steady_under_w fails any case where Q moves while W is 1.

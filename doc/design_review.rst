@@ -21,7 +21,7 @@ Findings of the design review
    * - R2
      - ORFS removes the delay cells and ignores appended library files
      - a check in the block's make target that the routed netlist holds every kb\_ instance, with a test that a netlist missing one fails
-     - open: block/central is not built
+     - met: ``make block`` runs block/lib/instances.tcl on the routed block/central after every flow run, and tests/block.test holds a routed netlist without one kb\_ instance and one with a changed cell, both of which fail. The group's views go in through ADDITIONAL_LEFS, ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_GDS, kb\_* is in DONT_USE_CELLS, and every kb\_ instance is dont_touch except the DET-FFs during clock tree synthesis (doc/cells.rst, Routed block)
    * - R3
      - the die's sign-off is a whole block run
      - ``signoff run signoff/kb_die.toml``
@@ -79,7 +79,7 @@ The six cases were found by reading the plan. None of the parts they concern is 
    * - 1
      - A rising-edge kit flip-flop that launches into D during the high phase passes setup and hold in timing analysis, because hold_falling is taken against the previous falling edge, yet the DET-FF never stores the data.
      - the launch rule in doc/cells.rst, the constraint on rising-launched paths in block/central and a failing routed path
-     - not built yet, listed as case:rising_launch_into_detff
+     - met: block/lib/launch.tcl asks OpenSTA for every path into the D pin of each DET-FF and fails any that a rising clock edge launches. It runs on the routed block/central in ``make block``, where all six DET-FF inputs are launched at the falling edge (by a DET-FF, by sg13g2_dllrq_1 behind sg13g2_dfrbp_1, and by an input constrained with -clock_fall). tests/block.test holds sg13g2_dfrbp_1 straight into D, which fails, and the same path through sg13g2_dllrq_1, which passes
    * - 2
      - With QC = Q XOR WH, the second of two late transitions in a row gives the wrong QC, because Q still holds its old value. A behavioural model of the plan shows it: tests/cases/review/ddc_plan.v under Icarus Verilog (``iverilog tests/cases/review/ddc_plan.v && vvp a.out``) prints QC = 1 in cycle 2, where D at the falling edge is 0.
      - row qc_consecutive on kb_ddc_1

@@ -670,7 +670,7 @@ test transmission-gate-input-is-listed {
 
 # spacing of the drawn shapes
 proc spacing_case {layer gap} {
-    set plan [dict create name gap width 4.8 rects [list \
+    set plan [dict create name gap width 4.8 height 3.78 rects [list \
         [list $layer a 1.0 1.5 1.5 1.7] [list $layer b [expr {1.5 + $gap}] 1.5 2.5 1.7]]]
     if {[catch {kb::check_spacing $plan} message]} {return $message}
     return clear
@@ -709,10 +709,116 @@ test poly-0.175-apart-is-refused {
 test corner-to-corner-space-is-the-diagonal {
     shapes 0.12 um apart in x and in y are 0.17 um apart corner to corner, and refused
 } -body {
-    set plan [dict create name gap width 4.8 rects {{m1 a 1.0 1.0 1.5 1.5} {m1 b 1.62 1.62 2.0 2.0}}]
+    set plan [dict create name gap width 4.8 height 3.78 rects {{m1 a 1.0 1.0 1.5 1.5} {m1 b 1.62 1.62 2.0 2.0}}]
     catch {kb::check_spacing $plan} message
     set message
 } -result {gap: Metal1 of a (1.000 1.000 1.500 1.500) is 0.170 um from Metal1 of b (1.620 1.620 2.000 2.000), less than 0.180 um}
+
+test metal3-0.205-apart-is-refused {
+    0.005 um short of M3.b
+} -body {
+    spacing_case m3 0.205
+} -match glob -result {gap: Metal3 of a * is 0.205 um from Metal3 of b *, less than 0.210 um}
+
+test metal3-0.21-apart-is-clear {
+    exactly M3.b
+} -body {
+    spacing_case m3 0.21
+} -result clear
+
+# one shape of a at the given place, checked alone
+proc rail_case {layer y1 y2} {
+    set plan [dict create name rail width 4.8 height 3.78 rects [list [list $layer a 1.0 $y1 1.5 $y2]]]
+    if {[catch {kb::check_spacing $plan} message]} {return $message}
+    return clear
+}
+
+test metal2-0.350-above-the-lower-rail-is-refused {
+    0.005 um inside the reach of the rail vias' Metal2 and M2.b
+} -body {
+    rail_case m2 0.35 0.55
+} -result {rail: Metal2 of a (1.000 0.350 1.500 0.550) comes within 0.355 um of a rail, where the power grid's rail vias sit}
+
+test metal2-0.355-above-the-lower-rail-is-clear {
+    exactly the rail vias' Metal2 plus M2.b
+} -body {
+    rail_case m2 0.355 0.555
+} -result clear
+
+test metal2-0.350-below-the-upper-rail-is-refused {
+    the same keep-out under the VDD rail
+} -body {
+    rail_case m2 3.0 3.43
+} -match glob -result {rail: Metal2 of a * comes within 0.355 um of a rail, *}
+
+test metal2-0.355-below-the-upper-rail-is-clear {
+    exactly the keep-out under the VDD rail
+} -body {
+    rail_case m2 3.0 3.425
+} -result clear
+
+test metal3-0.305-above-the-lower-rail-is-refused {
+    0.005 um inside the rail vias' Metal3 plus M3.b
+} -body {
+    rail_case m3 0.305 0.505
+} -match glob -result {rail: Metal3 of a * comes within 0.310 um of a rail, *}
+
+test metal3-0.31-above-the-lower-rail-is-clear {
+    exactly the rail vias' Metal3 plus M3.b
+} -body {
+    rail_case m3 0.31 0.51
+} -result clear
+
+test metal3-wire-stacks-via2-on-via1 {
+    the Metal2 wire of m2_buf drawn in Metal3: three Via1, a Via2 on each, and Metal3 joining them
+} -body {
+    m2_variant m3_buf {n1 m3 2.9 0L.p p0-0.255@lo g1-0.25@lo}
+    set plan [kb::plan m3_buf]
+    set via1 [lsort [layer_of $plan via1 n1]]
+    set via2 [lsort [layer_of $plan via2 n1]]
+    list [llength $via1] [expr {$via1 eq $via2}] [expr {[llength [layer_of $plan m3 n1]] > 0}]
+} -result {3 1 1}
+
+test metal3-wire-pads-meet-the-least-metal2-area {
+    the Metal2 under each stacked via holds at least 0.144 um2 (M2.d)
+} -body {
+    set plan [kb::plan m3_buf]
+    set least 1.0
+    foreach via [layer_of $plan via2 n1] {
+        lassign $via vx1 vy1 vx2 vy2
+        set largest 0.0
+        foreach pad [layer_of $plan m2 n1] {
+            lassign $pad x1 y1 x2 y2
+            if {$x1 <= $vx1 && $vx2 <= $x2 && $y1 <= $vy1 && $vy2 <= $y2} {
+                set largest [expr {max($largest, ($x2 - $x1) * ($y2 - $y1))}]
+            }
+        }
+        set least [expr {min($least, $largest)}]
+    }
+    expr {$least >= 0.144 - 1e-9}
+} -result 1
+
+test metal3-wire-without-it-leaves-n1-in-pieces {
+    without the Metal3 wire n1 is refused as in the Metal2 case, so the stack is what joins it
+} -body {
+    set body $kb::desc(m3_buf)
+    kb::cell m3_none [dict replace $body wires [lrange [dict get $body wires] 0 end-1]]
+    refusal m3_none
+} -result {m3_none: net n1 is in 3 pieces: {0L.n} {0L.p} {g1}}
+
+test metal3-garbled-terminal-is-refused {
+    a terminal with two @ signs is not read, and the message names Metal3
+} -body {
+    m2_variant m3_garbled {n1 m3 2.9 0L.p p0-0.255@lo@hi g1@lo}
+    refusal m3_garbled
+} -result {m3_garbled: Metal3 wire n1: cannot read terminal p0-0.255@lo@hi}
+
+test metal3-of-two-nets-touching-is-refused {
+    two Metal3 shapes of different nets that overlap are a short
+} -body {
+    catch {kb::check_shorts short {{m3 a 1.0 1.0 1.5 1.2} {m3 b 1.4 1.0 2.0 1.2}}} message
+    set message
+} -match glob -result {short: Metal3 of a * touches Metal3 of b *}
 
 test real-cells-keep-drawn-spacing {
     every real cell's plan passes the spacing check

@@ -81,13 +81,13 @@ module kb_detff_1 (Q, QB, CLK, D);
   // delays: the greatest cell_rise and cell_fall entry at input slew 0.0966 ns and load 0.0234 pF
   // limits: the constraint entry at the second slew of each index, 0.51636 ns
   specify
-    (negedge CLK => (Q : D)) = (0.705895, 1.18543);
-    (negedge CLK => (QB : D)) = (1.24533, 0.730596);
-    $width(posedge CLK, 0.638969);
-    $width(negedge CLK, 0.941438);
-    $setup(posedge D, posedge CLK, 0.136875);
-    $setup(negedge D, posedge CLK, 0.173406);
-    $hold(negedge CLK, posedge D, -0.323844);
-    $hold(negedge CLK, negedge D, 0.0264375);
+    (negedge CLK => (Q : D)) = (0.643514, 1.10603);
+    (negedge CLK => (QB : D)) = (1.16607, 0.668222);
+    $width(posedge CLK, 0.597);
+    $width(negedge CLK, 0.896781);
+    $setup(posedge D, posedge CLK, 0.181625);
+    $setup(negedge D, posedge CLK, 0.18375);
+    $hold(negedge CLK, posedge D, -0.334187);
+    $hold(negedge CLK, negedge D, 0.00715625);
   endspecify
 endmodule

@@ -3,7 +3,7 @@ kb::cell kb_detff_1 {
     inputs {D}
     nmos_top 0.90
     pmos_bottom 2.80
-    tracks {t1 1.12 t2 1.485 t3 1.85 t4 2.215 t5 2.58 low 0.66 floor 0.25 high 3.12 top 3.53}
+    tracks {t1 1.12 t2 1.485 t3 1.85 t4 2.215 t5 2.58 low 0.66 high 3.12}
     probes {E EB F FB C CB CE CEB}
     columns {
         {gate CE  p {CEB VDD 0.50} n {CEB VSS 0.42}}
@@ -31,7 +31,7 @@ kb::cell kb_detff_1 {
     wires {
         {CE t2 1R.n g0}
         {CE t4 2R.p g0}
-                {CLK t3 g1 g3}
+        {CLK t3 g1 g3}
         {C t2 4R.n 4R.p g2+0.15}
         {CB t1 3R.n g4-0.15}
         {CB t5 3R.p g4-0.15}
@@ -50,8 +50,8 @@ kb::cell kb_detff_1 {
         {QB t3 20R.n 20R.p}
         {C m2 low 4R.n@t2 g7.n+0.25@t2 g11.n+0.25@t2 g8.p+0.75@t4}
         {CB m2 high 3R.p g7.p+0.25@t4 g11.p+0.25@t4 g8.n+0.25@t2}
-        {CE m2 floor 2R.p g16.n@t2}
-        {CEB m2 top 0L.p 0L.n@t1 g16.p@t4}
+        {CE m3 t1 p1-0.2@t2 g16.n@t2}
+        {CEB m3 t5 0L.p 0L.n@t1 g16.p@t4}
         {D m2 t1 8L.n@t1 8L.p@t5}
         {FB m2 t4 5L.p@t5 5L.n@t2 g6@t4}
         {MB m2 t2 10R.p@t5 10R.n@t1 g9@t2}

@@ -56,7 +56,7 @@ proc kb::paint_rects {rects} {
     foreach pass {surround cut} {
         foreach r $rects {
             lassign $r layer net x1 y1 x2 y2
-            set cut [expr {$layer in {pc psc nsc via1}}]
+            set cut [expr {$layer in {pc psc nsc via1 via2}}]
             if {($pass eq "cut") != $cut} {continue}
             box_at $x1 $y1 $x2 $y2
             paint $layer

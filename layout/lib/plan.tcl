@@ -45,7 +45,12 @@ namespace eval kb {
         via_m1_end  0.05
         via_m2_end  0.05
         m2_width    0.20
+        m2_area     0.144
+        via_m3_end  0.05
+        m3_width    0.20
         bridge      0.44
+        rail_m2     0.355
+        rail_m3     0.31
     }
 }
 
@@ -443,7 +448,7 @@ proc kb::plan {name} {
     foreach wire $wires {
         if {[llength $wire] < 3} {fail $name "wire $windex needs {net track terminal ...}"}
         set net [lindex $wire 0]
-        if {[lindex $wire 1] eq "m2"} {
+        if {[lindex $wire 1] in {m2 m3}} {
             lappend metal2 $wire
             incr windex
             continue
@@ -536,12 +541,13 @@ proc kb::plan {name} {
         incr windex
     }
 
-    # Metal2 wires land on the pads, contacts and Metal1 wires above
+    # Metal2 and Metal3 wires land on the pads, contacts and Metal1 wires above
     foreach wire $metal2 {
-        lassign [m2_wire $name $wire $tracks $cols $contacts $spans] wire_rects objects keys
+        set layer [lindex $wire 1]
+        lassign [${layer}_wire $name $wire $tracks $cols $contacts $spans] wire_rects objects keys
         lappend rects {*}$wire_rects
         lappend reached {*}$keys
-        lappend links [list [lindex $wire 0] $objects m2]
+        lappend links [list [lindex $wire 0] $objects $layer]
     }
 
     # a contact pad on no wire and no rail is grown to the least Metal1 area, away from the middle
@@ -636,8 +642,60 @@ proc kb::gate_pad {name net term parsed y cols} {
 # track, a Via1 lands there, and Metal2 drops from the trunk at Y to every via
 proc kb::m2_wire {name wire tracks cols contacts spans} {
     variable rule
+    lassign [wire_vias $name $wire $tracks $cols $contacts $spans] rects objects keys vias trunk
+    lappend rects {*}[trunk m2 [lindex $wire 0] $trunk $vias]
+    return [list $rects $objects $keys]
+}
+
+# a Metal3 wire {NET m3 Y TERMINAL@TRACK ...}: as a Metal2 wire, with a Via2
+# stacked on each Via1 and the trunk and drops in Metal3
+proc kb::m3_wire {name wire tracks cols contacts spans} {
+    variable rule
     set net [lindex $wire 0]
-    if {[llength $wire] < 5} {fail $name "Metal2 wire $net needs {net m2 y terminal@track terminal@track ...}"}
+    lassign [wire_vias $name $wire $tracks $cols $contacts $spans] rects objects keys vias trunk
+
+    # The Metal2 under a stacked via carries nothing else, so it is grown
+    # upright to the least Metal2 area (M2.d).
+    set v [expr {$rule(via) / 2.0}]
+    set half [expr {$v + $rule(via_m2_end)}]
+    set high [expr {ceil($rule(m2_area) / (4 * $half) / $rule(grid) - 1e-9) * $rule(grid)}]
+    set box [expr {$v + 0.005}]
+    foreach via $vias {
+        lassign $via cx y
+        lappend rects [rect m2 $net [expr {$cx - $half}] [expr {$y - $high}] [expr {$cx + $half}] [expr {$y + $high}]]
+        lappend rects [rect via2 $net [expr {$cx - $box}] [expr {$y - $box}] [expr {$cx + $box}] [expr {$y + $box}]]
+        lappend rects [rect m3 $net [expr {$cx - $v - $rule(via_m3_end)}] [expr {$y - $v - $rule(via_m3_end)}] \
+            [expr {$cx + $v + $rule(via_m3_end)}] [expr {$y + $v + $rule(via_m3_end)}]]
+    }
+    lappend rects {*}[trunk m3 $net $trunk $vias]
+    return [list $rects $objects $keys]
+}
+
+# trunk at y and a drop to every via, on Metal2 or Metal3
+proc kb::trunk {layer net trunk vias} {
+    variable rule
+    set half [expr {$rule(${layer}_width) / 2.0}]
+    set xs [lsort -real [lmap via $vias {lindex $via 0}]]
+    set reach [expr {$rule(via) / 2.0 + $rule(via_${layer}_end)}]
+    set rects [list [rect $layer $net [expr {[lindex $xs 0] - $reach}] [expr {$trunk - $half}] \
+        [expr {[lindex $xs end] + $reach}] [expr {$trunk + $half}]]]
+    foreach via $vias {
+        lassign $via cx y
+        if {abs($y - $trunk) < 1e-9} {continue}
+        # as wide as the via pads, so two pads on one drop leave no notch (M2.b)
+        lappend rects [rect $layer $net [expr {$cx - $reach}] [expr {min($y, $trunk) - $half}] \
+            [expr {$cx + $reach}] [expr {max($y, $trunk) + $half}]]
+    }
+    return $rects
+}
+
+# the Via1 of every terminal of a Metal2 or Metal3 wire, with the Metal1 that reaches it
+proc kb::wire_vias {name wire tracks cols contacts spans} {
+    variable rule
+    set net [lindex $wire 0]
+    set layer [lindex $wire 1]
+    set label [expr {$layer eq "m3" ? "Metal3" : "Metal2"}]
+    if {[llength $wire] < 5} {fail $name "$label wire $net needs {net $layer y terminal@track terminal@track ...}"}
     set trunk [track_y $name $tracks [lindex $wire 2]]
     set ncols [llength $cols]
     set rects {}
@@ -646,7 +704,7 @@ proc kb::m2_wire {name wire tracks cols contacts spans} {
     set vias {}
     foreach word [lrange $wire 3 end] {
         if {![regexp {^([^@]+)(?:@([^@]+))?$} $word -> term track]} {
-            fail $name "Metal2 wire $net: cannot read terminal $word"
+            fail $name "$label wire $net: cannot read terminal $word"
         }
         set g [parse_gate $name $term $ncols]
         set s [parse_diff $name $term $ncols]
@@ -654,7 +712,7 @@ proc kb::m2_wire {name wire tracks cols contacts spans} {
         if {$track ne ""} {
             set y [track_y $name $tracks $track]
         } elseif {$g ne "" || $point} {
-            fail $name "Metal2 wire $net: terminal $word gives no @track for its via"
+            fail $name "$label wire $net: terminal $word gives no @track for its via"
         }
         if {$point} {
             # a via on a Metal1 wire of the same net, column K's x plus the offset
@@ -670,7 +728,7 @@ proc kb::m2_wire {name wire tracks cols contacts spans} {
                     break
                 }
             }
-            if {!$found} {fail $name "Metal2 wire $net: via $word lands on no Metal1 wire of $net"}
+            if {!$found} {fail $name "$label wire $net: via $word lands on no Metal1 wire of $net"}
         } elseif {$g ne ""} {
             lassign [gate_pad $name $net $term $g $y $cols] pad_rects pad_objects cx
             lappend rects {*}$pad_rects
@@ -680,7 +738,7 @@ proc kb::m2_wire {name wire tracks cols contacts spans} {
             set key $k$side.$row
             set c [dict get $contacts $key]
             if {[dict get $c net] ne $net} {
-                fail $name "terminal $term of Metal2 wire $net: that contact is [dict get $c net]"
+                fail $name "terminal $term of $label wire $net: that contact is [dict get $c net]"
             }
             set cx [dict get $c x]
             lappend keys $key
@@ -688,7 +746,7 @@ proc kb::m2_wire {name wire tracks cols contacts spans} {
                 # the via sits on the contact's own Metal1, which must hold its endcaps
                 set y [expr {([dict get $c y1] + [dict get $c y2]) / 2.0}]
                 if {[dict get $c y2] - [dict get $c y1] < $rule(via) + 2 * $rule(via_m1_end) - 1e-9} {
-                    fail $name "Metal2 wire $net: contact $term is too short for a via; give it an @track"
+                    fail $name "$label wire $net: contact $term is too short for a via; give it an @track"
                 }
             } elseif {$row eq "n"} {
                 lappend rects [rect m1 $net [expr {$cx - 0.08}] [dict get $c y2] [expr {$cx + 0.08}] $y]
@@ -697,7 +755,7 @@ proc kb::m2_wire {name wire tracks cols contacts spans} {
             }
             lappend objects [contact_object $contacts $cols $key]
         } else {
-            fail $name "Metal2 wire $net: cannot read terminal $term"
+            fail $name "$label wire $net: cannot read terminal $term"
         }
 
         # Via1 with its Metal1 and Metal2 enclosures, endcaps (V1.c1 and M2.c1) to the sides;
@@ -718,20 +776,7 @@ proc kb::m2_wire {name wire tracks cols contacts spans} {
         lappend vias [list $cx $y]
     }
 
-    # trunk and drops
-    set half [expr {$rule(m2_width) / 2.0}]
-    set xs [lsort -real [lmap via $vias {lindex $via 0}]]
-    set reach [expr {$rule(via) / 2.0 + $rule(via_m2_end)}]
-    lappend rects [rect m2 $net [expr {[lindex $xs 0] - $reach}] [expr {$trunk - $half}] \
-        [expr {[lindex $xs end] + $reach}] [expr {$trunk + $half}]]
-    foreach via $vias {
-        lassign $via cx y
-        if {abs($y - $trunk) < 1e-9} {continue}
-        # as wide as the via pads, so two pads on one drop leave no notch (M2.b)
-        lappend rects [rect m2 $net [expr {$cx - $reach}] [expr {min($y, $trunk) - $half}] \
-            [expr {$cx + $reach}] [expr {max($y, $trunk) + $half}]]
-    }
-    return [list $rects $objects $keys]
+    return [list $rects $objects $keys $vias $trunk]
 }
 
 # a contact and the contact it shares a diffusion with are one object
@@ -863,7 +908,7 @@ proc kb::shape_text {label r} {
 
 # metal of two nets may not touch, on Metal1 or on Metal2
 proc kb::check_shorts {name rects} {
-    foreach {layer label} {m1 Metal1 m2 Metal2} {
+    foreach {layer label} {m1 Metal1 m2 Metal2 m3 Metal3} {
         set pair [close_pair $rects $layer 1e-9]
         if {$pair ne ""} {
             lassign $pair a b
@@ -877,11 +922,27 @@ proc kb::check_shorts {name rects} {
 proc kb::check_spacing {plan} {
     set name [dict get $plan name]
     set rects [concat [dict get $plan rects] [rails [dict get $plan width]]]
-    foreach {layer label least} {m1 Metal1 0.18 m2 Metal2 0.21 poly GatPoly 0.18} {
+    foreach {layer label least} {m1 Metal1 0.18 m2 Metal2 0.21 m3 Metal3 0.21 poly GatPoly 0.18} {
         set pair [close_pair $rects $layer [expr {$least - 1e-6}]]
         if {$pair ne ""} {
             lassign $pair a b gap
             fail $name "[shape_text $label $a] is [fmt $gap] um from [shape_text $label $b], less than [fmt $least] um"
+        }
+    }
+
+    # The platform's power grid drops a via stack on the rails wherever a
+    # stripe crosses a row, with Metal2 0.145 um and Metal3 0.10 um either side
+    # of the rail, so a cell keeps its Metal2 and Metal3 clear of that by M2.b
+    # and M3.b.
+    variable rule
+    set height [dict get $plan height]
+    foreach r $rects {
+        lassign $r layer net x1 y1 x2 y2
+        if {$layer ni {m2 m3}} {continue}
+        set keep $rule(rail_$layer)
+        if {$y1 < $keep - 1e-6 || $y2 > $height - $keep + 1e-6} {
+            set label [expr {$layer eq "m2" ? "Metal2" : "Metal3"}]
+            fail $name "[shape_text $label $r] comes within [fmt $keep] um of a rail, where the power grid's rail vias sit"
         }
     }
 }

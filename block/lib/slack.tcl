@@ -1,0 +1,88 @@
+# tclsh block/lib/slack.tcl NETLIST TOP SDC SPEF CORNER PENDING LIBERTY ...
+
+# run under sta, which sources this file after setting argv
+if {[info commands ::sta::find_timing_paths] ne ""} {
+    lassign $argv netlist top sdc spef
+    foreach liberty [lrange $argv 4 end] {read_liberty $liberty}
+    read_verilog $netlist
+    link_design $top
+    read_sdc $sdc
+    set_propagated_clock [all_clocks]
+    read_spef $spef
+    foreach {kind delay} {setup max hold min} {
+        set worst {}
+        foreach end [find_timing_paths -path_delay $delay -group_path_count 1 -endpoint_path_count 1] {
+            if {$worst eq "" || [$end slack] < [$worst slack]} {set worst $end}
+        }
+        if {$worst ne ""} {
+            puts [list worst $kind [$worst slack] [get_full_name [get_property $worst endpoint]]]
+        }
+    }
+    puts done
+    return
+}
+
+set tool slack
+source [file join [file dirname [info script]] sta.tcl]
+
+lassign $argv netlist top sdc spef corner pending
+set libraries [lrange $argv 6 end]
+if {[llength $libraries] == 0} {
+    fail "usage: slack.tcl NETLIST TOP SDC SPEF CORNER PENDING LIBERTY ..."
+}
+readable [list $netlist $sdc $spef $pending {*}$libraries]
+
+lassign [run_sta [info script] {*}[lmap path [list $netlist] {file normalize $path}] $top \
+    [file normalize $sdc] [file normalize $spef] {*}[lmap path $libraries {file normalize $path}]] status output
+
+set worst {}
+set complaints {}
+set finished 0
+foreach line [split [string trim $output] \n] {
+    if {$line eq ""} {continue}
+    if {[string is list $line] && [llength $line] == 4 && [lindex $line 0] eq "worst"
+            && [string is double -strict [lindex $line 2]]} {
+        dict set worst [lindex $line 1] [lrange $line 2 3]
+    } elseif {$line eq "done"} {
+        set finished 1
+    } elseif {[regexp {^(Warning|Error)} $line]} {
+        lappend complaints "sta: $line"
+    } else {
+        lappend complaints "unparsed line from sta: $line"
+    }
+}
+if {$status != 0} {lappend complaints "sta exited with status $status"}
+if {!$finished && $status == 0} {lappend complaints "sta stopped before the slacks"}
+foreach kind {setup hold} {
+    if {![dict exists $worst $kind]} {lappend complaints "sta found no $kind path"}
+}
+if {[llength $complaints] > 0} {
+    foreach complaint $complaints {puts stderr "slack: $complaint"}
+    exit 1
+}
+
+# pending rows of this block, by key
+set rows {}
+set channel [open $pending]
+foreach line [split [read $channel] \n] {
+    if {[regexp {^(block:\S+)} $line -> key]} {lappend rows $key}
+}
+close $channel
+
+# A negative slack stands only with its row on the pending list, and a row
+# whose slack is met must go.
+set unlisted 0
+foreach kind {setup hold} {
+    lassign [dict get $worst $kind] seconds endpoint
+    set ns [expr {$seconds * 1e9}]
+    set key "block:$top:${kind}_slack/$corner"
+    puts [format "%s %s %.3f ns at %s" $corner $kind $ns $endpoint]
+    if {$ns < 0 && $key ni $rows} {
+        puts "negative $kind slack at $corner is not on $pending as $key"
+        incr unlisted
+    } elseif {$ns >= 0 && $key in $rows} {
+        puts "$key is on $pending, but the $kind slack at $corner is met"
+        incr unlisted
+    }
+}
+exit [expr {$unlisted > 0}]

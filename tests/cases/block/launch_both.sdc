@@ -1,0 +1,3 @@
+create_clock -name clk -period 10 [get_ports clk]
+set_input_delay 1 -clock clk -clock_fall [get_ports d]
+set_input_delay 1 -clock clk [get_ports rst_n]

@@ -1,0 +1,1 @@
+set_load 0.01 [get_ports q]

@@ -13,7 +13,7 @@ The views of the central group are lef/kb_central.lef, lib/kb_central_typ_1p20V_
 
 ## Commands
 
-Build the layouts, LEF, Liberty and Verilog of the central group and run its sign-off:
+Build the layouts, LEF, Liberty and Verilog of the central group, place and route block/central, and run the group's sign-off:
 
     make
 
@@ -21,11 +21,12 @@ Run the project's own tests, the characteriser's comparisons with second simulat
 
     make test
 
-`make liberty` characterises the group (one ngspice job a core; `JOBS=N` sets the count) and `make verilog` writes its Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog over the committed files after a cell changes. `make compare` sets kb_cdly_1 and kb_cdly_2 beside sg13g2_dlygate4sd1_1 through the same decks, `make cost` prints the characteriser's transients and CPU time, and `make sizing` repeats the schematic runs that set the device sizes.
+`make liberty` characterises the group (one ngspice job a core; `JOBS=N` sets the count) and `make verilog` writes its Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog over the committed files after a cell changes. `make compare` sets kb_cdly_1 and kb_cdly_2 beside sg13g2_dlygate4sd1_1 through the same decks, `make cost` prints the characteriser's transients and CPU time, and `make sizing` repeats the schematic runs that set the device sizes. `make block` places and routes block/central alone and runs its own checks.
 
 ## Tools
 
 - `signoff`, the sign-off command, which runs the kit's DRC, Magic and Netgen LVS, extraction, the LEF, abutment and originality checks, the Liberty checks and the benches of the specification. Only SIGNOFF PASS, its last line, is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending.
+- OpenROAD-flow-scripts in $FLOW_HOME (default /opt/orfs/flow) with its ihp-sg13g2 platform, OpenROAD and OpenSTA (`sta`), which place, route and time block/central, and tcllib's json package.
 - Magic 8.3 with the kit's magicrc, whose device generator draws every transistor.
 - ngspice 45 with the kit's PSP103 models, KLayout and Netgen, which signoff calls.
 - tclsh 8.6 with tcltest, bash, GNU make, and Icarus Verilog for the tests of the generated Verilog.
@@ -37,4 +38,8 @@ char/ holds the characteriser. For each cell, arc and corner it writes one ngspi
 
 ## Layout
 
-layout/lib/plan.tcl turns a cell description (an ordered list of device columns and a list of wires by track, in layout/cells/) into device placements and shapes, and refuses a description that breaks a spacing rule it knows or leaves a net in pieces. layout/lib/draw.tcl draws the plan in Magic: transistors from `magic::gencell sg13g2::sg13_lv_nmos` and `sg13g2::sg13_lv_pmos`, then poly, contacts, Metal1, Metal2 with Via1 where Metal1 cannot cross, rails, taps, NWell and the pSD hint, and writes a flat cell to build/mag, build/gds and build/lef. The build refuses Metal1, Metal2 and poly of two nets closer than the kit's spacing before it draws.
+layout/lib/plan.tcl turns a cell description (an ordered list of device columns and a list of wires by track, in layout/cells/) into device placements and shapes, and refuses a description that breaks a spacing rule it knows or leaves a net in pieces. layout/lib/draw.tcl draws the plan in Magic: transistors from `magic::gencell sg13g2::sg13_lv_nmos` and `sg13g2::sg13_lv_pmos`, then poly, contacts, Metal1, Metal2 with Via1 and Metal3 with Via2 where Metal1 cannot cross, rails, taps, NWell and the pSD hint, and writes a flat cell to build/mag, build/gds and build/lef. The build refuses Metal1, Metal2, Metal3 and poly of two nets closer than the kit's spacing, and Metal2 or Metal3 where the power grid's rail vias land, before it draws.
+
+## Routed block
+
+block/central holds a structural netlist (central.v) of every central cell among kit cells, its constraints (central.sdc) and the configuration of the installed OpenROAD-flow-scripts (config.mk), which reads the group's LEF, Liberty and built GDS as additional views. `make block` runs the flow in build/block/central, then three checks of block/lib: instances.tcl (every kb_ instance of central.v is in the routed netlist under its name and cell), launch.tcl (every path into a DET-FF's D is launched at a falling clock edge) and slack.tcl (the worst setup and hold slack at each corner from OpenSTA with the flow's parasitics, written to build/block/central/slack.rpt; a negative slack must stand on signoff/pending). The sign-off's routed check then runs DRC and LVS on the routed GDS.

@@ -178,7 +178,7 @@ test delay-of-kb_detff_1-from-the-falling-edge {
 } -result {agrees agrees 1}
 
 test setup-of-kb_detff_1-for-a-rising-d {
-    at 516 ps on CLK and D, typical corner, the setup_rising rise_constraint
+    at 18.6 ps on CLK and 516 ps on D, typical corner, the setup_rising rise_constraint
     within 10 ps or 5% of a bisection inside ngspice that asks only for the
     stored level 2.5 ns after the falling edge, and the fall_constraint
     further than that from it so that a swapped edge cannot pass
@@ -190,9 +190,10 @@ test setup-of-kb_detff_1-for-a-rising-d {
     if {$high - $low > 2e-12 || $low < -0.199e-9 || $high > 0.799e-9} {
         error "the second bisection did not close inside its bracket: $low to $high s"
     }
-    # the middle entry of the 3 by 3 tables
-    set rise [lindex [constraint $corner kb_detff_1 D setup_rising rise_constraint] 4]
-    set fall [lindex [constraint $corner kb_detff_1 D setup_rising fall_constraint] 4]
+    # the fastest CLK against the middle D slew, where the rising and falling
+    # entries lie about 0.1 ns apart; at the middle entry they are within 3 ps
+    set rise [lindex [constraint $corner kb_detff_1 D setup_rising rise_constraint] 1]
+    set fall [lindex [constraint $corner kb_detff_1 D setup_rising fall_constraint] 1]
     set measured [expr {$high * 1e9}]
     set tolerance [expr {max(0.010, 0.05 * abs($measured))}]
     puts [format "  %-52s Liberty %-10s second run %-10.6g %+.1f ps" "kb_detff_1 setup_rising rise_constraint, ns" $rise $measured [expr {1000 * ($rise - $measured)}]]

@@ -1,5 +1,5 @@
 * kb_detff_1 setup of a rising D to the rising clock edge, bisected inside ngspice
-.param tsu=0 cslew=0.51636n dslew=0.51636n cramp='cslew/0.6' dramp='dslew/0.6'
+.param tsu=0 cslew=0.0186n dslew=0.51636n cramp='cslew/0.6' dramp='dslew/0.6'
 vsupply vdd 0 {vdd}
 * a first pulse stores 0; the measured rising edge is centred on 8 ns and the falling one on 11 ns
 vclk clk 0 pwl(0 0 1n 0 '1n+cramp' {vdd} 3n {vdd} '3n+cramp' 0 '8n-cramp/2' 0 '8n+cramp/2' {vdd} '11n-cramp/2' {vdd} '11n+cramp/2' 0)

@@ -30,6 +30,10 @@ The architecture budgets CI at 57 minutes of wall time on a two-core machine. Th
      - 10.6
      - 10.6
      - ``make crosscheck``, tests only
+   * - block/central, the flow and its instance, launch and slack checks
+     - 81
+     - 60
+     - ``taskset -c 0,1 make JOBS=2 block`` in the work tree, with layout already built
    * - signoff kb_central (drawn checks, logic, liberty and arcs of three cells, the cdly bench at two corners)
      - 58.7
      - 30.5

@@ -136,7 +136,7 @@ The output stage is a clocked three-input C-element with PMOS gates on E, F and 
 
 The PMOS are at most 0.50 um wide and the NMOS at most 0.42 um, so that five Metal1 tracks fit between the rows (y = 1.12, 1.485, 1.85, 2.215 and 2.58 um). The keeper lengths were set with benches/sizing/detff_keeper.sp (``make sizing``), the schematic at the slow corner storing a 1 and then a 0. With a 0.40 um C-element keeper the PMOS stack could not lift QI and the 0 was not stored, while 0.50 um and 0.60 um stored both, and 0.60 um was drawn. The same deck times CLK to Q against the keeper length (below, beside the kit flip-flop). A 0.13 um latch keeper could not be overwritten through its transmission gate, so the latch keepers are 0.30 um long.
 
-The layout (layout/cells/kb_detff_1.tcl) places the clock buffers, the NOR and the CEB inverter at the left, then the F latch, the master and slave latches, the C-element and the output inverters. Because the master latch opens on the opposite clock phases to the other two, C and CB cannot both follow one Metal1 track past the three transmission gates. They run in Metal2 instead, C at y = 0.66 um and CB at y = 3.12 um. CE and CEB run to the C-element in Metal3, at y = 1.485 um and 2.215 um, through a Via1 and a Via2 stacked on their Metal1. A first layout ran CE and CEB in Metal2 at y = 0.25 um and 3.53 um. It passed the cell's own checks, but in block/central the platform's power grid put a via stack on the rails where a stripe crossed the cell, and its Metal2 came within 0.005 um of those lanes (M2.b in the routed check). The nodes E, EB, F, FB, C, CB, CE and CEB are labelled in the top cell for the benches.
+The layout (layout/cells/kb_detff_1.tcl) places the clock buffers, the NOR and the CEB inverter at the left, then the F latch, the master and slave latches, the C-element and the output inverters. Because the master latch opens on the opposite clock phases to the other two, C and CB cannot both follow one Metal1 track past the three transmission gates. They run in Metal2 instead, C at y = 0.66 um and CB at y = 3.12 um. CE and CEB run to the C-element in Metal3, at y = 1.12 um and 2.58 um, through a Via1 and a Via2 stacked on their Metal1. Between them 1.26 um of Metal3 stays free over the cell, room for the router's Via2 onto the Metal2 of D and onto CLK. With the two lanes at 1.485 um and 2.215 um instead, the router found no legal way into D in block/central and left two Metal2 shorts there. A first layout ran CE and CEB in Metal2 at y = 0.25 um and 3.53 um. It passed the cell's own checks, but in block/central the platform's power grid put a via stack on the rails where a stripe crossed the cell, and its Metal2 came within 0.005 um of those lanes (M2.b in the routed check). The nodes E, EB, F, FB, C, CB, CE and CEB are labelled in the top cell for the benches.
 
 Area beside the kit
 ~~~~~~~~~~~~~~~~~~~
@@ -182,7 +182,7 @@ kb_cdly_1 has the outline of sg13g2_dlygate4sd3_1, the kit's own long-channel de
 kb_detff_1 beside the kit flip-flop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-benches/detff_timing.sp and benches/kit_flop.sp measure both cells by the same criteria on the netlists that ``signoff extract`` writes, with 0.0966 ns edges and one kb_detff_1 D input as load. sg13g2_dfrbp_1 is timed at its rising edge with RESET_B high. Setup, hold, high time and CLK to Q are from ``make test`` on 2026-12-22 (spec/values.csv of that sign-off run); leakage, the mean over the stored states of a 1 us hold, and energy, the supply energy of a 3.5 ns cycle in which Q toggles less leakage, are from ``signoff sim signoff/kb_central.toml detff_timing`` and ``kit_flop`` on the same day.
+benches/detff_timing.sp and benches/kit_flop.sp measure both cells by the same criteria on the netlists that ``signoff extract`` writes, with 0.0966 ns edges and one kb_detff_1 D input as load. sg13g2_dfrbp_1 is timed at its rising edge with RESET_B high. Every figure is from the sign-off run of ``make test`` on 2026-12-22: setup, hold, high time and CLK to Q from spec/values.csv, and leakage (the mean over the stored states of a 1 us hold) and energy (the supply energy of a 3.5 ns cycle in which Q toggles, less leakage) from the two benches' logs under spec/.
 
 .. list-table::
    :header-rows: 1
@@ -198,37 +198,37 @@ benches/detff_timing.sp and benches/kit_flop.sp measure both cells by the same c
      - 65.32
      - 52.62
    * - CLK to Q (ns)
-     - 1.080
+     - 1.002
      - 0.204
-     - 1.501
+     - 1.370
      - 0.309
    * - setup (ns)
-     - 0.032
+     - 0.036
      - 0.168
-     - 0.040
-     - 0.278
+     - 0.046
+     - 0.280
    * - hold (ns)
-     - 0.074
+     - 0.066
      - -0.022
-     - 0.116
+     - 0.104
      - -0.012
    * - least high time (ns)
-     - 0.462
+     - 0.42
      - 
-     - 0.566
+     - 0.51
      - 
    * - leakage (nW)
-     - 0.526
+     - 0.528
      - 0.534
      - 2.18
      - 2.67
    * - energy a cycle (fJ)
-     - 127.9
-     - 72.8
-     - 93.6
-     - 57.8
+     - 115.8
+     - 72.4
+     - 84.0
+     - 57.5
 
-kb_detff_1 misses two rows of its specification (signoff/pending). CLK to Q is about five times the kit cell's. On the schematic at the slow corner (benches/sizing/detff_keeper.sp, ``make sizing`` on 2026-12-22), CE rises 215 ps after CLK falls, QI crosses 50% at 666 ps and Q at 910 ps, so most of the time is QI rising through three 0.50 um PMOS in series against the C-element keeper. The extracted cell takes 1.501 ns, and the difference is the wiring, much of it the lanes of C, CE and CEB across the cell. A longer keeper fights the stack less: with 0.80, 1.00 and 2.00 um the same run gives Q at 786, 736 and 672 ps, all above 0.6 ns before extraction, and the planner needs 37 sites for a 0.80 um keeper, over the detff_area row. A wider PMOS stack needs more sites than the area row allows. A floorplan with the CE and CEB gates beside the C-element, which would shorten those lanes, is not tried yet. The least high time misses 0.5 ns at the slow corner, where storing 0 waits for EB to rise through the slave gate. Both follow from the five-track row, which holds the PMOS to 0.50 um and the NMOS to 0.42 um. The setup to the rising edge is short, because only the master latch must have taken D when CLK rises, and the cell's noise blocking needs D stable through the high phase as well (the least high time plus the hold).
+kb_detff_1 misses two rows of its specification (signoff/pending). CLK to Q is about five times the kit cell's. On the schematic at the slow corner (benches/sizing/detff_keeper.sp, ``make sizing`` on 2026-12-22), CE rises 215 ps after CLK falls, QI crosses 50% at 666 ps and Q at 910 ps, so most of the time is QI rising through three 0.50 um PMOS in series against the C-element keeper. The extracted cell takes 1.370 ns, and the difference is the wiring, much of it the lanes of C, CE and CEB across the cell. A longer keeper fights the stack less: with 0.80, 1.00 and 2.00 um the same run gives Q at 786, 736 and 672 ps, all above 0.6 ns before extraction, and the planner needs 37 sites for a 0.80 um keeper, over the detff_area row. A wider PMOS stack needs more sites than the area row allows. A floorplan with the CE and CEB gates beside the C-element, which would shorten those lanes, is not tried yet. The least high time misses 0.5 ns at the slow corner by 0.01 ns, where storing 0 waits for EB to rise through the slave gate. Both follow from the five-track row, which holds the PMOS to 0.50 um and the NMOS to 0.42 um. The move of CE and CEB from the Metal2 lanes at the cell's edges to Metal3 took CLK to Q from 1.501 to 1.370 ns and the least high time from 0.566 to 0.51 ns at the slow corner (``make test`` before and after, both on 2026-12-22). The setup to the rising edge is short, because only the master latch must have taken D when CLK rises, and the cell's noise blocking needs D stable through the high phase as well (the least high time plus the hold).
 
 Timing and power views
 ----------------------
@@ -401,6 +401,68 @@ Delay cells beside the kit
      - 1.45
 
 The input slew is 0.0966 ns throughout. The delay ratio of 1.5 holds at the light load of the cdly bench (1.47 at 10 fF). It falls with load, because kb_cdly_1 has the kit cell's output stage (0.74 and 1.12 um), so its long-channel inner stages add a nearly fixed 0.08 ns that becomes a smaller share of the total. kb_cdly_2, with two output stages, is faster than the kit cell at 180 fF. kb_cdly_1 takes about 1.2 times the kit cell's energy, from the gate area of its 0.30 um inner stages, and kb_cdly_2 about 1.45 times.
+
+Routed block
+------------
+
+block/central holds every drawn cell of the central group among kit cells, wired as a user would wire them, and is placed and routed by the installed OpenROAD-flow-scripts on its ihp-sg13g2 platform (``make block``, run folder build/block/central). The sign-off's routed check runs the kit's DRC and LVS on its GDS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - instances
+     - cells
+   * - shift chain
+     - u_chain0 to u_chain4
+     - kb_detff_1, each D from the Q before it
+   * - hand-over from a rising-edge flip-flop
+     - u_kit_ff, u_kit_latch, u_sync
+     - sg13g2_dfrbp_1, sg13g2_dllrq_1 with GATE_N on CLK, kb_detff_1
+   * - delay line and edge pulse
+     - u_line0 to u_line3, u_pulse
+     - kb_cdly_1, kb_cdly_2, kb_cdly_1, kb_cdly_2, sg13g2_xor2_1 of the line's ends
+   * - joins of three paths
+     - u_join0, u_join1
+     - kb_c3_1 on two chain taps and u_sync's Q, and on the line's input and two taps
+
+The group's LEF, both Liberty files and the built GDS go in through ADDITIONAL_LEFS, ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_GDS, and the platform's SC_LEF and LIB_FILES are left alone. kb_* is in DONT_USE_CELLS. The netlist is structural, so synthesis is skipped (SYNTH_NETLIST_FILES), which also keeps Yosys from reading the group's Liberty as whiteboxes, a read that stops on the statetable cells. Four hooks of block/central keep the kb\_ cells as drawn:
+
+- dont_touch.tcl (before floorplan) joins the supply pins and then puts dont_touch on every kb\_ instance, because the flow's later global_connect skips a dont_touch instance.
+- cts_release.tcl and cts_hold.tcl (around clock tree synthesis) lift dont_touch from the kb\_ cells with a CLK pin and set it again, because the tree must move each sink's CLK pin, which a dont_touch instance refuses. Repair in that stage removes buffers, never flip-flops, and the delay cells stay held.
+- clock_restore.tcl (after global route) reads central.sdc again, because the flow's global route step defines the clock again by its period alone and would drop the 0.6 ns high phase.
+
+central.sdc takes its period from measured figures of kb_detff_1 at the slow corner. The high phase (0.6 ns) covers the least high time (0.51 ns) and the low phase (1.5 ns) CLK to Q plus setup (1.370 and 0.046 ns), each rounded up to 0.1 ns from ``make test`` on 2026-12-22. D of the first chain stage is launched after the falling edge by an outside flip-flop (-clock_fall), and the delay line has two cycles from its input to the logic outputs.
+
+Three checks of block/lib follow the flow in ``make block``. instances.tcl finds every kb\_ instance of central.v in the routed netlist under its name and cell (finding R2). launch.tcl asks OpenSTA for every path into the D pin of each DET-FF and fails any that a rising clock edge launches, because hold_falling is taken against the previous falling edge and would hide it (second review, case 1). slack.tcl reports the worst setup and hold slack at each corner from OpenSTA, with the group's and the kit's Liberty and the flow's parasitics, and fails a negative slack that is not on signoff/pending, or a pending row whose slack is met.
+
+``make block`` on 2026-12-22, with the 2.1 ns period above (the flow's 6_report.json and 5_2_route.json, and build/block/central/slack.rpt), gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - value
+   * - kb\_ cells
+     - 12 (6 kb_detff_1, 2 kb_c3_1, 2 kb_cdly_1, 2 kb_cdly_2)
+   * - kit logic
+     - 3 (sg13g2_dfrbp_1, sg13g2_dllrq_1, sg13g2_xor2_1)
+   * - clock tree
+     - 3 sg13g2_buf_4 and 1 sg13g2_buf_1 load
+   * - input and output buffers inserted
+     - 3 sg13g2_buf_1
+   * - fill and decap cells
+     - 890
+   * - cell area, core area, utilisation
+     - 658.6 um2, 11583 um2, 5.7%
+   * - routed wirelength, vias
+     - 753 um, 120
+   * - setup and hold slack, typ_1p20V_25C
+     - 0.244 ns (output qb_chain), 0.081 ns (u_kit_latch RESET_B)
+   * - setup and hold slack, slow_1p08V_125C
+     - -0.272 ns (output qb_chain), 0.008 ns (u_kit_latch RESET_B)
+
+At the slow corner setup is missed only at four outputs: qb_chain (-0.272 ns), q_sync (-0.249 ns) and q_chain (-0.129 ns), taken at the next rising edge, and y_join (-0.193 ns), taken at the falling edge behind kb_c3_1. Every path that ends at a flip-flop or latch inside the block is met. kb_detff_1's CLK to Q in the period is taken at one D input, and the route to a pin on the block's edge with 10 fF outside is slower than that. The miss is listed on signoff/pending.
 
 Row template
 ------------

@@ -17,7 +17,7 @@ Findings of the design review
    * - R1
      - one Liberty file and one routed block for two configurations
      - ``signoff run signoff/kb_central.toml`` passing liberty and routed with only the central views built; lef/kb_central.lef is per group and passes rebuilt
-     - open: the LEF, both Liberty files and the Verilog are written per group and pass rebuilt; liberty passes for kb_c3_1, kb_cdly_1 and kb_cdly_2 and stays open for the three DET-FF cells, which are not characterised; block/central is not built
+     - open: the LEF, both Liberty files and the Verilog are written per group and pass rebuilt. liberty passes for kb_c3_1, kb_cdly_1, kb_cdly_2 and kb_detff_1 and stays open for kb_detffw_1 and kb_ddc_1, which are not characterised. block/central is routed with the four drawn cells, and the routed check passes its DRC and LVS and fails only for the two cells that are not drawn (``make test`` on 2026-12-22)
    * - R2
      - ORFS removes the delay cells and ignores appended library files
      - a check in the block's make target that the routed netlist holds every kb\_ instance, with a test that a netlist missing one fails
@@ -29,7 +29,7 @@ Findings of the design review
    * - R4
      - the warning is live across the rising edge, and QC loses its correction
      - detff_warn rows ce_cut_margin_ps, w_close_margin_ps, w_open_margin_ps, qc_hold and the early-pulse rows of detff_pulse
-     - open: ce_cut_margin_ps is met on kb_detff_1 (least 135 ps over 30 mismatch samples at the slow corner, benches/detff_timing.sp in ``make test`` on 2026-12-22); the warning rows and qc_hold wait for kb_detffw_1, kb_ddc_1 and their benches
+     - open: ce_cut_margin_ps is met on kb_detff_1 (least 121 ps over 30 mismatch samples at the slow corner, benches/detff_timing.sp in ``make test`` on 2026-12-22); the warning rows and qc_hold wait for kb_detffw_1, kb_ddc_1 and their benches
    * - R5
      - the Cd cut does not change the rows that the fault was aimed at
      - the [[fault]] entry for the Cd cut passing in ``signoff run``
@@ -91,7 +91,7 @@ The six cases were found by reading the plan. None of the parts they concern is 
    * - 4
      - At the falling edge E, F and CB can match for a moment while F still shows its old value, so QB is discharged and the keeper holds the wrong value. The plan's argument covers only a momentary mismatch.
      - rows ce_match_margin_ps and q_steady_under_w
-     - ce_match_margin_ps is met on kb_detff_1 (least 240 ps over 30 mismatch samples at the slow corner, ``make test`` on 2026-12-22); q_steady_under_w waits for kb_detffw_1, listed as case:match_at_fall
+     - ce_match_margin_ps is met on kb_detff_1 (least 156 ps over 30 mismatch samples at the slow corner, ``make test`` on 2026-12-22); q_steady_under_w waits for kb_detffw_1, listed as case:match_at_fall
    * - 5
      - A ring of 32 DET-FFs closed by an inverter has no defined start state and keeps any odd number of edges, so its pad frequency cannot be turned into a clock rate.
      - the gated ring of doc/cells.rst and a test from a mixed start state

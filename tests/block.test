@@ -258,6 +258,7 @@ test setup-slack-5ps-short-and-unlisted-fails {
 } -body {
     slack slack_a_worse.sdc slack_none.pending
 } -match glob -result {1 {tt setup -0.005 ns at u_ra/D
+tt setup miss -0.005 ns at u_ra/D
 negative setup slack at tt is not on */slack_none.pending as block:slack_buf:setup_slack/tt
 tt hold * ns at *}}
 
@@ -266,7 +267,17 @@ test worst-slack-is-taken-over-both-clocks {
 } -body {
     slack slack_b_worse.sdc slack_none.pending
 } -match glob -result {1 {tt setup -0.005 ns at u_rb/D
+tt setup miss -0.005 ns at u_rb/D
 negative setup slack at tt is not on *}}
+
+test every-miss-is-listed-worst-first {
+    both clocks miss, clk_b by 63 ps and clk_a by 5 ps
+} -body {
+    slack slack_both.sdc slack_listed.pending
+} -match glob -result {0 {tt setup -0.063 ns at u_rb/D
+tt setup miss -0.063 ns at u_rb/D
+tt setup miss -0.005 ns at u_ra/D
+tt hold * ns at *}}
 
 test listed-negative-slack-passes {
     the same miss with its row on the list

@@ -1,10 +1,10 @@
 current_design central
 
-# The high phase covers kb_detff_1's least high time (tcw_ns, 0.566 ns) and
-# the low phase its CLK to Q and setup (tpq_ns 1.501 ns, tsu_ns 0.040 ns),
+# The high phase covers kb_detff_1's least high time (tcw_ns, 0.51 ns) and
+# the low phase its CLK to Q and setup (tpq_ns 1.370 ns, tsu_ns 0.046 ns),
 # all at slow_1p08V_125C from make test on 2026-12-22, rounded up to 0.1 ns.
 set high 0.6
-set low 1.6
+set low 1.5
 set clk_period [expr {$high + $low}]
 create_clock -name clk -period $clk_period -waveform [list 0 $high] [get_ports clk]
 

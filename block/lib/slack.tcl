@@ -17,6 +17,9 @@ if {[info commands ::sta::find_timing_paths] ne ""} {
         if {$worst ne ""} {
             puts [list worst $kind [$worst slack] [get_full_name [get_property $worst endpoint]]]
         }
+        foreach end [find_timing_paths -path_delay $delay -slack_max 0 -group_path_count 1000 -endpoint_path_count 1] {
+            puts [list miss $kind [$end slack] [get_full_name [get_property $end endpoint]]]
+        }
     }
     puts done
     return
@@ -36,6 +39,7 @@ lassign [run_sta [info script] {*}[lmap path [list $netlist] {file normalize $pa
     [file normalize $sdc] [file normalize $spef] {*}[lmap path $libraries {file normalize $path}]] status output
 
 set worst {}
+set misses {setup {} hold {}}
 set complaints {}
 set finished 0
 foreach line [split [string trim $output] \n] {
@@ -43,6 +47,9 @@ foreach line [split [string trim $output] \n] {
     if {[string is list $line] && [llength $line] == 4 && [lindex $line 0] eq "worst"
             && [string is double -strict [lindex $line 2]]} {
         dict set worst [lindex $line 1] [lrange $line 2 3]
+    } elseif {[string is list $line] && [llength $line] == 4 && [lindex $line 0] eq "miss"
+            && [lindex $line 1] in {setup hold} && [string is double -strict [lindex $line 2]]} {
+        dict lappend misses [lindex $line 1] [lrange $line 2 3]
     } elseif {$line eq "done"} {
         set finished 1
     } elseif {[regexp {^(Warning|Error)} $line]} {
@@ -77,6 +84,9 @@ foreach kind {setup hold} {
     set ns [expr {$seconds * 1e9}]
     set key "block:$top:${kind}_slack/$corner"
     puts [format "%s %s %.3f ns at %s" $corner $kind $ns $endpoint]
+    foreach miss [lsort -real -index 0 [dict get $misses $kind]] {
+        puts [format "%s %s miss %.3f ns at %s" $corner $kind [expr {[lindex $miss 0] * 1e9}] [lindex $miss 1]]
+    }
     if {$ns < 0 && $key ni $rows} {
         puts "negative $kind slack at $corner is not on $pending as $key"
         incr unlisted

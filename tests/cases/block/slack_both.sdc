@@ -1,0 +1,6 @@
+create_clock -name clk_a -period 1.0 [get_ports clk_a]
+create_clock -name clk_b -period 1.0 [get_ports clk_b]
+set_input_delay 0.892 -clock clk_a [get_ports a]
+set_input_delay 0.95 -clock clk_b [get_ports b]
+set_output_delay 0 -clock clk_a [get_ports ya]
+set_output_delay 0 -clock clk_b [get_ports yb]

@@ -21,25 +21,8 @@ source [file join [file dirname [info script]] sta.tcl]
 proc instances {netlist top libraries} {
     lassign [run_sta [info script] [file normalize $netlist] $top {*}$libraries] status output
     set found {}
-    set complaints {}
-    set finished 0
-    foreach line [split [string trim $output] \n] {
-        if {$line eq ""} {continue}
-        if {[string is list $line] && [llength $line] == 3 && [lindex $line 0] eq "instance"} {
-            dict set found [lindex $line 1] [lindex $line 2]
-        } elseif {$line eq "done"} {
-            set finished 1
-        } elseif {[regexp {^(Warning|Error)} $line]} {
-            lappend complaints "sta: $line"
-        } else {
-            lappend complaints "unparsed line from sta: $line"
-        }
-    }
-    if {$status != 0} {lappend complaints "sta exited with status $status"}
-    if {!$finished && $status == 0} {lappend complaints "sta stopped before the last instance"}
-    if {[llength $complaints] > 0} {
-        foreach complaint $complaints {puts stderr "instances: $netlist: $complaint"}
-        exit 1
+    foreach record [sta_records $status $output {instance 3} "$netlist: "] {
+        dict set found [lindex $record 1] [lindex $record 2]
     }
     return $found
 }

@@ -78,39 +78,23 @@ readable [list $netlist $sdc {*}$libraries]
 lassign [run_sta [info script] [file normalize $netlist] $top [file normalize $sdc] \
     {*}[lmap path $libraries {file normalize $path}]] status output
 
-# sort sta's lines into records and messages
+# sta's records by kind
 set pins {}
 set cells {}
 set count {}
 set paths {}
 set reported {}
 set unclocked {}
-set complaints {}
-set finished 0
-foreach line [split [string trim $output] \n] {
-    if {$line eq ""} {continue}
-    if {[string is list $line] && [llength $line] > 0} {
-        set fields [lassign $line kind d_pin]
-        switch -- $kind {
-            detff {lappend pins $d_pin; dict set cells $d_pin [lindex $fields 0]; continue}
-            count {dict set count $d_pin [lindex $fields 0]; continue}
-            path {dict lappend paths $d_pin $fields; continue}
-            reported {dict set reported $d_pin [lindex $fields 0] [lindex $fields 1]; continue}
-            unclocked {dict lappend unclocked $d_pin [lindex $fields 0]; continue}
-            done {if {$d_pin eq ""} {set finished 1; continue}}
-        }
+set shapes {detff 3 count 3 path 7 reported 4 unclocked 3}
+foreach record [sta_records $status $output $shapes] {
+    set fields [lassign $record kind d_pin]
+    switch -- $kind {
+        detff {lappend pins $d_pin; dict set cells $d_pin [lindex $fields 0]}
+        count {dict set count $d_pin [lindex $fields 0]}
+        path {dict lappend paths $d_pin $fields}
+        reported {dict set reported $d_pin [lindex $fields 0] [lindex $fields 1]}
+        unclocked {dict lappend unclocked $d_pin [lindex $fields 0]}
     }
-    if {[regexp {^(Warning|Error)} $line]} {
-        lappend complaints "sta: $line"
-    } else {
-        lappend complaints "unparsed line from sta: $line"
-    }
-}
-if {$status != 0} {lappend complaints "sta exited with status $status"}
-if {!$finished && $status == 0} {lappend complaints "sta stopped before the last D pin"}
-if {[llength $complaints] > 0} {
-    foreach complaint $complaints {puts stderr "launch: $complaint"}
-    exit 1
 }
 if {[llength $pins] == 0} {fail "$netlist has no instance of [join $detff_cells {, }]"}
 

@@ -35,31 +35,22 @@ if {[llength $libraries] == 0} {
 }
 readable [list $netlist $sdc $spef $pending {*}$libraries]
 
-lassign [run_sta [info script] {*}[lmap path [list $netlist] {file normalize $path}] $top \
+lassign [run_sta [info script] [file normalize $netlist] $top \
     [file normalize $sdc] [file normalize $spef] {*}[lmap path $libraries {file normalize $path}]] status output
 
 set worst {}
 set misses {setup {} hold {}}
 set complaints {}
-set finished 0
-foreach line [split [string trim $output] \n] {
-    if {$line eq ""} {continue}
-    if {[string is list $line] && [llength $line] == 4 && [lindex $line 0] eq "worst"
-            && [string is double -strict [lindex $line 2]]} {
-        dict set worst [lindex $line 1] [lrange $line 2 3]
-    } elseif {[string is list $line] && [llength $line] == 4 && [lindex $line 0] eq "miss"
-            && [lindex $line 1] in {setup hold} && [string is double -strict [lindex $line 2]]} {
-        dict lappend misses [lindex $line 1] [lrange $line 2 3]
-    } elseif {$line eq "done"} {
-        set finished 1
-    } elseif {[regexp {^(Warning|Error)} $line]} {
-        lappend complaints "sta: $line"
+foreach record [sta_records $status $output {worst 4 miss 4}] {
+    lassign $record kind check seconds endpoint
+    if {$check ni {setup hold} || ![string is double -strict $seconds]} {
+        lappend complaints "unparsed line from sta: $record"
+    } elseif {$kind eq "worst"} {
+        dict set worst $check [list $seconds $endpoint]
     } else {
-        lappend complaints "unparsed line from sta: $line"
+        dict lappend misses $check [list $seconds $endpoint]
     }
 }
-if {$status != 0} {lappend complaints "sta exited with status $status"}
-if {!$finished && $status == 0} {lappend complaints "sta stopped before the slacks"}
 foreach kind {setup hold} {
     if {![dict exists $worst $kind]} {lappend complaints "sta found no $kind path"}
 }

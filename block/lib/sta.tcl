@@ -30,3 +30,32 @@ proc readable {paths} {
         if {![file isfile $path] || ![file readable $path]} {fail "cannot read $path"}
     }
 }
+
+# the records that sta printed, each a list whose first word SHAPES names
+# with its length; anything else, an error or an early stop fails the check
+proc sta_records {status output shapes {context ""}} {
+    global tool
+    set records {}
+    set complaints {}
+    set finished 0
+    foreach line [split [string trim $output] \n] {
+        if {$line eq ""} {continue}
+        if {$line eq "done"} {
+            set finished 1
+        } elseif {[string is list $line] && [llength $line] > 0 && [dict exists $shapes [lindex $line 0]]
+                && [llength $line] == [dict get $shapes [lindex $line 0]]} {
+            lappend records $line
+        } elseif {[regexp {^(Warning|Error)} $line]} {
+            lappend complaints "sta: $line"
+        } else {
+            lappend complaints "unparsed line from sta: $line"
+        }
+    }
+    if {$status != 0} {lappend complaints "sta exited with status $status"}
+    if {!$finished && $status == 0} {lappend complaints "sta stopped before it finished"}
+    if {[llength $complaints] > 0} {
+        foreach complaint $complaints {puts stderr "$tool: $context$complaint"}
+        exit 1
+    }
+    return $records
+}

@@ -279,6 +279,17 @@ tt setup miss -0.063 ns at u_rb/D
 tt setup miss -0.005 ns at u_ra/D
 tt hold * ns at *}}
 
+test setup-slack-agrees-with-the-hand-figure {
+    1.0 ns period less the 0.892 ns input delay less the 0.112479 ns setup_rising
+    rise entry of sg13g2_dfrbp_1 at the lowest slews is -0.0045 ns; the fall entry
+    (-0.032 ns) would give +0.140 ns
+} -body {
+    set output [lindex [slack slack_a_worse.sdc slack_listed.pending] 1]
+    regexp {^tt setup (\S+) ns at u_ra/D} $output -> reported
+    set hand [expr {1.0 - 0.892 - 0.112479}]
+    expr {abs($reported - $hand) <= 0.002}
+} -result 1
+
 test listed-negative-slack-passes {
     the same miss with its row on the list
 } -body {

@@ -2,9 +2,10 @@
 # tree, which a dont_touch instance refuses, so the kb_ flip-flops are let
 # go for this stage alone. Repair removes buffers, never flip-flops, and the
 # delay cells stay held.
+source [file join [file dirname [info script]] kb_cells.tcl]
 set released 0
-foreach inst [[ord::get_db_block] getInsts] {
-    if {[string match kb_* [[$inst getMaster] getName]] && [$inst findITerm CLK] ne "NULL"} {
+foreach inst [kb_instances] {
+    if {[$inst findITerm CLK] ne "NULL"} {
         unset_dont_touch [$inst getName]
         incr released
     }

@@ -242,12 +242,7 @@ proc char::leakage_deck {cellname cornername netlist} {
     lappend lines ".control" "set num_threads=1"
     set k 0
     foreach state $states {
-        foreach input [dict get $cell inputs] {
-            lappend lines "alterparam level_[net $input]=[dict get $state inputs $input]"
-        }
-        dict for {node level} [dict get $state nodes] {
-            lappend lines "alterparam seed_[string tolower $node]=$level"
-        }
+        lappend lines {*}[state_lines $cell $state]
         lappend lines "reset" "op" "let supply_$k = -i(vsupply)"
         set echo "kbchar leakage $k supply=\$&supply_$k"
         foreach input [dict get $cell inputs] {
@@ -271,4 +266,16 @@ proc char::leakage_deck {cellname cornername netlist} {
 proc char::probe {cell node} {
     if {$node in [dict get $cell ports]} {return [net $node]}
     return xdut.[string tolower $node]
+}
+
+# the input levels and node seeds of one leakage state, as alterparam lines
+proc char::state_lines {cell state} {
+    set lines {}
+    foreach input [dict get $cell inputs] {
+        lappend lines "alterparam level_[net $input]=[dict get $state inputs $input]"
+    }
+    dict for {node level} [dict get $state nodes] {
+        lappend lines "alterparam seed_[string tolower $node]=$level"
+    }
+    return $lines
 }

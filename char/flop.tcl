@@ -696,12 +696,7 @@ proc char::flop_leakage_deck {cellname cornername netlist} {
     lappend lines ".control" "set num_threads=1"
     set k 0
     foreach state $states {
-        foreach input [dict get $cell inputs] {
-            lappend lines "alterparam level_[net $input]=[dict get $state inputs $input]"
-        }
-        dict for {node level} [dict get $state nodes] {
-            lappend lines "alterparam seed_[string tolower $node]=$level"
-        }
+        lappend lines {*}[state_lines $cell $state]
         lappend lines "reset" "tran [spice_time [expr {$settle_leakage / 500.0}]] $to"
         lappend lines "meas tran supply_$k avg i(vsupply) from=$from to=$to" "let supply_$k = -supply_$k"
         set echo "kbchar leakage $k supply=\$&supply_$k"

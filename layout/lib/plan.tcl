@@ -479,12 +479,7 @@ proc kb::plan {name} {
                 lappend ends [list $cx 0.13]
                 incr gate_pads
             } elseif {$s ne ""} {
-                lassign $s k side row
-                set key $k$side.$row
-                set c [dict get $contacts $key]
-                if {[dict get $c net] ne $net} {
-                    fail $name "terminal $term of wire $net: that contact is [dict get $c net]"
-                }
+                lassign [terminal_contact $name $contacts $s $term "wire $net"] key c row
                 lappend reached $key
                 set cx [dict get $c x]
                 if {$row eq "n"} {
@@ -734,12 +729,7 @@ proc kb::wire_vias {name wire tracks cols contacts spans} {
             lappend rects {*}$pad_rects
             lappend objects {*}$pad_objects
         } elseif {$s ne ""} {
-            lassign $s k side row
-            set key $k$side.$row
-            set c [dict get $contacts $key]
-            if {[dict get $c net] ne $net} {
-                fail $name "terminal $term of $label wire $net: that contact is [dict get $c net]"
-            }
+            lassign [terminal_contact $name $contacts $s $term "$label wire $net"] key c row
             set cx [dict get $c x]
             lappend keys $key
             if {$track eq ""} {
@@ -777,6 +767,18 @@ proc kb::wire_vias {name wire tracks cols contacts spans} {
     }
 
     return [list $rects $objects $keys $vias $trunk]
+}
+
+# the contact that a terminal names, which must carry the wire's net
+proc kb::terminal_contact {name contacts s term wire} {
+    lassign $s k side row
+    set key $k$side.$row
+    set c [dict get $contacts $key]
+    set net [lindex $wire end]
+    if {[dict get $c net] ne $net} {
+        fail $name "terminal $term of $wire: that contact is [dict get $c net]"
+    }
+    return [list $key $c $row]
 }
 
 # a contact and the contact it shares a diffusion with are one object

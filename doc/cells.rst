@@ -426,7 +426,7 @@ block/central holds every drawn cell of the central group among kit cells, wired
      - u_join0, u_join1
      - kb_c3_1 on two chain taps and u_sync's Q, and on the line's input and two taps
 
-The group's LEF, both Liberty files and the built GDS go in through ADDITIONAL_LEFS, ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_GDS, and the platform's SC_LEF and LIB_FILES are left alone. kb_* is in DONT_USE_CELLS. The netlist is structural, so synthesis is skipped (SYNTH_NETLIST_FILES), which also keeps Yosys from reading the group's Liberty as whiteboxes, a read that stops on the statetable cells. Four hooks of block/central keep the kb\_ cells as drawn:
+The group's LEF, both Liberty files and the built GDS go in through ADDITIONAL_LEFS, ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_GDS, and the platform's SC_LEF and LIB_FILES are left alone. kb_* is in DONT_USE_CELLS. The netlist is structural, so synthesis is skipped (SYNTH_NETLIST_FILES), which also keeps Yosys from reading the group's Liberty as whiteboxes, a read that stops on the statetable cells. Four hook scripts of block/central step into the flow:
 
 - dont_touch.tcl (before floorplan) joins the supply pins and then puts dont_touch on every kb\_ instance, because the flow's later global_connect skips a dont_touch instance.
 - cts_release.tcl and cts_hold.tcl (around clock tree synthesis) lift dont_touch from the kb\_ cells with a CLK pin and set it again, because the tree must move each sink's CLK pin, which a dont_touch instance refuses. Repair in that stage removes buffers, never flip-flops, and the delay cells stay held.

@@ -94,16 +94,15 @@ FLOW_HOME ?= /opt/orfs/flow
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 BLOCK := build/block/central
 ROUTED := $(BLOCK)/results/ihp-sg13g2/central/base
+TYP_LIBS := $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib lib/kb_central_typ_1p20V_25C.lib
 
 block: layout
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
 	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=block/central/config.mk WORK_HOME=$(BLOCK) NUM_CORES=$(JOBS) \
 	  > $(BLOCK)/flow.log 2>&1 || { tail -n 40 $(BLOCK)/flow.log; exit 1; }
-	tclsh block/lib/instances.tcl block/central/central.v $(ROUTED)/6_final.v central \
-	  $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib lib/kb_central_typ_1p20V_25C.lib
-	tclsh block/lib/launch.tcl $(ROUTED)/6_final.v central block/central/central.sdc \
-	  $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib lib/kb_central_typ_1p20V_25C.lib
+	tclsh block/lib/instances.tcl block/central/central.v $(ROUTED)/6_final.v central $(TYP_LIBS)
+	tclsh block/lib/launch.tcl $(ROUTED)/6_final.v central block/central/central.sdc $(TYP_LIBS)
 	status=0; for corner in $(CORNERS); do \
 	  tclsh block/lib/slack.tcl $(ROUTED)/6_final.v central block/central/central.sdc $(ROUTED)/6_final.spef \
 	    $$corner signoff/pending $(KIT_LIB)/sg13g2_stdcell_$$corner.lib lib/kb_central_$$corner.lib || status=1; \

@@ -88,7 +88,9 @@ proc area {box} {
 # nets of a description that leave the cell through one gate contact alone
 proc lone_gate_pins {name} {
     set nets {}
+    set ports [dict get $kb::desc($name) ports]
     foreach wire [dict get $kb::desc($name) wires] {
+        if {[lindex $wire 0] ni $ports} {continue}
         set terms [lsearch -all -inline -not -glob [lrange $wire 2 end] -*]
         if {[llength $terms] == 1 && [string match g* [lindex $terms 0]]} {
             lappend nets [lindex $wire 0]
@@ -442,7 +444,7 @@ test lone-gate-pin-given-two-directions-is-refused {
 } -result {two_ways: wire A: give one of -up, -down, -left and -right}
 
 test lone-gate-pins-of-the-real-cells-have-0.09-um2 {
-    every pin of kb_c3_1, kb_cdly_1 and kb_cdly_2 made of one gate contact has at least 0.09 um2
+    every pin of the real cells made of one gate contact has at least 0.09 um2
 } -body {
     set small {}
     set seen 0
@@ -456,7 +458,7 @@ test lone-gate-pins-of-the-real-cells-have-0.09-um2 {
         }
     }
     list $seen $small
-} -result {5 {}}
+} -result {6 {}}
 
 # the real cells
 foreach cell $real_cells {
@@ -471,10 +473,10 @@ foreach cell $real_cells {
 }
 
 test real-cells-have-the-widths-of-their-sites {
-    kb_c3_1, kb_cdly_1, kb_cdly_2 and kb_detff_1 take 8, 9, 10 and 36 sites
+    kb_c3_1, kb_cdly_1, kb_cdly_2 and kb_detff_1 take 8, 9, 10 and 35 sites
 } -body {
     lmap cell $real_cells {dict get [kb::plan $cell] width}
-} -match approx -result {3.84 4.32 4.80 17.28}
+} -match approx -result {3.84 4.32 4.80 16.80}
 
 test real-cells-keep-0.51-between-0.13-gates-on-shared-junctions {
     every contacted junction shared by two 0.13 um gates in the real cells has its gates at least 0.51 um apart
@@ -819,6 +821,82 @@ test metal3-of-two-nets-touching-is-refused {
     catch {kb::check_shorts short {{m3 a 1.0 1.0 1.5 1.2} {m3 b 1.4 1.0 2.0 1.2}}} message
     set message
 } -match glob -result {short: Metal3 of a * touches Metal3 of b *}
+
+# gate pads outside the diffusions
+proc poly_span {plan net x} {
+    set lo 99.0
+    set hi -99.0
+    foreach r [dict get $plan rects] {
+        lassign $r layer owner x1 y1 x2 y2
+        if {$layer ne "poly" || $owner ne $net || $x1 > $x + 1e-6 || $x2 < $x - 1e-6} {continue}
+        set lo [expr {min($lo, $y1)}]
+        set hi [expr {max($hi, $y2)}]
+    }
+    list [format %.3f $lo] [format %.3f $hi]
+}
+
+proc outer_variant {name wire} {
+    set body $kb::desc(outer_pads)
+    set wires [dict get $body wires]
+    lset wires 1 $wire
+    kb::cell $name [dict replace $body wires $wires]
+}
+
+test outer-pad-below-the-nmos-reaches-its-bottom-edge {
+    the NMOS gate of column 0 reaches down from its diffusion at 0.74 um to a pad at 0.515 um
+} -body {
+    set plan [kb::plan outer_pads]
+    poly_span $plan B [dict get [lindex [dict get $plan columns] 0] x]
+} -result {0.365 0.740}
+
+test outer-pad-above-the-pmos-reaches-its-top-edge {
+    the PMOS gate of column 0 reaches up from its diffusion at 3.04 um to a pad at 3.26 um
+} -body {
+    set plan [kb::plan outer_pads]
+    poly_span $plan A [dict get [lindex [dict get $plan columns] 0] x]
+} -result {3.040 3.410}
+
+test pmos-alone-reaches-a-pad-through-the-empty-nmos-slot {
+    column 1 has no NMOS, so its PMOS gate may run down to the bottom track, and naming it g1 is enough
+} -body {
+    set body $kb::desc(outer_pads)
+    kb::cell outer_down [dict replace $body wires [linsert [dict get $body wires] end {A bot g1 -left}]]
+    set plan [kb::plan outer_down]
+    poly_span $plan A [dict get [lindex [dict get $plan columns] 1] x]
+} -result {0.365 2.300}
+
+test track-through-a-device-is-refused {
+    a gate pad on a track inside the NMOS diffusion would put a contact on the channel
+} -body {
+    outer_variant outer_inside {B 0.9 g0.n}
+    refusal outer_inside
+} -result {outer_inside: terminal g0.n: track y = 0.900 um crosses the NMOS of column 0}
+
+test pmos-gate-past-its-nmos-is-refused {
+    the PMOS gate of a column that also holds an NMOS cannot cross that NMOS to the bottom track
+} -body {
+    outer_variant outer_cross {A bot g0.p}
+    refusal outer_cross
+} -result {outer_cross: terminal g0.p: the PMOS gate of column 0 cannot reach y = 0.515 um past the other device}
+
+test stacked-via-at-the-top-keeps-its-metal2-off-the-rail {
+    the Metal2 under a stacked via on the top track is grown downward, so it stays 0.355 um from the rail and holds 0.144 um2
+} -body {
+    set plan [kb::plan outer_pads]
+    kb::check_spacing $plan
+    set found {}
+    foreach via [layer_of $plan via2 A] {
+        lassign $via vx1 vy1 vx2 vy2
+        if {$vy1 < 3.0} {continue}
+        foreach pad [layer_of $plan m2 A] {
+            lassign $pad x1 y1 x2 y2
+            if {$x1 <= $vx1 && $vx2 <= $x2 && $y1 <= $vy1 && $vy2 <= $y2 && ($x2 - $x1) * ($y2 - $y1) >= 0.144 - 1e-9} {
+                lappend found [format %.3f $y2]
+            }
+        }
+    }
+    set found
+} -result 3.425
 
 test real-cells-keep-drawn-spacing {
     every real cell's plan passes the spacing check

@@ -612,21 +612,41 @@ proc kb::gate_pad {name net term parsed y cols} {
     lappend rects [rect poly $net $px1 [expr {$y - $half}] $px2 [expr {$y + $half}]]
     lappend rects [rect pc $net [expr {$cx - 0.08}] [expr {$y - 0.08}] [expr {$cx + 0.08}] [expr {$y + 0.08}]]
 
-    # reach the track from a device that has no strap
+    # reach the track from each device: between the rows only where no strap
+    # joins them, and from the outer edge to a track below the NMOS or above the PMOS
     for {set j $k} {$j <= $last} {incr j} {
         set col [lindex $cols $j]
-        if {[dict get $col strap]} {continue}
         set xj [dict get $col x]
         foreach r {n p} {
             if {![dict exists $col $r]} {continue}
             if {$row ne "" && $r ne $row} {continue}
             set lj [dict get $col $r l]
-            if {$r eq "n"} {
-                set from [expr {[dict get $col nyc] + [dict get $col n w] / 2.0}]
-                lappend rects [rect poly $net [expr {$xj - $lj / 2.0}] $from [expr {$xj + $lj / 2.0}] $y]
+            set half_w [expr {[dict get $col $r w] / 2.0}]
+            set bottom [expr {[dict get $col ${r}yc] - $half_w}]
+            set top [expr {[dict get $col ${r}yc] + $half_w}]
+            set other [expr {$r eq "n" ? "p" : "n"}]
+            if {$r eq "n" ? $y >= $top - 1e-9 : $y <= $bottom + 1e-9} {
+                if {[dict get $col strap]} {continue}
+                if {[dict exists $col $other]} {
+                    set ob [expr {[dict get $col ${other}yc] - [dict get $col $other w] / 2.0}]
+                    set ot [expr {[dict get $col ${other}yc] + [dict get $col $other w] / 2.0}]
+                    if {$y > $ob - 1e-9 && $y < $ot + 1e-9 || ($r eq "n" ? $y > $ot : $y < $ob)} {
+                        fail $name "terminal $term: the [expr {$r eq "n" ? "NMOS" : "PMOS"}] gate of column $j cannot reach y = [fmt $y] um past the other device"
+                    }
+                }
+                if {$r eq "n"} {
+                    lappend rects [rect poly $net [expr {$xj - $lj / 2.0}] $top [expr {$xj + $lj / 2.0}] $y]
+                } else {
+                    lappend rects [rect poly $net [expr {$xj - $lj / 2.0}] $y [expr {$xj + $lj / 2.0}] $bottom]
+                }
+            } elseif {$r eq "n" ? $y <= $bottom + 1e-9 : $y >= $top - 1e-9} {
+                if {$r eq "n"} {
+                    lappend rects [rect poly $net [expr {$xj - $lj / 2.0}] $y [expr {$xj + $lj / 2.0}] $bottom]
+                } else {
+                    lappend rects [rect poly $net [expr {$xj - $lj / 2.0}] $top [expr {$xj + $lj / 2.0}] $y]
+                }
             } else {
-                set to [expr {[dict get $col pyc] - [dict get $col p w] / 2.0}]
-                lappend rects [rect poly $net [expr {$xj - $lj / 2.0}] $y [expr {$xj + $lj / 2.0}] $to]
+                fail $name "terminal $term: track y = [fmt $y] um crosses the [expr {$r eq "n" ? "NMOS" : "PMOS"}] of column $j"
             }
         }
     }
@@ -650,14 +670,26 @@ proc kb::m3_wire {name wire tracks cols contacts spans} {
     lassign [wire_vias $name $wire $tracks $cols $contacts $spans] rects objects keys vias trunk
 
     # The Metal2 under a stacked via carries nothing else, so it is grown
-    # upright to the least Metal2 area (M2.d).
+    # upright to the least Metal2 area (M2.d), and away from a rail that it
+    # would come too close to.
     set v [expr {$rule(via) / 2.0}]
     set half [expr {$v + $rule(via_m2_end)}]
     set high [expr {ceil($rule(m2_area) / (4 * $half) / $rule(grid) - 1e-9) * $rule(grid)}]
     set box [expr {$v + 0.005}]
+    set floor $rule(rail_m2)
+    set ceiling [expr {$rule(height) - $rule(rail_m2)}]
     foreach via $vias {
         lassign $via cx y
-        lappend rects [rect m2 $net [expr {$cx - $half}] [expr {$y - $high}] [expr {$cx + $half}] [expr {$y + $high}]]
+        set y1 [expr {$y - $high}]
+        set y2 [expr {$y + $high}]
+        if {$y2 > $ceiling} {
+            set y2 [expr {max($y + $v + $rule(via_m2_end), $ceiling)}]
+            set y1 [expr {$y2 - 2 * $high}]
+        } elseif {$y1 < $floor} {
+            set y1 [expr {min($y - $v - $rule(via_m2_end), $floor)}]
+            set y2 [expr {$y1 + 2 * $high}]
+        }
+        lappend rects [rect m2 $net [expr {$cx - $half}] $y1 [expr {$cx + $half}] $y2]
         lappend rects [rect via2 $net [expr {$cx - $box}] [expr {$y - $box}] [expr {$cx + $box}] [expr {$y + $box}]]
         lappend rects [rect m3 $net [expr {$cx - $v - $rule(via_m3_end)}] [expr {$y - $v - $rule(via_m3_end)}] \
             [expr {$cx + $v + $rule(via_m3_end)}] [expr {$y + $v + $rule(via_m3_end)}]]
@@ -832,7 +864,11 @@ proc kb::check_nets {name cols contacts links ports} {
                 set object g$j
             }
             if {![dict exists $parent $object] && [regexp {^g(\d+)$} $object -> j]} {
-                fail $name "wire $net names gate $j without .p or .n, but its column has two gates"
+                set rows [lmap r {p n} {expr {[dict exists $parent g$j.$r] ? $r : [continue]}}]
+                if {[llength $rows] != 1} {
+                    fail $name "wire $net names gate $j without .p or .n, but its column has two gates"
+                }
+                set object g$j.[lindex $rows 0]
             }
             lappend fixed $object
         }

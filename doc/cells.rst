@@ -138,6 +138,153 @@ The PMOS are at most 0.50 um wide and the NMOS at most 0.42 um, so that five Met
 
 The layout (layout/cells/kb_detff_1.tcl) places the clock buffers, the NOR and the CEB inverter at the left, then the F latch, the master and slave latches, the C-element and the output inverters. Because the master latch opens on the opposite clock phases to the other two, C and CB cannot both follow one Metal1 track past the three transmission gates. They run in Metal2 instead, C at y = 0.66 um and CB at y = 3.12 um. CE and CEB run to the C-element in Metal3, at y = 1.12 um and 2.58 um, through a Via1 and a Via2 stacked on their Metal1. Between them 1.26 um of Metal3 stays free over the cell, room for the router's Via2 onto the Metal2 of D and onto CLK. With the two lanes at 1.485 um and 2.215 um instead, the router found no legal way into D in block/central and left two Metal2 shorts there. A first layout ran CE and CEB in Metal2 at y = 0.25 um and 3.53 um. It passed the cell's own checks, but in block/central the platform's power grid put a via stack on the rails where a stripe crossed the cell, and its Metal2 came within 0.005 um of those lanes (M2.b in the routed check). The nodes E, EB, F, FB, C, CB, CE and CEB are labelled in the top cell for the benches.
 
+Sizing of the DET-FF
+~~~~~~~~~~~~~~~~~~~~
+
+The revised kb_detff_1 enables the C-element's pull-up by C and its pull-down by CE = NOR(CLK, C), and has 48 devices in 24 poly columns. Its widths were set with benches/sizing/detff_stage.sp (``make sizing``), the schematic at the slow corner (ss, 1.08 V, 125 C). CLK and D are ramps of 0.0966 ns from 20% to 80%, and Q drives the D input of a second cell of the same variant. Every variant keeps the clock chain and the NOR at 1.12/0.74 um, the stacks at 1.12/0.74 um a finger, QB's inverter at 1.12/0.74 um and the keepers at 0.15/0.30 um:
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - widths (PMOS/NMOS, um)
+   * - e1
+     - one finger in each stack and in Q's inverter, 0.42/0.42 master, slave and F gates, 0.50/0.42 master, E and FB inverters, 0.42/0.42 K inverter
+   * - e24
+     - as e1 with two fingers in each stack, 0.84/0.74 slave and F gates and 1.12/0.74 master and E inverters
+   * - revised
+     - as e24 with two fingers in Q's inverter (inv_2's size)
+   * - fb_wider
+     - revised with a 1.12/0.74 FB inverter
+   * - k_narrower
+     - revised with a 0.30/0.30 K inverter
+   * - master_wider
+     - revised with a 0.84/0.74 master gate
+   * - nor_narrower
+     - revised with a 0.42 um NMOS on C in the NOR
+   * - f_gate_narrower
+     - revised with a 0.42/0.42 F gate
+   * - slave_p_narrower
+     - revised with a 0.60 um PMOS in the slave gate
+
+CLK to Q runs from CLK falling to Q, at 50%. The least CLK high time is found by halving a bracket of 512 ps 8 times, and a step passes when Q takes the new value within 1.1 times its delay and still holds it 1.6 ns after the falling edge. For the falling-edge margins D changes in the high phase at F's own setup point, and F counts as settled 1.1 times the open latch's delay from D to FB after that change. The pull-up margin runs from there to C falling and the pull-down margin to CE rising. The cut-off margin runs from the later of C rising and CE falling to the first move of E or EB at the rising edge, and the next column to E alone. EB moves about 100 ps before E, through the slave gate's PMOS once CB falls. CLK to QB is the slower of its two edges. Every figure is in ps, from ``make sizing`` on the sizing branch on 2026-12-23:
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - columns
+     - CLK to Q rise
+     - CLK to Q fall
+     - least high, storing 1
+     - least high, storing 0
+     - pull-up margin
+     - pull-down margin
+     - cut-off to E or EB
+     - cut-off to E
+     - CLK to QB
+   * - e1
+     - 20
+     - 391
+     - 471
+     - 216
+     - 392
+     - 36
+     - 44
+     - 45
+     - 134
+     - 549
+   * - e24
+     - 23
+     - 389
+     - 345
+     - 184
+     - 180
+     - 65
+     - 69
+     - 11
+     - 111
+     - 470
+   * - revised
+     - 24
+     - 396
+     - 366
+     - 188
+     - 180
+     - 66
+     - 70
+     - 11
+     - 111
+     - 503
+   * - fb_wider
+     - 24
+     - 395
+     - 366
+     - 200
+     - 180
+     - 67
+     - 73
+     - 11
+     - 112
+     - 502
+   * - k_narrower
+     - 24
+     - 393
+     - 363
+     - 188
+     - 180
+     - 66
+     - 69
+     - 11
+     - 111
+     - 529
+   * - master_wider
+     - 24
+     - 409
+     - 381
+     - 172
+     - 182
+     - 71
+     - 72
+     - 9
+     - 110
+     - 508
+   * - nor_narrower
+     - 24
+     - 386
+     - 363
+     - 192
+     - 180
+     - 63
+     - 62
+     - 13
+     - 114
+     - 493
+   * - f_gate_narrower
+     - 24
+     - 386
+     - 357
+     - 294
+     - 184
+     - 35
+     - 53
+     - 12
+     - 115
+     - 496
+   * - slave_p_narrower
+     - 24
+     - 394
+     - 363
+     - 170
+     - 212
+     - 65
+     - 68
+     - 28
+     - 116
+     - 501
+
+The revised widths are kept, because no change gains in CLK to Q or the least high time without losing in another column. The second finger of Q's inverter is slower than one finger under this light load (396/366 against 389/345 ps), and is kept for its drive at heavier loads, which this deck does not set.
+
 Area beside the kit
 ~~~~~~~~~~~~~~~~~~~
 

@@ -84,6 +84,38 @@ proc char::mean {values} {
     return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
 }
 
+# the statetable nodes that an output's function names
+proc char::function_nodes {cell function} {
+    if {![dict exists $cell statetable]} {return {}}
+    set nodes {}
+    foreach name [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function] {
+        if {$name in [dict get $cell statetable node] && $name ni $nodes} {lappend nodes $name}
+    }
+    return $nodes
+}
+
+# the nodes that outputs read, in the statetable's order, each written as an internal pin
+proc char::state_nodes {cell} {
+    set read {}
+    dict for {pin spec} [dict get $cell pins] {
+        lappend read {*}[function_nodes $cell [dict get $spec function]]
+    }
+    set nodes {}
+    foreach node [dict get $cell statetable node] {
+        if {$node in $read} {lappend nodes $node}
+    }
+    return $nodes
+}
+
+# An output that reads a statetable node takes state_function, as the kit
+# writes sg13g2_lgcp_1, because Yosys's read_liberty stops on a function
+# that names a bare statetable node.
+proc char::function_line {cell spec} {
+    set function [dict get $spec function]
+    set attribute [expr {[llength [function_nodes $cell $function]] ? "state_function" : "function"}]
+    return "      $attribute : \"$function\";"
+}
+
 # the library header, with the kit's units, thresholds and templates
 proc char::liberty_header {library cornername {flops 0}} {
     variable slews
@@ -196,6 +228,9 @@ proc char::liberty_cell {name area folder} {
             set text "               "
         }
         lappend lines "    \}"
+        foreach node [state_nodes $cell] {
+            lappend lines "    pin ($node) \{" "      direction : internal;" "      internal_node : \"$node\";" "    \}"
+        }
     }
 
     if {[dict exists $cell flop]} {
@@ -206,12 +241,8 @@ proc char::liberty_cell {name area folder} {
     # outputs, with one timing and one internal_power group a condition
     set capacitance [dict create]
     dict for {pin spec} [dict get $cell pins] {
-        lappend lines "    pin ($pin) \{" "      direction : output;" \
-            "      function : \"[dict get $spec function]\";"
-        if {[dict exists $cell statetable] && [dict get $spec function] in [dict get $cell statetable node]} {
-            lappend lines "      internal_node : \"[dict get $spec function]\";"
-        }
-        lappend lines "      max_capacitance : [number_text [lindex $loads end]];"
+        lappend lines "    pin ($pin) \{" "      direction : output;" [function_line $cell $spec] \
+            "      max_capacitance : [number_text [lindex $loads end]];"
         set power {}
         dict for {arc arcspec} [dict get $cell arcs] {
             if {[dict get $arcspec output] ne $pin} {continue}
@@ -288,12 +319,8 @@ proc char::flop_pins {cell name folder} {
     dict for {pin spec} [dict get $cell pins] {
         if {![dict exists $flop outputs $pin]} {error "cell $name: output $pin has no flop entry"}
         set tables [dict get $result tables $pin]
-        lappend lines "    pin ($pin) \{" "      direction : output;" \
-            "      function : \"[dict get $spec function]\";"
-        if {[dict get $spec function] in [dict get $cell statetable node]} {
-            lappend lines "      internal_node : \"[dict get $spec function]\";"
-        }
-        lappend lines "      max_capacitance : [number_text [lindex $loads end]];" \
+        lappend lines "    pin ($pin) \{" "      direction : output;" [function_line $cell $spec] \
+            "      max_capacitance : [number_text [lindex $loads end]];" \
             "      timing () \{" "        related_pin : \"$clock\";" \
             "        timing_sense : non_unate;" "        timing_type : falling_edge;"
         foreach edge {rise fall} {

@@ -115,6 +115,17 @@ proc char::verilog::tree_names {tree} {
     }
 }
 
+# the tree with each name that is a key of NAMES replaced by its value
+proc char::verilog::tree_rename {tree names} {
+    lassign $tree kind first second
+    switch -- $kind {
+        name {return [list name [expr {[dict exists $names $first] ? [dict get $names $first] : $first}]]}
+        constant {return $tree}
+        not {return [list not [tree_rename $first $names]]}
+        default {return [list $kind [tree_rename $first $names] [tree_rename $second $names]]}
+    }
+}
+
 # Verilog ranks & above ^, the reverse of Liberty, so a nested operator of another kind is bracketed
 proc char::verilog::tree_text {tree {outer ""}} {
     lassign $tree kind first second
@@ -378,11 +389,12 @@ proc char::verilog::cell_module {cell templates time load} {
     set inputs {}
     set outputs {}
     set output_groups {}
+    set internal {}
     foreach group [children $cell group pin] {
         set direction [attribute $group direction]
         foreach pin [dict get $group args] {
             identifier $pin "$where: pin"
-            if {$pin in $inputs || $pin in $outputs} {error "$where: pin $pin appears twice"}
+            if {$pin in $inputs || $pin in $outputs || [dict exists $internal $pin]} {error "$where: pin $pin appears twice"}
             switch -- $direction {
                 input {
                     foreach timing [children $group group timing] {
@@ -395,10 +407,18 @@ proc char::verilog::cell_module {cell templates time load} {
                     lappend inputs $pin
                 }
                 output {
+                    if {[attribute $group internal_node] ne ""} {
+                        error "$where: pin $pin: internal_node on an output pin is not handled; a state goes on an internal pin, which state_function names"
+                    }
                     lappend outputs $pin
                     lappend output_groups $group
                 }
-                default {error "$where: pin $pin has direction \"$direction\", not input or output"}
+                internal {
+                    set node [attribute $group internal_node]
+                    if {$node eq ""} {error "$where: internal pin $pin has no internal_node"}
+                    dict set internal $pin $node
+                }
+                default {error "$where: pin $pin has direction \"$direction\", not input, output or internal"}
             }
         }
     }
@@ -414,23 +434,37 @@ proc char::verilog::cell_module {cell templates time load} {
         set columns [lindex [dict get [lindex $tables 0] args] 0]
     }
 
-    # output drivers
+    dict for {pin node} $internal {
+        if {$node ni $nodes} {error "$where: internal pin $pin: internal_node $node is not a statetable node"}
+    }
+
+    # Output drivers. A function names inputs alone, and a state is read
+    # through state_function and an internal pin, the kit's form for
+    # sg13g2_lgcp_1, because Yosys's read_liberty stops on a function that
+    # names a bare statetable node.
     set drivers {}
     foreach pin $outputs group $output_groups {
         set function [attribute $group function]
-        set node [attribute $group internal_node]
-        if {$node ne "" && $node ni $nodes} {error "$where: pin $pin: internal_node $node is not a statetable node"}
-        if {$function eq ""} {set function $node}
-        if {$function eq ""} {error "$where: output $pin has no function"}
-        if {[catch {function_tree $function} tree]} {
-            error "$where: pin $pin: cannot translate function \"$function\": $tree"
+        set state_function [attribute $group state_function]
+        if {$function ne "" && $state_function ne ""} {error "$where: output $pin has both a function and a state_function"}
+        if {$function eq "" && $state_function eq ""} {error "$where: output $pin has no function or state_function"}
+        set attribute [expr {$function eq "" ? "state_function" : "function"}]
+        set text [expr {$function eq "" ? $state_function : $function}]
+        if {[catch {function_tree $text} tree]} {
+            error "$where: pin $pin: cannot translate $attribute \"$text\": $tree"
         }
         foreach signal [tree_names $tree] {
-            if {$signal ni $inputs && $signal ni $nodes} {
-                error "$where: pin $pin: function \"$function\" names $signal, which is neither an input pin nor a statetable node"
+            if {$signal in $inputs} {continue}
+            if {$attribute eq "state_function"} {
+                if {[dict exists $internal $signal]} {continue}
+                error "$where: pin $pin: state_function \"$text\" names $signal, which is neither an input pin nor an internal pin"
             }
+            if {$signal in $nodes || [dict exists $internal $signal]} {
+                error "$where: pin $pin: function \"$text\" names the internal node $signal; a state goes in state_function"
+            }
+            error "$where: pin $pin: function \"$text\" names $signal, which is not an input pin"
         }
-        lappend drivers "  [drive $pin $tree]"
+        lappend drivers "  [drive $pin [tree_rename $tree $internal]]"
     }
 
     # greatest delay of each path

@@ -860,12 +860,14 @@ test flop-leakage-shares-a-condition {
     list [regexp -all {leakage_power \(\)} $text] $first $cell
 } -result {8 101 112.5}
 
-test flop-statetable-written {
-    the statetable keeps its rows and nodes, and only Q, whose function is a node, names it as internal_node
+test flop-state-read-through-an-internal-pin {
+    the statetable keeps its rows and nodes, IQ is an internal pin and IR is not, and Q and QB read IQ through state_function alone
 } -body {
     set text [join $flop_lines \n]
-    list [regexp {statetable \("CLK D", "IR IQ"\)} $text] [regexp -all {internal_node : "IQ";} $text] [regexp {F H : L - : N N} $text]
-} -result {1 1 1}
+    list [regexp {statetable \("CLK D", "IR IQ"\)} $text] [regexp {F H : L - : N N} $text] \
+        [regexp {pin \(IQ\) \{\s+direction : internal;\s+internal_node : "IQ";\s+\}} $text] [regexp {pin \(IR\)} $text] \
+        [regexp -all -inline {(?:state_function|function) : "[^"]*"} $text] [regexp -all {internal_node} $text]
+} -result {1 1 1 0 {{state_function : "IQ"} {state_function : "!IQ"}} 1}
 
 test flop-statetable-read-back {
     the Liberty reader returns the written statetable's arguments and eight rows
@@ -929,7 +931,95 @@ test header-templates-only-with-flops {
         [llength [lsearch -all [char::liberty_header x typ_1p20V_25C 1] *CONSTRAINT_3x3*]]
 } -result {0 1}
 
+# the flop's Liberty as a whole library, read back by the Verilog writer and by Yosys
+source [file join $root char verilog.tcl]
+set flop_library [file join $flop_folder kb_central_typ.lib]
+char::write_text $flop_library [char::liberty kb_central_typ typ_1p20V_25C {kb_detff_1 {17.28 3.78}} $flop_folder kb_detff_1]
+
+# Yosys's read of a Liberty file as the flow's synth_stdcells.tcl makes it
+proc flow_read {path} {
+    exec yosys -q -p "read_liberty -overwrite -setattr liberty_cell -unit_delay -wb -ignore_miss_func -ignore_buses $path" 2>@1
+}
+
+test flop-liberty-gives-its-verilog-drivers {
+    the Verilog writer reads the written form back into the same nodes and drivers
+} -body {
+    set text [char::verilog::verilog_text [char::lib::parse [char::read_text $flop_library]] kb_central_typ.lib]
+    regexp -all -inline -line {^  (?:reg|buf|not) .*$} $text
+} -result {{  reg IR, IQ;} {  buf (Q, IQ);} {  not (QB, IQ);}}
+
+test flop-liberty-reads-in-yosys-the-flows-way {
+    Yosys reads the written flop with the flow's options and prints nothing
+} -body {
+    flow_read $flop_library
+} -result {}
+
+test flop-function-on-a-node-stops-yosys {
+    the same library with function in place of state_function and no internal pin, the earlier form, stops Yosys on the node
+} -body {
+    set path [file join $flop_folder old_form.lib]
+    set text [char::read_text $flop_library]
+    regsub {\n    pin \(IQ\) \{[^\}]*\}} $text {} text
+    char::write_text $path [string map {state_function function} $text]
+    list [catch {flow_read $path} message] [regexp {Can't resolve wire name IQ in kb_detff_1} $message]
+} -result {1 1}
+
 file delete -force $flop_folder
+
+# Liberty of the C-element, from a results folder with distinct figures in each table
+proc c3_results {folder} {
+    set base 1
+    foreach arc {A B C} {
+        set tables {}
+        foreach name {delay_rise delay_fall transition_rise transition_fall energy_rise energy_fall} {
+            dict set tables $name [grid $base 49]
+            incr base
+        }
+        char::write_text [file join $folder kb_c3_1 $arc result.tcl] \
+            [dict create tables $tables capacitance {rise 0.002 fall 0.003}]
+    }
+    set states {}
+    foreach state [dict get [char::cell kb_c3_1] leakage] {lappend states [list [dict get $state when] 100]}
+    char::write_text [file join $folder kb_c3_1 leakage result.tcl] [list states $states]
+}
+
+set c3_folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] char_c3_[pid]]
+c3_results $c3_folder
+set c3_library [file join $c3_folder kb_central_typ.lib]
+char::write_text $c3_library [char::liberty kb_central_typ typ_1p20V_25C {kb_c3_1 {5.76 3.78}} $c3_folder kb_c3_1]
+
+test c3-state-read-through-an-internal-pin {
+    IY is an internal pin after the statetable and Y reads it through state_function alone
+} -body {
+    set text [char::read_text $c3_library]
+    list [regexp {\}\s+pin \(IY\) \{\s+direction : internal;\s+internal_node : "IY";\s+\}\s+pin \(Y\)} $text] \
+        [regexp -all -inline {(?:state_function|function) : "[^"]*"} $text] [regexp -all {internal_node} $text]
+} -result {1 {{state_function : "IY"}} 1}
+
+test c3-liberty-gives-its-verilog-driver {
+    the Verilog writer reads the C-element back into its node and a buf
+} -body {
+    set text [char::verilog::verilog_text [char::lib::parse [char::read_text $c3_library]] kb_central_typ.lib]
+    regexp -all -inline -line {^  (?:reg|buf|not|assign) .*$} $text
+} -result {{  reg IY;} {  buf (Y, IY);}}
+
+test c3-liberty-reads-in-yosys-the-flows-way {
+    Yosys reads the written C-element with the flow's options and prints nothing
+} -body {
+    flow_read $c3_library
+} -result {}
+
+file delete -force $c3_folder
+
+test committed-liberty-reads-in-yosys-the-flows-way {
+    every committed Liberty file of the group reads in Yosys with the flow's options
+} -body {
+    set paths [lsort [glob -nocomplain [file join $root lib kb_*.lib]]]
+    if {[llength $paths] == 0} {error "no committed Liberty file"}
+    set read {}
+    foreach path $paths {lappend read [file tail $path] [flow_read $path]}
+    set read
+} -result {kb_central_slow_1p08V_125C.lib {} kb_central_typ_1p20V_25C.lib {}}
 
 # an ngspice session in pipe mode, on a resistor
 set session_folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] char_session_[pid]]

@@ -30,10 +30,13 @@ library (verilog_detff) {
                L - : - - : N N, \
                H - : - - : N N";
     }
+    pin (IQ) {
+      direction : internal;
+      internal_node : "IQ";
+    }
     pin (Q) {
       direction : output;
-      function : "IQ";
-      internal_node : "IQ";
+      state_function : "IQ";
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;
@@ -48,7 +51,7 @@ library (verilog_detff) {
     }
     pin (QB) {
       direction : output;
-      function : "!IQ";
+      state_function : "!IQ";
       timing () {
         related_pin : "CLK";
         timing_sense : non_unate;

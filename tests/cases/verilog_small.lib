@@ -85,10 +85,13 @@ library (verilog_small) {
                H L H : - : N, \
                L H H : - : N";
     }
+    pin (IY) {
+      direction : internal;
+      internal_node : "IY";
+    }
     pin (Y) {
       direction : output;
-      function : "IY";
-      internal_node : "IY";
+      state_function : "IY";
       timing () {
         related_pin : "A";
         when : "B&C";

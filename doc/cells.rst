@@ -244,7 +244,7 @@ From each window the deck takes the delay and the transition, the charge drawn f
 
 The largest time step is 10 ps. One run of the kb_c3_1 deck for C at tt with a 4 ps step, on 2026-12-22, moved no delay by more than 0.8 ps and no transition by more than 1.2 ps. A step of a fiftieth of the ramp, tried first, made the 57 ps rise of Y under a 1.263 ns input ramp 10 ps too slow.
 
-kb_c3_1 is a ``statetable`` cell with the node IY. Y rises from A, B or C only while the other two are high and falls only while they are low, so each input has a rise arc with ``when`` B&C (for A) and a fall arc with ``when`` !B&!C, and leakage is given for all 14 input and held states. Its Verilog model starts in state 0, which is the state that the sign-off logic check assumes for a cell without a reset. The specify delay of each path is the table entry at 0.0966 ns and 23.4 fF.
+kb_c3_1 is a ``statetable`` cell with the node IY. The node is written as an internal pin and Y as ``state_function : "IY"``, the form of the kit's sg13g2_lgcp_1, because Yosys's ``read_liberty`` with the options of the flow's synthesis stops on a ``function`` that names a statetable node ("Can't resolve wire name IY in kb_c3_1"). Yosys takes both statetable cells as black boxes, as it takes sg13g2_lgcp_1. kb_detff_1 is written the same way, with IQ as its internal pin and the state functions IQ and !IQ on Q and QB. char/verilog.tcl refuses a ``function`` that names a node and an ``internal_node`` on an output pin. Y rises from A, B or C only while the other two are high and falls only while they are low, so each input has a rise arc with ``when`` B&C (for A) and a fall arc with ``when`` !B&!C, and leakage is given for all 14 input and held states. Its Verilog model starts in state 0, which is the state that the sign-off logic check assumes for a cell without a reset. The specify delay of each path is the table entry at 0.0966 ns and 23.4 fF.
 
 Second simulations
 ~~~~~~~~~~~~~~~~~~
@@ -426,7 +426,7 @@ block/central holds every drawn cell of the central group among kit cells, wired
      - u_join0, u_join1
      - kb_c3_1 on two chain taps and u_sync's Q, and on the line's input and two taps
 
-The group's LEF, both Liberty files and the built GDS go in through ADDITIONAL_LEFS, ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_GDS, and the platform's SC_LEF and LIB_FILES are left alone. kb_* is in DONT_USE_CELLS. The netlist is structural, so synthesis is skipped (SYNTH_NETLIST_FILES), which also keeps Yosys from reading the group's Liberty as whiteboxes, a read that stops on the statetable cells. Four hook scripts of block/central step into the flow:
+The group's LEF, both Liberty files and the built GDS go in through ADDITIONAL_LEFS, ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_GDS, and the platform's SC_LEF and LIB_FILES are left alone. kb_* is in DONT_USE_CELLS. The flow's own synthesis reads central.v and the group's typical Liberty, which the platform appends to LIB_FILES. Yosys keeps every instance of a library cell under its own name, and ABC, which maps only the kit's logic, is kept off the kb\_ cells by DONT_USE_CELLS. Four hook scripts of block/central step into the flow:
 
 - dont_touch.tcl (before floorplan) joins the supply pins and then puts dont_touch on every kb\_ instance, because the flow's later global_connect skips a dont_touch instance.
 - cts_release.tcl and cts_hold.tcl (around clock tree synthesis) lift dont_touch from the kb\_ cells with a CLK pin and set it again, because the tree must move each sink's CLK pin, which a dont_touch instance refuses. Repair in that stage removes buffers, never flip-flops, and the delay cells stay held.

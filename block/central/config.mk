@@ -7,18 +7,17 @@ KB_ROOT := $(abspath $(dir $(DESIGN_CONFIG))../..)
 export VERILOG_FILES = $(KB_ROOT)/block/central/central.v
 export SDC_FILE = $(KB_ROOT)/block/central/central.sdc
 
-# The netlist is structural, so synthesis is skipped. Yosys would also stop
-# on the group's Liberty, whose statetable cells it can't read as whiteboxes.
-export SYNTH_NETLIST_FILES = $(VERILOG_FILES)
-
-# the group's views beside the platform's, which sets SC_LEF and LIB_FILES itself
+# The group's views go beside the platform's, which sets SC_LEF and LIB_FILES
+# itself. The platform appends ADDITIONAL_TYP_LIBS to LIB_FILES, so Yosys
+# reads the group's typical Liberty in synthesis as any user's design would.
 export ADDITIONAL_LEFS = $(KB_ROOT)/lef/kb_central.lef
 export ADDITIONAL_TYP_LIBS = $(KB_ROOT)/lib/kb_central_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(KB_ROOT)/lib/kb_central_slow_1p08V_125C.lib
 export ADDITIONAL_GDS = $(sort $(wildcard $(KB_ROOT)/build/gds/kb_*.gds))
 
 # Repair would take kb_cdly_1 and kb_cdly_2 (X = A) for buffers and remove
-# them, so every kb_ instance is held and no kb_ cell is ever inserted.
+# them, so every kb_ instance is held and no kb_ cell is ever inserted, and
+# ABC never maps logic onto a kb_ cell.
 export PRE_FLOORPLAN_TCL = $(KB_ROOT)/block/central/dont_touch.tcl
 export PRE_CTS_TCL = $(KB_ROOT)/block/central/cts_release.tcl
 export POST_CTS_TCL = $(KB_ROOT)/block/central/cts_hold.tcl

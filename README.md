@@ -42,4 +42,27 @@ layout/lib/plan.tcl turns a cell description (an ordered list of device columns 
 
 ## Routed block
 
-block/central holds a structural netlist (central.v) of every central cell among kit cells, its constraints (central.sdc) and the configuration of the installed OpenROAD-flow-scripts (config.mk), which reads the group's LEF, Liberty and built GDS as additional views. `make block` runs the flow in build/block/central, then three checks of block/lib: instances.tcl (every kb_ instance of central.v is in the routed netlist under its name and cell), launch.tcl (every path into a DET-FF's D is launched at a falling clock edge) and slack.tcl (the worst setup and hold slack at each corner from OpenSTA with the flow's parasitics, written to build/block/central/slack.rpt; a negative slack must stand on signoff/pending). The sign-off's routed check then runs DRC and LVS on the routed GDS.
+block/central holds a structural netlist (central.v) of every central cell among kit cells, its constraints (central.sdc) and the configuration of the installed OpenROAD-flow-scripts (config.mk), which reads the group's LEF, Liberty and built GDS as additional views. `make block` runs the flow in build/block/central from its synthesis step, in which Yosys reads the committed Liberty of the group as it would for any other design, then three checks of block/lib: instances.tcl (every kb_ instance of central.v is in the routed netlist under its name and cell), launch.tcl (every path into a DET-FF's D is launched at a falling clock edge) and slack.tcl (the worst setup and hold slack at each corner from OpenSTA with the flow's parasitics, written to build/block/central/slack.rpt; a negative slack must stand on signoff/pending). The sign-off's routed check then runs DRC and LVS on the routed GDS.
+
+## Use in an ORFS design
+
+The central group is used in another design on the ihp-sg13g2 platform as block/central uses it. The cells are instantiated by name in the design's Verilog, and its config.mk adds the group's views and holds the cells:
+
+    KB := /path/to/this/repository
+    export ADDITIONAL_LEFS += $(KB)/lef/kb_central.lef
+    export ADDITIONAL_TYP_LIBS += $(KB)/lib/kb_central_typ_1p20V_25C.lib
+    export ADDITIONAL_SLOW_LIBS += $(KB)/lib/kb_central_slow_1p08V_125C.lib
+    export ADDITIONAL_GDS += $(wildcard $(KB)/build/gds/kb_*.gds)
+    export DONT_USE_CELLS += kb_*
+    export PRE_FLOORPLAN_TCL = $(KB)/block/central/dont_touch.tcl
+
+| variable | effect |
+|---|---|
+| ADDITIONAL_LEFS | the cells' abstracts, beside the platform's SC_LEF |
+| ADDITIONAL_TYP_LIBS | appended by the platform to LIB_FILES, which Yosys reads in synthesis and OpenROAD in every later step |
+| ADDITIONAL_SLOW_LIBS | the slow corner's timing, beside the platform's slow Liberty |
+| ADDITIONAL_GDS | the cells' layouts for the final GDS, built by `make layout` (GDS is not committed) |
+| DONT_USE_CELLS | kb_* keeps ABC from mapping logic onto the group's cells and keeps repair from inserting them |
+| PRE_FLOORPLAN_TCL | dont_touch.tcl, which joins the supply pins and then sets dont_touch on every kb_ instance |
+
+SC_LEF and LIB_FILES are left to the platform, which sets them with `?=`. ADDITIONAL_LIBS is not needed, because the flow's default Verilog reader keeps an instance of any Liberty cell in LIB_FILES. The dont_touch hook is needed because kb_cdly_1 and kb_cdly_2 have the function X = A, so the flow's buffer removal would otherwise take them out. A design whose kb_detff_1 cells are clock sinks also needs cts_release.tcl and cts_hold.tcl as PRE_CTS_TCL and POST_CTS_TCL, because clock tree synthesis must move the CLK pin of a held instance. The statetable cells (kb_c3_1, kb_detff_1) give their outputs by state_function and an internal pin, as the kit writes sg13g2_lgcp_1, so that Yosys reads them with the flow's options and keeps them as black boxes.

@@ -436,7 +436,7 @@ central.sdc takes its period from measured figures of kb_detff_1 at the slow cor
 
 Three checks of block/lib follow the flow in ``make block``. instances.tcl finds every kb\_ instance of central.v in the routed netlist under its name and cell (finding R2). launch.tcl asks OpenSTA for every path into the D pin of each DET-FF and fails any that a rising clock edge launches, because hold_falling is taken against the previous falling edge and would hide it (second review, case 1). slack.tcl reports the worst setup and hold slack at each corner from OpenSTA, with the group's and the kit's Liberty and the flow's parasitics, and fails a negative slack that is not on signoff/pending, or a pending row whose slack is met.
 
-``make block`` on 2026-12-22, with the 2.1 ns period above (the flow's 6_report.json and 5_2_route.json, and build/block/central/slack.rpt), gave:
+``make block`` on 2026-12-23, through the flow's synthesis, with the 2.1 ns period above (the flow's 6_report.json and 5_2_route.json, and build/block/central/slack.rpt), gave the same figures as the run of 2026-12-22 that skipped synthesis:
 
 .. list-table::
    :header-rows: 1

@@ -1,0 +1,152 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set bench [file join $root benches detff_race.sp]
+set cell [file join $root tests cases sim race_cell.sp]
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] race_test_[pid]]
+file delete -force $scratch
+file mkdir $scratch
+
+proc read_text {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+# The bench with the stand-in cell after its title line, run in a folder of
+# its own. Delays are in ps, and close is the CLK level, as a fraction of
+# VDD, at which F's latch closes. Returns the figures that it printed.
+proc race {name args} {
+    set values [dict create tc 60 tce 40 te1 100 te2 130 teb 150 tf 20 tfb 30 \
+        close 0.7795 rise_first 1 moving 1]
+    foreach {key value} $args {
+        if {![dict exists $values $key]} {error "no parameter $key"}
+        dict set values $key $value
+    }
+    set line ".param"
+    dict for {key value} $values {
+        if {$key in {close rise_first moving}} {
+            append line " $key=[expr {$key eq "close" ? $value * 1.2 : $value}]"
+        } else {
+            append line " $key=${value}p"
+        }
+    }
+    set lines [split [read_text $::bench] \n]
+    set deck [join [list [lindex $lines 0] $line [read_text $::cell] {*}[lrange $lines 1 end]] \n]
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    foreach {file text} [list deck.sp $deck .spiceinit "set num_threads=1\n"] {
+        set channel [open [file join $folder $file] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    catch {exec bash -c "cd [list $folder] && ngspice -b deck.sp > ngspice.out 2>&1"}
+    set figures [dict create]
+    foreach text [split [read_text [file join $folder ngspice.out]] \n] {
+        if {[regexp {^(ce_\w+_ps) = (\S*)$} $text -> key value]} {dict set figures $key $value}
+    }
+    return $figures
+}
+
+# Each figure as expected, or its value, or none where it was not printed.
+# The stand-in's slave switch acts at a time step, so E crosses 50% 7 ps
+# after its line's delay (10 ps RC) to within 3 ps. The match margins are
+# held to 1 ps. F closes 45 ps ahead of CLK's 50% point unless set, so the
+# first change that it misses is 40 ps ahead of that point in both groups.
+proc within {figures cut match} {
+    set result {}
+    foreach key {ce_cut_margin_ps ce_match_margin_ps} expected [list $cut $match] tolerance {3 1} {
+        if {![dict exists $figures $key]} {
+            lappend result none
+            continue
+        }
+        set value [dict get $figures $key]
+        if {$expected ne "none" && [string is double -strict $value] && abs($value - $expected) <= $tolerance} {
+            lappend result $expected
+        } else {
+            lappend result $value
+        }
+    }
+    return $result
+}
+
+# least of the two directions and of the two stacks
+test race-base {
+    E rises 100 ps and falls 130 ps after CLK, C rises 60 ps after it; CE
+    opens 40 ps after the falling edge, C 60 ps, F settled 33 ps after D
+} -body {
+    within [race base] 47 47
+} -result {47 47}
+
+test race-other-order {
+    E rises later than it falls and C opens before CE, so both least
+    figures come from the other side
+} -body {
+    within [race other_order tc 50 tce 60 te1 110 te2 130 rise_first 0] 57 57
+} -result {57 57}
+
+test race-eb-first {
+    EB moves before E, and the cut margin is taken from EB
+} -body {
+    within [race eb_first teb 80] 27 47
+} -result {27 47}
+
+test race-cut-by-ce {
+    CE falls after C rises, so the cut runs from CE
+} -body {
+    within [race cut_by_ce tce 70] 37 67
+} -result {37 67}
+
+# the sweep must hold the last change that F takes
+test race-first-change-taken {
+    F closes 55 ps ahead of CLK, just after the first change of the first group
+} -body {
+    within [race first_taken close [expr {0.5 + 55.0 / 161}]] 47 57
+} -result {47 57}
+
+test race-first-change-missed {
+    F closes 65 ps ahead of CLK, before the first change of the first group,
+    so the sweep holds no taken change and no match margin is printed
+} -body {
+    within [race first_missed close [expr {0.5 + 65.0 / 161}]] 47 none
+} -result {47 none}
+
+test race-last-change-missed {
+    F closes 15 ps ahead of CLK, so the second group misses only its last change
+} -body {
+    within [race last_missed close [expr {0.5 + 15.0 / 161}]] 47 17
+} -result {47 17}
+
+test race-every-change-taken {
+    F closes 5 ps ahead of CLK, after the second group's last change, so no
+    match margin is printed
+} -body {
+    within [race every_taken close [expr {0.5 + 5.0 / 161}]] 47 none
+} -result {47 none}
+
+test race-f-not-settled {
+    F lags D by 1.2 ns, so it still shows the new value of the cycle before
+    when D changes, and no match margin is printed
+} -body {
+    within [race not_settled tf 1200] 47 none
+} -result {47 none}
+
+# a node that does not move voids the run
+test race-ce-still {
+    CE never moves, so its measures fail and nothing is printed
+} -body {
+    within [race ce_still moving 0] none none
+} -result {none none}
+
+test race-fb-still {
+    FB does not follow F within the run, so the open delay fails and
+    nothing is printed
+} -body {
+    within [race fb_still tfb 200000] none none
+} -result {none none}
+
+file delete -force $scratch
+cleanupTests

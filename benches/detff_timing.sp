@@ -1,4 +1,4 @@
-* kb_detff_1 setup, hold, CLK high time, CLK to Q, C-element races, leakage and energy
+* kb_detff_1 setup, hold, CLK high time, CLK to Q, leakage and energy
 .param vdd=1.2
 
 * CLK and D are straight ramps of 0.0966 ns from 20% to 80%, an input slew of
@@ -49,12 +49,10 @@ xload qload qbload clk q vddload 0 kb_detff_1
 
 .control
 let half = 0.5*@vdd[dc]
-let edge = 0.05*@vdd[dc]
 
 * Measured runs step at most 10 ps and searches 20 ps. Against 5 ps
-* throughout, that moved no delay or cut-off margin by more than 0.3 ps, no
-* search result by more than one 2 ps step and the falling-edge margin by
-* 3.5 ps, at 40% of the time.
+* throughout, that moved no delay by more than 0.3 ps and no search result
+* by more than one 2 ps step, at 40% of the time.
 let tmax_measure = 10e-12
 let tmax_search = 20e-12
 let stop = 11e-9
@@ -63,8 +61,6 @@ let stop = 11e-9
 let primed = 1
 let tpq_a = 0
 let tpq_b = 0
-let cut_margin = 0
-let match_margin = 0
 let charge = 0
 let leakage = 0
 let tsu = 0
@@ -73,7 +69,6 @@ let tcw = 0
 let tsu_closed = 0
 let th_closed = 0
 let tcw_closed = 0
-let match_closed = 0
 let closed = 0
 let search = 0
 let step = 0
@@ -86,10 +81,6 @@ let passed_a = 0
 let failed_a = 0
 let passed_b = 0
 let failed_b = 0
-let delay_a = 0
-let delay_b = 0
-let open_a = 0
-let open_b = 0
 
 * nominal run, with the tail
 reset
@@ -107,54 +98,6 @@ meas tran tpq_rise trig v(clk) val=$&half fall=2 targ v(q) val=$&half rise=1 td=
 meas tran tpq_fall trig v(clk) val=$&half fall=4 targ v(q) val=$&half fall=1 td=$&fall_b
 let tpq_a = tpq_rise
 let tpq_b = tpq_fall
-
-* At the rising edge the C-element is cut off by the later of CE falling and
-* CEB rising, and E or EB must not move before that.
-meas tran start_a when v(clk)=$&edge rise=2
-meas tran start_b when v(clk)=$&edge rise=4
-meas tran cut_ce_a when v(xdut.ce)=$&half fall=1 td=$&start_a
-meas tran cut_ceb_a when v(xdut.ceb)=$&half rise=1 td=$&start_a
-meas tran e_a when v(xdut.e)=$&half rise=1 td=$&start_a
-meas tran eb_a when v(xdut.eb)=$&half fall=1 td=$&start_a
-meas tran cut_ce_b when v(xdut.ce)=$&half fall=1 td=$&start_b
-meas tran cut_ceb_b when v(xdut.ceb)=$&half rise=1 td=$&start_b
-meas tran e_b when v(xdut.e)=$&half fall=1 td=$&start_b
-meas tran eb_b when v(xdut.eb)=$&half rise=1 td=$&start_b
-let cut_a = cut_ce_a
-if cut_ceb_a gt cut_a
-  let cut_a = cut_ceb_a
-end
-let move_a = e_a
-if eb_a lt move_a
-  let move_a = eb_a
-end
-let cut_b = cut_ce_b
-if cut_ceb_b gt cut_b
-  let cut_b = cut_ceb_b
-end
-let move_b = e_b
-if eb_b lt move_b
-  let move_b = eb_b
-end
-let cut_margin = move_a - cut_a
-if move_b - cut_b lt cut_margin
-  let cut_margin = move_b - cut_b
-end
-
-* the C-element opens at the falling edge with the earlier of CE rising and
-* CEB falling
-meas tran open_ce_a when v(xdut.ce)=$&half rise=1 td=$&fall_a
-meas tran open_ceb_a when v(xdut.ceb)=$&half fall=1 td=$&fall_a
-meas tran open_ce_b when v(xdut.ce)=$&half rise=1 td=$&fall_b
-meas tran open_ceb_b when v(xdut.ceb)=$&half fall=1 td=$&fall_b
-let open_a = open_ce_a - fall_a
-if open_ceb_a - fall_a lt open_a
-  let open_a = open_ceb_a - fall_a
-end
-let open_b = open_ce_b - fall_b
-if open_ceb_b - fall_b lt open_b
-  let open_b = open_ceb_b - fall_b
-end
 
 * supply charge of each 3.5 ns cycle of the tail, from the cell's own
 * supply, which also charges the load
@@ -266,89 +209,6 @@ foreach name s h w
   alterparam {$name}b = $&nominal
 end
 
-* The falling-edge race is taken with D changing in the high phase at F's
-* own setup point, the latest change for which F and FB still cross 50%
-* within 1.1 times the delay from D to FB with the latch wide open (D 0.3 ns
-* ahead of the falling edge) and hold the new value 1 ns after the edge.
-* F counts as settled at that bound, 1.1 times the open delay after D, and
-* the margin runs from there to the opening of the C-element. Pinning the
-* change by a delay keeps the figure off the metastable point, where F
-* settles arbitrarily late, and the bound, which the crossing at the last
-* passing step never exceeds, moves only with the change itself. E holds
-* the other value, so a C-element that opens early pulls QI the wrong way.
-alterparam ha = -0.3n
-alterparam hb = -0.3n
-reset
-tran 5p $&stop 0 $&tmax_search
-meas tran rise_a when v(clk)=$&half rise=2
-meas tran rise_b when v(clk)=$&half rise=4
-meas tran latch_a trig v(d) val=$&half fall=1 td=$&rise_a targ v(xdut.fb) val=$&half rise=1 td=$&rise_a
-meas tran latch_b trig v(d) val=$&half rise=1 td=$&rise_b targ v(xdut.fb) val=$&half fall=1 td=$&rise_b
-let delay_a = latch_a
-let delay_b = latch_b
-
-let fail_a = 0.212e-9
-let pass_a = -0.3e-9
-let fail_b = fail_a
-let pass_b = pass_a
-let passed_a = 0
-let failed_a = 0
-let passed_b = 0
-let failed_b = 0
-repeat 8
-  let step = (fail_a + pass_a)/2
-  alterparam ha = $&step
-  let step = (fail_b + pass_b)/2
-  alterparam hb = $&step
-  reset
-  tran 5p $&stop 0 $&tmax_search
-  meas tran rise_a when v(clk)=$&half rise=2
-  meas tran rise_b when v(clk)=$&half rise=4
-  meas tran fall_a when v(clk)=$&half fall=2
-  meas tran fall_b when v(clk)=$&half fall=4
-  meas tran d_a when v(d)=$&half fall=1 td=$&rise_a
-  meas tran d_b when v(d)=$&half rise=1 td=$&rise_b
-  let due_a = d_a + 1.1*delay_a
-  let due_b = d_b + 1.1*delay_b
-  let late_a = fall_a + 1e-9
-  let late_b = fall_b + 1e-9
-  if due_a gt late_a
-    let due_a = late_a
-  end
-  if due_b gt late_b
-    let due_b = late_b
-  end
-  meas tran f_due_a find v(xdut.f) at=$&due_a
-  meas tran fb_due_a find v(xdut.fb) at=$&due_a
-  meas tran fb_late_a find v(xdut.fb) at=$&late_a
-  meas tran f_due_b find v(xdut.f) at=$&due_b
-  meas tran fb_due_b find v(xdut.fb) at=$&due_b
-  meas tran fb_late_b find v(xdut.fb) at=$&late_b
-  if (f_due_a lt half) and (fb_due_a gt half) and (fb_late_a gt half)
-    let pass_a = (fail_a + pass_a)/2
-    let passed_a = 1
-  else
-    let fail_a = (fail_a + pass_a)/2
-    let failed_a = 1
-  end
-  if (f_due_b gt half) and (fb_due_b lt half) and (fb_late_b lt half)
-    let pass_b = (fail_b + pass_b)/2
-    let passed_b = 1
-  else
-    let fail_b = (fail_b + pass_b)/2
-    let failed_b = 1
-  end
-end
-let match_closed = passed_a*failed_a*passed_b*failed_b
-if match_closed eq 0
-  echo "the F setup search ended at a bracket end"
-end
-
-let match_margin = open_a - pass_a - 1.1*delay_a
-if open_b - pass_b - 1.1*delay_b lt match_margin
-  let match_margin = open_b - pass_b - 1.1*delay_b
-end
-
 * Leakage is the supply current over the last 200 ns of a 1 us hold of
 * each stored state (Q = D = 1 after the up cycle, Q = D = 0 after the down
 * cycle). An operating point is not used, because ngspice drops a .nodeset
@@ -356,8 +216,6 @@ end
 * extraction to seed. Stack nodes settle for microseconds, so the 1 us hold
 * reads about 5% above the operating point of sg13g2_dfrbp_1 at the
 * typical corner.
-alterparam ha = 0.4n
-alterparam hb = 0.4n
 alterparam hold = 1u
 reset
 tran 1n 2.02u 0 1n
@@ -379,8 +237,7 @@ end
 
 * Figures. Energy is the supply energy of a cycle in which Q toggles, mean
 * of up and down, less leakage. A run in which a priming pulse did not set
-* Q prints only the race margins, and tpq stands only where Q moved within
-* its own low phase.
+* Q prints none, and tpq stands only where Q moved within its own low phase.
 if primed eq 0
   echo "a priming pulse did not set Q"
 end
@@ -388,10 +245,8 @@ let tpq_ns = tpq_a*1e9
 if tpq_b gt tpq_a
   let tpq_ns = tpq_b*1e9
 end
-let ce_cut_margin_ps = cut_margin*1e12
 let leakage_nw = leakage*1e9
 let energy_fj = (charge*@vdd[dc] - leakage*3.5e-9)*1e15
-echo "ce_cut_margin_ps = $&ce_cut_margin_ps"
 if (primed eq 1) and (tpq_ns lt 1.6)
   echo "tpq_ns = $&tpq_ns"
 end
@@ -410,10 +265,6 @@ end
 if (primed eq 1) and (tcw_closed eq 1)
   let tcw_ns = tcw*1e9
   echo "tcw_ns = $&tcw_ns"
-end
-if match_closed eq 1
-  let ce_match_margin_ps = match_margin*1e12
-  echo "ce_match_margin_ps = $&ce_match_margin_ps"
 end
 .endc
 

@@ -44,8 +44,12 @@ proc race {name args} {
         close $channel
     }
     catch {exec bash -c "cd [list $folder] && ngspice -b deck.sp > ngspice.out 2>&1"}
+    set output [read_text [file join $folder ngspice.out]]
+    if {![regexp -line {^start_a\s+=} $output]} {
+        error "$name: ngspice did not run the bench: [string range $output end-500 end]"
+    }
     set figures [dict create]
-    foreach text [split [read_text [file join $folder ngspice.out]] \n] {
+    foreach text [split $output \n] {
         if {[regexp {^(ce_\w+_ps) = (\S*)$} $text -> key value]} {dict set figures $key $value}
     }
     return $figures

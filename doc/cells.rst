@@ -524,7 +524,7 @@ kb_detff_1
   D must be stable from tsu before the rising edge to th after the falling edge of the same pulse. Liberty's hold_falling check of a path launched at a rising edge is taken against the previous falling edge and shows about half a period of slack, so a rising-edge launch into D inside the high phase would pass timing and fail on silicon. Data reaching a DET-FF must therefore be launched after the falling edge (a falling-edge flip-flop or a latch transparent while CLK is low behind a rising-edge flip-flop), and block/lib/launch.tcl fails any path into D of a routed block that a rising clock edge launches. tests/cases/block/launch_flop.v, sg13g2_dfrbp_1 straight into D, is a case that the check must fail.
 
 kb_detff_1 output stage
-  At the falling edge D may change just early enough for F to latch a new value while F still shows the old one, so E, F and CB can all match for a moment and flip QB, which the keeper then holds. The C-element is enabled only after F has settled and is still closed at the rising edge. The row ce_match_margin_ps holds that margin at the slow corner with mismatch, and q_steady_under_w fails any case where Q moves while W is 1.
+  At the falling edge D may change just early enough for F to latch a new value while F still shows the old one, so E, F and CB can all match for a moment and flip QB, which the keeper then holds. The C-element is enabled only after F has settled and is still closed at the rising edge. The row ce_match_margin_ps holds that margin at every corner with mismatch (benches/detff_race.sp), and q_steady_under_w fails any case where Q moves while W is 1.
 
 kb_detffw_1 and kb_ddc_1 warning
   W falls one inverter and one complex gate after CLK rises. Their Liberty carries the arc CLK rising to W falling at every corner, fast included, so a flip-flop that captures W at the rising edge is timed for hold. The early-pulse rows require W = 0 through the next low phase only when D returns to its rising-edge value before F samples, and W = 1 when D still differs at the falling edge (rows early_return_w and early_held_w).

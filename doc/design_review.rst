@@ -29,7 +29,7 @@ Findings of the design review
    * - R4
      - the warning is live across the rising edge, and QC loses its correction
      - detff_warn rows ce_cut_margin_ps, w_close_margin_ps, w_open_margin_ps, qc_hold and the early-pulse rows of detff_pulse
-     - open: ce_cut_margin_ps is met on kb_detff_1 (least 121 ps over 30 mismatch samples at the slow corner, benches/detff_timing.sp in ``make test`` on 2026-12-22); the warning rows and qc_hold wait for kb_detffw_1, kb_ddc_1 and their benches
+     - open: ce_cut_margin_ps is met on kb_detff_1 (least 42.1 ps over 30 mismatch samples at the typical corner in ``signoff run signoff/kb_central.toml --only spec``, and 70.7 ps at the slow corner in ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C``, benches/detff_race.sp, both on 2026-12-23); the warning rows and qc_hold wait for kb_detffw_1, kb_ddc_1 and their benches
    * - R5
      - the Cd cut does not change the rows that the fault was aimed at
      - the [[fault]] entry for the Cd cut passing in ``signoff run``
@@ -91,7 +91,7 @@ The six cases were found by reading the plan. None of the parts they concern is 
    * - 4
      - At the falling edge E, F and CB can match for a moment while F still shows its old value, so QB is discharged and the keeper holds the wrong value. The plan's argument covers only a momentary mismatch.
      - rows ce_match_margin_ps and q_steady_under_w
-     - ce_match_margin_ps is met on kb_detff_1 (least 156 ps over 30 mismatch samples at the slow corner, ``make test`` on 2026-12-22); q_steady_under_w waits for kb_detffw_1, listed as case:match_at_fall
+     - ce_match_margin_ps is met on kb_detff_1 (least 65.1 ps over 30 mismatch samples at the typical corner and 98.5 ps at the slow corner, benches/detff_race.sp in the runs named under R4 on 2026-12-23); q_steady_under_w waits for kb_detffw_1, listed as case:match_at_fall
    * - 5
      - A ring of 32 DET-FFs closed by an inverter has no defined start state and keeps any odd number of edges, so its pad frequency cannot be turned into a clock rate.
      - the gated ring of doc/cells.rst and a test from a mixed start state

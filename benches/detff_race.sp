@@ -67,7 +67,9 @@ tran 5p $&tstop 0 10p
 let unmeasured = 0
 
 * At the rising edge the pull-up is cut off by C rising and the pull-down by
-* CE falling, and neither E nor EB may cross 50% before the later of them.
+* CE falling, and E may not cross 50% before the later of them. EB moves
+* first, one transmission gate after CB falls, but it drives only E's
+* inverter and keeper, never the stacks, so the margin is taken from E.
 * The early cycle of the first group takes E from 0 to 1 (a), that of the
 * second group takes it back to 0 (b).
 let group2 = count + 4
@@ -76,30 +78,22 @@ meas tran start_b when v(clk)=$&edge rise=$&group2
 meas tran cut_c_a when v(xdut.c)=$&half rise=1 td=$&start_a
 meas tran cut_ce_a when v(xdut.ce)=$&half fall=1 td=$&start_a
 meas tran e_a when v(xdut.e)=$&half rise=1 td=$&start_a
-meas tran eb_a when v(xdut.eb)=$&half fall=1 td=$&start_a
 meas tran cut_c_b when v(xdut.c)=$&half rise=1 td=$&start_b
 meas tran cut_ce_b when v(xdut.ce)=$&half fall=1 td=$&start_b
 meas tran e_b when v(xdut.e)=$&half fall=1 td=$&start_b
-meas tran eb_b when v(xdut.eb)=$&half rise=1 td=$&start_b
 let found = 0
-let found = 1 + 0*(start_a + start_b + cut_c_a + cut_ce_a + e_a + eb_a + cut_c_b + cut_ce_b + e_b + eb_b)
+let found = 1 + 0*(start_a + start_b + cut_c_a + cut_ce_a + e_a + cut_c_b + cut_ce_b + e_b)
 let unmeasured = unmeasured + 1 - found
 let cut_a = cut_c_a
 if cut_ce_a gt cut_a
   let cut_a = cut_ce_a
 end
 let move_a = e_a
-if eb_a lt move_a
-  let move_a = eb_a
-end
 let cut_b = cut_c_b
 if cut_ce_b gt cut_b
   let cut_b = cut_ce_b
 end
 let move_b = e_b
-if eb_b lt move_b
-  let move_b = eb_b
-end
 let cut_margin = move_a - cut_a
 if move_b - cut_b lt cut_margin
   let cut_margin = move_b - cut_b

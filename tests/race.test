@@ -93,10 +93,11 @@ test race-other-order {
 } -result {57 57}
 
 test race-eb-first {
-    EB moves before E, and the cut margin is taken from EB
+    EB moves before E, and the cut margin is still taken from E, which alone
+    of the two drives the stacks
 } -body {
-    within [race eb_first teb 80] 27 47
-} -result {27 47}
+    within [race eb_first teb 80] 47 47
+} -result {47 47}
 
 test race-cut-by-ce {
     CE falls after C rises, so the cut runs from CE

@@ -13,6 +13,22 @@ namespace eval char {
     variable first_brackets {setup {-0.1 0.3} hold {-0.1 0.3} high {0.05 0.45} low {0.05 0.45}}
     variable neighbour_halfwidth 0.064
 
+    # A bracket around the neighbour's result is widened to this share of
+    # the change of input ramp between the two points, where that is more.
+    variable ramp_share 0.1
+
+    # Half width of a bracket around a point predicted from the row before,
+    # ns, and at least this many times the resolution at the prediction.
+    variable planar_halfwidth 0.016
+    variable planar_resolutions 4
+
+    # Searches stop at 2 ps or 1% of the constraint, whichever is more. A
+    # finer search would resolve differences below the rebuilt Liberty's 1%
+    # tolerance and below the 5 ps by which the trials' 50 ps largest step
+    # moves a boundary.
+    variable search_resolution 0.002
+    variable search_share 0.01
+
     # least spacing of two breakpoints of a wave, ns
     variable epsilon 1e-6
 
@@ -26,6 +42,13 @@ namespace eval char {
     # fractions of its largest step; with 10 ps, one slow clock fall of
     # kb_detff_1 stopped on its first breakpoint and passed at 7 ps.
     variable retry_steps {0.7 0.5}
+
+    # Each delay trial after the first of its slew runs at a largest step
+    # of a fortieth of the least output transition at the next lighter
+    # load. Against 10 ps throughout, this moved no delay, transition or
+    # energy of kb_detff_1 at the slow corner by more than 0.8%, where a
+    # twentieth moved the energies at 300 fF by up to 2.4%.
+    variable transition_steps 40
 
 }
 
@@ -79,12 +102,13 @@ proc char::wave_pulse {wave middle width duration} {
 
 # An empty plan: the waves start at the given levels, and state holds the
 # stored values that seed the internal nets.
-proc char::new_plan {flop clk d ir iq f load} {
+proc char::new_plan {flop clk d ir iq f load vdd} {
     set clock [dict get $flop clock]
     set data [dict get $flop data]
     return [dict create \
         waves [dict create $clock [list [list 0 $clk]] $data [list [list 0 $d]]] \
-        state [list $clk $d $ir $iq $f] load $load stop 0 step $char::max_step measures {} checks {}]
+        state [list $clk $d $ir $iq $f] load $load vdd $vdd \
+        loaded [lmap pin [dict keys [dict get $flop outputs]] {net $pin}] stop 0 step $char::max_step measures {} checks {}]
 }
 
 proc char::add_measure {planvar name text} {
@@ -180,16 +204,18 @@ proc char::judge {plan values vdd reference} {
 # Delay, power and capacitance trial: three clock pulses, the first two
 # storing 1 and then 0 and the third storing 0 again, with D moved in the
 # low phase before the first two. Windows are {tag pin edge start length
-# outputs} with the output levels at the window's end. A window where no
-# output moves lasts its ramp and half a gap; in traces of the kb_detff_1
-# schematic its stored nets settled within 0.2 ns of the clock's ramp.
+# outputs} with the output levels at the window's end. A window where the
+# outputs move lasts the clock's ramp, the flop's wait and its settling
+# time for the load. A window where no output moves lasts its ramp and half
+# a gap; in traces of the kb_detff_1 schematic its stored nets settled
+# within 0.2 ns of the clock's ramp.
 proc char::clock_plan {flop slew load vdd} {
     variable gap
     variable lead
     set clock [dict get $flop clock]
     set data [dict get $flop data]
     set fast [lindex $char::slews 0]
-    set plan [new_plan $flop 0 0 0 0 0 $load]
+    set plan [new_plan $flop 0 0 0 0 0 $load $vdd]
     set iq 0
     set t $lead
     set windows {}
@@ -202,7 +228,7 @@ proc char::clock_plan {flop slew load vdd} {
         dict set waves $pin [wave_edge [dict get $waves $pin] [expr {$t + $duration / 2.0}] $level $duration]
         dict set plan waves $waves
         if {$tag in {f_1 f_2}} {
-            set length [flop_window $flop $slew $load]
+            set length [expr {[dict get $flop wait] + $duration + [dict get $flop settle] * $load}]
             set iq [expr {$tag eq "f_1" ? 1 : 0}]
         } else {
             set length [expr {$duration + 0.5 * $gap}]
@@ -278,7 +304,7 @@ proc char::constraint_plan {flop kind edge clock_slew data_slew value nominal vd
             # Criterion: Q takes D's new value within push_out times its
             # nominal delay after the falling edge that follows.
             if {$reference} {set value [expr {$rd + 2 * $gap}]}
-            set plan [new_plan $flop 0 $w $w $w $w $load]
+            set plan [new_plan $flop 0 $w $w $w $w $load $vdd]
             set rise [expr {$begin + max($rc / 2.0, $rd / 2.0 + $value)}]
             set fall [expr {$rise + $high}]
             set change [expr {$rise - $value}]
@@ -298,7 +324,7 @@ proc char::constraint_plan {flop kind edge clock_slew data_slew value nominal vd
             # sample of the high phase alone.
             if {$reference} {set value [expr {$rc / 2.0 + $settle}]}
             set high [expr {$high + $rd}]
-            set plan [new_plan $flop 0 $w $w $v $v $load]
+            set plan [new_plan $flop 0 $w $w $v $v $load $vdd]
             set rise [expr {$begin + max($rc / 2.0, $rd / 2.0 - $value - $high)}]
             set fall [expr {$rise + $high}]
             set change [expr {$fall + $value}]
@@ -323,7 +349,7 @@ proc char::constraint_plan {flop kind edge clock_slew data_slew value nominal vd
             # Criterion: after a high pulse of VALUE Q takes D within
             # push_out times its nominal delay, storing 1 and then 0.
             if {$reference} {set value [expr {$rc + [dict get $flop wait]}]}
-            set plan [new_plan $flop 0 1 0 0 0 $load]
+            set plan [new_plan $flop 0 1 0 0 0 $load $vdd]
             set first [expr {$begin + $rc / 2.0}]
             set clk [wave_pulse [dict get $plan waves $clock] $first $value $rc]
             set end [expr {$first + max($value, 0) + [dict get $wait u]}]
@@ -341,7 +367,7 @@ proc char::constraint_plan {flop kind edge clock_slew data_slew value nominal vd
             # times its nominal delay, storing 1 and then 0; a wide low
             # phase between them sets the rising sample to 0.
             if {$reference} {set value [expr {$rc + [dict get $flop wait]}]}
-            set plan [new_plan $flop 1 1 1 0 1 $load]
+            set plan [new_plan $flop 1 1 1 0 1 $load $vdd]
             set first [expr {$begin + $rc / 2.0}]
             set clk [wave_pulse [dict get $plan waves $clock] $first $value $rc]
             set end [expr {$first + max($value, 0) + [dict get $wait u]}]
@@ -406,19 +432,25 @@ proc char::flop_deck_head {cellname cornername netlist sample title} {
     return $lines
 }
 
-# the control lines of one trial, which ends by echoing "kbchar KEY name=value ..."
+# The control lines of one trial, which ends by echoing "kbchar KEY
+# name=value ...". The sources and loads are altered in place rather than
+# through alterparam, because the reset that alterparam needs costs about
+# 0.15 s of CPU a trial, half of a short search trial; the .ic seeds
+# stay with the circuit.
 proc char::plan_commands {plan key} {
     set lines {}
+    set vdd [dict get $plan vdd]
     dict for {pin wave} [dict get $plan waves] {
-        set k 0
+        set pwl {}
         foreach point $wave {
             lassign $point t share
-            set name [string tolower $pin]_$k
-            lappend lines "alterparam t_$name=[spice_time $t]" "alterparam l_$name=$share"
-            incr k
+            lappend pwl [format %.9g [expr {$t * 1e-9}]] [format %.9g [expr {$share * $vdd}]]
         }
+        lappend lines "alter @vin_[net $pin]\[pwl\] = \[ [join $pwl] \]"
     }
-    lappend lines "alterparam cload=[dict get $plan load]p" "reset"
+    foreach name [dict get $plan loaded] {
+        lappend lines "alter cload_$name = [format %.9g [expr {[dict get $plan load] * 1e-12}]]"
+    }
     set saved {}
     foreach measure [dict get $plan measures] {
         foreach vector [regexp -all -inline {[vi]\([a-z0-9_.]+\)} [lindex $measure 1]] {
@@ -444,12 +476,9 @@ proc char::plan_fields {plan} {
     return $fields
 }
 
-proc char::same_shape {plan sample} {
-    dict for {pin wave} [dict get $sample waves] {
-        if {[llength [dict get $plan waves $pin]] != [llength $wave]} {
-            error "the wave of $pin has [llength [dict get $plan waves $pin]] breakpoints, the deck [llength $wave]"
-        }
-    }
+# The sources are altered whole, so a trial may have any number of
+# breakpoints, but its stored state must be the one that the deck seeds.
+proc char::same_state {plan sample} {
     if {[dict get $plan state] ne [dict get $sample state]} {error "the trial's stored state differs from the deck's seeds"}
 }
 
@@ -487,7 +516,10 @@ proc char::clock_job {cellname cornername netlist folder} {
         for {set i 0} {$i < 7} {incr i} {
             for {set j 0} {$j < 7} {incr j} {
                 set plan [clock_plan $flop [lindex $slews $i] [lindex $loads $j] $vdd]
-                same_shape $plan $sample
+                same_state $plan $sample
+                if {$j > 0} {
+                    dict set plan step [clock_step [dict get $points "$i [expr {$j - 1}]"] [dict get $plan step]]
+                }
                 dict set points "$i $j" [session_plan $session $plan]
             }
         }
@@ -498,6 +530,21 @@ proc char::clock_job {cellname cornername netlist folder} {
     lassign [session_close $session] cpu wall transients
     set figures [reduce_clock [file join $folder session.sp] $flop $corner $points]
     return [dict merge $figures [dict create transients $transients cpu_s $cpu wall_s $wall]]
+}
+
+# Largest step of a delay trial from the measures of the trial at the next
+# lighter load: the least output transition there over transition_steps,
+# and no less than FLOOR ns.
+proc char::clock_step {values floor} {
+    variable transition_steps
+    set least ""
+    dict for {name value} $values {
+        if {![regexp {^s[a-z0-9_]+_f_[12]$} $name]} {continue}
+        if {![is_number $value] || !($value > 0)} {error "transition $name of the lighter load is not a positive number: $value"}
+        if {$least eq "" || $value < $least} {set least $value}
+    }
+    if {$least eq ""} {error "no output transition at the lighter load"}
+    return [expr {max($floor, $least * 1e9 / $transition_steps)}]
 }
 
 # Figures of the delay deck: for each output, delay, transition and energy
@@ -621,17 +668,70 @@ proc char::job_kind {job} {
 # NOMINAL is empty.
 proc char::run_trial {session flop kind edge clock_slew data_slew nominal vdd sample value} {
     set plan [constraint_plan $flop $kind $edge $clock_slew $data_slew $value $nominal $vdd]
-    same_shape $plan $sample
+    same_state $plan $sample
     return [judge $plan [session_plan $session $plan] $vdd [expr {$nominal eq ""}]]
 }
 
-# Searches every point of one constraint job in one ngspice session; the
-# first point starts from its kind's first bracket, every other one from a
-# bracket around its neighbour's result.
-proc char::constraint_search {cellname job cornername netlist folder} {
+# The first bracket of a search point, from the results of the points
+# searched before it: the kind's first bracket at the first point. Where
+# the row before holds this point and the neighbour just searched, the
+# neighbour's result is moved by the difference of those two, in a narrow
+# bracket; otherwise the bracket is centred on the neighbour's result and
+# widens with the change of input ramp between the two points.
+proc char::search_bracket {kind values point previous} {
     variable constraint_slews
     variable first_brackets
     variable neighbour_halfwidth
+    variable ramp_share
+    variable planar_halfwidth
+    variable planar_resolutions
+    variable search_resolution
+    variable search_share
+    if {![dict exists $first_brackets $kind]} {error "unknown constraint $kind"}
+    if {$previous eq ""} {return [dict get $first_brackets $kind]}
+    if {![dict exists $values $previous]} {error "no result at the neighbour $previous"}
+    lassign $point i j
+    lassign $previous pi pj
+    set above [list [expr {$i - 1}] $j]
+    set beside [list [expr {$i - 1}] $pj]
+    if {$pi == $i && [dict exists $values $above] && [dict exists $values $beside]} {
+        set centre [expr {[dict get $values $previous] + [dict get $values $above] - [dict get $values $beside]}]
+        set least [expr {$planar_resolutions * max($search_resolution, $search_share * abs($centre))}]
+        return [bracket_around $centre [expr {max($planar_halfwidth, $least)}]]
+    }
+    set change 0.0
+    foreach a [list $i $j] b [list $pi $pj] {
+        set change [expr {$change + abs([ramp [lindex $constraint_slews $a]] - [ramp [lindex $constraint_slews $b]])}]
+    }
+    return [bracket_around [dict get $values $previous] [expr {max($neighbour_halfwidth, $ramp_share * $change)}]]
+}
+
+# Searches one point from BRACKET. A boundary that lies within the
+# resolution of an end of the bracket is searched once more, from a bracket
+# of the same width centred on that end; a second such result is an error.
+# Returns the result of the last search and the evaluations of both.
+proc char::search_point {test bracket} {
+    variable search_resolution
+    variable search_share
+    set options [list -passes above -resolution $search_resolution -share $search_share]
+    lassign $bracket low high
+    if {![catch {bracket_search $test $low $high {*}$options} result info]} {return $result}
+    set code [dict get $info -errorcode]
+    if {[lrange $code 0 3] ne {CHAR SEARCH bracket_search end}} {return -options $info $result}
+    lassign [lrange $code 4 5] end spent
+    set half [expr {($high - $low) / 2.0}]
+    set result [bracket_search $test [expr {$end - $half}] [expr {$end + $half}] {*}$options]
+    dict set result evaluations [expr {[dict get $result evaluations] + $spent}]
+    return $result
+}
+
+# Searches every point of one constraint job in one ngspice session, each
+# from the bracket that search_bracket gives. The nominal delays are taken
+# once a clock slew, at the first point of its row, because the data edge of
+# a nominal run lies far from the clock edges.
+proc char::constraint_search {cellname job cornername netlist folder} {
+    variable constraint_slews
+    variable first_brackets
     set flop [dict get [cell $cellname] flop]
     set vdd [dict get [corner $cornername] vdd]
     lassign [job_kind $job] kind edge
@@ -643,23 +743,24 @@ proc char::constraint_search {cellname job cornername netlist folder} {
     set evaluations {}
     set nominals {}
     set previous ""
+    set row ""
     if {[catch {
         foreach point [search_points $kind] {
             lassign $point i j
             set clock_slew [lindex $constraint_slews $i]
             set data_slew [lindex $constraint_slews $j]
-            set nominal [run_trial $session $flop $kind $edge $clock_slew $data_slew {} $vdd $sample 0]
-            set test [list char::run_trial $session $flop $kind $edge $clock_slew $data_slew $nominal $vdd $sample]
-            if {$previous eq ""} {
-                lassign [dict get $first_brackets $kind] low high
-            } else {
-                lassign [bracket_around $previous $neighbour_halfwidth] low high
+            set extra 0
+            if {$i ne $row} {
+                set nominal [run_trial $session $flop $kind $edge $clock_slew $data_slew {} $vdd $sample 0]
+                set row $i
+                set extra 1
             }
-            set result [bracket_search $test $low $high -passes above]
-            set previous [dict get $result value]
-            dict set values $point $previous
-            dict set evaluations $point [expr {[dict get $result evaluations] + 1}]
+            set test [list char::run_trial $session $flop $kind $edge $clock_slew $data_slew $nominal $vdd $sample]
+            set result [search_point $test [search_bracket $kind $values $point $previous]]
+            dict set values $point [dict get $result value]
+            dict set evaluations $point [expr {[dict get $result evaluations] + $extra}]
             dict set nominals $point $nominal
+            set previous $point
         }
     } message options]} {
         catch {session_close $session}

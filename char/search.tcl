@@ -2,8 +2,8 @@ package require Tcl 8.6
 
 namespace eval char {}
 
-proc char::search_error {who message} {
-    return -code error -errorcode [list CHAR SEARCH $who] "$who: $message"
+proc char::search_error {who message args} {
+    return -code error -errorcode [list CHAR SEARCH $who {*}$args] "$who: $message"
 }
 
 # value for a message
@@ -40,7 +40,7 @@ proc char::bracket_around {centre halfwidth} {
 }
 
 proc char::bracket_search {test low high args} {
-    set usage "usage: char::bracket_search TEST LOW HIGH ?-passes above|below? ?-resolution NS? ?-doublings N?"
+    set usage "usage: char::bracket_search TEST LOW HIGH ?-passes above|below? ?-resolution NS? ?-share S? ?-doublings N?"
 
     # options
     if {[llength $args] % 2} {
@@ -48,11 +48,13 @@ proc char::bracket_search {test low high args} {
     }
     set passes above
     set resolution 0.001
+    set share 0
     set limit 8
     foreach {option value} $args {
         switch -- $option {
             -passes {set passes $value}
             -resolution {set resolution $value}
+            -share {set share $value}
             -doublings {set limit $value}
             default {search_error bracket_search "unknown option \"$option\"; $usage"}
         }
@@ -71,6 +73,10 @@ proc char::bracket_search {test low high args} {
     set resolution [search_number bracket_search -resolution $resolution]
     if {!($resolution > 0)} {
         search_error bracket_search "-resolution must be positive, not [search_ns $resolution]"
+    }
+    set share [search_number bracket_search -share $share]
+    if {!($share >= 0 && $share < 1)} {
+        search_error bracket_search "-share must be at least 0 and below 1, not [search_ns $share]"
     }
     if {![string is entier -strict $limit] || $limit < 1} {
         search_error bracket_search "-doublings must be a positive whole number, not \"$limit\""
@@ -92,9 +98,11 @@ proc char::bracket_search {test low high args} {
         set width [expr {$high - $low}]
         set above_boundary [expr {$low_passes == ($passes eq "above")}]
         if {$above_boundary} {
+            set inner $low
             set low [expr {$low - $width}]
             set low_passes [search_call $test $low evaluations]
         } else {
+            set inner $high
             set high [expr {$high + $width}]
             set high_passes [search_call $test $high evaluations]
         }
@@ -109,11 +117,20 @@ proc char::bracket_search {test low high args} {
     set outer_low $low
     set outer_high $high
 
-    # bisect to the resolution
+    # The middle of a doubled bracket is the end that the last doubling
+    # replaced, whose verdict is known, so bisection starts from that half.
+    if {$doublings > 0} {
+        if {$above_boundary} {
+            set high $inner
+        } else {
+            set low $inner
+        }
+    }
+
+    # bisect to the resolution, or to SHARE of the smaller end's magnitude
     # The width is allowed a part in a million over the resolution, so that a
     # bracket which halves onto it in decimal is not split once more by rounding.
-    set reach [expr {$resolution * (1 + 1e-6)}]
-    while {$high - $low > $reach} {
+    while {$high - $low > max($resolution, $share * min(abs($low), abs($high))) * (1 + 1e-6)} {
         set middle [expr {($low + $high) / 2.0}]
 
         # A resolution finer than the spacing of doubles here cannot be reached,
@@ -131,7 +148,8 @@ proc char::bracket_search {test low high args} {
     # result at a bracket end
     if {$low == $outer_low || $high == $outer_high} {
         set end [expr {$low == $outer_low ? $outer_low : $outer_high}]
-        search_error bracket_search "result at a bracket end: the boundary lies within [search_ns $resolution] ns of [search_ns $end] ns, an end of the bracket {[search_ns $outer_low] [search_ns $outer_high]}"
+        search_error bracket_search "result at a bracket end: the boundary lies within [search_ns [expr {max($resolution, $share * min(abs($low), abs($high)))}]] ns of [search_ns $end] ns, an end of the bracket {[search_ns $outer_low] [search_ns $outer_high]}" \
+            end $end $evaluations
     }
 
     set value [expr {$passes eq "above" ? $high : $low}]

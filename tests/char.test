@@ -501,14 +501,22 @@ test clock-plan-windows {
     lmap window [dict get $plan windows] {list [lindex $window 0] [lindex $window 1] [lindex $window 2] [lindex $window 5]}
 } -result {{d_r D rise {Q 0 QB 1}} {r_1 CLK rise {Q 0 QB 1}} {f_1 CLK fall {Q 1 QB 0}} {d_f D fall {Q 1 QB 0}} {r_2 CLK rise {Q 1 QB 0}} {f_2 CLK fall {Q 0 QB 1}} {r_3 CLK rise {Q 0 QB 1}} {f_3 CLK fall {Q 0 QB 1}}}
 
-test clock-plan-keeps-its-shape {
-    the fastest and the slowest grid point have the same breakpoint counts and stored state
+test clock-plan-keeps-its-state {
+    the fastest and the slowest grid point seed the same stored state, and the slowest runs longer
 } -body {
     set fast [char::clock_plan $flop 0.0186 0.001 1.2]
     set slow [char::clock_plan $flop 2.5074 0.3 1.2]
-    char::same_shape $slow $fast
+    char::same_state $slow $fast
     list [llength [dict get $fast waves CLK]] [llength [dict get $fast waves D]] [expr {[dict get $slow stop] > [dict get $fast stop]}]
 } -result {13 5 1}
+
+test trial-of-another-state-fails {
+    a trial that starts from another stored state than the deck's seeds is refused
+} -body {
+    set sample [char::constraint_plan $flop setup rise 0.0186 0.0186 0.1 {} 1.2]
+    set other [char::constraint_plan $flop setup fall 0.0186 0.0186 0.1 {} 1.2]
+    char::same_state $other $sample
+} -returnCodes error -result {the trial's stored state differs from the deck's seeds}
 
 test clock-plan-measures-delays-of-moving-outputs {
     delays and slews are measured only where an output moves, from the clock's 50% time
@@ -517,6 +525,13 @@ test clock-plan-measures-delays-of-moving-outputs {
     set names [lmap measure [dict get $plan measures] {lindex $measure 0}]
     list [lsearch -all -inline -regexp $names {^dq}] [lindex [dict get $plan measures] [lsearch $names dq_f_1] 1]
 } -result {{dq_f_1 dqb_f_1 dq_f_2 dqb_f_2} {trig at=4.2775n targ v(q) val=0.6 td=4.262n rise=1}}
+
+test clock-plan-windows-where-outputs-move {
+    at 2.5074 ns and 0.3 pF a window where the outputs move lasts the 4.179 ns ramp, the 3 ns wait and 60 ns/pF, one where none moves its ramp and half a gap
+} -body {
+    set plan [char::clock_plan $flop 2.5074 0.3 1.2]
+    lmap window [dict get $plan windows] {list [lindex $window 0] [format %.3f [lindex $window 4]]}
+} -result {{d_r 0.531} {r_1 4.679} {f_1 25.179} {d_f 0.531} {r_2 4.679} {f_2 25.179} {r_3 4.679} {f_3 4.679}}
 
 # the 50% time of the edge of PIN whose breakpoints start at index K
 proc middle {plan pin k} {
@@ -632,12 +647,19 @@ test judge-garbled-value-fails {
 
 # commands of a trial
 test trial-commands {
-    every breakpoint is altered, the measured vectors alone are saved, and the echo names every measure
+    each source and load is altered in place with no reset, the measured vectors alone are saved, and the echo names every measure
 } -body {
     set lines [char::plan_commands [setup_plan] trial]
-    list [llength [lsearch -all $lines alterparam*]] [lsearch -inline $lines save*] [lindex [lsearch -inline $lines tran*] end] \
-        [lsearch -inline $lines echo*]
-} -result {17 {save v(q)} 0.05n {echo "kbchar trial b_s=$&b_s e_s=$&e_s"}}
+    list [lsearch -all -inline $lines alter*] [lsearch -all $lines reset] [lsearch -inline $lines save*] \
+        [lindex [lsearch -inline $lines tran*] end] [lsearch -inline $lines echo*]
+} -result {{{alter @vin_clk[pwl] = [ 0 0 1.3e-09 0 1.331e-09 1.2 2.331e-09 1.2 2.362e-09 0 ]} {alter @vin_d[pwl] = [ 0 0 1.2e-09 0 1.231e-09 1.2 ]} {alter cload_q = 1e-15} {alter cload_qb = 1e-15}} {} {save v(q)} 0.05n {echo "kbchar trial b_s=$&b_s e_s=$&e_s"}}
+
+test trial-commands-at-the-slow-corner {
+    the source levels follow the plan's supply
+} -body {
+    set plan [char::constraint_plan $flop setup rise 0.0186 0.0186 0.1 {s 0.4} 1.08]
+    lindex [char::plan_commands $plan trial] 1
+} -result {alter @vin_d[pwl] = [ 0 0 1.2e-09 0 1.231e-09 1.08 ]}
 
 # retries on a stopped transient
 proc fake_trial {stops session lines fields} {
@@ -707,6 +729,43 @@ proc clock_points {overrides} {
     }
     return $points
 }
+
+# values of one delay trial whose transitions grow with the load index
+proc fake_clock_values {plan} {
+    set j [lsearch -exact -real $char::loads [dict get $plan load]]
+    set values {}
+    foreach window [dict get $plan windows] {
+        lassign $window tag pin edge start length levels
+        dict set values q_$tag -1.0e-14
+        dict set values c_$tag [expr {$edge eq "rise" ? -6e-15 : 6e-15}]
+        dict set values l_$tag 0
+        dict for {out level} $levels {
+            dict set values v[char::net $out]_$tag [expr {$level * 1.2}]
+            dict set values d[char::net $out]_$tag 3e-10
+            dict set values s[char::net $out]_$tag [expr {0.4e-9 * ($j + 1) + ($out eq "Q" ? 0.1e-9 : 0)}]
+        }
+    }
+    return $values
+}
+
+test clock-job-steps-from-the-lighter-load {
+    the first load of each slew runs at 10 ps and each heavier one at a fortieth of the least transition before it
+} -body {
+    set ::steps {}
+    foreach name {session_open session_plan session_close} {rename char::$name real_$name}
+    proc char::session_open {folder text} {return fake}
+    proc char::session_plan {session plan} {
+        lappend ::steps [format %.3f [dict get $plan step]]
+        fake_clock_values $plan
+    }
+    proc char::session_close {session} {return {1.5 2.5 49}}
+    set code [catch {char::clock_job kb_detff_1 typ_1p20V_25C /nowhere.spice /nowhere} result]
+    foreach name {session_open session_plan session_close} {
+        rename char::$name {}
+        rename real_$name char::$name
+    }
+    list $code [lrange $::steps 0 6] [lrange $::steps 42 48] [llength $::steps] [dict get $result transients]
+} -result {0 {0.010 0.010 0.020 0.030 0.040 0.050 0.060} {0.010 0.010 0.020 0.030 0.040 0.050 0.060} 49 49}
 
 proc reduce_clock {overrides} {
     char::reduce_clock deck.sp $::flop {vdd 1.2} [clock_points $overrides]

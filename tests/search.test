@@ -37,7 +37,7 @@ proc refusal {args} {
         return "searched"
     }
     set code [dict get $options -errorcode]
-    if {$code ne {CHAR SEARCH bracket_search}} {
+    if {[lrange $code 0 2] ne {CHAR SEARCH bracket_search}} {
         return "untyped error {$code}: $message"
     }
     return $message
@@ -221,12 +221,40 @@ test boundary-past-a-resolution-of-a-widened-end-is-found {
 
 # evaluation count
 test evaluations-match-the-calls {
-    two ends, one doubling and eleven halvings of {0 2}: the fake counts 14 calls, as returned
+    two ends, one doubling and ten halvings of {1 2}, the half of {0 2} that holds the boundary: the fake counts 13 calls, as returned
 } -body {
     set ::calls 0
     set result [char::bracket_search {works_above 1.25} 0 1]
     list $::calls [dict get $result evaluations]
-} -result {14 14}
+} -result {13 13}
+
+test doubled-upward-skips-the-known-middle {
+    after doubling {0 1} to {0 2} the first halving tries 1.5, not the known 1
+} -body {
+    set ::tried {}
+    set result [char::bracket_search {tried_above 1.25} 0 1]
+    list [lrange $::tried 0 3] [llength $::tried] [llength [lsort -unique -real $::tried]] {*}[placed $result 1.25 above]
+} -result {{0.0 1.0 2.0 1.5} 13 13 1 1 1}
+
+test doubled-downward-skips-the-known-middle {
+    after doubling {0 1} to {-1 1} the first halving tries -0.5, not the known 0
+} -body {
+    set ::tried {}
+    set result [char::bracket_search {tried_above -0.25} 0 1]
+    list [lrange $::tried 0 3] [llength $::tried] [llength [lsort -unique -real $::tried]] {*}[placed $result -0.25 above]
+} -result {{0.0 1.0 -1.0 -0.5} 13 13 1 1 1}
+
+test doubled-twice-keeps-the-outer-ends {
+    a boundary 0.5 ps above -3 ns, the LOW of the second doubling, still fails at that end
+} -body {
+    refusal {works_above -2.9995} 0 1
+} -result {bracket_search: result at a bracket end: the boundary lies within 0.001 ns of -3 ns, an end of the bracket {-3 1}}
+
+test boundary-next-to-the-replaced-end-is-found {
+    a boundary 0.5 ps below 0 ns, the end that one doubling replaced, is found
+} -body {
+    placed [char::bracket_search {works_above -0.0005} 0 1] -0.0005 above
+} -result {1 1 1}
 
 test never-closed-costs-ten-calls {
     a bracket that never closes costs its two ends and eight doublings
@@ -312,6 +340,59 @@ test fine-resolution-is-reached {
     list [expr {$offset >= 0 && $offset <= 1e-6}] [expr {[dict get $result high] - [dict get $result low] <= 1e-6}]
 } -result {1 1}
 
+# resolution as a share of the constraint
+test share-stops-at-its-part-of-the-smaller-end {
+    {1 1.04} halves twice to {1.01 1.02}, whose width lies within 1% of 1.01 ns
+} -body {
+    set result [char::bracket_search {works_above 1.015} 1 1.04 -share 0.01]
+    list [dict get $result evaluations] [format %.3f [dict get $result low]] [format %.3f [dict get $result high]]
+} -result {4 1.010 1.020}
+
+test share-just-short-halves-once-more {
+    with a share of 0.99% the 10 ps of {1.01 1.02} is over the limit and is halved again
+} -body {
+    set result [char::bracket_search {works_above 1.015} 1 1.04 -share 0.0099]
+    list [dict get $result evaluations] [format %.3f [dict get $result high]]
+} -result {5 1.015}
+
+test share-of-negative-constraints {
+    {-1.04 -1} halves twice to {-1.02 -1.01}, whose smaller magnitude is now the high end
+} -body {
+    set result [char::bracket_search {works_above -1.015} -1.04 -1 -share 0.01]
+    list [dict get $result evaluations] [format %.3f [dict get $result low]] [format %.3f [dict get $result high]]
+} -result {4 -1.020 -1.010}
+
+test share-near-zero-falls-back-to-the-resolution {
+    a boundary at 5 ps is found to 1 ps, since 1% of its ends is finer
+} -body {
+    placed [char::bracket_search {works_above 0.005} -0.1 0.3 -share 0.01] 0.005 above
+} -result {1 1 0}
+
+test share-of-one-fails {
+    -share 1 is refused
+} -body {
+    refusal {works_above 0.5} 0 1 -share 1
+} -result {bracket_search: -share must be at least 0 and below 1, not 1}
+
+test negative-share-fails {
+    -share -0.01 is refused
+} -body {
+    refusal {works_above 0.5} 0 1 -share -0.01
+} -result {bracket_search: -share must be at least 0 and below 1, not -0.01}
+
+test garbled-share-fails {
+    -share that is not a number is refused
+} -body {
+    refusal {works_above 0.5} 0 1 -share 1%
+} -result {bracket_search: -share is not a finite number: "1%"}
+
+test end-result-names-its-end-and-cost {
+    a result at a bracket end carries the end and the evaluations spent in its error code
+} -body {
+    catch {char::bracket_search {works_above 1.0} 0 1} message options
+    dict get $options -errorcode
+} -result {CHAR SEARCH bracket_search end 1.0 12}
+
 test unknown-passes-fails {
     -passes sideways is refused
 } -body {
@@ -322,13 +403,13 @@ test unknown-option-fails {
     an option the search does not know is refused with the usage
 } -body {
     refusal {works_above 0.5} 0 1 -step 0.1
-} -result {bracket_search: unknown option "-step"; usage: char::bracket_search TEST LOW HIGH ?-passes above|below? ?-resolution NS? ?-doublings N?}
+} -result {bracket_search: unknown option "-step"; usage: char::bracket_search TEST LOW HIGH ?-passes above|below? ?-resolution NS? ?-share S? ?-doublings N?}
 
 test option-without-value-fails {
     an option without its value is refused with the usage
 } -body {
     refusal {works_above 0.5} 0 1 -passes
-} -result {bracket_search: usage: char::bracket_search TEST LOW HIGH ?-passes above|below? ?-resolution NS? ?-doublings N?}
+} -result {bracket_search: usage: char::bracket_search TEST LOW HIGH ?-passes above|below? ?-resolution NS? ?-share S? ?-doublings N?}
 
 # start from a neighbour
 test bracket-around-a-centre {
@@ -369,9 +450,13 @@ proc with_fake_session {script} {
     foreach name {session_open session_close run_trial} {rename char::$name real_$name}
     proc char::session_open {folder text} {return fake}
     proc char::session_close {session} {return {1.5 2.5 99}}
+    set ::nominal_runs 0
     proc char::run_trial {session flop kind edge clock_slew data_slew nominal vdd sample value} {
         set point [fake_point $clock_slew $data_slew]
-        if {$nominal eq ""} {return {s 0.4}}
+        if {$nominal eq ""} {
+            incr ::nominal_runs
+            return {s 0.4}
+        }
         if {[llength [dict get [dict merge [dict create $point {}] $::first_tries] $point]] < 2} {
             dict lappend ::first_tries $point $value
         }
@@ -386,34 +471,47 @@ proc with_fake_session {script} {
 }
 
 test grid-search-finds-every-boundary {
-    each of the nine points ends within 1 ps at or above its boundary, in the table's row order
+    each of the nine points ends at or above its boundary, within 2 ps or 1% of its value, in the table's row order
 } -body {
     set result [with_fake_session {char::constraint_search kb_detff_1 setup_rise typ_1p20V_25C /nowhere.spice /nowhere}]
     set wrong {}
     foreach point [lsort [dict keys $boundaries]] value [dict get $result table] {
         set offset [expr {$value - [dict get $boundaries $point]}]
-        if {$offset < 0 || $offset > 0.001} {lappend wrong $point}
+        if {$offset < 0 || $offset > max(0.002, 0.01 * abs($value))} {lappend wrong $point}
     }
     list [llength [dict get $result table]] $wrong [dict get $result transients] [dict get $result cpu_s]
 } -result {9 {} 99 1.5}
 
 test grid-search-starts-from-the-neighbour {
-    the first point starts from the first bracket, the second from 64 ps either side of the first's result
+    the first point starts from the first bracket, the second from a tenth of the data ramp's change either side of the first's result
 } -body {
     set result [with_fake_session {char::constraint_search kb_detff_1 setup_rise typ_1p20V_25C /nowhere.spice /nowhere}]
     set first [lindex [dict get $result table] 0]
     list [dict get $first_tries {0 0}] \
         [lmap value [dict get $first_tries {0 1}] {format %.4f [expr {$value - $first}]}]
-} -result {{-0.1 0.3} {-0.0640 0.0640}}
+} -result {{-0.1 0.3} {-0.0830 0.0830}}
+
+test grid-search-predicts-from-the-row-before {
+    the middle point of the second row starts 16 ps either side of its neighbour's result moved as the row before moved
+} -body {
+    set result [with_fake_session {char::constraint_search kb_detff_1 setup_rise typ_1p20V_25C /nowhere.spice /nowhere}]
+    set table [dict get $result table]
+    set centre [expr {[lindex $table 5] + [lindex $table 1] - [lindex $table 2]}]
+    lmap value [dict get $first_tries {1 1}] {format %.4f [expr {$value - $centre}]}
+} -result {-0.0160 0.0160}
 
 test grid-search-counts-the-nominal-run {
-    each point's evaluations count its nominal run beside the search's own
+    the first point of each row counts its nominal run beside the search's own, the others none
 } -body {
     set result [with_fake_session {char::constraint_search kb_detff_1 setup_rise typ_1p20V_25C /nowhere.spice /nowhere}]
     set evaluations [dict get $result evaluations]
-    set bare [char::bracket_search {works_above 0.01} -0.1 0.3]
-    expr {[dict get $evaluations {0 0}] - [dict get $bare evaluations]}
-} -result 1
+    set bare [char::bracket_search {works_above 0.01} -0.1 0.3 -resolution 0.002 -share 0.01]
+    set table [dict get $result table]
+    lassign [char::bracket_around [lindex $table 0] 0.08296] low high
+    set next [char::bracket_search {works_above 0.30} $low $high -resolution 0.002 -share 0.01]
+    list [expr {[dict get $evaluations {0 0}] - [dict get $bare evaluations]}] \
+        [expr {[dict get $evaluations {0 1}] - [dict get $next evaluations]}] $nominal_runs
+} -result {1 0 3}
 
 test grid-search-out-of-reach-fails {
     a boundary past eight doublings of the neighbour's bracket fails the job with its kind and cell
@@ -423,5 +521,132 @@ test grid-search-out-of-reach-fails {
 } -cleanup {
     dict set boundaries {1 0} -0.10
 } -returnCodes error -match glob -result {setup search of kb_detff_1 at typ_1p20V_25C: bracket_search: the bracket never closed in 8 doublings;*}
+
+# first brackets of the grid's points
+set known {{0 0} 0.1 {0 1} 0.4 {0 2} 1.5 {1 2} 1.3}
+
+test first-point-takes-the-first-bracket {
+    the first point of a job starts from its kind's first bracket
+} -body {
+    list [char::search_bracket setup {} {0 0} {}] [char::search_bracket low {} {0 0} {}]
+} -result {{-0.1 0.3} {0.05 0.45}}
+
+test point-under-a-searched-row-is-predicted {
+    the middle of the second row starts from its neighbour moved as the row before moved, 16 ps either side
+} -body {
+    lmap value [char::search_bracket setup $known {1 1} {1 2}] {format %.4f $value}
+} -result {0.1840 0.2160}
+
+test prediction-against-the-other-order {
+    the first row falling instead of rising moves the prediction the other way
+} -body {
+    set falling {{0 1} 0.4 {0 2} 0.1 {1 2} 0.05}
+    lmap value [char::search_bracket setup $falling {1 1} {1 2}] {format %.4f $value}
+} -result {0.3340 0.3660}
+
+test prediction-at-0.4-ns-keeps-16-ps {
+    at 0.4 ns four resolutions of 1% are exactly 16 ps
+} -body {
+    set values {{0 1} 0.4 {0 2} 1.5 {1 2} 1.5}
+    lmap value [char::search_bracket setup $values {1 1} {1 2}] {format %.5f $value}
+} -result {0.38400 0.41600}
+
+test prediction-past-0.4-ns-widens {
+    at 0.5 ns four resolutions of 1% are 20 ps, wider than 16 ps
+} -body {
+    set values {{0 1} 0.5 {0 2} 1.5 {1 2} 1.5}
+    lmap value [char::search_bracket setup $values {1 1} {1 2}] {format %.5f $value}
+} -result {0.48000 0.52000}
+
+test next-row-starts-from-its-neighbour {
+    the first point of a row has no prediction and starts a tenth of the clock ramp's change either side of its neighbour
+} -body {
+    lmap value [char::search_bracket setup $known {1 2} {0 2}] {format %.5f $value}
+} -result {1.41704 1.58296}
+
+test small-ramp-change-keeps-64-ps {
+    where a tenth of the ramp's change is under 64 ps the neighbour's bracket is 64 ps either side
+} -body {
+    set char::ramp_share 0.05
+    lmap value [char::search_bracket setup $known {0 1} {0 0}] {format %.4f $value}
+} -cleanup {
+    set char::ramp_share 0.1
+} -result {0.0360 0.1640}
+
+test bracket-without-its-neighbour-fails {
+    a neighbour with no result is refused
+} -body {
+    char::search_bracket setup $known {2 2} {2 1}
+} -returnCodes error -result {no result at the neighbour 2 1}
+
+test bracket-of-an-unknown-kind-fails {
+    a kind with no first bracket is refused
+} -body {
+    char::search_bracket recovery {} {0 0} {}
+} -returnCodes error -result {unknown constraint recovery}
+
+# a point whose boundary lies at an end of its first bracket
+test point-at-a-bracket-end-is-searched-again {
+    a boundary 0.5 ps above the low end is found from a bracket centred on that end, and both searches are counted
+} -body {
+    set ::calls 0
+    set result [char::search_point {works_above 0.1005} {0.1 0.132}]
+    list [format %.4f [dict get $result low]] [format %.4f [dict get $result high]] [dict get $result evaluations] $::calls
+} -result {0.1000 0.1020 12 12}
+
+test point-at-the-high-end-is-searched-again {
+    a boundary just under the high end is found from a bracket centred on that end
+} -body {
+    set result [char::search_point {works_above 0.1315} {0.1 0.132}]
+    list [format %.4f [dict get $result low]] [format %.4f [dict get $result high]]
+} -result {0.1300 0.1320}
+
+test point-at-an-end-twice-fails {
+    a test whose boundary follows the bracket to its end again is an error
+} -body {
+    set ::calls 0
+    proc follows {value} {
+        incr ::calls
+        expr {$value >= ($::calls <= 6 ? 0.1005 : 0.0845)}
+    }
+    catch {char::search_point follows {0.1 0.132}} message options
+    list [lrange [dict get $options -errorcode] 0 3] [string match "*result at a bracket end*" $message]
+} -result {{CHAR SEARCH bracket_search end} 1}
+
+test point-that-never-brackets-fails-at-once {
+    a search that never closes is not searched again
+} -body {
+    set ::calls 0
+    catch {char::search_point {always 1} {0.1 0.132}} message
+    list $::calls [string match "*never closed*" $message]
+} -result {10 1}
+
+# largest step of a delay trial
+test step-from-the-least-transition {
+    a fortieth of the least transition at the lighter load, whichever output and edge it is
+} -body {
+    list [char::clock_step {sq_f_1 2e-9 sqb_f_1 1.2e-9 sq_f_2 1.6e-9 sqb_f_2 1.4e-9 dq_f_1 3e-9} 0.01] \
+        [char::clock_step {sq_f_1 1.2e-9 sqb_f_1 2e-9 sq_f_2 1.6e-9 sqb_f_2 1.4e-9} 0.01]
+} -result {0.03 0.03}
+
+test step-at-its-floor {
+    a least transition of 0.4 ns gives exactly the 10 ps floor, 0.41 ns a step above it, and 0.2 ns the floor
+} -body {
+    list [char::clock_step {sq_f_1 4e-10 sqb_f_2 1e-9} 0.01] [format %.5f [char::clock_step {sq_f_1 4.1e-10 sqb_f_2 1e-9} 0.01]] \
+        [char::clock_step {sq_f_1 2e-10} 0.01]
+} -result {0.01 0.01025 0.01}
+
+test step-without-transitions-fails {
+    measures with no output transition are refused
+} -body {
+    char::clock_step {dq_f_1 3e-9 vq_f_1 1.2} 0.01
+} -returnCodes error -result {no output transition at the lighter load}
+
+test step-from-a-garbled-transition-fails {
+    a transition that is not a positive number is refused
+} -body {
+    list [catch {char::clock_step {sq_f_1 nan sqb_f_1 1e-9} 0.01} message] $message \
+        [catch {char::clock_step {sq_f_1 0 sqb_f_1 1e-9} 0.01} message] $message
+} -result {1 {transition sq_f_1 of the lighter load is not a positive number: nan} 1 {transition sq_f_1 of the lighter load is not a positive number: 0}}
 
 cleanupTests

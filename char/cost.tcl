@@ -12,6 +12,7 @@ set cells [lindex $argv 0]
 puts [format "%-16s %-12s %5s %10s %10s %9s %12s" corner cell decks transients "CPU s" "wall s" "CPU s each"]
 set total_transients 0
 set total_cpu 0.0
+set deck_lines {}
 foreach corner [lrange $argv 1 end] {
     foreach cell $cells {
         set decks [glob -nocomplain -directory [file join $root build char $corner $cell] -types d *]
@@ -30,6 +31,12 @@ foreach corner [lrange $argv 1 end] {
             incr transients [dict get $result transients]
             set cpu [expr {$cpu + [dict get $result cpu_s]}]
             set wall [expr {$wall + [dict get $result wall_s]}]
+            set each -
+            if {[dict get $result transients] > 0} {
+                set each [format %.3f [expr {[dict get $result cpu_s] / [dict get $result transients]}]]
+            }
+            lappend deck_lines [format "%-16s %-12s %-12s %10d %10.1f %9.1f %12s" $corner $cell [file tail $deck] \
+                [dict get $result transients] [dict get $result cpu_s] [dict get $result wall_s] $each]
         }
         set each -
         if {$transients > 0} {set each [format %.3f [expr {$cpu / $transients}]]}
@@ -39,6 +46,8 @@ foreach corner [lrange $argv 1 end] {
     }
 }
 puts [format "total: %d transients, %.2f core minutes" $total_transients [expr {$total_cpu / 60.0}]]
+puts [format "%-16s %-12s %-12s %10s %10s %9s %12s" corner cell deck transients "CPU s" "wall s" "CPU s each"]
+puts [join [lsort $deck_lines] \n]
 
 # cost of one flop transient of 10 ns at the slow corner, at two time steps:
 # one deck runs it once and another six times, so model loading drops out

@@ -83,11 +83,11 @@ module kb_detff_1 (Q, QB, CLK, D);
   specify
     (negedge CLK => (Q : D)) = (0.643514, 1.10603);
     (negedge CLK => (QB : D)) = (1.16607, 0.668222);
-    $width(posedge CLK, 0.597);
-    $width(negedge CLK, 0.896781);
-    $setup(posedge D, posedge CLK, 0.181625);
-    $setup(negedge D, posedge CLK, 0.18375);
-    $hold(negedge CLK, posedge D, -0.334187);
-    $hold(negedge CLK, negedge D, 0.00715625);
+    $width(posedge CLK, 0.59703);
+    $width(negedge CLK, 0.89773);
+    $setup(posedge D, posedge CLK, 0.18121);
+    $setup(negedge D, posedge CLK, 0.183744);
+    $hold(negedge CLK, posedge D, -0.33377);
+    $hold(negedge CLK, negedge D, 0.00764375);
   endspecify
 endmodule

@@ -435,7 +435,7 @@ proc char::flop_deck_head {cellname cornername netlist sample title} {
 # The control lines of one trial, which ends by echoing "kbchar KEY
 # name=value ...". The sources and loads are altered in place rather than
 # through alterparam, because the reset that alterparam needs costs about
-# 0.15 s of CPU a trial, half of a short search trial; the .ic seeds
+# 0.14 s of CPU a trial, more than half of a setup trial; the .ic seeds
 # stay with the circuit.
 proc char::plan_commands {plan key} {
     set lines {}

@@ -19,9 +19,9 @@ The architecture budgets CI at 57 minutes of wall time on a two-core machine. Th
      - 2.5
      - ``make extract``
    * - characterisation of kb_c3_1, kb_cdly_1, kb_cdly_2 and kb_detff_1, two corners
-     - 1192
+     - 761
      - not measured on two cores
-     - ``make liberty JOBS=8``, see below
+     - ``make liberty JOBS=3``, see below
    * - own tests
      - 0.7
      - 0.7
@@ -42,7 +42,7 @@ The architecture budgets CI at 57 minutes of wall time on a two-core machine. Th
 Characterisation
 ----------------
 
-``make cost`` prints the transients and CPU time of each cell and corner from the results of the last ``make liberty``. The figures below come from ``make liberty JOBS=8`` run on 2026-12-22 from an empty build/char in the work tree, on an eight-core machine that other jobs shared, on the netlists of ``signoff extract``. Each deck runs as one process on one core, so its CPU time does not depend on the other jobs. The run took 3 min 59 s of wall time, which is not comparable with the two-core stages above. ``make cost`` then printed:
+``make cost`` prints the transients and CPU time of each cell and corner, and of each deck, from the results of the last ``make liberty``. The figures below come from ``make liberty JOBS=3`` run on 2026-12-23 from an empty build/char in the work tree, on an eight-core AMD EPYC virtual machine that other jobs shared, on the netlists of ``signoff extract``. Each deck runs as one process on one core, so its CPU time does not depend on the number of jobs, but a busy host raised the CPU time of the same deck by up to a quarter between runs. The run took 4 min 30 s of wall time, which is not comparable with the two-core stages above. ``make cost`` then printed:
 
 .. list-table::
    :header-rows: 1
@@ -57,54 +57,54 @@ Characterisation
      - kb_c3_1
      - 4
      - 147
-     - 77.5
-     - 0.527
+     - 78.4
+     - 0.533
    * - typ_1p20V_25C
      - kb_cdly_1
      - 2
      - 49
-     - 15.7
-     - 0.321
+     - 16.7
+     - 0.341
    * - typ_1p20V_25C
      - kb_cdly_2
      - 2
      - 49
-     - 23.1
-     - 0.471
+     - 21.9
+     - 0.447
    * - typ_1p20V_25C
      - kb_detff_1
      - 8
-     - 667
-     - 459.3
-     - 0.689
+     - 454
+     - 274.0
+     - 0.604
    * - slow_1p08V_125C
      - kb_c3_1
      - 4
      - 147
-     - 78.1
-     - 0.531
+     - 69.5
+     - 0.473
    * - slow_1p08V_125C
      - kb_cdly_1
      - 2
      - 49
-     - 16.9
-     - 0.344
+     - 15.9
+     - 0.325
    * - slow_1p08V_125C
      - kb_cdly_2
      - 2
      - 49
-     - 19.7
-     - 0.401
+     - 20.4
+     - 0.417
    * - slow_1p08V_125C
      - kb_detff_1
      - 8
-     - 673
-     - 501.8
-     - 0.746
+     - 441
+     - 264.4
+     - 0.600
 
-In all, 1,830 transients took 19.9 core minutes. The leakage deck of each of the other cells is a set of operating points and counts no transient, and its CPU time is included. The leakage deck of kb_detff_1 holds each of its sixteen states for 50 ns of transient instead, because an operating point seeded by .nodeset loses the stored state, and these sixteen short transients are counted.
+In all, 1,385 transients took 12.7 core minutes. kb_detff_1, the committed cell of 42 devices, took 538 s (9.0 core minutes) for its two corners, within the 10 core minutes that the architecture allows a DET-FF cell. The same command on the same machine earlier that day, with the characteriser of commit f6e6245, took 893 s (14.9 core minutes) for kb_detff_1 and 1,338 transients. The leakage deck of each of the other cells is a set of operating points and counts no transient, and its CPU time is included. The leakage deck of kb_detff_1 holds each of its sixteen states for 50 ns of transient, because an operating point seeded by .nodeset loses the stored state, and these sixteen short transients are counted.
 
-The decks of kb_detff_1 divide as follows:
+The decks of kb_detff_1 divide as follows. A transient of the delay deck simulates three clock pulses in 19 to 79 ns; a search trial simulates one or two clock cycles.
 
 .. list-table::
    :header-rows: 1
@@ -112,24 +112,61 @@ The decks of kb_detff_1 divide as follows:
    * - deck
      - transients, typ / slow
      - CPU (s), typ / slow
+     - CPU a transient (s), typ / slow
    * - CLK, delay, transition and energy tables, 49 grid points of three clock pulses
      - 49 / 49
-     - 172.3 / 179.7
+     - 125.9 / 108.7
+     - 2.57 / 2.22
    * - setup_rise and setup_fall, 3 by 3 points
-     - 258 / 260
-     - 81.0 / 83.2
-   * - hold_rise and hold_fall, 3 by 3 points, two clock pulses a transient
-     - 256 / 260
-     - 154.7 / 174.0
+     - 156 / 155
+     - 34.3 / 37.4
+     - 0.22 / 0.24
+   * - hold_rise and hold_fall, 3 by 3 points, two clock cycles a transient
+     - 172 / 160
+     - 78.2 / 86.0
+     - 0.45 / 0.54
    * - pulse_high and pulse_low, 3 clock slews, two pulses a transient
-     - 88 / 88
-     - 44.3 / 57.4
+     - 61 / 61
+     - 27.2 / 25.4
+     - 0.45 / 0.42
    * - leakage, 16 states
      - 16 / 16
-     - 6.9 / 7.5
+     - 8.5 / 6.9
+     - 0.53 / 0.43
 
-Each constraint point costs 10 to 18 transients: a nominal run, the two ends of a 128 ps bracket around the neighbour's result, the doublings where a slew step moves the boundary further, and the halvings to 1 ps. The constraint transients run with a largest step of 50 ps, and the delay decks with 10 ps.
+The same command also times a transient of a flip-flop: sg13g2_dfrbp_1, extracted by ``signoff extract``, clocked for 10 ns at the slow corner with 10 fF on Q and Q_N. A deck that runs it six times is compared with one that runs it once, so that the model loading drops out. In the run above one transient took 0.49 s of CPU with a 10 ps largest step, and 0.93 s with 5 ps.
 
-The same command times a transient of a flip-flop: sg13g2_dfrbp_1, extracted by ``signoff extract``, clocked for 10 ns at the slow corner with 10 fF on Q and Q_N. A deck that runs it six times is compared with one that runs it once, so that the model loading drops out. In the run above one transient took 0.62 s of CPU with the characteriser's 10 ps largest step, and 0.99 s with 5 ps.
+Cost of a DET-FF transient
+--------------------------
 
-kb_detff_1 took 16.0 core minutes at the two corners, against the 11.4 core minutes that the plan's count gave each DET-FF cell (469 transients a corner at 0.73 s). The CPU time a transient (0.69 and 0.75 s) is close to that estimate, but the cell ran 667 and 673 transients, because each constraint point takes a nominal run and more halvings and doublings than the count assumed. kb_detffw_1 and kb_ddc_1 are not built yet. If each costs what kb_detff_1 measured, the central group needs about 52 core minutes (3.9 for the three cells without a clock, 48.1 for the DET-FF cells), against the architecture's 30, so finding R8 is not met by this count. The hold searches (34% of the CPU time of kb_detff_1) and the delay decks (37%) are where time would be shared first, for example both D edges of a hold in one transient and a settling window set from the nominal delay of each grid point.
+With the PSP103 models ngspice steps at the largest step that a transient allows for nearly all of its length: the first delay trial of kb_detff_1 printed 1,911 time points for 18.6 ns at 10 ps. The CPU time of a trial is therefore close to its simulated time over its largest step, at about 1 ms of CPU a time point for kb_detff_1, and the characteriser saves time where a step can be longer or a trial shorter without moving a figure. Every trial of a deck runs in one ngspice session, in which the sources and loads are altered in place. The reset that alterparam needs cost about 0.14 s of CPU a trial, measured over eleven trials of 20 ps, against 0.35 s for a whole setup trial with it.
+
+The delay deck runs the lightest load of each slew at a largest step of 10 ps, which a 49 ps output transition needs, and each heavier load at a fortieth of the least output transition at the load before it. A window in which the outputs move lasts the clock's ramp, the flop's wait of 3 ns and 60 ns/pF of load. Against the previous deck, which ran every point at 10 ps and a window of two ramps, no delay moved by more than 0.05%, no transition by more than 0.01%, and no energy by more than 0.76% at either corner. The input capacitance of CLK at the slow corner rose by 2.2% on its falling edge, because the first trial of the session now integrates the same charge as every later one, where after a reset it integrated 2% less.
+
+Each constraint search starts from a bracket that the points searched before it predict. The first point of a job starts from its kind's first bracket. A point whose row before holds both it and the neighbour just searched starts 16 ps either side of the neighbour's result moved as the row before moved (wider where four resolutions are more). Any other point starts around its neighbour's result, a tenth of the change of input ramp between the two points either side, and at least 64 ps. A bracket is doubled at most 8 times, and bisection then starts from the half that holds the boundary, since the middle of a doubled bracket is an end already simulated. A boundary within the resolution of an end of its first bracket is searched once more from a bracket of the same width centred on that end. The nominal delays, which only set the criterion and the waiting time of a trial, are taken once a clock slew.
+
+Bisection stops at 2 ps or 1% of the constraint, whichever is more. A finer search would resolve differences below the 1% within which the rebuilt Liberty is compared, and below the 5 ps by which the trials' 50 ps largest step moves a boundary. The sign-off's arcs check needs less, because it disturbs the cell 30% short of each constraint. A search job now takes 30 to 92 transients, where it took 44 to 134. Against the previous searches, to 1 ps from a 128 ps bracket around the neighbour's result, the constraints moved by at most 15 ps (pulse_low of 2.62 ns at the slowest clock slew and the typical corner, 0.6%). They moved by more than 1% only within 70 ps of zero, where 1% is finer than the resolution of either search, so the committed Liberty and Verilog of kb_detff_1 were rebuilt. With them the sign-off's arcs check passes every kb_detff_1 item but the setup_rising items that signoff/pending holds, and tests/sim/crosscheck.test passes its seven cases.
+
+The following changes were measured at the slow corner and not taken, because each moved a figure by more than 1%:
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - CPU of the deck with and without the change
+     - largest change of a figure
+   * - delay deck steps of a twentieth of the transition
+     - 99 s against 131 s
+     - energy at 300 fF by 2.4%
+   * - settling time of 40 ns/pF in place of 60 ns/pF
+     - 122 s against 131 s
+     - energy at 300 fF by 3.8%
+   * - the quiet third clock pulse only at the lightest load of each slew
+     - 112 s against 131 s
+     - energy at 300 fF by 1.4%
+   * - a quiet time of 0.5 ns before each edge in place of 1 ns
+     - 96 s against 112 s
+     - clock energy by 40%
+   * - search trials at a largest step of 100 ps
+     - 22 s against 35 s for setup_fall
+     - pulse_low by 14 ps (1.2%), setup by 7 ps

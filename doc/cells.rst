@@ -114,7 +114,7 @@ The schematic run benches/sizing/cdly_length.sp (``make sizing``, slow corner, 1
 kb_detff_1
 ~~~~~~~~~~
 
-CLK is buffered into CB (one inverter) and C (two inverters). Three transmission-gate latches hold the samples, each a 0.42 um gate pair into an inverter with a weak feedback inverter (0.15 um wide, 0.30 um long):
+CLK is buffered into CB (one inverter) and C (two inverters), both at the kit flip-flop's clock widths as far as the row allows. Three transmission-gate latches hold the samples, each a gate pair into an inverter with a weak feedback inverter (0.15 um wide, 0.30 um long):
 
 .. list-table::
    :header-rows: 1
@@ -123,20 +123,18 @@ CLK is buffered into CB (one inverter) and C (two inverters). Three transmission
      - latch
      - holds during the low phase
    * - M, MB
-     - open while CLK is low (PMOS on C, NMOS on CB)
+     - open while CLK is low (PMOS on C, NMOS on CB), 0.44/0.38 um gate
      - master of the rising sample
    * - EB, E
-     - open while CLK is high (PMOS on CB, NMOS on C), fed from MB
+     - open while CLK is high (PMOS on CB, NMOS on C), 0.74/0.38 um gate fed from MB
      - D at the rising edge
    * - F, FB
-     - open while CLK is high, fed from D
+     - open while CLK is high, 0.74/0.38 um gate fed from D
      - D at the falling edge
 
-The output stage is a clocked three-input C-element with PMOS gates on E, F and CEB and NMOS gates on E, F and CE, so its node QI (the complement of Q) is driven only in the low phase and only while E equals F. CE is NOR(CLK, C). It rises only once C has fallen, after F's latch has closed and settled, and falls as soon as CLK rises, before the slave latch moves E. CEB is its complement. A feedback inverter of 0.15 um by 0.60 um holds QI otherwise, driven through K (an inverter of 0.42 um), and Q and QB are driven from QI and K by separate inverters, so a disturbance on an output pin does not reach the stored node.
+The output stage is a clocked three-input C-element on the node QI (the complement of Q). Its pull-up has PMOS gates on E, F and C and its pull-down NMOS gates on E, F and CE, where CE = NOR(CLK, C). Each stack has two fingers of 1.00/0.64 um devices. The pull-up is enabled once C has fallen and the pull-down once CE has risen, both after F's latch has closed and settled, and both are cut off at the rising edge (C rising, CE falling) before the slave latch moves E. A feedback inverter of 0.15 um by 0.30 um holds QI otherwise, driven through K. Q is driven from QI by an inverter of two fingers (inv_2's size) and QB from K by one finger, so a disturbance on an output pin does not reach the stored node.
 
-The PMOS are at most 0.50 um wide and the NMOS at most 0.42 um, so that five Metal1 tracks fit between the rows (y = 1.12, 1.485, 1.85, 2.215 and 2.58 um). The keeper lengths were set with benches/sizing/detff_keeper.sp (``make sizing``), the schematic at the slow corner storing a 1 and then a 0. With a 0.40 um C-element keeper the PMOS stack could not lift QI and the 0 was not stored, while 0.50 um and 0.60 um stored both, and 0.60 um was drawn. The same deck times CLK to Q against the keeper length (below, beside the kit flip-flop). A 0.13 um latch keeper could not be overwritten through its transmission gate, so the latch keepers are 0.30 um long.
-
-The layout (layout/cells/kb_detff_1.tcl) places the clock buffers, the NOR and the CEB inverter at the left, then the F latch, the master and slave latches, the C-element and the output inverters. Because the master latch opens on the opposite clock phases to the other two, C and CB cannot both follow one Metal1 track past the three transmission gates. They run in Metal2 instead, C at y = 0.66 um and CB at y = 3.12 um. CE and CEB run to the C-element in Metal3, at y = 1.12 um and 2.58 um, through a Via1 and a Via2 stacked on their Metal1. Between them 1.26 um of Metal3 stays free over the cell, room for the router's Via2 onto the Metal2 of D and onto CLK. With the two lanes at 1.485 um and 2.215 um instead, the router found no legal way into D in block/central and left two Metal2 shorts there. A first layout ran CE and CEB in Metal2 at y = 0.25 um and 3.53 um. It passed the cell's own checks, but in block/central the platform's power grid put a via stack on the rails where a stripe crossed the cell, and its Metal2 came within 0.005 um of those lanes (M2.b in the routed check). The nodes E, EB, F, FB, C, CB, CE and CEB are labelled in the top cell for the benches.
+The row holds three Metal1 tracks between the diffusions (y = 1.34, 1.71 and 2.08 um), so the widest devices are PMOS 1.00 um and NMOS 0.64 um against the kit flip-flop's 1.12/0.74 um. The layout (layout/cells/kb_detff_1.tcl) places the F latch, the master and slave latches, the CB inverter and the NOR, then the C inverter, the C-element and the output inverters, 48 devices in 25 poly columns of 35 sites. The transmission gates are contacted outside the diffusions: every gate on CB has its contact above the PMOS row and every gate on C below the NMOS row. The master latch takes its phases the other way round, so its PMOS and its NMOS stand in columns of their own, and each gate crosses the empty row to the clock phase's side. CB then runs in Metal2 along the top of the cell at y = 3.26 um and C along the bottom at y = 0.515 um, with no crossing between them. The narrow transmission gates leave that room by the rails. E, F and CE reach the C-element in Metal3 (y = 2.87, 0.82 and 1.23 um), and QI reaches the output inverters and its keeper in Metal2 at y = 0.865 um. Metal2 and Metal3 keep clear of the rails' via stacks as before. The nodes E, EB, F, FB, C, CB and CE are labelled in the top cell for the benches.
 
 Sizing of the DET-FF
 ~~~~~~~~~~~~~~~~~~~~

@@ -6,7 +6,7 @@ Row cells for the IHP SG13G2 process (sg13_lv devices, 1.2 V) that block glitche
 |---|---|---|
 | kb_c3_1 | three-input Muller C-element | drawn, DRC and LVS clean, characterised at tt and ss |
 | kb_cdly_1, kb_cdly_2 | delay stage, 1.5 times sg13g2_dlygate4sd1_1, drive 1 and 2 | drawn, DRC and LVS clean, characterised at tt and ss |
-| kb_detff_1 | DET-FF | drawn, DRC and LVS clean, characterised at tt and ss; CLK to Q and the least high time miss their rows (signoff/pending) |
+| kb_detff_1 | DET-FF | drawn, DRC and LVS clean, characterised at tt and ss |
 | kb_detffw_1, kb_ddc_1 | DET-FF with warning, with delay correction | not built |
 
 The views of the central group are lef/kb_central.lef, lib/kb_central_typ_1p20V_25C.lib, lib/kb_central_slow_1p08V_125C.lib and verilog/kb_central.v. doc/cells.rst is the reference manual of the cells, doc/design_review.rst tracks the findings of the design review, and signoff/pending lists every open item with its reason.
@@ -34,11 +34,11 @@ Run the project's own tests, the characteriser's comparisons with second simulat
 
 ## Characterisation
 
-char/ holds the characteriser. For each cell, arc and corner it writes one ngspice deck that loops over the 7 by 7 slew and load grid inside one process, runs it in its own folder under build/char, and reads the printed measures. The Liberty writer collects the results of a corner into one file of the group, and char/verilog.tcl turns the typical Liberty, read by char/lib_reader.tcl, into the group's Verilog. The cells and their arcs are described in char/cells.tcl. char/flop.tcl characterises the DET-FF: one deck of three clock pulses at each grid point for the CLK falling arcs, and setup, hold and pulse-width searches (char/search.tcl) that drive one ngspice session a search through its pipe mode, each point starting from its neighbour's result.
+char/ holds the characteriser. For each cell, arc and corner it writes one ngspice deck that loops over the 7 by 7 slew and load grid inside one process, runs it in its own folder under build/char, and reads the printed measures. The Liberty writer collects the results of a corner into one file of the group, and char/verilog.tcl turns the typical Liberty, read by char/lib_reader.tcl, into the group's Verilog. The cells and their arcs are described in char/cells.tcl. char/flop.tcl characterises the DET-FF: one deck of three clock pulses at each grid point for the CLK falling arcs, and setup, hold and pulse-width searches (char/search.tcl) that drive one ngspice session a search through its pipe mode. Each point starts from a bracket predicted from the points already searched and stops at 2 ps or 1% of the value. A result at an end of its first bracket is searched once more around that end, and a result at an end of the second bracket is an error.
 
 ## Layout
 
-layout/lib/plan.tcl turns a cell description (an ordered list of device columns and a list of wires by track, in layout/cells/) into device placements and shapes, and refuses a description that breaks a spacing rule it knows or leaves a net in pieces. layout/lib/draw.tcl draws the plan in Magic: transistors from `magic::gencell sg13g2::sg13_lv_nmos` and `sg13g2::sg13_lv_pmos`, then poly, contacts, Metal1, Metal2 with Via1 and Metal3 with Via2 where Metal1 cannot cross, rails, taps, NWell and the pSD hint, and writes a flat cell to build/mag, build/gds and build/lef. The build refuses Metal1, Metal2, Metal3 and poly of two nets closer than the kit's spacing, and Metal2 or Metal3 where the power grid's rail vias land, before it draws.
+layout/lib/plan.tcl turns a cell description (an ordered list of device columns and a list of wires by track, in layout/cells/) into device placements and shapes, and refuses a description that breaks a spacing rule it knows or leaves a net in pieces. layout/lib/draw.tcl draws the plan in Magic: transistors from `magic::gencell sg13g2::sg13_lv_nmos` and `sg13g2::sg13_lv_pmos`, then poly, contacts, Metal1, Metal2 with Via1 and Metal3 with Via2 where Metal1 cannot cross, rails, taps, NWell and the pSD hint, and writes a flat cell to build/mag, build/gds and build/lef. Gate contacts sit on tracks between the two rows, or above a PMOS and below an NMOS where the device is narrow enough to leave room by the rail, and the gate of a column with one device may cross the empty row to such a track. The build refuses Metal1, Metal2, Metal3 and poly of two nets closer than the kit's spacing, and Metal2 or Metal3 where the power grid's rail vias land, before it draws.
 
 ## Routed block
 

@@ -124,6 +124,7 @@ clean:
 sizing: | build
 	mkdir -p build/sizing
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/sizing/
+	tclsh benches/sizing/variant.tcl benches/sizing/detff_stage.sp drawn spice/kb_detff_1.spice
 	cd build/sizing && for deck in c3_stack cdly_length detff_stage; do \
 	  PDK=ihp-sg13g2 ngspice -b ../../benches/sizing/$$deck.sp > $$deck.log 2>&1 || { cat $$deck.log; exit 1; }; \
 	  if grep -E '^Error' $$deck.log; then echo "$$deck: ngspice reported an error"; exit 1; fi; \

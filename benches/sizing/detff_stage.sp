@@ -12,20 +12,23 @@
 
 * Widths of one variant, set by alterparam before each run. stacks and
 * q_fingers are the fingers of the C-element stacks and of Q's inverter, each
-* one or two. The defaults are those of the revised cell.
+* one or two. w_row_p and w_row_n set the clock chain, the NOR but its NMOS on
+* C, the stacks and the output inverters. The defaults are those of the
+* revised cell.
 .param stacks=2 q_fingers=2
+.param w_row_p=1.12u w_row_n=0.74u
 .param w_master_p=0.42u w_master_n=0.42u w_slave_p=0.84u w_slave_n=0.74u w_fgate_p=0.84u w_fgate_n=0.74u
 .param w_mb_p=1.12u w_mb_n=0.74u w_e_p=1.12u w_e_n=0.74u w_fb_p=0.50u w_fb_n=0.42u
 .param w_k_p=0.42u w_k_n=0.42u w_nor_n=0.74u
 
 .subckt trial Q QB CLK D VDD VSS
-XP0 CB CLK VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
-XN0 CB CLK VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-XP1 C CB VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
-XN1 C CB VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-XP2 ce1 CLK VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
-XP3 CE C ce1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
-XN2 CE CLK VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XP0 CB CLK VDD VDD sg13_lv_pmos w={w_row_p} l=0.13u ng=1
+XN0 CB CLK VSS VSS sg13_lv_nmos w={w_row_n} l=0.13u ng=1
+XP1 C CB VDD VDD sg13_lv_pmos w={w_row_p} l=0.13u ng=1
+XN1 C CB VSS VSS sg13_lv_nmos w={w_row_n} l=0.13u ng=1
+XP2 ce1 CLK VDD VDD sg13_lv_pmos w={w_row_p} l=0.13u ng=1
+XP3 CE C ce1 VDD sg13_lv_pmos w={w_row_p} l=0.13u ng=1
+XN2 CE CLK VSS VSS sg13_lv_nmos w={w_row_n} l=0.13u ng=1
 XN3 CE C VSS VSS sg13_lv_nmos w={w_nor_n} l=0.13u ng=1
 XP4 D C M VDD sg13_lv_pmos w={w_master_p} l=0.13u ng=1
 XN4 D CB M VSS sg13_lv_nmos w={w_master_n} l=0.13u ng=1
@@ -45,32 +48,32 @@ XP11 FB F VDD VDD sg13_lv_pmos w={w_fb_p} l=0.13u ng=1
 XN11 FB F VSS VSS sg13_lv_nmos w={w_fb_n} l=0.13u ng=1
 XP12 F FB VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
 XN12 F FB VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
-XP13 pa1 E VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
-XP14 pa2 F pa1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
-XP15 QI C pa2 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
-XN13 na1 E VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-XN14 na2 F na1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-XN15 QI CE na2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XP13 pa1 E VDD VDD sg13_lv_pmos w={w_row_p} l=0.13u ng=1
+XP14 pa2 F pa1 VDD sg13_lv_pmos w={w_row_p} l=0.13u ng=1
+XP15 QI C pa2 VDD sg13_lv_pmos w={w_row_p} l=0.13u ng=1
+XN13 na1 E VSS VSS sg13_lv_nmos w={w_row_n} l=0.13u ng=1
+XN14 na2 F na1 VSS sg13_lv_nmos w={w_row_n} l=0.13u ng=1
+XN15 QI CE na2 VSS sg13_lv_nmos w={w_row_n} l=0.13u ng=1
 .if (stacks == 2)
-XP16 QI C pb2 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
-XP17 pb2 F pb1 VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
-XP18 pb1 E VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
-XN16 QI CE nb2 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-XN17 nb2 F nb1 VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
-XN18 nb1 E VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XP16 QI C pb2 VDD sg13_lv_pmos w={w_row_p} l=0.13u ng=1
+XP17 pb2 F pb1 VDD sg13_lv_pmos w={w_row_p} l=0.13u ng=1
+XP18 pb1 E VDD VDD sg13_lv_pmos w={w_row_p} l=0.13u ng=1
+XN16 QI CE nb2 VSS sg13_lv_nmos w={w_row_n} l=0.13u ng=1
+XN17 nb2 F nb1 VSS sg13_lv_nmos w={w_row_n} l=0.13u ng=1
+XN18 nb1 E VSS VSS sg13_lv_nmos w={w_row_n} l=0.13u ng=1
 .endif
 XP19 QI K VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
 XN19 QI K VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
 XP20 K QI VDD VDD sg13_lv_pmos w={w_k_p} l=0.13u ng=1
 XN20 K QI VSS VSS sg13_lv_nmos w={w_k_n} l=0.13u ng=1
-XP21 Q QI VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
-XN21 Q QI VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XP21 Q QI VDD VDD sg13_lv_pmos w={w_row_p} l=0.13u ng=1
+XN21 Q QI VSS VSS sg13_lv_nmos w={w_row_n} l=0.13u ng=1
 .if (q_fingers == 2)
-XP22 Q QI VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
-XN22 Q QI VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XP22 Q QI VDD VDD sg13_lv_pmos w={w_row_p} l=0.13u ng=1
+XN22 Q QI VSS VSS sg13_lv_nmos w={w_row_n} l=0.13u ng=1
 .endif
-XP23 QB K VDD VDD sg13_lv_pmos w=1.12u l=0.13u ng=1
-XN23 QB K VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
+XP23 QB K VDD VDD sg13_lv_pmos w={w_row_p} l=0.13u ng=1
+XN23 QB K VSS VSS sg13_lv_nmos w={w_row_n} l=0.13u ng=1
 .ends
 
 * Event a stores 1 from Q = 0 and event b stores 0 from Q = 1, each behind a
@@ -109,24 +112,28 @@ let stop = 11e-9
 * One column a variant, in the order of the foreach below: e1, e24 and the
 * revised cell of the plan, then one change each from the revised cell (FB
 * inverter, K inverter, master gate, the NOR's NMOS on C, F gate and the
-* slave gate's PMOS).
-compose v_stacks     values 1     2     2     2     2     2     2     2     2
-compose v_q_fingers  values 1     1     2     2     2     2     2     2     2
-compose v_w_master_p values 0.42u 0.42u 0.42u 0.42u 0.42u 0.84u 0.42u 0.42u 0.42u
-compose v_w_master_n values 0.42u 0.42u 0.42u 0.42u 0.42u 0.74u 0.42u 0.42u 0.42u
-compose v_w_mb_p     values 0.50u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u
-compose v_w_mb_n     values 0.42u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u
-compose v_w_slave_p  values 0.42u 0.84u 0.84u 0.84u 0.84u 0.84u 0.84u 0.84u 0.60u
-compose v_w_slave_n  values 0.42u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u
-compose v_w_e_p      values 0.50u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u
-compose v_w_e_n      values 0.42u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u
-compose v_w_fgate_p  values 0.42u 0.84u 0.84u 0.84u 0.84u 0.84u 0.84u 0.42u 0.84u
-compose v_w_fgate_n  values 0.42u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.42u 0.74u
-compose v_w_fb_p     values 0.50u 0.50u 0.50u 1.12u 0.50u 0.50u 0.50u 0.50u 0.50u
-compose v_w_fb_n     values 0.42u 0.42u 0.42u 0.74u 0.42u 0.42u 0.42u 0.42u 0.42u
-compose v_w_k_p      values 0.42u 0.42u 0.42u 0.42u 0.30u 0.42u 0.42u 0.42u 0.42u
-compose v_w_k_n      values 0.42u 0.42u 0.42u 0.42u 0.30u 0.42u 0.42u 0.42u 0.42u
-compose v_w_nor_n    values 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.42u 0.74u 0.74u
+* slave gate's PMOS), and last the widths of spice/kb_detff_1.spice, which
+* its three-track row holds to 1.00/0.64 um and its transmission gates to
+* 0.74/0.38 um.
+compose v_stacks     values 1     2     2     2     2     2     2     2     2     2
+compose v_q_fingers  values 1     1     2     2     2     2     2     2     2     2
+compose v_w_master_p values 0.42u 0.42u 0.42u 0.42u 0.42u 0.84u 0.42u 0.42u 0.42u 0.44u
+compose v_w_master_n values 0.42u 0.42u 0.42u 0.42u 0.42u 0.74u 0.42u 0.42u 0.42u 0.38u
+compose v_w_mb_p     values 0.50u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u 0.74u
+compose v_w_mb_n     values 0.42u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.38u
+compose v_w_slave_p  values 0.42u 0.84u 0.84u 0.84u 0.84u 0.84u 0.84u 0.84u 0.60u 0.74u
+compose v_w_slave_n  values 0.42u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.38u
+compose v_w_e_p      values 0.50u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u 1.00u
+compose v_w_e_n      values 0.42u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.64u
+compose v_w_fgate_p  values 0.42u 0.84u 0.84u 0.84u 0.84u 0.84u 0.84u 0.42u 0.84u 0.74u
+compose v_w_fgate_n  values 0.42u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.42u 0.74u 0.38u
+compose v_w_fb_p     values 0.50u 0.50u 0.50u 1.12u 0.50u 0.50u 0.50u 0.50u 0.50u 0.50u
+compose v_w_fb_n     values 0.42u 0.42u 0.42u 0.74u 0.42u 0.42u 0.42u 0.42u 0.42u 0.42u
+compose v_w_k_p      values 0.42u 0.42u 0.42u 0.42u 0.30u 0.42u 0.42u 0.42u 0.42u 0.42u
+compose v_w_k_n      values 0.42u 0.42u 0.42u 0.42u 0.30u 0.42u 0.42u 0.42u 0.42u 0.64u
+compose v_w_nor_n    values 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.42u 0.74u 0.74u 0.64u
+compose v_w_row_p    values 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u 1.00u
+compose v_w_row_n    values 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.64u
 
 * vectors that outlive an analysis are made before the first one
 let index = 0
@@ -160,8 +167,8 @@ let high_b = 0
 let up_margin = 0
 let down_margin = 0
 
-foreach name e1 e24 revised fb_wider k_narrower master_wider nor_narrower f_gate_narrower slave_p_narrower
-  foreach p stacks q_fingers w_master_p w_master_n w_mb_p w_mb_n w_slave_p w_slave_n w_e_p w_e_n w_fgate_p w_fgate_n w_fb_p w_fb_n w_k_p w_k_n w_nor_n
+foreach name e1 e24 revised fb_wider k_narrower master_wider nor_narrower f_gate_narrower slave_p_narrower drawn
+  foreach p stacks q_fingers w_master_p w_master_n w_mb_p w_mb_n w_slave_p w_slave_n w_e_p w_e_n w_fgate_p w_fgate_n w_fb_p w_fb_n w_k_p w_k_n w_nor_n w_row_p w_row_n
     let value = v_{$p}[index]
     alterparam $p = $&value
   end

@@ -141,7 +141,7 @@ The layout (layout/cells/kb_detff_1.tcl) places the clock buffers, the NOR and t
 Sizing of the DET-FF
 ~~~~~~~~~~~~~~~~~~~~
 
-The revised kb_detff_1 enables the C-element's pull-up by C and its pull-down by CE = NOR(CLK, C), and has 48 devices in 24 poly columns. Its widths were set with benches/sizing/detff_stage.sp (``make sizing``), the schematic at the slow corner (ss, 1.08 V, 125 C). CLK and D are ramps of 0.0966 ns from 20% to 80%, and Q drives the D input of a second cell of the same variant. Every variant keeps the clock chain and the NOR at 1.12/0.74 um, the stacks at 1.12/0.74 um a finger, QB's inverter at 1.12/0.74 um and the keepers at 0.15/0.30 um:
+The revised kb_detff_1 enables the C-element's pull-up by C and its pull-down by CE = NOR(CLK, C), and has 48 devices in 24 poly columns. Its widths were set with benches/sizing/detff_stage.sp (``make sizing``), the schematic at the slow corner (ss, 1.08 V, 125 C). CLK and D are ramps of 0.0966 ns from 20% to 80%, and Q drives the D input of a second cell of the same variant. Every variant but drawn has the clock chain, the NOR, each stack finger and QB's inverter at 1.12/0.74 um, and every variant has its keepers at 0.15/0.30 um. The drawn variant has the widths of spice/kb_detff_1.spice. Its row holds three Metal1 tracks between the diffusions, which limits the PMOS to 1.00 um and the NMOS to 0.64 um, and the transmission gates are contacted above and below the diffusions, which limits them to 0.74/0.38 um. ``make sizing`` first compares the drawn column with that netlist device by device (benches/sizing/variant.tcl) and stops on any difference in nodes, model, width, length or fingers:
 
 .. list-table::
    :header-rows: 1
@@ -166,8 +166,10 @@ The revised kb_detff_1 enables the C-element's pull-up by C and its pull-down by
      - revised with a 0.42/0.42 F gate
    * - slave_p_narrower
      - revised with a 0.60 um PMOS in the slave gate
+   * - drawn
+     - two fingers in each stack and in Q's inverter, 1.00/0.64 clock chain, NOR, E inverter, stacks and output inverters, 0.44/0.38 master gate, 0.74/0.38 slave and F gates and MB inverter, 0.50/0.42 FB inverter, 0.42/0.64 K inverter
 
-CLK to Q runs from CLK falling to Q, at 50%. The least CLK high time is found by halving a bracket of 512 ps 8 times, and a step passes when Q takes the new value within 1.1 times its delay and still holds it 1.6 ns after the falling edge. For the falling-edge margins D changes in the high phase at F's own setup point, and F counts as settled 1.1 times the open latch's delay from D to FB after that change. The pull-up margin runs from there to C falling and the pull-down margin to CE rising. The cut-off margin runs from the later of C rising and CE falling to the first move of E or EB at the rising edge, and the next column to E alone. EB moves about 100 ps before E, through the slave gate's PMOS once CB falls. CLK to QB is the slower of its two edges. Every figure is in ps, from ``make sizing`` on the sizing branch on 2026-12-23:
+CLK to Q runs from CLK falling to Q, at 50%. The least CLK high time is found by halving a bracket of 512 ps 8 times, and a step passes when Q takes the new value within 1.1 times its delay and still holds it 1.6 ns after the falling edge. For the falling-edge margins D changes in the high phase at F's own setup point, and F counts as settled 1.1 times the open latch's delay from D to FB after that change. The pull-up margin runs from there to C falling and the pull-down margin to CE rising. The cut-off margin runs from the later of C rising and CE falling to the first move of E or EB at the rising edge, and the next column to E alone. The stacks see E and not EB, so the margin to E alone is the one that the specification's row ce_cut_margin_ps holds. EB moves about 100 ps before E, through the slave gate's PMOS once CB falls. CLK to QB is the slower of its two edges. Every figure is in ps, from ``make sizing`` on the sizing2 branch on 2026-12-23:
 
 .. list-table::
    :header-rows: 1
@@ -282,8 +284,19 @@ CLK to Q runs from CLK falling to Q, at 50%. The least CLK high time is found by
      - 28
      - 116
      - 501
+   * - drawn
+     - 24
+     - 399
+     - 375
+     - 178
+     - 224
+     - 62
+     - 57
+     - 37
+     - 148
+     - 509
 
-The revised widths are kept, because no change gains in CLK to Q or the least high time without losing in another column. The second finger of Q's inverter is slower than one finger under this light load (396/366 against 389/345 ps), and is kept for its drive at heavier loads, which this deck does not set.
+The revised widths were chosen because no change gains in CLK to Q or the least high time without losing in another column. The drawn variant is what the three-track row allows. Against the 1.12/0.74 um revised variant it is 3 ps slower to a rising Q and 9 ps to a falling Q, needs 44 ps more high time to store 0 and has 13 ps less pull-down margin, while its cut-off margins are 26 ps (to E or EB) and 37 ps (to E alone) longer. The second finger of Q's inverter is slower than one finger under this light load (396/366 against 389/345 ps), and is kept for its drive at heavier loads, which this deck does not set.
 
 Area beside the kit
 ~~~~~~~~~~~~~~~~~~~

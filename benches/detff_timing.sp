@@ -129,8 +129,8 @@ foreach name s h w
     let nominal = 0.4e-9
   end
   if search eq 3
-    let fail_a = 0.17e-9
-    let pass_a = 0.682e-9
+    let fail_a = 0
+    let pass_a = 0.512e-9
     let nominal = 1e-9
   end
   let fail_b = fail_a

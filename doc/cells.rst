@@ -167,7 +167,7 @@ The revised kb_detff_1 enables the C-element's pull-up by C and its pull-down by
    * - drawn
      - two fingers in each stack and in Q's inverter, 1.00/0.64 clock chain, NOR, E inverter, stacks and output inverters, 0.44/0.38 master gate, 0.74/0.38 slave and F gates and MB inverter, 0.50/0.42 FB inverter, 0.42/0.64 K inverter
 
-CLK to Q runs from CLK falling to Q, at 50%. The least CLK high time is found by halving a bracket of 512 ps 8 times, and a step passes when Q takes the new value within 1.1 times its delay and still holds it 1.6 ns after the falling edge. For the falling-edge margins D changes in the high phase at F's own setup point, and F counts as settled 1.1 times the open latch's delay from D to FB after that change. The pull-up margin runs from there to C falling and the pull-down margin to CE rising. The cut-off margin runs from the later of C rising and CE falling to the first move of E or EB at the rising edge, and the next column to E alone. The stacks see E and not EB, so the margin to E alone is the one that the specification's row ce_cut_margin_ps holds. EB moves about 100 ps before E, through the slave gate's PMOS once CB falls. CLK to QB is the slower of its two edges. Every figure is in ps, from ``make sizing`` on the sizing2 branch on 2026-12-23:
+CLK to Q runs from CLK falling to Q, at 50%. The least CLK high time is found by halving a bracket of 512 ps 8 times, and a step passes when Q takes the new value within 1.1 times its delay and still holds it 1.6 ns after the falling edge. For the falling-edge margins D changes in the high phase at F's own setup point, and F counts as settled 1.1 times the open latch's delay from D to FB after that change. The pull-up margin runs from there to C falling and the pull-down margin to CE rising. The cut-off margin runs from the later of C rising and CE falling to the first move of E or EB at the rising edge, and the next column to E alone. The stacks see E and not EB, so the margin to E alone is the one that the specification's row ce_cut_margin_ps holds. EB moves about 100 ps before E, through the slave gate's PMOS once CB falls. CLK to QB is the slower of its two edges. Every figure is in ps, from ``make sizing`` on 2026-12-23. The drawn variant takes 25 columns, because the master gate's PMOS and NMOS stand in columns of their own:
 
 .. list-table::
    :header-rows: 1
@@ -283,7 +283,7 @@ CLK to Q runs from CLK falling to Q, at 50%. The least CLK high time is found by
      - 116
      - 501
    * - drawn
-     - 24
+     - 25
      - 399
      - 375
      - 178
@@ -330,17 +330,17 @@ Sizes are the LEF outlines written by ``make lef`` and reported as CELL.area_um2
      - 14.52
      - 1.25
    * - kb_detff_1
-     - 65.32
+     - 63.50
      - sg13g2_dfrbp_1
      - 52.62
-     - 1.24
+     - 1.21
 
 kb_cdly_1 has the outline of sg13g2_dlygate4sd3_1, the kit's own long-channel delay gate. Its extra width over sg13g2_dlygate4sd1_1 is the diffusion break between the second and third stages, which the layout needs because each inner node must reach the next gate without crossing another output's Metal1.
 
 kb_detff_1 beside the kit flip-flop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-benches/detff_timing.sp and benches/kit_flop.sp measure both cells by the same criteria on the netlists that ``signoff extract`` writes, with 0.0966 ns edges and one kb_detff_1 D input as load. sg13g2_dfrbp_1 is timed at its rising edge with RESET_B high. Every figure is from the sign-off run of ``make test`` on 2026-12-22: setup, hold, high time and CLK to Q from spec/values.csv, and leakage (the mean over the stored states of a 1 us hold) and energy (the supply energy of a 3.5 ns cycle in which Q toggles, less leakage) from the two benches' logs under spec/.
+benches/detff_timing.sp and benches/kit_flop.sp measure both cells by the same criteria on the netlists that ``signoff extract`` writes, with 0.0966 ns edges and one kb_detff_1 D input as load. sg13g2_dfrbp_1 is timed at its rising edge with RESET_B high. Every figure is from the sign-off run of ``make test`` on 2026-12-23: setup, hold, high time and CLK to Q from spec/values.csv, and leakage (the mean over the stored states of a 1 us hold) and energy (the supply energy of a 3.5 ns cycle in which Q toggles, less leakage) from the two benches' logs under spec/. CLK to Q is the slower of Q's two edges.
 
 .. list-table::
    :header-rows: 1
@@ -351,42 +351,47 @@ benches/detff_timing.sp and benches/kit_flop.sp measure both cells by the same c
      - kb_detff_1 ss
      - sg13g2_dfrbp_1 ss
    * - area (um2)
-     - 65.32
+     - 63.50
      - 52.62
-     - 65.32
+     - 63.50
      - 52.62
    * - CLK to Q (ns)
-     - 1.002
-     - 0.204
-     - 1.370
+     - 0.295
+     - 0.205
+     - 0.452
      - 0.309
+   * - CLK to Q, ratio to the kit cell
+     - 1.44
+     - 
+     - 1.46
+     - 
    * - setup (ns)
-     - 0.036
-     - 0.168
-     - 0.046
-     - 0.280
+     - 0.032
+     - 0.166
+     - 0.034
+     - 0.276
    * - hold (ns)
-     - 0.066
+     - 0.034
      - -0.022
-     - 0.104
+     - 0.058
      - -0.012
    * - least high time (ns)
-     - 0.42
+     - 0.174
      - 
-     - 0.51
+     - 0.242
      - 
    * - leakage (nW)
-     - 0.528
+     - 0.824
      - 0.534
-     - 2.18
+     - 3.51
      - 2.67
    * - energy a cycle (fJ)
-     - 115.8
-     - 72.4
-     - 84.0
-     - 57.5
+     - 98.8
+     - 71.0
+     - 77.8
+     - 56.6
 
-kb_detff_1 misses two rows of its specification (signoff/pending). CLK to Q is about five times the kit cell's. On the schematic at the slow corner (benches/sizing/detff_keeper.sp, ``make sizing`` on 2026-12-22), CE rises 215 ps after CLK falls, QI crosses 50% at 666 ps and Q at 910 ps, so most of the time is QI rising through three 0.50 um PMOS in series against the C-element keeper. The extracted cell takes 1.370 ns, and the difference is the wiring, much of it the lanes of C, CE and CEB across the cell. A longer keeper fights the stack less: with 0.80, 1.00 and 2.00 um the same run gives Q at 786, 736 and 672 ps, all above 0.6 ns before extraction, and the planner needs 37 sites for a 0.80 um keeper, over the detff_area row. A wider PMOS stack needs more sites than the area row allows. A floorplan with the CE and CEB gates beside the C-element, which would shorten those lanes, is not tried yet. The least high time misses 0.5 ns at the slow corner by 0.01 ns, where storing 0 waits for EB to rise through the slave gate. Both follow from the five-track row, which holds the PMOS to 0.50 um and the NMOS to 0.42 um. The move of CE and CEB from the Metal2 lanes at the cell's edges to Metal3 took CLK to Q from 1.501 to 1.370 ns and the least high time from 0.566 to 0.51 ns at the slow corner (``make test`` before and after, both on 2026-12-22). The setup to the rising edge is short, because only the master latch must have taken D when CLK rises, and the cell's noise blocking needs D stable through the high phase as well (the least high time plus the hold).
+The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_timing --schematic`` on 2026-12-23) gives CLK to Q of 0.263 ns at tt and 0.399 ns at ss, so extraction adds 12% at tt and 13% at ss to the drawn cell's CLK to Q. How the added delay divides among the nets was not measured. C and CB run along the latches in Metal2, and CE runs to the C-element in Metal3 across the C inverter. The first drawn cell, with 1.370 ns at ss, was slowed by three 0.50 um PMOS in series against a 0.60 um keeper and by a CEB-gated pull-up behind a chain of minimum-size clock stages. The setup to the rising edge is short, because only the master latch must have taken D when CLK rises, and the cell's noise blocking needs D stable through the high phase as well (the least high time plus the hold).
 
 Timing and power views
 ----------------------
@@ -643,9 +648,9 @@ Row template
    * - pSD hint (MASKHINTS_PSD)
      - y from 1.76 to 3.60 and from -0.18 to 0.18, 0.07 past both sides
    * - NMOS diffusion
-     - top at 1.22, bottom at or above 0.48 (pSD.j, 0.30 from the tap's pSD)
+     - top at 1.22 (1.12 in kb_detff_1), bottom at or above 0.48 (pSD.j, 0.30 from the tap's pSD)
    * - PMOS diffusion
-     - bottom at 2.08 (2.18 in the delay cells), top at or below 3.30
+     - bottom at 2.08 (2.18 in the delay cells, 2.30 in kb_detff_1), top at or below 3.30
    * - tracks lo and hi
      - 0.22 inside the NMOS top and the PMOS bottom
    * - outline
@@ -656,9 +661,9 @@ Cell descriptions
 
 A description in layout/cells/ lists device columns from left to right and wires by track. A column gives its gate net (or a pgate and an ngate), its PMOS and NMOS as left net, right net, width and length, and an optional extra space before it. Neighbouring devices whose facing nets agree share one contacted diffusion. The generator always contacts source and drain, so gates that share a diffusion are at least 0.51 um apart for 0.13 um gates (finding R9), and a description that places them closer is refused with the rule it breaks. A diffusion shared by devices of two heights keeps the taller diffusion 0.07 um from the shorter device's gate (Gat.d), and a broken diffusion keeps 0.21 um (Act.b).
 
-A wire names a net, a track and its terminals: ``gK`` is a poly contact on column K's gate (``gK+D`` shifts it by D um, ``gK:L`` bridges the gates of columns K to L in poly), and ``KL.n`` or ``KR.p`` is the left or right source or drain contact of column K in the NMOS or PMOS row, reached by a vertical Metal1 strap. Power contacts go to their rail without a wire. A lone gate contact is a pin and grows to the 0.09 um2 Metal1 area in the direction given (``-up``, ``-down``, ``-left`` or ``-right``). A point ``pK+D`` only stretches a Metal1 wire along its track, for instance to bring a pin over a site line. A shared diffusion set further apart than its least pitch is bridged in diffusion, and its two contacts must overlap or lie at least 0.44 um apart (Cnt.b, and M1.b between their pads).
+A wire names a net, a track and its terminals: ``gK`` is a poly contact on column K's gate (``gK+D`` shifts it by D um, ``gK:L`` bridges the gates of columns K to L in poly), and ``KL.n`` or ``KR.p`` is the left or right source or drain contact of column K in the NMOS or PMOS row, reached by a vertical Metal1 strap. Power contacts go to their rail without a wire. A gate contact may also sit on a track below the NMOS or above the PMOS, where the column's device is narrow enough to leave room by the rail (``bot`` at 0.515 um and ``top`` at 3.26 um in kb_detff_1, below a 0.38 um NMOS and above a 0.74 um PMOS). A column with one device may take its gate across the empty row to such a track. The planner refuses a track that crosses a device and a gate that would have to pass the other device of its own column. A lone gate contact is a pin and grows to the 0.09 um2 Metal1 area in the direction given (``-up``, ``-down``, ``-left`` or ``-right``). A point ``pK+D`` only stretches a Metal1 wire along its track, for instance to bring a pin over a site line. A shared diffusion set further apart than its least pitch is bridged in diffusion, and its two contacts must overlap or lie at least 0.44 um apart (Cnt.b, and M1.b between their pads).
 
-A Metal2 wire ``{NET m2 Y TERMINAL ...}`` joins terminals that Metal1 cannot reach without crossing another net. Each terminal names the Metal1 track of its Via1 (``g7.n@t2`` puts a poly contact and a via on track t2, ``5L.p@t5`` runs a strap from the contact to t5, and ``p17@t1`` lands on a Metal1 wire of the same net), and a source or drain contact of at least 0.43 um takes its via directly. Metal2 runs along Y and drops to each via. A gate pad that carries only a via is widened to the 0.09 um2 Metal1 area, and a drop is as wide as the via pads so that no notch forms between two pads of one net. Metal2 in a cell is an obstruction in the LEF, except on a pin's own net. A Metal3 wire ``{NET m3 Y TERMINAL ...}`` is read the same way and stacks a Via2 on each Via1. The Metal2 under such a stack carries nothing else, so it is drawn upright at 0.29 by 0.50 um to meet the 0.144 um2 Metal2 area (M2.d).
+A Metal2 wire ``{NET m2 Y TERMINAL ...}`` joins terminals that Metal1 cannot reach without crossing another net. Each terminal names the Metal1 track of its Via1 (``g7.n@t2`` puts a poly contact and a via on track t2, ``5L.p@t5`` runs a strap from the contact to t5, and ``p17@t1`` lands on a Metal1 wire of the same net), and a source or drain contact of at least 0.43 um takes its via directly. Metal2 runs along Y and drops to each via. A gate pad that carries only a via is widened to the 0.09 um2 Metal1 area, and a drop is as wide as the via pads so that no notch forms between two pads of one net. Metal2 in a cell is an obstruction in the LEF, except on a pin's own net. A Metal3 wire ``{NET m3 Y TERMINAL ...}`` is read the same way and stacks a Via2 on each Via1. The Metal2 under such a stack carries nothing else, so it is drawn upright at 0.29 by 0.50 um to meet the 0.144 um2 Metal2 area (M2.d), and grown away from a rail where it would come within 0.355 um of it.
 
 The planner refuses a net left in pieces, a gate net that nothing drives, a port without a Metal1 pin, and Metal1, Metal2 or Metal3 of two nets that touch. Before drawing, the build also refuses Metal1 shapes of two nets closer than 0.18 um (M1.b), Metal2 or Metal3 closer than 0.21 um (M2.b, M3.b) and drawn poly closer than 0.18 um, corner to corner included. It refuses Metal2 within 0.355 um of either rail and Metal3 within 0.31 um, because the platform's power grid drops a via stack on the rails wherever a stripe crosses a row. That stack holds Metal2 0.145 um and Metal3 0.10 um either side of the rail, and a cell cannot know where the stripes will fall. Spacing to the generator's own shapes, and a poly contact that reaches past the outline, are left to the kit's DRC in sign-off.
 

@@ -21,7 +21,7 @@ Findings of the design review
    * - R2
      - ORFS removes the delay cells and ignores appended library files
      - a check in the block's make target that the routed netlist holds every kb\_ instance, with a test that a netlist missing one fails
-     - met: ``make block`` runs block/lib/instances.tcl on the routed block/central after every flow run, and tests/block.test holds a routed netlist without one kb\_ instance and one with a changed cell, both of which fail. The group's views go in through ADDITIONAL_LEFS, ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_GDS, kb\_* is in DONT_USE_CELLS, and every kb\_ instance is dont_touch except the DET-FFs during clock tree synthesis (doc/cells.rst, Routed block)
+     - met: ``make block`` runs block/lib/instances.tcl on the routed block/central after every flow run, and tests/block.test holds a routed netlist without one kb\_ instance and one with a changed cell, both of which fail. The group's views go in through ADDITIONAL_LEFS, ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_GDS, kb\_* is in DONT_USE_CELLS, and every kb\_ instance is dont_touch except the DET-FFs during clock tree synthesis (reference manual, Routed block). The flow's own synthesis reads the group's Liberty, so ``make block`` fails if Yosys cannot read it
    * - R3
      - the die's sign-off is a whole block run
      - ``signoff run signoff/kb_die.toml``
@@ -29,7 +29,7 @@ Findings of the design review
    * - R4
      - the warning is live across the rising edge, and QC loses its correction
      - detff_warn rows ce_cut_margin_ps, w_close_margin_ps, w_open_margin_ps, qc_hold and the early-pulse rows of detff_pulse
-     - open: ce_cut_margin_ps is met on kb_detff_1 (least 42.1 ps over 30 mismatch samples at the typical corner in ``signoff run signoff/kb_central.toml --only spec``, and 70.7 ps at the slow corner in ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C``, benches/detff_race.sp, both on 2026-12-23); the warning rows and qc_hold wait for kb_detffw_1, kb_ddc_1 and their benches
+     - open: ce_cut_margin_ps is met on the revised kb_detff_1 (least 92.4 ps over 30 mismatch samples at the typical corner in the sign-off run of ``make test`` on 2026-12-23, and 139.1 ps at the slow corner in ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C`` on the same day, benches/detff_race.sp); the warning rows and qc_hold wait for kb_detffw_1, kb_ddc_1 and their benches
    * - R5
      - the Cd cut does not change the rows that the fault was aimed at
      - the [[fault]] entry for the Cd cut passing in ``signoff run``
@@ -41,7 +41,7 @@ Findings of the design review
    * - R7
      - a fixed bisection bracket cannot hold the constraints
      - characteriser tests with a value just outside the first bracket on each side, and one that never brackets
-     - met: the search (char/search.tcl) passes tests/search.test, which holds those cases, eight doublings against one more, and a result at a bracket end, and char/flop.tcl searches every setup, hold and pulse width of kb_detff_1 with it at both corners
+     - met: the search (char/search.tcl) passes tests/search.test, which holds those cases, eight doublings against one more, and a result at a bracket end, and char/flop.tcl searches every setup, hold and pulse width of kb_detff_1 with it at both corners. Each point now starts from a bracket predicted from the points already searched, and a result at an end of that first bracket is searched once more around the end; a result at an end of the second bracket is an error, and tests/search.test holds both
    * - R8
      - characterisation runs about twice its budget
      - the characteriser's printed transient count and core-minutes in doc/, and CI's wall time on two cores
@@ -61,7 +61,7 @@ Findings of the design review
    * - table on kb_detff_1
      - the C and CB swap patches kb_detff_1, so detff_table must run on it
      - rows table_q1 to table_q7 bind detff_table on kb_detff_1, beside the rows of kb_detffw_1
-     - met for kb_detff_1: the seven rows pass at both corners, and the C and CB swap (tests/faults/c_cb_swap.patch) is caught by table_q7 and by lvs in the faults check of ``signoff run``; the kb_detffw_1 rows wait for that cell
+     - met for kb_detff_1: the seven rows pass at both corners, and the C and CB swap (tests/faults/c_cb_swap.patch, which now clocks the revised pull-up by CB) is caught by table_q4 and by lvs in the faults check of ``signoff run``; the kb_detffw_1 rows wait for that cell
 
 Cases of the second reading
 ---------------------------
@@ -91,7 +91,7 @@ The six cases were found by reading the plan. None of the parts they concern is 
    * - 4
      - At the falling edge E, F and CB can match for a moment while F still shows its old value, so QB is discharged and the keeper holds the wrong value. The plan's argument covers only a momentary mismatch.
      - rows ce_match_margin_ps and q_steady_under_w
-     - ce_match_margin_ps is met on kb_detff_1 (least 65.1 ps over 30 mismatch samples at the typical corner and 98.5 ps at the slow corner, benches/detff_race.sp in the runs named under R4 on 2026-12-23); q_steady_under_w waits for kb_detffw_1, listed as case:match_at_fall
+     - ce_match_margin_ps is met on the revised kb_detff_1 (least 40.1 ps over 30 mismatch samples at the typical corner in the sign-off run of ``make test`` on 2026-12-23, and 56.1 ps at the slow corner in ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C`` on the same day, benches/detff_race.sp); q_steady_under_w waits for kb_detffw_1, listed as case:match_at_fall
    * - 5
      - A ring of 32 DET-FFs closed by an inverter has no defined start state and keeps any odd number of edges, so its pad frequency cannot be turned into a clock rate.
      - the gated ring of doc/cells.rst and a test from a mixed start state
@@ -100,3 +100,33 @@ The six cases were found by reading the plan. None of the parts they concern is 
      - Requiring W = 0 for every D change in the first tcw contradicts the warning when D still differs at the falling edge.
      - rows early_return_w and early_held_w, which replace the single early-pulse row
      - specification fixed; the bench is not built, listed as case:early_pulse_w
+
+Findings of the third reading
+-----------------------------
+
+The third reading reviewed the revised DET-FF output stage, the wider row, the Liberty form of statetable outputs, the block synthesis and the characterisation budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - finding
+     - failing case
+     - answered by
+     - state
+   * - T1
+     - no studied variant was shown to meet CLK to Q and the area row together
+     - detff_area, tpq_ns and tcw_ns on the drawn cell, and the sizing deck's table of variants
+     - met: the drawn kb_detff_1 has 48 devices in 25 columns on 35 sites (16.80 by 3.78 um, 63.50 um2 against the row's 65.772; the row itself reads the bounding box and stays a 'tool:' item with layout/outline_area.tcl in its place). tpq_ns is 0.452 ns at ss and 0.295 ns at tt, and tcw_ns 0.242 and 0.174 ns (``make test`` and ``signoff sim signoff/kb_central.toml detff_timing`` on 2026-12-23). The drawn widths are a variant of benches/sizing/detff_stage.sp (``make sizing``), checked against the netlist device by device
+   * - T2
+     - the first cap of 6 core minutes a DET-FF cell lay below the grid's own floor
+     - ``make cost``, and .ci/run timed on two cores
+     - see R8 for the measured cost of the revised cell
+   * - T3
+     - the race margins shrink at the faster corners, so the slow corner alone misses the binding case
+     - rows ce_cut_margin_ps, ce_match_margin_ps, w_close_margin_ps and w_open_margin_ps at every corner with 30 mismatch samples, in benches/detff_race.sp
+     - partly met for kb_detff_1: benches/detff_race.sp is one fixed transient with no search. ``signoff run`` draws the 30 mismatch samples of a row with samples at the typical corner only and runs no slow-corner figure for it, so it judges both rows at tt, where the margins are smaller (least 92.4 and 40.1 ps). The slow corner's 30 samples were run with ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C`` on 2026-12-23 (least 139.1 and 56.1 ps), and no check in ``make test`` repeats them. The warning rows wait for kb_detffw_1, and the fast corner, where the margins are smallest, is not characterised yet (corner:fast_1p32V_m40C)
+   * - T4
+     - the 30% that extraction adds to CLK to Q was an estimate
+     - the extracted revised cell in ``signoff run``
+     - measured: extraction adds 12% at tt and 13% at ss to the drawn cell's CLK to Q (detff_timing on the schematic and on the extracted netlist, 2026-12-23); no row was tightened on it

@@ -54,26 +54,27 @@ XN21 Q QI VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
 XN22 Q QI VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
 XP23 QB K VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
 XN23 QB K VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
-* Cd, CLK delayed by two more stages after C
-XP24 cd1 C VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
-XN24 cd1 C VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XP25 Cd cd1 VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
-XN25 Cd cd1 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-* XB = NOT(E FB + EB F), X its complement
+* Cd = NOT CE falls one stage after CE rises at the falling edge
+XP24 Cd CE VDD VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
+XN24 Cd CE VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
+* fbw, a copy of FB beside the warning gate
+XP25 fbw F VDD VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
+XN25 fbw F VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
+* XB = NOT(E FB + EB F) with fbw for FB, X its complement
 XP26 xp1 E VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
-XP27 xp1 FB VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+XP27 xp1 fbw VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
 XP28 XB EB xp1 VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
 XP29 XB F xp1 VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
-XN26 XB E xn1 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XN27 xn1 FB VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XN28 XB EB xn2 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XN29 xn2 F VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XP30 X XB VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
-XN30 X XB VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XN26 XB fbw xn1 VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
+XN27 xn1 E VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
+XN28 XB F xn2 VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
+XN29 xn2 EB VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
+XP30 X XB VDD VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
+XN30 X XB VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
 * W = NOR(XB, CLK, Cd): open from Cd falling to CLK rising, while the samples differ
-XP31 wp1 CLK VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
-XP32 wp2 Cd wp1 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
-XP33 W XB wp2 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XP31 wp1 Cd VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XP32 wp2 XB wp1 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XP33 W CLK wp2 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
 XN31 W CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XN32 W Cd VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XN33 W XB VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1

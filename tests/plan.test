@@ -273,6 +273,27 @@ test gate-net-with-no-driver-and-no-port-is-refused {
     refusal undriven_gate
 } -result {undriven_gate: gate net en is neither a port nor driven by any device}
 
+test gate-net-listed-as-floating-is-planned {
+    the same description with en listed as floating plans, so a test bug can leave a gate cut
+} -body {
+    kb::cell undriven_listed [dict replace $kb::desc(undriven_gate) floating {en}]
+    dict get [kb::plan undriven_listed] name
+} -result undriven_listed
+
+test floating-net-that-a-device-drives-is-refused {
+    a net listed as floating must have no source or drain on it
+} -body {
+    kb::cell floating_driven [dict replace $kb::desc(undriven_gate) floating {m}]
+    refusal floating_driven
+} -result {floating_driven: floating net m is driven by a device}
+
+test floating-port-is-refused {
+    a port is never floating
+} -body {
+    kb::cell floating_port [dict replace $kb::desc(undriven_gate) floating {A}]
+    refusal floating_port
+} -result {floating_port: floating net A is a port}
+
 test port-without-a-wire-is-refused {
     port A on a gate but on no wire has no pin
 } -body {

@@ -266,7 +266,7 @@ proc kb::plan {name} {
     set body $desc($name)
     if {[catch {dict size $body}]} {fail $name "the description is not a key-value list"}
     foreach key [dict keys $body] {
-        if {$key ni {ports inputs columns wires nmos_top pmos_bottom tracks probes}} {fail $name "unknown key $key"}
+        if {$key ni {ports inputs columns wires nmos_top pmos_bottom tracks probes floating}} {fail $name "unknown key $key"}
     }
     foreach key {ports columns wires} {
         if {![dict exists $body $key]} {fail $name "the description has no $key"}
@@ -560,7 +560,12 @@ proc kb::plan {name} {
         lappend rects [rect m1 [dict get $c net] [expr {$cx - 0.13}] $y1 [expr {$cx + 0.13}] $y2]
     }
 
-    check_nets $name $cols $contacts $links $ports
+    # a net listed as floating may drive gates only, for a deliberate cut in a test bug
+    set floating [expr {[dict exists $body floating] ? [dict get $body floating] : {}}]
+    foreach net $floating {
+        if {$net in $ports} {fail $name "floating net $net is a port"}
+    }
+    check_nets $name $cols $contacts $links $ports $floating
     check_shorts $name [concat $rects [rails $width]]
 
     # inner nets that benches probe are labelled on their first piece of Metal1
@@ -834,7 +839,7 @@ proc kb::rails {width} {
 }
 
 # every net must form one piece through diffusion, straps and wires
-proc kb::check_nets {name cols contacts links ports} {
+proc kb::check_nets {name cols contacts links ports {floating {}}} {
     set parent [dict create]
     set owner [dict create]
     dict for {key c} $contacts {
@@ -896,8 +901,11 @@ proc kb::check_nets {name cols contacts links ports} {
             dict for {root members} $groups {lappend shown "{[join $members { }]}"}
             fail $name "net $net is in [dict size $groups] pieces: [join $shown { }]"
         }
-        if {![dict exists $driven $net] && $net ni $ports} {
+        if {![dict exists $driven $net] && $net ni $ports && $net ni $floating} {
             fail $name "gate net $net is neither a port nor driven by any device"
+        }
+        if {[dict exists $driven $net] && $net in $floating} {
+            fail $name "floating net $net is driven by a device"
         }
         if {$net in $ports} {
             set objects [lindex [dict values $groups] 0]

@@ -50,6 +50,15 @@ namespace eval char {
     # twentieth moved the energies at 300 fF by up to 2.4%.
     variable transition_steps 40
 
+    # Share of the flop's settling time for the load that a delay window
+    # waits after the clock's ramp and the flop's wait, and share of that
+    # wait away from the lightest load. The energy takes out the load's
+    # charge up to the window's end, not a whole swing, so the part of the
+    # output's tail that the window leaves out drops from both. At the
+    # lightest load, which also gives the inputs' capacitance, the whole
+    # wait stays: over 1.2 ns CLK's fall capacitance lost 1.8%.
+    variable clock_settle_share 0.4
+
 }
 
 # settling window after the start of a clock edge, ns
@@ -203,13 +212,14 @@ proc char::judge {plan values vdd reference} {
 
 # Delay, power and capacitance trial: three clock pulses, the first two
 # storing 1 and then 0 and the third storing 0 again, with D moved in the
-# low phase before the first two. Windows are {tag pin edge start length
-# outputs} with the output levels at the window's end. A window where the
-# outputs move lasts the clock's ramp, the flop's wait and its settling
-# time for the load. A window where no output moves lasts its ramp and half
-# a gap; in traces of the kb_detff_1 schematic its stored nets settled
-# within 0.2 ns of the clock's ramp.
-proc char::clock_plan {flop slew load vdd} {
+# low phase before the first two. Only at the LIGHTEST load of a slew does
+# the third pulse run. Windows are {tag pin edge start length outputs}
+# with the output levels at the window's end. A window where the outputs
+# move lasts the clock's ramp and shares of the flop's wait and settling
+# time for the load, as clock_settle_share gives. A window where no output
+# moves lasts its ramp and half a gap; in traces of the kb_detff_1
+# schematic its stored nets settled within 0.2 ns of the clock's ramp.
+proc char::clock_plan {flop slew load vdd {lightest 1}} {
     variable gap
     variable lead
     set clock [dict get $flop clock]
@@ -219,7 +229,9 @@ proc char::clock_plan {flop slew load vdd} {
     set iq 0
     set t $lead
     set windows {}
-    foreach step {{D 1 d_r} {CLK 1 r_1} {CLK 0 f_1} {D 0 d_f} {CLK 1 r_2} {CLK 0 f_2} {CLK 1 r_3} {CLK 0 f_3}} {
+    set steps {{D 1 d_r} {CLK 1 r_1} {CLK 0 f_1} {D 0 d_f} {CLK 1 r_2} {CLK 0 f_2}}
+    if {$lightest} {lappend steps {CLK 1 r_3} {CLK 0 f_3}}
+    foreach step $steps {
         lassign $step which level tag
         set pin [expr {$which eq "D" ? $data : $clock}]
         set duration [ramp [expr {$which eq "D" ? $fast : $slew}]]
@@ -228,7 +240,8 @@ proc char::clock_plan {flop slew load vdd} {
         dict set waves $pin [wave_edge [dict get $waves $pin] [expr {$t + $duration / 2.0}] $level $duration]
         dict set plan waves $waves
         if {$tag in {f_1 f_2}} {
-            set length [expr {[dict get $flop wait] + $duration + [dict get $flop settle] * $load}]
+            set wait [expr {$lightest ? [dict get $flop wait] : $char::clock_settle_share * [dict get $flop wait]}]
+            set length [expr {$wait + $duration + $char::clock_settle_share * [dict get $flop settle] * $load}]
             set iq [expr {$tag eq "f_1" ? 1 : 0}]
         } else {
             set length [expr {$duration + 0.5 * $gap}]
@@ -238,7 +251,7 @@ proc char::clock_plan {flop slew load vdd} {
         lappend windows [list $tag $pin [expr {$level ? "rise" : "fall"}] $t $length $levels]
         set t [expr {$t + $length}]
     }
-    dict set plan stop [expr {$t + $gap}]
+    dict set plan stop [expr {$t + 0.01}]
 
     set mid [expr {$char::delay_level * $vdd}]
     set low [expr {$char::slew_low * $vdd}]
@@ -251,7 +264,9 @@ proc char::clock_plan {flop slew load vdd} {
         set to [spice_time [expr {$start + $length}]]
         add_measure plan q_$tag "integ i(vsupply) from=$from to=$to"
         add_measure plan c_$tag "integ i(vin_[net $pin]) from=$from to=$to"
-        add_measure plan l_$tag "avg i(vsupply) from=[spice_time [expr {$start - 0.5 * $gap}]] to=$from"
+        if {$tag eq "d_r"} {
+            add_measure plan l_$tag "avg i(vsupply) from=[spice_time [expr {$start - 0.5 * $gap}]] to=$from"
+        }
         dict for {out level} $levels {
             set o [net $out]
             if {$level != [dict get $before $out]} {
@@ -260,6 +275,7 @@ proc char::clock_plan {flop slew load vdd} {
                 set second [expr {$level ? $high : $low}]
                 add_measure plan d${o}_$tag "trig at=[spice_time [expr {$start + [ramp $slew] / 2.0}]] targ v($o) val=$mid td=$from $oedge=1"
                 add_measure plan s${o}_$tag "trig v($o) val=$first td=$from $oedge=1 targ v($o) val=$second td=$from $oedge=1"
+                add_measure plan u${o}_$tag "find v($o) at=$from"
             }
             add_measure plan v${o}_$tag "find v($o) at=$to"
         }
@@ -515,7 +531,7 @@ proc char::clock_job {cellname cornername netlist folder} {
         set points {}
         for {set i 0} {$i < 7} {incr i} {
             for {set j 0} {$j < 7} {incr j} {
-                set plan [clock_plan $flop [lindex $slews $i] [lindex $loads $j] $vdd]
+                set plan [clock_plan $flop [lindex $slews $i] [lindex $loads $j] $vdd [expr {$j == 0}]]
                 same_state $plan $sample
                 if {$j > 0} {
                     dict set plan step [clock_step [dict get $points "$i [expr {$j - 1}]"] [dict get $plan step]]
@@ -551,8 +567,13 @@ proc char::clock_step {values floor} {
 # tables (ns and pJ) on its own edges; capacitance of the clock and data
 # inputs at the first grid point; and the clock's energy for each slew and
 # the data input's at the first slew, where no output moves. The energy of
-# a clock edge that moves the outputs, less that of one which does not, is
-# shared equally by the outputs that move.
+# a clock edge that moves the outputs, less that of the quiet edge at the
+# lightest load of the same slew, is shared equally by the outputs that
+# move.
+# Every window takes out the leakage current of the seeded state, measured
+# before the first edge. The half gap before a later edge still carries the
+# tail of the edge before it: at the slow corner 1 ns after a clock rise the
+# supply gave back 99 nA, where a gap of 10 ns left 3 nA of leakage.
 proc char::reduce_clock {deck flop corner points} {
     variable slews
     variable loads
@@ -565,8 +586,9 @@ proc char::reduce_clock {deck flop corner points} {
         for {set j 0} {$j < 7} {incr j} {
             set slew [lindex $slews $i]
             set load [lindex $loads $j]
-            set plan [clock_plan $flop $slew $load $vdd]
+            set plan [clock_plan $flop $slew $load $vdd [expr {$j == 0}]]
             set values [dict get $points "$i $j"]
+            set current [dict get $values l_[lindex [dict get $plan windows] 0 0]]
             set where "at slew $slew ns, load $load pF"
             set energy {}
             set charge {}
@@ -585,11 +607,14 @@ proc char::reduce_clock {deck flop corner points} {
                     }
                     if {$level != [dict get $before $out]} {
                         lappend moved $out
-                        if {$level} {set charged [expr {$charged + $load * 1e-12 * $vdd * $vdd}]}
+                        if {$level} {
+                            set swing [expr {$v - [dict get $values u[net $out]_$tag]}]
+                            set charged [expr {$charged + $load * 1e-12 * $vdd * $swing}]
+                        }
                     }
                 }
                 set supply [expr {-[dict get $values q_$tag] * $vdd}]
-                set leakage [expr {-[dict get $values l_$tag] * $vdd * $length * 1e-9}]
+                set leakage [expr {-$current * $vdd * $length * 1e-9}]
                 dict set energy $tag [expr {($supply - $leakage - $charged) * 1e12}]
                 set c [dict get $values c_$tag]
                 set input [expr {$edge eq "rise" ? -$c : $c}]
@@ -599,10 +624,11 @@ proc char::reduce_clock {deck flop corner points} {
                 dict set after $tag $levels
                 set before $levels
             }
+            if {$j == 0} {set quiet [dict get $energy f_3]}
             foreach tag {f_1 f_2} {
                 set moved [dict get $moves $tag]
                 if {[llength $moved] == 0} {error "$deck: no output moved in window $tag $where"}
-                set share [expr {([dict get $energy $tag] - [dict get $energy f_3]) / [llength $moved]}]
+                set share [expr {([dict get $energy $tag] - $quiet) / [llength $moved]}]
                 foreach out $moved {
                     set oedge [expr {[dict get $after $tag $out] ? "rise" : "fall"}]
                     set d [dict get $values d[net $out]_$tag]
@@ -779,13 +805,17 @@ proc char::constraint_search {cellname job cornername netlist folder} {
 # operating point and then left alone for settle_leakage ns, because an
 # operating point from .nodeset loses the stored state. The supply and the
 # inputs are read over the last fifth of that time, and every seeded net is
-# echoed so that a lost state shows.
+# echoed so that a lost state shows. Each state is stepped at a fiftieth of
+# that time: against a five-hundredth, no state's leakage of kb_detff_1
+# moved by more than 0.002% at either corner, for a quarter of the CPU time.
 namespace eval char {
     variable settle_leakage 50.0
+    variable leakage_steps 50
 }
 
 proc char::flop_leakage_deck {cellname cornername netlist} {
     variable settle_leakage
+    variable leakage_steps
     lassign [leakage_opening $cellname $cornername $netlist] cell states lines params seeds
     lappend lines ".param [join $params]" ".ic [join $seeds]" "vsupply vdd 0 {vdd}"
     set nodes {}
@@ -798,7 +828,7 @@ proc char::flop_leakage_deck {cellname cornername netlist} {
     set k 0
     foreach state $states {
         lappend lines {*}[state_lines $cell $state]
-        lappend lines "reset" "tran [spice_time [expr {$settle_leakage / 500.0}]] $to"
+        lappend lines "reset" "tran [spice_time [expr {$settle_leakage / $leakage_steps}]] $to"
         lappend lines "meas tran supply_$k avg i(vsupply) from=$from to=$to" "let supply_$k = -supply_$k"
         set echo "kbchar leakage $k supply=\$&supply_$k"
         foreach input [dict get $cell inputs] {

@@ -19,7 +19,7 @@ The architecture budgets CI at 57 minutes of wall time on a two-core machine. Th
      - 2.5
      - ``make extract``
    * - characterisation of kb_c3_1, kb_cdly_1, kb_cdly_2 and kb_detff_1, two corners
-     - 761
+     - 734
      - not measured on two cores
      - ``make liberty JOBS=3``, see below
    * - own tests
@@ -42,7 +42,7 @@ The architecture budgets CI at 57 minutes of wall time on a two-core machine. Th
 Characterisation
 ----------------
 
-``make cost`` prints the transients and CPU time of each cell and corner, and of each deck, from the results of the last ``make liberty``. The figures below come from ``make liberty JOBS=3`` run on 2026-12-23 from an empty build/char in the work tree, on an eight-core AMD EPYC virtual machine that other jobs shared, on the netlists of ``signoff extract``. Each deck runs as one process on one core, so its CPU time does not depend on the number of jobs, but a busy host raised the CPU time of the same deck by up to a quarter between runs. The run took 4 min 30 s of wall time, which is not comparable with the two-core stages above. ``make cost`` then printed:
+``make cost`` prints the transients and CPU time of each cell and corner, and of each deck, from the results of the last ``make liberty``. The figures below come from ``make liberty JOBS=3`` run on 2026-12-23 at 04:18 from an empty build/char in the work tree, on an eight-core AMD EPYC virtual machine that other jobs shared (a load average of 3 to 4), on the netlists that ``signoff extract`` wrote of the drawn kb_detff_1 of 48 devices. Each deck runs as one process on one core, so its CPU time does not depend on the number of jobs, but a busy host raises the CPU time of the same deck by up to a fifth between runs. The run took 4 min 20 s of wall time, which is not comparable with the two-core stages above. ``make cost`` then printed:
 
 .. list-table::
    :header-rows: 1
@@ -57,54 +57,54 @@ Characterisation
      - kb_c3_1
      - 4
      - 147
-     - 78.4
-     - 0.533
+     - 72.3
+     - 0.492
    * - typ_1p20V_25C
      - kb_cdly_1
      - 2
      - 49
-     - 16.7
-     - 0.341
+     - 14.2
+     - 0.290
    * - typ_1p20V_25C
      - kb_cdly_2
      - 2
      - 49
-     - 21.9
-     - 0.447
+     - 17.2
+     - 0.350
    * - typ_1p20V_25C
      - kb_detff_1
      - 8
-     - 454
-     - 274.0
-     - 0.604
+     - 448
+     - 268.8
+     - 0.600
    * - slow_1p08V_125C
      - kb_c3_1
      - 4
      - 147
-     - 69.5
-     - 0.473
+     - 65.7
+     - 0.447
    * - slow_1p08V_125C
      - kb_cdly_1
      - 2
      - 49
-     - 15.9
-     - 0.325
+     - 14.6
+     - 0.299
    * - slow_1p08V_125C
      - kb_cdly_2
      - 2
      - 49
-     - 20.4
-     - 0.417
+     - 18.4
+     - 0.376
    * - slow_1p08V_125C
      - kb_detff_1
      - 8
-     - 441
-     - 264.4
-     - 0.600
+     - 448
+     - 263.2
+     - 0.587
 
-In all, 1,385 transients took 12.7 core minutes. kb_detff_1, the committed cell of 42 devices, took 538 s (9.0 core minutes) for its two corners, within the 10 core minutes that the architecture allows a DET-FF cell. The same command on the same machine earlier that day, with the characteriser of commit f6e6245, took 893 s (14.9 core minutes) for kb_detff_1 and 1,338 transients. The leakage deck of each of the other cells is a set of operating points and counts no transient, and its CPU time is included. The leakage deck of kb_detff_1 holds each of its sixteen states for 50 ns of transient, because an operating point seeded by .nodeset loses the stored state, and these sixteen short transients are counted.
+In all, 1,386 transients took 12.2 core minutes. kb_detff_1 took 532.0 s (8.9 core minutes) for its two corners, within the 10 core minutes that the architecture allows a DET-FF cell. The same command on the same machine earlier that day (04:01, a load average of 2 to 9), with the characteriser of main before the changes to the delay and leakage decks below, took 723.7 s (12.1 core minutes) for kb_detff_1, of which 376.6 s were its two delay decks and 19.3 s its two leakage decks. The leakage deck of each of the other cells is a set of operating points and counts no transient, and its CPU time is included. The leakage deck of kb_detff_1 holds each of its sixteen states for 50 ns of transient, because an operating point seeded by .nodeset loses the stored state, and these sixteen short transients are counted.
 
-The decks of kb_detff_1 divide as follows. A transient of the delay deck simulates three clock pulses in 19 to 79 ns; a search trial simulates one or two clock cycles.
+The decks of kb_detff_1 divide as follows. A transient of the delay deck simulates three clock pulses in 18 to 42 ns at the lightest load of a slew and two in 12 to 42 ns at the other loads, and a search trial simulates one or two clock cycles.
 
 .. list-table::
    :header-rows: 1
@@ -113,41 +113,86 @@ The decks of kb_detff_1 divide as follows. A transient of the delay deck simulat
      - transients, typ / slow
      - CPU (s), typ / slow
      - CPU a transient (s), typ / slow
-   * - CLK, delay, transition and energy tables, 49 grid points of three clock pulses
+   * - CLK, delay, transition and energy tables, 49 grid points
      - 49 / 49
-     - 125.9 / 108.7
-     - 2.57 / 2.22
+     - 109.1 / 105.2
+     - 2.23 / 2.15
    * - setup_rise and setup_fall, 3 by 3 points
-     - 156 / 155
-     - 34.3 / 37.4
-     - 0.22 / 0.24
+     - 157 / 159
+     - 38.8 / 38.9
+     - 0.25 / 0.24
    * - hold_rise and hold_fall, 3 by 3 points, two clock cycles a transient
-     - 172 / 160
-     - 78.2 / 86.0
-     - 0.45 / 0.54
+     - 159 / 159
+     - 90.9 / 88.0
+     - 0.57 / 0.55
    * - pulse_high and pulse_low, 3 clock slews, two pulses a transient
-     - 61 / 61
-     - 27.2 / 25.4
-     - 0.45 / 0.42
+     - 67 / 65
+     - 27.7 / 28.7
+     - 0.41 / 0.44
    * - leakage, 16 states
      - 16 / 16
-     - 8.5 / 6.9
-     - 0.53 / 0.43
+     - 2.4 / 2.4
+     - 0.15 / 0.15
 
-The same command also times a transient of a flip-flop: sg13g2_dfrbp_1, extracted by ``signoff extract``, clocked for 10 ns at the slow corner with 10 fF on Q and Q_N. A deck that runs it six times is compared with one that runs it once, so that the model loading drops out. In the run above one transient took 0.49 s of CPU with a 10 ps largest step, and 0.93 s with 5 ps.
+The same command also times a transient of a flip-flop: sg13g2_dfrbp_1, extracted by ``signoff extract``, clocked for 10 ns at the slow corner with 10 fF on Q and Q_N. A deck that runs it six times is compared with one that runs it once, so that the model loading drops out. In the run above one transient took 0.49 s of CPU with a 10 ps largest step, and 0.85 s with 5 ps.
 
 Cost of a DET-FF transient
 --------------------------
 
 With the PSP103 models ngspice steps at the largest step that a transient allows for nearly all of its length: the first delay trial of kb_detff_1 printed 1,911 time points for 18.6 ns at 10 ps. The CPU time of a trial is therefore close to its simulated time over its largest step, at about 1 ms of CPU a time point for kb_detff_1, and the characteriser saves time where a step can be longer or a trial shorter without moving a figure. Every trial of a deck runs in one ngspice session, in which the sources and loads are altered in place. The reset that alterparam needs cost about 0.14 s of CPU a trial, measured over eleven trials of 20 ps, against 0.35 s for a whole setup trial with it.
 
-The delay deck runs the lightest load of each slew at a largest step of 10 ps, which a 49 ps output transition needs, and each heavier load at a fortieth of the least output transition at the load before it. A window in which the outputs move lasts the clock's ramp, the flop's wait of 3 ns and 60 ns/pF of load. Against the previous deck, which ran every point at 10 ps and a window of two ramps, no delay moved by more than 0.05%, no transition by more than 0.01%, and no energy by more than 0.76% at either corner. The input capacitance of CLK at the slow corner rose by 2.2% on its falling edge, because the first trial of the session now integrates the same charge as every later one, where after a reset it integrated 2% less.
+The delay deck runs the lightest load of each slew at a largest step of 10 ps, where the output transitions of kb_detff_1 are 22 to 40 ps, and each heavier load at a fortieth of the least output transition at the load before it. For the drawn kb_detff_1 that is 10 ps at every point, since no transition below 300 fF reaches 400 ps. The trial at the lightest load of a slew runs all three clock pulses, and a window in which the outputs move lasts the clock's ramp, the flop's wait of 3 ns and 24 ns/pF of load (0.4 of the flop's 60 ns/pF). At every heavier load the quiet third pulse is left out, its energy is taken from the lightest load of the same slew, and the window waits 1.2 ns (0.4 of the flop's wait) in place of 3 ns. Within a slew the quiet fall's supply charge differed by at most 0.3% between loads. A trial stops 10 ps after its last window, where it ran a further gap of 1 ns.
+
+The energy of a window takes out the load's charge from the output's level at the window's start to its level at the window's end, in place of a whole swing, so the tail that a shorter window leaves out drops from the supply charge and the load's charge alike. It also takes out the leakage current of the seeded state, measured in the half gap before D's first rise, in place of the supply current in the half gap before its own edge. That current still held the tail of the clock's rise before it (99 nA flowing back into the supply 1 ns after the rise at the slow corner, where 3 nA of leakage remains once the cell has settled for 10 ns), and over the previous windows of up to 21 ns it raised Q's rise energy at 300 fF by 16%. Single trials in which every gap lasted 10 ns, so that each edge found a settled cell, give the reference below (energies of Q in pJ from ``make liberty JOBS=3`` and from the trials, 2026-12-23):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, slew index, load index
+     - edge of Q
+     - previous deck
+     - reference
+     - this deck
+   * - slow, 0, 0
+     - rise
+     - 0.007338 (+3.0%)
+     - 0.007121
+     - 0.007187 (+0.9%)
+   * - slow, 0, 0
+     - fall
+     - 0.009186 (+0.8%)
+     - 0.009116
+     - 0.009203 (+1.0%)
+   * - slow, 0, 6
+     - rise
+     - 0.008828 (+15.7%)
+     - 0.007627
+     - 0.007620 (-0.1%)
+   * - slow, 6, 6
+     - rise
+     - 0.007929 (+1.1%)
+     - 0.007844
+     - 0.007795 (-0.6%)
+   * - typ, 0, 6
+     - rise
+     - 0.009862 (+3.6%)
+     - 0.009523
+     - 0.009472 (-0.5%)
+   * - typ, 3, 3
+     - rise
+     - 0.009469 (+1.0%)
+     - 0.009377
+     - 0.009379 (+0.0%)
+
+Against the previous deck on the same netlists, the delay deck took 109.1 s in place of 192.4 s at the typical corner and 105.2 s in place of 184.2 s at the slow corner. No delay or transition moved by more than 0.001%. Q's rise energy and QB's fall energy moved by up to 3.9% at the typical corner and 13.7% at the slow corner, both at 300 fF and toward the reference, and Q's fall and QB's rise energy by up to 0.8%. The clock's energy moved by at most 0.3%, D's fall energy by 0.4%, the capacitance of D's fall by 0.96% at the typical corner and 0.99% at the slow corner, and the capacitance of CLK by no more than 0.001%. The committed Liberty and Verilog were rebuilt from this run. The sign-off's arcs check passes every kb_detff_1 item but the setup_rising items that signoff/pending holds, and tests/sim/crosscheck.test passes its seven cases.
+
+The leakage deck steps each state at a fiftieth of its 50 ns, in place of a five-hundredth. No state's leakage moved by more than 0.002% at either corner, and the deck took 2.4 s in place of 8.7 s and 10.6 s.
 
 Each constraint search starts from a bracket that the points searched before it predict. The first point of a job starts from its kind's first bracket. A point whose row before holds both it and the neighbour just searched starts 16 ps either side of the neighbour's result moved as the row before moved (wider where four resolutions are more). Any other point starts around its neighbour's result, a tenth of the change of input ramp between the two points either side, and at least 64 ps. A bracket is doubled at most 8 times, and bisection then starts from the half that holds the boundary, since the middle of a doubled bracket is an end already simulated. A boundary within the resolution of an end of its first bracket is searched once more from a bracket of the same width centred on that end. The nominal delays, which only set the criterion and the waiting time of a trial, are taken once a clock slew.
 
 Bisection stops at 2 ps or 1% of the constraint, whichever is more. A finer search would resolve differences below the 1% within which the rebuilt Liberty is compared, and below the 5 ps by which the trials' 50 ps largest step moves a boundary. The sign-off's arcs check needs less, because it disturbs the cell 30% short of each constraint. A search job now takes 30 to 92 transients, where it took 44 to 134. Against the previous searches, to 1 ps from a 128 ps bracket around the neighbour's result, the constraints moved by at most 15 ps (pulse_low of 2.62 ns at the slowest clock slew and the typical corner, 0.6%). They moved by more than 1% only within 70 ps of zero, where 1% is finer than the resolution of either search, so the committed Liberty and Verilog of kb_detff_1 were rebuilt. With them the sign-off's arcs check passes every kb_detff_1 item but the setup_rising items that signoff/pending holds, and tests/sim/crosscheck.test passes its seven cases.
 
-The following changes were measured at the slow corner and not taken, because each moved a figure by more than 1%:
+The following changes were measured at the slow corner on the previous drawing of kb_detff_1, with the energy method before the one above, and not taken, because each moved a figure by more than 1%. A settling time of 40 ns/pF in place of 60 ns/pF (122 s against 131 s, energy at 300 fF by 3.8%) and the quiet third clock pulse only at the lightest load of each slew (112 s against 131 s, energy at 300 fF by 1.4%) were tried then too. Both moved the energy mostly through the supply current before each edge, which that method took as leakage, and both are part of the deck above.
 
 .. list-table::
    :header-rows: 1
@@ -158,15 +203,11 @@ The following changes were measured at the slow corner and not taken, because ea
    * - delay deck steps of a twentieth of the transition
      - 99 s against 131 s
      - energy at 300 fF by 2.4%
-   * - settling time of 40 ns/pF in place of 60 ns/pF
-     - 122 s against 131 s
-     - energy at 300 fF by 3.8%
-   * - the quiet third clock pulse only at the lightest load of each slew
-     - 112 s against 131 s
-     - energy at 300 fF by 1.4%
    * - a quiet time of 0.5 ns before each edge in place of 1 ns
      - 96 s against 112 s
      - clock energy by 40%
    * - search trials at a largest step of 100 ps
      - 22 s against 35 s for setup_fall
      - pulse_low by 14 ps (1.2%), setup by 7 ps
+
+On the drawn cell at the typical corner, a wait of 1.2 ns also at the lightest load of each slew cut the delay deck from 157 s to 142 s but lowered the capacitance of CLK's fall by 1.8%, because the clock's input charge on a fall keeps flowing for longer than 1.2 ns, so the lightest load keeps the whole wait.

@@ -81,13 +81,13 @@ module kb_detff_1 (Q, QB, CLK, D);
   // delays: the greatest cell_rise and cell_fall entry at input slew 0.0966 ns and load 0.0234 pF
   // limits: the constraint entry at the second slew of each index, 0.51636 ns
   specify
-    (negedge CLK => (Q : D)) = (0.643514, 1.10603);
-    (negedge CLK => (QB : D)) = (1.16607, 0.668222);
-    $width(posedge CLK, 0.59703);
-    $width(negedge CLK, 0.89773);
-    $setup(posedge D, posedge CLK, 0.18121);
-    $setup(negedge D, posedge CLK, 0.183744);
-    $hold(negedge CLK, posedge D, -0.33377);
-    $hold(negedge CLK, negedge D, 0.00764375);
+    (negedge CLK => (Q : D)) = (0.336171, 0.317307);
+    (negedge CLK => (QB : D)) = (0.376316, 0.439209);
+    $width(posedge CLK, 0.503645);
+    $width(negedge CLK, 0.597325);
+    $setup(posedge D, posedge CLK, 0.22002);
+    $setup(negedge D, posedge CLK, 0.177227);
+    $hold(negedge CLK, posedge D, -0.286245);
+    $hold(negedge CLK, negedge D, -0.0783938);
   endspecify
 endmodule

@@ -192,7 +192,7 @@ Each constraint search starts from a bracket that the points searched before it 
 
 Bisection stops at 2 ps or 1% of the constraint, whichever is more. A finer search would resolve differences below the 1% within which the rebuilt Liberty is compared, and below the 5 ps by which the trials' 50 ps largest step moves a boundary. The sign-off's arcs check needs less, because it disturbs the cell 30% short of each constraint. A search job now takes 30 to 92 transients, where it took 44 to 134. Against the previous searches, to 1 ps from a 128 ps bracket around the neighbour's result, the constraints moved by at most 15 ps (pulse_low of 2.62 ns at the slowest clock slew and the typical corner, 0.6%). They moved by more than 1% only within 70 ps of zero, where 1% is finer than the resolution of either search, so the committed Liberty and Verilog of kb_detff_1 were rebuilt. With them the sign-off's arcs check passes every kb_detff_1 item but the setup_rising items that signoff/pending holds, and tests/sim/crosscheck.test passes its seven cases.
 
-The following changes were measured at the slow corner on the previous drawing of kb_detff_1, with the energy method before the one above, and not taken, because each moved a figure by more than 1%. A settling time of 40 ns/pF in place of 60 ns/pF (122 s against 131 s, energy at 300 fF by 3.8%) and the quiet third clock pulse only at the lightest load of each slew (112 s against 131 s, energy at 300 fF by 1.4%) were tried then too. Both moved the energy mostly through the supply current before each edge, which that method took as leakage, and both are part of the deck above.
+The following changes were measured at the slow corner on the previous drawing of kb_detff_1, with the energy method before the one above, and not taken, because each moved a figure by more than 1%. A settling time of 40 ns/pF in place of 60 ns/pF (122 s against 131 s, energy at 300 fF by 3.8%) and the quiet third clock pulse only at the lightest load of each slew (112 s against 131 s, energy at 300 fF by 1.4%) were tried then too. That method multiplied the supply current before each edge, taken as leakage, by the length of the edge's window. Both changes are part of the deck above.
 
 .. list-table::
    :header-rows: 1

@@ -136,6 +136,29 @@ The output stage is a clocked three-input C-element on the node QI (the compleme
 
 The row holds three Metal1 tracks between the diffusions (y = 1.34, 1.71 and 2.08 um), so the widest devices are PMOS 1.00 um and NMOS 0.64 um against the kit flip-flop's 1.12/0.74 um. The layout (layout/cells/kb_detff_1.tcl) places the F latch, the master and slave latches, the CB inverter and the NOR, then the C inverter, the C-element and the output inverters, 48 devices in 25 poly columns of 35 sites. The transmission gates are contacted outside the diffusions: every gate on CB has its contact above the PMOS row and every gate on C below the NMOS row. The master latch takes its phases the other way round, so its PMOS and its NMOS stand in columns of their own, and each gate crosses the empty row to the clock phase's side. CB then runs in Metal2 along the top of the cell at y = 3.26 um and C along the bottom at y = 0.515 um, with no crossing between them. The narrow transmission gates leave that room by the rails. E, F and CE reach the C-element in Metal3 (y = 2.87, 0.82 and 1.23 um), and QI reaches the output inverters and its keeper in Metal2 at y = 0.865 um. Metal2 and Metal3 keep clear of the rails' via stacks as before. The nodes E, EB, F, FB, C, CB and CE are labelled in the top cell for the benches.
 
+kb_detffw_1
+~~~~~~~~~~~
+
+kb_detffw_1 is kb_detff_1 with the warning W, which is asserted in the low phase when the two samples of D differ (the noise-block paper's Section 4). Its ports are those of kb_detff_1 and W:
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - function
+   * - XB
+     - NOT(E·FB + EB·F), a static AOI gate with 0.74/0.44 um devices
+   * - X
+     - E·FB + EB·F, an inverter of XB, labelled for the benches
+   * - Cd
+     - NOT CE, so it falls one gate after CE rises at the falling edge, and rises as soon as CLK rises
+   * - W
+     - NOR(XB, CLK, Cd), one static gate with 1.00 um PMOS in series and 0.42 um NMOS
+
+W is therefore X while CLK is low and Cd has fallen. It opens after F has settled, because CE rises only after F's latch has closed, and it closes at CLK rising through the NMOS on CLK, before CB falls and so before any latch moves E, EB, F or FB. Taking the enable from CLK rather than from CB gains one inverter delay in the race at the rising edge (row w_close_margin_ps). Cd taken from CE needs one inverter where a delay chain from C would need two. The gate's FB input is a copy of FB made beside it from F (fbw), because the latch's own FB lies at the other end of the cell.
+
+The layout (layout/cells/kb_detffw_1.tcl) is the layout of kb_detff_1 with the warning logic between the slave latch and the CB inverter: the AOI gate, the fbw and X inverters, and the Cd inverter with the NOR gate. E and F reach the AOI gate in Metal3 on the lanes that already run to the C-element, EB and XB in Metal2, and CLK reaches the NOR gate in Metal2 from the CLK pin. The cell is 24.96 by 3.78 um (52 sites, 94.35 um2), 17 sites more than kb_detff_1, and misses its area row (signoff/pending). E, EB, F, FB, X, Cd, C, CB and CE are labelled in the top cell.
+
 Sizing of the DET-FF
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -690,7 +713,7 @@ kb_detff_1 output stage
   At the falling edge D may change just early enough for F to latch a new value while F still shows the old one, so E, F and CB can all match for a moment and flip QB, which the keeper then holds. The C-element is enabled only after F has settled and is still closed at the rising edge. The row ce_match_margin_ps holds that margin at every corner with mismatch (benches/detff_race.sp), and q_steady_under_w fails any case where Q moves while W is 1.
 
 kb_detffw_1 and kb_ddc_1 warning
-  W falls one inverter and one complex gate after CLK rises. Their Liberty carries the arc CLK rising to W falling at every corner, fast included, so a flip-flop that captures W at the rising edge is timed for hold. The early-pulse rows require W = 0 through the next low phase only when D returns to its rising-edge value before F samples, and W = 1 when D still differs at the falling edge (rows early_return_w and early_held_w).
+  W falls one gate after CLK rises. Their Liberty carries the arc CLK rising to W falling at every corner, fast included, so a flip-flop that captures W at the rising edge is timed for hold. The early-pulse rows require W = 0 through the next low phase only when D returns to its rising-edge value before F samples, and W = 1 when D still differs at the falling edge (rows early_return_w and early_held_w).
 
 kb_ddc_1 correction
   On a warning QC takes the complement of the previous QC, kept in its own storage, and otherwise takes Q. QC = Q XOR WH alone is wrong on the second of two late transitions in a row, where Q still holds its old value (row qc_consecutive).

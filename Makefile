@@ -3,8 +3,8 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
 # cells characterised into the group's Liberty, and every drawn cell
-CENTRAL := kb_c3_1 kb_cdly_1 kb_cdly_2 kb_detff_1
-DRAWN := $(CENTRAL) kb_detffw_1
+CENTRAL := kb_c3_1 kb_cdly_1 kb_cdly_2 kb_detff_1 kb_detffw_1
+DRAWN := $(CENTRAL)
 LAYOUT_LIB := layout/lib/plan.tcl layout/lib/draw.tcl layout/build.tcl
 
 GDS := $(DRAWN:%=build/gds/%.gds)
@@ -18,6 +18,7 @@ ARCS_kb_c3_1 := A B C
 ARCS_kb_cdly_1 := A
 ARCS_kb_cdly_2 := A
 ARCS_kb_detff_1 := CLK setup_rise setup_fall hold_rise hold_fall pulse_high pulse_low
+ARCS_kb_detffw_1 := $(ARCS_kb_detff_1)
 results = $(foreach cell,$(CENTRAL),$(foreach arc,$(ARCS_$(cell)) leakage,build/char/$(1)/$(cell)/$(arc)/result.tcl))
 EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/kb_central_%.lib)

@@ -20,7 +20,9 @@ namespace eval char {
 #             is a Tcl expression of clk, d, ir (the sample of the rising
 #             edge), iq (the stored output) and f (the sample of the falling
 #             edge), and the outputs settle within W ns and S ns/pF of load
-#             after the clock's ramp
+#             after the clock's ramp; an optional {warning P} names an
+#             output that is 1 while the clock is low and the two samples
+#             differ
 proc char::define {name description} {
     variable cells
     set required [expr {[dict exists $description flop] ? {ports inputs pins flop leakage} : {ports inputs pins arcs leakage}}]
@@ -66,6 +68,11 @@ proc char::check_flop {name description} {
         if {![string is double -strict [dict get $flop $key]] || !([dict get $flop $key] > 0)} {
             error "flop of $name: $key must be a positive number"
         }
+    }
+    if {[dict exists $flop warning]} {
+        set pin [dict get $flop warning]
+        if {![dict exists $description pins $pin]} {error "flop of $name: warning $pin is not a pin"}
+        if {[dict exists $flop outputs $pin]} {error "flop of $name: warning $pin is also a stored output"}
     }
 }
 
@@ -151,8 +158,9 @@ proc char::flop_seeds {flop clk d ir iq f} {
 
 # Every input level and stored state of a flop whose samples are ir and iq:
 # the when names only pins, since OpenSTA refuses internal nodes there, so
-# both levels of ir fall under one condition. While the clock is low the
-# sample f is seeded equal to iq, which every stored state allows.
+# both levels of ir fall under one condition unless a warning output tells
+# them apart. While the clock is low the sample f is seeded equal to iq,
+# which every stored state allows.
 proc char::flop_leakage {flop} {
     set states {}
     set clock [dict get $flop clock]
@@ -168,6 +176,12 @@ proc char::flop_leakage {flop} {
                         set level [expr {$iq ^ $inverted}]
                         dict set nodes $pin $level
                         if {!$inverted} {lappend terms [expr {$level ? $pin : "!$pin"}]}
+                    }
+                    if {[dict exists $flop warning]} {
+                        set pin [dict get $flop warning]
+                        set level [expr {($ir ^ $f) && !$clk}]
+                        dict set nodes $pin $level
+                        lappend terms [expr {$level ? $pin : "!$pin"}]
                     }
                     lappend states [list when [join $terms &] inputs [list $clock $clk $data $d] nodes $nodes]
                 }
@@ -205,3 +219,21 @@ char::define kb_detff_1 [dict create \
     } \
     flop $char::detff_flop \
     leakage [char::flop_leakage $char::detff_flop]]
+
+# the DET-FF with the warning W, which reads the falling edge's sample IF
+set char::detffw_flop [dict merge $char::detff_flop {warning W}]
+char::define kb_detffw_1 [dict create \
+    ports {Q QB W CLK D VDD VSS} \
+    inputs {CLK D} \
+    pins {Q {function IQ} QB {function !IQ} W {function {(IR ^ IF) & !CLK}}} \
+    statetable {
+        inputs "CLK D" node "IR IF IQ"
+        rows {
+            "R L : - - - : L N N" "R H : - - - : H N N"
+            "F L : L - - : N L L" "F H : H - - : N H H"
+            "F L : H - - : N L N" "F H : L - - : N H N"
+            "L - : - - - : N N N" "H - : - - - : N N N"
+        }
+    } \
+    flop $char::detffw_flop \
+    leakage [char::flop_leakage $char::detffw_flop]]

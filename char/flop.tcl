@@ -109,6 +109,21 @@ proc char::wave_pulse {wave middle width duration} {
 
 # plans
 
+# the pins of a flop that carry the load: its outputs and its warning
+proc char::flop_loaded {flop} {
+    set pins [dict keys [dict get $flop outputs]]
+    if {[dict exists $flop warning]} {lappend pins [dict get $flop warning]}
+    return $pins
+}
+
+# the levels of those pins with the stored value IQ and the warning WARNING
+proc char::flop_levels {flop iq warning} {
+    set levels {}
+    dict for {out inverted} [dict get $flop outputs] {dict set levels $out [expr {$iq ^ $inverted}]}
+    if {[dict exists $flop warning]} {dict set levels [dict get $flop warning] $warning}
+    return $levels
+}
+
 # An empty plan: the waves start at the given levels, and state holds the
 # stored values that seed the internal nets.
 proc char::new_plan {flop clk d ir iq f load vdd} {
@@ -117,7 +132,7 @@ proc char::new_plan {flop clk d ir iq f load vdd} {
     return [dict create \
         waves [dict create $clock [list [list 0 $clk]] $data [list [list 0 $d]]] \
         state [list $clk $d $ir $iq $f] load $load vdd $vdd \
-        loaded [lmap pin [dict keys [dict get $flop outputs]] {net $pin}] stop 0 step $char::max_step measures {} checks {}]
+        loaded [lmap pin [flop_loaded $flop] {net $pin}] stop 0 step $char::max_step measures {} checks {}]
 }
 
 proc char::add_measure {planvar name text} {
@@ -213,7 +228,11 @@ proc char::judge {plan values vdd reference} {
 # Delay, power and capacitance trial: three clock pulses, the first two
 # storing 1 and then 0 and the third storing 0 again, with D moved in the
 # low phase before the first two. Only at the LIGHTEST load of a slew does
-# the third pulse run. Windows are {tag pin edge start length outputs}
+# the third pulse run. A flop with a warning output then runs a warning
+# cycle: D rises in the low phase and falls in the high phase, so the
+# falling edge f_w finds the samples 1 and 0 and W rises, and the rising
+# edge r_x takes E to 0 and W falls. Here XB rises only once E has
+# fallen, one inverter after EB, so W's third pull-down comes late. Windows are {tag pin edge start length outputs}
 # with the output levels at the window's end. A window where the outputs
 # move lasts the clock's ramp and shares of the flop's wait and settling
 # time for the load, as clock_settle_share gives. A window where no output
@@ -231,6 +250,8 @@ proc char::clock_plan {flop slew load vdd {lightest 1}} {
     set windows {}
     set steps {{D 1 d_r} {CLK 1 r_1} {CLK 0 f_1} {D 0 d_f} {CLK 1 r_2} {CLK 0 f_2}}
     if {$lightest} {lappend steps {CLK 1 r_3} {CLK 0 f_3}}
+    if {[dict exists $flop warning]} {lappend steps {D 1 d_w} {CLK 1 r_w} {D 0 d_h} {CLK 0 f_w} {CLK 1 r_x}}
+    set warning 0
     foreach step $steps {
         lassign $step which level tag
         set pin [expr {$which eq "D" ? $data : $clock}]
@@ -239,15 +260,19 @@ proc char::clock_plan {flop slew load vdd {lightest 1}} {
         set waves [dict get $plan waves]
         dict set waves $pin [wave_edge [dict get $waves $pin] [expr {$t + $duration / 2.0}] $level $duration]
         dict set plan waves $waves
-        if {$tag in {f_1 f_2}} {
+        if {$tag in {f_1 f_2 f_w r_x}} {
             set wait [expr {$lightest ? [dict get $flop wait] : $char::clock_settle_share * [dict get $flop wait]}]
             set length [expr {$wait + $duration + $char::clock_settle_share * [dict get $flop settle] * $load}]
-            set iq [expr {$tag eq "f_1" ? 1 : 0}]
         } else {
             set length [expr {$duration + 0.5 * $gap}]
         }
-        set levels {}
-        dict for {out inverted} [dict get $flop outputs] {dict set levels $out [expr {$iq ^ $inverted}]}
+        switch -- $tag {
+            f_1 {set iq 1}
+            f_2 {set iq 0}
+            f_w {set warning 1}
+            r_x {set warning 0}
+        }
+        set levels [flop_levels $flop $iq $warning]
         lappend windows [list $tag $pin [expr {$level ? "rise" : "fall"}] $t $length $levels]
         set t [expr {$t + $length}]
     }
@@ -256,8 +281,7 @@ proc char::clock_plan {flop slew load vdd {lightest 1}} {
     set mid [expr {$char::delay_level * $vdd}]
     set low [expr {$char::slew_low * $vdd}]
     set high [expr {$char::slew_high * $vdd}]
-    set before {}
-    dict for {out inverted} [dict get $flop outputs] {dict set before $out $inverted}
+    set before [flop_levels $flop 0 0]
     foreach window $windows {
         lassign $window tag pin edge start length levels
         set from [spice_time $start]
@@ -437,7 +461,7 @@ proc char::flop_deck_head {cellname cornername netlist sample title} {
     lappend lines "xdut [join $nodes] $cellname"
     # Every output carries the load of the table being made, as the sign-off
     # command's arcs check loads all outputs alike.
-    dict for {pin inverted} [dict get $flop outputs] {
+    foreach pin [flop_loaded $flop] {
         lappend lines "cload_[net $pin] [net $pin] 0 {cload}"
     }
     set seeds {}
@@ -555,7 +579,7 @@ proc char::clock_step {values floor} {
     variable transition_steps
     set least ""
     dict for {name value} $values {
-        if {![regexp {^s[a-z0-9_]+_f_[12]$} $name]} {continue}
+        if {![regexp {^s[a-z0-9_]+_(f_[12w]|r_x)$} $name]} {continue}
         if {![is_number $value] || !($value > 0)} {error "transition $name of the lighter load is not a positive number: $value"}
         if {$least eq "" || $value < $least} {set least $value}
     }
@@ -570,6 +594,10 @@ proc char::clock_step {values floor} {
 # a clock edge that moves the outputs, less that of the quiet edge at the
 # lightest load of the same slew, is shared equally by the outputs that
 # move.
+# A warning's rise in f_w takes out the quiet fall's energy, and its fall in
+# r_x the clock's rise energy at the lightest load of the same slew. The
+# warning cycle's edges give no capacitance, which comes from the edges
+# before it, as for a flop without a warning.
 # Every window takes out the leakage current of the seeded state, measured
 # before the first edge. The half gap before a later edge still carries the
 # tail of the edge before it: at the slow corner 1 ns after a clock rise the
@@ -594,8 +622,7 @@ proc char::reduce_clock {deck flop corner points} {
             set charge {}
             set moves {}
             set after {}
-            set before {}
-            dict for {out inverted} [dict get $flop outputs] {dict set before $out $inverted}
+            set before [flop_levels $flop 0 0]
             foreach window [dict get $plan windows] {
                 lassign $window tag pin edge start length levels
                 set moved {}
@@ -619,16 +646,21 @@ proc char::reduce_clock {deck flop corner points} {
                 set c [dict get $values c_$tag]
                 set input [expr {$edge eq "rise" ? -$c : $c}]
                 if {$input <= 0} {error "$deck: input charge of window $tag has the wrong sign $where ($c C)"}
-                dict lappend charge "$pin $edge" [expr {$input / $vdd * 1e12}]
+                if {$tag ni {d_w r_w d_h f_w r_x}} {dict lappend charge "$pin $edge" [expr {$input / $vdd * 1e12}]}
                 dict set moves $tag $moved
                 dict set after $tag $levels
                 set before $levels
             }
-            if {$j == 0} {set quiet [dict get $energy f_3]}
-            foreach tag {f_1 f_2} {
+            if {$j == 0} {
+                set quiet [dict create f [dict get $energy f_3] \
+                    r [tcl::mathfunc::max {*}[lmap tag {r_1 r_2 r_3} {dict get $energy $tag}]]]
+            }
+            set timed {f_1 f_2}
+            if {[dict exists $flop warning]} {lappend timed f_w r_x}
+            foreach tag $timed {
                 set moved [dict get $moves $tag]
                 if {[llength $moved] == 0} {error "$deck: no output moved in window $tag $where"}
-                set share [expr {([dict get $energy $tag] - $quiet) / [llength $moved]}]
+                set share [expr {([dict get $energy $tag] - [dict get $quiet [string index $tag 0]]) / [llength $moved]}]
                 foreach out $moved {
                     set oedge [expr {[dict get $after $tag $out] ? "rise" : "fall"}]
                     set d [dict get $values d[net $out]_$tag]
@@ -641,8 +673,8 @@ proc char::reduce_clock {deck flop corner points} {
                 }
             }
             if {$j == 0} {
-                dict lappend clock_power rise [tcl::mathfunc::max {*}[lmap tag {r_1 r_2 r_3} {dict get $energy $tag}]]
-                dict lappend clock_power fall [dict get $energy f_3]
+                dict lappend clock_power rise [dict get $quiet r]
+                dict lappend clock_power fall [dict get $quiet f]
             }
             if {$i == 0 && $j == 0} {
                 set capacitance {}

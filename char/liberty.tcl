@@ -305,7 +305,8 @@ proc char::liberty_cell {name area folder} {
     return $lines
 }
 
-# the pins of a flop: outputs timed from the falling clock edge, the
+# the pins of a flop: outputs timed from the falling clock edge, a warning
+# that rises after the falling edge and falls after the rising edge, the
 # clock's pulse widths and the data input's setup and hold
 proc char::flop_pins {cell name folder} {
     variable loads
@@ -317,17 +318,22 @@ proc char::flop_pins {cell name folder} {
     set result [read_result [file join $folder $name $clock result.tcl]]
     set lines {}
     dict for {pin spec} [dict get $cell pins] {
-        if {![dict exists $flop outputs $pin]} {error "cell $name: output $pin has no flop entry"}
+        set warning [expr {[dict exists $flop warning] && [dict get $flop warning] eq $pin}]
+        if {![dict exists $flop outputs $pin] && !$warning} {error "cell $name: output $pin has no flop entry"}
         set tables [dict get $result tables $pin]
         lappend lines "    pin ($pin) \{" "      direction : output;" [function_line $cell $spec] \
-            "      max_capacitance : [number_text [lindex $loads end]];" \
-            "      timing () \{" "        related_pin : \"$clock\";" \
-            "        timing_sense : non_unate;" "        timing_type : falling_edge;"
-        foreach edge {rise fall} {
-            lappend lines {*}[table_lines 8 cell_$edge TIMING_DELAY_7x7 [dict get $tables delay_$edge]]
-            lappend lines {*}[table_lines 8 ${edge}_transition TIMING_DELAY_7x7 [dict get $tables transition_$edge]]
+            "      max_capacitance : [number_text [lindex $loads end]];"
+        set groups [expr {$warning ? {falling_edge rise rising_edge fall} : {falling_edge {rise fall}}}]
+        foreach {type edges} $groups {
+            lappend lines "      timing () \{" "        related_pin : \"$clock\";" \
+                "        timing_sense : non_unate;" "        timing_type : $type;"
+            foreach edge $edges {
+                lappend lines {*}[table_lines 8 cell_$edge TIMING_DELAY_7x7 [dict get $tables delay_$edge]]
+                lappend lines {*}[table_lines 8 ${edge}_transition TIMING_DELAY_7x7 [dict get $tables transition_$edge]]
+            }
+            lappend lines "      \}"
         }
-        lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$clock\";"
+        lappend lines "      internal_power () \{" "        related_pin : \"$clock\";"
         foreach edge {rise fall} {
             lappend lines {*}[table_lines 8 ${edge}_power POWER_7x7 [dict get $tables energy_$edge]]
         }

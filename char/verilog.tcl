@@ -467,7 +467,9 @@ proc char::verilog::cell_module {cell templates time load} {
         lappend drivers "  [drive $pin [tree_rename $tree $internal]]"
     }
 
-    # greatest delay of each path
+    # Greatest delay of each path and kind. The two edges of a clock may
+    # each give one of an output's edges, as a warning that rises after one
+    # edge and falls after the other; a path's rise and fall must both be there.
     set timed {}
     set rise {}
     set fall {}
@@ -483,12 +485,13 @@ proc char::verilog::cell_module {cell templates time load} {
             if {[llength $related] == 0} {error "$where: pin $pin: a timing group (line [dict get $timing line]) has no related_pin"}
             foreach from $related {
                 if {$from ni $inputs} {error "$where: pin $pin: related_pin $from is not an input pin"}
-                set key [list $from $pin]
+                set path [list $from $pin]
                 set kind [dict get $kinds $type]
-                if {[dict exists $timed $key] && [dict get $timed $key] ne $kind} {
+                if {[dict exists $timed $path] && ($kind eq "") != ([lindex [dict get $timed $path] 0] eq "")} {
                     error "$where: the path $from to $pin mixes combinational and edge timing groups"
                 }
-                dict set timed $key $kind
+                if {![dict exists $timed $path] || $kind ni [dict get $timed $path]} {dict lappend timed $path $kind}
+                set key [list $from $pin $kind]
                 foreach edge {rise fall} {
                     foreach table [children $timing group cell_$edge] {
                         lassign [table_entry $table $templates "$where, path $from to $pin"] value slew capacitance
@@ -504,21 +507,26 @@ proc char::verilog::cell_module {cell templates time load} {
     set paths {}
     foreach pin $outputs {
         foreach from $inputs {
-            set key [list $from $pin]
-            if {![dict exists $timed $key]} {continue}
-            set has_rise [dict exists $rise $key]
-            set has_fall [dict exists $fall $key]
+            if {![dict exists $timed [list $from $pin]]} {continue}
+            set kinds [dict get $timed [list $from $pin]]
+            set keys [lmap kind $kinds {list $from $pin $kind}]
+            set has_rise [llength [lmap key $keys {if {[dict exists $rise $key]} {set key} else continue}]]
+            set has_fall [llength [lmap key $keys {if {[dict exists $fall $key]} {set key} else continue}]]
             if {!$has_rise && !$has_fall} {error "$where: the path $from to $pin has timing groups but no cell_rise or cell_fall"}
             if {!$has_fall} {error "$where: the path $from to $pin has a cell_rise table but no cell_fall"}
             if {!$has_rise} {error "$where: the path $from to $pin has a cell_fall table but no cell_rise"}
-            set delays {}
-            foreach value [list [dict get $rise $key] [dict get $fall $key]] {
-                lappend delays [format %.6g [expr {$value * $time}]]
-            }
-            set kind [dict get $timed $key]
-            if {$kind eq ""} {
-                lappend paths "    ($from => $pin) = ([join $delays {, }]);"
-            } else {
+            foreach kind $kinds key $keys {
+                set delays {}
+                foreach edge {rise fall} {
+                    if {[dict exists [set $edge] $key]} {lappend delays [format %.6g [expr {[dict get [set $edge] $key] * $time}]]}
+                }
+                if {$kind eq ""} {
+                    lappend paths "    ($from => $pin) = ([join $delays {, }]);"
+                    continue
+                }
+                if {[llength $delays] == 0} {
+                    error "$where: the $kind path $from to $pin has timing groups but no cell_rise or cell_fall"
+                }
                 # an edge-sensitive path names its data source: the statetable's one other input
                 set sources [lsearch -all -inline -not -exact $columns $from]
                 if {[llength $sources] != 1} {

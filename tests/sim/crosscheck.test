@@ -149,6 +149,23 @@ test leakage-of-kb_cdly_1-in-both-states {
 
 # the DET-FF
 
+test delay-of-kb_detffw_1-warning-from-the-falling-edge {
+    at 96.6 ps and 23.4 fF, typical corner, W's cell_rise from CLK falling
+    within 2% of a plain transient whose samples are 0 and 1, the other
+    order from the characteriser's warning cycle, and W's cell_fall from CLK
+    rising in the same run more than 4% from it so that a swapped edge
+    cannot pass
+} -body {
+    set corner typ_1p20V_25C
+    set run [simulate detffw_clock_w kb_detffw_1 $corner]
+    set rise [entry [table $corner kb_detffw_1 W CLK "" cell_rise] 1 1]
+    set fall [entry [table $corner kb_detffw_1 W CLK "" cell_fall] 1 1]
+    set measured_rise [expr {[dict get $run delay_rise] * 1e9}]
+    set measured_fall [expr {[dict get $run delay_fall] * 1e9}]
+    list [agrees "kb_detffw_1 cell_rise of W from CLK falling, ns" $measured_rise $rise 0.02] \
+        [expr {abs($fall - $measured_rise) / $measured_rise > 0.04}]
+} -result {agrees 1}
+
 # one constraint table: input pin, timing_type, table name
 proc constraint {corner cell pin type name} {
     foreach timing [char::lib::children [pin_group $corner $cell $pin] group timing] {

@@ -20,9 +20,10 @@ namespace eval char {
 #             is a Tcl expression of clk, d, ir (the sample of the rising
 #             edge), iq (the stored output) and f (the sample of the falling
 #             edge), and the outputs settle within W ns and S ns/pF of load
-#             after the clock's ramp; an optional {warning P} names an
-#             output that is 1 while the clock is low and the two samples
-#             differ
+#             after the clock's ramp; an optional {warning P
+#             warning_settle S} names an output that is 1 while the clock
+#             is low and the two samples differ, and its rise settles
+#             within W ns and S ns/pF
 proc char::define {name description} {
     variable cells
     set required [expr {[dict exists $description flop] ? {ports inputs pins flop leakage} : {ports inputs pins arcs leakage}}]
@@ -73,6 +74,11 @@ proc char::check_flop {name description} {
         set pin [dict get $flop warning]
         if {![dict exists $description pins $pin]} {error "flop of $name: warning $pin is not a pin"}
         if {[dict exists $flop outputs $pin]} {error "flop of $name: warning $pin is also a stored output"}
+        if {![dict exists $flop warning_settle]} {error "flop of $name has no warning_settle"}
+        set settle [dict get $flop warning_settle]
+        if {![string is double -strict $settle] || !($settle > 0)} {
+            error "flop of $name: warning_settle must be a positive number"
+        }
     }
 }
 
@@ -220,8 +226,10 @@ char::define kb_detff_1 [dict create \
     flop $char::detff_flop \
     leakage [char::flop_leakage $char::detff_flop]]
 
-# the DET-FF with the warning W, which reads the falling edge's sample IF
-set char::detffw_flop [dict merge $char::detff_flop {warning W}]
+# The DET-FF with the warning W, which reads the falling edge's sample IF.
+# W rises through three PMOS in series, and its 20% to 80% rise at 300 fF
+# was 3.8 times QB's at the typical corner, so it waits four times as long.
+set char::detffw_flop [dict merge $char::detff_flop {warning W warning_settle 240}]
 char::define kb_detffw_1 [dict create \
     ports {Q QB W CLK D VDD VSS} \
     inputs {CLK D} \

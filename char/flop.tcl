@@ -262,7 +262,8 @@ proc char::clock_plan {flop slew load vdd {lightest 1}} {
         dict set plan waves $waves
         if {$tag in {f_1 f_2 f_w r_x}} {
             set wait [expr {$lightest ? [dict get $flop wait] : $char::clock_settle_share * [dict get $flop wait]}]
-            set length [expr {$wait + $duration + $char::clock_settle_share * [dict get $flop settle] * $load}]
+            set settle [dict get $flop [expr {$tag eq "f_w" ? "warning_settle" : "settle"}]]
+            set length [expr {$wait + $duration + $char::clock_settle_share * $settle * $load}]
         } else {
             set length [expr {$duration + 0.5 * $gap}]
         }

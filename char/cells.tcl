@@ -227,8 +227,9 @@ char::define kb_detff_1 [dict create \
     leakage [char::flop_leakage $char::detff_flop]]
 
 # The DET-FF with the warning W, which reads the falling edge's sample IF.
-# W rises through three PMOS in series, and its 20% to 80% rise at 300 fF
-# was 3.8 times QB's at the typical corner, so it waits four times as long.
+# W rises through three PMOS in series. At 300 fF its 20% to 80% rise is
+# three times QB's at both corners, and a window of Q's length left it 4%
+# short of VDD at the typical corner, so its rise waits four times as long.
 set char::detffw_flop [dict merge $char::detff_flop {warning W warning_settle 240}]
 char::define kb_detffw_1 [dict create \
     ports {Q QB W CLK D VDD VSS} \

@@ -232,12 +232,14 @@ proc char::judge {plan values vdd reference} {
 # cycle: D rises in the low phase and falls in the high phase, so the
 # falling edge f_w finds the samples 1 and 0 and W rises, and the rising
 # edge r_x takes E to 0 and W falls. Here XB rises only once E has
-# fallen, one inverter after EB, so W's third pull-down comes late. Windows are {tag pin edge start length outputs}
-# with the output levels at the window's end. A window where the outputs
-# move lasts the clock's ramp and shares of the flop's wait and settling
-# time for the load, as clock_settle_share gives. A window where no output
-# moves lasts its ramp and half a gap; in traces of the kb_detff_1
-# schematic its stored nets settled within 0.2 ns of the clock's ramp.
+# fallen, one inverter after EB, so W's third pull-down comes late.
+# Windows are {tag pin edge start length outputs} with the output levels
+# at the window's end. A window where the outputs move lasts the clock's
+# ramp and shares of the flop's wait and settling time for the load, as
+# clock_settle_share gives, and W's rise its own settling time. A window
+# where no output moves lasts its ramp and half a gap; in traces of the
+# kb_detff_1 schematic its stored nets settled within 0.2 ns of the
+# clock's ramp.
 proc char::clock_plan {flop slew load vdd {lightest 1}} {
     variable gap
     variable lead

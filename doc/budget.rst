@@ -18,10 +18,10 @@ The architecture budgets CI at 57 minutes of wall time on a two-core machine. Th
      - 3.3
      - 2.5
      - ``make extract``
-   * - characterisation of kb_c3_1, kb_cdly_1, kb_cdly_2 and kb_detff_1, two corners
-     - 734
+   * - characterisation of kb_c3_1, kb_cdly_1, kb_cdly_2, kb_detff_1 and kb_detffw_1, two corners
+     - 2067
      - not measured on two cores
-     - ``make liberty JOBS=3``, see below
+     - ``make liberty JOBS=3`` and ``make cost``, see below
    * - own tests
      - 0.7
      - 0.7
@@ -135,6 +135,45 @@ The decks of kb_detff_1 divide as follows. A transient of the delay deck simulat
      - 0.15 / 0.15
 
 The same command also times a transient of a flip-flop: sg13g2_dfrbp_1, extracted by ``signoff extract``, clocked for 10 ns at the slow corner with 10 fF on Q and Q_N. A deck that runs it six times is compared with one that runs it once, so that the model loading drops out. In the run above one transient took 0.49 s of CPU with a 10 ps largest step, and 0.85 s with 5 ps.
+
+kb_detffw_1
+-----------
+
+kb_detffw_1 was characterised with ``make liberty JOBS=3`` in the work tree on 2026-12-23, on the same host under a load average of 3 to 4, and ``make cost`` printed its figures at 05:12. Its searches and leakage decks ran in a first run from an empty build/char, with the other cells, and its two delay decks in a second run after W's settling time was set (see below). The other cells' results of the first run were kept, since the change reaches only the delay deck of a flop with a warning. In the same run kb_detff_1 took 531.7 s and reproduced the committed Liberty and Verilog exactly, and the five cells took 2,285 transients and 34.5 core minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - transients, typ / slow
+     - CPU (s), typ / slow
+     - CPU a transient (s), typ / slow
+   * - CLK, delay, transition and energy tables of Q, QB and W, 49 grid points
+     - 49 / 49
+     - 402.3 / 345.1
+     - 8.21 / 7.04
+   * - setup_rise and setup_fall, 3 by 3 points
+     - 164 / 161
+     - 86.7 / 79.1
+     - 0.53 / 0.49
+   * - hold_rise and hold_fall, 3 by 3 points, two clock cycles a transient
+     - 153 / 160
+     - 154.8 / 154.3
+     - 1.01 / 0.96
+   * - pulse_high and pulse_low, 3 clock slews, two pulses a transient
+     - 67 / 64
+     - 55.7 / 49.8
+     - 0.83 / 0.78
+   * - leakage, 16 states
+     - 16 / 16
+     - 5.1 / 4.8
+     - 0.32 / 0.30
+   * - the cell
+     - 449 / 450
+     - 704.6 / 633.2
+     - 1.57 / 1.41
+
+kb_detffw_1 took 1,337.8 s (22.3 core minutes) for its two corners, over the 10 core minutes that the architecture allows a DET-FF cell. Its extracted netlist holds 68 devices, 285 resistors and 759 capacitors against 48, 187 and 479 for kb_detff_1, and a search trial took 1.8 to 2.0 times the CPU time of the same trial of kb_detff_1. Each delay trial ends with the warning cycle, four clock and data edges after the trial of kb_detff_1, in which W rises after the falling edge and falls after the next rising edge, so both of W's arcs share the trial of Q and QB. W rises through three PMOS in series, three times slower than QB at 300 fF, and a window of Q's length (24 ns/pF of load) left W 4.3% short of VDD at the typical corner, so W's rise window waits 0.4 of 240 ns/pF. At 300 fF that window lasts 30 ns, and a delay trial simulates two to three times the time of the same trial of kb_detff_1 (70.3 ns against 25.2 ns at 300 fF and the fastest slew), so the delay deck took 3.3 to 3.6 times the CPU time of kb_detff_1's. No grid point, corner or check was dropped.
 
 Cost of a DET-FF transient
 --------------------------

@@ -17,7 +17,7 @@ Findings of the design review
    * - R1
      - one Liberty file and one routed block for two configurations
      - ``signoff run signoff/kb_central.toml`` passing liberty and routed with only the central views built; lef/kb_central.lef is per group and passes rebuilt
-     - open: the LEF, both Liberty files and the Verilog are written per group and pass rebuilt. liberty passes for kb_c3_1, kb_cdly_1, kb_cdly_2 and kb_detff_1 and stays open for kb_detffw_1 and kb_ddc_1, which are not characterised. block/central is routed with the four drawn cells, and the routed check passes its DRC and LVS and fails only for the two cells that are not drawn (``make test`` on 2026-12-22)
+     - open: the LEF, both Liberty files and the Verilog are written per group and pass rebuilt. liberty passes for kb_c3_1, kb_cdly_1, kb_cdly_2, kb_detff_1 and kb_detffw_1 (``signoff run signoff/kb_central.toml --only logic,liberty,arcs,rebuilt`` on 2026-12-23) and stays open for kb_ddc_1, which is not characterised. block/central is routed with the four drawn cells, and the routed check passes its DRC and LVS and fails only for the two cells that are not drawn (``make test`` on 2026-12-22)
    * - R2
      - ORFS removes the delay cells and ignores appended library files
      - a check in the block's make target that the routed netlist holds every kb\_ instance, with a test that a netlist missing one fails
@@ -45,7 +45,7 @@ Findings of the design review
    * - R8
      - characterisation runs about twice its budget
      - the characteriser's printed transient count and core-minutes in doc/, and CI's wall time on two cores
-     - missed so far: doc/budget.rst holds the measured count and CPU time of every characterised cell; kb_detff_1 alone took 16.0 core minutes for its two corners, and the group measured so far 19.9, so the three DET-FF cells would need about 52 against the 30 of the budget
+     - missed so far: doc/budget.rst holds the measured count and CPU time of every characterised cell (``make cost`` on 2026-12-23); kb_detff_1 took 8.9 core minutes for its two corners and kb_detffw_1 22.3 against the 10 allowed a DET-FF cell, and the five characterised cells 34.5 core minutes
    * - R9
      - a 0.48 um contacted poly pitch breaks Cnt.f
      - drc of every cell in ``signoff run``, and tests/plan.test, where two contacted gates 0.48 um (and 0.505 um) apart are refused and 0.51 um passes
@@ -87,7 +87,7 @@ The six cases were found by reading the plan. None of the parts they concern is 
    * - 3
      - W falls shortly after CLK rises, but the plan's explicit arcs give W only a CLK falling arc, so a hold failure on a flip-flop that captures W at the rising edge is not seen by timing analysis or by the Verilog delays.
      - the arc CLK rising to W falling in the Liberty of kb_detffw_1 and kb_ddc_1 at every corner, and a routed path that captures W at the rising edge
-     - not built yet, listed as case:w_fall_at_rise
+     - partly met: kb_detffw_1 has the arc at both corners, and the sign-off's arcs check passes its delay and slew (``signoff run signoff/kb_central.toml --only logic,liberty,arcs,rebuilt`` on 2026-12-23); kb_ddc_1 and the routed path wait, listed as case:w_fall_at_rise
    * - 4
      - At the falling edge E, F and CB can match for a moment while F still shows its old value, so QB is discharged and the keeper holds the wrong value. The plan's argument covers only a momentary mismatch.
      - rows ce_match_margin_ps and q_steady_under_w

@@ -91,3 +91,45 @@ module kb_detff_1 (Q, QB, CLK, D);
     $hold(negedge CLK, negedge D, -0.0783938);
   endspecify
 endmodule
+
+module kb_detffw_1 (Q, QB, W, CLK, D);
+  output Q, QB, W;
+  input CLK, D;
+  reg IR, IF, IQ;
+
+  // no reset, so each node starts at 0 as the sign-off logic check assumes
+  initial IR = 1'b0;
+  initial IF = 1'b0;
+  initial IQ = 1'b0;
+
+  always @(posedge CLK) begin
+    if (D === 1'b0) IR <= 1'b0;
+    else if (D === 1'b1) IR <= 1'b1;
+  end
+
+  always @(negedge CLK) begin
+    if (D === 1'b0 && IR === 1'b0) begin IF <= 1'b0; IQ <= 1'b0; end
+    else if (D === 1'b1 && IR === 1'b1) begin IF <= 1'b1; IQ <= 1'b1; end
+    else if (D === 1'b0 && IR === 1'b1) IF <= 1'b0;
+    else if (D === 1'b1 && IR === 1'b0) IF <= 1'b1;
+  end
+
+  buf (Q, IQ);
+  not (QB, IQ);
+  assign W = (IR ^ IF) & ~CLK;
+
+  // delays: the greatest cell_rise and cell_fall entry at input slew 0.0966 ns and load 0.0234 pF
+  // limits: the constraint entry at the second slew of each index, 0.51636 ns
+  specify
+    (negedge CLK => (Q : D)) = (0.380563, 0.327207);
+    (negedge CLK => (QB : D)) = (0.386055, 0.483543);
+    (negedge CLK => (W : D)) = (0.553855);
+    (posedge CLK => (W : D)) = (0.14295);
+    $width(posedge CLK, 0.519515);
+    $width(negedge CLK, 0.618772);
+    $setup(posedge D, posedge CLK, 0.208457);
+    $setup(negedge D, posedge CLK, 0.169665);
+    $hold(negedge CLK, posedge D, -0.298187);
+    $hold(negedge CLK, negedge D, -0.089605);
+  endspecify
+endmodule

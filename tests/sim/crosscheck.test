@@ -194,28 +194,41 @@ test delay-of-kb_detff_1-from-the-falling-edge {
         [expr {abs($measured_rise - $measured_fall) / $measured_fall > 0.04}]
 } -result {agrees agrees 1}
 
+# A rising D's setup against the setup_rising rise_constraint, within 10 ps
+# or 5%, and the fall_constraint further than that. The entry is the fastest
+# CLK against the middle D slew, where the rising and falling entries of
+# kb_detff_1 lie about 0.1 ns apart; at the middle entry they are within 3 ps.
+proc setup_agrees {case cell} {
+    set corner typ_1p20V_25C
+    set run [simulate $case $cell $corner]
+    set low [dict get $run setup_low]
+    set high [dict get $run setup]
+    if {$high - $low > 2e-12 || $low < -0.199e-9 || $high > 0.799e-9} {
+        error "the second bisection did not close inside its bracket: $low to $high s"
+    }
+    set rise [lindex [constraint $corner $cell D setup_rising rise_constraint] 1]
+    set fall [lindex [constraint $corner $cell D setup_rising fall_constraint] 1]
+    set measured [expr {$high * 1e9}]
+    set tolerance [expr {max(0.010, 0.05 * abs($measured))}]
+    puts [format "  %-52s Liberty %-10s second run %-10.6g %+.1f ps" "$cell setup_rising rise_constraint, ns" $rise $measured [expr {1000 * ($rise - $measured)}]]
+    return [list [expr {abs($rise - $measured) <= $tolerance ? "agrees" : "differs by [format %.1f [expr {1000 * abs($rise - $measured)}]] ps"}] \
+        [expr {abs($fall - $measured) > $tolerance}]]
+}
+
 test setup-of-kb_detff_1-for-a-rising-d {
     at 18.6 ps on CLK and 516 ps on D, typical corner, the setup_rising rise_constraint
     within 10 ps or 5% of a bisection inside ngspice that asks only for the
     stored level 2.5 ns after the falling edge, and the fall_constraint
     further than that from it so that a swapped edge cannot pass
 } -body {
-    set corner typ_1p20V_25C
-    set run [simulate detff_setup kb_detff_1 $corner]
-    set low [dict get $run setup_low]
-    set high [dict get $run setup]
-    if {$high - $low > 2e-12 || $low < -0.199e-9 || $high > 0.799e-9} {
-        error "the second bisection did not close inside its bracket: $low to $high s"
-    }
-    # the fastest CLK against the middle D slew, where the rising and falling
-    # entries lie about 0.1 ns apart; at the middle entry they are within 3 ps
-    set rise [lindex [constraint $corner kb_detff_1 D setup_rising rise_constraint] 1]
-    set fall [lindex [constraint $corner kb_detff_1 D setup_rising fall_constraint] 1]
-    set measured [expr {$high * 1e9}]
-    set tolerance [expr {max(0.010, 0.05 * abs($measured))}]
-    puts [format "  %-52s Liberty %-10s second run %-10.6g %+.1f ps" "kb_detff_1 setup_rising rise_constraint, ns" $rise $measured [expr {1000 * ($rise - $measured)}]]
-    list [expr {abs($rise - $measured) <= $tolerance ? "agrees" : "differs by [format %.1f [expr {1000 * abs($rise - $measured)}]] ps"}] \
-        [expr {abs($fall - $measured) > $tolerance}]
+    setup_agrees detff_setup kb_detff_1
+} -result {agrees 1}
+
+test setup-of-kb_detffw_1-for-a-rising-d {
+    the same bisection on kb_detffw_1, with W loaded as Q and QB, against its
+    setup_rising rise_constraint, and the fall_constraint further from it
+} -body {
+    setup_agrees detffw_setup kb_detffw_1
 } -result {agrees 1}
 
 cleanupTests

@@ -20,7 +20,10 @@ namespace eval char {
 #             is a Tcl expression of clk, d, ir (the sample of the rising
 #             edge), iq (the stored output) and f (the sample of the falling
 #             edge), and the outputs settle within W ns and S ns/pF of load
-#             after the clock's ramp
+#             after the clock's ramp; an optional {warning P
+#             warning_settle S} names an output that is 1 while the clock
+#             is low and the two samples differ, and its rise settles
+#             within W ns and S ns/pF
 proc char::define {name description} {
     variable cells
     set required [expr {[dict exists $description flop] ? {ports inputs pins flop leakage} : {ports inputs pins arcs leakage}}]
@@ -65,6 +68,16 @@ proc char::check_flop {name description} {
     foreach key {wait settle} {
         if {![string is double -strict [dict get $flop $key]] || !([dict get $flop $key] > 0)} {
             error "flop of $name: $key must be a positive number"
+        }
+    }
+    if {[dict exists $flop warning]} {
+        set pin [dict get $flop warning]
+        if {![dict exists $description pins $pin]} {error "flop of $name: warning $pin is not a pin"}
+        if {[dict exists $flop outputs $pin]} {error "flop of $name: warning $pin is also a stored output"}
+        if {![dict exists $flop warning_settle]} {error "flop of $name has no warning_settle"}
+        set settle [dict get $flop warning_settle]
+        if {![string is double -strict $settle] || !($settle > 0)} {
+            error "flop of $name: warning_settle must be a positive number"
         }
     }
 }
@@ -151,8 +164,9 @@ proc char::flop_seeds {flop clk d ir iq f} {
 
 # Every input level and stored state of a flop whose samples are ir and iq:
 # the when names only pins, since OpenSTA refuses internal nodes there, so
-# both levels of ir fall under one condition. While the clock is low the
-# sample f is seeded equal to iq, which every stored state allows.
+# both levels of ir fall under one condition unless a warning output tells
+# them apart. While the clock is low the sample f is seeded equal to iq,
+# which every stored state allows.
 proc char::flop_leakage {flop} {
     set states {}
     set clock [dict get $flop clock]
@@ -168,6 +182,12 @@ proc char::flop_leakage {flop} {
                         set level [expr {$iq ^ $inverted}]
                         dict set nodes $pin $level
                         if {!$inverted} {lappend terms [expr {$level ? $pin : "!$pin"}]}
+                    }
+                    if {[dict exists $flop warning]} {
+                        set pin [dict get $flop warning]
+                        set level [expr {($ir ^ $f) && !$clk}]
+                        dict set nodes $pin $level
+                        lappend terms [expr {$level ? $pin : "!$pin"}]
                     }
                     lappend states [list when [join $terms &] inputs [list $clock $clk $data $d] nodes $nodes]
                 }
@@ -205,3 +225,24 @@ char::define kb_detff_1 [dict create \
     } \
     flop $char::detff_flop \
     leakage [char::flop_leakage $char::detff_flop]]
+
+# The DET-FF with the warning W, which reads the falling edge's sample IF.
+# W rises through three PMOS in series. At 300 fF its 20% to 80% rise is
+# three times QB's at both corners, and a window of Q's length left it 4%
+# short of VDD at the typical corner, so its rise waits four times as long.
+set char::detffw_flop [dict merge $char::detff_flop {warning W warning_settle 240}]
+char::define kb_detffw_1 [dict create \
+    ports {Q QB W CLK D VDD VSS} \
+    inputs {CLK D} \
+    pins {Q {function IQ} QB {function !IQ} W {function {(IR ^ IF) & !CLK}}} \
+    statetable {
+        inputs "CLK D" node "IR IF IQ"
+        rows {
+            "R L : - - - : L N N" "R H : - - - : H N N"
+            "F L : L - - : N L L" "F H : H - - : N H H"
+            "F L : H - - : N L N" "F H : L - - : N H N"
+            "L - : - - - : N N N" "H - : - - - : N N N"
+        }
+    } \
+    flop $char::detffw_flop \
+    leakage [char::flop_leakage $char::detffw_flop]]

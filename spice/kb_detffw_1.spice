@@ -72,8 +72,8 @@ XN29 xn2 EB VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
 XP30 X XB VDD VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
 XN30 X XB VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
 * W = NOR(XB, CLK, Cd): open from Cd falling to CLK rising, while the samples differ
-XP31 wp1 Cd VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
-XP32 wp2 XB wp1 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XP31 wp1 XB VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XP32 wp2 Cd wp1 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
 XP33 W CLK wp2 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
 XN31 W CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XN32 W Cd VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1

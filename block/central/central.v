@@ -1,11 +1,12 @@
 module central (clk, rst_n, d_chain, d_kit, dl_in,
-                q_chain, qb_chain, q_sync, y_pulse, y_join, y_line);
+                q_chain, qb_chain, q_sync, y_pulse, y_join, y_line, w_flag);
   input clk, rst_n, d_chain, d_kit, dl_in;
-  output q_chain, qb_chain, q_sync, y_pulse, y_join, y_line;
+  output q_chain, qb_chain, q_sync, y_pulse, y_join, y_line, w_flag;
 
   wire chain0, chain1, chain2, chain3;
   wire kit_q, kit_latched;
   wire line0, line1, line2, line3;
+  wire warn;
 
   // five-stage shift chain
   kb_detff_1 u_chain0 (.CLK(clk), .D(d_chain), .Q(chain0), .QB());
@@ -19,6 +20,12 @@ module central (clk, rst_n, d_chain, d_kit, dl_in,
   sg13g2_dfrbp_1 u_kit_ff (.CLK(clk), .D(d_kit), .RESET_B(rst_n), .Q(kit_q), .Q_N());
   sg13g2_dllrq_1 u_kit_latch (.D(kit_q), .GATE_N(clk), .RESET_B(rst_n), .Q(kit_latched));
   kb_detff_1 u_sync (.CLK(clk), .D(kit_latched), .Q(q_sync), .QB());
+
+  // The warning of a DET-FF on the chain is taken by a kit flip-flop at the
+  // rising edge, where W falls, so the CLK rising to W falling arc is timed
+  // for hold.
+  kb_detffw_1 u_warn (.CLK(clk), .D(chain2), .Q(), .QB(), .W(warn));
+  sg13g2_dfrbp_1 u_warn_ff (.CLK(clk), .D(warn), .RESET_B(rst_n), .Q(w_flag), .Q_N());
 
   // delay line and an edge pulse from its ends
   kb_cdly_1 u_line0 (.A(dl_in), .X(line0));

@@ -23,8 +23,8 @@ kb::cell kb_detffw_1 {
         {gate F   p {fbw VDD 0.44} n {fbw VSS 0.44}}
         {gate XB  p {VDD X 0.44} n {VSS X 0.44} space 0.44}
         {gate CE  p {VDD Cd 0.44} n {VSS Cd 0.44}}
-        {gate Cd  p {VDD wp1 1.00} n {VSS W 0.42}}
-        {gate XB  p {wp1 wp2 1.00} n {W VSS 0.42}}
+        {gate XB  p {VDD wp1 1.00} n {VSS W 0.42}}
+        {gate Cd  p {wp1 wp2 1.00} n {W VSS 0.42}}
         {gate CLK p {wp2 W 1.00} n {VSS W 0.42} space 0.44}
         {gate CLK p {CB VDD 1.00} n {CB VSS 0.64}}
         {gate CLK p {VDD ce1 1.00} n {VSS CE 0.64}}
@@ -52,9 +52,9 @@ kb::cell kb_detffw_1 {
         {E t3 g8+0.03 9R.n 9R.p}
         {xp1 t3 10L.p 11R.p 13R.p}
         {EB m2 t1 p9-0.2@t1 g10@t2}
-        {XB m2 2.12 10R.p 12L.n@t1 g15-0.25@t3 g18@t3}
+        {XB m2 2.12 10R.p 12L.n@t1 g15-0.25@t3 g17@t3}
         {X t2 15R.n 15R.p}
-        {Cd t2 16R.n 16R.p g17}
+        {Cd t2 16R.n 16R.p g18}
         {W t1 17R.n 19R.n 19R.p}
         {CLK m2 t1 p20+0.33@t1 g19-0.22@t2}
         {fbw t2 14L.n 14L.p g12}

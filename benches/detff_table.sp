@@ -1,8 +1,9 @@
-* kb_detff_1 through the rows of Table 1 of "Dependable Techniques for Noise Block and Delay Variation Detection/Correction" (Section 3)
+* kb_detff_1 and kb_detffw_1 through the rows of Table 1 of "Dependable Techniques for Noise Block and Delay Variation Detection/Correction" (Section 3)
 .param vdd=1.2
 
 * CLK and D are straight ramps of 0.0966 ns from 20% to 80%, an input slew of
-* the kit's Liberty tables, and Q drives the D input of a second kb_detff_1.
+* the kit's Liberty tables, and each cell's Q drives the D input of a second
+* cell of its own kind.
 .param slew=0.0966n
 .param ramp='slew/0.6'
 
@@ -53,19 +54,81 @@ vd d 0 pwl(0 0
 xdut q qb clk d vdd 0 kb_detff_1
 xload qload qbload clk q vdd 0 kb_detff_1
 
-.tran 10p {tend} 0 10p
+* kb_detffw_1 takes copies of CLK, D and VDD, scaled by wcell. The first run
+* holds them at 0 V, so that its kb_detff_1 rows step as they do without the
+* second cell, and the second run drives them.
+.param wcell=0
+eclkw clkw 0 clk 0 {wcell}
+edw dw 0 d 0 {wcell}
+vddw vddw 0 {wcell*vdd}
+xdutw wq wqb w clkw dw vddw 0 kb_detffw_1
+xloadw wqload wqbload wload clkw wq vddw 0 kb_detffw_1
 
-* rows (1) to (4): Q after the row pulse's falling edge
-.meas tran q1 find par('v(q)/vdd') at={t1+8.8n}
-.meas tran q2 find par('v(q)/vdd') at={t2+8.8n}
-.meas tran q3 find par('v(q)/vdd') at={t3+8.8n}
-.meas tran q4 find par('v(q)/vdd') at={t4+8.8n}
+* read times
+.csparam tend='tend'
+.csparam read1='t1+8.8n' read2='t2+8.8n' read3='t3+8.8n' read4='t4+8.8n'
+.csparam read5='t5+5.9n' read6='t6+8.8n' read7='t7+9.9n'
+.csparam from5='t5+3.5n' from6='t6+3n' from7='t7+5.5n' to7='t7+10.9n'
 
-* Hold rows: Q at the end of the phase under test. In row 7, E and F are
-* both 1 for most of the long high phase, so a C-element that evaluated
-* while CLK is high would set Q.
-.meas tran q5 find par('v(q)/vdd') at={t5+5.9n}
-.meas tran q6 find par('v(q)/vdd') at={t6+8.8n}
-.meas tran q7 find par('v(q)/vdd') at={t7+9.9n}
+.control
+let full = @vdd[dc]
+tran 10p $&tend 0 10p
+
+* Rows (1) to (4): Q after the row pulse's falling edge. Hold rows: Q at the
+* end of the phase under test. In row 7, E and F are both 1 for most of the
+* long high phase, so a C-element that evaluated while CLK is high would set
+* Q.
+foreach row 1 2 3 4 5 6 7
+  let at = read$row
+  unlet level
+  meas tran level find v(q) at=$&at
+  let q$row = level/full
+  print q$row
+end
+
+alterparam wcell = 1
+reset
+tran 10p $&tend 0 10p
+
+* kb_detffw_1, Q read as for kb_detff_1
+foreach row 1 2 3 4 5 6 7
+  let at = read$row
+  unlet level
+  meas tran level find v(wq) at=$&at
+  let wq$row = level/full
+  print wq$row
+end
+
+* W is driven only while CLK is low and Cd has fallen, a few hundred ps
+* after a falling edge. Rows (1) to (4) read it with Q, 2.8 ns into the low
+* phase after the row pulse.
+foreach row 1 2 3 4
+  let at = read$row
+  unlet level
+  meas tran level find v(w) at=$&at
+  let w$row = level/full
+  print w$row
+end
+
+* Hold rows: the peak of W over the window under test. Row 5 runs from D
+* rising in the low phase after the set pulse (E and F hold 0 there while
+* the master follows D) through the rising edge to the Q read. Row 6 runs
+* from the first D toggle to the Q read, inside the low phase after the set
+* pulse. Row 7 runs from the first D toggle through the long high phase,
+* where F follows D and X toggles with it, to 0.9 ns into the low phase after
+* its falling edge, where E = F = 1.
+unlet level
+meas tran level max v(w) from=$&from5 to=$&read5
+let w5 = level/full
+print w5
+unlet level
+meas tran level max v(w) from=$&from6 to=$&read6
+let w6 = level/full
+print w6
+unlet level
+meas tran level max v(w) from=$&from7 to=$&to7
+let w7 = level/full
+print w7
+.endc
 
 .end

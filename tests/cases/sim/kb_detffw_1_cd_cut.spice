@@ -1,0 +1,80 @@
+* kb_detffw_1 with the Cd gates of W tied to VSS, where a cut Cd net parks in ngspice
+.subckt kb_detffw_1 Q QB W CLK D VDD VSS
+* clock buffers
+XP0 CB CLK VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XN0 CB CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+XP1 C CB VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XN1 C CB VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+* C-element pull-down enable: CE rises once C has fallen and falls as soon as CLK rises
+XP2 ce1 CLK VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XP3 CE C ce1 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XN2 CE CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+XN3 CE C VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+* rising-edge sample: latch open while CLK is low, then latch open while CLK is high
+XP4 D C M VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
+XN4 D CB M VSS sg13_lv_nmos w=0.38u l=0.13u ng=1
+XP5 MB M VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+XN5 MB M VSS VSS sg13_lv_nmos w=0.38u l=0.13u ng=1
+XP6 M MB VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
+XN6 M MB VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
+XP7 MB CB EB VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+XN7 MB C EB VSS sg13_lv_nmos w=0.38u l=0.13u ng=1
+XP8 E EB VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XN8 E EB VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+XP9 EB E VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
+XN9 EB E VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
+* falling-edge sample: latch open while CLK is high
+XP10 D CB F VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+XN10 D C F VSS sg13_lv_nmos w=0.38u l=0.13u ng=1
+XP11 FB F VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
+XN11 FB F VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XP12 F FB VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
+XN12 F FB VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
+* clocked C-element on E and F in two fingers: the pull-up opens on C low, the pull-down on CE high
+XP13 pa1 E VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XP14 pa2 F pa1 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XP15 QI C pa2 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XP16 QI C pb2 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XP17 pb2 F pb1 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XP18 pb1 E VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XN13 na1 E VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+XN14 na2 F na1 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+XN15 QI CE na2 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+XN16 QI CE nb2 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+XN17 nb2 F nb1 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+XN18 nb1 E VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+XP19 QI K VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
+XN19 QI K VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
+XP20 K QI VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+XN20 K QI VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+* outputs, Q at twice the drive of QB
+XP21 Q QI VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XP22 Q QI VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XN21 Q QI VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+XN22 Q QI VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+XP23 QB K VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XN23 QB K VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+* Cd, CLK delayed by two more stages after C
+XP24 cd1 C VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+XN24 cd1 C VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XP25 Cd cd1 VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+XN25 Cd cd1 VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+* XB = NOT(E FB + EB F), X its complement
+XP26 xp1 E VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+XP27 xp1 FB VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+XP28 XB EB xp1 VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+XP29 XB F xp1 VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+XN26 XB E xn1 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XN27 xn1 FB VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XN28 XB EB xn2 VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XN29 xn2 F VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XP30 X XB VDD VDD sg13_lv_pmos w=0.42u l=0.13u ng=1
+XN30 X XB VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+* W = NOR(XB, CLK, Cd): open from Cd falling to CLK rising, while the samples differ
+XP31 wp1 CLK VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XP32 wp2 VSS wp1 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XP33 W XB wp2 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XN31 W CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XN32 W VSS VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XN33 W XB VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+.ends kb_detffw_1

@@ -121,13 +121,13 @@ module kb_detffw_1 (Q, QB, W, CLK, D);
   // delays: the greatest cell_rise and cell_fall entry at input slew 0.0966 ns and load 0.0234 pF
   // limits: the constraint entry at the second slew of each index, 0.51636 ns
   specify
-    (negedge CLK => (Q : D)) = (0.380563, 0.327207);
-    (negedge CLK => (QB : D)) = (0.386055, 0.483543);
-    (negedge CLK => (W : D)) = (0.553855);
-    (posedge CLK => (W : D)) = (0.14295);
-    $width(posedge CLK, 0.519515);
-    $width(negedge CLK, 0.618772);
-    $setup(posedge D, posedge CLK, 0.208457);
+    (negedge CLK => (Q : D)) = (0.380447, 0.327188);
+    (negedge CLK => (QB : D)) = (0.386044, 0.483424);
+    (negedge CLK => (W : D)) = (0.550882);
+    (posedge CLK => (W : D)) = (0.14474);
+    $width(posedge CLK, 0.517953);
+    $width(negedge CLK, 0.623957);
+    $setup(posedge D, posedge CLK, 0.209488);
     $setup(negedge D, posedge CLK, 0.169665);
     $hold(negedge CLK, posedge D, -0.298187);
     $hold(negedge CLK, negedge D, -0.089605);

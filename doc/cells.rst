@@ -159,6 +159,38 @@ W is therefore X while CLK is low and Cd has fallen. It opens after F has settle
 
 The layout (layout/cells/kb_detffw_1.tcl) is the layout of kb_detff_1 with the warning logic between the slave latch and the CB inverter: the AOI gate, the fbw and X inverters, and the Cd inverter with the NOR gate. E and F reach the AOI gate in Metal3 on the lanes that already run to the C-element, EB and XB in Metal2, and CLK reaches the NOR gate in Metal2 from the CLK pin. The cell is 24.96 by 3.78 um (52 sites, 94.35 um2), 17 sites more than kb_detff_1, and misses its area row (signoff/pending). E, EB, F, FB, X, Cd, C, CB and CE are labelled in the top cell.
 
+The sign-off run of ``make test`` on 2026-12-23 measured kb_detffw_1 on its extracted netlist:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - row
+   * - CLK falling to W (ns)
+     - 0.395
+     - 0.598
+     - tpw_ns, at most 0.6
+   * - tpW over tpQ of kb_detff_1
+     - 1.34
+     - 1.32
+     - tpw_le_tpq, at most 1 (missed)
+   * - warning closed before E, EB, F or FB moves (ps)
+     - 111.0
+     - 
+     - w_close_margin_ps, least of 30 samples
+   * - F settled before the warning opens (ps)
+     - 160.0
+     - 
+     - w_open_margin_ps, least of 30 samples
+   * - cases of 42 where Q moves while W = 1
+     - 0
+     - 0
+     - q_steady_under_w
+
+The mismatch samples are drawn at the typical corner only. The function table rows of kb_detffw_1 (table_wq1 to table_wq7 and table_w1 to table_w7) pass at both corners, and the Cd cut (tests/faults/cd_cut.patch) is caught by w_open_margin_ps. W rises later than Q because it waits for Cd, which falls one gate after CE, and then rises through three PMOS in series.
+
 Sizing of the DET-FF
 ~~~~~~~~~~~~~~~~~~~~
 

@@ -29,15 +29,15 @@ Findings of the design review
    * - R4
      - the warning is live across the rising edge, and QC loses its correction
      - detff_warn rows ce_cut_margin_ps, w_close_margin_ps, w_open_margin_ps, qc_hold and the early-pulse rows of detff_pulse
-     - open: ce_cut_margin_ps is met on the revised kb_detff_1 (least 92.4 ps over 30 mismatch samples at the typical corner in the sign-off run of ``make test`` on 2026-12-23, and 139.1 ps at the slow corner in ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C`` on the same day, benches/detff_race.sp); the warning rows and qc_hold wait for kb_detffw_1, kb_ddc_1 and their benches
+     - open: ce_cut_margin_ps is met on the revised kb_detff_1 (least 92.4 ps over 30 mismatch samples at the typical corner in the sign-off run of ``make test`` on 2026-12-23, and 139.1 ps at the slow corner in ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C``), and w_close_margin_ps and w_open_margin_ps are met on kb_detffw_1 (least 111.0 and 160.0 ps over 30 samples at the typical corner in the same ``make test``, benches/detff_race.sp). W's enable closes at CLK rising and opens one gate after CE. qc_hold and the early-pulse rows wait for kb_ddc_1 and benches/detff_pulse.sp
    * - R5
      - the Cd cut does not change the rows that the fault was aimed at
      - the [[fault]] entry for the Cd cut passing in ``signoff run``
-     - open: kb_detffw_1 is not built
+     - met: tests/faults/cd_cut.patch cuts Cd between its inverter and the warning gate in kb_detffw_1's layout source, and the faults check of ``signoff run`` finds spec:w_open_margin_ps failing on the faulty cell. The margin is taken from W's rise and F's settling, never from the Cd net, whose label stays on the inverter's side of the cut. On the schematic with the gate's Cd input tied to VSS (tests/cases/sim/kb_detffw_1_cd_cut.spice) the margin is -59.7 ps at tt and -81.9 ps at ss
    * - R6
      - the period formula is set by tpW, but the chain has no W
      - detff_timing, detff_warn and detff_period at both corners, and the goals period_agreement and tpw_le_tpq
-     - open: the goals are written; the benches are not built
+     - open: tsu, th, tcw and tpQ are measured on kb_detff_1 and tpW on kb_detffw_1 at both corners; tpW exceeds tpQ (0.395 against 0.295 ns at tt, 0.598 against 0.452 ns at ss, ``make test`` on 2026-12-23), so tpw_le_tpq is missed, and benches/detff_period.sp is not built
    * - R7
      - a fixed bisection bracket cannot hold the constraints
      - characteriser tests with a value just outside the first bracket on each side, and one that never brackets
@@ -87,11 +87,11 @@ The six cases were found by reading the plan. None of the parts they concern is 
    * - 3
      - W falls shortly after CLK rises, but the plan's explicit arcs give W only a CLK falling arc, so a hold failure on a flip-flop that captures W at the rising edge is not seen by timing analysis or by the Verilog delays.
      - the arc CLK rising to W falling in the Liberty of kb_detffw_1 and kb_ddc_1 at every corner, and a routed path that captures W at the rising edge
-     - partly met: kb_detffw_1 has the arc at both corners, and the sign-off's arcs check passes its delay and slew (``signoff run signoff/kb_central.toml --only logic,liberty,arcs,rebuilt`` on 2026-12-23); kb_ddc_1 and the routed path wait, listed as case:w_fall_at_rise
+     - partly met: kb_detffw_1 has the arc at both corners, and the sign-off's arcs check passes its delay and slew. block/central captures W of u_warn in sg13g2_dfrbp_1 (u_warn_ff) at the rising edge, and OpenSTA's worst hold at the typical corner is on that path (0.075 ns, ``make block`` on 2026-12-23). kb_ddc_1 waits, listed as case:w_fall_at_rise
    * - 4
      - At the falling edge E, F and CB can match for a moment while F still shows its old value, so QB is discharged and the keeper holds the wrong value. The plan's argument covers only a momentary mismatch.
      - rows ce_match_margin_ps and q_steady_under_w
-     - ce_match_margin_ps is met on the revised kb_detff_1 (least 40.1 ps over 30 mismatch samples at the typical corner in the sign-off run of ``make test`` on 2026-12-23, and 56.1 ps at the slow corner in ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C`` on the same day, benches/detff_race.sp); q_steady_under_w waits for kb_detffw_1, listed as case:match_at_fall
+     - met for kb_detff_1 and kb_detffw_1: ce_match_margin_ps is met on the revised kb_detff_1 (least 40.1 ps over 30 mismatch samples at the typical corner in the sign-off run of ``make test`` on 2026-12-23, and 56.1 ps at the slow corner in ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C`` on the same day, benches/detff_race.sp); q_steady_under_w is met on kb_detffw_1, no case of 42 in benches/detff_warn.sp with Q moving while W = 1 at either corner (``make test`` on 2026-12-23)
    * - 5
      - A ring of 32 DET-FFs closed by an inverter has no defined start state and keeps any odd number of edges, so its pad frequency cannot be turned into a clock rate.
      - the gated ring of doc/cells.rst and a test from a mixed start state

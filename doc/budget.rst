@@ -1,48 +1,12 @@
 CI budget
 =========
 
-The architecture budgets CI at 57 minutes of wall time on a two-core machine. The lines below were measured on 2026-12-22 in a clean clone, each stage run alone under ``taskset`` on two cores with an empty HOME. The whole of .ci/run took 3 min 31 s of wall time there (6 min 16 s of CPU). Stages that do not exist yet keep the architecture's targets.
-
-.. list-table::
-   :header-rows: 1
-
-   * - stage
-     - core seconds
-     - wall seconds
-     - run
-   * - layout and LEF of kb_c3_1, kb_cdly_1 and kb_cdly_2
-     - 1.7
-     - 1.7
-     - ``make layout lef``
-   * - extraction of the three cells
-     - 3.3
-     - 2.5
-     - ``make extract``
-   * - characterisation of kb_c3_1, kb_cdly_1, kb_cdly_2 and kb_detff_1, two corners
-     - 734
-     - not measured on two cores
-     - ``make liberty JOBS=3``, see below
-   * - own tests
-     - 0.7
-     - 0.7
-     - ``make unit``
-   * - second simulations of the characteriser's figures
-     - 10.6
-     - 10.6
-     - ``make crosscheck``, tests only
-   * - block/central, the flow and its instance, launch and slack checks
-     - 81
-     - 60
-     - ``taskset -c 0,1 make JOBS=2 block`` in the work tree, with layout already built
-   * - signoff kb_central (drawn checks, logic, liberty and arcs of three cells, the cdly bench at two corners)
-     - 58.7
-     - 30.5
-     - ``signoff run signoff/kb_central.toml``
+The architecture budgets CI at 57 minutes of wall time on a two-core machine. .ci/run on a clean clone of commit b82314e (the redrawn kb_detff_1, before the shorter CLK deck below), run as ``taskset -c 0,1 bash .ci/run`` with CI=true, an empty HOME and no other environment than PATH, on 2026-12-23, took 18 min 35 s of wall time and 33 min 32 s of CPU, and passed. That run covers the layout, LEF and extraction of the four drawn cells, their characterisation at two corners, the own tests, the second simulations, block/central through the flow from its synthesis, and ``signoff run signoff/kb_central.toml`` with its benches and faults. Other jobs shared the machine's remaining six cores during the run. The stages were not timed one by one on two cores.
 
 Characterisation
 ----------------
 
-``make cost`` prints the transients and CPU time of each cell and corner, and of each deck, from the results of the last ``make liberty``. The figures below come from ``make liberty JOBS=3`` run on 2026-12-23 at 04:18 from an empty build/char in the work tree, on an eight-core AMD EPYC virtual machine that other jobs shared (a load average of 3 to 4), on the netlists that ``signoff extract`` wrote of the drawn kb_detff_1 of 48 devices. Each deck runs as one process on one core, so its CPU time does not depend on the number of jobs, but a busy host raises the CPU time of the same deck by up to a fifth between runs. The run took 4 min 20 s of wall time, which is not comparable with the two-core stages above. ``make cost`` then printed:
+``make cost`` prints the transients and CPU time of each cell and corner, and of each deck, from the results of the last ``make liberty``. The figures below come from ``make liberty JOBS=3`` run on 2026-12-23 at 04:18 from an empty build/char in the work tree, on an eight-core AMD EPYC virtual machine that other jobs shared (a load average of 3 to 4), on the netlists that ``signoff extract`` wrote of the drawn kb_detff_1 of 48 devices. Each deck runs as one process on one core, so its CPU time does not depend on the number of jobs, but a busy host raises the CPU time of the same deck by up to a fifth between runs. The run took 4 min 20 s of wall time, which is not comparable with the two-core run above. ``make cost`` then printed:
 
 .. list-table::
    :header-rows: 1

@@ -45,7 +45,7 @@ Findings of the design review
    * - R8
      - characterisation runs about twice its budget
      - the characteriser's printed transient count and core-minutes in doc/, and CI's wall time on two cores
-     - met for kb_detff_1: the redrawn kb_detff_1 took 8.6 core minutes for both corners and the four characterised cells 11.8 (``make liberty JOBS=5`` from an empty build/char, then ``make cost``, on 2026-12-23 on an eight-core machine that other jobs shared). doc/budget.rst gives each deck's count and CPU time and the changes of method that brought the cell from 15.4 core minutes. Three DET-FF cells at that cost and the three other cells come to about 29 core minutes against the 30 of the budget. CI's wall time on two cores is in doc/budget.rst
+     - met for kb_detff_1: the redrawn kb_detff_1 took 8.6 core minutes for both corners and the four characterised cells 11.8 (``make liberty JOBS=5`` from an empty build/char, then ``make cost``, on 2026-12-23 on an eight-core machine that other jobs shared). doc/budget.rst gives each deck's count and CPU time and the changes of method that brought the cell from 15.4 core minutes. Three DET-FF cells at that cost and the three other cells come to about 29 core minutes against the 30 of the budget. and .ci/run on two cores took 18 min 35 s of wall time on a clean clone (CI budget)
    * - R9
      - a 0.48 um contacted poly pitch breaks Cnt.f
      - drc of every cell in ``signoff run``, and tests/plan.test, where two contacted gates 0.48 um (and 0.505 um) apart are refused and 0.51 um passes
@@ -121,7 +121,7 @@ The third reading reviewed the revised DET-FF output stage, the wider row, the L
    * - T2
      - the first cap of 6 core minutes a DET-FF cell lay below the grid's own floor
      - ``make cost``, and .ci/run timed on two cores
-     - met: 8.6 core minutes for both corners of the revised kb_detff_1, under the cap of 10 (R8)
+     - met: 8.6 core minutes for both corners of the revised kb_detff_1, under the cap of 10 (R8), and .ci/run took 18 min 35 s of wall time on two cores on a clean clone (CI budget)
    * - T3
      - the race margins shrink at the faster corners, so the slow corner alone misses the binding case
      - rows ce_cut_margin_ps, ce_match_margin_ps, w_close_margin_ps and w_open_margin_ps at every corner with 30 mismatch samples, in benches/detff_race.sp

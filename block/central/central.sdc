@@ -1,8 +1,8 @@
 current_design central
 
-# The high phase covers kb_detff_1's least high time (tcw_ns, 0.51 ns) and
-# the low phase its CLK to Q and setup (tpq_ns 1.370 ns, tsu_ns 0.046 ns),
-# all at slow_1p08V_125C from make test on 2026-12-22, rounded up to 0.1 ns.
+# The phases were set for the first drawn kb_detff_1 (tcw_ns 0.51 ns high,
+# tpq_ns 1.370 ns and tsu_ns 0.046 ns low, at slow_1p08V_125C). They are kept,
+# and the redrawn cell (tcw_ns 0.242, tpq_ns 0.452, tsu_ns 0.034) meets them.
 set high 0.6
 set low 1.5
 set clk_period [expr {$high + $low}]

@@ -595,11 +595,11 @@ The group's LEF, both Liberty files and the built GDS go in through ADDITIONAL_L
 - cts_release.tcl and cts_hold.tcl (around clock tree synthesis) lift dont_touch from the kb\_ cells with a CLK pin and set it again, because the tree must move each sink's CLK pin, which a dont_touch instance refuses. Repair in that stage removes buffers, never flip-flops, and the delay cells stay held.
 - clock_restore.tcl (after global route) reads central.sdc again, because the flow's global route step defines the clock again by its period alone and would drop the 0.6 ns high phase.
 
-central.sdc takes its period from measured figures of kb_detff_1 at the slow corner. The high phase (0.6 ns) covers the least high time (0.51 ns) and the low phase (1.5 ns) CLK to Q plus setup (1.370 and 0.046 ns), each rounded up to 0.1 ns from ``make test`` on 2026-12-22. D of the first chain stage is launched after the falling edge by an outside flip-flop (-clock_fall), and the delay line has two cycles from its input to the logic outputs.
+central.sdc's period was set for the first drawn kb_detff_1 at the slow corner. The high phase (0.6 ns) covered its least high time (0.51 ns) and the low phase (1.5 ns) its CLK to Q plus setup (1.370 and 0.046 ns), each rounded up to 0.1 ns from ``make test`` on 2026-12-22. The period is kept for the redrawn cell, whose figures at that corner are 0.242, 0.452 and 0.034 ns. D of the first chain stage is launched after the falling edge by an outside flip-flop (-clock_fall), and the delay line has two cycles from its input to the logic outputs.
 
 Three checks of block/lib follow the flow in ``make block``. instances.tcl finds every kb\_ instance of central.v in the routed netlist under its name and cell (finding R2). launch.tcl asks OpenSTA for every path into the D pin of each DET-FF and fails any that a rising clock edge launches, because hold_falling is taken against the previous falling edge and would hide it (second review, case 1). slack.tcl reports the worst setup and hold slack at each corner from OpenSTA, with the group's and the kit's Liberty and the flow's parasitics, and fails a negative slack that is not on signoff/pending, or a pending row whose slack is met.
 
-``make block`` on 2026-12-23, through the flow's synthesis, with the 2.1 ns period above (the flow's 6_report.json and 5_2_route.json, and build/block/central/slack.rpt), gave the same figures as the run of 2026-12-22 that skipped synthesis:
+``make block`` in the sign-off run of ``make test`` on 2026-12-23, with the redrawn kb_detff_1, through the flow's synthesis and with the 2.1 ns period above, gave (the flow's 6_report.json and 5_2_route.json, and build/block/central/slack.rpt):
 
 .. list-table::
    :header-rows: 1
@@ -610,22 +610,20 @@ Three checks of block/lib follow the flow in ``make block``. instances.tcl finds
      - 12 (6 kb_detff_1, 2 kb_c3_1, 2 kb_cdly_1, 2 kb_cdly_2)
    * - kit logic
      - 3 (sg13g2_dfrbp_1, sg13g2_dllrq_1, sg13g2_xor2_1)
-   * - clock tree
-     - 3 sg13g2_buf_4 and 1 sg13g2_buf_1 load
-   * - input and output buffers inserted
-     - 3 sg13g2_buf_1
+   * - cells the flow added
+     - 3 clock buffers and 1 clock inverter, 4 buffers and 3 timing repair buffers
    * - fill and decap cells
-     - 890
+     - 886
    * - cell area, core area, utilisation
-     - 658.6 um2, 11583 um2, 5.7%
+     - 647.7 um2, 11583 um2, 5.6%
    * - routed wirelength, vias
-     - 753 um, 120
+     - 744 um, 133
    * - setup and hold slack, typ_1p20V_25C
-     - 0.244 ns (output qb_chain), 0.081 ns (u_kit_latch RESET_B)
+     - 0.370 ns (u_kit_latch D), 0.083 ns (u_kit_latch RESET_B)
    * - setup and hold slack, slow_1p08V_125C
-     - -0.272 ns (output qb_chain), 0.008 ns (u_kit_latch RESET_B)
+     - 0.231 ns (u_kit_latch D), 0.013 ns (u_kit_latch RESET_B)
 
-At the slow corner setup is missed only at four outputs: qb_chain (-0.272 ns), q_sync (-0.249 ns) and q_chain (-0.129 ns), taken at the next rising edge, and y_join (-0.193 ns), taken at the falling edge behind kb_c3_1. Every path that ends at a flip-flop or latch inside the block is met. kb_detff_1's CLK to Q in the period is taken at one D input, and the route to a pin on the block's edge with 10 fF outside is slower than that. The miss is listed on signoff/pending.
+Every path is met at both corners. With the first drawn cell the slow corner missed setup at four outputs by up to 0.272 ns, because its CLK to Q took most of the low phase.
 
 Row template
 ------------

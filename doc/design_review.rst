@@ -45,7 +45,7 @@ Findings of the design review
    * - R8
      - characterisation runs about twice its budget
      - the characteriser's printed transient count and core-minutes in doc/, and CI's wall time on two cores
-     - missed so far: doc/budget.rst holds the measured count and CPU time of every characterised cell (``make cost`` on 2026-12-23); kb_detff_1 took 8.9 core minutes for its two corners and kb_detffw_1 22.3 against the 10 allowed a DET-FF cell, and the five characterised cells 34.5 core minutes
+     - missed so far: kb_detff_1 took 8.6 core minutes for both corners (``make liberty JOBS=5`` from an empty build/char, then ``make cost``, on 2026-12-23), under the 10 allowed a DET-FF cell, but kb_detffw_1 took 23.0 (``make liberty JOBS=6`` and ``make cost`` on the same day), and the five characterised cells 35.5. doc/budget.rst gives each deck's count and CPU time. .ci/run on two cores took 18 min 35 s of wall time on a clean clone before kb_detffw_1 was drawn (CI budget)
    * - R9
      - a 0.48 um contacted poly pitch breaks Cnt.f
      - drc of every cell in ``signoff run``, and tests/plan.test, where two contacted gates 0.48 um (and 0.505 um) apart are refused and 0.51 um passes
@@ -121,7 +121,7 @@ The third reading reviewed the revised DET-FF output stage, the wider row, the L
    * - T2
      - the first cap of 6 core minutes a DET-FF cell lay below the grid's own floor
      - ``make cost``, and .ci/run timed on two cores
-     - see R8 for the measured cost of the revised cell
+     - met for kb_detff_1 at 8.6 core minutes for both corners, under the cap of 10, and missed for kb_detffw_1 at 23.0 (R8); .ci/run took 18 min 35 s of wall time on two cores on a clean clone before kb_detffw_1 was drawn (CI budget)
    * - T3
      - the race margins shrink at the faster corners, so the slow corner alone misses the binding case
      - rows ce_cut_margin_ps, ce_match_margin_ps, w_close_margin_ps and w_open_margin_ps at every corner with 30 mismatch samples, in benches/detff_race.sp

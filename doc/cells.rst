@@ -172,6 +172,14 @@ The sign-off run of ``make test`` on 2026-12-23 measured kb_detffw_1 on its extr
      - 0.395
      - 0.598
      - tpw_ns, at most 0.6
+   * - CLK falling to Q of kb_detff_1 (ns)
+     - 0.295
+     - 0.452
+     - tpq_ns, at most 0.6
+   * - CLK rising to Q of sg13g2_dfrbp_1 (ns)
+     - 0.205
+     - 0.309
+     - kit_tpq_ns, stretch
    * - tpW over tpQ of kb_detff_1
      - 1.34
      - 1.32

@@ -197,7 +197,7 @@ The sign-off run of ``make test`` on 2026-12-23 measured kb_detffw_1 on its extr
      - 0
      - q_steady_under_w
 
-The mismatch samples are drawn at the typical corner only. The function table rows of kb_detffw_1 (table_wq1 to table_wq7 and table_w1 to table_w7) pass at both corners, and the Cd cut (tests/faults/cd_cut.patch) is caught by w_open_margin_ps. W rises later than Q because it waits for Cd, which falls one gate after CE, and then rises through three PMOS in series.
+The mismatch samples are drawn at the typical corner only. The function table rows of kb_detffw_1 (table_wq1 to table_wq7 and table_w1 to table_w7) pass at both corners, and the Cd cut (tests/faults/cd_cut.patch) is written but not yet run in the faults check (signoff/pending). W rises later than Q because it waits for Cd, which falls one gate after CE, and then rises through three PMOS in series.
 
 Sizing of the DET-FF
 ~~~~~~~~~~~~~~~~~~~~
@@ -645,6 +645,9 @@ block/central holds every drawn cell of the central group among kit cells, wired
    * - hand-over from a rising-edge flip-flop
      - u_kit_ff, u_kit_latch, u_sync
      - sg13g2_dfrbp_1, sg13g2_dllrq_1 with GATE_N on CLK, kb_detff_1
+   * - warning taken at the rising edge
+     - u_warn, u_warn_ff
+     - kb_detffw_1 on the chain's third stage, sg13g2_dfrbp_1 on its W
    * - delay line and edge pulse
      - u_line0 to u_line3, u_pulse
      - kb_cdly_1, kb_cdly_2, kb_cdly_1, kb_cdly_2, sg13g2_xor2_1 of the line's ends
@@ -662,7 +665,7 @@ central.sdc's period was set for the first drawn kb_detff_1 at the slow corner. 
 
 Three checks of block/lib follow the flow in ``make block``. instances.tcl finds every kb\_ instance of central.v in the routed netlist under its name and cell (finding R2). launch.tcl asks OpenSTA for every path into the D pin of each DET-FF and fails any that a rising clock edge launches, because hold_falling is taken against the previous falling edge and would hide it (second review, case 1). slack.tcl reports the worst setup and hold slack at each corner from OpenSTA, with the group's and the kit's Liberty and the flow's parasitics, and fails a negative slack that is not on signoff/pending, or a pending row whose slack is met.
 
-``make block`` in the sign-off run of ``make test`` on 2026-12-23, with the redrawn kb_detff_1, through the flow's synthesis and with the 2.1 ns period above, gave (the flow's 6_report.json and 5_2_route.json, and build/block/central/slack.rpt):
+``make block`` in the sign-off run of ``make test`` on 2026-12-23, with the redrawn kb_detff_1 and with kb_detffw_1, through the flow's synthesis and with the 2.1 ns period above, gave (the flow's 6_report.json and 5_2_route.json, and build/block/central/slack.rpt):
 
 .. list-table::
    :header-rows: 1
@@ -670,23 +673,23 @@ Three checks of block/lib follow the flow in ``make block``. instances.tcl finds
    * - figure
      - value
    * - kb\_ cells
-     - 12 (6 kb_detff_1, 2 kb_c3_1, 2 kb_cdly_1, 2 kb_cdly_2)
+     - 13 (6 kb_detff_1, 1 kb_detffw_1, 2 kb_c3_1, 2 kb_cdly_1, 2 kb_cdly_2)
    * - kit logic
-     - 3 (sg13g2_dfrbp_1, sg13g2_dllrq_1, sg13g2_xor2_1)
+     - 4 (2 sg13g2_dfrbp_1, sg13g2_dllrq_1, sg13g2_xor2_1)
    * - cells the flow added
-     - 3 clock buffers and 1 clock inverter, 4 buffers and 3 timing repair buffers
+     - 4 clock buffers, 4 buffers and 4 timing repair buffers
    * - fill and decap cells
-     - 886
+     - 880
    * - cell area, core area, utilisation
-     - 647.7 um2, 11583 um2, 5.6%
+     - 809.2 um2, 11583 um2, 7.0%
    * - routed wirelength, vias
-     - 744 um, 133
+     - 876 um, 145
    * - setup and hold slack, typ_1p20V_25C
-     - 0.370 ns (u_kit_latch D), 0.083 ns (u_kit_latch RESET_B)
+     - 0.367 ns (u_kit_latch D), 0.075 ns (u_warn_ff D)
    * - setup and hold slack, slow_1p08V_125C
-     - 0.231 ns (u_kit_latch D), 0.013 ns (u_kit_latch RESET_B)
+     - 0.225 ns (u_kit_latch D), 0.045 ns (u_kit_latch RESET_B)
 
-Every path is met at both corners. With the first drawn cell the slow corner missed setup at four outputs by up to 0.272 ns, because its CLK to Q took most of the low phase.
+u_warn (kb_detffw_1) takes D from the chain and its W is captured by u_warn_ff (sg13g2_dfrbp_1) at the rising edge, where W falls, so the Liberty's CLK rising to W falling arc is timed for hold (second review, case 3). That path holds the least hold slack at the typical corner. Every path is met at both corners. With the first drawn cell the slow corner missed setup at four outputs by up to 0.272 ns, because its CLK to Q took most of the low phase.
 
 Row template
 ------------

@@ -33,7 +33,7 @@ Findings of the design review
    * - R5
      - the Cd cut does not change the rows that the fault was aimed at
      - the [[fault]] entry for the Cd cut passing in ``signoff run``
-     - met: tests/faults/cd_cut.patch cuts Cd between its inverter and the warning gate in kb_detffw_1's layout source, and the faults check of ``signoff run`` finds spec:w_open_margin_ps failing on the faulty cell. The margin is taken from W's rise and F's settling, never from the Cd net, whose label stays on the inverter's side of the cut. On the schematic with the gate's Cd input tied to VSS (tests/cases/sim/kb_detffw_1_cd_cut.spice) the margin is -59.7 ps at tt and -81.9 ps at ss
+     - open: tests/faults/cd_cut.patch cuts Cd between its inverter and the warning gate in kb_detffw_1's layout source and builds, and w_open_margin_ps is taken from W's rise and F's settling, never from the Cd net, whose label stays on the inverter's side of the cut. The [[fault]] entry is not run, because its 30 mismatch samples on the cut cell would hold CI for about an hour (listed as fault:cd_cut). On the schematic with the gate's Cd input tied to VSS (tests/cases/sim/kb_detffw_1_cd_cut.spice) the margin is -59.7 ps at tt and -81.9 ps at ss
    * - R6
      - the period formula is set by tpW, but the chain has no W
      - detff_timing, detff_warn and detff_period at both corners, and the goals period_agreement and tpw_le_tpq

@@ -107,18 +107,14 @@ XP43 S SS VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
 XN43 S SS VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
 * xbc, a copy of XB beside QC's mux
 XP44 xbc X VDD VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
-XN44 xbc X VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-* QM = NOT(X S + xbc QI) = X ? NOT QC : Q, as S holds QC through the window.
-* X equals WH whenever the QC latch is open and is settled when EN rises, so
-* QC does not wait for WH to leave its old value; QI is Q one stage early.
-XP45 pm1 S VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
-XP46 pm1 X VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
-XP47 QM QI pm1 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
-XP48 QM xbc pm1 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
-XN45 QM S nm1 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
-XN46 nm1 X VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
-XN47 QM QI nm2 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
-XN48 nm2 xbc VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+XN44 xbc X VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
+* QM = X ? SS : Q, that is NOT QC on a warning and Q otherwise. X equals WH
+* whenever the QC latch is open and is settled when EN rises, so QC does not
+* wait for WH to leave its old value.
+XP45 SS xbc QM VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
+XN45 SS X QM VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XP46 Q X QM VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
+XN46 Q xbc QM VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 * QC latch, a clocked inverter open while EN is high, with its keeper on QC
 XP49 qa1 QM VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
 XP50 A ENB qa1 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1

@@ -69,7 +69,7 @@ XN26 XB fbw xn1 VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
 XN27 xn1 E VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
 XN28 XB F xn2 VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
 XN29 xn2 EB VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
-XP30 X XB VDD VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
+XP30 X XB VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1
 XN30 X XB VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
 * W = NOR(XB, CLK, Cd): open from Cd falling to CLK rising, while the samples differ
 XP31 wp1 XB VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
@@ -80,13 +80,13 @@ XN32 W Cd VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XN33 W XB VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 * warning enable EN = NOR(CLK, Cd), and ENB
 XP34 en1 CLK VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
-XP35 EN Cd en1 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XP35 EN Cd en1 VDD sg13_lv_pmos w=0.80u l=0.13u ng=1
 XN34 EN CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XN35 EN Cd VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XP36 ENB EN VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
 XN36 ENB EN VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
-* Each latch below holds through a keeper that the enable turns off while
-* the latch is open. A plain 0.15/0.30 keeper held WH and A against their
+* WH and QC hold through a keeper that the enable turns off while the latch
+* is open. A plain 0.15/0.30 keeper held WH and A against their
 * TG for about 0.3 ns at tt, so QC settled past the next rising edge.
 * WH, X held from one warning window to the next
 XP37 X ENB WH VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
@@ -97,32 +97,33 @@ XP39 wk1 WHB VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
 XP40 WH EN wk1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XN39 wk2 WHB VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
 XN40 WH ENB wk2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* S, a copy of QC taken while EN is low, so SS is NOT QC through the window
-XP41 QC EN S VDD sg13_lv_pmos w=0.30u l=0.13u ng=1
-XN41 QC ENB S VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+* S, a copy of QC taken while EN is low, so SS is NOT QC through the window;
+* S has the whole high phase to follow QC, so its keeper is not gated
+XP41 QC EN S VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
+XN41 QC ENB S VSS sg13_lv_nmos w=0.38u l=0.13u ng=1
 XP42 SS S VDD VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
 XN42 SS S VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XP43 sk1 SS VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
-XP44 S ENB sk1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XN43 sk2 SS VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
-XN44 S EN sk2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* QC's mux selects on X, which equals WH whenever the QC latch is open, and
-* takes E, which equals Q's new value when X is 0. Both are settled when EN
-* rises, so QC moves once, at EN, and waits neither for WH to leave its old
-* value nor for Q. QC = X ? NOT QC : E, that is NOT QC on a warning, else Q.
-XP45 QB XB QM VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
+XP43 S SS VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
+XN43 S SS VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
+* xbc, a copy of XB beside QC's mux
+XP44 xbc X VDD VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
+XN44 xbc X VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
+* QM = X ? SS : Q, that is NOT QC on a warning and Q otherwise. X equals WH
+* whenever the QC latch is open and is settled when EN rises, so QC does not
+* wait for WH to leave its old value.
+XP45 QB xbc QM VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
 XN45 QB X QM VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XP46 E X QM VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
-XN46 E XB QM VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XP46 Q X QM VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
+XN46 Q xbc QM VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 * QC latch, a clocked inverter open while EN is high, with its keeper on QC
-XP47 qa1 QM VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
-XP48 A ENB qa1 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
-XN47 qa2 QM VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
-XN48 A EN qa2 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
-XP49 ak1 QC VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
-XP50 A EN ak1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XN49 ak2 QC VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
-XN50 A ENB ak2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-XP51 QC A VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
-XN51 QC A VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+XP49 qa1 QM VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XP50 A ENB qa1 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XN49 qa2 QM VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+XN50 A EN qa2 VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
+XP51 ak1 QC VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
+XP52 A EN ak1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XN51 ak2 QC VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
+XN52 A ENB ak2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
+XP53 QC A VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XN53 QC A VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
 .ends kb_ddc_1

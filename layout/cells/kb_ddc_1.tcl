@@ -28,6 +28,8 @@ kb::cell kb_ddc_1 {
         {gate CLK p {wp2 W 1.00} n {VSS W 0.42} space 0.44}
         {gate Cd  p {EN en1 0.80} n {VSS EN 0.42}}
         {gate CLK p {en1 VDD 1.00} n {EN VSS 0.42}}
+        {gate CLK p {VDD en2 1.00} n {VSS EN 0.42}}
+        {gate Cd  p {en2 EN 0.80} n {EN VSS 0.42}}
         {gate CLK p {CB VDD 1.00} n {CB VSS 0.64}}
         {gate CLK p {VDD ce1 1.00} n {VSS CE 0.64}}
         {gate C   p {ce1 CE 1.00} n {CE VSS 0.64}}
@@ -43,7 +45,7 @@ kb::cell kb_ddc_1 {
         {gate QI  p {VDD K 0.42} n {VSS K 0.64}}
         {gate K   p {QI VDD 0.15 0.30} n {QI VSS 0.15 0.30}}
         {gate K   p {VDD QB 1.00} n {VSS QB 0.64}}
-        {gate EN  p {VDD ENB 0.74} n {VSS ENB 0.44}}
+        {gate EN  p {VDD ENB 1.00} n {VSS ENB 0.64}}
         {gate WH  p {WHB VDD 0.44} n {WHB VSS 0.30}}
         {gate WHB p {VDD wk1 0.15 0.30} n {VSS wk2 0.15 0.30}}
         {pgate EN ngate ENB p {wk1 WH 0.15} n {wk2 WH 0.15}}
@@ -51,15 +53,15 @@ kb::cell kb_ddc_1 {
         {gate EN  n {WH X 0.30} space 0.45}
         {gate S   p {SS VDD 0.44} n {SS VSS 0.30}}
         {gate SS  p {VDD S 0.15 0.30} n {VSS S 0.15 0.30}}
-        {pgate EN ngate ENB p {S QC 0.74} n {S QC 0.38}}
+        {pgate EN ngate ENB p {S QC 0.44} n {S QC 0.30}}
         {gate A   p {QC VDD 1.00} n {QC VSS 0.64} space 0.44}
         {gate QC  p {VDD ak1 0.15 0.30} n {VSS ak2 0.15 0.30}}
         {pgate EN ngate ENB p {ak1 A 0.15} n {ak2 A 0.15}}
         {gate ENB p {A qa1 1.00} space 0.45}
         {gate EN  n {A qa2 0.64} space 0.6}
         {gate QM  p {qa1 VDD 1.00} n {qa2 VSS 0.64} space 0.16}
-        {gate X   p {Q QM 0.44} n {SS QM 0.30}}
-        {gate xbc p {QM SS 0.44} n {QM Q 0.30} space 0.16}
+        {gate X   p {E QM 0.44} n {SS QM 0.30}}
+        {gate xbc p {QM SS 0.44} n {QM E 0.30} space 0.16}
         {gate X   p {VDD xbc 0.44} n {VSS xbc 0.44}}
     }
     wires {
@@ -76,54 +78,53 @@ kb::cell kb_ddc_1 {
         {X t2 15R.n 15R.p}
         {Cd t2 16R.n 16R.p g18}
         {W t1 17R.n 19R.n 19R.p}
-        {CLK m2 0.925 p22+0.33@t1 g19-0.22@t2 g21+0.25@t1}
-        {Cd m2 2.12 p18+0.12@t2 g20-0.25@t1}
-        {EN t2 20L.p 20R.n}
-        {EN m3 2.80 20L.p g37-0.25@t3}
+        {CLK m2 0.925 p24+0.33@t1 g19-0.22@t2 g21:22@t1}
+        {Cd m2 2.12 p18+0.12@t2 g20-0.25@t1 g23+0.25@t1}
+        {EN t2 20L.p 20R.n 22R.n 23R.p}
+        {EN m3 2.80 20L.p g39-0.25@t3}
         {fbw t2 14L.n 14L.p g12}
-        {F m3 m1 p1+0.3@t1 g11+0.02@t1 g14+0.22@t1 p30-0.255@t2}
-        {CB t2 22L.n 22L.p}
-        {CLK t1 g22:23+0.12 -up}
-        {CE t2 24L.n 24R.p}
-        {C t1 g24+0.14 25L.n 25L.p}
-        {C t3 25L.p g28.p g29.p}
-        {CE t1 g28.n g29.n p27}
-        {F t2 g27 g30}
+        {F m3 m1 p1+0.3@t1 g11+0.02@t1 g14+0.22@t1 p32-0.255@t2}
+        {CB t2 24L.n 24L.p}
+        {CLK t1 g24:25+0.12 -up}
+        {CE t2 26L.n 26R.p}
+        {C t1 g26+0.14 27L.n 27L.p}
+        {C t3 27L.p g30.p g31.p}
+        {CE t1 g30.n g31.n p29}
+        {F t2 g29 g32}
         {C bot g2.n g3}
-        {Q t2 32R.n 32R.p}
-        {QI t2 g32:34+0.14}
-        {K t2 34R.n 34R.p g35:36}
-        {QB t2 36R.n 36R.p}
-        {QI t1 35L.n}
-        {QI t3 35L.p}
+        {Q t2 34R.n 34R.p}
+        {QI t2 g34:36+0.14}
+        {K t2 36R.n 36R.p g37:38}
+        {QB t2 38R.n 38R.p}
+        {QI t1 37L.n}
+        {QI t3 37L.p}
         {M m2 pm 3R.p@t3 5L.p@t2}
-        {CB m2 top g2.p@top g4@top g7.p@top 22L.p g25+0.23@t2}
-        {C m2 bot p2+0.27@bot g7.n@bot 25L.n@t1}
-        {CE m3 m2 g16-0.22@t1 p24-0.19@t2 p27@t1}
+        {CB m2 top g2.p@top g4@top g7.p@top 24L.p g27+0.23@t2}
+        {C m2 bot p2+0.27@bot g7.n@bot 27L.n@t1}
+        {CE m3 m2 g16-0.22@t1 p26-0.19@t2 p29@t1}
         {E m3 m6 p9+0.14@t3 g13@t1}
-        {E m3 2.17 g13@t1 g26-0.02@t2 g31+0.05@t2}
-        {QI m2 0.555 28R.n 28R.p p33+0.26@t2 p35-0.37@t1 p35-0.37@t3}
-        {X m3 3.28 15R.p p42-0.3@t2 g52+0.2@top g54-0.25@t3}
-        {Q t1 32R.n p32}
-        {Q m3 1.23 p32+0.2@t1 52L.p 53R.n@t1}
-        {EN m2 top g37-0.25@t3 g40.p+0.25@top g42@top g45.p@top g48.p+0.2@top g50-0.12@top}
-        {ENB t2 37R.n 37R.p}
-        {ENB m2 bot p37+0.255@t2 g40.n+0.25@bot g41@bot g45.n@bot g48.n+0.25@bot g49@bot}
-        {WH t3 40R.p g38+0.14}
-        {WH t1 g38+0.14 40R.n 42L.n}
-        {WHB t2 38L.n 38L.p g39}
-        {X t2 41R.p 42R.n}
-        {S t1 44R.n 44R.p g43+0.14}
-        {SS t3 43L.n 43L.p g44-0.05}
-        {A t3 48R.p g46+0.14}
-        {A t1 g46+0.14 48R.n 50L.n}
-        {qa1 t3 49R.p 51L.p}
-        {QC t2 45R.n 45R.p 46L.n 46L.p g47}
-        {QM t2 52R.n 52R.p 53L.n 53L.p g51}
-        {SS m2 1.93 p44-0.2@t3 52L.n@t1 53R.p}
-        {Q t3 52L.p}
-        {SS t3 53R.p}
-        {xbc t2 54R.n 54R.p}
-        {xbc m2 bot 54R.n g53@bot}
+        {E m3 2.17 g13@t1 g28-0.02@t2 g33+0.05@t2}
+        {QI m2 0.555 30R.n 30R.p p35+0.26@t2 p37-0.37@t1 p37-0.37@t3}
+        {X m3 3.28 15R.p p44-0.3@t2 g54+0.2@top g56-0.25@t3}
+        {E m3 1.23 g33+0.05@t2 54L.p 55R.n@t1}
+        {EN m2 top g39-0.25@t3 g42.p+0.25@top g44@top g47.p@top g50.p+0.2@top g52-0.12@top}
+        {ENB t2 39R.n 39R.p}
+        {ENB m2 bot p39+0.255@t2 g42.n+0.25@bot g43@bot g47.n@bot g50.n+0.25@bot g51@bot}
+        {WH t3 42R.p g40+0.14}
+        {WH t1 g40+0.14 42R.n 44L.n}
+        {WHB t2 40L.n 40L.p g41}
+        {X t2 43R.p 44R.n}
+        {S t1 46R.n 46R.p g45+0.14}
+        {SS t3 45L.n 45L.p g46-0.05}
+        {A t3 50R.p g48+0.14}
+        {A t1 g48+0.14 50R.n 52L.n}
+        {qa1 t3 51R.p 53L.p}
+        {QC t2 47R.n 47R.p 48L.n 48L.p g49}
+        {QM t2 54R.n 54R.p 55L.n 55L.p g53}
+        {SS m2 1.93 p46-0.2@t3 54L.n@t1 55R.p}
+        {E t3 54L.p}
+        {SS t3 55R.p}
+        {xbc t2 56R.n 56R.p}
+        {xbc m2 bot 56R.n g55@bot}
     }
 }

@@ -78,13 +78,19 @@ XP33 W CLK wp2 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
 XN31 W CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XN32 W Cd VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XN33 W XB VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-* warning enable EN = NOR(CLK, Cd), and ENB
+* warning enable EN = NOR(CLK, Cd) in two halves, because EN crosses the
+* cell to the latches and a single gate left QC settling 85 ps later at ss
 XP34 en1 CLK VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
 XP35 EN Cd en1 VDD sg13_lv_pmos w=0.80u l=0.13u ng=1
 XN34 EN CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XN35 EN Cd VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XP36 ENB EN VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
-XN36 ENB EN VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
+XP54 en2 CLK VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XP55 EN Cd en2 VDD sg13_lv_pmos w=0.80u l=0.13u ng=1
+XN54 EN CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+XN55 EN Cd VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
+* ENB
+XP36 ENB EN VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
+XN36 ENB EN VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
 * WH and QC hold through a keeper that the enable turns off while the latch
 * is open. A plain 0.15/0.30 keeper held WH and A against their
 * TG for about 0.3 ns at tt, so QC settled past the next rising edge.
@@ -99,8 +105,8 @@ XN39 wk2 WHB VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
 XN40 WH ENB wk2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * S, a copy of QC taken while EN is low, so SS is NOT QC through the window;
 * S has the whole high phase to follow QC, so its keeper is not gated
-XP41 QC EN S VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
-XN41 QC ENB S VSS sg13_lv_nmos w=0.38u l=0.13u ng=1
+XP41 QC EN S VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
+XN41 QC ENB S VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XP42 SS S VDD VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
 XN42 SS S VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XP43 S SS VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
@@ -108,13 +114,14 @@ XN43 S SS VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
 * xbc, a copy of XB beside QC's mux
 XP44 xbc X VDD VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
 XN44 xbc X VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
-* QM = X ? SS : Q, that is NOT QC on a warning and Q otherwise. X equals WH
-* whenever the QC latch is open and is settled when EN rises, so QC does not
-* wait for WH to leave its old value.
+* QM = X ? SS : E, that is NOT QC on a warning and otherwise E, which Q
+* takes at the same falling edge. X equals WH whenever the QC latch is open,
+* and X and E are settled when EN rises, so QC waits neither for WH to leave
+* its old value nor for Q.
 XP45 QB xbc QM VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
 XN45 QB X QM VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XP46 Q X QM VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
-XN46 Q xbc QM VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+XP46 E X QM VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
+XN46 E xbc QM VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 * QC latch, a clocked inverter open while EN is high, with its keeper on QC
 XP49 qa1 QM VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
 XP50 A ENB qa1 VDD sg13_lv_pmos w=1.00u l=0.13u ng=1

@@ -199,6 +199,55 @@ The sign-off run of ``make test`` on 2026-12-23 measured kb_detffw_1 on its extr
 
 The mismatch samples are drawn at the typical corner only. The function table rows of kb_detffw_1 (table_wq1 to table_wq7 and table_w1 to table_w7) pass at both corners, and the Cd cut (tests/faults/cd_cut.patch) is written but not yet run in the faults check (signoff/pending). W rises later than Q because it waits for Cd, which falls one gate after CE, and then rises through three PMOS in series.
 
+kb_ddc_1
+~~~~~~~~
+
+kb_ddc_1 is kb_detffw_1 with the corrected output QC (the noise-block paper's Section 4). Its ports are those of kb_detffw_1 and QC. At each falling-edge evaluation QC takes the complement of its previous value on a warning and Q otherwise, so over a late transition it gives D at the falling edge. Over two late transitions in a row it gives each new value, where the paper's Q XOR WH repeats the stale one in the second cycle, because Q never took the first. The added signals are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - function
+   * - EN
+     - NOR(CLK, Cd), the enable of W, in two parallel gates of 1.00/0.80 um PMOS in series and 0.42 um NMOS
+   * - ENB
+     - NOT EN, 1.00/0.64 um
+   * - WH
+     - X held from one warning window to the next: a transmission gate open while EN is high, the inverter WHB and a keeper that EN turns off while the gate is open, labelled for the benches
+   * - S, SS
+     - S is QC taken through a transmission gate while EN is low and held by a 0.15/0.30 um keeper, SS = NOT S
+   * - xbc
+     - NOT X beside QC's mux
+   * - QM
+     - X ? SS : E, two transmission gates
+   * - A, QC
+     - A = NOT QM through a clocked inverter open while EN is high, held by a keeper on QC that the enable turns off, and QC = NOT A at 1.00/0.64 um
+
+QC changes only while EN is high, from Cd falling to CLK rising, and S then holds QC's last value. On a warning X is 1 and QM is SS, so QC becomes the complement of its last value. Otherwise QM is E, which equals F and so the value that Q takes at the same falling edge. The mux reads X and E rather than WH and Q because both have settled when EN rises, and X equals WH whenever the QC latch is open, so QC moves once. At the rising edge EN falls one gate after CLK and closes the QC latch before E, F or X move. S opens at the same time, and a change of S reaches A only through S's inverter, the mux and the clocked inverter, which is longer than the inverter by which ENB lags EN. The keepers of WH and A are turned off by the enable, because a plain 0.15/0.30 um keeper held WH and A against their transmission gates for about 0.3 ns at tt in the first schematic runs, so that QC settled after the next rising edge. The cell has 108 devices.
+
+tests/cases/sim/ddc_sequence.sp, run by tests/ddc_sequence.test (``tclsh tests/all.tcl``), checks the function on 21 cycles of 1.6 ns with CLK high for 0.8 ns. D changes on time 0.4 ns before a rising edge, late 0.3 ns after a rising edge or 0.2 ns before a falling edge, and in two and three late transitions in a row in both directions, and each output drives the D input of another kb_ddc_1. Every cycle is checked for Q, W and QC just before the next rising edge and for QC just before the next falling edge, and QC's settling time is its last crossing of 50% after the falling edge. On 2026-12-23:
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - tt: cycles wrong, QC settled (ns)
+     - ss: cycles wrong, QC settled (ns)
+   * - schematic
+     - 0 of 19, 0.42
+     - 0 of 19, 0.64
+   * - schematic with QC = Q XOR WH on a warning
+     - cycles 9, 13 and 16, the second of two or three late transitions in a row
+     - not run
+   * - extracted by ``signoff extract``
+     - 0 of 19, 0.57
+     - 14 of 19, QC settles after the next rising edge
+
+With the low phase stretched to 1.6 ns the extracted cell at ss gets every cycle right, and QC settles 0.89 ns after the falling edge, within row tpqc_ns but after the end of a 0.8 ns low phase. EN rises 0.59 to 0.61 ns after the falling edge, ENB 0.68 to 0.70 ns, A 0.71 to 0.79 ns and QC 0.81 to 0.89 ns, so the two stages after the enable take about 0.28 ns. QC then settles in the next high phase, where its keeper completes the move, and stays correct to the next falling edge. The row is measured by benches/detff_warn.sp, which does not hold kb_ddc_1 yet (signoff/pending).
+
+The layout (layout/cells/kb_ddc_1.tcl) is that of kb_detffw_1 with the two halves of the EN gate beside the W gate, 6 sites, and the latches, QC's mux and the ENB and xbc inverters, 32 devices in 31 sites, at the right end. EN reaches them in Metal3 at y = 2.80 um, X at y = 3.28 um and E at y = 1.23 um, and E's Metal3 lane from the AOI gate to the C-element runs at y = 2.17 um, so that X and EN pass above it. In the latches every gate on EN has its contact above the PMOS row and every gate on ENB below the NMOS row, so EN runs in Metal2 along the top of the latches and ENB along the bottom, as CB and C do in kb_detff_1. A clocked device whose column partner would need the other phase stands in a column of its own, and its gate crosses the empty row. The cell is 42.72 by 3.78 um (89 sites, 161.48 um2), 37 sites more than kb_detffw_1, and misses its area row (signoff/pending). E, EB, F, FB, X, Cd, WH, C, CB and CE are labelled in the top cell. ``signoff run signoff/kb_central.toml --only drc,lvs,pex,lef,abutment,original`` on 2026-12-23 passes kb_ddc_1 in each check. The cell is not characterised yet.
+
 Sizing of the DET-FF
 ~~~~~~~~~~~~~~~~~~~~
 
@@ -397,6 +446,16 @@ Sizes are the LEF outlines written by ``make lef`` and reported as CELL.area_um2
      - sg13g2_dfrbp_1
      - 52.62
      - 1.21
+   * - kb_detffw_1
+     - 94.35
+     - sg13g2_dfrbp_1
+     - 52.62
+     - 1.79
+   * - kb_ddc_1
+     - 161.48
+     - sg13g2_dfrbp_1
+     - 52.62
+     - 3.07
 
 kb_cdly_1 has the outline of sg13g2_dlygate4sd3_1, the kit's own long-channel delay gate. Its extra width over sg13g2_dlygate4sd1_1 is the diffusion break between the second and third stages, which the layout needs because each inner node must reach the next gate without crossing another output's Metal1.
 

@@ -69,6 +69,8 @@ XN26 XB fbw xn1 VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
 XN27 xn1 E VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
 XN28 XB F xn2 VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
 XN29 xn2 EB VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
+* X's PMOS is 0.80 um, against 0.44 um in kb_detffw_1, so that X's Metal3 lane
+* to the latches lands on its contact clear of XB's Metal2
 XP30 X XB VDD VDD sg13_lv_pmos w=0.80u l=0.13u ng=1
 XN30 X XB VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
 * W = NOR(XB, CLK, Cd): open from Cd falling to CLK rising, while the samples differ
@@ -79,7 +81,8 @@ XN31 W CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XN32 W Cd VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 XN33 W XB VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 * warning enable EN = NOR(CLK, Cd) in two halves, because EN crosses the
-* cell to the latches and a single gate left QC settling 85 ps later at ss
+* cell to the latches and a single gate left QC settling 85 ps later at ss;
+* the PMOS on Cd is 0.80 um, so that EN's Metal3 lands on its contact
 XP34 en1 CLK VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
 XP35 EN Cd en1 VDD sg13_lv_pmos w=0.80u l=0.13u ng=1
 XN34 EN CLK VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
@@ -91,9 +94,9 @@ XN55 EN Cd VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 * ENB
 XP36 ENB EN VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
 XN36 ENB EN VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
-* WH and QC hold through a keeper that the enable turns off while the latch
-* is open. A plain 0.15/0.30 keeper held WH and A against their
-* TG for about 0.3 ns at tt, so QC settled past the next rising edge.
+* WH and A hold through a keeper that the enable turns off while their latch
+* is open, because a plain 0.15/0.30 keeper held them against their gates for
+* about 0.3 ns at tt, so that QC settled after the next rising edge.
 * WH, X held from one warning window to the next
 XP37 X ENB WH VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
 XN37 X EN WH VSS sg13_lv_nmos w=0.30u l=0.13u ng=1

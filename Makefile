@@ -22,7 +22,7 @@ EXTRACTED := $(CENTRAL:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/kb_central_%.lib)
 VERILOG := build/verilog/kb_central.v
 
-.PHONY: all layout lef views signoff block unit outline test clean sizing extract liberty verilog crosscheck compare cost
+.PHONY: all layout lef views signoff block unit outline test clean sizing extract liberty verilog crosscheck compare cost detff_compare
 
 all: signoff
 
@@ -73,14 +73,24 @@ views: lef verilog
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/kb_central.v
 
-# the characteriser's figures against second simulations
-crosscheck: verilog
+# the kit cells of the DET-FF comparison's ET-FF combination
+ETFF_CELLS := sg13g2_dfrbp_1 sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_inv_1
+
+# the characteriser's and the comparison's figures against second simulations
+crosscheck: verilog $(ETFF_CELLS:%=build/extracted/%.spice)
 	tclsh tests/all.tcl -testdir tests/sim
 
 # kb_cdly_1 and kb_cdly_2 beside the kit's delay gate, through the same decks
 compare: liberty build/extracted/sg13g2_dlygate4sd1_1.spice
 	$(MAKE) -j$(JOBS) $(foreach corner,$(CORNERS),build/char/$(corner)/sg13g2_dlygate4sd1_1/A/result.tcl)
 	tclsh char/compare.tcl $(CORNERS)
+
+# kb_detff_1 beside sg13g2_dfrbp_1 and the ET-FF combination: timing by the
+# sign-off command's benches, energy and leakage by char/flop_energy.tcl
+COMPARE_SPEC := build/signoff/kb_central.sim.detff_timing+kit_flop+etff_timing/spec
+detff_compare: layout build/extracted/kb_detff_1.spice $(ETFF_CELLS:%=build/extracted/%.spice)
+	signoff sim signoff/kb_central.toml detff_timing kit_flop etff_timing
+	tclsh char/detff_compare.tcl $(COMPARE_SPEC) $(CORNERS)
 
 # transients and CPU of each cell and corner, and one flop transient
 cost: build/extracted/sg13g2_dfrbp_1.spice

@@ -279,7 +279,7 @@ proc char::energy::integrate {times values t0 t1 {positive 0}} {
             set sum [expr {$sum + 0.5 * ($va + $vb) * ($tb - $ta)}]
         } elseif {$va > 0 || $vb > 0} {
             set high [expr {max($va, $vb)}]
-            set share [expr {$high / ($high - min($va, $vb))}]
+            set share [expr {double($high) / ($high - min($va, $vb))}]
             set sum [expr {$sum + 0.5 * $high * $share * ($tb - $ta)}]
         }
     }

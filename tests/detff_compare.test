@@ -1,0 +1,121 @@
+package require tcltest 2.5
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases compare]
+foreach part {corners results detff_compare} {
+    source [file join $root char $part.tcl]
+}
+
+# run logs
+test bench-figures-from-a-run-log {
+    the echoed figures are read, and measure lines with more words are not
+} -body {
+    char::compare::bench_figures [file join $cases good.log] {tsu_ns th_ns tcw_ns tpq_ns}
+} -result {tpq_ns 0.23651 tsu_ns 0.124 th_ns -0.072 tcw_ns 0.508}
+
+test bench-figures-missing-figure-fails {
+    a log whose high-time search printed nothing fails
+} -body {
+    char::compare::bench_figures [file join $cases no_tcw.log] {tsu_ns th_ns tcw_ns tpq_ns}
+} -returnCodes error -match glob -result {*no_tcw.log: no figure tcw_ns}
+
+test bench-figures-garbled-figure-fails {
+    a figure that is not a number fails with its line
+} -body {
+    char::compare::bench_figures [file join $cases garbled.log] {tsu_ns th_ns}
+} -returnCodes error -match glob -result {*garbled.log: line 8: th_ns is not a number ('-0.072e')}
+
+test bench-figures-repeated-figure-fails {
+    a figure printed twice fails
+} -body {
+    char::compare::bench_figures [file join $cases repeated.log] {tsu_ns}
+} -returnCodes error -match glob -result {*repeated.log: line 8 repeats tsu_ns}
+
+test bench-figures-missing-log-fails {
+    a bench that was not run fails
+} -body {
+    char::compare::bench_figures [file join $cases absent.log] {tsu_ns}
+} -returnCodes error -match glob -result {cannot read *absent.log}
+
+# periods
+test dual-period-takes-tpq-when-it-exceeds-th {
+    0.2 + 0.1 + max(0.05, 0.3)
+} -body {
+    format %.3f [char::compare::period dual {tcw_ns 0.2 tsu_ns 0.1 th_ns 0.05 tpq_ns 0.3}]
+} -result 0.600
+
+test dual-period-takes-th-when-it-exceeds-tpq {
+    0.2 + 0.1 + max(0.35, 0.3)
+} -body {
+    format %.3f [char::compare::period dual {tcw_ns 0.2 tsu_ns 0.1 th_ns 0.35 tpq_ns 0.3}]
+} -result 0.650
+
+test dual-period-just-past-equal-th-and-tpq {
+    th 1 ps over tpq sets the period, 1 ps under leaves tpq
+} -body {
+    list [format %.3f [char::compare::period dual {tcw_ns 0.2 tsu_ns 0.1 th_ns 0.301 tpq_ns 0.3}]] \
+        [format %.3f [char::compare::period dual {tcw_ns 0.2 tsu_ns 0.1 th_ns 0.299 tpq_ns 0.3}]]
+} -result {0.601 0.600}
+
+test edge-period-is-setup-and-clock-to-q {
+    0.166 + 0.205, hold left out
+} -body {
+    format %.3f [char::compare::period edge {tsu_ns 0.166 th_ns -0.022 tpq_ns 0.205}]
+} -result 0.371
+
+test dual-period-without-high-time-fails {
+    a DET-FF design with no tcw fails
+} -body {
+    char::compare::period dual {tsu_ns 0.1 th_ns 0.05 tpq_ns 0.3}
+} -returnCodes error -result {the dual period needs tcw_ns}
+
+test period-without-setup-fails {
+    a design with no tsu fails
+} -body {
+    char::compare::period edge {th_ns 0.05 tpq_ns 0.3}
+} -returnCodes error -result {the edge period needs tsu_ns}
+
+test period-of-unknown-kind-fails {
+    a kind other than dual or edge fails
+} -body {
+    char::compare::period pulse {tsu_ns 0.1 th_ns 0.05 tpq_ns 0.3}
+} -returnCodes error -match glob -result {unknown period kind pulse*}
+
+# the combination's bench against the kb_detff_1 bench
+test etff-bench-shares-every-line-of-the-detff-bench {
+    apart from title, comments, devices and bracket ends, benches/etff_timing.sp
+    is benches/detff_timing.sp
+} -body {
+    char::compare::departure [file join $root benches detff_timing.sp] [file join $root benches etff_timing.sp]
+} -result {}
+
+test etff-bench-with-a-changed-criterion-departs {
+    a derived bench whose push-out is 1.2 in place of 1.1 is found
+} -setup {
+    set text [char::read_text [file join $root benches etff_timing.sp]]
+    set path [makeFile [string map {{1.1*tpq_a} {1.2*tpq_a}} $text] changed.sp]
+} -body {
+    char::compare::departure [file join $root benches detff_timing.sp] $path
+} -cleanup {
+    removeFile changed.sp
+} -match glob -result {'let due_a = fall_a + 1.2\*tpq_a' where *}
+
+test etff-bench-with-a-dropped-line-departs {
+    a derived bench that ends early is found
+} -setup {
+    set text [char::read_text [file join $root benches etff_timing.sp]]
+    set path [makeFile [string range $text 0 [string first ".endc" $text]-1] short.sp]
+} -body {
+    char::compare::departure [file join $root benches detff_timing.sp] $path
+} -cleanup {
+    removeFile short.sp
+} -match glob -result {'' where * has '.endc'}
+
+test etff-bench-missing-fails {
+    a missing derived bench fails
+} -body {
+    char::compare::departure [file join $root benches detff_timing.sp] [file join $cases absent.sp]
+} -returnCodes error -match glob -result {cannot read *absent.sp}
+
+cleanupTests

@@ -106,7 +106,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         exit 1
     }
     set names {tsu_ns th_ns tcw_ns tpq_ns period_ns energy_fj input_fj edp_fj_ns leakage_1_nw leakage_0_nw}
-    puts [format "%-16s %-6s %s" corner design [join [lmap name $names {format %12s $name}] ""]]
+    puts [format "%-16s %-6s %s" corner design [join [lmap name $names {format %14s $name}] ""]]
     foreach corner [lrange $argv 1 end] {
         if {[catch {
             set energy [char::energy::run $corner $root]
@@ -118,7 +118,11 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
         dict for {name values} $figures {
             set cells {}
             foreach key $names {
-                lappend cells [expr {[dict exists $values $key] ? [format %12.4f [dict get $values $key]] : [format %12s -]}]
+                if {[dict exists $values $key]} {
+                    lappend cells [format %14.4f [dict get $values $key]]
+                } else {
+                    lappend cells [format %14s -]
+                }
             }
             puts [format "%-16s %-6s %s" $corner $name [join $cells ""]]
         }

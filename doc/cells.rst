@@ -400,10 +400,18 @@ Sizes are the LEF outlines written by ``make lef`` and reported as CELL.area_um2
 
 kb_cdly_1 has the outline of sg13g2_dlygate4sd3_1, the kit's own long-channel delay gate. Its extra width over sg13g2_dlygate4sd1_1 is the diffusion break between the second and third stages, which the layout needs because each inner node must reach the next gate without crossing another output's Metal1.
 
-kb_detff_1 beside the kit flip-flop
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+kb_detff_1 beside the kit flip-flop and the ET-FF combination
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-benches/detff_timing.sp and benches/kit_flop.sp measure both cells by the same criteria on the netlists that ``signoff extract`` writes, with 0.0966 ns edges and one kb_detff_1 D input as load. sg13g2_dfrbp_1 is timed at its rising edge with RESET_B high. Every figure is from the sign-off run of ``make test`` on 2026-12-23: setup, hold, high time and CLK to Q from spec/values.csv, and leakage (the mean over the stored states of a 1 us hold) and energy (the supply energy of a 3.5 ns cycle in which Q toggles, less leakage) from the two benches' logs under spec/. CLK to Q is the slower of Q's two edges.
+kb_detff_1 is compared with sg13g2_dfrbp_1, the nearest kit flip-flop, and with the "combination of ET-FF" of the noise-block paper (Section 3, Table 2), which gives the function of kb_detff_1 with kit cells. The combination is a bench-level netlist of extracted kit cells, not a cell of the library. A rising-edge sg13g2_dfrbp_1 takes D as r, sg13g2_xor2_1 compares r with D, and sg13g2_mux2_1 passes D where the two agree and Q where they differ. A second sg13g2_dfrbp_1 stores the mux output at the falling edge. The kit has no flip-flop on the falling edge, so that flip-flop is clocked through sg13g2_inv_1. Both resets are tied to VDD. The comparator selects in the mux because a mux that chose between the two samples by CLK would make a double-edge flip-flop, which the paper sets apart from the DET-FF (Section 2) and which samples a pulse in place of blocking it.
+
+Setup, hold, least high time and CLK to Q come from benches/detff_timing.sp for kb_detff_1, from benches/etff_timing.sp for the combination and from benches/kit_flop.sp for sg13g2_dfrbp_1 at its rising edge, all with 0.0966 ns edges and one kb_detff_1 D input as load. benches/etff_timing.sp is benches/detff_timing.sp with the devices under test changed and the high-time bracket widened to 1024 ps in 4 ps steps, because the combination's high time spans the rising flop's CLK to Q, the XOR, the mux and the falling flop's setup. tests/detff_compare.test fails if the two decks differ anywhere but in comments, devices and the pass ends of the search brackets. kit_flop.sp has no high-time search, so the least high time of sg13g2_dfrbp_1 is not measured.
+
+Energy and leakage come from char/flop_energy.tcl, which runs the three designs in one deck at each corner, each with its own supply, CLK and D sources and its own load (a kb_detff_1 D input clocked from a separate source). The cycle is 3.5 ns with CLK high for 1 ns, and D changes 1.3 ns before each rising edge, inside every design's setup and hold. After two cycles that store 0, eight cycles store 1 1 0 0 1 0 0 0, so Q changes four times, and the helper fails unless every design holds each value. The energy a cycle is the supply energy of those eight cycles over eight, leakage included (under 0.03 fJ). The input energy is the charge that the ideal CLK and D sources drive into the design's pins, times VDD. Leakage is the power of every source of the design over the last 200 ns of a 1 us hold of each stored state, with CLK low and D equal to Q. Both runs integrate by Gear's method, because the trapezoidal rule rings by about 2 uA once the circuit is quiet, which leaves nanowatts in a 200 ns average. The energy-delay product is the energy a cycle times CLK to Q.
+
+The least period of kb_detff_1 and of the combination is the formula tcw + tsu + max(th, tpQ) of their own figures, because the high phase must carry the rising sample into the stored value and the low phase must carry Q to the next stage's setup. That of sg13g2_dfrbp_1 is tsu + tpQ. The shift chain of benches/detff_period.sp measures the least period of kb_detff_1 by simulation, and has not been run for this table.
+
+Every figure but the area is from ``make detff_compare`` on 2026-12-23, which runs ``signoff sim signoff/kb_central.toml detff_timing kit_flop etff_timing`` and then ``tclsh char/detff_compare.tcl``, which reads the three benches' run logs and runs the decks of char/flop_energy.tcl. The area of kb_detff_1 is its LEF outline and that of the kit cells the kit's LEF, summed over the five cells of the combination. CLK to Q is the slower of Q's two edges.
 
 .. list-table::
    :header-rows: 1
@@ -411,48 +419,127 @@ benches/detff_timing.sp and benches/kit_flop.sp measure both cells by the same c
    * - figure
      - kb_detff_1 tt
      - sg13g2_dfrbp_1 tt
+     - combination tt
      - kb_detff_1 ss
      - sg13g2_dfrbp_1 ss
+     - combination ss
    * - area (um2)
      - 63.50
      - 52.62
+     - 143.34
      - 63.50
      - 52.62
-   * - CLK to Q (ns)
-     - 0.295
-     - 0.205
-     - 0.452
-     - 0.309
-   * - CLK to Q, ratio to the kit cell
-     - 1.44
-     - 
-     - 1.46
-     - 
+     - 143.34
    * - setup (ns)
      - 0.032
      - 0.166
+     - 0.124
      - 0.034
      - 0.276
+     - 0.212
    * - hold (ns)
      - 0.034
      - -0.022
+     - -0.072
      - 0.058
      - -0.012
+     - -0.096
    * - least high time (ns)
      - 0.174
-     - 
+     - not measured
+     - 0.508
      - 0.242
+     - not measured
+     - 0.828
+   * - CLK to Q (ns)
+     - 0.295
+     - 0.205
+     - 0.237
+     - 0.452
+     - 0.309
+     - 0.359
+   * - least period by formula (ns)
+     - 0.501
+     - 0.371
+     - 0.869
+     - 0.728
+     - 0.585
+     - 1.399
+   * - least period of the shift chain, benches/detff_period.sp (ns)
+     - not run
      - 
-   * - leakage (nW)
-     - 0.824
-     - 0.534
-     - 3.51
-     - 2.67
+     - 
+     - not run
+     - 
+     - 
    * - energy a cycle (fJ)
+     - 69.0
+     - 46.7
+     - 120.3
+     - 54.9
+     - 37.5
+     - 96.6
+   * - energy-delay product (fJ ns)
+     - 20.4
+     - 9.59
+     - 28.4
+     - 24.8
+     - 11.6
+     - 34.7
+   * - CLK and D input energy a cycle (fJ)
+     - 18.0
+     - 5.65
+     - 14.0
+     - 13.8
+     - 4.42
+     - 10.9
+   * - leakage holding 1 (nW)
+     - 0.780
+     - 0.611
+     - 1.728
+     - 3.504
+     - 2.998
+     - 8.250
+   * - leakage holding 0 (nW)
+     - 0.816
+     - 0.468
+     - 1.394
+     - 3.250
+     - 2.350
+     - 6.149
+   * - energy of a cycle in which Q toggles, timing benches (fJ)
      - 98.8
      - 71.0
+     - 188.5
      - 77.8
      - 56.6
+     - 151.2
+
+The last row is the timing benches' own figure, the supply energy of a 3.5 ns cycle in which Q toggles, mean of up and down, less leakage. Against the combination, kb_detff_1 takes 0.58 times the period at tt (0.52 at ss), 0.57 times the energy a cycle, 0.72 times the energy-delay product and 0.44 times the area, and about half the leakage. Its CLK to Q is 0.06 ns (tt) and 0.09 ns (ss) longer than the combination's, whose Q comes from a kit flip-flop one inverter after CLK falls. Against sg13g2_dfrbp_1, which does not block a pulse, kb_detff_1 takes 1.48 times the energy a cycle at tt and 3.2 times the input energy. The paper's Table 2, at 0.18 um, has the redesigned DET-FF at 0.76 times the energy-delay product of its combination.
+
+tests/sim/detff_compare.test (``make crosscheck``) compares two of these figures with figures found another way. Its run on 2026-12-23 printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - char/flop_energy.tcl
+     - found another way
+     - bound
+   * - combination energy a cycle (fJ)
+     - tt
+     - 120.25
+     - 120.26, a plain deck with a PULSE clock, the trapezoidal rule and ngspice's own integral over the same eight cycles
+     - 5%
+   * - combination leakage holding 1 and 0 (nW)
+     - tt
+     - 1.728, 1.394
+     - 1.754, 1.501, the sum of the kit Liberty's leakage_power of the five cells, each in the state it holds
+     - 15%
+
+The two leakage states lie 24% apart, so swapped states fail. The least periods are formulas of the measured figures and have no second simulation.
+
 
 The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_timing --schematic`` on 2026-12-23) gives CLK to Q of 0.263 ns at tt and 0.399 ns at ss, so extraction adds 12% at tt and 13% at ss to the drawn cell's CLK to Q. How the added delay divides among the nets was not measured. C and CB run along the latches in Metal2, and CE runs to the C-element in Metal3 across the C inverter. The first drawn cell, with 1.370 ns at ss, was slowed by three 0.50 um PMOS in series against a 0.60 um keeper and by a CEB-gated pull-up behind a chain of minimum-size clock stages. The setup to the rising edge is short, because only the master latch must have taken D when CLK rises, and the cell's noise blocking needs D stable through the high phase as well (the least high time plus the hold).
 

@@ -22,7 +22,7 @@ Run the project's own tests, the characteriser's comparisons with second simulat
 
     make test
 
-`make liberty` characterises the group (one ngspice job a core; `JOBS=N` sets the count) and `make verilog` writes its Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog over the committed files after a cell changes. `make compare` sets kb_cdly_1 and kb_cdly_2 beside sg13g2_dlygate4sd1_1 through the same decks, `make cost` prints the characteriser's transients and CPU time, and `make sizing` repeats the schematic runs that set the device sizes. `make block` places and routes block/central alone and runs its own checks.
+`make liberty` characterises the group (one ngspice job a core; `JOBS=N` sets the count) and `make verilog` writes its Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog over the committed files after a cell changes. `make compare` sets kb_cdly_1 and kb_cdly_2 beside sg13g2_dlygate4sd1_1 through the same decks, `make detff_compare` sets kb_detff_1 beside sg13g2_dfrbp_1 and the noise-block paper's combination of kit flip-flops through the same timing benches and char/flop_energy.tcl, `make cost` prints the characteriser's transients and CPU time, and `make sizing` repeats the schematic runs that set the device sizes. `make block` places and routes block/central alone and runs its own checks.
 
 ## Tools
 

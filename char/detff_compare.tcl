@@ -1,10 +1,25 @@
 namespace eval char::compare {
-    # the three designs, the bench that times each and the figures it must print
+    # the three designs, the bench that times each and the figures it must
+    # print; the kit flip-flop's high time comes from a second bench
     variable designs {
         detff {bench detff_timing figures {tsu_ns th_ns tcw_ns tpq_ns}}
-        kit   {bench kit_flop     figures {tsu_ns th_ns tpq_ns}}
+        kit   {bench kit_flop     figures {tsu_ns th_ns tpq_ns} width kit_flop_width}
         etff  {bench etff_timing  figures {tsu_ns th_ns tcw_ns tpq_ns}}
     }
+}
+
+# The high time of the width bench added to the figures of the bench it
+# extends. The width bench repeats that bench's searches, so each figure
+# that both print must be the same.
+proc char::compare::with_width {figures path} {
+    set names [concat [dict keys $figures] tcw_ns]
+    set width [bench_figures $path $names]
+    dict for {name value} $figures {
+        if {[dict get $width $name] != $value} {
+            error "$path: $name is [dict get $width $name] where the bench it extends printed $value"
+        }
+    }
+    return [dict merge $figures [list tcw_ns [dict get $width tcw_ns]]]
 }
 
 # The figures that a bench echoed as "name = number" in its run log. A
@@ -80,6 +95,9 @@ proc char::compare::corner_figures {spec corner energy} {
     dict for {name design} $designs {
         set log [file join $spec [dict get $design bench] $corner run.log]
         set figures [bench_figures $log [dict get $design figures]]
+        if {[dict exists $design width]} {
+            set figures [with_width $figures [file join $spec [dict get $design width] $corner run.log]]
+        }
         set kind [expr {$name eq "kit" ? "edge" : "dual"}]
         dict set figures period_ns [period $kind $figures]
         if {![dict exists $energy $name]} {error "no energy figures of $name at $corner"}

@@ -38,6 +38,29 @@ test bench-figures-missing-log-fails {
     char::compare::bench_figures [file join $cases absent.log] {tsu_ns}
 } -returnCodes error -match glob -result {cannot read *absent.log}
 
+# the kit flip-flop's high time
+test width-bench-adds-the-high-time {
+    the width bench agrees with kit_flop in setup, hold and CLK to Q, and its
+    high time is added
+} -body {
+    set figures [char::compare::bench_figures [file join $cases kit.log] {tsu_ns th_ns tpq_ns}]
+    char::compare::with_width $figures [file join $cases kit_width.log]
+} -result {tpq_ns 0.205296 tsu_ns 0.166 th_ns -0.022 tcw_ns 0.13}
+
+test width-bench-that-departs-fails {
+    a width bench whose hold differs by 2 ps from kit_flop's fails
+} -body {
+    set figures [char::compare::bench_figures [file join $cases kit.log] {tsu_ns th_ns tpq_ns}]
+    char::compare::with_width $figures [file join $cases kit_width_other.log]
+} -returnCodes error -match glob -result {*kit_width_other.log: th_ns is -0.020 where the bench it extends printed -0.022}
+
+test width-bench-without-high-time-fails {
+    a width bench whose search printed no high time fails
+} -body {
+    set figures [char::compare::bench_figures [file join $cases kit.log] {tsu_ns th_ns tpq_ns}]
+    char::compare::with_width $figures [file join $cases kit_width_no_tcw.log]
+} -returnCodes error -match glob -result {*kit_width_no_tcw.log: no figure tcw_ns}
+
 # periods
 test dual-period-takes-tpq-when-it-exceeds-th {
     0.2 + 0.1 + max(0.05, 0.3)

@@ -405,9 +405,9 @@ kb_detff_1 beside the kit flip-flop and the ET-FF combination
 
 kb_detff_1 is compared with sg13g2_dfrbp_1, the nearest kit flip-flop, and with the "combination of ET-FF" of the noise-block paper (Section 3, Table 2), which gives the function of kb_detff_1 with kit cells. The combination is a bench-level netlist of extracted kit cells, not a cell of the library. A rising-edge sg13g2_dfrbp_1 takes D as r, sg13g2_xor2_1 compares r with D, and sg13g2_mux2_1 passes D where the two agree and Q where they differ. A second sg13g2_dfrbp_1 stores the mux output at the falling edge. The kit has no flip-flop on the falling edge, so that flip-flop is clocked through sg13g2_inv_1. Both resets are tied to VDD. The comparator selects in the mux because a mux that chose between the two samples by CLK would make a double-edge flip-flop, which the paper sets apart from the DET-FF (Section 2) and which samples a pulse in place of blocking it.
 
-Setup, hold, least high time and CLK to Q come from benches/detff_timing.sp for kb_detff_1, from benches/etff_timing.sp for the combination and from benches/kit_flop.sp for sg13g2_dfrbp_1 at its rising edge, all with 0.0966 ns edges and one kb_detff_1 D input as load. benches/etff_timing.sp is benches/detff_timing.sp with the devices under test changed and the high-time bracket widened to 1024 ps in 4 ps steps, because the combination's high time spans the rising flop's CLK to Q, the XOR, the mux and the falling flop's setup. tests/detff_compare.test fails if the two decks differ anywhere but in comments, devices and the pass ends of the search brackets. The least high time of sg13g2_dfrbp_1 comes from benches/kit_flop_width.sp, which is kit_flop.sp with a third search, for the CLK high time of both events, by the same criterion. char/detff_compare.tcl fails unless it prints the same setup, hold and CLK to Q as kit_flop.sp.
+Setup, hold, least high time and CLK to Q come from benches/detff_timing.sp for kb_detff_1, from benches/etff_timing.sp for the combination and from benches/kit_flop.sp for sg13g2_dfrbp_1 at its rising edge, all with 0.0966 ns edges and one kb_detff_1 D input as load. benches/etff_timing.sp is benches/detff_timing.sp with the devices under test changed and the high-time bracket widened to 1024 ps in 4 ps steps, because the combination's high time spans the rising flip-flop's CLK to Q, the XOR, the mux and the falling flip-flop's setup. tests/detff_compare.test fails if the two decks differ anywhere but in comments, devices and the pass ends of the search brackets. The least high time of sg13g2_dfrbp_1 comes from benches/kit_flop_width.sp, which is kit_flop.sp with a third search, for the CLK high time of both events, by the same criterion. char/detff_compare.tcl fails unless it prints the same setup, hold and CLK to Q as kit_flop.sp.
 
-Energy and leakage come from char/flop_energy.tcl, which runs the three designs in one deck at each corner, each with its own supply, CLK and D sources and its own load (a kb_detff_1 D input clocked from a separate source). The cycle is 3.5 ns with CLK high for 1 ns, and D changes 1.3 ns before each rising edge, inside every design's setup and hold. After two cycles that store 0, eight cycles store 1 1 0 0 1 0 0 0, so Q changes four times, and the helper fails unless every design holds each value. The energy a cycle is the supply energy of those eight cycles over eight, leakage included (under 0.03 fJ). The input energy is the charge that the ideal CLK and D sources drive into the design's pins, times VDD. Leakage is the power of every source of the design over the last 200 ns of a 1 us hold of each stored state, with CLK low and D equal to Q. Both runs integrate by Gear's method, because the trapezoidal rule rings by about 2 uA once the circuit is quiet, which leaves nanowatts in a 200 ns average. The energy-delay product is the energy a cycle times CLK to Q.
+Energy and leakage come from char/flop_energy.tcl, which runs the three designs in one deck at each corner, each with its own supply, CLK and D sources and its own load (a kb_detff_1 D input clocked from a separate source). The cycle is 3.5 ns with CLK high for 1 ns, and D changes 1.3 ns before each rising edge, inside every design's setup and hold. After two cycles that store 0, eight cycles store 1 1 0 0 1 0 0 0, so Q changes four times, and the helper fails unless every design holds each value. The energy a cycle is the supply energy of those eight cycles over eight, leakage included (under 0.03 fJ). The input energy is the charge that the ideal CLK and D sources drive into the design's pins, times VDD. Leakage is the mean power that every source of the design delivers over the last 200 ns of a 1 us hold of each stored state, with CLK low and D equal to Q. Both runs integrate by Gear's method, because the trapezoidal rule rings by about 2 uA once the circuit is quiet, which leaves nanowatts in a 200 ns average. The energy-delay product is the energy a cycle times CLK to Q.
 
 The least period of kb_detff_1 and of the combination is the formula tcw + tsu + max(th, tpQ) of their own figures, because the high phase must carry the rising sample into the stored value and the low phase must carry Q to the next stage's setup. That of sg13g2_dfrbp_1 is tsu + tpQ. The shift chain of benches/detff_period.sp measures the least period of kb_detff_1 by simulation, and has not been run for this table.
 
@@ -517,6 +517,8 @@ Every figure but the area is from ``make detff_compare`` on 2026-12-23, which ru
 
 The last row is the timing benches' own figure, the supply energy of a 3.5 ns cycle in which Q toggles, mean of up and down, less leakage. Against the combination, kb_detff_1 takes 0.58 times the period at tt (0.52 at ss), 0.57 times the energy a cycle, 0.72 times the energy-delay product and 0.44 times the area, and about half the leakage. Its CLK to Q is 0.06 ns (tt) and 0.09 ns (ss) longer than the combination's, whose Q comes from a kit flip-flop one inverter after CLK falls. Against sg13g2_dfrbp_1, which does not block a pulse, kb_detff_1 takes 1.48 times the energy a cycle at tt and 3.2 times the input energy. The paper's Table 2, at 0.18 um, has the redesigned DET-FF at 0.76 times the energy-delay product of its combination.
 
+The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_timing --schematic`` on 2026-12-23) gives CLK to Q of 0.263 ns at tt and 0.399 ns at ss, so extraction adds 12% at tt and 13% at ss to the drawn cell's CLK to Q. How the added delay divides among the nets was not measured. C and CB run along the latches in Metal2, and CE runs to the C-element in Metal3 across the C inverter. The first drawn cell, with 1.370 ns at ss, was slowed by three 0.50 um PMOS in series against a 0.60 um keeper and by a CEB-gated pull-up behind a chain of minimum-size clock stages. The setup to the rising edge is short, because only the master latch must have taken D when CLK rises, and the cell's noise blocking needs D stable through the high phase as well (the least high time plus the hold).
+
 tests/sim/detff_compare.test (``make crosscheck``) compares two of these figures with figures found another way. Its run on 2026-12-23 printed:
 
 .. list-table::
@@ -539,9 +541,6 @@ tests/sim/detff_compare.test (``make crosscheck``) compares two of these figures
      - 15%
 
 The two leakage states lie 24% apart, so swapped states fail. The least periods are formulas of the measured figures and have no second simulation.
-
-
-The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_timing --schematic`` on 2026-12-23) gives CLK to Q of 0.263 ns at tt and 0.399 ns at ss, so extraction adds 12% at tt and 13% at ss to the drawn cell's CLK to Q. How the added delay divides among the nets was not measured. C and CB run along the latches in Metal2, and CE runs to the C-element in Metal3 across the C inverter. The first drawn cell, with 1.370 ns at ss, was slowed by three 0.50 um PMOS in series against a 0.60 um keeper and by a CEB-gated pull-up behind a chain of minimum-size clock stages. The setup to the rising edge is short, because only the master latch must have taken D when CLK rises, and the cell's noise blocking needs D stable through the high phase as well (the least high time plus the hold).
 
 Timing and power views
 ----------------------

@@ -87,9 +87,9 @@ compare: liberty build/extracted/sg13g2_dlygate4sd1_1.spice
 
 # kb_detff_1 beside sg13g2_dfrbp_1 and the ET-FF combination: timing by the
 # sign-off command's benches, energy and leakage by char/flop_energy.tcl
-COMPARE_SPEC := build/signoff/kb_central.sim.detff_timing+kit_flop+kit_flop_width+etff_timing/spec
+COMPARE_SPEC := build/signoff/kb_central.sim.detff_timing+kit_flop+kit_flop_width+etff_timing+detff_table+etff_table/spec
 detff_compare: layout build/extracted/kb_detff_1.spice $(ETFF_CELLS:%=build/extracted/%.spice)
-	signoff sim signoff/kb_central.toml detff_timing kit_flop kit_flop_width etff_timing
+	signoff sim signoff/kb_central.toml detff_timing kit_flop kit_flop_width etff_timing detff_table etff_table
 	tclsh char/detff_compare.tcl $(COMPARE_SPEC) $(CORNERS)
 
 # transients and CPU of each cell and corner, and one flop transient

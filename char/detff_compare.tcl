@@ -62,6 +62,22 @@ proc char::compare::period {kind figures} {
     }
 }
 
+# Rows of the function table whose Q, a fraction of VDD, differs by more
+# than a tenth between the reference bench's log and the derived one's. A
+# missing or garbled row fails.
+proc char::compare::table_misses {reference derived} {
+    set rows {q1 q2 q3 q4 q5 q6 q7}
+    set a [bench_figures $reference $rows]
+    set b [bench_figures $derived $rows]
+    set misses {}
+    foreach row $rows {
+        if {abs([dict get $a $row] - [dict get $b $row]) > 0.1} {
+            lappend misses "$row [dict get $b $row] where the reference has [dict get $a $row]"
+        }
+    }
+    return $misses
+}
+
 # Bench lines that the derived bench may change: the title, comments, the
 # devices under test (every x line but the load) and the pass ends of the
 # search brackets. All other lines must match in order.
@@ -118,15 +134,19 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     }
     set root [file dirname $here]
     set spec [lindex $argv 0]
-    set departure [char::compare::departure [file join $root benches detff_timing.sp] [file join $root benches etff_timing.sp]]
-    if {$departure ne ""} {
-        puts stderr "detff_compare: benches/etff_timing.sp departs from benches/detff_timing.sp: $departure"
-        exit 1
+    foreach {reference derived} {detff_timing etff_timing detff_table etff_table} {
+        set departure [char::compare::departure [file join $root benches $reference.sp] [file join $root benches $derived.sp]]
+        if {$departure ne ""} {
+            puts stderr "detff_compare: benches/$derived.sp departs from benches/$reference.sp: $departure"
+            exit 1
+        }
     }
     set names {tsu_ns th_ns tcw_ns tpq_ns period_ns energy_fj input_fj edp_fj_ns leakage_1_nw leakage_0_nw}
     puts [format "%-16s %-6s %s" corner design [join [lmap name $names {format %14s $name}] ""]]
     foreach corner [lrange $argv 1 end] {
         if {[catch {
+            set misses [char::compare::table_misses [file join $spec detff_table $corner run.log] [file join $spec etff_table $corner run.log]]
+            if {[llength $misses] > 0} {error "the combination misses rows of Table 1 at $corner: [join $misses {, }]"}
             set energy [char::energy::run $corner $root]
             set figures [char::compare::corner_figures $spec $corner $energy]
         } message]} {
@@ -144,5 +164,6 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
             }
             puts [format "%-16s %-6s %s" $corner $name [join $cells ""]]
         }
+        puts "$corner: the combination stores as kb_detff_1 in rows 1 to 7 of Table 1"
     }
 }

@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases compare]
-foreach part {corners results detff_compare} {
+foreach part {corners results flop_energy detff_compare} {
     source [file join $root char $part.tcl]
 }
 
@@ -140,5 +140,39 @@ test etff-bench-missing-fails {
 } -body {
     char::compare::departure [file join $root benches detff_timing.sp] [file join $cases absent.sp]
 } -returnCodes error -match glob -result {cannot read *absent.sp}
+
+# the function table
+test table-rows-of-the-combination-agree {
+    the combination's Q in rows 1 to 7 lies within a tenth of VDD of kb_detff_1's
+} -body {
+    char::compare::table_misses [file join $cases table_reference.log] [file join $cases table_combination.log]
+} -result {}
+
+test table-row-just-past-a-tenth-misses {
+    row 4 at 0.89 of VDD where kb_detff_1 reads 1 misses, row 6 at 0.91 does not
+} -body {
+    list [char::compare::table_misses [file join $cases table_reference.log] [file join $cases table_q4_low.log]] \
+        [char::compare::table_misses [file join $cases table_reference.log] [file join $cases table_q6_high.log]]
+} -result {{{q4 8.9e-01 where the reference has 1.0000000000e+00}} {}}
+
+test table-row-missing-fails {
+    a log without row 7 fails
+} -body {
+    char::compare::table_misses [file join $cases table_reference.log] [file join $cases table_no_q7.log]
+} -returnCodes error -match glob -result {*table_no_q7.log: no figure q7}
+
+test etff-table-bench-shares-every-line-of-the-detff-table-bench {
+    benches/etff_table.sp is benches/detff_table.sp but for title, comments and devices
+} -body {
+    char::compare::departure [file join $root benches detff_table.sp] [file join $root benches etff_table.sp]
+} -result {}
+
+test etff-benches-hold-the-same-combination {
+    the devices under test of the table bench, but for its kb_detffw_1 pair,
+    are those of the timing bench
+} -body {
+    set table [lsearch -all -inline -not -glob [char::energy::dut_lines [file join $root benches etff_table.sp] c] {* kb_detffw_1}]
+    expr {$table eq [char::energy::dut_lines [file join $root benches etff_timing.sp] c]}
+} -result 1
 
 cleanupTests

@@ -5,7 +5,7 @@ The architecture budgets CI at 57 minutes of wall time on a two-core machine. .c
 
 kb_detffw_1 adds about 23 core minutes of characterisation and the warning rows of the benches to that run; .ci/run with it was not timed on two cores.
 
-The DET-FF comparison adds tests/sim/detff_compare.test to ``make crosscheck``, which took 48 s of CPU on one core (``taskset -c 0``, 2026-12-23), and the extraction of sg13g2_xor2_1, sg13g2_mux2_1 and sg13g2_inv_1, which took under 5 s with sg13g2_dfrbp_1. ``make detff_compare`` itself is not part of CI. Its run on 2026-12-23 took 4 min 23 s of wall time and 7 min 19 s of CPU on two cores.
+The DET-FF comparison adds tests/sim/detff_compare.test to ``make crosscheck``, which took 48 s of CPU on one core (``taskset -c 0``, 2026-12-23), and the extraction of sg13g2_xor2_1, sg13g2_mux2_1 and sg13g2_inv_1, which took under 5 s with sg13g2_dfrbp_1. ``make detff_compare`` itself is not part of CI. Its run on 2026-12-23 took 8 min 11 s of wall time and 13 min 57 s of CPU on two cores.
 
 Characterisation
 ----------------

@@ -403,15 +403,15 @@ kb_cdly_1 has the outline of sg13g2_dlygate4sd3_1, the kit's own long-channel de
 kb_detff_1 beside the kit flip-flop and the ET-FF combination
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-kb_detff_1 is compared with sg13g2_dfrbp_1, the nearest kit flip-flop, and with the "combination of ET-FF" of the noise-block paper (Section 3, Table 2), which gives the function of kb_detff_1 with kit cells. The combination is a bench-level netlist of extracted kit cells, not a cell of the library. A rising-edge sg13g2_dfrbp_1 takes D as r, sg13g2_xor2_1 compares r with D, and sg13g2_mux2_1 passes D where the two agree and Q where they differ. A second sg13g2_dfrbp_1 stores the mux output at the falling edge. The kit has no flip-flop on the falling edge, so that flip-flop is clocked through sg13g2_inv_1. Both resets are tied to VDD. The comparator selects in the mux because a mux that chose between the two samples by CLK would make a double-edge flip-flop, which the paper sets apart from the DET-FF (Section 2) and which samples a pulse in place of blocking it.
+kb_detff_1 is compared with sg13g2_dfrbp_1, the nearest kit flip-flop, and with the "combination of ET-FF" of the noise-block paper (Section 3, Table 2), which gives the function of kb_detff_1 with kit cells. The combination is a bench-level netlist of extracted kit cells, not a cell of the library. A rising-edge sg13g2_dfrbp_1 takes D as r, sg13g2_xor2_1 compares r with D, and sg13g2_mux2_1 passes D where the two agree and Q where they differ. A second sg13g2_dfrbp_1 stores the mux output at the falling edge. The kit has no flip-flop on the falling edge, so that flip-flop is clocked through sg13g2_inv_1. Both resets are tied to VDD. The comparator selects in the mux because a mux that chose between the two samples by CLK would make a double-edge flip-flop, which the paper sets apart from the DET-FF (Section 2) and which samples a pulse in place of blocking it. benches/etff_table.sp, benches/detff_table.sp with the combination in place of kb_detff_1, gives the Q of kb_detff_1 in all seven rows of Table 1 at both corners, and char/detff_compare.tcl fails if any row differs by more than a tenth of VDD.
 
-Setup, hold, least high time and CLK to Q come from benches/detff_timing.sp for kb_detff_1, from benches/etff_timing.sp for the combination and from benches/kit_flop.sp for sg13g2_dfrbp_1 at its rising edge, all with 0.0966 ns edges and one kb_detff_1 D input as load. benches/etff_timing.sp is benches/detff_timing.sp with the devices under test changed and the high-time bracket widened to 1024 ps in 4 ps steps, because the combination's high time spans the rising flip-flop's CLK to Q, the XOR, the mux and the falling flip-flop's setup. tests/detff_compare.test fails if the two decks differ anywhere but in comments, devices and the pass ends of the search brackets. The least high time of sg13g2_dfrbp_1 comes from benches/kit_flop_width.sp, which is kit_flop.sp with a third search, for the CLK high time of both events, by the same criterion. char/detff_compare.tcl fails unless it prints the same setup, hold and CLK to Q as kit_flop.sp.
+Setup, hold, least high time and CLK to Q come from benches/detff_timing.sp for kb_detff_1, from benches/etff_timing.sp for the combination and from benches/kit_flop.sp for sg13g2_dfrbp_1 at its rising edge, all with 0.0966 ns edges and one kb_detff_1 D input as load. benches/etff_timing.sp is benches/detff_timing.sp with the devices under test changed and the high-time bracket widened to 1024 ps in 4 ps steps, because the combination's high time spans the rising flip-flop's CLK to Q, the XOR, the mux and the falling flip-flop's setup. tests/detff_compare.test fails if the two decks differ anywhere but in comments, devices and the pass ends of the search brackets, and holds benches/etff_table.sp to benches/detff_table.sp in the same way. The least high time of sg13g2_dfrbp_1 comes from benches/kit_flop_width.sp, which is kit_flop.sp with a third search, for the CLK high time of both events, by the same criterion. char/detff_compare.tcl fails unless it prints the same setup, hold and CLK to Q as kit_flop.sp.
 
 Energy and leakage come from char/flop_energy.tcl, which runs the three designs in one deck at each corner, each with its own supply, CLK and D sources and its own load (a kb_detff_1 D input clocked from a separate source). The cycle is 3.5 ns with CLK high for 1 ns, and D changes 1.3 ns before each rising edge, inside every design's setup and hold. After two cycles that store 0, eight cycles store 1 1 0 0 1 0 0 0, so Q changes four times, and the helper fails unless every design holds each value. The energy a cycle is the supply energy of those eight cycles over eight, leakage included (under 0.03 fJ). The input energy is the charge that the ideal CLK and D sources drive into the design's pins, times VDD. Leakage is the mean power that every source of the design delivers over the last 200 ns of a 1 us hold of each stored state, with CLK low and D equal to Q. Both runs integrate by Gear's method, because the trapezoidal rule rings by about 2 uA once the circuit is quiet, which leaves nanowatts in a 200 ns average. The energy-delay product is the energy a cycle times CLK to Q.
 
 The least period of kb_detff_1 and of the combination is the formula tcw + tsu + max(th, tpQ) of their own figures, because the high phase must carry the rising sample into the stored value and the low phase must carry Q to the next stage's setup. That of sg13g2_dfrbp_1 is tsu + tpQ. The shift chain of benches/detff_period.sp measures the least period of kb_detff_1 by simulation, and has not been run for this table.
 
-Every figure but the area is from ``make detff_compare`` on 2026-12-23, which runs ``signoff sim signoff/kb_central.toml detff_timing kit_flop kit_flop_width etff_timing`` and then ``tclsh char/detff_compare.tcl``, which reads the four benches' run logs and runs the decks of char/flop_energy.tcl. The area of kb_detff_1 is its LEF outline and that of the kit cells the kit's LEF, summed over the five cells of the combination. CLK to Q is the slower of Q's two edges.
+Every figure but the area is from ``make detff_compare`` on 2026-12-23, which runs ``signoff sim signoff/kb_central.toml detff_timing kit_flop kit_flop_width etff_timing detff_table etff_table`` and then ``tclsh char/detff_compare.tcl``, which reads the six benches' run logs and runs the decks of char/flop_energy.tcl. The area of kb_detff_1 is its LEF outline and that of the kit cells the kit's LEF, summed over the five cells of the combination. CLK to Q is the slower of Q's two edges.
 
 .. list-table::
    :header-rows: 1

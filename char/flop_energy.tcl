@@ -306,7 +306,6 @@ proc char::energy::figures {name vdd pattern_columns hold_columns} {
     variable priming
     variable period
     variable read_lead
-    variable hold
     variable quiet
 
     # stored values, the last priming cycle and each cycle of the pattern

@@ -11,55 +11,55 @@ foreach part {corners results flop_energy detff_compare} {
 test bench-figures-from-a-run-log {
     the echoed figures are read, and measure lines with more words are not
 } -body {
-    char::compare::bench_figures [file join $cases good.log] {tsu_ns th_ns tcw_ns tpq_ns}
+    char::compare::bench_figures [file join $cases good.out] {tsu_ns th_ns tcw_ns tpq_ns}
 } -result {tpq_ns 0.23651 tsu_ns 0.124 th_ns -0.072 tcw_ns 0.508}
 
 test bench-figures-missing-figure-fails {
     a log whose high-time search printed nothing fails
 } -body {
-    char::compare::bench_figures [file join $cases no_tcw.log] {tsu_ns th_ns tcw_ns tpq_ns}
-} -returnCodes error -match glob -result {*no_tcw.log: no figure tcw_ns}
+    char::compare::bench_figures [file join $cases no_tcw.out] {tsu_ns th_ns tcw_ns tpq_ns}
+} -returnCodes error -match glob -result {*no_tcw.out: no figure tcw_ns}
 
 test bench-figures-garbled-figure-fails {
     a figure that is not a number fails with its line
 } -body {
-    char::compare::bench_figures [file join $cases garbled.log] {tsu_ns th_ns}
-} -returnCodes error -match glob -result {*garbled.log: line 8: th_ns is not a number ('-0.072e')}
+    char::compare::bench_figures [file join $cases garbled.out] {tsu_ns th_ns}
+} -returnCodes error -match glob -result {*garbled.out: line 8: th_ns is not a number ('-0.072e')}
 
 test bench-figures-repeated-figure-fails {
     a figure printed twice fails
 } -body {
-    char::compare::bench_figures [file join $cases repeated.log] {tsu_ns}
-} -returnCodes error -match glob -result {*repeated.log: line 8 repeats tsu_ns}
+    char::compare::bench_figures [file join $cases repeated.out] {tsu_ns}
+} -returnCodes error -match glob -result {*repeated.out: line 8 repeats tsu_ns}
 
 test bench-figures-missing-log-fails {
     a bench that was not run fails
 } -body {
-    char::compare::bench_figures [file join $cases absent.log] {tsu_ns}
-} -returnCodes error -match glob -result {cannot read *absent.log}
+    char::compare::bench_figures [file join $cases absent.out] {tsu_ns}
+} -returnCodes error -match glob -result {cannot read *absent.out}
 
 # the kit flip-flop's high time
 test width-bench-adds-the-high-time {
     the width bench agrees with kit_flop in setup, hold and CLK to Q, and its
     high time is added
 } -body {
-    set figures [char::compare::bench_figures [file join $cases kit.log] {tsu_ns th_ns tpq_ns}]
-    char::compare::with_width $figures [file join $cases kit_width.log]
+    set figures [char::compare::bench_figures [file join $cases kit.out] {tsu_ns th_ns tpq_ns}]
+    char::compare::with_width $figures [file join $cases kit_width.out]
 } -result {tpq_ns 0.205296 tsu_ns 0.166 th_ns -0.022 tcw_ns 0.13}
 
 test width-bench-that-departs-fails {
     a width bench whose hold differs by 2 ps from kit_flop's fails
 } -body {
-    set figures [char::compare::bench_figures [file join $cases kit.log] {tsu_ns th_ns tpq_ns}]
-    char::compare::with_width $figures [file join $cases kit_width_other.log]
-} -returnCodes error -match glob -result {*kit_width_other.log: th_ns is -0.020 where the bench it extends printed -0.022}
+    set figures [char::compare::bench_figures [file join $cases kit.out] {tsu_ns th_ns tpq_ns}]
+    char::compare::with_width $figures [file join $cases kit_width_other.out]
+} -returnCodes error -match glob -result {*kit_width_other.out: th_ns is -0.020 where the bench it extends printed -0.022}
 
 test width-bench-without-high-time-fails {
     a width bench whose search printed no high time fails
 } -body {
-    set figures [char::compare::bench_figures [file join $cases kit.log] {tsu_ns th_ns tpq_ns}]
-    char::compare::with_width $figures [file join $cases kit_width_no_tcw.log]
-} -returnCodes error -match glob -result {*kit_width_no_tcw.log: no figure tcw_ns}
+    set figures [char::compare::bench_figures [file join $cases kit.out] {tsu_ns th_ns tpq_ns}]
+    char::compare::with_width $figures [file join $cases kit_width_no_tcw.out]
+} -returnCodes error -match glob -result {*kit_width_no_tcw.out: no figure tcw_ns}
 
 # periods
 test dual-period-takes-tpq-when-it-exceeds-th {
@@ -145,21 +145,21 @@ test etff-bench-missing-fails {
 test table-rows-of-the-combination-agree {
     the combination's Q in rows 1 to 7 lies within a tenth of VDD of kb_detff_1's
 } -body {
-    char::compare::table_misses [file join $cases table_reference.log] [file join $cases table_combination.log]
+    char::compare::table_misses [file join $cases table_reference.out] [file join $cases table_combination.out]
 } -result {}
 
 test table-row-just-past-a-tenth-misses {
     row 4 at 0.89 of VDD where kb_detff_1 reads 1 misses, row 6 at 0.91 does not
 } -body {
-    list [char::compare::table_misses [file join $cases table_reference.log] [file join $cases table_q4_low.log]] \
-        [char::compare::table_misses [file join $cases table_reference.log] [file join $cases table_q6_high.log]]
+    list [char::compare::table_misses [file join $cases table_reference.out] [file join $cases table_q4_low.out]] \
+        [char::compare::table_misses [file join $cases table_reference.out] [file join $cases table_q6_high.out]]
 } -result {{{q4 8.9e-01 where the reference has 1.0000000000e+00}} {}}
 
 test table-row-missing-fails {
     a log without row 7 fails
 } -body {
-    char::compare::table_misses [file join $cases table_reference.log] [file join $cases table_no_q7.log]
-} -returnCodes error -match glob -result {*table_no_q7.log: no figure q7}
+    char::compare::table_misses [file join $cases table_reference.out] [file join $cases table_no_q7.out]
+} -returnCodes error -match glob -result {*table_no_q7.out: no figure q7}
 
 test etff-table-bench-shares-every-line-of-the-detff-table-bench {
     benches/etff_table.sp is benches/detff_table.sp but for title, comments and devices

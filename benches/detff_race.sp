@@ -2,8 +2,10 @@
 .param vdd=1.2
 
 * CLK and D are straight ramps of 0.0966 ns from 20% to 80%, as in the
-* timing bench, and each cell's Q drives the D input of a second cell of its
-* own kind, kb_detff_1's on its own supply.
+* timing bench. Both cells run in one transient on the same CLK and D. Q and
+* W each carry 7.7 fF, about the D input of one kb_detffw_1 (7.66 fF in the
+* typical Liberty), the load of a DET-FF chain, so that a load cell's
+* devices are not simulated with every mismatch sample.
 .param slew=0.0966n
 .param ramp='slew/0.6'
 
@@ -29,27 +31,28 @@
 .param sweep_fall=-0.06n sweep_rise=-0.18n
 .param early=-0.3n back=0.3n
 .param watch='low-0.2n'
+.param watch_w='low-ramp/2'
 .param rise1='start+ramp/2+cycle'
 .param fall1='rise1+high'
 .param rise2='rise1+(count+2)*cycle'
 .param fall2='rise2+high'
 .param tstop='rise2+(count+1)*cycle'
 
-* kb_detffw_1 runs on for two more cycles (extra), from the cycle at tstop.
-* D rises 0.3 ns into its high phase and falls 0.3 ns into the next one, so
-* that E moves at two rising edges in a row after a low phase with W = 1,
-* once each way, and X has settled well ahead of each falling edge.
+* The run goes on for two more cycles (extra), from the cycle at tstop,
+* which only kb_detffw_1's figures read. D rises 0.3 ns into its high phase
+* and falls 0.3 ns into the next one, so that E moves at two rising edges in
+* a row after a low phase with W = 1, once each way, and X has settled well
+* ahead of each falling edge.
 .param rise3=tstop
 .param extra_change=0.3n
 .param tstop_w='rise3+2*cycle+high'
 .csparam count='count'
 .csparam high='high'
 .csparam watch='watch'
-.csparam tstop='tstop'
+.csparam watch_w='watch_w'
 .csparam tstop_w='tstop_w'
 
 vdd vdd 0 {vdd}
-vload vddload 0 {vdd}
 vclk clk 0 pulse(0 {vdd} {start} {ramp} {ramp} {high-ramp} {cycle})
 
 * D is a level, 1 from cycle 1 to the cycle that stores 1, plus pulses that
@@ -61,36 +64,24 @@ vlevel d d1 pwl(0 0
 vearly_fall d1 d2 pulse(0 {-vdd} {fall1+early-ramp/2} {ramp} {ramp} {back-early-ramp} {cycle} 1)
 vsweep_fall d2 d3 pulse(0 {-vdd} {fall1+cycle+sweep_fall-ramp/2} {ramp} {ramp} {back-sweep_fall-ramp} {cycle+step} {count})
 vearly_rise d3 d4 pulse(0 {vdd} {fall2+early-ramp/2} {ramp} {ramp} {back-early-ramp} {cycle} 1)
-vsweep_rise d4 0 pulse(0 {vdd} {fall2+cycle+sweep_rise-ramp/2} {ramp} {ramp} {back-sweep_rise-ramp} {cycle+step} {count})
+vsweep_rise d4 extra pulse(0 {vdd} {fall2+cycle+sweep_rise-ramp/2} {ramp} {ramp} {back-sweep_rise-ramp} {cycle+step} {count})
+
+vextra extra 0 pulse(0 {vdd} {rise3+extra_change-ramp/2} {ramp} {ramp} {cycle-ramp} {3*cycle} 1)
 
 xdut q qb clk d vdd 0 kb_detff_1
-xload qload qbload clk q vddload 0 kb_detff_1
-
-* kb_detffw_1 takes copies of CLK, D and VDD, scaled by wcell. The first run
-* holds them at 0 V, so that the kb_detff_1 figures step as they do without
-* the second cell, and the second run drives them.
-.param wcell=0
-eclkw clkw 0 clk 0 {wcell}
-edw dw extra d 0 {wcell}
-vextra extra 0 pulse(0 {wcell*vdd} {rise3+extra_change-ramp/2} {ramp} {ramp} {cycle-ramp} {3*cycle} 1)
-vddw vddw 0 {wcell*vdd}
-xdutw wq wqb w clkw dw vddw 0 kb_detffw_1
-xloadw wqload wqbload wload clkw wq vddw 0 kb_detffw_1
+xdutw wq wqb w clk d vdd 0 kb_detffw_1
+cq q 0 7.7f
+cwq wq 0 7.7f
+cw w 0 7.7f
 
 .control
 let half = 0.5*@vdd[dc]
 let edge = 0.05*@vdd[dc]
 let stretch = 1.1
 let section = 0
+tran 5p $&tstop_w 0 10p
 foreach dut xdut xdutw
   let section = section + 1
-  if section eq 1
-    tran 5p $&tstop 0 10p
-  else
-    alterparam wcell = 1
-    reset
-    tran 5p $&tstop_w 0 10p
-  end
 
   * A failed meas leaves its vector undefined, so the sum after each group of
   * them fails as well and leaves found at 0. Such a run prints no figure.
@@ -213,9 +204,13 @@ foreach dut xdut xdutw
   * W's enable opens in the same way at every falling edge, so its opening
   * is taken in the extra cycle with the group's E and F, where X settled
   * well ahead of the edge: W must be 0 and X 1 at the edge, and W's rise
-  * through 50% after it is the opening. The margin of kb_detffw_1 runs from
-  * F settled at the first change that its own F misses to that opening. A
-  * Cd net that floats at 0 V opens W with CLK alone and makes it negative.
+  * through 50% after it, up to the start of CLK's next rise, is the opening.
+  * Loaded, W rises about 0.6 ns after the edge at the slow corner, so the
+  * whole low phase is watched. The margin of kb_detffw_1 runs from F
+  * settled at the first change that its own F misses to that opening. A Cd
+  * input held at 0 V opens W with CLK alone and makes the margin negative,
+  * and one left floating above the NMOS threshold keeps W at 0, so that no
+  * margin is printed.
   let group = 0
   let match_margin = 1
   let swept = 1
@@ -257,7 +252,7 @@ foreach dut xdut xdutw
       let opening = 2*count + 7 - group
       unlet fall_open x_open w_shut w_most
       meas tran fall_open when v(clk)=$&half fall=$&opening
-      let late = fall_open + watch
+      let late = fall_open + watch_w
       meas tran x_open find v(xdutw.x) at=$&fall_open
       meas tran w_shut find v(w) at=$&fall_open
       meas tran w_most max v(w) from=$&fall_open to=$&late

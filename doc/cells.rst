@@ -185,19 +185,19 @@ The sign-off run of ``make test`` on 2026-12-23 measured kb_detffw_1 on its extr
      - 1.32
      - tpw_le_tpq, at most 1 (missed)
    * - warning closed before E, EB, F or FB moves (ps)
-     - 111.0
-     - 
+     - 70.0
+     - 120.6
      - w_close_margin_ps, least of 30 samples
    * - F settled before the warning opens (ps)
-     - 160.0
-     - 
+     - 231.6
+     - 372.0
      - w_open_margin_ps, least of 30 samples
    * - cases of 42 where Q moves while W = 1
      - 0
      - 0
      - q_steady_under_w
 
-The mismatch samples are drawn at the typical corner only. The function table rows of kb_detffw_1 (table_wq1 to table_wq7 and table_w1 to table_w7) pass at both corners, and the Cd cut (tests/faults/cd_cut.patch) is written but not yet run in the faults check (signoff/pending). W rises later than Q because it waits for Cd, which falls one gate after CE, and then rises through three PMOS in series.
+In benches/detff_race.sp, Q and W carry 7.7 fF, about one D input. The margins at the typical corner come from the 30 samples of ``signoff run signoff/kb_central.toml --only faults`` (its clean copy), and those at the slow corner from ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C``, both on 2026-12-23, because ``signoff run`` draws the samples at the typical corner only. The function table rows of kb_detffw_1 (table_wq1 to table_wq7 and table_w1 to table_w7) pass at both corners. With Cd cut inside the cell (tests/faults/cd_cut.patch), the gate's floating input holds W at 0, so the faults check sees w_open_margin_ps fail. W rises later than Q because it waits for Cd, which falls one gate after CE, and then rises through three PMOS in series.
 
 Sizing of the DET-FF
 ~~~~~~~~~~~~~~~~~~~~

@@ -29,11 +29,11 @@ Findings of the design review
    * - R4
      - the warning is live across the rising edge, and QC loses its correction
      - detff_warn rows ce_cut_margin_ps, w_close_margin_ps, w_open_margin_ps, qc_hold and the early-pulse rows of detff_pulse
-     - open: ce_cut_margin_ps is met on the revised kb_detff_1 (least 92.4 ps over 30 mismatch samples at the typical corner in the sign-off run of ``make test`` on 2026-12-23, and 139.1 ps at the slow corner in ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C``), and w_close_margin_ps and w_open_margin_ps are met on kb_detffw_1 (least 111.0 and 160.0 ps over 30 samples at the typical corner in the same ``make test``, benches/detff_race.sp). W's enable closes at CLK rising and opens one gate after CE. qc_hold and the early-pulse rows wait for kb_ddc_1 and benches/detff_pulse.sp
+     - open: ce_cut_margin_ps is met on the revised kb_detff_1 (least 92.4 ps over 30 mismatch samples at the typical corner in the sign-off run of ``make test`` on 2026-12-23, and 139.1 ps at the slow corner in ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C``), and w_close_margin_ps and w_open_margin_ps are met on kb_detffw_1 with W loaded by 7.7 fF (least 70.0 and 231.6 ps over 30 samples at the typical corner in ``signoff run signoff/kb_central.toml --only faults`` on 2026-12-23, whose clean copy runs every row, and 120.6 and 372.0 ps at the slow corner in ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C`` on the same day, benches/detff_race.sp). W's enable closes at CLK rising and opens one gate after CE. qc_hold and the early-pulse rows wait for kb_ddc_1 and benches/detff_pulse.sp
    * - R5
      - the Cd cut does not change the rows that the fault was aimed at
      - the [[fault]] entry for the Cd cut passing in ``signoff run``
-     - open: tests/faults/cd_cut.patch cuts Cd between its inverter and the warning gate in kb_detffw_1's layout source and builds, and w_open_margin_ps is taken from W's rise and F's settling, never from the Cd net, whose label stays on the inverter's side of the cut. The [[fault]] entry is not run, because its 30 mismatch samples on the cut cell would hold CI for about an hour (listed as fault:cd_cut). On the schematic with the gate's Cd input tied to VSS (tests/cases/sim/kb_detffw_1_cd_cut.spice) the margin is -59.7 ps at tt and -81.9 ps at ss
+     - met: tests/faults/cd_cut.patch cuts Cd between its inverter and the warning gate in kb_detffw_1's layout source, and the [[fault]] entry cd_cut is caught by spec:w_open_margin_ps in ``signoff run signoff/kb_central.toml --only faults`` on 2026-12-23. On the extracted cut cell the gate's input does not sit at 0 V as the finding expects but between 0.67 and 0.91 V over the first 12 ns of a typical run, so W never opens, detff_race prints no open margin, and the row fails with no value in all 30 samples. The margin is taken from W's rise and F's settling, never from the Cd net, whose label stays on the inverter's side of the cut. With the gate's Cd input tied to VSS on the schematic (tests/cases/sim/kb_detffw_1_cd_cut.spice) the margin is -59.7 ps at tt and -81.9 ps at ss, and tests/race.test holds both cases on a stand-in cell (race-w-cd-cut, race-w-never-opens)
    * - R6
      - the period formula is set by tpW, but the chain has no W
      - detff_timing, detff_warn and detff_period at both corners, and the goals period_agreement and tpw_le_tpq
@@ -125,7 +125,7 @@ The third reading reviewed the revised DET-FF output stage, the wider row, the L
    * - T3
      - the race margins shrink at the faster corners, so the slow corner alone misses the binding case
      - rows ce_cut_margin_ps, ce_match_margin_ps, w_close_margin_ps and w_open_margin_ps at every corner with 30 mismatch samples, in benches/detff_race.sp
-     - partly met for kb_detff_1: benches/detff_race.sp is one fixed transient with no search. ``signoff run`` draws the 30 mismatch samples of a row with samples at the typical corner only and runs no slow-corner figure for it, so it judges both rows at tt, where the margins are smaller (least 92.4 and 40.1 ps). The slow corner's 30 samples were run with ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C`` on 2026-12-23 (least 139.1 and 56.1 ps), and no check in ``make test`` repeats them. The warning rows wait for kb_detffw_1, and the fast corner, where the margins are smallest, is not characterised yet (corner:fast_1p32V_m40C)
+     - partly met: benches/detff_race.sp is one fixed transient with no search, in which kb_detff_1 and kb_detffw_1 run together. ``signoff run`` draws the 30 mismatch samples of a row with samples at the typical corner only and runs no slow-corner figure for it, so it judges the four rows at tt (least 92.4, 40.1, 70.0 and 231.6 ps). The slow corner's 30 samples were run with ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C`` on 2026-12-23 (least 139.0, 56.1, 120.6 and 372.0 ps), and no check in ``make test`` repeats them. The fast corner, where the margins are smallest, is not characterised yet (corner:fast_1p32V_m40C)
    * - T4
      - the 30% that extraction adds to CLK to Q was an estimate
      - the extracted revised cell in ``signoff run``

@@ -32,8 +32,13 @@ Built cells
    * - kb_detff_1
      - Q QB CLK D
      - dual edge triggered flip-flop: Q takes D at the falling edge of CLK when D at the rising edge agrees, and holds otherwise
-     - 42
-     - 17.28 x 3.78
+     - 48
+     - 16.80 x 3.78
+   * - kb_detffw_1
+     - Q QB W CLK D
+     - kb_detff_1 with the warning W, 1 in the low phase after the two samples of D differ
+     - 68
+     - 24.96 x 3.78
 
 kb_c3_1
 ~~~~~~~

@@ -926,4 +926,30 @@ test real-cells-keep-drawn-spacing {
     set real_cells
 } -result {kb_c3_1 kb_cdly_1 kb_cdly_2 kb_detff_1}
 
+# kb_ddc_1, whose latches take EN along the top and ENB along the bottom
+source [file join $root layout cells kb_ddc_1.tcl]
+
+test kb_ddc_1-plans-in-89-sites-and-keeps-drawn-spacing {
+    the description of kb_ddc_1 plans 89 sites wide and passes the spacing check
+} -body {
+    set plan [kb::plan kb_ddc_1]
+    kb::check_spacing $plan
+    expr {round([dict get $plan width] / 0.48)}
+} -result 89
+
+test kb_ddc_1-labels-the-probed-nodes {
+    E, EB, F, FB, X, Cd and WH are labelled in the top cell, with the clock phases
+} -body {
+    lsort [dict keys [dict get [kb::plan kb_ddc_1] probes]]
+} -result {C CB CE Cd E EB F FB WH X}
+
+test kb_ddc_1-without-its-top-enable-wire-leaves-EN-in-pieces {
+    the Metal2 wire along the top is what joins the latches' gates on EN
+} -body {
+    set body $kb::desc(kb_ddc_1)
+    set wires [lsearch -all -inline -not -glob [dict get $body wires] {EN m2 top *}]
+    kb::cell ddc_no_top [dict replace $body wires $wires]
+    refusal ddc_no_top
+} -match glob -result {ddc_no_top: net EN is in * pieces: *}
+
 cleanupTests

@@ -57,8 +57,8 @@ let held_after = 1.0e-9
 * under test, whose E and F also carry the warning gate, and at this deck's
 * edges and corner. The figures of benches/detff_timing.sp are kb_detff_1's.
 *
-* Runs in order: the nominal run, the setup, hold and CLK high time
-* searches (steps runs each), the pulse sweep (widths runs), and the early
+* Runs in order: the nominal run, the setup, hold, CLK high time and
+* return searches (steps runs each), the pulse sweep (widths runs), and the early
 * changes (offsets runs that return, then offsets runs that hold). A width
 * counts in the sweep only outside the guard band, more than band steps
 * from the sum.
@@ -66,7 +66,7 @@ let steps = 9
 let widths = 41
 let offsets = 5
 let band = 2
-let first_sweep = 1 + 3*steps
+let first_sweep = 1 + 4*steps
 let first_early = first_sweep + widths
 let runs = first_early + 2*offsets
 
@@ -109,7 +109,11 @@ let closed = 0
 let result = 0
 let tsu = 0
 let th = 0
-let th_least = 0
+let lead = 0
+let lead_closed = 0
+let long_high = 0
+let back_a = 0
+let back_b = 0
 let pass_a_ns = 0
 let pass_b_ns = 0
 let tcw = 0
@@ -173,6 +177,10 @@ while run lt runs
       let pass_a = 0.562e-9
       let nominal = 1e-9
     end
+    if search eq 4
+      let fail_a = -0.1e-9
+      let pass_a = 0.412e-9
+    end
     let fail_b = fail_a
     let pass_b = pass_a
     let passed_a = 0
@@ -199,6 +207,26 @@ while run lt runs
       let wa_now = step_a
       let wb_now = step_b
     end
+
+    * The return search finds F's own setup to the falling edge, which the
+    * hold does not give: a rising D that comes back well ahead of the
+    * hold still leaves F halfway when CLK falls, and W rises. D changes
+    * tcw after the rising edge of a CLK pulse high for 3*tcw, and returns
+    * step ahead of the falling edge.
+    if search eq 4
+      let ahead = -tcw
+      let long_high = 3*tcw
+      let back_a = -step_a
+      let back_b = -step_b
+      alterparam sa = $&ahead
+      alterparam sb = $&ahead
+      alterparam wa = $&long_high
+      alterparam wb = $&long_high
+      alterparam ha = $&back_a
+      alterparam hb = $&back_b
+      let wa_now = long_high
+      let wb_now = long_high
+    end
   end
 
   * Each sweep run places a high pulse (event a) and a low pulse (event b)
@@ -218,21 +246,18 @@ while run lt runs
   end
 
   * An early run changes D offset*tcw/(offsets - 1) after the rising edge,
-  * up (event a) and down (event b). In a return run D comes back three
-  * sweep steps ahead of the earlier of the falling edge and F's sampling
-  * point, as the first sweep width outside the guard band does. F's
-  * sampling point is the falling edge plus the lesser of the two events'
-  * holds, because F takes a rising and a falling D at different points
-  * and the return must come before both. CLK is high for 2*tcw plus that
-  * lead, so that even a change at tcw lasts tcw before it returns. In a
-  * held run D returns 0.4 ns after the falling edge.
+  * up (event a) and down (event b), with CLK high for 3*tcw as in the
+  * return search. In a return run D comes back three sweep steps ahead of
+  * the earlier of the falling edge and the return search's point, as the
+  * first sweep width outside the guard band does, so that D returns
+  * before F samples. In a held run D returns 0.4 ns after the falling edge.
   if kind eq 3
     let ahead = -tcw*offset/(offsets - 1)
+    let early_high = 3*tcw
     let early_hold = 3*width_step
-    if th_least lt 0
-      let early_hold = early_hold - th_least
+    if lead gt 0
+      let early_hold = early_hold + lead
     end
-    let early_high = 2*tcw + early_hold
     let early_hold = -early_hold
     if held_case eq 1
       let early_hold = 0.4e-9
@@ -311,7 +336,8 @@ while run lt runs
     end
 
     * Search step: Q at the new value within 1.1 times its nominal delay
-    * and still there late, and for setup and high time W low as well.
+    * and still there late, and for setup and high time W low as well. A
+    * return step passes where W stays low and Q keeps its value.
     if kind eq 1
       let level = q_due gt half
       if event eq 1
@@ -323,6 +349,9 @@ while run lt runs
         if event eq 1
           let level = (q_due lt half) and (q_late lt half)
         end
+      end
+      if search eq 4
+        let level = (w_peak lt half) and (moved eq 0)
       end
       if event eq 0
         let pass_step_a = level
@@ -420,10 +449,6 @@ while run lt runs
       if search eq 2
         let th = result
         let th_closed = closed
-        let th_least = pass_a
-        if pass_b lt pass_a
-          let th_least = pass_b
-        end
         alterparam ha = 0.4n
         alterparam hb = 0.4n
         if closed eq 0
@@ -440,10 +465,21 @@ while run lt runs
         end
       end
 
-      * The sweep and the early changes run only once every search has
-      * closed.
-      if search eq 3
+      if search eq 4
+        let lead = result
+        let lead_closed = closed
+        if closed eq 0
+          echo "the return search ended at a bracket end"
+        end
+      end
+
+      * The return search, the sweep and the early changes run only once
+      * every search before them has closed.
+      if search ge 3
         let measured = tsu_closed*th_closed*tcw_closed
+        if search eq 4
+          let measured = measured*lead_closed
+        end
         let sum = tsu + th + tcw
         if sum le 0
           let measured = 0
@@ -479,6 +515,8 @@ if (measured eq 1) and (primed eq 1) and (unmeasured eq 0)
   echo "th_ns = $&th_ns"
   echo "tcw_ns = $&tcw_ns"
   echo "sum_ns = $&sum_ns"
+  let lead_ns = lead*1e9
+  echo "return_lead_ns = $&lead_ns"
   echo "misclassified = $&misclassified"
   echo "early_return_w = $&return_peak"
   echo "early_held_w = $&held_least"

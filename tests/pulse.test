@@ -183,6 +183,23 @@ test pulse-held-no-warning-falling {
         [llength [dict get $result misses]] [lsort -unique [lmap miss [dict get $result misses] {lindex $miss 0}]]
 } -result {18 0.00 0.00 18 low}
 
+# F takes one direction of D later than the other, so the return search
+# must keep the worse event's lead, or that direction's early returns come
+# back after F has shut
+test pulse-return-lead-falling {
+    D falls into F 25 ps late, and every early return still leaves W at 0
+} -body {
+    set result [pulse lead_falling ffall 30]
+    list {*}[figures $result {early_return_w 2 early_held_w 2}] [early_returns lead_falling]
+} -result {0.00 1.00 {}}
+
+test pulse-return-lead-rising {
+    D rises into F 25 ps late
+} -body {
+    set result [pulse lead_rising frise 30]
+    list {*}[figures $result {early_return_w 2 early_held_w 2}] [early_returns lead_rising]
+} -result {0.00 1.00 {}}
+
 # a run that cannot measure prints no figure, never a count of 0
 test pulse-q-stuck {
     Q sits at half VDD, so no priming cycle sets it

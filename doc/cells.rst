@@ -456,6 +456,57 @@ benches/detff_timing.sp and benches/kit_flop.sp measure both cells by the same c
 
 The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_timing --schematic`` on 2026-12-23) gives CLK to Q of 0.263 ns at tt and 0.399 ns at ss, so extraction adds 12% at tt and 13% at ss to the drawn cell's CLK to Q. How the added delay divides among the nets was not measured. C and CB run along the latches in Metal2, and CE runs to the C-element in Metal3 across the C inverter. The first drawn cell, with 1.370 ns at ss, was slowed by three 0.50 um PMOS in series against a 0.60 um keeper and by a CEB-gated pull-up behind a chain of minimum-size clock stages. The setup to the rising edge is short, because only the master latch must have taken D when CLK rises, and the cell's noise blocking needs D stable through the high phase as well (the least high time plus the hold).
 
+Pulse sweep of kb_detffw_1
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+benches/detff_pulse.sp drives the extracted kb_detffw_1 with rectangular pulses on D and with D changes early in the high phase, and gives the rows pulse_misclassified, early_return_w and early_held_w. It searches tsu, th and tcw on kb_detffw_1 itself, by the criteria of the timing figures, because the sum that divides blocked from sampled pulses must be that of the cell under test. A fourth search finds how far ahead of the falling edge D must return for F to take the return with W low (the return lead). The hold does not give that point, because a rising D that returns between the two still leaves F halfway when CLK falls. CLK and D have 0.0186 ns edges (20% to 80%), so that the narrowest pulse is flat at VDD, and Q and W each carry 8 fF.
+
+Each pulse starts tsu ahead of the rising edge of a CLK pulse that is high for tcw, and its width steps from 0.5 to 1.5 times tsu + th + tcw in 41 widths, high pulses from Q = 0 and low pulses from Q = 1. A pulse is blocked where W is high late in the next low phase and Q keeps its value, and sampled where W stays low and Q takes the pulse's value. Widths 0 to 17 must be blocked and widths 23 to 40 sampled, and widths 18 to 22, within two steps of the sum, are not judged. Every misclassified width is printed in the bench's log. The early changes start 0, 1/4, 1/2, 3/4 and 1 times tcw after the rising edge of a CLK pulse high for 3 tcw, in both directions. In a return case D comes back three steps ahead of the earlier of the falling edge and the return lead, and in a held case it stays until 0.4 ns after the falling edge. early_return_w is the highest W of any return case over the next low phase, and early_held_w the lowest settled W of any held case, taken as 0 where Q moved. Both are fractions of VDD.
+
+``signoff sim signoff/kb_central.toml detff_pulse`` on 2026-12-23 gave (3.1 minutes for both corners, one ngspice process each):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - row
+   * - tsu, kb_detffw_1 (ns)
+     - 0.010
+     - 0.017
+     - 
+   * - th, kb_detffw_1 (ns)
+     - 0.020
+     - 0.028
+     - 
+   * - tcw, kb_detffw_1 (ns)
+     - 0.228
+     - 0.331
+     - 
+   * - tsu + th + tcw (ns)
+     - 0.258
+     - 0.376
+     - 
+   * - return lead (ns)
+     - 0.062
+     - 0.099
+     - 
+   * - misclassified widths
+     - 33
+     - 35
+     - pulse_misclassified, at most 0 (missed)
+   * - early_return_w
+     - 0.010
+     - 1.000
+     - at most 0.1 (missed at ss)
+   * - early_held_w
+     - 1.000
+     - 0
+     - at least 0.9 (missed at ss)
+
+Every high pulse is classified as it must be at both corners, and every low pulse outside the guard band is not. E never takes a low pulse that starts tsu ahead of a CLK pulse only tcw long. The narrow low pulses (widths 0 to 14 at tt, 0 to 16 at ss) return before F samples, so E and F both keep 1 and the pulse passes with W = 0. The wide ones (23 to 40) leave F at 0 while E keeps 1, and are blocked. The setup search runs with CLK high for 1 ns and the high time search with D 0.6 ns early, and for a falling D the two limits do not add up. The early rows are met at the typical corner. At the slow corner a rising D that crosses 50% together with CLK is still taken by E, so its return case warns and its held case is stored with no warning. Every other early case holds, with W below 0.010 of VDD after a return and above 0.985 after a held change.
+
 Timing and power views
 ----------------------
 

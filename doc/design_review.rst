@@ -29,7 +29,7 @@ Findings of the design review
    * - R4
      - the warning is live across the rising edge, and QC loses its correction
      - detff_warn rows ce_cut_margin_ps, w_close_margin_ps, w_open_margin_ps, qc_hold and the early-pulse rows of detff_pulse
-     - open: ce_cut_margin_ps is met on the revised kb_detff_1 (least 92.4 ps over 30 mismatch samples at the typical corner in the sign-off run of ``make test`` on 2026-12-23, and 139.1 ps at the slow corner in ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C``), and w_close_margin_ps and w_open_margin_ps are met on kb_detffw_1 (least 111.0 and 160.0 ps over 30 samples at the typical corner in the same ``make test``, benches/detff_race.sp). W's enable closes at CLK rising and opens one gate after CE. qc_hold and the early-pulse rows wait for kb_ddc_1 and benches/detff_pulse.sp
+     - open: ce_cut_margin_ps is met on the revised kb_detff_1 (least 92.4 ps over 30 mismatch samples at the typical corner in the sign-off run of ``make test`` on 2026-12-23, and 139.1 ps at the slow corner in ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C``), and w_close_margin_ps and w_open_margin_ps are met on kb_detffw_1 (least 111.0 and 160.0 ps over 30 samples at the typical corner in the same ``make test``, benches/detff_race.sp). W's enable closes at CLK rising and opens one gate after CE. qc_hold waits for kb_ddc_1. The early-pulse rows of benches/detff_pulse.sp are met at the typical corner (early_return_w 0.010, early_held_w 1.000) and missed at the slow corner (1.000 and 0), where a rising D that crosses 50% together with CLK still reaches E (``signoff sim signoff/kb_central.toml detff_pulse`` on 2026-12-23, reference manual, Pulse sweep of kb_detffw_1)
    * - R5
      - the Cd cut does not change the rows that the fault was aimed at
      - the [[fault]] entry for the Cd cut passing in ``signoff run``
@@ -99,7 +99,7 @@ The six cases were found by reading the plan. None of the parts they concern is 
    * - 6
      - Requiring W = 0 for every D change in the first tcw contradicts the warning when D still differs at the falling edge.
      - rows early_return_w and early_held_w, which replace the single early-pulse row
-     - specification fixed; the bench is not built, listed as case:early_pulse_w
+     - open: benches/detff_pulse.sp measures both rows. They are met at the typical corner and missed at the slow corner, where a rising D that crosses 50% together with CLK still reaches E, so its return warns and its held change is stored with no warning (``signoff sim signoff/kb_central.toml detff_pulse`` on 2026-12-23). Listed as case:early_pulse_w
 
 Findings of the third reading
 -----------------------------

@@ -58,10 +58,10 @@ let held_after = 1.0e-9
 * edges and corner. The figures of benches/detff_timing.sp are kb_detff_1's.
 *
 * Runs in order: the nominal run, the setup, hold, CLK high time and
-* return searches (steps runs each), the pulse sweep (widths runs), and the early
-* changes (offsets runs that return, then offsets runs that hold). A width
-* counts in the sweep only outside the guard band, more than band steps
-* from the sum.
+* return searches (steps runs each), the pulse sweep (widths runs), and
+* the early changes (offsets runs that return, then offsets runs that
+* hold). A width counts in the sweep only outside the guard band, more
+* than band steps from the sum.
 let steps = 9
 let widths = 41
 let offsets = 5
@@ -94,7 +94,6 @@ let due = 0
 let found = 0
 let pass_step_a = 0
 let pass_step_b = 0
-let nominal = 0
 let fail_a = 0
 let pass_a = 0
 let fail_b = 0
@@ -165,17 +164,14 @@ while run lt runs
     if search eq 1
       let fail_a = -0.1e-9
       let pass_a = 0.412e-9
-      let nominal = 0.6e-9
     end
     if search eq 2
       let fail_a = -0.3e-9
       let pass_a = 0.212e-9
-      let nominal = 0.4e-9
     end
     if search eq 3
       let fail_a = 0.05e-9
       let pass_a = 0.562e-9
-      let nominal = 1e-9
     end
     if search eq 4
       let fail_a = -0.1e-9

@@ -134,7 +134,7 @@ test pulse-under-band-past-rising {
 } -result {1 0.00 1.00 {{low 17}}}
 
 # an RC on F's input lets a short pulse leave F sooner than a long one, so
-# pulses just over the sum are blocked
+# pulses just over the sum are not sampled
 test pulse-over-band-inside {
     a 48 ps RC, and the last blocked width is inside the band
 } -body {
@@ -142,7 +142,7 @@ test pulse-over-band-inside {
 } -result {0 0.00 1.00 {}}
 
 test pulse-over-band-past {
-    a 50 ps RC blocks width 23, just over the band, both ways
+    a 50 ps RC leaves width 23, just over the band, unsampled both ways
 } -body {
     summary [pulse over_past ftau 50]
 } -result {2 0.00 1.00 {{high 23} {low 23}}}

@@ -459,11 +459,11 @@ The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_tim
 Pulse sweep of kb_detffw_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-benches/detff_pulse.sp drives the extracted kb_detffw_1 with rectangular pulses on D and with D changes early in the high phase, and gives the rows pulse_misclassified, early_return_w and early_held_w. It searches tsu, th and tcw on kb_detffw_1 itself, by the criteria of the timing figures, because the sum that divides blocked from sampled pulses must be that of the cell under test. A fourth search finds how far ahead of the falling edge D must return for F to take the return with W low (the return lead). The hold does not give that point, because a rising D that returns between the two still leaves F halfway when CLK falls. CLK and D have 0.0186 ns edges (20% to 80%), so that the narrowest pulse is flat at VDD, and Q and W each carry 8 fF.
+benches/detff_pulse.sp drives the extracted kb_detffw_1 with rectangular pulses on D and with D changes early in the high phase, and gives the rows pulse_misclassified, early_return_w and early_held_w. It searches tsu, th and tcw on kb_detffw_1 itself, by the criteria of the timing figures, because the sum that divides blocked from sampled pulses must be that of the cell under test. A fourth search finds how far ahead of the falling edge D must return for F to take the return with W low (the return lead). The hold does not give that point, because a rising D that comes back after the return lead but ahead of the hold still leaves F halfway when CLK falls, and W rises. CLK and D have 0.0186 ns edges (20% to 80%), so that the narrowest pulse is flat at VDD, and Q and W each carry 8 fF.
 
-Each pulse starts tsu ahead of the rising edge of a CLK pulse that is high for tcw, and its width steps from 0.5 to 1.5 times tsu + th + tcw in 41 widths, high pulses from Q = 0 and low pulses from Q = 1. A pulse is blocked where W is high late in the next low phase and Q keeps its value, and sampled where W stays low and Q takes the pulse's value. Widths 0 to 17 must be blocked and widths 23 to 40 sampled, and widths 18 to 22, within two steps of the sum, are not judged. Every misclassified width is printed in the bench's log. The early changes start 0, 1/4, 1/2, 3/4 and 1 times tcw after the rising edge of a CLK pulse high for 3 tcw, in both directions. In a return case D comes back three steps ahead of the earlier of the falling edge and the return lead, and in a held case it stays until 0.4 ns after the falling edge. early_return_w is the highest W of any return case over the next low phase, and early_held_w the lowest settled W of any held case, taken as 0 where Q moved. Both are fractions of VDD.
+Each pulse starts tsu ahead of the rising edge of a CLK pulse that is high for tcw, and its width steps from 0.5 to 1.5 times tsu + th + tcw in 41 widths, high pulses from Q = 0 and low pulses from Q = 1. A pulse is blocked where W is high late in the next low phase and Q keeps its value, and sampled where W stays low and Q takes the pulse's value. Widths 0 to 17, counted from the narrowest, must be blocked and widths 23 to 40 sampled, and widths 18 to 22, within two steps of the sum, are not judged. Every misclassified width is printed in the bench's log. The early changes start 0, 1/4, 1/2, 3/4 and 1 times tcw after the rising edge of a CLK pulse high for 3 tcw, in both directions. In a return case D comes back three steps ahead of the earlier of the falling edge and the return lead, and in a held case it stays until 0.4 ns after the falling edge. early_return_w is the highest W of any return case over the next low phase, and early_held_w the lowest settled W of any held case, taken as 0 where Q moved. Both are fractions of VDD.
 
-``signoff sim signoff/kb_central.toml detff_pulse`` on 2026-12-23 gave (3.1 minutes for both corners, one ngspice process each):
+Each corner is one ngspice process of 88 transients and takes about 3 minutes of CPU. ``signoff sim signoff/kb_central.toml detff_pulse`` on 2026-12-23 gave:
 
 .. list-table::
    :header-rows: 1

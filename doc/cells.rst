@@ -507,6 +507,8 @@ Each corner is one ngspice process of 88 transients and takes about 3 minutes of
 
 Every high pulse is classified as it must be at both corners, and every low pulse outside the guard band is not. E never takes a low pulse that starts tsu ahead of a CLK pulse only tcw long. The narrow low pulses (widths 0 to 14 at tt, 0 to 16 at ss) return before F samples, so E and F both keep 1 and the pulse passes with W = 0. The wide ones (23 to 40) leave F at 0 while E keeps 1, and are blocked. The setup search runs with CLK high for 1 ns and the high time search with D 0.6 ns early, and for a falling D the two limits do not add up. The early rows are met at the typical corner. At the slow corner a rising D that crosses 50% together with CLK is still taken by E, so its return case warns and its held case is stored with no warning. Every other early case holds, with W below 0.010 of VDD after a return and above 0.985 after a held change.
 
+The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_pulse --schematic`` on 2026-12-23) misclassifies 28 widths at tt and 30 at ss, again only low pulses, and meets both early rows at both corners (early_return_w at most 0.006, early_held_w at least 0.996). The low pulses therefore miss in the circuit itself, and the early change at the rising edge reaches E at the slow corner only after extraction.
+
 Timing and power views
 ----------------------
 

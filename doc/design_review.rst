@@ -99,7 +99,7 @@ The six cases were found by reading the plan. None of the parts they concern is 
    * - 6
      - Requiring W = 0 for every D change in the first tcw contradicts the warning when D still differs at the falling edge.
      - rows early_return_w and early_held_w, which replace the single early-pulse row
-     - open: benches/detff_pulse.sp measures both rows. They are met at the typical corner and missed at the slow corner, where a rising D that crosses 50% together with CLK still reaches E, so its return warns and its held change is stored with no warning (``signoff sim signoff/kb_central.toml detff_pulse`` on 2026-12-23). Listed as case:early_pulse_w
+     - open: benches/detff_pulse.sp measures both rows. They are met at the typical corner and missed at the slow corner, where a rising D that crosses 50% together with CLK still reaches E, so its return warns and its held change is stored with no warning (``signoff sim signoff/kb_central.toml detff_pulse`` on 2026-12-23). On the schematic both rows are met at both corners (the same command with --schematic). Listed as case:early_pulse_w
 
 Findings of the third reading
 -----------------------------

@@ -75,6 +75,8 @@ let stop = 11e-9
 * vectors that outlive an analysis are made before the first one
 compose pattern values 1 0 0 0 1 0 0 1 1 0 1 0
 let bits = length(pattern)
+* levels a trial reads: D at both edges and five stages a bit, and the 15
+* zeros that the stages hold ahead of the pattern
 let samples = 7*bits + 15
 let complete = 1
 let primed = 1
@@ -198,16 +200,18 @@ alterparam pair_at = 1
 alterparam chain_at = 0
 alterparam high = $&high
 
-* Least period by bisection of the low phase. At the limit the low phase is
-* CLK to Q plus setup (tpQ + tsu): each stage's Q moves tpQ after a falling
-* edge and must reach the next stage tsu before the next rising edge, while
-* the same delay already keeps D beyond the hold time. The bracket runs from
-* 0.2 to 1.48 ns of low phase. 0.2 ns is under CLK to Q alone (0.29 ns at
-* tt, 0.45 ns at ss), so each Q comes after the next rising edge and the
-* pattern slips by a cycle a stage, and 1.48 ns is three times tpQ + tsu at
-* ss. Both ends are run first, and the search gives no figure where the
-* short end passes or the long end fails. Nine halvings leave 2.5 ps, and a
-* result at an end (no step passed, or none failed) gives no figure either.
+* Least period by bisection of the low phase. At the limit the low phase
+* exceeds CLK to Q plus setup (tpQ + tsu). Each stage's Q moves tpQ after a
+* falling edge and must reach the next stage tsu before the next rising
+* edge, and a stage whose D came that late gives its own Q later than tpQ
+* and hands the lateness on. The same delay keeps D beyond the hold time. The
+* bracket runs from 0.2 to 1.48 ns of low phase. 0.2 ns is under CLK to Q
+* alone (0.29 ns at tt, 0.45 ns at ss), so each Q comes after the next
+* rising edge and the pattern slips by a cycle a stage, and 1.48 ns is
+* three times tpQ + tsu at ss. Both ends are run first, and the search
+* gives no figure where the short end passes or the long end fails. Nine
+* halvings leave 2.5 ps, and a result at an end (no step passed, or none
+* failed) gives no figure either.
 repeat 11
   let trial = trial + 1
   if trial eq 1

@@ -456,6 +456,45 @@ benches/detff_timing.sp and benches/kit_flop.sp measure both cells by the same c
 
 The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_timing --schematic`` on 2026-12-23) gives CLK to Q of 0.263 ns at tt and 0.399 ns at ss, so extraction adds 12% at tt and 13% at ss to the drawn cell's CLK to Q. How the added delay divides among the nets was not measured. C and CB run along the latches in Metal2, and CE runs to the C-element in Metal3 across the C inverter. The first drawn cell, with 1.370 ns at ss, was slowed by three 0.50 um PMOS in series against a 0.60 um keeper and by a CEB-gated pull-up behind a chain of minimum-size clock stages. The setup to the rising edge is short, because only the master latch must have taken D when CLK rises, and the cell's noise blocking needs D stable through the high phase as well (the least high time plus the hold).
 
+Shift-chain period
+~~~~~~~~~~~~~~~~~~
+
+benches/detff_period.sp clocks five extracted kb_detff_1 in a shift chain, each Q loaded by the next stage's D and the last by a sixth cell. CLK is high for the least high time, which the deck finds by detff_timing's search on a pair of cells of its own that stays still while the chain runs. Six pulses of 0.6 ns with D at 0 first set every stage to 0 from any power-up state. D of the first stage then takes the pattern 1 0 0 0 1 0 0 1 1 0 1 0, one bit a cycle, in the middle of each low phase. A run passes when CLK ran at the period and high time asked for, D held each bit at both edges of its cycle, and each stage k held 0 at rising edges 0 to k - 1 and bit n at rising edge n + k, all read at VDD/2. The low phase is bisected from 0.2 to 1.48 ns in nine steps (2.5 ps). Both ends are run first, and the deck prints no period where the short end passes, the long end fails, the result lies at an end or a transient stops short. tests/period.test runs the deck on a stand-in cell of switches and delay lines, with cases just inside and past each end of the bracket, each stage checked a cycle early and a cycle late, a sixth cell inserted after stage 2, a wrong bit on D, a missing stage, a wrong CLK width and a short transient, all of which must print no period.
+
+The formula's period is tcw + tsu + max(th, tpQ, tpW), with tcw, tsu, th and tpQ of kb_detff_1 (detff_timing) and tpW of kb_detffw_1 (detff_warn). The chain's least period from ``signoff sim signoff/kb_central.toml detff_period --corner typ_1p20V_25C`` and ``--corner slow_1p08V_125C`` on 2026-12-23 is set against the formula, whose figures come from ``signoff sim signoff/kb_central.toml detff_timing`` and ``detff_warn`` at each corner on the same day:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - high time found by the deck (ns)
+     - 0.172
+     - 0.242
+   * - least low phase of the chain (ns)
+     - 0.395
+     - 0.6425
+   * - least period of the chain (ns)
+     - 0.567
+     - 0.8845
+   * - tcw, tsu, th, tpQ, tpW (ns)
+     - 0.174, 0.032, 0.034, 0.295, 0.395
+     - 0.242, 0.034, 0.058, 0.452, 0.598
+   * - tcw + tsu + tpQ (ns)
+     - 0.501
+     - 0.728
+   * - tcw + tsu + max(th, tpQ, tpW) (ns)
+     - 0.601
+     - 0.874
+   * - chain over formula (goal period_agreement, 0.95 to 1.05)
+     - 0.943 (missed)
+     - 1.012
+
+The deck's high time at tt is one 2 ps step of the search below detff_timing's 0.174 ns, because the chain's cells, though still, change the solver's time steps. The chain's low phase exceeds tpQ + tsu by 68 ps at tt and 156 ps at ss. A stage whose D arrives near its setup time gives Q later than its nominal delay, so each stage hands the next a later D, and in the runs just under the limit the third stage is the first to lose a bit while the first two still pass. The first stage, whose D changes half a low phase ahead of the edge, shows no such delay. The chain therefore lies between tcw + tsu + tpQ and the formula, which tpW sets although the chain has no W. At tt it lies 5.7% under the formula and misses the goal, and at ss it lies 1.2% over it. The deck took 5 min 39 s of wall time at tt and 7 min 58 s at ss, one core each.
+
+tests/sim/period.test (``make crosscheck``) runs the bench at tt and then a chain deck of its own (tests/cases/sim/detff_chain.sp) with the same time steps and its own check, which must pass at the bench's period and fail 2% under it. Its run of ``tclsh tests/all.tcl -testdir tests/sim -file period.test`` on 2026-12-23 found 0.567 ns, which passed the second deck, and 0.5557 ns failed it.
+
 Timing and power views
 ----------------------
 

@@ -5,7 +5,7 @@ The architecture budgets CI at 57 minutes of wall time on a two-core machine. .c
 
 kb_detffw_1 adds about 23 core minutes of characterisation and the warning rows of the benches to that run; .ci/run with it was not timed on two cores.
 
-The shift-chain period adds two tests. tests/period.test, 18 runs of benches/detff_period.sp on a stand-in cell, took 1 min 9 s of wall time in ``tclsh tests/all.tcl -file period.test`` on 2026-12-23. tests/sim/period.test, the bench on the extracted kb_detff_1 at the typical corner and two chain decks, took 7 min 45 s of wall time and 6 min 24 s of CPU in ``tclsh tests/all.tcl -testdir tests/sim -file period.test`` on the same day, beside another ngspice job. ``signoff run`` does not run detff_period, because no row of the specification uses it.
+The shift-chain period adds two tests. tests/period.test, 19 runs of benches/detff_period.sp on a stand-in cell, took 1 min 10 s of wall time in ``tclsh tests/all.tcl -file period.test`` on 2026-12-23. tests/sim/period.test, the bench on the extracted kb_detff_1 at the typical corner and two chain decks, took 7 min 45 s of wall time and 6 min 24 s of CPU in ``tclsh tests/all.tcl -testdir tests/sim -file period.test`` on the same day, beside another ngspice job. ``signoff run`` does not run detff_period, because no row of the specification uses it.
 
 Characterisation
 ----------------

@@ -459,7 +459,7 @@ The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_tim
 Shift-chain period
 ~~~~~~~~~~~~~~~~~~
 
-benches/detff_period.sp clocks five extracted kb_detff_1 in a shift chain, each Q loaded by the next stage's D and the last by a sixth cell. CLK is high for the least high time, which the deck finds by detff_timing's search on a pair of cells of its own that stays still while the chain runs. Six pulses of 0.6 ns with D at 0 first set every stage to 0 from any power-up state. D of the first stage then takes the pattern 1 0 0 0 1 0 0 1 1 0 1 0, one bit a cycle, in the middle of each low phase. A run passes when CLK ran at the period and high time asked for, D held each bit at both edges of its cycle, and each stage k held 0 at rising edges 0 to k - 1 and bit n at rising edge n + k, all read at VDD/2. The low phase is bisected from 0.2 to 1.48 ns in nine steps (2.5 ps). Both ends are run first, and the deck prints no period where the short end passes, the long end fails, the result lies at an end or a transient stops short. tests/period.test runs the deck on a stand-in cell of switches and delay lines. The high time must follow whichever stored value needs the longer pulse, and the low phase must grow with the stand-in's CLK to Q. A limit just inside either end of the bracket must be found, and one just past either end must print no period. So must each stage checked a cycle early or a cycle late, a sixth cell inserted after stage 2, a wrong bit on D, a missing stage, a CLK 10 ps wider than asked for and a transient that stops short.
+benches/detff_period.sp clocks five extracted kb_detff_1 in a shift chain, each Q loaded by the next stage's D and the last by a sixth cell. CLK is high for the least high time, which the deck finds by detff_timing's search on a pair of cells of its own that stays still while the chain runs. Six pulses of 0.6 ns with D at 0 first set every stage to 0 from any power-up state. D of the first stage then takes the pattern 1 0 0 0 1 0 0 1 1 0 1 0, one bit a cycle, in the middle of each low phase. A run passes when CLK ran at the period and high time asked for, D held each bit at both edges of its cycle, and each stage k held 0 at rising edges 0 to k - 1 and bit n at rising edge n + k, all read at VDD/2. The low phase is bisected from 0.2 to 1.48 ns in nine steps (2.5 ps). Both ends are run first, and the deck prints no period where the short end passes, the long end fails, the result lies at an end or a transient stops short. tests/period.test runs the deck on a stand-in cell of switches and delay lines. The high time must follow whichever stored value needs the longer pulse, and the low phase must grow with the stand-in's CLK to Q. A limit just inside either end of the bracket must be found, and one just past either end must print no period. So must each stage checked a cycle early or a cycle late, a sixth cell inserted after stage 2, a wrong bit on D, a missing D source or stage, a CLK 10 ps wider than asked for and a transient that stops short.
 
 The formula's period is tcw + tsu + max(th, tpQ, tpW), with tcw, tsu, th and tpQ of kb_detff_1 (detff_timing) and tpW of kb_detffw_1 (detff_warn). The chain's least period from ``signoff sim signoff/kb_central.toml detff_period --corner typ_1p20V_25C`` and ``--corner slow_1p08V_125C`` on 2026-12-23 is set against the formula, whose figures come from ``signoff sim signoff/kb_central.toml detff_timing`` and ``detff_warn`` at each corner on the same day:
 

@@ -190,8 +190,14 @@ test period-garbled-bit {
     }]
 } -result {none {{the chain fails at the long end of the bracket}}}
 
+test period-d-missing {
+    the first stage's D source drives a node of its own, and D is held at 0
+} -body {
+    period [chain no_d {} {{vd1 d1 0 pwl(0 0} "rd1 d1 0 1meg\nvd1 d1x 0 pwl(0 0"}]
+} -result {none {{the chain fails at the long end of the bracket}}}
+
 test period-stage-4-missing {
-    stage 4 is left out, so Q4 is never driven and stage 5 reads a floating node
+    stage 4 is left out, and a resistor holds Q4 at 0
 } -body {
     period [chain no_stage {} {{xs4 q4 qb4 clkc q3 vdd 0 kb_detff_1} {r4 q4 0 1meg}}]
 } -result {none {{the chain fails at the long end of the bracket}}}

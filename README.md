@@ -18,7 +18,7 @@ Build the layouts, LEF, Liberty and Verilog of the central group, place and rout
 
     make
 
-Run the project's own tests, the characteriser's comparisons with second simulations, then the whole sign-off of the central group (this is what CI runs):
+Run the project's own tests, the second simulations of the characteriser's figures and of the shift-chain period, then the whole sign-off of the central group (this is what CI runs):
 
     make test
 

@@ -59,7 +59,7 @@ proc chain {name parameters {edits {}}} {
     return $figures
 }
 
-# the period's figures, or none with the reasons
+# the period, or none and the reasons
 proc period {figures} {
     if {![dict exists $figures period_ns]} {return [list none [dict get $figures said]]}
     return [dict get $figures period_ns]

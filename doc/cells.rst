@@ -491,7 +491,43 @@ The formula's period is tcw + tsu + max(th, tpQ, tpW), with tcw, tsu, th and tpQ
      - 0.943 (missed)
      - 1.012
 
-The deck's high time at tt is one 2 ps step of the search below detff_timing's 0.174 ns, because the chain's cells, though still, change the solver's time steps. The chain's low phase exceeds tpQ + tsu by 68 ps at tt and 156 ps at ss. A stage whose D arrives near its setup time gives Q later than its nominal delay, so each stage hands the next a later D. In the runs just under the limit a later stage is the first to lose a bit (the third at tt, the fifth at ss) while the first two still pass. The first stage, whose D changes half a low phase ahead of the edge, shows no such delay. The chain therefore lies between tcw + tsu + tpQ and the formula, which tpW sets although the chain has no W. At tt it lies 5.7% under the formula and misses the goal, and at ss it lies 1.2% over it. The deck took 5 min 39 s of wall time at tt and 7 min 58 s at ss, one core each.
+The deck's high time at tt is one 2 ps step of the search below detff_timing's 0.174 ns, because the chain's cells, though still, change the solver's time steps. The chain's low phase exceeds tpQ + tsu by 68 ps at tt and 156 ps at ss. Held at its least high time, a stage gives Q up to 10% later than its nominal delay, and a stage whose D arrives near its setup time gives it later still, so each stage hands the next a later D. In the runs just under the limit a later stage is the first to lose a bit (the third at tt, the fifth at ss) while the first two still pass. The first stage, whose D changes half a low phase ahead of the edge, shows no such delay.
+
+The period is therefore steep in the high time near tcw, and less so in the time step. The deck that ``signoff sim`` wrote, run again under ngspice on 2026-12-23 with one setting changed, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - high time (ns)
+     - least period (ns)
+     - over the formula
+   * - tt, as the bench
+     - 0.172
+     - 0.567
+     - 0.943
+   * - tt, high time set to detff_timing's 0.174 ns
+     - 0.174
+     - 0.5315
+     - 0.884
+   * - tt, chain runs stepping at most 10 ps in place of 20 ps
+     - 0.172
+     - 0.5595
+     - 0.930
+   * - tt, chain runs stepping at most 5 ps
+     - 0.172
+     - 0.562
+     - 0.934
+   * - tt, every run stepping at most 5 ps
+     - 0.174
+     - 0.5315
+     - 0.884
+   * - ss, chain runs stepping at most 10 ps
+     - 0.242
+     - 0.8795
+     - 1.006
+
+Two more picoseconds of high time shorten the period at tt by 35.5 ps, where a finer step moves it by 5 ps. The chain lies between tcw + tsu + tpQ and the formula, which tpW sets although the chain has no W. At tt it lies 6% to 12% under the formula and misses the goal in every run above, and at ss it lies within 1.2% of it. The deck took 5 min 39 s of wall time at tt and 7 min 58 s at ss, one core each.
 
 tests/sim/period.test (``make crosscheck``) runs the bench at tt and then a chain deck of its own (tests/cases/sim/detff_chain.sp) with the same time steps and its own check, which must pass at the bench's period and fail 2% under it. Its run of ``tclsh tests/all.tcl -testdir tests/sim -file period.test`` on 2026-12-23 found 0.567 ns, which passed the second deck, and 0.5557 ns failed it.
 

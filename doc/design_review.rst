@@ -37,7 +37,7 @@ Findings of the design review
    * - R6
      - the period formula is set by tpW, but the chain has no W
      - detff_timing, detff_warn and detff_period at both corners, and the goals period_agreement and tpw_le_tpq
-     - open: tsu, th, tcw and tpQ are measured on kb_detff_1 and tpW on kb_detffw_1 at both corners. tpW exceeds tpQ (0.395 against 0.295 ns at tt, 0.598 against 0.452 ns at ss, ``make test`` on 2026-12-23), so tpw_le_tpq is missed. benches/detff_period.sp finds the least period of a five-stage kb_detff_1 chain at the high time that it measures itself, 0.567 ns at tt and 0.8845 ns at ss (``signoff sim signoff/kb_central.toml detff_period`` at each corner on 2026-12-23), which is 0.943 and 1.012 times the formula's period, so period_agreement is missed at tt and met at ss. The chain lies 13% (tt) and 21% (ss) above tcw + tsu + tpQ rather than near it, because a stage whose D comes near its setup time gives a later Q to the next. tests/period.test holds the deck's search and pattern check on a stand-in cell, and tests/sim/period.test passes the bench's period and fails 2% under it in a second simulation
+     - open: tsu, th, tcw and tpQ are measured on kb_detff_1 and tpW on kb_detffw_1 at both corners. tpW exceeds tpQ (0.395 against 0.295 ns at tt, 0.598 against 0.452 ns at ss, ``make test`` on 2026-12-23), so tpw_le_tpq is missed. benches/detff_period.sp finds the least period of a five-stage kb_detff_1 chain at the high time that it measures itself, 0.567 ns at tt and 0.8845 ns at ss (``signoff sim signoff/kb_central.toml detff_period`` at each corner on 2026-12-23), which is 0.943 and 1.012 times the formula's period, so period_agreement is missed at tt and met at ss. The chain lies 13% (tt) and 21% (ss) above tcw + tsu + tpQ rather than near it, because a stage held at its least high time, with D near its setup time, gives a later Q to the next. The period is steep in the high time there, and with detff_timing's 0.174 ns in place of the deck's own 0.172 ns the tt period is 0.5315 ns, 0.884 of the formula (reference manual, Shift-chain period). tests/period.test holds the deck's search and pattern check on a stand-in cell, and tests/sim/period.test passes the bench's period and fails 2% under it in a second simulation
    * - R7
      - a fixed bisection bracket cannot hold the constraints
      - characteriser tests with a value just outside the first bracket on each side, and one that never brackets

@@ -659,6 +659,81 @@ Every high pulse is classified as it must be at both corners, and every low puls
 
 The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_pulse --schematic`` on 2026-12-23) misclassifies 28 widths at tt and 30 at ss, again only low pulses, and meets both early rows at both corners (early_return_w at most 0.006, early_held_w at least 0.996). The low pulses therefore miss in the circuit itself, and the early change at the rising edge reaches E at the slow corner only after extraction.
 
+Shift-chain period
+~~~~~~~~~~~~~~~~~~
+
+benches/detff_period.sp clocks five extracted kb_detff_1 in a shift chain, each Q loaded by the next stage's D and the last by a sixth cell. CLK is high for the least high time, which the deck finds by detff_timing's search on a pair of cells of its own that stays still while the chain runs. Six pulses of 0.6 ns with D at 0 first set every stage to 0 from any power-up state. D of the first stage then takes the pattern 1 0 0 0 1 0 0 1 1 0 1 0, one bit a cycle, in the middle of each low phase. A run passes when CLK ran at the period and high time asked for, D held each bit at both edges of its cycle, and each stage k held 0 at rising edges 0 to k - 1 and bit n at rising edge n + k, all read at VDD/2. The low phase is bisected from 0.2 to 1.48 ns in nine steps (2.5 ps). Both ends are run first, and the deck prints no period where the short end passes, the long end fails, the result lies at an end or a transient stops short. tests/period.test runs the deck on a stand-in cell of switches and delay lines. The high time must follow whichever stored value needs the longer pulse, and the low phase must grow with the stand-in's CLK to Q. A limit just inside either end of the bracket must be found, and one just past either end must print no period. So must each stage checked a cycle early or a cycle late, a sixth cell inserted after stage 2, a wrong bit on D, a missing D source or stage, a CLK 10 ps wider than asked for and a transient that stops short.
+
+The formula's period is tcw + tsu + max(th, tpQ, tpW), with tcw, tsu, th and tpQ of kb_detff_1 (detff_timing) and tpW of kb_detffw_1 (detff_warn). The chain's least period from ``signoff sim signoff/kb_central.toml detff_period --corner typ_1p20V_25C`` and ``--corner slow_1p08V_125C`` on 2026-12-23 is set against the formula, whose figures come from ``signoff sim signoff/kb_central.toml detff_timing`` and ``detff_warn`` at each corner on the same day:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+   * - high time found by the deck (ns)
+     - 0.172
+     - 0.242
+   * - least low phase of the chain (ns)
+     - 0.395
+     - 0.6425
+   * - least period of the chain (ns)
+     - 0.567
+     - 0.8845
+   * - tcw, tsu, th, tpQ, tpW (ns)
+     - 0.174, 0.032, 0.034, 0.295, 0.395
+     - 0.242, 0.034, 0.058, 0.452, 0.598
+   * - tcw + tsu + tpQ (ns)
+     - 0.501
+     - 0.728
+   * - tcw + tsu + max(th, tpQ, tpW) (ns)
+     - 0.601
+     - 0.874
+   * - chain over formula (goal period_agreement, 0.95 to 1.05)
+     - 0.943 (missed)
+     - 1.012
+
+The deck's high time at tt is one 2 ps step of the search below detff_timing's 0.174 ns, because the chain's cells, though still, change the solver's time steps. The chain's low phase exceeds tpQ + tsu by 68 ps at tt and 156 ps at ss. Held at its least high time, a stage gives Q up to 10% later than its nominal delay, and a stage whose D arrives near its setup time gives it later still, so each stage hands the next a later D. In the runs just under the limit a later stage is the first to lose a bit (the third at tt, the fifth at ss) while the first two still pass. The first stage, whose D changes half a low phase ahead of the edge, shows no such delay.
+
+The period is therefore steep in the high time near tcw, and less so in the time step. The deck that ``signoff sim`` wrote, run again under ngspice on 2026-12-23 with one setting changed, gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - high time (ns)
+     - least period (ns)
+     - over the formula
+   * - tt, as the bench
+     - 0.172
+     - 0.567
+     - 0.943
+   * - tt, high time set to detff_timing's 0.174 ns
+     - 0.174
+     - 0.5315
+     - 0.884
+   * - tt, chain runs stepping at most 10 ps in place of 20 ps
+     - 0.172
+     - 0.5595
+     - 0.930
+   * - tt, chain runs stepping at most 5 ps
+     - 0.172
+     - 0.562
+     - 0.934
+   * - tt, every run stepping at most 5 ps
+     - 0.174
+     - 0.5315
+     - 0.884
+   * - ss, chain runs stepping at most 10 ps
+     - 0.242
+     - 0.8795
+     - 1.006
+
+Two more picoseconds of high time shorten the period at tt by 35.5 ps, where a finer step moves it by 5 ps. The chain lies between tcw + tsu + tpQ and the formula, which tpW sets although the chain has no W. At tt it lies 6% to 12% under the formula and misses the goal in every run above, and at ss it lies within 1.2% of it. The deck took 5 min 39 s of wall time at tt and 7 min 58 s at ss, one core each.
+
+tests/sim/period.test (``make crosscheck``) runs the bench at tt and then a chain deck of its own (tests/cases/sim/detff_chain.sp) with the same time steps and its own check, which must pass at the bench's period and fail 2% under it. Its run of ``tclsh tests/all.tcl -testdir tests/sim -file period.test`` on 2026-12-23 found 0.567 ns, which passed the second deck, and 0.5557 ns failed it.
+
 Timing and power views
 ----------------------
 

@@ -5,8 +5,9 @@
 * timing bench. Q and W each drive the D input of a second kb_detffw_1, the
 * load of one stage of a DET-FF chain, which is also the load that tpq_ns
 * of kb_detff_1 is taken at, so that row tpw_le_tpq compares like with like.
-* kb_ddc_1 shares CLK, and its QC drives the D input of a kb_detff_1. Its
-* Q and W are read only for their levels, so they carry no load.
+* kb_ddc_1 runs on a clock and a D of its own, and its QC drives the D
+* input of a kb_detff_1. Its Q and W are read only for their levels, so they
+* carry no load.
 .param slew=0.0966n
 .param ramp='slew/0.6'
 
@@ -17,9 +18,7 @@
 * the new value. Cases come in pairs at the same offset, D rising in the
 * first and falling in the second. The rising-edge sweep has rise_count
 * offsets from rise_first in steps of rise_step, and the falling-edge sweep
-* fall_count offsets from fall_first in steps of fall_step. kb_ddc_1 runs a
-* sequence of its own on its own D over the same transient, seq_count
-* cycles from seq_cycle.
+* fall_count offsets from fall_first in steps of fall_step.
 .param high=0.8n low=0.8n
 .param cycle='high+low'
 .param start=0.2n
@@ -29,16 +28,25 @@
 .param fall0='rise0+high'
 .param rise_cycle=2
 .param fall_cycle='rise_cycle+4*rise_count'
-.param seq_cycle=2 seq_count=15
 .param tstop='rise0+(fall_cycle+4*fall_count+1)*cycle'
-.csparam high='high' low='low' cycle='cycle' rise0='rise0'
-.csparam seq_cycle='seq_cycle' seq_count='seq_count'
+.csparam high='high'
 .csparam rise_count='rise_count' fall_count='fall_count'
 .csparam rise_cycle='rise_cycle' fall_cycle='fall_cycle'
 .csparam tstop='tstop'
 
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} {start} {ramp} {ramp} {high-ramp} {cycle})
+
+* kb_ddc_1's clock is that of block/central, high for 0.6 ns and low for
+* 1.5 ns, so that a QC within row tpqc_ns settles ahead of the next rising
+* edge. Its sequence takes seq_count cycles from seq_cycle.
+.param ddc_high=0.6n ddc_low=1.5n
+.param ddc_cycle='ddc_high+ddc_low'
+.param ddc_rise0='start+ramp/2'
+.param seq_cycle=2 seq_count=15
+.csparam ddc_high='ddc_high' ddc_low='ddc_low' ddc_cycle='ddc_cycle' ddc_rise0='ddc_rise0'
+.csparam seq_cycle='seq_cycle' seq_count='seq_count'
+vclkc clkc 0 pulse(0 {vdd} {start} {ramp} {ramp} {ddc_high-ramp} {ddc_cycle})
 
 * Each pulse lasts two cycles, and the pulses repeat at four cycles plus a
 * step, so that each pair of cases is a step later against its edge than the
@@ -47,7 +55,7 @@ vrise d dr pulse(0 {vdd} {rise0+rise_cycle*cycle+rise_first-ramp/2} {ramp} {ramp
 vfall dr 0 pulse(0 {vdd} {fall0+fall_cycle*cycle+fall_first-ramp/2} {ramp} {ramp} {2*cycle-ramp} {4*cycle+fall_step} {fall_count})
 
 * The sequence of kb_ddc_1 changes its D at most twice a cycle, at the 50%
-* point: on time 0.4 ns ahead of the rising edge, late or early 0.3 ns after
+* point: on time 0.4 ns ahead of the rising edge, late or early 0.2 ns after
 * it, and lag 0.2 ns ahead of the falling edge, clear of F's aperture. Late
 * and early changes are placed alike, and differ in the value that they are
 * meant to give, D at the falling edge for a late change and D at the rising
@@ -55,28 +63,28 @@ vfall dr 0 pulse(0 {vdd} {fall0+fall_cycle*cycle+fall_first-ramp/2} {ramp} {ramp
 * with D up then down, 3 and 4 the other way round, followed by lag changes
 * in 5 to 7. Cycles 9 and 11 are early changes whose intended value is the
 * one before (D up, then down), and 13 an early change to a new value.
-.param on=-0.4n late=0.3n early=0.3n lag='high-0.2n'
-.param s0='rise0+seq_cycle*cycle-ramp/2'
+.param on=-0.4n late=0.2n early=0.2n lag='ddc_high-0.2n'
+.param s0='ddc_rise0+seq_cycle*ddc_cycle-ramp/2'
 vseq dd 0 pwl(0 0
 + {s0+late} 0 {s0+late+ramp} {vdd}
-+ {s0+cycle+late} {vdd} {s0+cycle+late+ramp} 0
-+ {s0+2*cycle+on} 0 {s0+2*cycle+on+ramp} {vdd}
-+ {s0+3*cycle+late} {vdd} {s0+3*cycle+late+ramp} 0
-+ {s0+4*cycle+late} 0 {s0+4*cycle+late+ramp} {vdd}
-+ {s0+5*cycle+lag} {vdd} {s0+5*cycle+lag+ramp} 0
-+ {s0+6*cycle+lag} 0 {s0+6*cycle+lag+ramp} {vdd}
-+ {s0+7*cycle+lag} {vdd} {s0+7*cycle+lag+ramp} 0
-+ {s0+9*cycle+early} 0 {s0+9*cycle+early+ramp} {vdd}
-+ {s0+11*cycle+early} {vdd} {s0+11*cycle+early+ramp} 0
-+ {s0+13*cycle+on} 0 {s0+13*cycle+on+ramp} {vdd}
-+ {s0+13*cycle+early} {vdd} {s0+13*cycle+early+ramp} 0)
++ {s0+ddc_cycle+late} {vdd} {s0+ddc_cycle+late+ramp} 0
++ {s0+2*ddc_cycle+on} 0 {s0+2*ddc_cycle+on+ramp} {vdd}
++ {s0+3*ddc_cycle+late} {vdd} {s0+3*ddc_cycle+late+ramp} 0
++ {s0+4*ddc_cycle+late} 0 {s0+4*ddc_cycle+late+ramp} {vdd}
++ {s0+5*ddc_cycle+lag} {vdd} {s0+5*ddc_cycle+lag+ramp} 0
++ {s0+6*ddc_cycle+lag} 0 {s0+6*ddc_cycle+lag+ramp} {vdd}
++ {s0+7*ddc_cycle+lag} {vdd} {s0+7*ddc_cycle+lag+ramp} 0
++ {s0+9*ddc_cycle+early} 0 {s0+9*ddc_cycle+early+ramp} {vdd}
++ {s0+11*ddc_cycle+early} {vdd} {s0+11*ddc_cycle+early+ramp} 0
++ {s0+13*ddc_cycle+on} 0 {s0+13*ddc_cycle+on+ramp} {vdd}
++ {s0+13*ddc_cycle+early} {vdd} {s0+13*ddc_cycle+early+ramp} 0)
 
 xdut q qb w clk d vdd 0 kb_detffw_1
 xqload qload qbload wqload clk q vdd 0 kb_detffw_1
 xwload wload wbload wwload clk w vdd 0 kb_detffw_1
 
-xddc qd qbd qcd wd clk dd vdd 0 kb_ddc_1
-xqcload qcload qbcload clk qcd vdd 0 kb_detff_1
+xddc qd qbd qcd wd clkc dd vdd 0 kb_ddc_1
+xqcload qcload qbcload clkc qcd vdd 0 kb_detff_1
 
 .control
 let half = 0.5*@vdd[dc]
@@ -207,16 +215,16 @@ let planned = 1
 let consecutive = 1
 let same_misses = 0
 let differs_misses = 0
-let read_t = rise0 + first*cycle + high - lead
+let read_t = ddc_rise0 + first*ddc_cycle + ddc_high - lead
 unlet qc_end
 meas tran qc_end find v(qcd) at=$&read_t
 let qc_prev = 0
 let qc_prev = qc_end
 let k = first
 while k lt last
-  let fall_t = rise0 + k*cycle + high
-  let next_rise = fall_t + low
-  let next_fall = next_rise + high
+  let fall_t = ddc_rise0 + k*ddc_cycle + ddc_high
+  let next_rise = fall_t + ddc_low
+  let next_fall = next_rise + ddc_high
   let q_t = next_rise - lead
   let end_t = next_fall - lead
   unlet w_peak q_read qc_end qc_least qc_most

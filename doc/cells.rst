@@ -459,7 +459,7 @@ The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_tim
 QC of kb_ddc_1 beside the flip-flops
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-benches/detff_warn.sp runs kb_ddc_1 in the transient of kb_detffw_1's warning sweep, on a D of its own, with CLK high and low for 0.8 ns each and 0.0966 ns edges. QC drives one kb_detff_1 D input, the load of detff_timing and kit_flop. From cycle 2, fifteen cycles of D give the cases below, each change placed against CLK at 50%.
+benches/detff_warn.sp runs kb_ddc_1 in the transient of kb_detffw_1's warning sweep, on a clock and a D of its own. The clock is that of block/central, high for 0.6 ns and low for 1.5 ns with 0.0966 ns edges, so a QC within row tpqc_ns settles ahead of the next rising edge. QC drives one kb_detff_1 D input, the load of detff_timing and kit_flop. From cycle 2, fifteen cycles of D give the cases below, each change placed against CLK at 50%.
 
 .. list-table::
    :header-rows: 1
@@ -468,19 +468,19 @@ benches/detff_warn.sp runs kb_ddc_1 in the transient of kb_detffw_1's warning sw
      - change of D
      - intended value
    * - 0 and 1
-     - late, 0.3 ns after the rising edge, up then down
+     - late, 0.2 ns after the rising edge, up then down
      - D at the falling edge
    * - 2
      - on time, 0.4 ns ahead of the rising edge, up
      - D at the rising edge
    * - 3 and 4, then 5 to 7
-     - late, down then up 0.3 ns after the rising edge, then down, up and down 0.2 ns ahead of the falling edge
+     - late, down then up 0.2 ns after the rising edge, then down, up and down 0.2 ns ahead of the falling edge
      - D at the falling edge
    * - 9 and 11
-     - early, 0.3 ns after the rising edge, up in 9 and down in 11, with D at the rising edge equal to the value before
+     - early, 0.2 ns after the rising edge, up in 9 and down in 11, with D at the rising edge equal to the value before
      - D at the rising edge
    * - 13
-     - on time up, then early down 0.3 ns after the rising edge
+     - on time up, then early down 0.2 ns after the rising edge
      - D at the rising edge, a new value
 
 In every cycle from cycle 1 to the end of the sequence, QC must take the complement of its value at the falling edge where W rose above 50% in the low phase, and Q otherwise, and it may cross 50% only ahead of the next rising edge. Q and QC are read 0.1 ns ahead of the next edge, before the clock's ramp starts, and a level more than 10% of VDD from both rails fails the cycle.
@@ -501,7 +501,7 @@ In every cycle from cycle 1 to the end of the sequence, QC must take the complem
    * - qc_early_differs_misses
      - the same for cycle 13
 
-``signoff sim signoff/kb_central.toml detff_warn --corner typ_1p20V_25C`` and ``--corner slow_1p08V_125C`` on 2026-12-23 measured the extracted kb_ddc_1 of the first drawn layout, and ``signoff sim signoff/kb_central.toml detff_timing kit_flop`` at the same corners on the same day measured the two flip-flops:
+``signoff sim signoff/kb_central.toml detff_warn --corner typ_1p20V_25C`` and ``--corner slow_1p08V_125C`` on 2026-12-23 measured the extracted kb_ddc_1 (42.72 by 3.78 um), and ``signoff sim signoff/kb_central.toml detff_timing kit_flop`` at the same corners on the same day measured the two flip-flops:
 
 .. list-table::
    :header-rows: 1
@@ -511,9 +511,9 @@ In every cycle from cycle 1 to the end of the sequence, QC must take the complem
      - ss
      - row
    * - CLK falling to QC settled, kb_ddc_1 (ns)
-     - 0.614
-     - 0.979
-     - tpqc_ns, at most 0.9 (missed at ss)
+     - 0.566
+     - 0.889
+     - tpqc_ns, at most 0.9
    * - CLK falling to Q, kb_detff_1 (ns)
      - 0.295
      - 0.452
@@ -523,8 +523,8 @@ In every cycle from cycle 1 to the end of the sequence, QC must take the complem
      - 0.309
      - kit_tpq_ns, stretch
    * - tpQC over tpQ of kb_detff_1
-     - 2.08
-     - 2.17
+     - 1.92
+     - 1.97
      - 
    * - QC kept through the next high phase
      - 1
@@ -543,11 +543,11 @@ In every cycle from cycle 1 to the end of the sequence, QC must take the complem
      - 1 of 1
      - 
 
-At ss QC's rises cross 50% 0.85 ns and its falls 0.96 to 0.98 ns after the falling edge, after the next rising edge. W rises about 0.55 ns after the edge, and QC's latch opens on the same enable. QC's high level then reads 0.960 to 0.993 V 0.1 ns ahead of the next falling edge, under 90% of VDD in three cycles, so qc_hold and qc_consecutive read 0 there. The same bench on the schematic (``--schematic``) gives tpqc_ns of 0.428 ns at tt and 0.658 ns at ss with every other figure as at tt above, so extraction adds 43% at tt and 49% at ss. tpqc_ns, qc_hold, qc_consecutive and case 2 of the second review stand in signoff/pending with these values.
+QC takes the intended value after every late change at both corners, and its rises cross 50% 0.80 to 0.81 ns and its falls 0.88 to 0.89 ns after the falling edge at ss. After each change to 1, QC reads only 0.915 to 0.919 V (85% of VDD) at ss 0.1 ns ahead of the next falling edge, and 1.103 to 1.114 V (92%) at tt, so those cycles are undecided at ss and qc_hold, qc_consecutive and the early change to a new value fail there. QC reaches VDD where it takes 1 a second time. The same bench on the schematic (``--schematic``) gives tpqc_ns of 0.405 ns at tt and 0.620 ns at ss, and QC's 1 at ss reads 0.965 to 0.968 V, also undecided, so extraction adds 40% at tt and 43% at ss to the settling. qc_hold, qc_consecutive and case 2 of the second review stand in signoff/pending with these values.
 
-An early change whose intended value (D at the rising edge) equals the value before leaves E and F as a late change does, so W rises and QC takes the complement, which is wrong. E and F cannot tell the two apart, so this is a listed miss, not a fault of the circuit. The bench prints each such cycle as a "kb_ddc_1 miss" line and counts them in qc_early_same_misses, which no row binds, and signoff/pending lists it as miss:qc_early_same. An early change to a new value is corrected, because the complement of the value before is the new value.
+An early change whose intended value (D at the rising edge) equals the value before leaves E and F as a late change does, so W rises and QC takes the complement, which is wrong. E and F cannot tell the two apart, so this is a listed miss of the circuit's principle. The bench prints each such cycle as a "kb_ddc_1 miss" line and counts them in qc_early_same_misses, which no row binds, and signoff/pending lists it as miss:qc_early_same. An early change to a new value is corrected, because the complement of the value before is the new value.
 
-The changes of the sequence lie clear of F's aperture at the falling edge. A trial with kb_ddc_1 on the sweep's D, on the schematic at ss, found a change 0.09 ns ahead of the falling edge that left F near half VDD for about 0.7 ns, and QC then settled 0.895 ns after the edge. The bench takes 3 min 46 s at tt and 4 min 5 s at ss on one core with kb_ddc_1 and its load, against 1 min 48 s at tt without them.
+The changes of the sequence lie clear of F's aperture at the falling edge. A trial with kb_ddc_1 on the sweep's D, on the schematic at ss, found a change 0.09 ns ahead of the falling edge that left F near half VDD for about 0.7 ns, and QC then settled 0.895 ns after the edge. With the sweep's own clock (0.8 ns low), QC of the extracted cell at ss settled up to 0.883 ns after the falling edge, after the next rising edge in every cycle where it changed, which is why kb_ddc_1 runs on the block's clock. The bench takes 4 min 7 s at tt and 4 min 25 s at ss on one core with kb_ddc_1 and its load, against 1 min 48 s at tt without them.
 
 Timing and power views
 ----------------------

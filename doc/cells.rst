@@ -32,8 +32,13 @@ Built cells
    * - kb_detff_1
      - Q QB CLK D
      - dual edge triggered flip-flop: Q takes D at the falling edge of CLK when D at the rising edge agrees, and holds otherwise
-     - 42
-     - 17.28 x 3.78
+     - 48
+     - 16.80 x 3.78
+   * - kb_detffw_1
+     - Q QB W CLK D
+     - kb_detff_1 with the warning W, 1 in the low phase after the two samples of D differ
+     - 68
+     - 24.96 x 3.78
 
 kb_c3_1
 ~~~~~~~
@@ -185,19 +190,68 @@ The sign-off run of ``make test`` on 2026-12-23 measured kb_detffw_1 on its extr
      - 1.32
      - tpw_le_tpq, at most 1 (missed)
    * - warning closed before E, EB, F or FB moves (ps)
-     - 111.0
-     - 
+     - 70.0
+     - 120.6
      - w_close_margin_ps, least of 30 samples
    * - F settled before the warning opens (ps)
-     - 160.0
-     - 
+     - 231.6
+     - 372.0
      - w_open_margin_ps, least of 30 samples
    * - cases of 42 where Q moves while W = 1
      - 0
      - 0
      - q_steady_under_w
 
-The mismatch samples are drawn at the typical corner only. The function table rows of kb_detffw_1 (table_wq1 to table_wq7 and table_w1 to table_w7) pass at both corners, and the Cd cut (tests/faults/cd_cut.patch) is written but not yet run in the faults check (signoff/pending). W rises later than Q because it waits for Cd, which falls one gate after CE, and then rises through three PMOS in series.
+In benches/detff_race.sp, Q and W carry 7.7 fF, about one D input. The margins at the typical corner come from the 30 samples of ``signoff run signoff/kb_central.toml --only faults`` (its clean copy), and those at the slow corner from ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C``, both on 2026-12-23, because ``signoff run`` draws the samples at the typical corner only. The function table rows of kb_detffw_1 (table_wq1 to table_wq7 and table_w1 to table_w7) pass at both corners. With Cd cut inside the cell (tests/faults/cd_cut.patch), the gate's floating input holds W at 0, so the faults check sees w_open_margin_ps fail. W rises later than Q because it waits for Cd, which falls one gate after CE, and then rises through three PMOS in series.
+
+kb_ddc_1
+~~~~~~~~
+
+kb_ddc_1 is kb_detffw_1 with the corrected output QC (the noise-block paper's Section 4). Its ports are those of kb_detffw_1 and QC. At each falling-edge evaluation QC takes the complement of its previous value on a warning and Q otherwise, so over a late transition it gives D at the falling edge. Over two late transitions in a row it gives each new value, where the paper's Q XOR WH repeats the stale one in the second cycle, because Q never took the first. The added signals are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - signal
+     - function
+   * - EN
+     - NOR(CLK, Cd), the enable of W, in two parallel gates of 1.00/0.80 um PMOS in series and 0.42 um NMOS
+   * - ENB
+     - NOT EN, 1.00/0.64 um
+   * - WH
+     - X held from one warning window to the next: a transmission gate open while EN is high, the inverter WHB and a keeper that EN turns off while the gate is open, labelled for the benches
+   * - S, SS
+     - S is QC taken through a transmission gate while EN is low and held by a 0.15/0.30 um keeper, SS = NOT S
+   * - xbc
+     - NOT X beside QC's mux
+   * - QM
+     - X ? SS : E, two transmission gates
+   * - A, QC
+     - A = NOT QM through a clocked inverter open while EN is high, held by a keeper on QC that the enable turns off, and QC = NOT A at 1.00/0.64 um
+
+QC changes only while EN is high, from Cd falling to CLK rising, and S then holds QC's last value. On a warning X is 1 and QM is SS, so QC becomes the complement of its last value. Otherwise QM is E, which equals F and so the value that Q takes at the same falling edge. The mux reads X and E rather than WH and Q because both have settled when EN rises, and X equals WH whenever the QC latch is open, so QC moves once. At the rising edge EN falls one gate after CLK and closes the QC latch before E, F or X move. S opens at the same time, and a change of S reaches A only through S's inverter, the mux and the clocked inverter, which is longer than the inverter by which ENB lags EN. The keepers of WH and A are turned off by the enable, because a plain 0.15/0.30 um keeper held WH and A against their transmission gates for about 0.3 ns at tt in the first schematic runs, so that QC settled after the next rising edge. The cell has 108 devices.
+
+tests/cases/sim/ddc_sequence.sp, run by tests/ddc_sequence.test (``tclsh tests/all.tcl``), checks the function on 21 cycles of 1.6 ns with CLK high for 0.8 ns. D changes on time 0.4 ns before a rising edge, late 0.3 ns after a rising edge or 0.2 ns before a falling edge, and in two and three late transitions in a row in both directions, and each output drives the D input of another kb_ddc_1. Every cycle is checked for Q, W and QC just before the next rising edge and for QC just before the next falling edge, and QC's settling time is its last crossing of 50% after the falling edge. On 2026-12-23:
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - tt: cycles wrong, QC settled (ns)
+     - ss: cycles wrong, QC settled (ns)
+   * - schematic
+     - 0 of 19, 0.42
+     - 0 of 19, 0.64
+   * - schematic with QC = Q XOR WH on a warning
+     - cycles 9, 13 and 16, the second of two or three late transitions in a row
+     - not run
+   * - extracted by ``signoff extract``
+     - 0 of 19, 0.57
+     - 14 of 19, QC settles after the next rising edge
+
+With the low phase stretched to 1.6 ns the extracted cell at ss gets every cycle right, and QC settles 0.89 ns after the falling edge, within row tpqc_ns but after the end of a 0.8 ns low phase. EN rises 0.59 to 0.61 ns after the falling edge, ENB 0.68 to 0.70 ns, A 0.71 to 0.79 ns and QC 0.81 to 0.89 ns, so the two stages after the enable take about 0.28 ns. QC then settles in the next high phase, where its keeper completes the move, and stays correct to the next falling edge. The row is measured by benches/detff_warn.sp, which does not hold kb_ddc_1 yet (signoff/pending).
+
+The layout (layout/cells/kb_ddc_1.tcl) is that of kb_detffw_1 with the two halves of the EN gate beside the W gate, 6 sites, and the latches, QC's mux and the ENB and xbc inverters, 32 devices in 31 sites, at the right end. EN reaches them in Metal3 at y = 2.80 um, X at y = 3.28 um and E at y = 1.23 um, and E's Metal3 lane from the AOI gate to the C-element runs at y = 2.17 um, so that X and EN pass above it. In the latches every gate on EN has its contact above the PMOS row and every gate on ENB below the NMOS row, so EN runs in Metal2 along the top of the latches and ENB along the bottom, as CB and C do in kb_detff_1. A clocked device whose column partner would need the other phase stands in a column of its own, and its gate crosses the empty row. The cell is 42.72 by 3.78 um (89 sites, 161.48 um2), 37 sites more than kb_detffw_1, and misses its area row (signoff/pending). E, EB, F, FB, X, Cd, WH, C, CB and CE are labelled in the top cell. ``signoff run signoff/kb_central.toml --only drc,lvs,pex,lef,abutment,original`` on 2026-12-23 passes kb_ddc_1 in each check. The cell is not characterised yet.
 
 Sizing of the DET-FF
 ~~~~~~~~~~~~~~~~~~~~
@@ -397,13 +451,31 @@ Sizes are the LEF outlines written by ``make lef`` and reported as CELL.area_um2
      - sg13g2_dfrbp_1
      - 52.62
      - 1.21
+   * - kb_detffw_1
+     - 94.35
+     - sg13g2_dfrbp_1
+     - 52.62
+     - 1.79
+   * - kb_ddc_1
+     - 161.48
+     - sg13g2_dfrbp_1
+     - 52.62
+     - 3.07
 
 kb_cdly_1 has the outline of sg13g2_dlygate4sd3_1, the kit's own long-channel delay gate. Its extra width over sg13g2_dlygate4sd1_1 is the diffusion break between the second and third stages, which the layout needs because each inner node must reach the next gate without crossing another output's Metal1.
 
-kb_detff_1 beside the kit flip-flop
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+kb_detff_1 beside the kit flip-flop and the ET-FF combination
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-benches/detff_timing.sp and benches/kit_flop.sp measure both cells by the same criteria on the netlists that ``signoff extract`` writes, with 0.0966 ns edges and one kb_detff_1 D input as load. sg13g2_dfrbp_1 is timed at its rising edge with RESET_B high. Every figure is from the sign-off run of ``make test`` on 2026-12-23: setup, hold, high time and CLK to Q from spec/values.csv, and leakage (the mean over the stored states of a 1 us hold) and energy (the supply energy of a 3.5 ns cycle in which Q toggles, less leakage) from the two benches' logs under spec/. CLK to Q is the slower of Q's two edges.
+kb_detff_1 is compared with sg13g2_dfrbp_1, the nearest kit flip-flop, and with the "combination of ET-FF" of the noise-block paper (Section 3, Table 2), which gives the function of kb_detff_1 with kit cells. The combination is a bench-level netlist of extracted kit cells, not a cell of the library. A rising-edge sg13g2_dfrbp_1 takes D as r, sg13g2_xor2_1 compares r with D, and sg13g2_mux2_1 passes D where the two agree and Q where they differ. A second sg13g2_dfrbp_1 stores the mux output at the falling edge. The kit has no flip-flop on the falling edge, so that flip-flop is clocked through sg13g2_inv_1. Both resets are tied to VDD. The comparator selects in the mux because a mux that chose between the two samples by CLK would make a double-edge flip-flop, which the paper sets apart from the DET-FF (Section 2) and which samples a pulse in place of blocking it. benches/etff_table.sp, benches/detff_table.sp with the combination in place of kb_detff_1, gives the Q of kb_detff_1 in all seven rows of Table 1 at both corners, and char/detff_compare.tcl fails if any row differs by more than a tenth of VDD.
+
+Setup, hold, least high time and CLK to Q come from benches/detff_timing.sp for kb_detff_1, from benches/etff_timing.sp for the combination and from benches/kit_flop.sp for sg13g2_dfrbp_1 at its rising edge, all with 0.0966 ns edges and one kb_detff_1 D input as load. benches/etff_timing.sp is benches/detff_timing.sp with the devices under test changed and the high-time bracket widened to 1024 ps in 4 ps steps, because the combination's high time spans the rising flip-flop's CLK to Q, the XOR, the mux and the falling flip-flop's setup. tests/detff_compare.test fails if the two decks differ anywhere but in comments, devices and the pass ends of the search brackets, and holds benches/etff_table.sp to benches/detff_table.sp in the same way. The least high time of sg13g2_dfrbp_1 comes from benches/kit_flop_width.sp, which is kit_flop.sp with a third search, for the CLK high time of both events, by the same criterion. char/detff_compare.tcl fails unless it prints the same setup, hold and CLK to Q as kit_flop.sp.
+
+Energy and leakage come from char/flop_energy.tcl, which runs the three designs in one deck at each corner, each with its own supply, CLK and D sources and its own load (a kb_detff_1 D input clocked from a separate source). The cycle is 3.5 ns with CLK high for 1 ns, and D changes 1.3 ns before each rising edge, inside every design's setup and hold. After two cycles that store 0, eight cycles store 1 1 0 0 1 0 0 0, so Q changes four times, and the helper fails unless every design holds each value. The energy a cycle is the supply energy of those eight cycles over eight, leakage included (under 0.03 fJ). The input energy is the charge that the ideal CLK and D sources drive into the design's pins, times VDD. Leakage is the mean power that every source of the design delivers over the last 200 ns of a 1 us hold of each stored state, with CLK low and D equal to Q. Both runs integrate by Gear's method, because the trapezoidal rule rings by about 2 uA once the circuit is quiet, which leaves nanowatts in a 200 ns average. The energy-delay product is the energy a cycle times CLK to Q.
+
+The least period of kb_detff_1 and of the combination is the formula tcw + tsu + max(th, tpQ) of their own figures, because the high phase must carry the rising sample into the stored value and the low phase must carry Q to the next stage's setup. That of sg13g2_dfrbp_1 is tsu + tpQ. The shift chain of benches/detff_period.sp measures the least period of kb_detff_1 by simulation, and has not been run for this table.
+
+Every figure but the area is from ``make detff_compare`` on 2026-12-23, which runs ``signoff sim signoff/kb_central.toml detff_timing kit_flop kit_flop_width etff_timing detff_table etff_table`` and then ``tclsh char/detff_compare.tcl``, which reads the six benches' run logs and runs the decks of char/flop_energy.tcl. The area of kb_detff_1 is its LEF outline and that of the kit cells the kit's LEF, summed over the five cells of the combination. CLK to Q is the slower of Q's two edges.
 
 .. list-table::
    :header-rows: 1
@@ -411,50 +483,128 @@ benches/detff_timing.sp and benches/kit_flop.sp measure both cells by the same c
    * - figure
      - kb_detff_1 tt
      - sg13g2_dfrbp_1 tt
+     - combination tt
      - kb_detff_1 ss
      - sg13g2_dfrbp_1 ss
+     - combination ss
    * - area (um2)
      - 63.50
      - 52.62
+     - 143.34
      - 63.50
      - 52.62
-   * - CLK to Q (ns)
-     - 0.295
-     - 0.205
-     - 0.452
-     - 0.309
-   * - CLK to Q, ratio to the kit cell
-     - 1.44
-     - 
-     - 1.46
-     - 
+     - 143.34
    * - setup (ns)
      - 0.032
      - 0.166
+     - 0.124
      - 0.034
      - 0.276
+     - 0.212
    * - hold (ns)
      - 0.034
      - -0.022
+     - -0.072
      - 0.058
      - -0.012
+     - -0.096
    * - least high time (ns)
      - 0.174
-     - 
+     - 0.130
+     - 0.508
      - 0.242
+     - 0.184
+     - 0.828
+   * - CLK to Q (ns)
+     - 0.295
+     - 0.205
+     - 0.237
+     - 0.452
+     - 0.309
+     - 0.359
+   * - least period by formula (ns)
+     - 0.501
+     - 0.371
+     - 0.869
+     - 0.728
+     - 0.585
+     - 1.399
+   * - least period of the shift chain, benches/detff_period.sp (ns)
+     - not run
      - 
-   * - leakage (nW)
-     - 0.824
-     - 0.534
-     - 3.51
-     - 2.67
+     - 
+     - not run
+     - 
+     - 
    * - energy a cycle (fJ)
+     - 69.0
+     - 46.7
+     - 120.3
+     - 54.9
+     - 37.5
+     - 96.6
+   * - energy-delay product (fJ ns)
+     - 20.4
+     - 9.59
+     - 28.4
+     - 24.8
+     - 11.6
+     - 34.7
+   * - CLK and D input energy a cycle (fJ)
+     - 18.0
+     - 5.65
+     - 14.0
+     - 13.8
+     - 4.42
+     - 10.9
+   * - leakage holding 1 (nW)
+     - 0.780
+     - 0.611
+     - 1.728
+     - 3.504
+     - 2.998
+     - 8.250
+   * - leakage holding 0 (nW)
+     - 0.816
+     - 0.468
+     - 1.394
+     - 3.250
+     - 2.350
+     - 6.149
+   * - energy of a cycle in which Q toggles, timing benches (fJ)
      - 98.8
      - 71.0
+     - 188.5
      - 77.8
      - 56.6
+     - 151.2
+
+The last row is the timing benches' own figure, the supply energy of a 3.5 ns cycle in which Q toggles, mean of up and down, less leakage. Against the combination, kb_detff_1 takes 0.58 times the period at tt (0.52 at ss), 0.57 times the energy a cycle, 0.72 times the energy-delay product and 0.44 times the area, and about half the leakage. Its CLK to Q is 0.06 ns (tt) and 0.09 ns (ss) longer than the combination's, whose Q comes from a kit flip-flop one inverter after CLK falls. Against sg13g2_dfrbp_1, which does not block a pulse, kb_detff_1 takes 1.48 times the energy a cycle at tt and 3.2 times the input energy. The paper's Table 2, at 0.18 um, has the redesigned DET-FF at 0.76 times the energy-delay product of its combination.
 
 The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_timing --schematic`` on 2026-12-23) gives CLK to Q of 0.263 ns at tt and 0.399 ns at ss, so extraction adds 12% at tt and 13% at ss to the drawn cell's CLK to Q. How the added delay divides among the nets was not measured. C and CB run along the latches in Metal2, and CE runs to the C-element in Metal3 across the C inverter. The first drawn cell, with 1.370 ns at ss, was slowed by three 0.50 um PMOS in series against a 0.60 um keeper and by a CEB-gated pull-up behind a chain of minimum-size clock stages. The setup to the rising edge is short, because only the master latch must have taken D when CLK rises, and the cell's noise blocking needs D stable through the high phase as well (the least high time plus the hold).
+
+tests/sim/detff_compare.test (``make crosscheck``) compares two of these figures with figures found another way. Its run on 2026-12-23 printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - char/flop_energy.tcl
+     - found another way
+     - bound
+   * - combination energy a cycle (fJ)
+     - tt
+     - 120.25
+     - 120.26, a plain deck with a PULSE clock, the trapezoidal rule and ngspice's own integral over the same eight cycles
+     - 5%
+   * - combination leakage holding 1 and 0 (nW)
+     - tt
+     - 1.728, 1.394
+     - 1.754, 1.501, the sum of the kit Liberty's leakage_power of the five cells, each in the state it holds
+     - 15%
+
+The two leakage states lie 24% apart, so swapped states fail. The least periods are formulas of the measured figures and have no second simulation.
 
 QC of kb_ddc_1 beside the flip-flops
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

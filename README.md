@@ -8,7 +8,7 @@ Row cells for the IHP SG13G2 process (sg13_lv devices, 1.2 V) that block glitche
 | kb_cdly_1, kb_cdly_2 | delay stage, 1.5 times sg13g2_dlygate4sd1_1, drive 1 and 2 | drawn, DRC and LVS clean, characterised at tt and ss |
 | kb_detff_1 | DET-FF | drawn, DRC and LVS clean, characterised at tt and ss |
 | kb_detffw_1 | DET-FF with warning | drawn, DRC and LVS clean, characterised at tt and ss; its area and tpW against tpQ miss (signoff/pending) |
-| kb_ddc_1 | DET-FF with delay correction | not built |
+| kb_ddc_1 | DET-FF with delay correction | drawn, DRC and LVS clean; not characterised yet, and its area misses (signoff/pending) |
 
 The views of the central group are lef/kb_central.lef, lib/kb_central_typ_1p20V_25C.lib, lib/kb_central_slow_1p08V_125C.lib and verilog/kb_central.v. doc/cells.rst is the reference manual of the cells, doc/design_review.rst tracks the findings of the design review, and signoff/pending lists every open item with its reason.
 
@@ -22,7 +22,7 @@ Run the project's own tests, the characteriser's comparisons with second simulat
 
     make test
 
-`make liberty` characterises the group (one ngspice job a core; `JOBS=N` sets the count) and `make verilog` writes its Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog over the committed files after a cell changes. `make compare` sets kb_cdly_1 and kb_cdly_2 beside sg13g2_dlygate4sd1_1 through the same decks, `make cost` prints the characteriser's transients and CPU time, and `make sizing` repeats the schematic runs that set the device sizes. `make block` places and routes block/central alone and runs its own checks.
+`make liberty` characterises the group (one ngspice job a core; `JOBS=N` sets the count) and `make verilog` writes its Verilog from the typical Liberty. `make views` copies the rebuilt LEF, Liberty and Verilog over the committed files after a cell changes. `make compare` sets kb_cdly_1 and kb_cdly_2 beside sg13g2_dlygate4sd1_1 through the same decks, `make detff_compare` sets kb_detff_1 beside sg13g2_dfrbp_1 and the noise-block paper's combination of kit flip-flops through the same timing benches and char/flop_energy.tcl, `make cost` prints the characteriser's transients and CPU time, and `make sizing` repeats the schematic runs that set the device sizes. `make block` places and routes block/central alone and runs its own checks.
 
 ## Tools
 

@@ -39,14 +39,15 @@ vclk clk 0 pulse(0 {vdd} {start} {ramp} {ramp} {high-ramp} {cycle})
 
 * kb_ddc_1's clock is that of block/central, high for 0.6 ns and low for
 * 1.5 ns, so that a QC within row tpqc_ns settles ahead of the next rising
-* edge. Its sequence takes seq_count cycles from seq_cycle.
+* edge. Its sequence takes seq_count cycles from seq_cycle, and the clock
+* stops low two cycles later, which saves a tenth of the run.
 .param ddc_high=0.6n ddc_low=1.5n
 .param ddc_cycle='ddc_high+ddc_low'
 .param ddc_rise0='start+ramp/2'
 .param seq_cycle=2 seq_count=15
 .csparam ddc_high='ddc_high' ddc_low='ddc_low' ddc_cycle='ddc_cycle' ddc_rise0='ddc_rise0'
 .csparam seq_cycle='seq_cycle' seq_count='seq_count'
-vclkc clkc 0 pulse(0 {vdd} {start} {ramp} {ramp} {ddc_high-ramp} {ddc_cycle})
+vclkc clkc 0 pulse(0 {vdd} {start} {ramp} {ramp} {ddc_high-ramp} {ddc_cycle} {seq_cycle+seq_count+2})
 
 * Each pulse lasts two cycles, and the pulses repeat at four cycles plus a
 * step, so that each pair of cases is a step later against its edge than the

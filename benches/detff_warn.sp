@@ -40,7 +40,7 @@ vclk clk 0 pulse(0 {vdd} {start} {ramp} {ramp} {high-ramp} {cycle})
 * kb_ddc_1's clock is that of block/central, high for 0.6 ns and low for
 * 1.5 ns, so that a QC within row tpqc_ns settles ahead of the next rising
 * edge. Its sequence takes seq_count cycles from seq_cycle, and the clock
-* stops low two cycles later, which saves a tenth of the run.
+* stops low two cycles later, which saves about 8% of the run.
 .param ddc_high=0.6n ddc_low=1.5n
 .param ddc_cycle='ddc_high+ddc_low'
 .param ddc_rise0='start+ramp/2'

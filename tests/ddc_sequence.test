@@ -44,7 +44,24 @@ proc sequence {name netlist corner} {
 }
 
 set schematic [file join $root spice kb_ddc_1.spice]
-set paper [file join $root tests cases sim kb_ddc_1_paper_qc.spice]
+
+# QC = Q XOR WH on a warning, as the noise-block paper gives it: the
+# schematic with QB in place of SS at QC's mux, each line changed exactly once
+proc paper_netlist {} {
+    set text [char::read_text $::schematic]
+    foreach {from to} {
+        "\nXP45 SS xbc QM " "\nXP45 QB xbc QM "
+        "\nXN45 SS X QM " "\nXN45 QB X QM "
+    } {
+        if {[regsub -all -- $from $text $to text] != 1} {error "paper variant: no single line [string trim $from]"}
+    }
+    file mkdir $::scratch
+    set path [file join $::scratch kb_ddc_1_paper_qc.spice]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
 
 test sequence-typical {
     every cycle as expected at tt, QC settled within the 0.9 ns of row tpqc_ns
@@ -64,7 +81,7 @@ test sequence-paper-formula {
     QC = Q XOR WH is wrong on the second of two late transitions in a row,
     in both directions, and on the second of the three near the falling edge
 } -body {
-    lindex [sequence paper $paper typ_1p20V_25C] 0
+    lindex [sequence paper [paper_netlist] typ_1p20V_25C] 0
 } -result {9 13 16}
 
 test sequence-no-netlist {

@@ -17,6 +17,7 @@ ARCS_kb_cdly_1 := A
 ARCS_kb_cdly_2 := A
 ARCS_kb_detff_1 := CLK setup_rise setup_fall hold_rise hold_fall pulse_high pulse_low
 ARCS_kb_detffw_1 := $(ARCS_kb_detff_1)
+ARCS_kb_ddc_1 := $(ARCS_kb_detff_1)
 results = $(foreach cell,$(CENTRAL),$(foreach arc,$(ARCS_$(cell)) leakage,build/char/$(1)/$(cell)/$(arc)/result.tcl))
 EXTRACTED := $(CENTRAL:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/kb_central_%.lib)

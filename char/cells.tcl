@@ -23,7 +23,10 @@ namespace eval char {
 #             after the clock's ramp; an optional {warning P
 #             warning_settle S} names an output that is 1 while the clock
 #             is low and the two samples differ, and its rise settles
-#             within W ns and S ns/pF
+#             within W ns and S ns/pF; an optional {correction P} names an
+#             output with its own stored value ic, which after a falling
+#             edge takes the complement of ic where the two samples differ
+#             and the new stored value otherwise, so seeds may also name ic
 proc char::define {name description} {
     variable cells
     set required [expr {[dict exists $description flop] ? {ports inputs pins flop leakage} : {ports inputs pins arcs leakage}}]
@@ -78,6 +81,14 @@ proc char::check_flop {name description} {
         set settle [dict get $flop warning_settle]
         if {![string is double -strict $settle] || !($settle > 0)} {
             error "flop of $name: warning_settle must be a positive number"
+        }
+    }
+    if {[dict exists $flop correction]} {
+        set pin [dict get $flop correction]
+        if {![dict exists $flop warning]} {error "flop of $name: a correction needs a warning"}
+        if {![dict exists $description pins $pin]} {error "flop of $name: correction $pin is not a pin"}
+        if {[dict exists $flop outputs $pin] || $pin eq [dict get $flop warning]} {
+            error "flop of $name: correction $pin is also a stored output or the warning"
         }
     }
 }
@@ -151,8 +162,10 @@ char::define kb_c3_1 [dict create \
     } \
     leakage [char::c_element_leakage {A B C} Y yb]]
 
-# internal levels of a flop from its inputs and stored values
-proc char::flop_seeds {flop clk d ir iq f} {
+# internal levels of a flop from its inputs and stored values; the
+# corrected value ic is iq unless given
+proc char::flop_seeds {flop clk d ir iq f {ic ""}} {
+    if {$ic eq ""} {set ic $iq}
     set levels {}
     dict for {net expression} [dict get $flop seeds] {
         set level [expr $expression]
@@ -166,30 +179,41 @@ proc char::flop_seeds {flop clk d ir iq f} {
 # the when names only pins, since OpenSTA refuses internal nodes there, so
 # both levels of ir fall under one condition unless a warning output tells
 # them apart. While the clock is low the sample f is seeded equal to iq,
-# which every stored state allows.
+# which every stored state allows. A corrected value ic that differs from
+# iq is left only by a warning, so in the low phase such a state seeds f
+# apart from ir, and in the high phase the warning window before it held a
+# warning.
 proc char::flop_leakage {flop} {
     set states {}
     set clock [dict get $flop clock]
     set data [dict get $flop data]
+    set corrected [dict exists $flop correction]
     foreach clk {0 1} {
         foreach d {0 1} {
             foreach ir {0 1} {
                 foreach iq {0 1} {
-                    set f [expr {$clk ? $d : $iq}]
-                    set nodes [flop_seeds $flop $clk $d $ir $iq $f]
-                    set terms [list [expr {$clk ? $clock : "!$clock"}] [expr {$d ? $data : "!$data"}]]
-                    dict for {pin inverted} [dict get $flop outputs] {
-                        set level [expr {$iq ^ $inverted}]
-                        dict set nodes $pin $level
-                        if {!$inverted} {lappend terms [expr {$level ? $pin : "!$pin"}]}
+                    foreach ic [expr {$corrected ? [list $iq [expr {1 - $iq}]] : [list $iq]}] {
+                        set f [expr {$clk ? $d : ($ic == $iq ? $iq : 1 - $ir)}]
+                        set nodes [flop_seeds $flop $clk $d $ir $iq $f $ic]
+                        set terms [list [expr {$clk ? $clock : "!$clock"}] [expr {$d ? $data : "!$data"}]]
+                        dict for {pin inverted} [dict get $flop outputs] {
+                            set level [expr {$iq ^ $inverted}]
+                            dict set nodes $pin $level
+                            if {!$inverted} {lappend terms [expr {$level ? $pin : "!$pin"}]}
+                        }
+                        if {[dict exists $flop warning]} {
+                            set pin [dict get $flop warning]
+                            set level [expr {($ir ^ $f) && !$clk}]
+                            dict set nodes $pin $level
+                            lappend terms [expr {$level ? $pin : "!$pin"}]
+                        }
+                        if {$corrected} {
+                            set pin [dict get $flop correction]
+                            dict set nodes $pin $ic
+                            lappend terms [expr {$ic ? $pin : "!$pin"}]
+                        }
+                        lappend states [list when [join $terms &] inputs [list $clock $clk $data $d] nodes $nodes]
                     }
-                    if {[dict exists $flop warning]} {
-                        set pin [dict get $flop warning]
-                        set level [expr {($ir ^ $f) && !$clk}]
-                        dict set nodes $pin $level
-                        lappend terms [expr {$level ? $pin : "!$pin"}]
-                    }
-                    lappend states [list when [join $terms &] inputs [list $clock $clk $data $d] nodes $nodes]
                 }
             }
         }
@@ -246,3 +270,38 @@ char::define kb_detffw_1 [dict create \
     } \
     flop $char::detffw_flop \
     leakage [char::flop_leakage $char::detffw_flop]]
+
+# The DET-FF with delay correction: QC holds its own value IC, which a
+# falling edge sets to the complement of IC where the two samples differ
+# and to D otherwise. QC's latch is open from Cd falling to CLK rising and
+# holds on A; S is QC's value from before the window, and WH the window's
+# X. In the high phase WH holds the last window's warning, which a QC apart
+# from Q needs.
+set char::ddc_flop [dict merge $char::detffw_flop {
+    correction QC
+    seeds {
+        M {$clk ? $ir : $d} MB {$clk ? !$ir : !$d}
+        E {$ir} EB {!$ir}
+        F {$clk ? $d : $f} FB {$clk ? !$d : !$f}
+        QI {!$iq} K {$iq}
+        WH {$clk ? $ic != $iq : $ir ^ $f} WHB {$clk ? $ic == $iq : !($ir ^ $f)}
+        S {$clk || !($ir ^ $f) ? $ic : !$ic} SS {$clk || !($ir ^ $f) ? !$ic : $ic}
+        A {!$ic}
+    }
+}]
+char::define kb_ddc_1 [dict create \
+    ports {Q QB QC W CLK D VDD VSS} \
+    inputs {CLK D} \
+    pins {Q {function IQ} QB {function !IQ} QC {function IC} W {function {(IR ^ IF) & !CLK}}} \
+    statetable {
+        inputs "CLK D" node "IR IF IQ IC"
+        rows {
+            "R L : - - - - : L N N N" "R H : - - - - : H N N N"
+            "F L : L - - - : N L L L" "F H : H - - - : N H H H"
+            "F L : H - - L : N L N H" "F L : H - - H : N L N L"
+            "F H : L - - L : N H N H" "F H : L - - H : N H N L"
+            "L - : - - - - : N N N N" "H - : - - - - : N N N N"
+        }
+    } \
+    flop $char::ddc_flop \
+    leakage [char::flop_leakage $char::ddc_flop]]

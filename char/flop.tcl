@@ -109,18 +109,24 @@ proc char::wave_pulse {wave middle width duration} {
 
 # plans
 
-# the pins of a flop that carry the load: its outputs and its warning
+# the pins of a flop that carry the load: its outputs, its warning and its
+# corrected output
 proc char::flop_loaded {flop} {
     set pins [dict keys [dict get $flop outputs]]
-    if {[dict exists $flop warning]} {lappend pins [dict get $flop warning]}
+    foreach key {warning correction} {
+        if {[dict exists $flop $key]} {lappend pins [dict get $flop $key]}
+    }
     return $pins
 }
 
-# the levels of those pins with the stored value IQ and the warning WARNING
-proc char::flop_levels {flop iq warning} {
+# the levels of those pins with the stored value IQ, the warning WARNING
+# and the corrected value IC, which is IQ unless given
+proc char::flop_levels {flop iq warning {ic ""}} {
+    if {$ic eq ""} {set ic $iq}
     set levels {}
     dict for {out inverted} [dict get $flop outputs] {dict set levels $out [expr {$iq ^ $inverted}]}
     if {[dict exists $flop warning]} {dict set levels [dict get $flop warning] $warning}
+    if {[dict exists $flop correction]} {dict set levels [dict get $flop correction] $ic}
     return $levels
 }
 
@@ -138,6 +144,11 @@ proc char::new_plan {flop clk d ir iq f load vdd} {
 proc char::add_measure {planvar name text} {
     upvar 1 $planvar plan
     dict lappend plan measures [list $name $text]
+}
+
+# whether PIN is the corrected output of a flop
+proc char::is_correction {flop pin} {
+    return [expr {[dict exists $flop correction] && [dict get $flop correction] eq $pin}]
 }
 
 # the non-inverted output of a flop, which the constraints watch
@@ -232,7 +243,13 @@ proc char::judge {plan values vdd reference} {
 # cycle: D rises in the low phase and falls in the high phase, so the
 # falling edge f_w finds the samples 1 and 0 and W rises, and the rising
 # edge r_x takes E to 0 and W falls. Here XB rises only once E has
-# fallen, one inverter after EB, so W's third pull-down comes late.
+# fallen, one inverter after EB, so W's third pull-down comes late. A
+# corrected output follows Q in f_1 and f_2 and takes its own complement
+# in f_w, so it rises twice in one trial, once through each path. Its
+# delay is its settling time: the last crossing of 50% in its own
+# direction within the window, less the clock's 50% time, and its
+# transition runs from the last crossing of 20% to the last of 80%, so a
+# partial move before the window opens cannot shorten either.
 # Windows are {tag pin edge start length outputs} with the output levels
 # at the window's end. A window where the outputs move lasts the clock's
 # ramp and shares of the flop's wait and settling time for the load, as
@@ -254,6 +271,7 @@ proc char::clock_plan {flop slew load vdd {lightest 1}} {
     if {$lightest} {lappend steps {CLK 1 r_3} {CLK 0 f_3}}
     if {[dict exists $flop warning]} {lappend steps {D 1 d_w} {CLK 1 r_w} {D 0 d_h} {CLK 0 f_w} {CLK 1 r_x}}
     set warning 0
+    set ic 0
     foreach step $steps {
         lassign $step which level tag
         set pin [expr {$which eq "D" ? $data : $clock}]
@@ -270,12 +288,12 @@ proc char::clock_plan {flop slew load vdd {lightest 1}} {
             set length [expr {$duration + 0.5 * $gap}]
         }
         switch -- $tag {
-            f_1 {set iq 1}
-            f_2 {set iq 0}
-            f_w {set warning 1}
+            f_1 {set iq 1; set ic 1}
+            f_2 {set iq 0; set ic 0}
+            f_w {set warning 1; set ic [expr {1 - $ic}]}
             r_x {set warning 0}
         }
-        set levels [flop_levels $flop $iq $warning]
+        set levels [flop_levels $flop $iq $warning $ic]
         lappend windows [list $tag $pin [expr {$level ? "rise" : "fall"}] $t $length $levels]
         set t [expr {$t + $length}]
     }
@@ -300,8 +318,14 @@ proc char::clock_plan {flop slew load vdd {lightest 1}} {
                 set oedge [expr {$level ? "rise" : "fall"}]
                 set first [expr {$level ? $low : $high}]
                 set second [expr {$level ? $high : $low}]
-                add_measure plan d${o}_$tag "trig at=[spice_time [expr {$start + [ramp $slew] / 2.0}]] targ v($o) val=$mid td=$from $oedge=1"
-                add_measure plan s${o}_$tag "trig v($o) val=$first td=$from $oedge=1 targ v($o) val=$second td=$from $oedge=1"
+                if {[is_correction $flop $out]} {
+                    add_measure plan d${o}_$tag "when v($o)=$mid $oedge=last from=$from to=$to"
+                    add_measure plan a${o}_$tag "when v($o)=$first $oedge=last from=$from to=$to"
+                    add_measure plan b${o}_$tag "when v($o)=$second $oedge=last from=$from to=$to"
+                } else {
+                    add_measure plan d${o}_$tag "trig at=[spice_time [expr {$start + [ramp $slew] / 2.0}]] targ v($o) val=$mid td=$from $oedge=1"
+                    add_measure plan s${o}_$tag "trig v($o) val=$first td=$from $oedge=1 targ v($o) val=$second td=$from $oedge=1"
+                }
                 add_measure plan u${o}_$tag "find v($o) at=$from"
             }
             add_measure plan v${o}_$tag "find v($o) at=$to"
@@ -309,13 +333,19 @@ proc char::clock_plan {flop slew load vdd {lightest 1}} {
         set before $levels
     }
     dict set plan windows $windows
+    dict set plan slew $slew
     return $plan
 }
 
 # Constraint trial of KIND (setup, hold, high, low) for the data edge EDGE
 # at VALUE ns, or the nominal run when NOMINAL is empty. Setup and hold are
 # from D's 50% time to the clock's, and a pulse is from 50% to 50%. Every
-# trial watches the flop's non-inverted output at the lightest load. The
+# trial watches the flop's non-inverted output at the lightest load. A low
+# pulse trial also watches the corrected output, whose latch is open only
+# from Cd falling to the clock's rise, so a short low phase leaves it
+# behind Q. In the other trials the corrected output ends at D's value at
+# the falling edge whether the constraint is met or not, through its own
+# complement where Q missed the sample, so it tells nothing there. The
 # nominal run waits a whole settling window after each clock edge, and its
 # pulses last a ramp and the flop's wait; a trial waits twice the nominal
 # delay, past which a late Q would fail anyway.
@@ -334,11 +364,14 @@ proc char::constraint_plan {flop kind edge clock_slew data_slew value nominal vd
     set w [expr {1 - $v}]
     set reference [expr {$nominal eq ""}]
     set settle [flop_window $flop $clock_slew $load]
+    set corrected [expr {[dict exists $flop correction] ? [dict get $flop correction] : ""}]
     foreach name {s a u n} {
         if {$reference} {
             dict set wait $name [expr {$rc / 2.0 + $settle}]
         } elseif {[dict exists $nominal $name]} {
-            dict set wait $name [expr {$rc / 2.0 + 2.0 * [dict get $nominal $name] + 0.2}]
+            set delay [dict get $nominal $name]
+            if {[dict exists $nominal ${name}c]} {set delay [expr {max($delay, [dict get $nominal ${name}c])}]}
+            dict set wait $name [expr {$rc / 2.0 + 2.0 * $delay + 0.2}]
         }
     }
 
@@ -415,6 +448,10 @@ proc char::constraint_plan {flop kind edge clock_slew data_slew value nominal vd
             set clk [wave_pulse [dict get $plan waves $clock] $first $value $rc]
             set end [expr {$first + max($value, 0) + [dict get $wait u]}]
             check_moves plan u $out 1 $first $end $nominal $vdd
+            # The wide low phase after the first pulse holds a warning and
+            # sets the corrected output to 0 already, so only the first
+            # pulse tells whether its latch had time.
+            if {$corrected ne ""} {check_moves plan uc $corrected 1 $first $end $nominal $vdd}
             set d [wave_edge [dict get $plan waves $data] [expr {$end + $rd / 2.0}] 0 $rd]
             set wide [expr {$end + $rd + $gap + $rc / 2.0}]
             set clk [wave_edge [wave_edge $clk $wide 0 $rc] [expr {$wide + $high}] 1 $rc]
@@ -660,19 +697,26 @@ proc char::reduce_clock {deck flop corner points} {
             }
             set timed {f_1 f_2}
             if {[dict exists $flop warning]} {lappend timed f_w r_x}
+            set worst {}
             foreach tag $timed {
                 set moved [dict get $moves $tag]
                 if {[llength $moved] == 0} {error "$deck: no output moved in window $tag $where"}
                 set share [expr {([dict get $energy $tag] - [dict get $quiet [string index $tag 0]]) / [llength $moved]}]
                 foreach out $moved {
                     set oedge [expr {[dict get $after $tag $out] ? "rise" : "fall"}]
-                    set d [dict get $values d[net $out]_$tag]
-                    set s [dict get $values s[net $out]_$tag]
+                    lassign [window_delay $flop $plan $tag $out $values] d s
                     if {$d <= 0} {error "$deck: delay $d s of $out in window $tag $where"}
                     if {$s <= 0} {error "$deck: transition $s s of $out in window $tag $where"}
-                    dict lappend tables "$out delay_$oedge" [expr {$d * 1e9}]
-                    dict lappend tables "$out transition_$oedge" [expr {$s * 1e9}]
-                    dict lappend tables "$out energy_$oedge" $share
+                    set figures [list [expr {$d * 1e9}] [expr {$s * 1e9}] $share]
+                    if {![dict exists $worst "$out $oedge"] || [lindex $figures 0] > [lindex [dict get $worst "$out $oedge"] 0]} {
+                        dict set worst "$out $oedge" $figures
+                    }
+                }
+            }
+            dict for {key figures} $worst {
+                lassign $key out oedge
+                foreach name {delay transition energy} figure $figures {
+                    dict lappend tables "$out ${name}_$oedge" $figure
                 }
             }
             if {$j == 0} {
@@ -694,6 +738,21 @@ proc char::reduce_clock {deck flop corner points} {
     dict for {key values} $tables {dict set nested {*}$key $values}
     return [dict create tables $nested capacitance $capacitance \
         power [dict create $clock $clock_power $data $data_power]]
+}
+
+# The delay and transition in seconds of OUT in window TAG. The corrected
+# output's measures are the times of its last crossings, and the others'
+# are the delay and transition themselves.
+proc char::window_delay {flop plan tag out values} {
+    set o [net $out]
+    if {![is_correction $flop $out]} {
+        return [list [dict get $values d${o}_$tag] [dict get $values s${o}_$tag]]
+    }
+    set window [lsearch -inline -index 0 [dict get $plan windows] $tag]
+    set edge [expr {([lindex $window 3] + [ramp [dict get $plan slew]] / 2.0) * 1e-9}]
+    set first [dict get $values a${o}_$tag]
+    set second [dict get $values b${o}_$tag]
+    return [list [expr {[dict get $values d${o}_$tag] - $edge}] [expr {$second - $first}]]
 }
 
 # constraint searches

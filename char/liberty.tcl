@@ -305,9 +305,10 @@ proc char::liberty_cell {name area folder} {
     return $lines
 }
 
-# the pins of a flop: outputs timed from the falling clock edge, a warning
-# that rises after the falling edge and falls after the rising edge, the
-# clock's pulse widths and the data input's setup and hold
+# the pins of a flop: outputs timed from the falling clock edge, the
+# corrected output among them, a warning that rises after the falling edge
+# and falls after the rising edge, the clock's pulse widths and the data
+# input's setup and hold
 proc char::flop_pins {cell name folder} {
     variable loads
     variable slews
@@ -319,7 +320,8 @@ proc char::flop_pins {cell name folder} {
     set lines {}
     dict for {pin spec} [dict get $cell pins] {
         set warning [expr {[dict exists $flop warning] && [dict get $flop warning] eq $pin}]
-        if {![dict exists $flop outputs $pin] && !$warning} {error "cell $name: output $pin has no flop entry"}
+        set corrected [expr {[dict exists $flop correction] && [dict get $flop correction] eq $pin}]
+        if {![dict exists $flop outputs $pin] && !$warning && !$corrected} {error "cell $name: output $pin has no flop entry"}
         set tables [dict get $result tables $pin]
         lappend lines "    pin ($pin) \{" "      direction : output;" [function_line $cell $spec] \
             "      max_capacitance : [number_text [lindex $loads end]];"

@@ -166,6 +166,23 @@ test delay-of-kb_detffw_1-warning-from-the-falling-edge {
         [expr {abs($fall - $measured_rise) / $measured_rise > 0.04}]
 } -result {agrees 1}
 
+test delay-of-kb_ddc_1-corrected-output-from-the-falling-edge {
+    at 96.6 ps and 23.4 fF, typical corner, QC's cell_rise and cell_fall from
+    CLK falling within 2% of its last 50% crossing in each low phase of a
+    plain transient that starts from power-up and whose samples agree, and
+    the two edges more than 4% apart so that a swapped edge cannot pass
+} -body {
+    set corner typ_1p20V_25C
+    set run [simulate ddc_clock_qc kb_ddc_1 $corner]
+    set rise [entry [table $corner kb_ddc_1 QC CLK "" cell_rise] 1 1]
+    set fall [entry [table $corner kb_ddc_1 QC CLK "" cell_fall] 1 1]
+    set measured_rise [expr {([dict get $run settle_rise] - [dict get $run clock_fall_2]) * 1e9}]
+    set measured_fall [expr {([dict get $run settle_fall] - [dict get $run clock_fall_3]) * 1e9}]
+    list [agrees "kb_ddc_1 cell_rise of QC from CLK falling, ns" $measured_rise $rise 0.02] \
+        [agrees "kb_ddc_1 cell_fall of QC from CLK falling, ns" $measured_fall $fall 0.02] \
+        [expr {abs($measured_rise - $measured_fall) / $measured_fall > 0.04}]
+} -result {agrees agrees 1}
+
 # one constraint table: input pin, timing_type, table name
 proc constraint {corner cell pin type name} {
     foreach timing [char::lib::children [pin_group $corner $cell $pin] group timing] {

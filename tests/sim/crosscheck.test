@@ -169,15 +169,17 @@ test delay-of-kb_detffw_1-warning-from-the-falling-edge {
 test delay-of-kb_ddc_1-corrected-output-from-the-falling-edge {
     at 96.6 ps and 23.4 fF, typical corner, QC's cell_rise and cell_fall from
     CLK falling within 2% of its last 50% crossing in each low phase of a
-    plain transient that starts from power-up and whose samples agree, and
-    the two edges more than 4% apart so that a swapped edge cannot pass
+    plain transient that starts from power-up, the rise after Q's sample and
+    the fall on QC's own complement, the other order from the characteriser's
+    warning cycle, and the two edges more than 4% apart so that a swapped
+    edge cannot pass
 } -body {
     set corner typ_1p20V_25C
     set run [simulate ddc_clock_qc kb_ddc_1 $corner]
     set rise [entry [table $corner kb_ddc_1 QC CLK "" cell_rise] 1 1]
     set fall [entry [table $corner kb_ddc_1 QC CLK "" cell_fall] 1 1]
-    set measured_rise [expr {([dict get $run settle_rise] - [dict get $run clock_fall_2]) * 1e9}]
-    set measured_fall [expr {([dict get $run settle_fall] - [dict get $run clock_fall_3]) * 1e9}]
+    set measured_rise [expr {([dict get $run settle_rise] - [dict get $run fall_before_rise]) * 1e9}]
+    set measured_fall [expr {([dict get $run settle_fall] - [dict get $run fall_before_fall]) * 1e9}]
     list [agrees "kb_ddc_1 cell_rise of QC from CLK falling, ns" $measured_rise $rise 0.02] \
         [agrees "kb_ddc_1 cell_fall of QC from CLK falling, ns" $measured_fall $fall 0.02] \
         [expr {abs($measured_rise - $measured_fall) / $measured_fall > 0.04}]

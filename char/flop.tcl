@@ -244,18 +244,15 @@ proc char::judge {plan values vdd reference} {
 # falling edge f_w finds the samples 1 and 0 and W rises, and the rising
 # edge r_x takes E to 0 and W falls. Here XB rises only once E has
 # fallen, one inverter after EB, so W's third pull-down comes late.
-# A flop with a corrected output runs its warning cycle after f_1 in the
-# other order, D falling in the low phase and rising in the high phase,
-# so that the corrected output falls on its own complement in f_w, which
-# was 2.4% slower than its fall after Q's sample on the kb_ddc_1
-# schematic at the typical corner. The falling edge f_y then finds the
-# samples 1 and 1 and the corrected output rises after Q's sample, which
-# was 1% slower than its rise on its own complement, before d_f, r_2 and
-# f_2 store 0. Each edge of the corrected output takes the slower of its
-# windows. Its delay is its settling time: the last crossing of 50% in
-# its own direction within the window, less the clock's 50% time, and its
-# transition runs from the last crossing of 20% to the last of 80%, so a
-# partial move before the window opens cannot shorten either.
+# A corrected output follows Q in f_1 and f_2 and rises on its own
+# complement in f_w, and each of its edges takes the slower of its
+# windows. Its fall on its own complement is not run: on the kb_ddc_1
+# schematic it was 2% (slow corner) to 3% (typical corner) faster than
+# its fall after Q's sample. Its delay is its settling time: the last
+# crossing of 50% in its own direction within the window, less the
+# clock's 50% time, and its transition runs from the last crossing of 20%
+# to the last of 80%, so a partial move before the window opens cannot
+# shorten either.
 # Windows are {tag pin edge start length outputs} with the output levels
 # at the window's end. A window where the outputs move lasts the clock's
 # ramp and shares of the flop's wait and settling time for the load, as
@@ -273,15 +270,9 @@ proc char::clock_plan {flop slew load vdd {lightest 1}} {
     set iq 0
     set t $lead
     set windows {}
-    set steps {{D 1 d_r} {CLK 1 r_1} {CLK 0 f_1}}
-    if {[dict exists $flop correction]} {
-        lappend steps {D 0 d_w} {CLK 1 r_w} {D 1 d_h} {CLK 0 f_w} {CLK 1 r_x} {CLK 0 f_y}
-    }
-    lappend steps {D 0 d_f} {CLK 1 r_2} {CLK 0 f_2}
+    set steps {{D 1 d_r} {CLK 1 r_1} {CLK 0 f_1} {D 0 d_f} {CLK 1 r_2} {CLK 0 f_2}}
     if {$lightest} {lappend steps {CLK 1 r_3} {CLK 0 f_3}}
-    if {[dict exists $flop warning] && ![dict exists $flop correction]} {
-        lappend steps {D 1 d_w} {CLK 1 r_w} {D 0 d_h} {CLK 0 f_w} {CLK 1 r_x}
-    }
+    if {[dict exists $flop warning]} {lappend steps {D 1 d_w} {CLK 1 r_w} {D 0 d_h} {CLK 0 f_w} {CLK 1 r_x}}
     set warning 0
     set ic 0
     foreach step $steps {
@@ -292,7 +283,7 @@ proc char::clock_plan {flop slew load vdd {lightest 1}} {
         set waves [dict get $plan waves]
         dict set waves $pin [wave_edge [dict get $waves $pin] [expr {$t + $duration / 2.0}] $level $duration]
         dict set plan waves $waves
-        if {$tag in {f_1 f_2 f_w r_x f_y}} {
+        if {$tag in {f_1 f_2 f_w r_x}} {
             set wait [expr {$lightest ? [dict get $flop wait] : $char::clock_settle_share * [dict get $flop wait]}]
             set settle [dict get $flop [expr {$tag eq "f_w" ? "warning_settle" : "settle"}]]
             set length [expr {$wait + $duration + $char::clock_settle_share * $settle * $load}]
@@ -304,7 +295,6 @@ proc char::clock_plan {flop slew load vdd {lightest 1}} {
             f_2 {set iq 0; set ic 0}
             f_w {set warning 1; set ic [expr {1 - $ic}]}
             r_x {set warning 0}
-            f_y {set ic $iq}
         }
         set levels [flop_levels $flop $iq $warning $ic]
         lappend windows [list $tag $pin [expr {$level ? "rise" : "fall"}] $t $length $levels]
@@ -699,7 +689,7 @@ proc char::reduce_clock {deck flop corner points} {
                 set c [dict get $values c_$tag]
                 set input [expr {$edge eq "rise" ? -$c : $c}]
                 if {$input <= 0} {error "$deck: input charge of window $tag has the wrong sign $where ($c C)"}
-                if {$tag ni {d_w r_w d_h f_w r_x f_y}} {dict lappend charge "$pin $edge" [expr {$input / $vdd * 1e12}]}
+                if {$tag ni {d_w r_w d_h f_w r_x}} {dict lappend charge "$pin $edge" [expr {$input / $vdd * 1e12}]}
                 dict set moves $tag $moved
                 dict set after $tag $levels
                 set before $levels
@@ -710,7 +700,6 @@ proc char::reduce_clock {deck flop corner points} {
             }
             set timed {f_1 f_2}
             if {[dict exists $flop warning]} {lappend timed f_w r_x}
-            if {[dict exists $flop correction]} {lappend timed f_y}
             set worst {}
             foreach tag $timed {
                 set moved [dict get $moves $tag]

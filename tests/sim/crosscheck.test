@@ -250,4 +250,11 @@ test setup-of-kb_detffw_1-for-a-rising-d {
     setup_agrees detffw_setup kb_detffw_1
 } -result {agrees 1}
 
+test setup-of-kb_ddc_1-for-a-rising-d {
+    the same bisection on kb_ddc_1, with QC and W loaded as Q and QB, against
+    its setup_rising rise_constraint, and the fall_constraint further from it
+} -body {
+    setup_agrees ddc_setup kb_ddc_1
+} -result {agrees 1}
+
 cleanupTests

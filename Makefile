@@ -2,13 +2,11 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
-# cells characterised into the group's Liberty, and every drawn cell
-CENTRAL := kb_c3_1 kb_cdly_1 kb_cdly_2 kb_detff_1 kb_detffw_1
-DRAWN := $(CENTRAL) kb_ddc_1
+CENTRAL := kb_c3_1 kb_cdly_1 kb_cdly_2 kb_detff_1 kb_detffw_1 kb_ddc_1
 LAYOUT_LIB := layout/lib/plan.tcl layout/lib/draw.tcl layout/build.tcl
 
-GDS := $(DRAWN:%=build/gds/%.gds)
-LEFS := $(DRAWN:%=build/lef/%.lef)
+GDS := $(CENTRAL:%=build/gds/%.gds)
+LEFS := $(CENTRAL:%=build/lef/%.lef)
 
 # characterisation: one deck a cell, arc and corner, one job a core
 CORNERS := typ_1p20V_25C slow_1p08V_125C
@@ -21,7 +19,7 @@ ARCS_kb_detff_1 := CLK setup_rise setup_fall hold_rise hold_fall pulse_high puls
 ARCS_kb_detffw_1 := $(ARCS_kb_detff_1)
 ARCS_kb_ddc_1 := $(ARCS_kb_detff_1)
 results = $(foreach cell,$(CENTRAL),$(foreach arc,$(ARCS_$(cell)) leakage,build/char/$(1)/$(cell)/$(arc)/result.tcl))
-EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+EXTRACTED := $(CENTRAL:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/kb_central_%.lib)
 VERILOG := build/verilog/kb_central.v
 
@@ -46,8 +44,8 @@ build/lef/kb_central.lef: $(GDS) $(LEFS) layout/merge_lef.tcl
 
 extract: $(EXTRACTED)
 
-$(EXTRACTED) &: $(GDS) $(DRAWN:%=spice/%.spice)
-	signoff extract signoff/kb_central.toml $(DRAWN)
+$(EXTRACTED) &: $(GDS) $(CENTRAL:%=spice/%.spice)
+	signoff extract signoff/kb_central.toml $(CENTRAL)
 
 # kit cells, for comparison and for the cost of a flop transient
 build/extracted/sg13g2_%.spice:

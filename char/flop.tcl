@@ -253,6 +253,10 @@ proc char::judge {plan values vdd reference} {
 # clock's 50% time, and its transition runs from the last crossing of 20%
 # to the last of 80%, so a partial move before the window opens cannot
 # shorten either.
+# A clock rise after a falling edge that moved the corrected output waits
+# as long as a window where the outputs move. There the latch that copies
+# the corrected output opens, and on the drawn kb_ddc_1 it pulled QC about
+# 9% of VDD from its rail at 1 fF, for up to 0.5 ns at the slow corner.
 # Windows are {tag pin edge start length outputs} with the output levels
 # at the window's end. A window where the outputs move lasts the clock's
 # ramp and shares of the flop's wait and settling time for the load, as
@@ -275,6 +279,7 @@ proc char::clock_plan {flop slew load vdd {lightest 1}} {
     if {[dict exists $flop warning]} {lappend steps {D 1 d_w} {CLK 1 r_w} {D 0 d_h} {CLK 0 f_w} {CLK 1 r_x}}
     set warning 0
     set ic 0
+    set disturbed 0
     foreach step $steps {
         lassign $step which level tag
         set pin [expr {$which eq "D" ? $data : $clock}]
@@ -283,7 +288,7 @@ proc char::clock_plan {flop slew load vdd {lightest 1}} {
         set waves [dict get $plan waves]
         dict set waves $pin [wave_edge [dict get $waves $pin] [expr {$t + $duration / 2.0}] $level $duration]
         dict set plan waves $waves
-        if {$tag in {f_1 f_2 f_w r_x}} {
+        if {$tag in {f_1 f_2 f_w r_x} || ($disturbed && $pin eq $clock && $level)} {
             set wait [expr {$lightest ? [dict get $flop wait] : $char::clock_settle_share * [dict get $flop wait]}]
             set settle [dict get $flop [expr {$tag eq "f_w" ? "warning_settle" : "settle"}]]
             set length [expr {$wait + $duration + $char::clock_settle_share * $settle * $load}]
@@ -295,6 +300,9 @@ proc char::clock_plan {flop slew load vdd {lightest 1}} {
             f_2 {set iq 0; set ic 0}
             f_w {set warning 1; set ic [expr {1 - $ic}]}
             r_x {set warning 0}
+        }
+        if {$pin eq $clock} {
+            set disturbed [expr {!$level && [dict exists $flop correction] && $ic != [dict get [lindex $windows end 5] [dict get $flop correction]]}]
         }
         set levels [flop_levels $flop $iq $warning $ic]
         lappend windows [list $tag $pin [expr {$level ? "rise" : "fall"}] $t $length $levels]

@@ -133,3 +133,50 @@ module kb_detffw_1 (Q, QB, W, CLK, D);
     $hold(negedge CLK, negedge D, -0.089605);
   endspecify
 endmodule
+
+module kb_ddc_1 (Q, QB, QC, W, CLK, D);
+  output Q, QB, QC, W;
+  input CLK, D;
+  reg IR, IF, IQ, IC;
+
+  // no reset, so each node starts at 0 as the sign-off logic check assumes
+  initial IR = 1'b0;
+  initial IF = 1'b0;
+  initial IQ = 1'b0;
+  initial IC = 1'b0;
+
+  always @(posedge CLK) begin
+    if (D === 1'b0) IR <= 1'b0;
+    else if (D === 1'b1) IR <= 1'b1;
+  end
+
+  always @(negedge CLK) begin
+    if (D === 1'b0 && IR === 1'b0) begin IF <= 1'b0; IQ <= 1'b0; IC <= 1'b0; end
+    else if (D === 1'b1 && IR === 1'b1) begin IF <= 1'b1; IQ <= 1'b1; IC <= 1'b1; end
+    else if (D === 1'b0 && IR === 1'b1 && IC === 1'b0) begin IF <= 1'b0; IC <= 1'b1; end
+    else if (D === 1'b0 && IR === 1'b1 && IC === 1'b1) begin IF <= 1'b0; IC <= 1'b0; end
+    else if (D === 1'b1 && IR === 1'b0 && IC === 1'b0) begin IF <= 1'b1; IC <= 1'b1; end
+    else if (D === 1'b1 && IR === 1'b0 && IC === 1'b1) begin IF <= 1'b1; IC <= 1'b0; end
+  end
+
+  buf (Q, IQ);
+  not (QB, IQ);
+  buf (QC, IC);
+  assign W = (IR ^ IF) & ~CLK;
+
+  // delays: the greatest cell_rise and cell_fall entry at input slew 0.0966 ns and load 0.0234 pF
+  // limits: the constraint entry at the second slew of each index, 0.51636 ns
+  specify
+    (negedge CLK => (Q : D)) = (0.396206, 0.336409);
+    (negedge CLK => (QB : D)) = (0.395872, 0.500161);
+    (negedge CLK => (QC : D)) = (0.57811, 0.61);
+    (negedge CLK => (W : D)) = (0.604947);
+    (posedge CLK => (W : D)) = (0.156123);
+    $width(posedge CLK, 0.526367);
+    $width(negedge CLK, 0.720545);
+    $setup(posedge D, posedge CLK, 0.206613);
+    $setup(negedge D, posedge CLK, 0.168369);
+    $hold(negedge CLK, posedge D, -0.297313);
+    $hold(negedge CLK, negedge D, -0.0911512);
+  endspecify
+endmodule

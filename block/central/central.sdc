@@ -16,7 +16,7 @@ set_input_delay 0.2 -clock clk [get_ports {d_kit rst_n}]
 
 # DET-FF outputs feed the D input of a kb_detff_1 outside, which takes them
 # at the rising edge, and the logic outputs are taken at the falling edge
-set_output_delay 0.04 -clock clk [get_ports {q_chain qb_chain q_sync w_flag}]
+set_output_delay 0.04 -clock clk [get_ports {q_chain qb_chain q_sync w_flag qc_chain wc_flag}]
 set_output_delay 0.1 -clock clk -clock_fall [get_ports {y_join y_pulse y_line}]
 
 # the delay line is given two cycles from its input to the logic outputs

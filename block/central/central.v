@@ -1,12 +1,14 @@
 module central (clk, rst_n, d_chain, d_kit, dl_in,
-                q_chain, qb_chain, q_sync, y_pulse, y_join, y_line, w_flag);
+                q_chain, qb_chain, q_sync, y_pulse, y_join, y_line, w_flag,
+                qc_chain, wc_flag);
   input clk, rst_n, d_chain, d_kit, dl_in;
   output q_chain, qb_chain, q_sync, y_pulse, y_join, y_line, w_flag;
+  output qc_chain, wc_flag;
 
   wire chain0, chain1, chain2, chain3;
   wire kit_q, kit_latched;
   wire line0, line1, line2, line3;
-  wire warn;
+  wire warn, warn_corr;
 
   // five-stage shift chain
   kb_detff_1 u_chain0 (.CLK(clk), .D(d_chain), .Q(chain0), .QB());
@@ -26,6 +28,10 @@ module central (clk, rst_n, d_chain, d_kit, dl_in,
   // for hold.
   kb_detffw_1 u_warn (.CLK(clk), .D(chain2), .Q(), .QB(), .W(warn));
   sg13g2_dfrbp_1 u_warn_ff (.CLK(clk), .D(warn), .RESET_B(rst_n), .Q(w_flag), .Q_N());
+
+  // the corrected DET-FF on the chain, its W taken in the same way
+  kb_ddc_1 u_corr (.CLK(clk), .D(chain3), .Q(), .QB(), .QC(qc_chain), .W(warn_corr));
+  sg13g2_dfrbp_1 u_corr_ff (.CLK(clk), .D(warn_corr), .RESET_B(rst_n), .Q(wc_flag), .Q_N());
 
   // delay line and an edge pulse from its ends
   kb_cdly_1 u_line0 (.A(dl_in), .X(line0));

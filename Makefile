@@ -2,11 +2,13 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 
+# cells characterised into the group's Liberty, and every drawn cell
 CENTRAL := kb_c3_1 kb_cdly_1 kb_cdly_2 kb_detff_1 kb_detffw_1
+DRAWN := $(CENTRAL) kb_ddc_1
 LAYOUT_LIB := layout/lib/plan.tcl layout/lib/draw.tcl layout/build.tcl
 
-GDS := $(CENTRAL:%=build/gds/%.gds)
-LEFS := $(CENTRAL:%=build/lef/%.lef)
+GDS := $(DRAWN:%=build/gds/%.gds)
+LEFS := $(DRAWN:%=build/lef/%.lef)
 
 # characterisation: one deck a cell, arc and corner, one job a core
 CORNERS := typ_1p20V_25C slow_1p08V_125C
@@ -18,11 +20,11 @@ ARCS_kb_cdly_2 := A
 ARCS_kb_detff_1 := CLK setup_rise setup_fall hold_rise hold_fall pulse_high pulse_low
 ARCS_kb_detffw_1 := $(ARCS_kb_detff_1)
 results = $(foreach cell,$(CENTRAL),$(foreach arc,$(ARCS_$(cell)) leakage,build/char/$(1)/$(cell)/$(arc)/result.tcl))
-EXTRACTED := $(CENTRAL:%=build/extracted/%.spice)
+EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/kb_central_%.lib)
 VERILOG := build/verilog/kb_central.v
 
-.PHONY: all layout lef views signoff block unit outline test clean sizing extract liberty verilog crosscheck compare cost
+.PHONY: all layout lef views signoff block unit outline test clean sizing extract liberty verilog crosscheck compare cost detff_compare
 
 all: signoff
 
@@ -43,8 +45,8 @@ build/lef/kb_central.lef: $(GDS) $(LEFS) layout/merge_lef.tcl
 
 extract: $(EXTRACTED)
 
-$(EXTRACTED) &: $(GDS) $(CENTRAL:%=spice/%.spice)
-	signoff extract signoff/kb_central.toml $(CENTRAL)
+$(EXTRACTED) &: $(GDS) $(DRAWN:%=spice/%.spice)
+	signoff extract signoff/kb_central.toml $(DRAWN)
 
 # kit cells, for comparison and for the cost of a flop transient
 build/extracted/sg13g2_%.spice:
@@ -73,14 +75,24 @@ views: lef verilog
 	cp $(LIBS) lib/
 	cp $(VERILOG) verilog/kb_central.v
 
-# the characteriser's figures against second simulations
-crosscheck: verilog
+# the kit cells of the DET-FF comparison's ET-FF combination
+ETFF_CELLS := sg13g2_dfrbp_1 sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_inv_1
+
+# the characteriser's and the comparison's figures against second simulations
+crosscheck: verilog $(ETFF_CELLS:%=build/extracted/%.spice)
 	tclsh tests/all.tcl -testdir tests/sim
 
 # kb_cdly_1 and kb_cdly_2 beside the kit's delay gate, through the same decks
 compare: liberty build/extracted/sg13g2_dlygate4sd1_1.spice
 	$(MAKE) -j$(JOBS) $(foreach corner,$(CORNERS),build/char/$(corner)/sg13g2_dlygate4sd1_1/A/result.tcl)
 	tclsh char/compare.tcl $(CORNERS)
+
+# kb_detff_1 beside sg13g2_dfrbp_1 and the ET-FF combination: timing by the
+# sign-off command's benches, energy and leakage by char/flop_energy.tcl
+COMPARE_SPEC := build/signoff/kb_central.sim.detff_timing+kit_flop+kit_flop_width+etff_timing+detff_table+etff_table/spec
+detff_compare: layout build/extracted/kb_detff_1.spice $(ETFF_CELLS:%=build/extracted/%.spice)
+	signoff sim signoff/kb_central.toml detff_timing kit_flop kit_flop_width etff_timing detff_table etff_table
+	tclsh char/detff_compare.tcl $(COMPARE_SPEC) $(CORNERS)
 
 # transients and CPU of each cell and corner, and one flop transient
 cost: build/extracted/sg13g2_dfrbp_1.spice

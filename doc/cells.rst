@@ -473,7 +473,7 @@ Setup, hold, least high time and CLK to Q come from benches/detff_timing.sp for 
 
 Energy and leakage come from char/flop_energy.tcl, which runs the three designs in one deck at each corner, each with its own supply, CLK and D sources and its own load (a kb_detff_1 D input clocked from a separate source). The cycle is 3.5 ns with CLK high for 1 ns, and D changes 1.3 ns before each rising edge, inside every design's setup and hold. After two cycles that store 0, eight cycles store 1 1 0 0 1 0 0 0, so Q changes four times, and the helper fails unless every design holds each value. The energy a cycle is the supply energy of those eight cycles over eight, leakage included (under 0.03 fJ). The input energy is the charge that the ideal CLK and D sources drive into the design's pins, times VDD. Leakage is the mean power that every source of the design delivers over the last 200 ns of a 1 us hold of each stored state, with CLK low and D equal to Q. Both runs integrate by Gear's method, because the trapezoidal rule rings by about 2 uA once the circuit is quiet, which leaves nanowatts in a 200 ns average. The energy-delay product is the energy a cycle times CLK to Q.
 
-The least period of kb_detff_1 and of the combination is the formula tcw + tsu + max(th, tpQ) of their own figures, because the high phase must carry the rising sample into the stored value and the low phase must carry Q to the next stage's setup. That of sg13g2_dfrbp_1 is tsu + tpQ. The shift chain of benches/detff_period.sp measures the least period of kb_detff_1 by simulation, and has not been run for this table.
+The least period of kb_detff_1 and of the combination is the formula tcw + tsu + max(th, tpQ) of their own figures, because the high phase must carry the rising sample into the stored value and the low phase must carry Q to the next stage's setup. That of sg13g2_dfrbp_1 is tsu + tpQ. The shift chain of benches/detff_period.sp measures the least period of kb_detff_1 by simulation, at the high time that it finds itself (``signoff sim signoff/kb_central.toml detff_period`` at each corner on 2026-12-23, Shift-chain period below).
 
 Every figure but the area is from ``make detff_compare`` on 2026-12-23, which runs ``signoff sim signoff/kb_central.toml detff_timing kit_flop kit_flop_width etff_timing detff_table etff_table`` and then ``tclsh char/detff_compare.tcl``, which reads the six benches' run logs and runs the decks of char/flop_energy.tcl. The area of kb_detff_1 is its LEF outline and that of the kit cells the kit's LEF, summed over the five cells of the combination. CLK to Q is the slower of Q's two edges.
 
@@ -530,10 +530,10 @@ Every figure but the area is from ``make detff_compare`` on 2026-12-23, which ru
      - 0.585
      - 1.399
    * - least period of the shift chain, benches/detff_period.sp (ns)
-     - not run
+     - 0.567
      - 
      - 
-     - not run
+     - 0.8845
      - 
      - 
    * - energy a cycle (fJ)

@@ -249,7 +249,7 @@ tests/cases/sim/ddc_sequence.sp, run by tests/ddc_sequence.test (``tclsh tests/a
      - 0 of 19, 0.57
      - 14 of 19, QC settles after the next rising edge
 
-With the low phase stretched to 1.6 ns the extracted cell at ss gets every cycle right, and QC settles 0.89 ns after the falling edge, within row tpqc_ns but after the end of a 0.8 ns low phase. EN rises 0.59 to 0.61 ns after the falling edge, ENB 0.68 to 0.70 ns, A 0.71 to 0.79 ns and QC 0.81 to 0.89 ns, so the two stages after the enable take about 0.28 ns. QC then settles in the next high phase, where its keeper completes the move, and stays correct to the next falling edge. The row is measured by benches/detff_warn.sp, which does not hold kb_ddc_1 yet (signoff/pending).
+With the low phase stretched to 1.6 ns the extracted cell at ss gets every cycle right, and QC settles 0.89 ns after the falling edge, within row tpqc_ns but after the end of a 0.8 ns low phase. EN rises 0.59 to 0.61 ns after the falling edge, ENB 0.68 to 0.70 ns, A 0.71 to 0.79 ns and QC 0.81 to 0.89 ns, so the two stages after the enable take about 0.28 ns. QC then settles in the next high phase, where its keeper completes the move, and stays correct to the next falling edge. The row is measured by benches/detff_warn.sp on the block's clock (QC of kb_ddc_1 beside the flip-flops, below).
 
 The layout (layout/cells/kb_ddc_1.tcl) is that of kb_detffw_1 with the two halves of the EN gate beside the W gate, 6 sites, and the latches, QC's mux and the ENB and xbc inverters, 32 devices in 31 sites, at the right end. EN reaches them in Metal3 at y = 2.80 um, X at y = 3.28 um and E at y = 1.23 um, and E's Metal3 lane from the AOI gate to the C-element runs at y = 2.17 um, so that X and EN pass above it. In the latches every gate on EN has its contact above the PMOS row and every gate on ENB below the NMOS row, so EN runs in Metal2 along the top of the latches and ENB along the bottom, as CB and C do in kb_detff_1. A clocked device whose column partner would need the other phase stands in a column of its own, and its gate crosses the empty row. The cell is 42.72 by 3.78 um (89 sites, 161.48 um2), 37 sites more than kb_detffw_1, and misses its area row (signoff/pending). E, EB, F, FB, X, Cd, WH, C, CB and CE are labelled in the top cell. ``signoff run signoff/kb_central.toml --only drc,lvs,pex,lef,abutment,original`` on 2026-12-23 passes kb_ddc_1 in each check.
 
@@ -835,6 +835,26 @@ From each window the deck takes the delay and the transition, the charge drawn f
 The largest time step is 10 ps. One run of the kb_c3_1 deck for C at tt with a 4 ps step, on 2026-12-22, moved no delay by more than 0.8 ps and no transition by more than 1.2 ps. A step of a fiftieth of the ramp, tried first, made the 57 ps rise of Y under a 1.263 ns input ramp 10 ps too slow.
 
 kb_c3_1 is a ``statetable`` cell with the node IY. The node is written as an internal pin and Y as ``state_function : "IY"``, the form of the kit's sg13g2_lgcp_1, because Yosys's ``read_liberty`` with the options of the flow's synthesis stops on a ``function`` that names a statetable node ("Can't resolve wire name IY in kb_c3_1"). Yosys takes both statetable cells as black boxes, as it takes sg13g2_lgcp_1. kb_detff_1 is written the same way, with IQ as its internal pin and the state functions IQ and !IQ on Q and QB. char/verilog.tcl refuses a ``function`` that names a node and an ``internal_node`` on an output pin. Y rises from A, B or C only while the other two are high and falls only while they are low, so each input has a rise arc with ``when`` B&C (for A) and a fall arc with ``when`` !B&!C, and leakage is given for all 14 input and held states. Its Verilog model starts in state 0, which is the state that the sign-off logic check assumes for a cell without a reset. The specify delay of each path is the table entry at 0.0966 ns and 23.4 fF.
+
+kb_detffw_1 and kb_ddc_1 carry the statetable of kb_detff_1 with the two samples as nodes IR (the rising-edge sample E) and IF (the falling-edge sample F), and W is the state function (IR ^ IF) & !CLK. kb_ddc_1 adds the node IC, QC's own stored value, with QC as ``state_function : "IC"``. At a falling edge IC takes D where D equals IR, and the complement of its previous value where the two differ, as in the table below. Each delay trial of a flop with a warning ends with a warning cycle after Q's two samples, in which W rises after the falling edge and falls after the next rising edge. In that cycle QC of kb_ddc_1 rises on its own complement, and in Q's two samples it follows Q.
+
+.. list-table::
+   :header-rows: 1
+
+   * - CLK, D
+     - IR, IC before
+     - IR, IF, IQ, IC after
+   * - rising, any
+     - any
+     - D, held, held, held
+   * - falling, D = IR
+     - any
+     - held, D, D, D
+   * - falling, D differs from IR
+     - any, IC
+     - held, D, held, not IC
+
+QC's delay is its settling time, the last crossing of 50% in its own direction inside the window less CLK's 50% time, and its transition runs from the last crossing of 20% to the last of 80%. QC moves in two steps, because Q and WH change at different times, so a first crossing would give a delay too short. Each QC edge takes the slower of the trials that hold it. QC's fall on its own complement is not run, because on the schematic it was 2% to 3% faster than its fall after Q's sample. A rising edge after a falling edge that moved QC waits as long as a window where the outputs move, because the latch that copies QC (S) opens there and pulls QC towards its old value for a while.
 
 Second simulations
 ~~~~~~~~~~~~~~~~~~

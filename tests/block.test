@@ -178,9 +178,9 @@ test launch-by-another-clock-fails {
 u_second/D: launched by clock clk_a but captured by clock clk_b, from u_first/Q}}
 
 test ddc-among-detffs-is-checked {
-    kb_ddc_1, described by a Liberty of its own, is checked beside kb_detff_1
+    kb_ddc_1 is checked beside kb_detff_1 from the group's Liberty
 } -body {
-    launch launch_ddc launch_ddc.sdc $kit $ours [file join $cases launch_ddc.lib]
+    launch launch_ddc launch_ddc.sdc
 } -result {0 {u_ddc/D (kb_ddc_1): 2 paths, all launched at the falling edge of clk by u_first/Q
 u_first/D (kb_detff_1): 2 paths, all launched at the falling edge of clk by u_ddc/Q}}
 

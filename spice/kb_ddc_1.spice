@@ -94,9 +94,11 @@ XN55 EN Cd VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
 * ENB
 XP36 ENB EN VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
 XN36 ENB EN VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
-* WH and A hold through a keeper that the enable turns off while their latch
-* is open, because a plain 0.15/0.30 keeper held them against their gates for
-* about 0.3 ns at tt, so that QC settled after the next rising edge.
+* WH, S and A hold through a keeper that the enable turns off while their
+* latch is open, because a plain 0.15/0.30 keeper fights the gate that writes
+* them. On WH and A it held them for about 0.3 ns at tt, so that QC settled
+* after the next rising edge, and on S it held QC over 0.1 V below VDD through
+* the high phase at ss.
 * WH, X held from one warning window to the next
 XP37 X ENB WH VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
 XN37 X EN WH VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
@@ -106,14 +108,15 @@ XP39 wk1 WHB VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
 XP40 WH EN wk1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XN39 wk2 WHB VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
 XN40 WH ENB wk2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* S, a copy of QC taken while EN is low, so SS is NOT QC through the window;
-* S has the whole high phase to follow QC, so its keeper is not gated
+* S, a copy of QC taken while EN is low, so SS is NOT QC through the window
 XP41 QC EN S VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
 XN41 QC ENB S VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XP42 SS S VDD VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
 XN42 SS S VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
-XP43 S SS VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
-XN43 S SS VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
+XP43 sk1 SS VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
+XP47 S ENB sk1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XN43 S SS sk2 VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
+XN47 sk2 EN VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * xbc, a copy of XB beside QC's mux
 XP44 xbc X VDD VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
 XN44 xbc X VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1

@@ -51,9 +51,11 @@ kb::cell kb_ddc_1 {
         {pgate EN ngate ENB p {wk1 WH 0.15} n {wk2 WH 0.15}}
         {gate ENB p {WH X 0.44} space 0.45}
         {gate EN  n {WH X 0.30} space 0.45}
-        {gate S   p {SS VDD 0.44} n {SS VSS 0.30}}
-        {gate SS  p {VDD S 0.15 0.30} n {VSS S 0.15 0.30}}
-        {pgate EN ngate ENB p {S QC 0.44} n {S QC 0.30}}
+        {gate S   p {VDD SS 0.44} n {SS VSS 0.30}}
+        {gate EN  n {VSS sk2 0.15}}
+        {gate SS  p {VDD sk1 0.15 0.30} n {sk2 S 0.15 0.30}}
+        {gate ENB p {sk1 S 0.15} n {S QC 0.30}}
+        {gate EN  p {S QC 0.44}}
         {gate A   p {QC VDD 1.00} n {QC VSS 0.64} space 0.44}
         {gate QC  p {VDD ak1 0.15 0.30} n {VSS ak2 0.15 0.30}}
         {pgate EN ngate ENB p {ak1 A 0.15} n {ak2 A 0.15}}
@@ -105,26 +107,27 @@ kb::cell kb_ddc_1 {
         {E m3 m6 p9+0.14@t3 g13@t1}
         {E m3 2.17 g13@t1 g28-0.02@t2 g33+0.05@t2}
         {QI m2 0.555 30R.n 30R.p p35+0.26@t2 p37-0.37@t1 p37-0.37@t3}
-        {X m3 3.28 15R.p p44-0.3@t2 g54+0.2@top g56-0.25@t3}
-        {E m3 1.23 g33+0.05@t2 54L.p 55R.n@t1}
-        {EN m2 top g39-0.25@t3 g42.p+0.25@top g44@top g47.p@top g50.p+0.2@top g52-0.12@top}
+        {X m3 3.28 15R.p p44-0.3@t2 g56+0.2@top g58-0.25@t3}
+        {E m3 1.23 g33+0.05@t2 56L.p 57R.n@t1}
+        {EN m2 top g39-0.25@t3 g42.p+0.25@top g44@top g46-0.25@top g49@top g52.p+0.2@top g54-0.12@top}
         {ENB t2 39R.n 39R.p}
-        {ENB m2 bot p39+0.255@t2 g42.n+0.25@bot g43@bot g47.n@bot g50.n+0.25@bot g51@bot}
+        {ENB m2 bot p39+0.255@t2 g42.n+0.25@bot g43@bot g48@bot g52.n+0.25@bot g53@bot}
         {WH t3 42R.p g40+0.14}
         {WH t1 g40+0.14 42R.n 44L.n}
         {WHB t2 40L.n 40L.p g41}
         {X t2 43R.p 44R.n}
-        {S t1 46R.n 46R.p g45+0.14}
-        {SS t3 45L.n 45L.p g46-0.05}
-        {A t3 50R.p g48+0.14}
-        {A t1 g48+0.14 50R.n 52L.n}
-        {qa1 t3 51R.p 53L.p}
-        {QC t2 47R.n 47R.p 48L.n 48L.p g49}
-        {QM t2 54R.n 54R.p 55L.n 55L.p g53}
-        {SS m2 1.93 p46-0.2@t3 54L.n@t1 55R.p}
-        {E t3 54L.p}
-        {SS t3 55R.p}
-        {xbc t2 56R.n 56R.p}
-        {xbc m2 bot 56R.n g55@bot}
+        {S t1 g45+0.14 47R.n 48L.n}
+        {S t3 47R.n 48R.p}
+        {SS t3 45L.n 45R.p g47-0.05}
+        {A t3 52R.p g50+0.14}
+        {A t1 g50+0.14 52R.n 54L.n}
+        {qa1 t3 53R.p 55L.p}
+        {QC t2 48R.n 49R.p 50L.n g51}
+        {QM t2 56R.n 56R.p 57L.n 57L.p g55}
+        {SS m2 1.93 p46-0.2@t3 56L.n@t1 57R.p}
+        {E t3 56L.p}
+        {SS t3 57R.p}
+        {xbc t2 58R.n 58R.p}
+        {xbc m2 bot 58R.n g57@bot}
     }
 }

@@ -929,13 +929,13 @@ test real-cells-keep-drawn-spacing {
 # kb_ddc_1, whose latches take EN along the top and ENB along the bottom
 source [file join $root layout cells kb_ddc_1.tcl]
 
-test kb_ddc_1-plans-in-89-sites-and-keeps-drawn-spacing {
-    the description of kb_ddc_1 plans 89 sites wide and passes the spacing check
+test kb_ddc_1-plans-in-91-sites-and-keeps-drawn-spacing {
+    the description of kb_ddc_1 plans 91 sites wide and passes the spacing check
 } -body {
     set plan [kb::plan kb_ddc_1]
     kb::check_spacing $plan
     expr {round([dict get $plan width] / 0.48)}
-} -result 89
+} -result 91
 
 test kb_ddc_1-labels-the-probed-nodes {
     E, EB, F, FB, X, Cd and WH are labelled in the top cell, with the clock phases

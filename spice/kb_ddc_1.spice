@@ -108,9 +108,12 @@ XP39 wk1 WHB VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
 XP40 WH EN wk1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XN39 wk2 WHB VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
 XN40 WH ENB wk2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
-* S, a copy of QC taken while EN is low, so SS is NOT QC through the window
-XP41 QC EN S VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
-XN41 QC ENB S VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
+* S, a copy of QC taken while EN is low, so SS is NOT QC through the window.
+* Its pass gate is of the least width, because nothing fights it and S has
+* from the rising edge to the next window to follow QC, while every gate on
+* EN and ENB delays QC's settling.
+XP41 QC EN S VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XN41 QC ENB S VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XP42 SS S VDD VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
 XN42 SS S VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1
 XP43 sk1 SS VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1

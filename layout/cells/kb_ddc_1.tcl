@@ -54,8 +54,8 @@ kb::cell kb_ddc_1 {
         {gate S   p {VDD SS 0.44} n {SS VSS 0.30}}
         {gate EN  n {VSS sk2 0.15}}
         {gate SS  p {VDD sk1 0.15 0.30} n {sk2 S 0.15 0.30}}
-        {gate ENB p {sk1 S 0.15} n {S QC 0.30}}
-        {gate EN  p {S QC 0.44}}
+        {gate ENB p {sk1 S 0.15} n {S QC 0.15}}
+        {gate EN  p {S QC 0.15}}
         {gate A   p {QC VDD 1.00} n {QC VSS 0.64} space 0.44}
         {gate QC  p {VDD ak1 0.15 0.30} n {VSS ak2 0.15 0.30}}
         {pgate EN ngate ENB p {ak1 A 0.15} n {ak2 A 0.15}}

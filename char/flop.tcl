@@ -244,11 +244,12 @@ proc char::judge {plan values vdd reference} {
 # falling edge f_w finds the samples 1 and 0 and W rises, and the rising
 # edge r_x takes E to 0 and W falls. Here XB rises only once E has
 # fallen, one inverter after EB, so W's third pull-down comes late.
-# A corrected output follows Q in f_1 and f_2 and rises on its own
-# complement in f_w, and each of its edges takes the slower of its
-# windows. Its fall on its own complement is not run: on the kb_ddc_1
-# schematic it was 2% (slow corner) to 3% (typical corner) faster than
-# its fall after Q's sample. Its delay is its settling time: the last
+# A corrected output follows Q in f_1 and f_2, rises on its own
+# complement in f_w and falls on it in a second warning cycle (d_v, r_v,
+# d_g, f_v, r_y), and each of its edges takes the slower of its windows.
+# On the extracted kb_ddc_1 at the typical corner the fall on its own
+# complement came out 2% slower than the fall after Q's sample, where the
+# schematic had it 2% to 3% faster. Its delay is its settling time: the last
 # crossing of 50% in its own direction within the window, less the
 # clock's 50% time, and its transition runs from the last crossing of 20%
 # to the last of 80%, so a partial move before the window opens cannot
@@ -277,6 +278,7 @@ proc char::clock_plan {flop slew load vdd {lightest 1}} {
     set steps {{D 1 d_r} {CLK 1 r_1} {CLK 0 f_1} {D 0 d_f} {CLK 1 r_2} {CLK 0 f_2}}
     if {$lightest} {lappend steps {CLK 1 r_3} {CLK 0 f_3}}
     if {[dict exists $flop warning]} {lappend steps {D 1 d_w} {CLK 1 r_w} {D 0 d_h} {CLK 0 f_w} {CLK 1 r_x}}
+    if {[dict exists $flop correction]} {lappend steps {D 1 d_v} {CLK 1 r_v} {D 0 d_g} {CLK 0 f_v} {CLK 1 r_y}}
     set warning 0
     set ic 0
     set disturbed 0
@@ -288,9 +290,9 @@ proc char::clock_plan {flop slew load vdd {lightest 1}} {
         set waves [dict get $plan waves]
         dict set waves $pin [wave_edge [dict get $waves $pin] [expr {$t + $duration / 2.0}] $level $duration]
         dict set plan waves $waves
-        if {$tag in {f_1 f_2 f_w r_x} || ($disturbed && $pin eq $clock && $level)} {
+        if {$tag in {f_1 f_2 f_w r_x f_v r_y} || ($disturbed && $pin eq $clock && $level)} {
             set wait [expr {$lightest ? [dict get $flop wait] : $char::clock_settle_share * [dict get $flop wait]}]
-            set settle [dict get $flop [expr {$tag eq "f_w" ? "warning_settle" : "settle"}]]
+            set settle [dict get $flop [expr {$tag in {f_w f_v} ? "warning_settle" : "settle"}]]
             set length [expr {$wait + $duration + $char::clock_settle_share * $settle * $load}]
         } else {
             set length [expr {$duration + 0.5 * $gap}]
@@ -298,8 +300,8 @@ proc char::clock_plan {flop slew load vdd {lightest 1}} {
         switch -- $tag {
             f_1 {set iq 1; set ic 1}
             f_2 {set iq 0; set ic 0}
-            f_w {set warning 1; set ic [expr {1 - $ic}]}
-            r_x {set warning 0}
+            f_w - f_v {set warning 1; set ic [expr {1 - $ic}]}
+            r_x - r_y {set warning 0}
         }
         if {$pin eq $clock} {
             set disturbed [expr {!$level && [dict exists $flop correction] && $ic != [dict get [lindex $windows end 5] [dict get $flop correction]]}]
@@ -630,7 +632,7 @@ proc char::clock_step {values floor} {
     variable transition_steps
     set least ""
     dict for {name value} $values {
-        if {![regexp {^s[a-z0-9_]+_(f_[12w]|r_x)$} $name]} {continue}
+        if {![regexp {^s[a-z0-9_]+_(f_[12wv]|r_[xy])$} $name]} {continue}
         if {![is_number $value] || !($value > 0)} {error "transition $name of the lighter load is not a positive number: $value"}
         if {$least eq "" || $value < $least} {set least $value}
     }
@@ -645,8 +647,8 @@ proc char::clock_step {values floor} {
 # a clock edge that moves the outputs, less that of the quiet edge at the
 # lightest load of the same slew, is shared equally by the outputs that
 # move.
-# A warning's rise in f_w takes out the quiet fall's energy, and its fall in
-# r_x the clock's rise energy at the lightest load of the same slew. The
+# A warning's rise in f_w or f_v takes out the quiet fall's energy, and its fall in
+# r_x or r_y the clock's rise energy at the lightest load of the same slew. The
 # warning cycle's edges give no capacitance, which comes from the edges
 # before it, as for a flop without a warning.
 # Every window takes out the leakage current of the seeded state, measured
@@ -697,7 +699,7 @@ proc char::reduce_clock {deck flop corner points} {
                 set c [dict get $values c_$tag]
                 set input [expr {$edge eq "rise" ? -$c : $c}]
                 if {$input <= 0} {error "$deck: input charge of window $tag has the wrong sign $where ($c C)"}
-                if {$tag ni {d_w r_w d_h f_w r_x}} {dict lappend charge "$pin $edge" [expr {$input / $vdd * 1e12}]}
+                if {$tag ni {d_w r_w d_h f_w r_x d_v r_v d_g f_v r_y}} {dict lappend charge "$pin $edge" [expr {$input / $vdd * 1e12}]}
                 dict set moves $tag $moved
                 dict set after $tag $levels
                 set before $levels
@@ -708,6 +710,7 @@ proc char::reduce_clock {deck flop corner points} {
             }
             set timed {f_1 f_2}
             if {[dict exists $flop warning]} {lappend timed f_w r_x}
+            if {[dict exists $flop correction]} {lappend timed f_v r_y}
             set worst {}
             foreach tag $timed {
                 set moved [dict get $moves $tag]

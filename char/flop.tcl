@@ -256,8 +256,9 @@ proc char::judge {plan values vdd reference} {
 # shorten either.
 # A clock rise after a falling edge that moved the corrected output waits
 # as long as a window where the outputs move. There the latch that copies
-# the corrected output opens, and on the drawn kb_ddc_1 it pulled QC about
-# 9% of VDD from its rail at 1 fF, for up to 0.5 ns at the slow corner.
+# the corrected output opens, and on kb_ddc_1 with that latch's keeper not
+# gated it pulled QC about 9% of VDD from its rail at 1 fF, for up to 0.5 ns
+# at the slow corner.
 # Windows are {tag pin edge start length outputs} with the output levels
 # at the window's end. A window where the outputs move lasts the clock's
 # ramp and shares of the flop's wait and settling time for the load, as

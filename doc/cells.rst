@@ -221,7 +221,7 @@ kb_ddc_1 is kb_detffw_1 with the corrected output QC (the noise-block paper's Se
    * - WH
      - X held from one warning window to the next: a transmission gate open while EN is high, the inverter WHB and a keeper that EN turns off while the gate is open, labelled for the benches
    * - S, SS
-     - S is QC taken through a transmission gate while EN is low and held by a 0.15/0.30 um keeper, SS = NOT S
+     - S is QC taken through a transmission gate of the least width (0.15/0.13 um) while EN is low and held by a keeper that the enable turns off while the gate is open, SS = NOT S
    * - xbc
      - NOT X beside QC's mux
    * - QM
@@ -229,7 +229,7 @@ kb_ddc_1 is kb_detffw_1 with the corrected output QC (the noise-block paper's Se
    * - A, QC
      - A = NOT QM through a clocked inverter open while EN is high, held by a keeper on QC that the enable turns off, and QC = NOT A at 1.00/0.64 um
 
-QC changes only while EN is high, from Cd falling to CLK rising, and S then holds QC's last value. On a warning X is 1 and QM is SS, so QC becomes the complement of its last value. Otherwise QM is E, which equals F and so the value that Q takes at the same falling edge. The mux reads X and E rather than WH and Q because both have settled when EN rises, and X equals WH whenever the QC latch is open, so QC moves once. At the rising edge EN falls one gate after CLK and closes the QC latch before E, F or X move. S opens at the same time, and a change of S reaches A only through S's inverter, the mux and the clocked inverter, which is longer than the inverter by which ENB lags EN. The keepers of WH and A are turned off by the enable, because a plain 0.15/0.30 um keeper held WH and A against their transmission gates for about 0.3 ns at tt in the first schematic runs, so that QC settled after the next rising edge. The cell has 108 devices.
+QC changes only while EN is high, from Cd falling to CLK rising, and S then holds QC's last value. On a warning X is 1 and QM is SS, so QC becomes the complement of its last value. Otherwise QM is E, which equals F and so the value that Q takes at the same falling edge. The mux reads X and E rather than WH and Q because both have settled when EN rises, and X equals WH whenever the QC latch is open, so QC moves once. At the rising edge EN falls one gate after CLK and closes the QC latch before E, F or X move. S opens at the same time, and a change of S reaches A only through S's inverter, the mux and the clocked inverter, which is longer than the inverter by which ENB lags EN. The keepers of WH, S and A are turned off by the enable while their gate is open. A plain 0.15/0.30 um keeper held WH and A against their transmission gates for about 0.3 ns at tt in the first schematic runs, so that QC settled after the next rising edge. On S it fought QC's driver through the open gate for the whole high phase: at ss S stayed at 0.61 V, 26.6 uA of QC's 35 uA went into the keeper, and QC read 0.915 to 0.919 V (85% of VDD) just before the next falling edge, on a copy of benches/detff_warn.sp with current probes on 2026-12-23. The cell has 110 devices.
 
 tests/cases/sim/ddc_sequence.sp, run by tests/ddc_sequence.test (``tclsh tests/all.tcl``), checks the function on 21 cycles of 1.6 ns with CLK high for 0.8 ns. D changes on time 0.4 ns before a rising edge, late 0.3 ns after a rising edge or 0.2 ns before a falling edge, and in two and three late transitions in a row in both directions, and each output drives the D input of another kb_ddc_1. Every cycle is checked for Q, W and QC just before the next rising edge and for QC just before the next falling edge, and QC's settling time is its last crossing of 50% after the falling edge. On 2026-12-23:
 
@@ -245,13 +245,13 @@ tests/cases/sim/ddc_sequence.sp, run by tests/ddc_sequence.test (``tclsh tests/a
    * - schematic with QC = Q XOR WH on a warning
      - cycles 9, 13 and 16, the second of two or three late transitions in a row
      - not run
-   * - extracted by ``signoff extract``
+   * - extracted by ``signoff extract``, 89-site layout with S's keeper not gated
      - 0 of 19, 0.57
      - 14 of 19, QC settles after the next rising edge
 
 With the low phase stretched to 1.6 ns the extracted cell at ss gets every cycle right, and QC settles 0.89 ns after the falling edge, within row tpqc_ns but after the end of a 0.8 ns low phase. EN rises 0.59 to 0.61 ns after the falling edge, ENB 0.68 to 0.70 ns, A 0.71 to 0.79 ns and QC 0.81 to 0.89 ns, so the two stages after the enable take about 0.28 ns. QC then settles in the next high phase, where its keeper completes the move, and stays correct to the next falling edge. The row is measured by benches/detff_warn.sp on the block's clock (QC of kb_ddc_1 beside the flip-flops, below).
 
-The layout (layout/cells/kb_ddc_1.tcl) is that of kb_detffw_1 with the two halves of the EN gate beside the W gate, 6 sites, and the latches, QC's mux and the ENB and xbc inverters, 32 devices in 31 sites, at the right end. EN reaches them in Metal3 at y = 2.80 um, X at y = 3.28 um and E at y = 1.23 um, and E's Metal3 lane from the AOI gate to the C-element runs at y = 2.17 um, so that X and EN pass above it. In the latches every gate on EN has its contact above the PMOS row and every gate on ENB below the NMOS row, so EN runs in Metal2 along the top of the latches and ENB along the bottom, as CB and C do in kb_detff_1. A clocked device whose column partner would need the other phase stands in a column of its own, and its gate crosses the empty row. The cell is 42.72 by 3.78 um (89 sites, 161.48 um2), 37 sites more than kb_detffw_1, and misses its area row (signoff/pending). E, EB, F, FB, X, Cd, WH, C, CB and CE are labelled in the top cell. ``signoff run signoff/kb_central.toml --only drc,lvs,pex,lef,abutment,original`` on 2026-12-23 passes kb_ddc_1 in each check.
+The layout (layout/cells/kb_ddc_1.tcl) is that of kb_detffw_1 with the two halves of the EN gate beside the W gate, 6 sites, and the latches, QC's mux and the ENB and xbc inverters, 34 devices in 33 sites, at the right end. EN reaches them in Metal3 at y = 2.80 um, X at y = 3.28 um and E at y = 1.23 um, and E's Metal3 lane from the AOI gate to the C-element runs at y = 2.17 um, so that X and EN pass above it. In the latches every gate on EN has its contact above the PMOS row and every gate on ENB below the NMOS row, so EN runs in Metal2 along the top of the latches and ENB along the bottom, as CB and C do in kb_detff_1. A clocked device whose column partner would need the other phase stands in a column of its own, and its gate crosses the empty row. The cell is 43.68 by 3.78 um (91 sites, 165.11 um2), 39 sites more than kb_detffw_1, and misses its area row (signoff/pending). E, EB, F, FB, X, Cd, WH, C, CB and CE are labelled in the top cell. ``signoff run signoff/kb_central.toml --only drc,lvs,pex,lef,abutment,original`` on 2026-12-23 passes kb_ddc_1 in each check.
 
 Sizing of the DET-FF
 ~~~~~~~~~~~~~~~~~~~~
@@ -615,6 +615,50 @@ Each pulse starts tsu ahead of the rising edge of a CLK pulse that is high for t
 
 Each corner is one ngspice process of 88 transients and takes about 3 minutes of CPU. ``signoff sim signoff/kb_central.toml detff_pulse`` on 2026-12-23 gave:
 
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss
+     - row
+   * - tsu, kb_detffw_1 (ns)
+     - 0.010
+     - 0.017
+     - 
+   * - th, kb_detffw_1 (ns)
+     - 0.020
+     - 0.028
+     - 
+   * - tcw, kb_detffw_1 (ns)
+     - 0.228
+     - 0.331
+     - 
+   * - tsu + th + tcw (ns)
+     - 0.258
+     - 0.376
+     - 
+   * - return lead (ns)
+     - 0.062
+     - 0.099
+     - 
+   * - misclassified widths
+     - 33
+     - 35
+     - pulse_misclassified, at most 0 (missed)
+   * - early_return_w
+     - 0.010
+     - 1.000
+     - at most 0.1 (missed at ss)
+   * - early_held_w
+     - 1.000
+     - 0
+     - at least 0.9 (missed at ss)
+
+Every high pulse is classified as it must be at both corners, and every low pulse outside the guard band is not. E never takes a low pulse that starts tsu ahead of a CLK pulse only tcw long. The narrow low pulses (widths 0 to 14 at tt, 0 to 16 at ss) return before F samples, so E and F both keep 1 and the pulse passes with W = 0. The wide ones (23 to 40) leave F at 0 while E keeps 1, and are blocked. The setup search runs with CLK high for 1 ns and the high time search with D 0.6 ns early, and for a falling D the two limits do not add up. The early rows are met at the typical corner. At the slow corner a rising D that crosses 50% together with CLK is still taken by E, so its return case warns and its held case is stored with no warning. Every other early case holds, with W below 0.010 of VDD after a return and above 0.985 after a held change.
+
+The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_pulse --schematic`` on 2026-12-23) misclassifies 28 widths at tt and 30 at ss, again only low pulses, and meets both early rows at both corners (early_return_w at most 0.006, early_held_w at least 0.996). The low pulses therefore miss in the circuit itself, and the early change at the rising edge reaches E at the slow corner only after extraction.
+
 QC of kb_ddc_1 beside the flip-flops
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -660,7 +704,7 @@ In every cycle from cycle 1 to the end of the sequence, QC must take the complem
    * - qc_early_differs_misses
      - the same for cycle 13
 
-``signoff sim signoff/kb_central.toml detff_warn --corner typ_1p20V_25C`` and ``--corner slow_1p08V_125C`` on 2026-12-23 measured the extracted kb_ddc_1 (42.72 by 3.78 um), and ``signoff sim signoff/kb_central.toml detff_timing kit_flop`` at the same corners on the same day measured the two flip-flops:
+``signoff sim signoff/kb_central.toml detff_warn --corner typ_1p20V_25C`` and ``--corner slow_1p08V_125C`` on 2026-12-23 measured the extracted kb_ddc_1 of 91 sites (43.68 by 3.78 um, S's keeper gated), and ``signoff sim signoff/kb_central.toml detff_timing kit_flop`` at the same corners on the same day measured the two flip-flops:
 
 .. list-table::
    :header-rows: 1
@@ -669,42 +713,44 @@ In every cycle from cycle 1 to the end of the sequence, QC must take the complem
      - tt
      - ss
      - row
-   * - tsu, kb_detffw_1 (ns)
-     - 0.010
-     - 0.017
+   * - CLK falling to QC settled, kb_ddc_1 (ns)
+     - 0.570
+     - 0.895
+     - tpqc_ns, at most 0.9
+   * - CLK falling to Q, kb_detff_1 (ns)
+     - 0.295
+     - 0.452
+     - tpq_ns, at most 0.6
+   * - CLK rising to Q, sg13g2_dfrbp_1 (ns)
+     - 0.205
+     - 0.309
+     - kit_tpq_ns, stretch
+   * - tpQC over tpQ of kb_detff_1
+     - 1.93
+     - 1.98
      - 
-   * - th, kb_detffw_1 (ns)
-     - 0.020
-     - 0.028
+   * - QC kept through the next high phase
+     - 1
+     - 1
+     - qc_hold, at least 1
+   * - QC over late changes in a row
+     - 1
+     - 1
+     - qc_consecutive, at least 1
+   * - early changes to the value before, QC wrong
+     - 2 of 2
+     - 2 of 2
+     - listed miss
+   * - early change to a new value, QC wrong
+     - 0 of 1
+     - 0 of 1
      - 
-   * - tcw, kb_detffw_1 (ns)
-     - 0.228
-     - 0.331
-     - 
-   * - tsu + th + tcw (ns)
-     - 0.258
-     - 0.376
-     - 
-   * - return lead (ns)
-     - 0.062
-     - 0.099
-     - 
-   * - misclassified widths
-     - 33
-     - 35
-     - pulse_misclassified, at most 0 (missed)
-   * - early_return_w
-     - 0.010
-     - 1.000
-     - at most 0.1 (missed at ss)
-   * - early_held_w
-     - 1.000
-     - 0
-     - at least 0.9 (missed at ss)
 
-Every high pulse is classified as it must be at both corners, and every low pulse outside the guard band is not. E never takes a low pulse that starts tsu ahead of a CLK pulse only tcw long. The narrow low pulses (widths 0 to 14 at tt, 0 to 16 at ss) return before F samples, so E and F both keep 1 and the pulse passes with W = 0. The wide ones (23 to 40) leave F at 0 while E keeps 1, and are blocked. The setup search runs with CLK high for 1 ns and the high time search with D 0.6 ns early, and for a falling D the two limits do not add up. The early rows are met at the typical corner. At the slow corner a rising D that crosses 50% together with CLK is still taken by E, so its return case warns and its held case is stored with no warning. Every other early case holds, with W below 0.010 of VDD after a return and above 0.985 after a held change.
+QC takes the intended value after every late change at both corners, and at ss it crosses 50% for the last time 0.81 to 0.90 ns after the falling edge, with EN rising 0.59 to 0.61 ns, ENB falling 0.69 to 0.71 ns and A crossing 0.71 to 0.81 ns after it. 0.1 ns ahead of the next falling edge QC's 1 reads 1.007 to 1.009 V (93% of VDD) at ss and 1.196 to 1.197 V at tt, and VDD where it takes 1 a second time. The 7% left at ss is the dip that the load's D input causes after the rising edge, from which QC recovers. The 89-site cell, whose S keeper was not gated, read 0.915 to 0.919 V (85%) at ss and missed qc_hold and qc_consecutive there. Gating the keeper added two devices and two sites, and the load of the new clocked devices on EN and ENB added 6 ps to tpqc_ns at ss, which the S pass gate at the least width partly took back. On the schematic (``--schematic``) at ss tpqc_ns is 0.616 ns and QC's 1 reads 1.062 to 1.064 V, so extraction adds 45% to the settling there.
 
-The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_pulse --schematic`` on 2026-12-23) misclassifies 28 widths at tt and 30 at ss, again only low pulses, and meets both early rows at both corners (early_return_w at most 0.006, early_held_w at least 0.996). The low pulses therefore miss in the circuit itself, and the early change at the rising edge reaches E at the slow corner only after extraction.
+An early change whose intended value (D at the rising edge) equals the value before leaves E and F as a late change does, so W rises and QC takes the complement, which is wrong. E and F cannot tell the two apart, so this is a listed miss of the circuit's principle. The bench prints each such cycle as a "kb_ddc_1 miss" line and counts them in qc_early_same_misses, which no row binds, and signoff/pending lists it as miss:qc_early_same. An early change to a new value is corrected, because the complement of the value before is the new value.
+
+The changes of the sequence lie clear of F's aperture at the falling edge. A trial with kb_ddc_1 on the sweep's D, on the schematic at ss, found a change 0.09 ns ahead of the falling edge that left F near half VDD for about 0.7 ns, and QC then settled 0.895 ns after the edge. With the sweep's own clock (0.8 ns low), QC of the extracted cell at ss settled up to 0.883 ns after the falling edge, after the next rising edge in every cycle where it changed, which is why kb_ddc_1 runs on the block's clock. The bench takes 4 min 7 s at tt and 4 min 25 s at ss on one core with kb_ddc_1 and its load, against 1 min 48 s at tt without them.
 
 Shift-chain period
 ~~~~~~~~~~~~~~~~~~
@@ -781,44 +827,6 @@ Two more picoseconds of high time shorten the period at tt by 35.5 ps, where a f
 
 tests/sim/period.test (``make crosscheck``) runs the bench at tt and then a chain deck of its own (tests/cases/sim/detff_chain.sp) with the same time steps and its own check, which must pass at the bench's period and fail 2% under it. Its run of ``tclsh tests/all.tcl -testdir tests/sim -file period.test`` on 2026-12-23 found 0.567 ns, which passed the second deck, and 0.5557 ns failed it.
 
-   * - CLK falling to QC settled, kb_ddc_1 (ns)
-     - 0.566
-     - 0.889
-     - tpqc_ns, at most 0.9
-   * - CLK falling to Q, kb_detff_1 (ns)
-     - 0.295
-     - 0.452
-     - tpq_ns, at most 0.6
-   * - CLK rising to Q, sg13g2_dfrbp_1 (ns)
-     - 0.205
-     - 0.309
-     - kit_tpq_ns, stretch
-   * - tpQC over tpQ of kb_detff_1
-     - 1.92
-     - 1.97
-     - 
-   * - QC kept through the next high phase
-     - 1
-     - 0
-     - qc_hold, at least 1 (missed at ss)
-   * - QC over late changes in a row
-     - 1
-     - 0
-     - qc_consecutive, at least 1 (missed at ss)
-   * - early changes to the value before, QC wrong
-     - 2 of 2
-     - 2 of 2
-     - listed miss
-   * - early change to a new value, QC wrong
-     - 0 of 1
-     - 1 of 1
-     - 
-
-QC takes the intended value after every late change at both corners, and its rises cross 50% 0.80 to 0.81 ns and its falls 0.88 to 0.89 ns after the falling edge at ss. After each change to 1, QC reads only 0.915 to 0.919 V (85% of VDD) at ss 0.1 ns ahead of the next falling edge, and 1.103 to 1.114 V (92%) at tt, so those cycles are undecided at ss and qc_hold, qc_consecutive and the early change to a new value fail there. QC reaches VDD where it takes 1 a second time. The same bench on the schematic (``--schematic``) gives tpqc_ns of 0.405 ns at tt and 0.620 ns at ss, and QC's 1 at ss reads 0.965 to 0.968 V, also undecided, so extraction adds 40% at tt and 43% at ss to the settling. qc_hold, qc_consecutive and case 2 of the second review stand in signoff/pending with these values.
-
-An early change whose intended value (D at the rising edge) equals the value before leaves E and F as a late change does, so W rises and QC takes the complement, which is wrong. E and F cannot tell the two apart, so this is a listed miss of the circuit's principle. The bench prints each such cycle as a "kb_ddc_1 miss" line and counts them in qc_early_same_misses, which no row binds, and signoff/pending lists it as miss:qc_early_same. An early change to a new value is corrected, because the complement of the value before is the new value.
-
-The changes of the sequence lie clear of F's aperture at the falling edge. A trial with kb_ddc_1 on the sweep's D, on the schematic at ss, found a change 0.09 ns ahead of the falling edge that left F near half VDD for about 0.7 ns, and QC then settled 0.895 ns after the edge. With the sweep's own clock (0.8 ns low), QC of the extracted cell at ss settled up to 0.883 ns after the falling edge, after the next rising edge in every cycle where it changed, which is why kb_ddc_1 runs on the block's clock. The bench takes 4 min 7 s at tt and 4 min 25 s at ss on one core with kb_ddc_1 and its load, against 1 min 48 s at tt without them.
 
 Timing and power views
 ----------------------
@@ -836,7 +844,7 @@ The largest time step is 10 ps. One run of the kb_c3_1 deck for C at tt with a 4
 
 kb_c3_1 is a ``statetable`` cell with the node IY. The node is written as an internal pin and Y as ``state_function : "IY"``, the form of the kit's sg13g2_lgcp_1, because Yosys's ``read_liberty`` with the options of the flow's synthesis stops on a ``function`` that names a statetable node ("Can't resolve wire name IY in kb_c3_1"). Yosys takes both statetable cells as black boxes, as it takes sg13g2_lgcp_1. kb_detff_1 is written the same way, with IQ as its internal pin and the state functions IQ and !IQ on Q and QB. char/verilog.tcl refuses a ``function`` that names a node and an ``internal_node`` on an output pin. Y rises from A, B or C only while the other two are high and falls only while they are low, so each input has a rise arc with ``when`` B&C (for A) and a fall arc with ``when`` !B&!C, and leakage is given for all 14 input and held states. Its Verilog model starts in state 0, which is the state that the sign-off logic check assumes for a cell without a reset. The specify delay of each path is the table entry at 0.0966 ns and 23.4 fF.
 
-kb_detffw_1 and kb_ddc_1 carry the statetable of kb_detff_1 with the two samples as nodes IR (the rising-edge sample E) and IF (the falling-edge sample F), and W is the state function (IR ^ IF) & !CLK. kb_ddc_1 adds the node IC, QC's own stored value, with QC as ``state_function : "IC"``. At a falling edge IC takes D where D equals IR, and the complement of its previous value where the two differ, as in the table below. Each delay trial of a flop with a warning ends with a warning cycle after Q's two samples, in which W rises after the falling edge and falls after the next rising edge. In that cycle QC of kb_ddc_1 rises on its own complement, and in Q's two samples it follows Q.
+kb_detffw_1 and kb_ddc_1 carry the statetable of kb_detff_1 with the two samples as nodes IR (the rising-edge sample E) and IF (the falling-edge sample F), and W is the state function (IR ^ IF) & !CLK. kb_ddc_1 adds the node IC, QC's own stored value, with QC as ``state_function : "IC"``. At a falling edge IC takes D where D equals IR, and the complement of its previous value where the two differ, as in the table below. Each delay trial of a flop with a warning ends with a warning cycle after Q's two samples, in which W rises after the falling edge and falls after the next rising edge. In that cycle QC of kb_ddc_1 rises on its own complement, in a second warning cycle it falls on it, and in Q's two samples it follows Q.
 
 .. list-table::
    :header-rows: 1
@@ -854,7 +862,7 @@ kb_detffw_1 and kb_ddc_1 carry the statetable of kb_detff_1 with the two samples
      - any, IC
      - held, D, held, not IC
 
-QC's delay is its settling time, the last crossing of 50% in its own direction inside the window less CLK's 50% time, and its transition runs from the last crossing of 20% to the last of 80%. QC moves in two steps, because Q and WH change at different times, so a first crossing would give a delay too short. Each QC edge takes the slower of the trials that hold it. QC's fall on its own complement is not run, because on the schematic it was 2% to 3% faster than its fall after Q's sample. A rising edge after a falling edge that moved QC waits as long as a window where the outputs move, because the latch that copies QC (S) opens there and pulls QC towards its old value for a while.
+QC's delay is its settling time, the last crossing of 50% in its own direction inside the window less CLK's 50% time, and its transition runs from the last crossing of 20% to the last of 80%. QC moves in two steps, because Q and WH change at different times, so a first crossing would give a delay too short. Each QC edge takes the slower of the trials that hold it. A rising edge after a falling edge that moved QC waits as long as a window where the outputs move, because the latch that copies QC (S) opens there, and on the 89-site cell, whose S keeper was not gated, it pulled QC about 9% of VDD from its rail for up to 0.5 ns at ss. QC's fall on its own complement is run in a second warning cycle, because on that cell at tt it came out 2% slower than the fall after Q's sample (the second simulation below).
 
 Second simulations
 ~~~~~~~~~~~~~~~~~~

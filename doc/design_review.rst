@@ -29,7 +29,7 @@ Findings of the design review
    * - R4
      - the warning is live across the rising edge, and QC loses its correction
      - detff_warn rows ce_cut_margin_ps, w_close_margin_ps, w_open_margin_ps, qc_hold and the early-pulse rows of detff_pulse
-     - open: ce_cut_margin_ps is met on the revised kb_detff_1 (least 92.4 ps over 30 mismatch samples at the typical corner in the sign-off run of ``make test`` on 2026-12-23, and 139.1 ps at the slow corner in ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C``), and w_close_margin_ps and w_open_margin_ps are met on kb_detffw_1 with W loaded by 7.7 fF (least 70.0 and 231.6 ps over 30 samples at the typical corner in ``signoff run signoff/kb_central.toml --only faults`` on 2026-12-23, whose clean copy runs every row, and 120.6 and 372.0 ps at the slow corner in ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C`` on the same day, benches/detff_race.sp). W's enable closes at CLK rising and opens one gate after CE. qc_hold is measured on kb_ddc_1 by benches/detff_warn.sp, whose cycles fail where QC crosses 50% after the next rising edge or does not keep the complement of its value on a warning and Q otherwise (tests/warn.test holds a stand-in with WH open while Cd is low, which fails it). It is met on the extracted cell at tt and missed at ss, where QC keeps its value but its 1 reads 85% of VDD, more than 10% from the rail (``signoff sim signoff/kb_central.toml detff_warn`` at both corners on 2026-12-23). The early-pulse rows of benches/detff_pulse.sp are met at the typical corner (early_return_w 0.010, early_held_w 1.000) and missed at the slow corner (1.000 and 0), where a rising D that crosses 50% together with CLK still reaches E (``signoff sim signoff/kb_central.toml detff_pulse`` on 2026-12-23, reference manual, Pulse sweep of kb_detffw_1)
+     - open: ce_cut_margin_ps is met on the revised kb_detff_1 (least 92.4 ps over 30 mismatch samples at the typical corner in the sign-off run of ``make test`` on 2026-12-23, and 139.1 ps at the slow corner in ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C``), and w_close_margin_ps and w_open_margin_ps are met on kb_detffw_1 with W loaded by 7.7 fF (least 70.0 and 231.6 ps over 30 samples at the typical corner in ``signoff run signoff/kb_central.toml --only faults`` on 2026-12-23, whose clean copy runs every row, and 120.6 and 372.0 ps at the slow corner in ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C`` on the same day, benches/detff_race.sp). W's enable closes at CLK rising and opens one gate after CE. qc_hold is measured on kb_ddc_1 by benches/detff_warn.sp, whose cycles fail where QC crosses 50% after the next rising edge or does not keep the complement of its value on a warning and Q otherwise (tests/warn.test holds a stand-in with WH open while Cd is low, which fails it). It is met on the extracted cell at both corners since S's keeper is gated by the enable, with QC's 1 at 93% of VDD at ss (``signoff sim signoff/kb_central.toml detff_warn`` at both corners on 2026-12-23). The 89-site cell with the keeper not gated read 85% there and missed it. The early-pulse rows of benches/detff_pulse.sp are met at the typical corner (early_return_w 0.010, early_held_w 1.000) and missed at the slow corner (1.000 and 0), where a rising D that crosses 50% together with CLK still reaches E (``signoff sim signoff/kb_central.toml detff_pulse`` on 2026-12-23, reference manual, Pulse sweep of kb_detffw_1)
    * - R5
      - the Cd cut does not change the rows that the fault was aimed at
      - the [[fault]] entry for the Cd cut passing in ``signoff run``
@@ -83,7 +83,7 @@ The six cases were found by reading the plan. None of the parts they concern is 
    * - 2
      - With QC = Q XOR WH, the second of two late transitions in a row gives the wrong QC, because Q still holds its old value. A behavioural model of the plan shows it: tests/cases/review/ddc_plan.v under Icarus Verilog (``iverilog tests/cases/review/ddc_plan.v && vvp a.out``) prints QC = 1 in cycle 2, where D at the falling edge is 0.
      - row qc_consecutive on kb_ddc_1
-     - partly met: kb_ddc_1 keeps QC in its own latch and is drawn. tests/ddc_sequence.test runs two and three late transitions in a row, in both directions, on its schematic at tt and ss and gets every cycle right, and the same deck with QC = Q XOR WH on a warning gets the second of each run wrong (``tclsh tests/all.tcl`` on 2026-12-23). benches/detff_warn.sp runs late changes in a row in both directions on the extracted cell, the sequence of the Verilog model among them, and QC takes the intended value after each of them at both corners. qc_consecutive is 1 at tt and 0 at ss, where QC's 1 reads 85% of VDD (``signoff sim signoff/kb_central.toml detff_warn`` at both corners on 2026-12-23). tests/warn.test holds stand-ins with the plan's formula after late rises alone and after late falls alone, each of which fails the row. Listed as case:late_late_qc
+     - met: kb_ddc_1 keeps QC in its own latch and is drawn. tests/ddc_sequence.test runs two and three late transitions in a row, in both directions, on its schematic at tt and ss and gets every cycle right, and the same deck with QC = Q XOR WH on a warning gets the second of each run wrong (``tclsh tests/all.tcl`` on 2026-12-23). benches/detff_warn.sp runs late changes in a row in both directions on the extracted cell, the sequence of the Verilog model among them, and QC takes the intended value after each of them at both corners. qc_consecutive is 1 at both corners (``signoff sim signoff/kb_central.toml detff_warn`` at both corners on 2026-12-23, on the 91-site cell with S's keeper gated). tests/warn.test holds stand-ins with the plan's formula after late rises alone and after late falls alone, each of which fails the row
    * - 3
      - W falls shortly after CLK rises, but the plan's explicit arcs give W only a CLK falling arc, so a hold failure on a flip-flop that captures W at the rising edge is not seen by timing analysis or by the Verilog delays.
      - the arc CLK rising to W falling in the Liberty of kb_detffw_1 and kb_ddc_1 at every corner, and a routed path that captures W at the rising edge

@@ -245,8 +245,10 @@ proc char::judge {plan values vdd reference} {
 # edge r_x takes E to 0 and W falls. Here XB rises only once E has
 # fallen, one inverter after EB, so W's third pull-down comes late.
 # A corrected output follows Q in f_1 and f_2, rises on its own
-# complement in f_w and falls on it in a second warning cycle (d_v, r_v,
-# d_g, f_v, r_y), and each of its edges takes the slower of its windows.
+# complement in f_w and falls on it in f_v, and each of its edges takes
+# the slower of its windows. For f_v, D rises in the high phase after r_x,
+# so the samples are 0 and 1, the warning W rises again from the other
+# pair, and r_y takes E to 1 and W falls.
 # On the extracted kb_ddc_1 at the typical corner the fall on its own
 # complement came out 2% slower than the fall after Q's sample, where the
 # schematic had it 2% to 3% faster. Its delay is its settling time: the last
@@ -279,7 +281,7 @@ proc char::clock_plan {flop slew load vdd {lightest 1}} {
     set steps {{D 1 d_r} {CLK 1 r_1} {CLK 0 f_1} {D 0 d_f} {CLK 1 r_2} {CLK 0 f_2}}
     if {$lightest} {lappend steps {CLK 1 r_3} {CLK 0 f_3}}
     if {[dict exists $flop warning]} {lappend steps {D 1 d_w} {CLK 1 r_w} {D 0 d_h} {CLK 0 f_w} {CLK 1 r_x}}
-    if {[dict exists $flop correction]} {lappend steps {D 1 d_v} {CLK 1 r_v} {D 0 d_g} {CLK 0 f_v} {CLK 1 r_y}}
+    if {[dict exists $flop correction]} {lappend steps {D 1 d_v} {CLK 0 f_v} {CLK 1 r_y}}
     set warning 0
     set ic 0
     set disturbed 0
@@ -700,7 +702,7 @@ proc char::reduce_clock {deck flop corner points} {
                 set c [dict get $values c_$tag]
                 set input [expr {$edge eq "rise" ? -$c : $c}]
                 if {$input <= 0} {error "$deck: input charge of window $tag has the wrong sign $where ($c C)"}
-                if {$tag ni {d_w r_w d_h f_w r_x d_v r_v d_g f_v r_y}} {dict lappend charge "$pin $edge" [expr {$input / $vdd * 1e12}]}
+                if {$tag ni {d_w r_w d_h f_w r_x d_v f_v r_y}} {dict lappend charge "$pin $edge" [expr {$input / $vdd * 1e12}]}
                 dict set moves $tag $moved
                 dict set after $tag $levels
                 set before $levels

@@ -167,16 +167,16 @@ module kb_ddc_1 (Q, QB, QC, W, CLK, D);
   // delays: the greatest cell_rise and cell_fall entry at input slew 0.0966 ns and load 0.0234 pF
   // limits: the constraint entry at the second slew of each index, 0.51636 ns
   specify
-    (negedge CLK => (Q : D)) = (0.396206, 0.336409);
-    (negedge CLK => (QB : D)) = (0.395872, 0.500161);
-    (negedge CLK => (QC : D)) = (0.57811, 0.61);
-    (negedge CLK => (W : D)) = (0.604947);
-    (posedge CLK => (W : D)) = (0.156123);
-    $width(posedge CLK, 0.526367);
+    (negedge CLK => (Q : D)) = (0.396212, 0.336421);
+    (negedge CLK => (QB : D)) = (0.395875, 0.500175);
+    (negedge CLK => (QC : D)) = (0.5804, 0.6246);
+    (negedge CLK => (W : D)) = (0.605449);
+    (posedge CLK => (W : D)) = (0.156129);
+    $width(posedge CLK, 0.523243);
     $width(negedge CLK, 0.720545);
     $setup(posedge D, posedge CLK, 0.206613);
     $setup(negedge D, posedge CLK, 0.168369);
     $hold(negedge CLK, posedge D, -0.297313);
-    $hold(negedge CLK, negedge D, -0.0911512);
+    $hold(negedge CLK, negedge D, -0.0912625);
   endspecify
 endmodule

@@ -3,7 +3,7 @@ CI budget
 
 The architecture budgets CI at 57 minutes of wall time on a two-core machine. .ci/run on a clean clone of commit b82314e (the redrawn kb_detff_1, before the shorter CLK deck below and before kb_detffw_1 was drawn), run as ``taskset -c 0,1 bash .ci/run`` with CI=true, an empty HOME and no other environment than PATH, on 2026-12-23, took 18 min 35 s of wall time and 33 min 32 s of CPU, and passed. That run covers the layout, LEF and extraction of the four drawn cells, their characterisation at two corners, the own tests, the second simulations, block/central through the flow from its synthesis, and ``signoff run signoff/kb_central.toml`` with its benches and faults. Other jobs shared the machine's remaining six cores during the run. The stages were not timed one by one on two cores.
 
-kb_detffw_1 adds about 23 core minutes of characterisation and the warning rows of the benches to that run; .ci/run with it was not timed on two cores.
+kb_detffw_1 adds about 23 core minutes of characterisation and the warning rows of the benches to that run, and kb_ddc_1 about 62 core minutes and QC's rows (below). .ci/run with them was not timed on two cores.
 
 The DET-FF comparison adds tests/sim/detff_compare.test to ``make crosscheck``, which took 48 s of CPU on one core (``taskset -c 0``, 2026-12-23), and the extraction of sg13g2_xor2_1, sg13g2_mux2_1 and sg13g2_inv_1, which took under 5 s with sg13g2_dfrbp_1. ``make detff_compare`` itself is not part of CI. Its run on 2026-12-23 took 8 min 11 s of wall time and 13 min 57 s of CPU on two cores.
 The shift-chain period adds two tests. tests/period.test, 19 runs of benches/detff_period.sp on a stand-in cell, took 1 min 10 s of wall time in ``tclsh tests/all.tcl -file period.test`` on 2026-12-23. tests/sim/period.test, the bench on the extracted kb_detff_1 at the typical corner and two chain decks, took 7 min 45 s of wall time and 6 min 24 s of CPU in ``tclsh tests/all.tcl -testdir tests/sim -file period.test`` on the same day, beside another ngspice job. ``signoff run`` does not run detff_period, because no row of the specification uses it.
@@ -143,6 +143,45 @@ kb_detffw_1 was characterised with ``make liberty JOBS=3`` in the work tree on 2
      - 1.57 / 1.41
 
 kb_detffw_1 took 1,337.8 s (22.3 core minutes) for its two corners, over the 10 core minutes that the architecture allows a DET-FF cell. Its extracted netlist holds 68 devices, 285 resistors and 759 capacitors against 48, 187 and 479 for kb_detff_1, and a search trial took 1.8 to 2.0 times the CPU time of the same trial of kb_detff_1. Each delay trial ends with the warning cycle, four clock and data edges after the trial of kb_detff_1, in which W rises after the falling edge and falls after the next rising edge, so both of W's arcs share the trial of Q and QB. W rises through three PMOS in series, three times slower than QB at 300 fF, and a window of Q's length (24 ns/pF of load) left W 4.3% short of VDD at the typical corner, so W's rise window waits 0.4 of 240 ns/pF. At 300 fF that window lasts 30 ns, and a delay trial simulates two to three times the time of the same trial of kb_detff_1 (70.3 ns against 25.2 ns at 300 fF and the fastest slew), so the delay deck took 3.3 to 3.6 times the CPU time of kb_detff_1's. No grid point, corner or check was dropped.
+
+kb_ddc_1
+--------
+
+kb_ddc_1 of 91 sites was characterised with ``make liberty JOBS=8`` in the work tree on 2026-12-23, from an empty build/char with the other five cells and no other job on the host, and ``make cost`` (char/cost.tcl) printed its figures at 17:00.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - transients, typ / slow
+     - CPU (s), typ / slow
+     - CPU a transient (s), typ / slow
+   * - CLK, delay, transition and energy tables of Q, QB, W and QC, 49 grid points
+     - 49 / 49
+     - 1190.9 / 1189.2
+     - 24.30 / 24.27
+   * - setup_rise and setup_fall, 3 by 3 points
+     - 169 / 171
+     - 184.7 / 192.8
+     - 1.09 / 1.13
+   * - hold_rise and hold_fall, 3 by 3 points, two clock cycles a transient
+     - 153 / 162
+     - 309.7 / 350.0
+     - 2.02 / 2.16
+   * - pulse_high and pulse_low, 3 clock slews, two pulses a transient
+     - 66 / 62
+     - 119.3 / 121.4
+     - 1.81 / 1.96
+   * - leakage, 32 states
+     - 32 / 32
+     - 19.3 / 23.3
+     - 0.60 / 0.73
+   * - the cell
+     - 469 / 476
+     - 1823.9 / 1876.8
+     - 3.89 / 3.94
+
+kb_ddc_1 took 3,700.7 s (61.7 core minutes) for its two corners, six times the 10 core minutes that the architecture allows a DET-FF cell, and the six cells of the group took 3,234 transients and 96.7 core minutes in the same run. The delay deck is 64% of the cell's time. Each of its trials runs the warning cycle of kb_detffw_1 and then a second one, in which D rises in the high phase after the first and QC falls on its own complement, and every clock edge after a falling edge that moved QC waits a whole settling window. A delay trial therefore took 3.1 times the CPU time of the same trial of kb_detffw_1. The delay deck of each corner, about 20 minutes of wall time, is the longest job of the run, so it sets the wall time of ``make liberty`` on eight cores or more.
 
 Cost of a DET-FF transient
 --------------------------

@@ -17,7 +17,7 @@ Findings of the design review
    * - R1
      - one Liberty file and one routed block for two configurations
      - ``signoff run signoff/kb_central.toml`` passing liberty and routed with only the central views built; lef/kb_central.lef is per group and passes rebuilt
-     - met for the central group: the LEF, both Liberty files and the Verilog are written per group and pass rebuilt, and liberty and logic pass for all six central cells, kb_ddc_1 among them (``signoff run signoff/kb_central.toml --only routed,logic,liberty,arcs`` on 2026-12-23). block/central holds all six, and the routed check passes its DRC, LVS and the use of every central cell in the same run
+     - open: the LEF, both Liberty files and the Verilog are written per group and pass rebuilt, and liberty and logic pass for all six central cells, kb_ddc_1 among them (``signoff run signoff/kb_central.toml --only lef,liberty,logic,arcs,rebuilt,routed`` on 2026-12-23). block/central holds all six and the routed check passes its DRC and the use of every central cell. Its LVS fails on one short that detailed routing left at the CLK pin of kb_ddc_1, listed as kb_central:routed:lvs (reference manual, Routed block)
    * - R2
      - ORFS removes the delay cells and ignores appended library files
      - a check in the block's make target that the routed netlist holds every kb\_ instance, with a test that a netlist missing one fails
@@ -87,7 +87,7 @@ The six cases were found by reading the plan. None of the parts they concern is 
    * - 3
      - W falls shortly after CLK rises, but the plan's explicit arcs give W only a CLK falling arc, so a hold failure on a flip-flop that captures W at the rising edge is not seen by timing analysis or by the Verilog delays.
      - the arc CLK rising to W falling in the Liberty of kb_detffw_1 and kb_ddc_1 at every corner, and a routed path that captures W at the rising edge
-     - met: kb_detffw_1 and kb_ddc_1 have the arc at both corners, and the sign-off's arcs check passes its delay and slew for both (``signoff run signoff/kb_central.toml --only routed,logic,liberty,arcs`` on 2026-12-23). block/central captures W of u_warn in sg13g2_dfrbp_1 (u_warn_ff) and W of u_corr in u_corr_ff at the rising edge. OpenSTA times the hold of u_corr_ff through the CLK rising to W falling arc of kb_ddc_1, with 0.08 ns of slack at the typical corner and 0.12 ns at the slow corner (``report_checks -path_delay min -to u_corr_ff/D`` on the routed netlist and SPEF of ``make block`` on 2026-12-23), and the block's worst hold at the typical corner is on u_warn_ff (0.078 ns)
+     - met: kb_detffw_1 and kb_ddc_1 have the arc at both corners, and the sign-off's arcs check passes its delay and slew for both (``signoff run signoff/kb_central.toml --only routed,logic,liberty,arcs`` on 2026-12-23). block/central captures W of u_warn in sg13g2_dfrbp_1 (u_warn_ff) and W of u_corr in u_corr_ff at the rising edge. OpenSTA times the hold of u_corr_ff through the CLK rising to W falling arc of kb_ddc_1, with 0.08 ns of slack at the typical corner and 0.12 ns at the slow corner (``report_checks -path_delay min -to u_corr_ff/D`` on the routed netlist and SPEF of ``make block`` on 2026-12-23, with the 89-site kb_ddc_1; the block with the 91-site cell gives 0.078 ns at the typical corner on the same path), and the block's worst hold at the typical corner is on u_warn_ff (0.078 ns)
    * - 4
      - At the falling edge E, F and CB can match for a moment while F still shows its old value, so QB is discharged and the keeper holds the wrong value. The plan's argument covers only a momentary mismatch.
      - rows ce_match_margin_ps and q_steady_under_w

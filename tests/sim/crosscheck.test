@@ -170,8 +170,8 @@ test delay-of-kb_ddc_1-corrected-output-from-the-falling-edge {
     at 96.6 ps and 23.4 fF, typical corner, QC's cell_rise and cell_fall from
     CLK falling within 2% of its last 50% crossing in each low phase of a
     plain transient that starts from power-up, the rise after Q's sample and
-    the fall on QC's own complement, the other order from the characteriser's
-    warning cycle, and the two edges more than 4% apart so that a swapped
+    the fall on QC's own complement, the slower window of each edge in the
+    characteriser, and the two edges more than 4% apart so that a swapped
     edge cannot pass
 } -body {
     set corner typ_1p20V_25C

@@ -457,10 +457,10 @@ Sizes are the LEF outlines written by ``make lef`` and reported as CELL.area_um2
      - 52.62
      - 1.79
    * - kb_ddc_1
-     - 161.48
+     - 165.11
      - sg13g2_dfrbp_1
      - 52.62
-     - 3.07
+     - 3.14
 
 kb_cdly_1 has the outline of sg13g2_dlygate4sd3_1, the kit's own long-channel delay gate. Its extra width over sg13g2_dlygate4sd1_1 is the diffusion break between the second and third stages, which the layout needs because each inner node must reach the next gate without crossing another output's Metal1.
 

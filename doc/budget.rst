@@ -147,7 +147,7 @@ kb_detffw_1 took 1,337.8 s (22.3 core minutes) for its two corners, over the 10 
 kb_ddc_1
 --------
 
-kb_ddc_1 of 91 sites was characterised with ``make liberty JOBS=8`` in the work tree on 2026-12-23, from an empty build/char with the other five cells and no other job on the host, and ``make cost`` (char/cost.tcl) printed its figures at 17:00.
+kb_ddc_1 of 91 sites was characterised with ``make liberty JOBS=8`` in the work tree on 2026-12-23, from an empty build/char with the other five cells and no other job on the host, and char/cost.tcl, the command of ``make cost``, printed its figures after that run on the same day.
 
 .. list-table::
    :header-rows: 1

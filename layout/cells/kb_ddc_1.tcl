@@ -7,11 +7,14 @@ kb::cell kb_ddc_1 {
     probes {E EB F FB X Cd WH C CB CE}
     columns {
         {gate F   p {FB VDD 0.50} n {FB VSS 0.42}}
-        {gate FB  p {VDD F 0.15 0.30} n {VSS F 0.15 0.30} space 0.03}
+        {gate FB  p {VDD fk1 0.15 0.30} n {VSS fk2 0.15 0.30} space 0.03}
+        {gate CB  n {fk2 F 0.15}}
+        {gate C   p {fk1 F 0.15} space 0.26}
         {pgate CB ngate C p {F D 0.74} n {F D 0.38}}
         {gate C   p {D M 0.44}}
         {gate CB  n {D M 0.38} space 0.23}
-        {gate MB  p {M VDD 0.15 0.30} n {M VSS 0.15 0.30} space 0.03}
+        {pgate CB ngate C p {M mk1 0.15} n {M mk2 0.15} space 0.03}
+        {gate MB  p {mk1 VDD 0.15 0.30} n {mk2 VSS 0.15 0.30} space 0.03}
         {gate M   p {VDD MB 0.74} n {VSS MB 0.38}}
         {pgate CB ngate C p {MB EB 0.74} n {MB EB 0.38}}
         {gate E   p {EB VDD 0.15 0.30} n {EB VSS 0.15 0.30}}
@@ -68,66 +71,67 @@ kb::cell kb_ddc_1 {
     }
     wires {
         {FB t2 0L.n 0L.p g1-0.03}
-        {F t1 g0+0.14 1R.n 1R.p}
-        {D t1 2R.n 4L.n 2R.p}
-        {M t1 5L.n 5L.p g6-0.14}
-        {MB t3 6R.n 6R.p g5+0.03}
-        {EB t1 7R.n 7R.p g9-0.14}
-        {E t3 g8+0.03 9R.n 9R.p}
-        {xp1 t3 10L.p 11R.p 13R.p}
-        {EB m2 t1 p9-0.2@t1 g10@t2}
-        {XB m2 2.12 10R.p 12L.n@t1 g15-0.25@t3 g17@t3}
-        {X t2 15R.n 15R.p}
-        {Cd t2 16R.n 16R.p g18}
-        {W t1 17R.n 19R.n 19R.p}
-        {CLK m2 0.925 p24+0.33@t1 g19-0.22@t2 g21:22@t1}
-        {Cd m2 2.12 p18+0.12@t2 g20-0.25@t1 g23+0.25@t1}
-        {EN t2 20L.p 20R.n 22R.n 23R.p}
-        {EN m3 2.80 20L.p g39-0.25@t3}
-        {fbw t2 14L.n 14L.p g12}
-        {F m3 m1 p1+0.3@t1 g11+0.02@t1 g14+0.22@t1 p32-0.255@t2}
-        {CB t2 24L.n 24L.p}
-        {CLK t1 g24:25+0.12 -up}
-        {CE t2 26L.n 26R.p}
-        {C t1 g26+0.14 27L.n 27L.p}
-        {C t3 27L.p g30.p g31.p}
-        {CE t1 g30.n g31.n p29}
-        {F t2 g29 g32}
-        {C bot g2.n g3}
-        {Q t2 34R.n 34R.p}
-        {QI t2 g34:36+0.14}
-        {K t2 36R.n 36R.p g37:38}
-        {QB t2 38R.n 38R.p}
-        {QI t1 37L.n}
-        {QI t3 37L.p}
-        {M m2 pm 3R.p@t3 5L.p@t2}
-        {CB m2 top g2.p@top g4@top g7.p@top 24L.p g27+0.23@t2}
-        {C m2 bot p2+0.27@bot g7.n@bot 27L.n@t1}
-        {CE m3 m2 g16-0.22@t1 p26-0.19@t2 p29@t1}
-        {E m3 m6 p9+0.14@t3 g13@t1}
-        {E m3 2.17 g13@t1 g28-0.02@t2 g33+0.05@t2}
-        {QI m2 0.555 30R.n 30R.p p35+0.26@t2 p37-0.37@t1 p37-0.37@t3}
-        {X m3 3.28 15R.p p44-0.3@t2 g56+0.2@top g58-0.25@t3}
-        {E m3 1.23 g33+0.05@t2 56L.p 57R.n@t1}
-        {EN m2 top g39-0.25@t3 g42.p+0.25@top g44@top g46-0.25@top g49@top g52.p+0.2@top g54-0.12@top}
-        {ENB t2 39R.n 39R.p}
-        {ENB m2 bot p39+0.255@t2 g42.n+0.25@bot g43@bot g48@bot g52.n+0.25@bot g53@bot}
-        {WH t3 42R.p g40+0.14}
-        {WH t1 g40+0.14 42R.n 44L.n}
-        {WHB t2 40L.n 40L.p g41}
-        {X t2 43R.p 44R.n}
-        {S t1 g45+0.14 47R.n 48L.n}
-        {S t3 47R.n 48R.p}
-        {SS t3 45L.n 45R.p g47-0.05}
-        {A t3 52R.p g50+0.14}
-        {A t1 g50+0.14 52R.n 54L.n}
-        {qa1 t3 53R.p 55L.p}
-        {QC t2 48R.n 49R.p 50L.n g51}
-        {QM t2 56R.n 56R.p 57L.n 57L.p g55}
-        {SS m2 1.93 p46-0.2@t3 56L.n@t1 57R.p}
-        {E t3 56L.p}
-        {SS t3 57R.p}
-        {xbc t2 58R.n 58R.p}
-        {xbc m2 bot 58R.n g57@bot}
+        {F t1 g0+0.14 2R.n 4L.n 4L.p}
+        {fk1 t3 1R.p 3L.p}
+        {D t1 4R.n 6L.n 4R.p}
+        {M t2 7L.n 7L.p g9-0.14}
+        {MB t3 9R.n 9R.p g8-0.03}
+        {EB t1 10R.n 10R.p g12-0.14}
+        {E t3 g11+0.03 12R.n 12R.p}
+        {xp1 t3 13L.p 14R.p 16R.p}
+        {EB m2 t1 p12-0.2@t1 g13@t2}
+        {XB m2 2.12 13R.p 15L.n@t1 g18-0.25@t3 g20@t3}
+        {X t2 18R.n 18R.p}
+        {Cd t2 19R.n 19R.p g21}
+        {W t1 20R.n 22R.n 22R.p}
+        {CLK m2 0.925 p27+0.33@t1 g22-0.22@t2 g24:25@t1}
+        {Cd m2 2.12 p21+0.12@t2 g23-0.25@t1 g26+0.25@t1}
+        {EN t2 23L.p 23R.n 25R.n 26R.p}
+        {EN m3 2.80 23L.p g42-0.25@t3}
+        {fbw t2 17L.n 17L.p g15}
+        {F m3 m1 p1+0.3@t1 g14+0.02@t1 g17+0.22@t1 p35-0.255@t2}
+        {CB t2 27L.n 27L.p}
+        {CLK t1 g27:28+0.12 -up}
+        {CE t2 29L.n 29R.p}
+        {C t1 g29+0.14 30L.n 30L.p}
+        {C t3 30L.p g33.p g34.p}
+        {CE t1 g33.n g34.n p32}
+        {F t2 g32 g35}
+        {C bot g3 g4.n g5}
+        {Q t2 37R.n 37R.p}
+        {QI t2 g37:39+0.14}
+        {K t2 39R.n 39R.p g40:41}
+        {QB t2 41R.n 41R.p}
+        {QI t1 40L.n}
+        {QI t3 40L.p}
+        {M m2 pm 5R.p@t3 7L.p@t2}
+        {CB m2 top g2@top g4.p@top g6@top g7.p+0.05@top g10.p@top 27L.p g30+0.23@t2}
+        {C m2 bot p4+0.27@bot g7.n+0.195@t1 g10.n@bot 30L.n@t1}
+        {CE m3 m2 g19-0.22@t1 p29-0.19@t2 p32@t1}
+        {E m3 m6 p12+0.14@t3 g16@t1}
+        {E m3 2.17 g16@t1 g31-0.02@t2 g36+0.05@t2}
+        {QI m2 0.555 33R.n 33R.p p38+0.26@t2 p40-0.37@t1 p40-0.37@t3}
+        {X m3 3.28 18R.p p47-0.3@t2 g59+0.2@top g61-0.25@t3}
+        {E m3 1.23 g36+0.05@t2 59L.p 60R.n@t1}
+        {EN m2 top g42-0.25@t3 g45.p+0.25@top g47@top g49-0.25@top g52@top g55.p+0.2@top g57-0.12@top}
+        {ENB t2 42R.n 42R.p}
+        {ENB m2 bot p42+0.255@t2 g45.n+0.25@bot g46@bot g51@bot g55.n+0.25@bot g56@bot}
+        {WH t3 45R.p g43+0.14}
+        {WH t1 g43+0.14 45R.n 47L.n}
+        {WHB t2 43L.n 43L.p g44}
+        {X t2 46R.p 47R.n}
+        {S t1 g48+0.14 50R.n 51L.n}
+        {S t3 50R.n 51R.p}
+        {SS t3 48L.n 48R.p g50-0.05}
+        {A t3 55R.p g53+0.14}
+        {A t1 g53+0.14 55R.n 57L.n}
+        {qa1 t3 56R.p 58L.p}
+        {QC t2 51R.n 52R.p 53L.n g54}
+        {QM t2 59R.n 59R.p 60L.n 60L.p g58}
+        {SS m2 1.93 p49-0.2@t3 59L.n@t1 60R.p}
+        {E t3 59L.p}
+        {SS t3 60R.p}
+        {xbc t2 61R.n 61R.p}
+        {xbc m2 bot 61R.n g60@bot}
     }
 }

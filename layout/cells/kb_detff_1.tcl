@@ -7,11 +7,14 @@ kb::cell kb_detff_1 {
     probes {E EB F FB C CB CE}
     columns {
         {gate F   p {FB VDD 0.50} n {FB VSS 0.42}}
-        {gate FB  p {VDD F 0.15 0.30} n {VSS F 0.15 0.30} space 0.03}
+        {gate FB  p {VDD fk1 0.15 0.30} n {VSS fk2 0.15 0.30} space 0.03}
+        {gate CB  n {fk2 F 0.15}}
+        {gate C   p {fk1 F 0.15} space 0.26}
         {pgate CB ngate C p {F D 0.74} n {F D 0.38}}
         {gate C   p {D M 0.44}}
         {gate CB  n {D M 0.38} space 0.23}
-        {gate MB  p {M VDD 0.15 0.30} n {M VSS 0.15 0.30} space 0.03}
+        {pgate CB ngate C p {M mk1 0.15} n {M mk2 0.15} space 0.03}
+        {gate MB  p {mk1 VDD 0.15 0.30} n {mk2 VSS 0.15 0.30} space 0.03}
         {gate M   p {VDD MB 0.74} n {VSS MB 0.38}}
         {pgate CB ngate C p {MB EB 0.74} n {MB EB 0.38}}
         {gate E   p {EB VDD 0.15 0.30} n {EB VSS 0.15 0.30}}
@@ -34,32 +37,33 @@ kb::cell kb_detff_1 {
     }
     wires {
         {FB t2 0L.n 0L.p g1-0.03}
-        {F t1 g0+0.14 1R.n 1R.p}
-        {D t1 2R.n 4L.n 2R.p}
-        {M t1 5L.n 5L.p g6-0.14}
-        {MB t3 6R.n 6R.p g5+0.03}
-        {EB t1 7R.n 7R.p g9-0.14}
-        {E t3 g8+0.03 9R.n 9R.p}
-        {CB t2 10L.n 10L.p}
-        {CLK t1 g10:11+0.12 -up}
-        {CE t2 12L.n 12R.p}
-        {C t1 g12+0.14 13L.n 13L.p}
-        {C t3 13L.p g16.p g17.p}
-        {CE t1 g16.n g17.n p15}
-        {F t2 g15 g18}
-        {C bot g2.n g3}
-        {Q t2 20R.n 20R.p}
-        {QI t2 g20:22+0.14}
-        {K t2 22R.n 22R.p g23:24}
-        {QB t2 24R.n 24R.p}
-        {QI t1 23L.n}
-        {QI t3 23L.p}
-        {M m2 pm 3R.p@t3 5L.p@t2}
-        {CB m2 top g2.p@top g4@top g7.p@top 10L.p g13+0.23@t2}
-        {C m2 bot p2+0.27@bot g7.n@bot 13L.n@t1}
-        {CE m3 m2 p12-0.19@t2 p15@t1}
-        {F m3 m1 p1+0.3@t1 p18-0.255@t2}
-        {E m3 m6 p9+0.14@t3 g14-0.02@t2 g19+0.05@t2}
-        {QI m2 b1 16R.n 16R.p p21+0.2@t2 p23-0.37@t1 p23-0.37@t3}
+        {F t1 g0+0.14 2R.n 4L.n 4L.p}
+        {fk1 t3 1R.p 3L.p}
+        {D t1 4R.n 6L.n 4R.p}
+        {M t2 7L.n 7L.p g9-0.14}
+        {MB t3 9R.n 9R.p g8-0.03}
+        {EB t1 10R.n 10R.p g12-0.14}
+        {E t3 g11+0.03 12R.n 12R.p}
+        {CB t2 13L.n 13L.p}
+        {CLK t1 g13:14+0.12 -up}
+        {CE t2 15L.n 15R.p}
+        {C t1 g15+0.14 16L.n 16L.p}
+        {C t3 16L.p g19.p g20.p}
+        {CE t1 g19.n g20.n p18}
+        {F t2 g18 g21}
+        {C bot g3 g4.n g5}
+        {Q t2 23R.n 23R.p}
+        {QI t2 g23:25+0.14}
+        {K t2 25R.n 25R.p g26:27}
+        {QB t2 27R.n 27R.p}
+        {QI t1 26L.n}
+        {QI t3 26L.p}
+        {M m2 pm 5R.p@t3 7L.p@t2}
+        {CB m2 top g2@top g4.p@top g6@top g7.p+0.05@top g10.p@top 13L.p g16+0.23@t2}
+        {C m2 bot p4+0.27@bot g7.n+0.195@t1 g10.n@bot 16L.n@t1}
+        {CE m3 m2 p15-0.19@t2 p18@t1}
+        {F m3 m1 p1+0.3@t1 p21-0.255@t2}
+        {E m3 m6 p12+0.14@t3 g17-0.02@t2 g22+0.05@t2}
+        {QI m2 b1 19R.n 19R.p p24+0.2@t2 p26-0.37@t1 p26-0.37@t3}
     }
 }

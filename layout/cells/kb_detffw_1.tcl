@@ -7,11 +7,14 @@ kb::cell kb_detffw_1 {
     probes {E EB F FB X Cd C CB CE}
     columns {
         {gate F   p {FB VDD 0.50} n {FB VSS 0.42}}
-        {gate FB  p {VDD F 0.15 0.30} n {VSS F 0.15 0.30} space 0.03}
+        {gate FB  p {VDD fk1 0.15 0.30} n {VSS fk2 0.15 0.30} space 0.03}
+        {gate CB  n {fk2 F 0.15}}
+        {gate C   p {fk1 F 0.15} space 0.26}
         {pgate CB ngate C p {F D 0.74} n {F D 0.38}}
         {gate C   p {D M 0.44}}
         {gate CB  n {D M 0.38} space 0.23}
-        {gate MB  p {M VDD 0.15 0.30} n {M VSS 0.15 0.30} space 0.03}
+        {pgate CB ngate C p {M mk1 0.15} n {M mk2 0.15} space 0.03}
+        {gate MB  p {mk1 VDD 0.15 0.30} n {mk2 VSS 0.15 0.30} space 0.03}
         {gate M   p {VDD MB 0.74} n {VSS MB 0.38}}
         {pgate CB ngate C p {MB EB 0.74} n {MB EB 0.38}}
         {gate E   p {EB VDD 0.15 0.30} n {EB VSS 0.15 0.30}}
@@ -44,40 +47,41 @@ kb::cell kb_detffw_1 {
     }
     wires {
         {FB t2 0L.n 0L.p g1-0.03}
-        {F t1 g0+0.14 1R.n 1R.p}
-        {D t1 2R.n 4L.n 2R.p}
-        {M t1 5L.n 5L.p g6-0.14}
-        {MB t3 6R.n 6R.p g5+0.03}
-        {EB t1 7R.n 7R.p g9-0.14}
-        {E t3 g8+0.03 9R.n 9R.p}
-        {xp1 t3 10L.p 11R.p 13R.p}
-        {EB m2 t1 p9-0.2@t1 g10@t2}
-        {XB m2 2.12 10R.p 12L.n@t1 g15-0.25@t3 g17@t3}
-        {X t2 15R.n 15R.p}
-        {Cd t2 16R.n 16R.p g18}
-        {W t1 17R.n 19R.n 19R.p}
-        {CLK m2 t1 p20+0.33@t1 g19-0.22@t2}
-        {fbw t2 14L.n 14L.p g12}
-        {F m3 m1 p1+0.3@t1 g11+0.02@t1 g14+0.22@t1 p28-0.255@t2}
-        {CB t2 20L.n 20L.p}
-        {CLK t1 g20:21+0.12 -up}
-        {CE t2 22L.n 22R.p}
-        {C t1 g22+0.14 23L.n 23L.p}
-        {C t3 23L.p g26.p g27.p}
-        {CE t1 g26.n g27.n p25}
-        {F t2 g25 g28}
-        {C bot g2.n g3}
-        {Q t2 30R.n 30R.p}
-        {QI t2 g30:32+0.14}
-        {K t2 32R.n 32R.p g33:34}
-        {QB t2 34R.n 34R.p}
-        {QI t1 33L.n}
-        {QI t3 33L.p}
-        {M m2 pm 3R.p@t3 5L.p@t2}
-        {CB m2 top g2.p@top g4@top g7.p@top 20L.p g23+0.23@t2}
-        {C m2 bot p2+0.27@bot g7.n@bot 23L.n@t1}
-        {CE m3 m2 g16-0.22@t1 p22-0.19@t2 p25@t1}
-        {E m3 m6 p9+0.14@t3 g13@t1 g24-0.02@t2 g29+0.05@t2}
-        {QI m2 b1 26R.n 26R.p p31+0.2@t2 p33-0.37@t1 p33-0.37@t3}
+        {F t1 g0+0.14 2R.n 4L.n 4L.p}
+        {fk1 t3 1R.p 3L.p}
+        {D t1 4R.n 6L.n 4R.p}
+        {M t2 7L.n 7L.p g9-0.14}
+        {MB t3 9R.n 9R.p g8-0.03}
+        {EB t1 10R.n 10R.p g12-0.14}
+        {E t3 g11+0.03 12R.n 12R.p}
+        {xp1 t3 13L.p 14R.p 16R.p}
+        {EB m2 t1 p12-0.2@t1 g13@t2}
+        {XB m2 2.12 13R.p 15L.n@t1 g18-0.25@t3 g20@t3}
+        {X t2 18R.n 18R.p}
+        {Cd t2 19R.n 19R.p g21}
+        {W t1 20R.n 22R.n 22R.p}
+        {CLK m2 t1 p23+0.33@t1 g22-0.22@t2}
+        {fbw t2 17L.n 17L.p g15}
+        {F m3 m1 p1+0.3@t1 g14+0.02@t1 g17+0.22@t1 p31-0.255@t2}
+        {CB t2 23L.n 23L.p}
+        {CLK t1 g23:24+0.12 -up}
+        {CE t2 25L.n 25R.p}
+        {C t1 g25+0.14 26L.n 26L.p}
+        {C t3 26L.p g29.p g30.p}
+        {CE t1 g29.n g30.n p28}
+        {F t2 g28 g31}
+        {C bot g3 g4.n g5}
+        {Q t2 33R.n 33R.p}
+        {QI t2 g33:35+0.14}
+        {K t2 35R.n 35R.p g36:37}
+        {QB t2 37R.n 37R.p}
+        {QI t1 36L.n}
+        {QI t3 36L.p}
+        {M m2 pm 5R.p@t3 7L.p@t2}
+        {CB m2 top g2@top g4.p@top g6@top g7.p+0.05@top g10.p@top 23L.p g26+0.23@t2}
+        {C m2 bot p4+0.27@bot g7.n+0.195@t1 g10.n@bot 26L.n@t1}
+        {CE m3 m2 g19-0.22@t1 p25-0.19@t2 p28@t1}
+        {E m3 m6 p12+0.14@t3 g16@t1 g27-0.02@t2 g32+0.05@t2}
+        {QI m2 b1 29R.n 29R.p p34+0.2@t2 p36-0.37@t1 p36-0.37@t3}
     }
 }

@@ -119,7 +119,7 @@ The schematic run benches/sizing/cdly_length.sp (``make sizing``, slow corner, 1
 kb_detff_1
 ~~~~~~~~~~
 
-CLK is buffered into CB (one inverter) and C (two inverters), both at the kit flip-flop's clock widths as far as the row allows. Three transmission-gate latches hold the samples, each a gate pair into an inverter with a weak feedback inverter (0.15 um wide, 0.30 um long):
+CLK is buffered into CB (one inverter) and C (two inverters), both at the kit flip-flop's clock widths as far as the row allows. Three transmission-gate latches hold the samples, each a gate pair into an inverter with a weak feedback inverter (0.15 um wide, 0.30 um long). The feedback inverters of M and F are clocked. Each has a 0.15/0.13 um device in series on either side that turns it off while its latch's gate is open, so D, which is driven by a kit cell, only charges the node and never fights a keeper. The feedback inverter of EB stays static, because EB is written by MB, an inverter of the cell itself:
 
 .. list-table::
    :header-rows: 1
@@ -128,18 +128,18 @@ CLK is buffered into CB (one inverter) and C (two inverters), both at the kit fl
      - latch
      - holds during the low phase
    * - M, MB
-     - open while CLK is low (PMOS on C, NMOS on CB), 0.44/0.38 um gate
+     - open while CLK is low (PMOS on C, NMOS on CB), 0.44/0.38 um gate, keeper on while CLK is high
      - master of the rising sample
    * - EB, E
      - open while CLK is high (PMOS on CB, NMOS on C), 0.74/0.38 um gate fed from MB
      - D at the rising edge
    * - F, FB
-     - open while CLK is high, 0.74/0.38 um gate fed from D
+     - open while CLK is high, 0.74/0.38 um gate fed from D, keeper on while CLK is low
      - D at the falling edge
 
 The output stage is a clocked three-input C-element on the node QI (the complement of Q). Its pull-up has PMOS gates on E, F and C and its pull-down NMOS gates on E, F and CE, where CE = NOR(CLK, C). Each stack has two fingers of 1.00/0.64 um devices. The pull-up is enabled once C has fallen and the pull-down once CE has risen, both after F's latch has closed and settled, and both are cut off at the rising edge (C rising, CE falling) before the slave latch moves E. A feedback inverter of 0.15 um by 0.30 um holds QI otherwise, driven through K. Q is driven from QI by an inverter of two fingers (inv_2's size) and QB from K by one finger, so a disturbance on an output pin does not reach the stored node.
 
-The row holds three Metal1 tracks between the diffusions (y = 1.34, 1.71 and 2.08 um), so the widest devices are PMOS 1.00 um and NMOS 0.64 um against the kit flip-flop's 1.12/0.74 um. The layout (layout/cells/kb_detff_1.tcl) places the F latch, the master and slave latches, the CB inverter and the NOR, then the C inverter, the C-element and the output inverters, 48 devices in 25 poly columns of 35 sites. The transmission gates are contacted outside the diffusions: every gate on CB has its contact above the PMOS row and every gate on C below the NMOS row. The master latch takes its phases the other way round, so its PMOS and its NMOS stand in columns of their own, and each gate crosses the empty row to the clock phase's side. CB then runs in Metal2 along the top of the cell at y = 3.26 um and C along the bottom at y = 0.515 um, with no crossing between them. The narrow transmission gates leave that room by the rails. E, F and CE reach the C-element in Metal3 (y = 2.87, 0.82 and 1.23 um), and QI reaches the output inverters and its keeper in Metal2 at y = 0.865 um. Metal2 and Metal3 keep clear of the rails' via stacks as before. The nodes E, EB, F, FB, C, CB and CE are labelled in the top cell for the benches.
+The row holds three Metal1 tracks between the diffusions (y = 1.34, 1.71 and 2.08 um), so the widest devices are PMOS 1.00 um and NMOS 0.64 um against the kit flip-flop's 1.12/0.74 um. The layout (layout/cells/kb_detff_1.tcl) places the F latch, the master and slave latches, the CB inverter and the NOR, then the C inverter, the C-element and the output inverters, 52 devices in 28 poly columns of 38 sites. The transmission gates are contacted outside the diffusions: every gate on CB has its contact above the PMOS row and every gate on C below the NMOS row. The master latch's gate and the clocked devices of F's keeper take their phases the other way round, so each of their PMOS and NMOS stands in a column of its own, and each gate crosses the empty row to the clock phase's side. The clocked devices of M's keeper share one column, and its NMOS gate on C reaches C's Metal2 at y = 1.34 um, because contact pads of M and of the keeper's inner node lie on either side of it below the NMOS row. M runs on the middle track (y = 1.71 um) to the MB inverter. CB then runs in Metal2 along the top of the cell at y = 3.26 um and C along the bottom at y = 0.515 um, with no crossing between them. The narrow transmission gates leave that room by the rails. E, F and CE reach the C-element in Metal3 (y = 2.87, 0.82 and 1.23 um), and QI reaches the output inverters and its keeper in Metal2 at y = 0.865 um. Metal2 and Metal3 keep clear of the rails' via stacks as before. The nodes E, EB, F, FB, C, CB and CE are labelled in the top cell for the benches.
 
 kb_detffw_1
 ~~~~~~~~~~~
@@ -162,7 +162,7 @@ kb_detffw_1 is kb_detff_1 with the warning W, which is asserted in the low phase
 
 W is therefore X while CLK is low and Cd has fallen. It opens after F has settled, because CE rises only after F's latch has closed, and it closes at CLK rising through the NMOS on CLK, before CB falls and so before any latch moves E, EB, F or FB. Taking the enable from CLK rather than from CB gains one inverter delay in the race at the rising edge (row w_close_margin_ps). Cd taken from CE needs one inverter where a delay chain from C would need two. The gate's FB input is a copy of FB made beside it from F (fbw), because the latch's own FB lies at the other end of the cell.
 
-The layout (layout/cells/kb_detffw_1.tcl) is the layout of kb_detff_1 with the warning logic between the slave latch and the CB inverter: the AOI gate, the fbw and X inverters, and the Cd inverter with the NOR gate. E and F reach the AOI gate in Metal3 on the lanes that already run to the C-element, EB and XB in Metal2, and CLK reaches the NOR gate in Metal2 from the CLK pin. The cell is 24.96 by 3.78 um (52 sites, 94.35 um2), 17 sites more than kb_detff_1, and misses its area row (signoff/pending). E, EB, F, FB, X, Cd, C, CB and CE are labelled in the top cell.
+The layout (layout/cells/kb_detffw_1.tcl) is the layout of kb_detff_1 with the warning logic between the slave latch and the CB inverter: the AOI gate, the fbw and X inverters, and the Cd inverter with the NOR gate. E and F reach the AOI gate in Metal3 on the lanes that already run to the C-element, EB and XB in Metal2, and CLK reaches the NOR gate in Metal2 from the CLK pin. The cell is 26.88 by 3.78 um (56 sites, 101.61 um2), 18 sites more than kb_detff_1, and misses its area row (signoff/pending). E, EB, F, FB, X, Cd, C, CB and CE are labelled in the top cell.
 
 The sign-off run of ``make test`` on 2026-12-23 measured kb_detffw_1 on its extracted netlist:
 
@@ -229,7 +229,7 @@ kb_ddc_1 is kb_detffw_1 with the corrected output QC (the noise-block paper's Se
    * - A, QC
      - A = NOT QM through a clocked inverter open while EN is high, held by a keeper on QC that the enable turns off, and QC = NOT A at 1.00/0.64 um
 
-QC changes only while EN is high, from Cd falling to CLK rising, and S then holds QC's last value. On a warning X is 1 and QM is SS, so QC becomes the complement of its last value. Otherwise QM is E, which equals F and so the value that Q takes at the same falling edge. The mux reads X and E rather than WH and Q because both have settled when EN rises, and X equals WH whenever the QC latch is open, so QC moves once. At the rising edge EN falls one gate after CLK and closes the QC latch before E, F or X move. S opens at the same time, and a change of S reaches A only through S's inverter, the mux and the clocked inverter, which is longer than the inverter by which ENB lags EN. The keepers of WH, S and A are turned off by the enable while their gate is open. A plain 0.15/0.30 um keeper held WH and A against their transmission gates for about 0.3 ns at tt in the first schematic runs, so that QC settled after the next rising edge. On S it fought QC's driver through the open gate for the whole high phase: at ss S stayed at 0.61 V, 26.6 uA of QC's 35 uA went into the keeper, and QC read 0.915 to 0.919 V (85% of VDD) just before the next falling edge, on a copy of benches/detff_warn.sp with current probes on 2026-12-23. The cell has 110 devices.
+QC changes only while EN is high, from Cd falling to CLK rising, and S then holds QC's last value. On a warning X is 1 and QM is SS, so QC becomes the complement of its last value. Otherwise QM is E, which equals F and so the value that Q takes at the same falling edge. The mux reads X and E rather than WH and Q because both have settled when EN rises, and X equals WH whenever the QC latch is open, so QC moves once. At the rising edge EN falls one gate after CLK and closes the QC latch before E, F or X move. S opens at the same time, and a change of S reaches A only through S's inverter, the mux and the clocked inverter, which is longer than the inverter by which ENB lags EN. The keepers of WH, S and A are turned off by the enable while their gate is open. A plain 0.15/0.30 um keeper held WH and A against their transmission gates for about 0.3 ns at tt in the first schematic runs, so that QC settled after the next rising edge. On S it fought QC's driver through the open gate for the whole high phase: at ss S stayed at 0.61 V, 26.6 uA of QC's 35 uA went into the keeper, and QC read 0.915 to 0.919 V (85% of VDD) just before the next falling edge, on a copy of benches/detff_warn.sp with current probes on 2026-12-23. The cell has 114 devices.
 
 tests/cases/sim/ddc_sequence.sp, run by tests/ddc_sequence.test (``tclsh tests/all.tcl``), checks the function on 21 cycles of 1.6 ns with CLK high for 0.8 ns. D changes on time 0.4 ns before a rising edge, late 0.3 ns after a rising edge or 0.2 ns before a falling edge, and in two and three late transitions in a row in both directions, and each output drives the D input of another kb_ddc_1. Every cycle is checked for Q, W and QC just before the next rising edge and for QC just before the next falling edge, and QC's settling time is its last crossing of 50% after the falling edge. On 2026-12-23:
 
@@ -251,12 +251,12 @@ tests/cases/sim/ddc_sequence.sp, run by tests/ddc_sequence.test (``tclsh tests/a
 
 With the low phase stretched to 1.6 ns the extracted cell at ss gets every cycle right, and QC settles 0.89 ns after the falling edge, within row tpqc_ns but after the end of a 0.8 ns low phase. EN rises 0.59 to 0.61 ns after the falling edge, ENB 0.68 to 0.70 ns, A 0.71 to 0.79 ns and QC 0.81 to 0.89 ns, so the two stages after the enable take about 0.28 ns. QC then settles in the next high phase, where its keeper completes the move, and stays correct to the next falling edge. The row is measured by benches/detff_warn.sp on the block's clock (QC of kb_ddc_1 beside the flip-flops, below).
 
-The layout (layout/cells/kb_ddc_1.tcl) is that of kb_detffw_1 with the two halves of the EN gate beside the W gate, 6 sites, and the latches, QC's mux and the ENB and xbc inverters, 34 devices in 33 sites, at the right end. EN reaches them in Metal3 at y = 2.80 um, X at y = 3.28 um and E at y = 1.23 um, and E's Metal3 lane from the AOI gate to the C-element runs at y = 2.17 um, so that X and EN pass above it. In the latches every gate on EN has its contact above the PMOS row and every gate on ENB below the NMOS row, so EN runs in Metal2 along the top of the latches and ENB along the bottom, as CB and C do in kb_detff_1. A clocked device whose column partner would need the other phase stands in a column of its own, and its gate crosses the empty row. The cell is 43.68 by 3.78 um (91 sites, 165.11 um2), 39 sites more than kb_detffw_1, and misses its area row (signoff/pending). E, EB, F, FB, X, Cd, WH, C, CB and CE are labelled in the top cell. ``signoff run signoff/kb_central.toml --only drc,lvs,pex,lef,abutment,original`` on 2026-12-23 passes kb_ddc_1 in each check.
+The layout (layout/cells/kb_ddc_1.tcl) is that of kb_detffw_1 with the two halves of the EN gate beside the W gate, 6 sites, and the latches, QC's mux and the ENB and xbc inverters, 34 devices in 33 sites, at the right end. EN reaches them in Metal3 at y = 2.80 um, X at y = 3.28 um and E at y = 1.23 um, and E's Metal3 lane from the AOI gate to the C-element runs at y = 2.17 um, so that X and EN pass above it. In the latches every gate on EN has its contact above the PMOS row and every gate on ENB below the NMOS row, so EN runs in Metal2 along the top of the latches and ENB along the bottom, as CB and C do in kb_detff_1. A clocked device whose column partner would need the other phase stands in a column of its own, and its gate crosses the empty row. The cell is 45.60 by 3.78 um (95 sites, 172.37 um2), 39 sites more than kb_detffw_1, and misses its area row (signoff/pending). E, EB, F, FB, X, Cd, WH, C, CB and CE are labelled in the top cell. ``signoff run signoff/kb_central.toml --only drc,lvs,pex,lef,abutment,original`` on 2026-12-23 passes kb_ddc_1 in each check.
 
 Sizing of the DET-FF
 ~~~~~~~~~~~~~~~~~~~~
 
-The revised kb_detff_1 enables the C-element's pull-up by C and its pull-down by CE = NOR(CLK, C), and has 48 devices in 24 poly columns. Its widths were set with benches/sizing/detff_stage.sp (``make sizing``), the schematic at the slow corner (ss, 1.08 V, 125 C). CLK and D are ramps of 0.0966 ns from 20% to 80%, and Q drives the D input of a second cell of the same variant. Every variant but drawn has the clock chain, the NOR, each stack finger and QB's inverter at 1.12/0.74 um, and every variant has its keepers at 0.15/0.30 um. The drawn variant has the widths of spice/kb_detff_1.spice. Its row holds three Metal1 tracks between the diffusions, which limits the PMOS to 1.00 um and the NMOS to 0.64 um, and the transmission gates are contacted above and below the diffusions, which limits them to 0.74/0.38 um. ``make sizing`` first compares the drawn column with that netlist device by device (benches/sizing/variant.tcl) and stops on any difference in nodes, model, width, length or fingers:
+The revised kb_detff_1 enables the C-element's pull-up by C and its pull-down by CE = NOR(CLK, C), and has 52 devices in 27 poly columns. Its widths were set with benches/sizing/detff_stage.sp (``make sizing``), the schematic at the slow corner (ss, 1.08 V, 125 C). CLK and D are ramps of 0.0966 ns from 20% to 80%, and Q drives the D input of a second cell of the same variant. Every variant but drawn has the clock chain, the NOR, each stack finger and QB's inverter at 1.12/0.74 um, and every variant has its keepers at 0.15/0.30 um. The drawn variant has the widths of spice/kb_detff_1.spice. Its row holds three Metal1 tracks between the diffusions, which limits the PMOS to 1.00 um and the NMOS to 0.64 um, and the transmission gates are contacted above and below the diffusions, which limits them to 0.74/0.38 um. ``make sizing`` first compares the drawn column with that netlist device by device (benches/sizing/variant.tcl) and stops on any difference in nodes, model, width, length or fingers:
 
 .. list-table::
    :header-rows: 1
@@ -284,7 +284,7 @@ The revised kb_detff_1 enables the C-element's pull-up by C and its pull-down by
    * - drawn
      - two fingers in each stack and in Q's inverter, 1.00/0.64 clock chain, NOR, E inverter, stacks and output inverters, 0.44/0.38 master gate, 0.74/0.38 slave and F gates and MB inverter, 0.50/0.42 FB inverter, 0.42/0.64 K inverter
 
-CLK to Q runs from CLK falling to Q, at 50%. The least CLK high time is found by halving a bracket of 512 ps 8 times, and a step passes when Q takes the new value within 1.1 times its delay and still holds it 1.6 ns after the falling edge. For the falling-edge margins D changes in the high phase at F's own setup point, and F counts as settled 1.1 times the open latch's delay from D to FB after that change. The pull-up margin runs from there to C falling and the pull-down margin to CE rising. The cut-off margin runs from the later of C rising and CE falling to the first move of E or EB at the rising edge, and the next column to E alone. The stacks see E and not EB, so the margin to E alone is the one that the specification's row ce_cut_margin_ps holds. EB moves about 100 ps before E, through the slave gate's PMOS once CB falls. CLK to QB is the slower of its two edges. Every figure is in ps, from ``make sizing`` on 2026-12-23. The drawn variant takes 25 columns, because the master gate's PMOS and NMOS stand in columns of their own:
+CLK to Q runs from CLK falling to Q, at 50%. The least CLK high time is found by halving a bracket of 512 ps 8 times, and a step passes when Q takes the new value within 1.1 times its delay and still holds it 1.6 ns after the falling edge. For the falling-edge margins D changes in the high phase at F's own setup point, and F counts as settled 1.1 times the open latch's delay from D to FB after that change. The pull-up margin runs from there to C falling and the pull-down margin to CE rising. The cut-off margin runs from the later of C rising and CE falling to the first move of E or EB at the rising edge, and the next column to E alone. The stacks see E and not EB, so the margin to E alone is the one that the specification's row ce_cut_margin_ps holds. EB moves about 100 ps before E, through the slave gate's PMOS once CB falls. CLK to QB is the slower of its two edges. Every figure is in ps, from ``make sizing`` on 2026-12-24, with the clocked keepers of M and F in every variant. The drawn variant takes 28 columns, because the master gate's PMOS and NMOS stand in columns of their own. The search for e24's least high time storing 1 did not close in its bracket:
 
 .. list-table::
    :header-rows: 1
@@ -301,117 +301,117 @@ CLK to Q runs from CLK falling to Q, at 50%. The least CLK high time is found by
      - cut-off to E
      - CLK to QB
    * - e1
-     - 20
-     - 391
-     - 471
-     - 216
-     - 392
-     - 36
-     - 44
-     - 45
-     - 134
-     - 549
-   * - e24
      - 23
-     - 389
-     - 345
+     - 394
+     - 472
      - 184
+     - 404
+     - 54
+     - 50
+     - 46
+     - 135
+     - 559
+   * - e24
+     - 26
+     - 392
+     - 349
+     - not closed
      - 180
-     - 65
-     - 69
-     - 11
-     - 111
-     - 470
+     - 74
+     - 74
+     - 8
+     - 108
+     - 477
    * - revised
-     - 24
-     - 396
-     - 366
-     - 188
+     - 27
+     - 401
+     - 371
+     - 166
      - 180
-     - 66
-     - 70
-     - 11
-     - 111
-     - 503
+     - 74
+     - 74
+     - 8
+     - 108
+     - 510
    * - fb_wider
-     - 24
-     - 395
-     - 366
-     - 200
+     - 27
+     - 400
+     - 371
+     - 182
      - 180
-     - 67
-     - 73
+     - 74
+     - 78
+     - 8
+     - 109
+     - 509
+   * - k_narrower
+     - 27
+     - 398
+     - 367
+     - 164
+     - 180
+     - 74
+     - 74
+     - 8
+     - 108
+     - 537
+   * - master_wider
+     - 27
+     - 413
+     - 385
+     - 166
+     - 182
+     - 79
+     - 78
+     - 7
+     - 107
+     - 516
+   * - nor_narrower
+     - 27
+     - 391
+     - 367
+     - 168
+     - 180
+     - 71
+     - 68
      - 11
      - 112
-     - 502
-   * - k_narrower
-     - 24
-     - 393
-     - 363
-     - 188
-     - 180
-     - 66
-     - 69
-     - 11
-     - 111
-     - 529
-   * - master_wider
-     - 24
-     - 409
-     - 381
-     - 172
-     - 182
-     - 71
-     - 72
-     - 9
-     - 110
-     - 508
-   * - nor_narrower
-     - 24
-     - 386
-     - 363
-     - 192
-     - 180
-     - 63
-     - 62
-     - 13
-     - 114
-     - 493
-   * - f_gate_narrower
-     - 24
-     - 386
-     - 357
-     - 294
-     - 184
-     - 35
-     - 53
-     - 12
-     - 115
-     - 496
-   * - slave_p_narrower
-     - 24
-     - 394
-     - 363
-     - 170
-     - 212
-     - 65
-     - 68
-     - 28
-     - 116
      - 501
-   * - drawn
-     - 25
-     - 399
-     - 375
-     - 178
-     - 224
+   * - f_gate_narrower
+     - 27
+     - 390
+     - 362
+     - 238
+     - 184
+     - 55
      - 62
-     - 57
-     - 37
-     - 148
+     - 10
+     - 112
+     - 503
+   * - slave_p_narrower
+     - 27
+     - 399
+     - 368
+     - 214
+     - 212
+     - 73
+     - 74
+     - 26
+     - 117
      - 509
+   * - drawn
+     - 28
+     - 404
+     - 380
+     - 218
+     - 224
+     - 70
+     - 65
+     - 33
+     - 150
+     - 518
 
-The revised widths were chosen because no change gains in CLK to Q or the least high time without losing in another column. The drawn variant is what the three-track row allows. Against the 1.12/0.74 um revised variant it is 3 ps slower to a rising Q and 9 ps to a falling Q, needs 44 ps more high time to store 0 and has 13 ps less pull-down margin, while its cut-off margins are 26 ps (to E or EB) and 37 ps (to E alone) longer. The second finger of Q's inverter is slower than one finger under this light load (396/366 against 389/345 ps), and is kept for its drive at heavier loads, which this deck does not set.
+The revised widths were chosen because no change gains in CLK to Q or the least high time without losing in another column. The drawn variant is what the three-track row allows. Against the 1.12/0.74 um revised variant it is 3 ps slower to a rising Q and 9 ps to a falling Q, needs 52 ps more high time to store 1 and 44 ps more to store 0 and has 9 ps less pull-down margin, while its cut-off margins are 25 ps (to E or EB) and 42 ps (to E alone) longer. The second finger of Q's inverter is slower than one finger under this light load (401/371 against 392/349 ps), and is kept for its drive at heavier loads, which this deck does not set.
 
 Area beside the kit
 ~~~~~~~~~~~~~~~~~~~
@@ -447,20 +447,20 @@ Sizes are the LEF outlines written by ``make lef`` and reported as CELL.area_um2
      - 14.52
      - 1.25
    * - kb_detff_1
-     - 63.50
+     - 68.95
      - sg13g2_dfrbp_1
      - 52.62
-     - 1.21
+     - 1.31
    * - kb_detffw_1
-     - 94.35
+     - 101.61
      - sg13g2_dfrbp_1
      - 52.62
-     - 1.79
+     - 1.93
    * - kb_ddc_1
-     - 165.11
+     - 172.37
      - sg13g2_dfrbp_1
      - 52.62
-     - 3.14
+     - 3.28
 
 kb_cdly_1 has the outline of sg13g2_dlygate4sd3_1, the kit's own long-channel delay gate. Its extra width over sg13g2_dlygate4sd1_1 is the diffusion break between the second and third stages, which the layout needs because each inner node must reach the next gate without crossing another output's Metal1.
 
@@ -488,10 +488,10 @@ Every figure but the area is from ``make detff_compare`` on 2026-12-23, which ru
      - sg13g2_dfrbp_1 ss
      - combination ss
    * - area (um2)
-     - 63.50
+     - 68.95
      - 52.62
      - 143.34
-     - 63.50
+     - 68.95
      - 52.62
      - 143.34
    * - setup (ns)

@@ -34,8 +34,10 @@ XP4 D C M VDD sg13_lv_pmos w={w_master_p} l=0.13u ng=1
 XN4 D CB M VSS sg13_lv_nmos w={w_master_n} l=0.13u ng=1
 XP5 MB M VDD VDD sg13_lv_pmos w={w_mb_p} l=0.13u ng=1
 XN5 MB M VSS VSS sg13_lv_nmos w={w_mb_n} l=0.13u ng=1
-XP6 M MB VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
-XN6 M MB VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
+XP6 mk1 MB VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
+XP56 M CB mk1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XN6 mk2 MB VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
+XN56 M C mk2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XP7 MB CB EB VDD sg13_lv_pmos w={w_slave_p} l=0.13u ng=1
 XN7 MB C EB VSS sg13_lv_nmos w={w_slave_n} l=0.13u ng=1
 XP8 E EB VDD VDD sg13_lv_pmos w={w_e_p} l=0.13u ng=1
@@ -46,8 +48,10 @@ XP10 D CB F VDD sg13_lv_pmos w={w_fgate_p} l=0.13u ng=1
 XN10 D C F VSS sg13_lv_nmos w={w_fgate_n} l=0.13u ng=1
 XP11 FB F VDD VDD sg13_lv_pmos w={w_fb_p} l=0.13u ng=1
 XN11 FB F VSS VSS sg13_lv_nmos w={w_fb_n} l=0.13u ng=1
-XP12 F FB VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
-XN12 F FB VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
+XP12 fk1 FB VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
+XP58 F C fk1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
+XN12 fk2 FB VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
+XN58 F CB fk2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XP13 pa1 E VDD VDD sg13_lv_pmos w={w_row_p} l=0.13u ng=1
 XP14 pa2 F pa1 VDD sg13_lv_pmos w={w_row_p} l=0.13u ng=1
 XP15 QI C pa2 VDD sg13_lv_pmos w={w_row_p} l=0.13u ng=1
@@ -172,9 +176,9 @@ foreach name e1 e24 revised fb_wider k_narrower master_wider nor_narrower f_gate
     let value = v_{$p}[index]
     alterparam $p = $&value
   end
-  * poly columns: 16 outside the stacks and Q's inverter, three a stack finger
+  * poly columns: 19 outside the stacks and Q's inverter, three a stack finger
   * and one a finger of Q's inverter
-  let columns = 16 + 3*v_stacks[index] + v_q_fingers[index]
+  let columns = 19 + 3*v_stacks[index] + v_q_fingers[index]
   let index = index + 1
   let primed = 1
   alterparam wa = 1n

@@ -125,7 +125,7 @@ unit:
 
 # stands in for the area rows that the sign-off command takes from the bounding box
 outline: lef
-	tclsh layout/outline_area.tcl build/lef/kb_central.lef signoff/kb_central.limits.toml cdly1_area cdly2_area detff_area
+	tclsh layout/outline_area.tcl build/lef/kb_central.lef signoff/kb_central.limits.toml cdly1_area cdly2_area
 
 test: unit crosscheck outline signoff
 

@@ -113,7 +113,7 @@ test drawn-variant-is-the-drawn-cell {
     the drawn column of detff_stage.sp equals spice/kb_detff_1.spice
 } -body {
     variant [file join $root benches sizing detff_stage.sp] drawn [file join $root spice kb_detff_1.spice]
-} -match glob -result {0 {variant drawn: 48 devices match *kb_detff_1.spice}}
+} -match glob -result {0 {variant drawn: 52 devices match *kb_detff_1.spice}}
 
 test revised-variant-is-not-the-drawn-cell {
     the revised column differs from the drawn cell

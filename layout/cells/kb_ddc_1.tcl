@@ -101,7 +101,7 @@ kb::cell kb_ddc_1 {
         {Q t2 37R.n 37R.p}
         {QI t2 g37:39+0.14}
         {K t2 39R.n 39R.p g40:41}
-        {QB t2 41R.n 41R.p}
+        {QB t2 41R.n 41R.p p41+0.53}
         {QI t1 40L.n}
         {QI t3 40L.p}
         {M m2 pm 5R.p@t3 7L.p@t2}

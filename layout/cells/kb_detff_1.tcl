@@ -53,6 +53,7 @@ kb::cell kb_detff_1 {
         {F t2 g18 g21}
         {C bot g3 g4.n g5}
         {Q t2 23R.n 23R.p}
+        {Q t3 23R.p p23+0.54}
         {QI t2 g23:25+0.14}
         {K t2 25R.n 25R.p g26:27}
         {QB t2 27R.n 27R.p}

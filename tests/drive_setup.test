@@ -73,13 +73,13 @@ test project-liberty-holds-every-arc {
 test greatest-excess-first-of-the-events {
     kb_detff_1's rising D 20 ps over the Liberty and kb_ddc_1's falling D 12 ps
 } -body {
-    lindex [drive_setup::report [case small.lib] [case worst_first.log]] end
+    lindex [drive_setup::report [case small.lib] [case worst_first.out]] end
 } -result {setup_excess_ps = 20.000}
 
 test greatest-excess-last-of-the-events {
     kb_detff_1's rising D 12 ps over the Liberty and kb_ddc_1's falling D 25 ps
 } -body {
-    lindex [drive_setup::report [case small.lib] [case worst_last.log]] end
+    lindex [drive_setup::report [case small.lib] [case worst_last.out]] end
 } -result {setup_excess_ps = 25.000}
 
 test greatest-of-two-orders {
@@ -98,7 +98,7 @@ test report-line-of-each-cell-and-edge {
     one line for each cell and edge ahead of the figure, naming cell,
     edge, driver and the Liberty's value
 } -body {
-    set lines [drive_setup::report [case small.lib] [case worst_first.log]]
+    set lines [drive_setup::report [case small.lib] [case worst_first.out]]
     list [llength $lines] [lindex $lines 0] [lindex $lines 5]
 } -result {7 {kb_detff_1 D rising, sg13g2_buf_1 D: lead 0.0300 ns, D slew 0.1000 ns, CLK slew 0.1000 ns, Liberty 0.0100 ns, excess 20.0 ps} {kb_ddc_1 D falling, sg13g2_buf_1 D: lead 0.0320 ns, D slew 0.1000 ns, CLK slew 0.1000 ns, Liberty 0.0200 ns, excess 12.0 ps}}
 
@@ -106,26 +106,26 @@ test ideal-comparison-figure {
     with the comparison run's lines the greatest excess of the ideal D
     follows the buffered one's
 } -body {
-    lrange [drive_setup::report [case small.lib] [case ideal.log]] end-1 end
+    lrange [drive_setup::report [case small.lib] [case ideal.out]] end-1 end
 } -result {{setup_excess_ps = 20.000} {ideal_setup_excess_ps = 2.500}}
 
 # inputs that must fail
 test missing-liberty-fails {
     a corner without a Liberty fails
 } -body {
-    drive_setup::report [case nokit.lib] [case worst_first.log]
+    drive_setup::report [case nokit.lib] [case worst_first.out]
 } -returnCodes error -match glob -result {no Liberty */nokit.lib}
 
 test missing-arc-fails {
     kb_ddc_1's D pin with a hold arc and no setup_rising arc fails
 } -body {
-    drive_setup::report [case no_arc.lib] [case worst_first.log]
+    drive_setup::report [case no_arc.lib] [case worst_first.out]
 } -returnCodes error -result {0 setup_rising arcs of kb_ddc_1 D to CLK, 1 expected}
 
 test missing-table-fails {
     kb_detffw_1's setup arc without its fall_constraint fails
 } -body {
-    drive_setup::report [case no_fall_table.lib] [case worst_first.log]
+    drive_setup::report [case no_fall_table.lib] [case worst_first.out]
 } -returnCodes error -result {0 fall_constraint tables of kb_detffw_1 D, 1 expected}
 
 test missing-cell-fails {
@@ -138,25 +138,25 @@ test missing-cell-fails {
 test garbled-bench-line-fails {
     a lead with a trailing letter fails and names its line
 } -body {
-    drive_setup::report [case small.lib] [case garbled.log]
+    drive_setup::report [case small.lib] [case garbled.out]
 } -returnCodes error -result {line 7: garbled figure detff_fall_lead_ns: detff_fall_lead_ns = 0.025x}
 
 test missing-bench-line-fails {
     a log without kb_ddc_1's CLK slew of the rising D fails
 } -body {
-    drive_setup::report [case small.lib] [case missing.log]
+    drive_setup::report [case small.lib] [case missing.out]
 } -returnCodes error -result {no figure ddc_rise_clk_slew_ns in the bench's log}
 
 test repeated-bench-line-fails {
     a figure printed twice fails
 } -body {
-    drive_setup::report [case small.lib] [case twice.log]
+    drive_setup::report [case small.lib] [case twice.out]
 } -returnCodes error -result {line 11: detffw_rise_lead_ns is printed twice}
 
 test partial-ideal-lines-fail {
     a comparison run that left out one search's lines fails
 } -body {
-    drive_setup::report [case small.lib] [case partial_ideal.log]
+    drive_setup::report [case small.lib] [case partial_ideal.out]
 } -returnCodes error -result {no figure ddc_fall_ideal_lead_ns, ddc_fall_ideal_d_slew_ns, ddc_fall_ideal_clk_slew_ns in the bench's log}
 
 test missing-bench-log-fails {

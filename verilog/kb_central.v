@@ -81,14 +81,14 @@ module kb_detff_1 (Q, QB, CLK, D);
   // delays: the greatest cell_rise and cell_fall entry at input slew 0.0966 ns and load 0.0234 pF
   // limits: the constraint entry at the second slew of each index, 0.51636 ns
   specify
-    (negedge CLK => (Q : D)) = (0.336171, 0.317307);
-    (negedge CLK => (QB : D)) = (0.376316, 0.439209);
-    $width(posedge CLK, 0.503645);
-    $width(negedge CLK, 0.597325);
-    $setup(posedge D, posedge CLK, 0.22002);
-    $setup(negedge D, posedge CLK, 0.177227);
-    $hold(negedge CLK, posedge D, -0.286245);
-    $hold(negedge CLK, negedge D, -0.0783938);
+    (negedge CLK => (Q : D)) = (0.34924, 0.330983);
+    (negedge CLK => (QB : D)) = (0.389713, 0.45218);
+    $width(posedge CLK, 0.509362);
+    $width(negedge CLK, 0.595832);
+    $setup(posedge D, posedge CLK, 0.00271875);
+    $setup(negedge D, posedge CLK, 0.0767363);
+    $hold(negedge CLK, posedge D, -0.10771);
+    $hold(negedge CLK, negedge D, 0.0231625);
   endspecify
 endmodule
 
@@ -121,16 +121,16 @@ module kb_detffw_1 (Q, QB, W, CLK, D);
   // delays: the greatest cell_rise and cell_fall entry at input slew 0.0966 ns and load 0.0234 pF
   // limits: the constraint entry at the second slew of each index, 0.51636 ns
   specify
-    (negedge CLK => (Q : D)) = (0.380447, 0.327188);
-    (negedge CLK => (QB : D)) = (0.386044, 0.483424);
-    (negedge CLK => (W : D)) = (0.550882);
-    (posedge CLK => (W : D)) = (0.14474);
-    $width(posedge CLK, 0.517953);
-    $width(negedge CLK, 0.623957);
-    $setup(posedge D, posedge CLK, 0.209488);
-    $setup(negedge D, posedge CLK, 0.169665);
-    $hold(negedge CLK, posedge D, -0.298187);
-    $hold(negedge CLK, negedge D, -0.089605);
+    (negedge CLK => (Q : D)) = (0.392802, 0.340072);
+    (negedge CLK => (QB : D)) = (0.398877, 0.495803);
+    (negedge CLK => (W : D)) = (0.561502);
+    (posedge CLK => (W : D)) = (0.144294);
+    $width(posedge CLK, 0.528855);
+    $width(negedge CLK, 0.624525);
+    $setup(posedge D, posedge CLK, -0.00412375);
+    $setup(negedge D, posedge CLK, 0.0748037);
+    $hold(negedge CLK, posedge D, -0.132031);
+    $hold(negedge CLK, negedge D, -0.00441125);
   endspecify
 endmodule
 
@@ -167,16 +167,16 @@ module kb_ddc_1 (Q, QB, QC, W, CLK, D);
   // delays: the greatest cell_rise and cell_fall entry at input slew 0.0966 ns and load 0.0234 pF
   // limits: the constraint entry at the second slew of each index, 0.51636 ns
   specify
-    (negedge CLK => (Q : D)) = (0.396212, 0.336421);
-    (negedge CLK => (QB : D)) = (0.395875, 0.500175);
-    (negedge CLK => (QC : D)) = (0.5804, 0.6246);
-    (negedge CLK => (W : D)) = (0.605449);
-    (posedge CLK => (W : D)) = (0.156129);
-    $width(posedge CLK, 0.523243);
-    $width(negedge CLK, 0.720545);
-    $setup(posedge D, posedge CLK, 0.206613);
-    $setup(negedge D, posedge CLK, 0.168369);
-    $hold(negedge CLK, posedge D, -0.297313);
-    $hold(negedge CLK, negedge D, -0.0912625);
+    (negedge CLK => (Q : D)) = (0.408535, 0.349409);
+    (negedge CLK => (QB : D)) = (0.408882, 0.512641);
+    (negedge CLK => (QC : D)) = (0.59187, 0.6367);
+    (negedge CLK => (W : D)) = (0.617567);
+    (posedge CLK => (W : D)) = (0.156149);
+    $width(posedge CLK, 0.53205);
+    $width(negedge CLK, 0.733045);
+    $setup(posedge D, posedge CLK, -0.00742);
+    $setup(negedge D, posedge CLK, 0.0735075);
+    $hold(negedge CLK, posedge D, -0.13489);
+    $hold(negedge CLK, negedge D, -0.00812875);
   endspecify
 endmodule

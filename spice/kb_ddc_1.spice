@@ -13,7 +13,7 @@ XN3 CE C VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
 * rising-edge sample: latch open while CLK is low, then latch open while CLK is high
 * The keepers of M and F are off while their latch is open, so a kit driver
 * on D writes them without overpowering a keeper.
-XP4 D C M VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
+XP4 D C M VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
 XN4 D CB M VSS sg13_lv_nmos w=0.38u l=0.13u ng=1
 XP5 MB M VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
 XN5 MB M VSS VSS sg13_lv_nmos w=0.38u l=0.13u ng=1
@@ -62,7 +62,7 @@ XP23 QB K VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1
 XN23 QB K VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
 * Cd = NOT CE falls one stage after CE rises at the falling edge
 XP24 Cd CE VDD VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
-XN24 Cd CE VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1
+XN24 Cd CE VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
 * fbw, a copy of FB beside the warning gate
 XP25 fbw F VDD VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
 XN25 fbw F VSS VSS sg13_lv_nmos w=0.44u l=0.13u ng=1

@@ -11,8 +11,8 @@ kb::cell kb_ddc_1 {
         {gate CB  n {fk2 F 0.15}}
         {gate C   p {fk1 F 0.15} space 0.26}
         {pgate CB ngate C p {F D 0.74} n {F D 0.38}}
-        {gate C   p {D M 0.44}}
-        {gate CB  n {D M 0.38} space 0.23}
+        {gate C   p {D M 0.15 0.30}}
+        {gate CB  n {D M 0.38} space 0.26}
         {pgate CB ngate C p {M mk1 0.15} n {M mk2 0.15} space 0.03}
         {gate MB  p {mk1 VDD 0.15 0.30} n {mk2 VSS 0.15 0.30} space 0.03}
         {gate M   p {VDD MB 0.74} n {VSS MB 0.38}}
@@ -25,7 +25,7 @@ kb::cell kb_ddc_1 {
         {gate E   p {VDD xp1 0.74} n {xn1 VSS 0.44}}
         {gate F   p {fbw VDD 0.44} n {fbw VSS 0.44}}
         {gate XB  p {VDD X 0.80} n {VSS X 0.44} space 0.44}
-        {gate CE  p {VDD Cd 0.44} n {VSS Cd 0.44}}
+        {gate CE  p {VDD Cd 0.44} n {VSS Cd 0.64}}
         {gate XB  p {VDD wp1 1.00} n {VSS W 0.42}}
         {gate Cd  p {wp1 wp2 1.00} n {W VSS 0.42}}
         {gate CLK p {wp2 W 1.00} n {VSS W 0.42} space 0.44}

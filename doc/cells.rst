@@ -119,7 +119,7 @@ The schematic run benches/sizing/cdly_length.sp (``make sizing``, slow corner, 1
 kb_detff_1
 ~~~~~~~~~~
 
-CLK is buffered into CB (one inverter) and C (two inverters), both at the kit flip-flop's clock widths as far as the row allows. Three transmission-gate latches hold the samples, each a gate pair into an inverter with a weak feedback inverter (0.15 um wide, 0.30 um long). The feedback inverters of M and F are clocked. Each has a 0.15/0.13 um device in series on either side that turns it off while its latch's gate is open, so D, which is driven by a kit cell, only charges the node and never fights a keeper. The feedback inverter of EB stays static, because EB is written by MB, an inverter of the cell itself:
+CLK is buffered into CB (one inverter) and C (two inverters), both at the kit flip-flop's clock widths as far as the row allows. Three transmission-gate latches hold the samples, each a gate pair into an inverter with a weak feedback inverter (0.15 um wide, 0.30 um long). The feedback inverters of M and F are clocked. Each has a 0.15/0.13 um device in series on either side that turns it off while its latch's gate is open, so D, which is driven by a kit cell, only charges the node and never fights a keeper. The feedback inverter of EB stays static, because EB is written by MB, an inverter of the cell itself. The master gate's PMOS is 0.15 um wide and 0.30 um long. C rises two inverters after CLK, so that PMOS closes the master last, and a rising D that crosses 50% together with CLK must not reach M through it before then (rows early_return_w and early_held_w):
 
 .. list-table::
    :header-rows: 1
@@ -128,7 +128,7 @@ CLK is buffered into CB (one inverter) and C (two inverters), both at the kit fl
      - latch
      - holds during the low phase
    * - M, MB
-     - open while CLK is low (PMOS on C, NMOS on CB), 0.44/0.38 um gate, keeper on while CLK is high
+     - open while CLK is low (PMOS on C, NMOS on CB), 0.15/0.30 um PMOS and 0.38 um NMOS gate, keeper on while CLK is high
      - master of the rising sample
    * - EB, E
      - open while CLK is high (PMOS on CB, NMOS on C), 0.74/0.38 um gate fed from MB
@@ -139,7 +139,7 @@ CLK is buffered into CB (one inverter) and C (two inverters), both at the kit fl
 
 The output stage is a clocked three-input C-element on the node QI (the complement of Q). Its pull-up has PMOS gates on E, F and C and its pull-down NMOS gates on E, F and CE, where CE = NOR(CLK, C). Each stack has two fingers of 1.00/0.64 um devices. The pull-up is enabled once C has fallen and the pull-down once CE has risen, both after F's latch has closed and settled, and both are cut off at the rising edge (C rising, CE falling) before the slave latch moves E. A feedback inverter of 0.15 um by 0.30 um holds QI otherwise, driven through K. Q is driven from QI by an inverter of two fingers (inv_2's size) and QB from K by one finger, so a disturbance on an output pin does not reach the stored node.
 
-The row holds three Metal1 tracks between the diffusions (y = 1.34, 1.71 and 2.08 um), so the widest devices are PMOS 1.00 um and NMOS 0.64 um against the kit flip-flop's 1.12/0.74 um. The layout (layout/cells/kb_detff_1.tcl) places the F latch, the master and slave latches, the CB inverter and the NOR, then the C inverter, the C-element and the output inverters, 52 devices in 28 poly columns of 38 sites. The transmission gates are contacted outside the diffusions: every gate on CB has its contact above the PMOS row and every gate on C below the NMOS row. The master latch's gate and the clocked devices of F's keeper take their phases the other way round, so each of their PMOS and NMOS stands in a column of its own, and each gate crosses the empty row to the clock phase's side. The clocked devices of M's keeper share one column, and its NMOS gate on C reaches C's Metal2 at y = 1.34 um, because contact pads of M and of the keeper's inner node lie on either side of it below the NMOS row. M runs on the middle track (y = 1.71 um) to the MB inverter. CB then runs in Metal2 along the top of the cell at y = 3.26 um and C along the bottom at y = 0.515 um, with no crossing between them. The narrow transmission gates leave that room by the rails. E, F and CE reach the C-element in Metal3 (y = 2.87, 0.82 and 1.23 um), and QI reaches the output inverters and its keeper in Metal2 at y = 0.865 um. Metal2 and Metal3 keep clear of the rails' via stacks as before. The nodes E, EB, F, FB, C, CB and CE are labelled in the top cell for the benches.
+The row holds three Metal1 tracks between the diffusions (y = 1.34, 1.71 and 2.08 um), so the widest devices are PMOS 1.00 um and NMOS 0.64 um against the kit flip-flop's 1.12/0.74 um. The layout (layout/cells/kb_detff_1.tcl) places the F latch, the master and slave latches, the CB inverter and the NOR, then the C inverter, the C-element and the output inverters, 52 devices in 28 poly columns of 39 sites. The transmission gates are contacted outside the diffusions: every gate on CB has its contact above the PMOS row and every gate on C below the NMOS row. The master latch's gate and the clocked devices of F's keeper take their phases the other way round, so each of their PMOS and NMOS stands in a column of its own, and each gate crosses the empty row to the clock phase's side. The clocked devices of M's keeper share one column, and its NMOS gate on C reaches C's Metal2 at y = 1.34 um, because contact pads of M and of the keeper's inner node lie on either side of it below the NMOS row. M runs on the middle track (y = 1.71 um) to the MB inverter. CB then runs in Metal2 along the top of the cell at y = 3.26 um and C along the bottom at y = 0.515 um, with no crossing between them. The narrow transmission gates leave that room by the rails. E, F and CE reach the C-element in Metal3 (y = 2.87, 0.82 and 1.23 um), and QI reaches the output inverters and its keeper in Metal2 at y = 0.865 um. Metal2 and Metal3 keep clear of the rails' via stacks as before. The nodes E, EB, F, FB, C, CB and CE are labelled in the top cell for the benches.
 
 kb_detffw_1
 ~~~~~~~~~~~
@@ -156,13 +156,13 @@ kb_detffw_1 is kb_detff_1 with the warning W, which is asserted in the low phase
    * - X
      - E·FB + EB·F, an inverter of XB, labelled for the benches
    * - Cd
-     - NOT CE, so it falls one gate after CE rises at the falling edge, and rises as soon as CLK rises
+     - NOT CE, so it falls one gate after CE rises at the falling edge, and rises as soon as CLK rises; its NMOS is 0.64 um, so that QC's enable follows the falling edge closely (row tpqc_ns)
    * - W
      - NOR(XB, CLK, Cd), one static gate with 1.00 um PMOS in series and 0.42 um NMOS
 
 W is therefore X while CLK is low and Cd has fallen. It opens after F has settled, because CE rises only after F's latch has closed, and it closes at CLK rising through the NMOS on CLK, before CB falls and so before any latch moves E, EB, F or FB. Taking the enable from CLK rather than from CB gains one inverter delay in the race at the rising edge (row w_close_margin_ps). Cd taken from CE needs one inverter where a delay chain from C would need two. The gate's FB input is a copy of FB made beside it from F (fbw), because the latch's own FB lies at the other end of the cell.
 
-The layout (layout/cells/kb_detffw_1.tcl) is the layout of kb_detff_1 with the warning logic between the slave latch and the CB inverter: the AOI gate, the fbw and X inverters, and the Cd inverter with the NOR gate. E and F reach the AOI gate in Metal3 on the lanes that already run to the C-element, EB and XB in Metal2, and CLK reaches the NOR gate in Metal2 from the CLK pin. The cell is 26.88 by 3.78 um (56 sites, 101.61 um2), 18 sites more than kb_detff_1, and misses its area row (signoff/pending). E, EB, F, FB, X, Cd, C, CB and CE are labelled in the top cell.
+The layout (layout/cells/kb_detffw_1.tcl) is the layout of kb_detff_1 with the warning logic between the slave latch and the CB inverter: the AOI gate, the fbw and X inverters, and the Cd inverter with the NOR gate. E and F reach the AOI gate in Metal3 on the lanes that already run to the C-element, EB and XB in Metal2, and CLK reaches the NOR gate in Metal2 from the CLK pin. The cell is 26.88 by 3.78 um (56 sites, 101.61 um2), 17 sites more than kb_detff_1, and misses its area row (signoff/pending). E, EB, F, FB, X, Cd, C, CB and CE are labelled in the top cell.
 
 The sign-off run of ``make test`` on 2026-12-23 measured kb_detffw_1 on its extracted netlist:
 
@@ -282,7 +282,7 @@ The revised kb_detff_1 enables the C-element's pull-up by C and its pull-down by
    * - slave_p_narrower
      - revised with a 0.60 um PMOS in the slave gate
    * - drawn
-     - two fingers in each stack and in Q's inverter, 1.00/0.64 clock chain, NOR, E inverter, stacks and output inverters, 0.44/0.38 master gate, 0.74/0.38 slave and F gates and MB inverter, 0.50/0.42 FB inverter, 0.42/0.64 K inverter
+     - two fingers in each stack and in Q's inverter, 1.00/0.64 clock chain, NOR, E inverter, stacks and output inverters, 0.15/0.30 um PMOS and 0.38 um NMOS in the master gate, 0.74/0.38 slave and F gates and MB inverter, 0.50/0.42 FB inverter, 0.42/0.64 K inverter
 
 CLK to Q runs from CLK falling to Q, at 50%. The least CLK high time is found by halving a bracket of 512 ps 8 times, and a step passes when Q takes the new value within 1.1 times its delay and still holds it 1.6 ns after the falling edge. For the falling-edge margins D changes in the high phase at F's own setup point, and F counts as settled 1.1 times the open latch's delay from D to FB after that change. The pull-up margin runs from there to C falling and the pull-down margin to CE rising. The cut-off margin runs from the later of C rising and CE falling to the first move of E or EB at the rising edge, and the next column to E alone. The stacks see E and not EB, so the margin to E alone is the one that the specification's row ce_cut_margin_ps holds. EB moves about 100 ps before E, through the slave gate's PMOS once CB falls. CLK to QB is the slower of its two edges. Every figure is in ps, from ``make sizing`` on 2026-12-24, with the clocked keepers of M and F in every variant. The drawn variant takes 28 columns, because the master gate's PMOS and NMOS stand in columns of their own. The search for e24's least high time storing 1 did not close in its bracket:
 
@@ -447,10 +447,10 @@ Sizes are the LEF outlines written by ``make lef`` and reported as CELL.area_um2
      - 14.52
      - 1.25
    * - kb_detff_1
-     - 68.95
+     - 70.76
      - sg13g2_dfrbp_1
      - 52.62
-     - 1.31
+     - 1.34
    * - kb_detffw_1
      - 101.61
      - sg13g2_dfrbp_1
@@ -488,10 +488,10 @@ Every figure but the area is from ``make detff_compare`` on 2026-12-23, which ru
      - sg13g2_dfrbp_1 ss
      - combination ss
    * - area (um2)
-     - 68.95
+     - 70.76
      - 52.62
      - 143.34
-     - 68.95
+     - 70.76
      - 52.62
      - 143.34
    * - setup (ns)

@@ -494,10 +494,10 @@ foreach cell $real_cells {
 }
 
 test real-cells-have-the-widths-of-their-sites {
-    kb_c3_1, kb_cdly_1, kb_cdly_2 and kb_detff_1 take 8, 9, 10 and 38 sites
+    kb_c3_1, kb_cdly_1, kb_cdly_2 and kb_detff_1 take 8, 9, 10 and 39 sites
 } -body {
     lmap cell $real_cells {dict get [kb::plan $cell] width}
-} -match approx -result {3.84 4.32 4.80 18.24}
+} -match approx -result {3.84 4.32 4.80 18.72}
 
 test real-cells-keep-0.51-between-0.13-gates-on-shared-junctions {
     every contacted junction shared by two 0.13 um gates in the real cells has its gates at least 0.51 um apart

@@ -81,14 +81,14 @@ module kb_detff_1 (Q, QB, CLK, D);
   // delays: the greatest cell_rise and cell_fall entry at input slew 0.0966 ns and load 0.0234 pF
   // limits: the constraint entry at the second slew of each index, 0.51636 ns
   specify
-    (negedge CLK => (Q : D)) = (0.34924, 0.330983);
-    (negedge CLK => (QB : D)) = (0.389713, 0.45218);
-    $width(posedge CLK, 0.509362);
+    (negedge CLK => (Q : D)) = (0.349543, 0.330933);
+    (negedge CLK => (QB : D)) = (0.389664, 0.45248);
+    $width(posedge CLK, 0.510393);
     $width(negedge CLK, 0.595832);
-    $setup(posedge D, posedge CLK, 0.00271875);
-    $setup(negedge D, posedge CLK, 0.0767363);
-    $hold(negedge CLK, posedge D, -0.10771);
-    $hold(negedge CLK, negedge D, 0.0231625);
+    $setup(posedge D, posedge CLK, 0.113199);
+    $setup(negedge D, posedge CLK, 0.102268);
+    $hold(negedge CLK, posedge D, -0.107006);
+    $hold(negedge CLK, negedge D, 0.0240212);
   endspecify
 endmodule
 
@@ -121,16 +121,16 @@ module kb_detffw_1 (Q, QB, W, CLK, D);
   // delays: the greatest cell_rise and cell_fall entry at input slew 0.0966 ns and load 0.0234 pF
   // limits: the constraint entry at the second slew of each index, 0.51636 ns
   specify
-    (negedge CLK => (Q : D)) = (0.392802, 0.340072);
-    (negedge CLK => (QB : D)) = (0.398877, 0.495803);
-    (negedge CLK => (W : D)) = (0.561502);
-    (posedge CLK => (W : D)) = (0.144294);
-    $width(posedge CLK, 0.528855);
-    $width(negedge CLK, 0.624525);
-    $setup(posedge D, posedge CLK, -0.00412375);
-    $setup(negedge D, posedge CLK, 0.0748037);
-    $hold(negedge CLK, posedge D, -0.132031);
-    $hold(negedge CLK, negedge D, -0.00441125);
+    (negedge CLK => (Q : D)) = (0.397394, 0.340096);
+    (negedge CLK => (QB : D)) = (0.398831, 0.500402);
+    (negedge CLK => (W : D)) = (0.555601);
+    (posedge CLK => (W : D)) = (0.146315);
+    $width(posedge CLK, 0.527292);
+    $width(negedge CLK, 0.629212);
+    $setup(posedge D, posedge CLK, 0.108562);
+    $setup(negedge D, posedge CLK, 0.096335);
+    $hold(negedge CLK, posedge D, -0.132624);
+    $hold(negedge CLK, negedge D, -0.0037075);
   endspecify
 endmodule
 
@@ -167,16 +167,16 @@ module kb_ddc_1 (Q, QB, QC, W, CLK, D);
   // delays: the greatest cell_rise and cell_fall entry at input slew 0.0966 ns and load 0.0234 pF
   // limits: the constraint entry at the second slew of each index, 0.51636 ns
   specify
-    (negedge CLK => (Q : D)) = (0.408535, 0.349409);
-    (negedge CLK => (QB : D)) = (0.408882, 0.512641);
-    (negedge CLK => (QC : D)) = (0.59187, 0.6367);
-    (negedge CLK => (W : D)) = (0.617567);
-    (posedge CLK => (W : D)) = (0.156149);
-    $width(posedge CLK, 0.53205);
-    $width(negedge CLK, 0.733045);
-    $setup(posedge D, posedge CLK, -0.00742);
-    $setup(negedge D, posedge CLK, 0.0735075);
-    $hold(negedge CLK, posedge D, -0.13489);
-    $hold(negedge CLK, negedge D, -0.00812875);
+    (negedge CLK => (Q : D)) = (0.41293, 0.348907);
+    (negedge CLK => (QB : D)) = (0.408517, 0.516966);
+    (negedge CLK => (QC : D)) = (0.57448, 0.6197);
+    (negedge CLK => (W : D)) = (0.601496);
+    (posedge CLK => (W : D)) = (0.156077);
+    $width(posedge CLK, 0.530488);
+    $width(negedge CLK, 0.724665);
+    $setup(posedge D, posedge CLK, 0.107532);
+    $setup(negedge D, posedge CLK, 0.0947725);
+    $hold(negedge CLK, posedge D, -0.134298);
+    $hold(negedge CLK, negedge D, -0.0068325);
   endspecify
 endmodule

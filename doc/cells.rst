@@ -1086,7 +1086,7 @@ Three checks of block/lib follow the flow in ``make block``. instances.tcl finds
 
 u_warn (kb_detffw_1) takes D from the chain and its W is captured by u_warn_ff (sg13g2_dfrbp_1) at the rising edge, where W falls, so the Liberty's CLK rising to W falling arc is timed for hold (second review, case 3). That path holds the least hold slack at the typical corner. Every path is met at both corners. With the first drawn cell the slow corner missed setup at four outputs by up to 0.272 ns, because its CLK to Q took most of the low phase.
 
-With kb_ddc_1 of 91 sites added (u_corr, u_corr_ff), ``make block JOBS=4`` on 2026-12-23 gave a worst setup and hold slack of 0.360 and 0.078 ns at the typical corner (u_kit_latch D, u_corr_ff D) and 0.215 and 0.059 ns at the slow corner (u_kit_latch D, u_kit_ff D). OpenSTA times u_corr_ff's hold through the CLK rising to W falling arc of kb_ddc_1. Detailed routing of that run ended with one short, which the routed check's LVS finds and signoff/pending lists (kb_central:routed:lvs). The CLK pin of kb_ddc_1 lies in Metal2 between the cell's Metal2 lanes at y = 0.415 and 3.16 um and under its Metal3 lanes at 1.13 and 2.07 um. The router reached it in Metal2 from above and crossed the top lane, which merges the block's clock with a CB net. The 89-site cell, with the same pin 0.105 um further right, routed with no short in the same block earlier that day, so the pin's access depends on the placement. A Metal3 access point over the pin, clear of the lanes, is the cure and is not drawn yet.
+With kb_ddc_1 in the block (u_corr, u_corr_ff) and the three DET-FF cells at 39, 56 and 95 sites, ``make block JOBS=4`` on 2026-12-24 gave a worst setup and hold slack of 0.359 and 0.078 ns at the typical corner (u_kit_latch D, u_warn_ff D) and 0.213 and 0.059 ns at the slow corner (u_kit_latch D, u_kit_latch RESET_B). OpenSTA times u_corr_ff's hold through the CLK rising to W falling arc of kb_ddc_1. Detailed routing of that run ended with no violation, and the routed check passes DRC, LVS and the use of every central cell (``signoff run signoff/kb_central.toml --only routed`` and the other physical checks on 2026-12-24). The CLK pin of kb_ddc_1 lies in Metal2 between the cell's Metal2 lanes, so its access depends on the placement: the 91-site cell of 2026-12-23 routed with one Metal2 short between the block's clock and the cell's top lane, and no Metal3 access point over the pin is drawn yet.
 
 Row template
 ------------

@@ -17,7 +17,7 @@ Findings of the design review
    * - R1
      - one Liberty file and one routed block for two configurations
      - ``signoff run signoff/kb_central.toml`` passing liberty and routed with only the central views built; lef/kb_central.lef is per group and passes rebuilt
-     - open: the LEF, both Liberty files and the Verilog are written per group and pass rebuilt, and liberty and logic pass for all six central cells, kb_ddc_1 among them (``signoff run signoff/kb_central.toml --only lef,liberty,logic,arcs,rebuilt,routed`` on 2026-12-23). block/central holds all six and the routed check passes its DRC and the use of every central cell. Its LVS fails on one short that detailed routing left at the CLK pin of kb_ddc_1, listed as kb_central:routed:lvs (reference manual, Routed block)
+     - met: the LEF, both Liberty files and the Verilog are written per group and pass rebuilt, and liberty passes for all six central cells (``signoff run signoff/kb_central.toml`` with the physical, model and routed checks on 2026-12-24). block/central holds all six and the routed check passes its DRC, its LVS and the use of every central cell (reference manual, Routed block)
    * - R2
      - ORFS removes the delay cells and ignores appended library files
      - a check in the block's make target that the routed netlist holds every kb\_ instance, with a test that a netlist missing one fails
@@ -29,7 +29,7 @@ Findings of the design review
    * - R4
      - the warning is live across the rising edge, and QC loses its correction
      - detff_warn rows ce_cut_margin_ps, w_close_margin_ps, w_open_margin_ps, qc_hold and the early-pulse rows of detff_pulse
-     - open: ce_cut_margin_ps is met on the revised kb_detff_1 (least 92.4 ps over 30 mismatch samples at the typical corner in the sign-off run of ``make test`` on 2026-12-23, and 139.1 ps at the slow corner in ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C``), and w_close_margin_ps and w_open_margin_ps are met on kb_detffw_1 with W loaded by 7.7 fF (least 70.0 and 231.6 ps over 30 samples at the typical corner in ``signoff run signoff/kb_central.toml --only faults`` on 2026-12-23, whose clean copy runs every row, and 120.6 and 372.0 ps at the slow corner in ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C`` on the same day, benches/detff_race.sp). W's enable closes at CLK rising and opens one gate after CE. qc_hold is measured on kb_ddc_1 by benches/detff_warn.sp, whose cycles fail where QC crosses 50% after the next rising edge or does not keep the complement of its value on a warning and Q otherwise (tests/warn.test holds a stand-in with WH open while Cd is low, which fails it). It is met on the extracted cell at both corners since S's keeper is gated by the enable, with QC's 1 at 93% of VDD at ss (``signoff sim signoff/kb_central.toml detff_warn`` at both corners on 2026-12-23). The 89-site cell with the keeper not gated read 85% there and missed it. The early-pulse rows of benches/detff_pulse.sp are met at the typical corner (early_return_w 0.010, early_held_w 1.000) and missed at the slow corner (1.000 and 0), where a rising D that crosses 50% together with CLK still reaches E (``signoff sim signoff/kb_central.toml detff_pulse`` on 2026-12-23, reference manual, Pulse sweep of kb_detffw_1)
+     - met: ce_cut_margin_ps is met on kb_detff_1 (least 92.8 ps over 30 mismatch samples at the typical corner and 131.1 ps at the slow corner), and w_close_margin_ps and w_open_margin_ps are met on kb_detffw_1 with W loaded by 7.7 fF (least 63.1 and 235.0 ps at the typical corner, 113.1 and 373.6 ps at the slow corner), all from ``signoff sim signoff/kb_central.toml detff_race`` at each corner on 2026-12-24, benches/detff_race.sp. W's enable closes at CLK rising and opens one gate after CE. qc_hold is measured on kb_ddc_1 by benches/detff_warn.sp, whose cycles fail where QC crosses 50% after the next rising edge or does not keep the complement of its value on a warning and Q otherwise (tests/warn.test holds a stand-in with WH open while Cd is low, which fails it). It is met on the extracted cell at both corners (``signoff sim signoff/kb_central.toml detff_warn`` at both corners on 2026-12-24). The early-pulse rows of benches/detff_pulse.sp are met at both corners (early_return_w 0.0098 at tt and 0.0094 at ss, early_held_w 1.000 and 0.985, ``signoff sim signoff/kb_central.toml detff_pulse`` on 2026-12-24), because the master gate's 0.30 um PMOS keeps a rising D that crosses 50% together with CLK out of E (reference manual, kb_detff_1)
    * - R5
      - the Cd cut does not change the rows that the fault was aimed at
      - the [[fault]] entry for the Cd cut passing in ``signoff run``
@@ -37,7 +37,7 @@ Findings of the design review
    * - R6
      - the period formula is set by tpW, but the chain has no W
      - detff_timing, detff_warn and detff_period at both corners, and the goals period_agreement and tpw_le_tpq
-     - open: tsu, th, tcw and tpQ are measured on kb_detff_1 and tpW on kb_detffw_1 at both corners. tpW exceeds tpQ (0.395 against 0.295 ns at tt, 0.598 against 0.452 ns at ss, ``make test`` on 2026-12-23), so tpw_le_tpq is missed. benches/detff_period.sp finds the least period of a five-stage kb_detff_1 chain at the high time that it measures itself, 0.567 ns at tt and 0.8845 ns at ss (``signoff sim signoff/kb_central.toml detff_period`` at each corner on 2026-12-23), which is 0.943 and 1.012 times the formula's period, so period_agreement is missed at tt and met at ss. The chain lies 13% (tt) and 21% (ss) above tcw + tsu + tpQ rather than near it, because a stage held at its least high time, with D near its setup time, gives a later Q to the next. The period is steep in the high time there, and with detff_timing's 0.174 ns in place of the deck's own 0.172 ns the tt period is 0.5315 ns, 0.884 of the formula (reference manual, Shift-chain period). tests/period.test holds the deck's search and pattern check on a stand-in cell, and tests/sim/period.test passes the bench's period and fails 2% under it in a second simulation
+     - open: tsu, th, tcw and tpQ are measured on kb_detff_1 and tpW on kb_detffw_1 at both corners. tpW exceeds tpQ (0.367 against 0.306 ns at tt, 0.565 against 0.472 ns at ss, ``signoff sim signoff/kb_central.toml detff_timing detff_warn`` at each corner on 2026-12-24), so tpw_le_tpq is missed. benches/detff_period.sp finds the least period of a five-stage kb_detff_1 chain at the high time that it measures itself, 0.5385 ns at tt (``signoff sim signoff/kb_central.toml detff_period`` on 2026-12-24), 0.917 times the formula's period of 0.587 ns, so period_agreement is missed at tt (reference manual, Shift-chain period). tests/period.test holds the deck's search and pattern check on a stand-in cell, and tests/sim/period.test passes the bench's period and fails 2% under it in a second simulation
    * - R7
      - a fixed bisection bracket cannot hold the constraints
      - characteriser tests with a value just outside the first bracket on each side, and one that never brackets
@@ -62,6 +62,10 @@ Findings of the design review
      - the C and CB swap patches kb_detff_1, so detff_table must run on it
      - rows table_q1 to table_q7 bind detff_table on kb_detff_1, beside the rows of kb_detffw_1
      - met for kb_detff_1: the seven rows pass at both corners, and the C and CB swap (tests/faults/c_cb_swap.patch, which now clocks the revised pull-up by CB) is caught by table_q4 and by lvs in the faults check of ``signoff run``; the kb_detffw_1 rows wait for that cell
+   * - kit driver on D
+     - static keepers of M and F fight a kit cell on D, so sg13g2_buf_1 into three D inputs stores nothing
+     - rows drive_wrong_q and drive_setup_excess_ps
+     - drive_wrong_q met since the keepers are clocked; drive_setup_excess_ps open (signoff/pending)
 
 Cases of the second reading
 ---------------------------
@@ -91,7 +95,7 @@ The six cases were found by reading the plan. None of the parts they concern is 
    * - 4
      - At the falling edge E, F and CB can match for a moment while F still shows its old value, so QB is discharged and the keeper holds the wrong value. The plan's argument covers only a momentary mismatch.
      - rows ce_match_margin_ps and q_steady_under_w
-     - met for kb_detff_1 and kb_detffw_1: ce_match_margin_ps is met on the revised kb_detff_1 (least 40.1 ps over 30 mismatch samples at the typical corner in the sign-off run of ``make test`` on 2026-12-23, and 56.1 ps at the slow corner in ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C`` on the same day, benches/detff_race.sp); q_steady_under_w is met on kb_detffw_1, no case of 42 in benches/detff_warn.sp with Q moving while W = 1 at either corner (``make test`` on 2026-12-23)
+     - met for kb_detff_1 and kb_detffw_1: ce_match_margin_ps is met on kb_detff_1 (least 44.8 ps over 30 mismatch samples at the typical corner and 71.3 ps at the slow corner, ``signoff sim signoff/kb_central.toml detff_race`` at each corner on 2026-12-24, benches/detff_race.sp); q_steady_under_w is met on kb_detffw_1, no case of 42 in benches/detff_warn.sp with Q moving while W = 1 at either corner (``signoff sim signoff/kb_central.toml detff_warn`` at each corner on 2026-12-24)
    * - 5
      - A ring of 32 DET-FFs closed by an inverter has no defined start state and keeps any odd number of edges, so its pad frequency cannot be turned into a clock rate.
      - the gated ring of doc/cells.rst and a test from a mixed start state
@@ -99,7 +103,7 @@ The six cases were found by reading the plan. None of the parts they concern is 
    * - 6
      - Requiring W = 0 for every D change in the first tcw contradicts the warning when D still differs at the falling edge.
      - rows early_return_w and early_held_w, which replace the single early-pulse row
-     - open: benches/detff_pulse.sp measures both rows. They are met at the typical corner and missed at the slow corner, where a rising D that crosses 50% together with CLK still reaches E, so its return warns and its held change is stored with no warning (``signoff sim signoff/kb_central.toml detff_pulse`` on 2026-12-23). On the schematic both rows are met at both corners (the same command with --schematic). Listed as case:early_pulse_w
+     - met: benches/detff_pulse.sp measures both rows, and both are met at both corners on the extracted cells (``signoff sim signoff/kb_central.toml detff_pulse`` at each corner on 2026-12-24) and on the schematic (the same command with --schematic). A rising D that crosses 50% together with CLK no longer reaches E, because the master gate's PMOS is 0.30 um long
 
 Findings of the third reading
 -----------------------------
@@ -117,7 +121,7 @@ The third reading reviewed the revised DET-FF output stage, the wider row, the L
    * - T1
      - no studied variant was shown to meet CLK to Q and the area row together
      - detff_area, tpq_ns and tcw_ns on the drawn cell, and the sizing deck's table of variants
-     - met: the drawn kb_detff_1 has 48 devices in 25 columns on 35 sites (16.80 by 3.78 um, 63.50 um2 against the row's 65.772; the row itself reads the bounding box and stays a 'tool:' item with layout/outline_area.tcl in its place). tpq_ns is 0.452 ns at ss and 0.295 ns at tt, and tcw_ns 0.242 and 0.174 ns (``make test`` and ``signoff sim signoff/kb_central.toml detff_timing`` on 2026-12-23). The drawn widths are a variant of benches/sizing/detff_stage.sp (``make sizing``), checked against the netlist device by device
+     - open: the drawn kb_detff_1 meets tpq_ns (0.472 ns at ss, 0.306 ns at tt) and tcw_ns (0.246 and 0.176 ns, ``signoff sim signoff/kb_central.toml detff_timing`` on 2026-12-24) but not detff_area. With the keepers of M and F clocked, so that a kit cell can write D, and the master gate's long PMOS it has 52 devices in 28 columns on 39 sites (18.72 by 3.78 um, 70.76 um2 against the row's 65.772), listed on signoff/pending. The drawn widths are a variant of benches/sizing/detff_stage.sp (``make sizing``), checked against the netlist device by device
    * - T2
      - the first cap of 6 core minutes a DET-FF cell lay below the grid's own floor
      - ``make cost``, and .ci/run timed on two cores
@@ -125,8 +129,8 @@ The third reading reviewed the revised DET-FF output stage, the wider row, the L
    * - T3
      - the race margins shrink at the faster corners, so the slow corner alone misses the binding case
      - rows ce_cut_margin_ps, ce_match_margin_ps, w_close_margin_ps and w_open_margin_ps at every corner with 30 mismatch samples, in benches/detff_race.sp
-     - partly met: benches/detff_race.sp is one fixed transient with no search, in which kb_detff_1 and kb_detffw_1 run together. ``signoff run`` draws the 30 mismatch samples of a row with samples at the typical corner only and runs no slow-corner figure for it, so it judges the four rows at tt (least 92.4, 40.1, 70.0 and 231.6 ps). The slow corner's 30 samples were run with ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C`` on 2026-12-23 (least 139.0, 56.1, 120.6 and 372.0 ps), and no check in ``make test`` repeats them. The fast corner, where the margins are smallest, is not characterised yet (corner:fast_1p32V_m40C)
+     - partly met: benches/detff_race.sp is one fixed transient with no search, in which kb_detff_1 and kb_detffw_1 run together. ``signoff run`` draws the 30 mismatch samples of a row with samples at the typical corner only and runs no slow-corner figure for it, so it judges the four rows at tt. ``signoff sim signoff/kb_central.toml detff_race`` runs the 30 samples at each corner; on 2026-12-24 the least were 92.8, 44.8, 63.1 and 235.0 ps at tt and 131.1, 71.3, 113.1 and 373.6 ps at ss, and no check in ``make test`` repeats the slow corner. The fast corner, where the margins are smallest, is not characterised yet (corner:fast_1p32V_m40C)
    * - T4
      - the 30% that extraction adds to CLK to Q was an estimate
      - the extracted revised cell in ``signoff run``
-     - measured: extraction adds 12% at tt and 13% at ss to the drawn cell's CLK to Q (detff_timing on the schematic and on the extracted netlist, 2026-12-23); no row was tightened on it
+     - measured: extraction adds 16% at tt and 18% at ss to the drawn cell's CLK to Q (0.306 against 0.263 ns and 0.472 against 0.401 ns, detff_timing on the extracted netlist and with --schematic, 2026-12-24); no row was tightened on it

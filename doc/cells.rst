@@ -284,7 +284,7 @@ The revised kb_detff_1 enables the C-element's pull-up by C and its pull-down by
    * - drawn
      - two fingers in each stack and in Q's inverter, 1.00/0.64 clock chain, NOR, E inverter, stacks and output inverters, 0.15/0.30 um PMOS and 0.38 um NMOS in the master gate, 0.74/0.38 slave and F gates and MB inverter, 0.50/0.42 FB inverter, 0.42/0.64 K inverter
 
-CLK to Q runs from CLK falling to Q, at 50%. The least CLK high time is found by halving a bracket of 512 ps 8 times, and a step passes when Q takes the new value within 1.1 times its delay and still holds it 1.6 ns after the falling edge. For the falling-edge margins D changes in the high phase at F's own setup point, and F counts as settled 1.1 times the open latch's delay from D to FB after that change. The pull-up margin runs from there to C falling and the pull-down margin to CE rising. The cut-off margin runs from the later of C rising and CE falling to the first move of E or EB at the rising edge, and the next column to E alone. The stacks see E and not EB, so the margin to E alone is the one that the specification's row ce_cut_margin_ps holds. EB moves about 100 ps before E, through the slave gate's PMOS once CB falls. CLK to QB is the slower of its two edges. Every figure is in ps, from ``make sizing`` on 2026-12-24, with the clocked keepers of M and F in every variant. The drawn variant takes 28 columns, because the master gate's PMOS and NMOS stand in columns of their own. The search for e24's least high time storing 1 did not close in its bracket:
+CLK to Q runs from CLK falling to Q, at 50%. The least CLK high time is found by halving a bracket of 512 ps 8 times, and a step passes when Q takes the new value within 1.1 times its delay and still holds it 1.6 ns after the falling edge. For the falling-edge margins D changes in the high phase at F's own setup point, and F counts as settled 1.1 times the open latch's delay from D to FB after that change. The pull-up margin runs from there to C falling and the pull-down margin to CE rising. The cut-off margin runs from the later of C rising and CE falling to the first move of E or EB at the rising edge, and the next column to E alone. The stacks see E and not EB, so the margin to E alone is the one that the specification's row ce_cut_margin_ps holds. EB moves about 100 ps before E, through the slave gate's PMOS once CB falls. CLK to QB is the slower of its two edges. Every figure is in ps, from ``make sizing`` on 2026-12-24, with the clocked keepers of M and F in every variant and the drawn cell's 0.15/0.30 um PMOS in its master gate. The drawn variant takes 28 columns, because the master gate's PMOS and NMOS stand in columns of their own. The search for e24's least high time storing 1 did not close in its bracket:
 
 .. list-table::
    :header-rows: 1
@@ -401,17 +401,17 @@ CLK to Q runs from CLK falling to Q, at 50%. The least CLK high time is found by
      - 509
    * - drawn
      - 28
-     - 404
-     - 380
-     - 218
-     - 224
-     - 70
-     - 65
+     - 401
+     - 372
+     - 174
+     - 222
+     - 69
+     - 64
      - 33
-     - 150
+     - 151
      - 518
 
-The revised widths were chosen because no change gains in CLK to Q or the least high time without losing in another column. The drawn variant is what the three-track row allows. Against the 1.12/0.74 um revised variant it is 3 ps slower to a rising Q and 9 ps to a falling Q, needs 52 ps more high time to store 1 and 44 ps more to store 0 and has 9 ps less pull-down margin, while its cut-off margins are 25 ps (to E or EB) and 42 ps (to E alone) longer. The second finger of Q's inverter is slower than one finger under this light load (401/371 against 392/349 ps), and is kept for its drive at heavier loads, which this deck does not set.
+The revised widths were chosen because no change gains in CLK to Q or the least high time without losing in another column. The drawn variant is what the three-track row allows. Against the 1.12/0.74 um revised variant it is as fast to a rising Q and 1 ps slower to a falling Q, needs 8 ps more high time to store 1 and 42 ps more to store 0 and has 10 ps less pull-down margin, while its cut-off margins are 25 ps (to E or EB) and 43 ps (to E alone) longer. The second finger of Q's inverter is slower than one finger under this light load (401/371 against 392/349 ps), and is kept for its drive at heavier loads, which this deck does not set.
 
 Area beside the kit
 ~~~~~~~~~~~~~~~~~~~

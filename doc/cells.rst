@@ -164,7 +164,7 @@ W is therefore X while CLK is low and Cd has fallen. It opens after F has settle
 
 The layout (layout/cells/kb_detffw_1.tcl) is the layout of kb_detff_1 with the warning logic between the slave latch and the CB inverter: the AOI gate, the fbw and X inverters, and the Cd inverter with the NOR gate. E and F reach the AOI gate in Metal3 on the lanes that already run to the C-element, EB and XB in Metal2, and CLK reaches the NOR gate in Metal2 from the CLK pin. The cell is 26.88 by 3.78 um (56 sites, 101.61 um2), 17 sites more than kb_detff_1, and misses its area row (signoff/pending). E, EB, F, FB, X, Cd, C, CB and CE are labelled in the top cell.
 
-The sign-off run of ``make test`` on 2026-12-23 measured kb_detffw_1 on its extracted netlist:
+``signoff sim signoff/kb_central.toml`` with the benches detff_warn, detff_timing, kit_flop and detff_race at each corner on 2026-12-24 measured kb_detffw_1 on its extracted netlist:
 
 .. list-table::
    :header-rows: 1
@@ -174,35 +174,35 @@ The sign-off run of ``make test`` on 2026-12-23 measured kb_detffw_1 on its extr
      - ss
      - row
    * - CLK falling to W (ns)
-     - 0.395
-     - 0.598
+     - 0.367
+     - 0.565
      - tpw_ns, at most 0.6
    * - CLK falling to Q of kb_detff_1 (ns)
-     - 0.295
-     - 0.452
+     - 0.306
+     - 0.472
      - tpq_ns, at most 0.6
    * - CLK rising to Q of sg13g2_dfrbp_1 (ns)
      - 0.205
-     - 0.309
+     - 0.310
      - kit_tpq_ns, stretch
    * - tpW over tpQ of kb_detff_1
-     - 1.34
-     - 1.32
+     - 1.20
+     - 1.20
      - tpw_le_tpq, at most 1 (missed)
    * - warning closed before E, EB, F or FB moves (ps)
-     - 70.0
-     - 120.6
+     - 63.1
+     - 113.1
      - w_close_margin_ps, least of 30 samples
    * - F settled before the warning opens (ps)
-     - 231.6
-     - 372.0
+     - 235.0
+     - 373.6
      - w_open_margin_ps, least of 30 samples
    * - cases of 42 where Q moves while W = 1
      - 0
      - 0
      - q_steady_under_w
 
-In benches/detff_race.sp, Q and W carry 7.7 fF, about one D input. The margins at the typical corner come from the 30 samples of ``signoff run signoff/kb_central.toml --only faults`` (its clean copy), and those at the slow corner from ``signoff sim signoff/kb_central.toml detff_race --corner slow_1p08V_125C``, both on 2026-12-23, because ``signoff run`` draws the samples at the typical corner only. The function table rows of kb_detffw_1 (table_wq1 to table_wq7 and table_w1 to table_w7) pass at both corners. With Cd cut inside the cell (tests/faults/cd_cut.patch), the gate's floating input holds W at 0, so the faults check sees w_open_margin_ps fail. W rises later than Q because it waits for Cd, which falls one gate after CE, and then rises through three PMOS in series.
+In benches/detff_race.sp, Q and W carry 7.7 fF, about one D input. Both corners' margins are the least of the 30 mismatch samples that ``signoff sim signoff/kb_central.toml detff_race`` ran at each corner on 2026-12-24. The function table rows of kb_detffw_1 (table_wq1 to table_wq7 and table_w1 to table_w7) pass at both corners in the same runs. With Cd cut inside the cell (tests/faults/cd_cut.patch), the gate's floating input holds W at 0, so the faults check sees w_open_margin_ps fail. W rises later than Q because it waits for Cd, which falls one gate after CE, and then rises through three PMOS in series.
 
 kb_ddc_1
 ~~~~~~~~
@@ -473,9 +473,9 @@ Setup, hold, least high time and CLK to Q come from benches/detff_timing.sp for 
 
 Energy and leakage come from char/flop_energy.tcl, which runs the three designs in one deck at each corner, each with its own supply, CLK and D sources and its own load (a kb_detff_1 D input clocked from a separate source). The cycle is 3.5 ns with CLK high for 1 ns, and D changes 1.3 ns before each rising edge, inside every design's setup and hold. After two cycles that store 0, eight cycles store 1 1 0 0 1 0 0 0, so Q changes four times, and the helper fails unless every design holds each value. The energy a cycle is the supply energy of those eight cycles over eight, leakage included (under 0.03 fJ). The input energy is the charge that the ideal CLK and D sources drive into the design's pins, times VDD. Leakage is the mean power that every source of the design delivers over the last 200 ns of a 1 us hold of each stored state, with CLK low and D equal to Q. Both runs integrate by Gear's method, because the trapezoidal rule rings by about 2 uA once the circuit is quiet, which leaves nanowatts in a 200 ns average. The energy-delay product is the energy a cycle times CLK to Q.
 
-The least period of kb_detff_1 and of the combination is the formula tcw + tsu + max(th, tpQ) of their own figures, because the high phase must carry the rising sample into the stored value and the low phase must carry Q to the next stage's setup. That of sg13g2_dfrbp_1 is tsu + tpQ. The shift chain of benches/detff_period.sp measures the least period of kb_detff_1 by simulation, at the high time that it finds itself (``signoff sim signoff/kb_central.toml detff_period`` at each corner on 2026-12-23, Shift-chain period below).
+The least period of kb_detff_1 and of the combination is the formula tcw + tsu + max(th, tpQ) of their own figures, because the high phase must carry the rising sample into the stored value and the low phase must carry Q to the next stage's setup. That of sg13g2_dfrbp_1 is tsu + tpQ. The shift chain of benches/detff_period.sp measures the least period of kb_detff_1 by simulation, at the high time that it finds itself (``signoff sim signoff/kb_central.toml detff_period`` at each corner on 2026-12-24, Shift-chain period below).
 
-Every figure but the area is from ``make detff_compare`` on 2026-12-23, which runs ``signoff sim signoff/kb_central.toml detff_timing kit_flop kit_flop_width etff_timing detff_table etff_table`` and then ``tclsh char/detff_compare.tcl``, which reads the six benches' run logs and runs the decks of char/flop_energy.tcl. The area of kb_detff_1 is its LEF outline and that of the kit cells the kit's LEF, summed over the five cells of the combination. CLK to Q is the slower of Q's two edges.
+``make detff_compare`` runs ``signoff sim signoff/kb_central.toml detff_timing kit_flop kit_flop_width etff_timing detff_table etff_table`` and then ``tclsh char/detff_compare.tcl``, which reads the six benches' run logs and runs the decks of char/flop_energy.tcl. Setup, hold, least high time, CLK to Q, the least periods by formula and the last row are from those benches in ``signoff sim signoff/kb_central.toml`` at each corner on 2026-12-24. The other energy figures and the leakage are from ``make detff_compare`` on 2026-12-23, and those of kb_detff_1 were measured before its keepers were clocked. The area of kb_detff_1 is its LEF outline and that of the kit cells the kit's LEF, summed over the five cells of the combination. CLK to Q is the slower of Q's two edges.
 
 .. list-table::
    :header-rows: 1
@@ -495,40 +495,40 @@ Every figure but the area is from ``make detff_compare`` on 2026-12-23, which ru
      - 52.62
      - 143.34
    * - setup (ns)
-     - 0.032
-     - 0.166
+     - 0.044
+     - 0.164
      - 0.124
-     - 0.034
+     - 0.090
      - 0.276
      - 0.212
    * - hold (ns)
-     - 0.034
+     - 0.066
      - -0.022
      - -0.072
-     - 0.058
+     - 0.096
      - -0.012
      - -0.096
    * - least high time (ns)
-     - 0.174
-     - 0.130
-     - 0.508
-     - 0.242
-     - 0.184
-     - 0.828
+     - 0.176
+     - 0.128
+     - 0.504
+     - 0.246
+     - 0.182
+     - 0.824
    * - CLK to Q (ns)
-     - 0.295
+     - 0.306
      - 0.205
-     - 0.237
-     - 0.452
-     - 0.309
-     - 0.359
+     - 0.235
+     - 0.472
+     - 0.310
+     - 0.357
    * - least period by formula (ns)
-     - 0.501
-     - 0.371
-     - 0.869
-     - 0.728
-     - 0.585
-     - 1.399
+     - 0.526
+     - 0.369
+     - 0.863
+     - 0.808
+     - 0.586
+     - 1.393
    * - least period of the shift chain, benches/detff_period.sp (ns)
      - 0.567
      - 
@@ -572,18 +572,18 @@ Every figure but the area is from ``make detff_compare`` on 2026-12-23, which ru
      - 2.350
      - 6.149
    * - energy of a cycle in which Q toggles, timing benches (fJ)
-     - 98.8
-     - 71.0
-     - 188.5
-     - 77.8
-     - 56.6
-     - 151.2
+     - 95.9
+     - 64.4
+     - 182.0
+     - 76.3
+     - 52.0
+     - 146.7
 
-The last row is the timing benches' own figure, the supply energy of a 3.5 ns cycle in which Q toggles, mean of up and down, less leakage. Against the combination, kb_detff_1 takes 0.58 times the period at tt (0.52 at ss), 0.57 times the energy a cycle, 0.72 times the energy-delay product and 0.44 times the area, and about half the leakage. Its CLK to Q is 0.06 ns (tt) and 0.09 ns (ss) longer than the combination's, whose Q comes from a kit flip-flop one inverter after CLK falls. Against sg13g2_dfrbp_1, which does not block a pulse, kb_detff_1 takes 1.48 times the energy a cycle at tt and 3.2 times the input energy. The paper's Table 2, at 0.18 um, has the redesigned DET-FF at 0.76 times the energy-delay product of its combination.
+The last row is the timing benches' own figure, the supply energy of a 3.5 ns cycle in which Q toggles, mean of up and down, less leakage. Against the combination, kb_detff_1 takes 0.61 times the period at tt (0.58 at ss) and 0.49 times the area, and in the run of 2026-12-23 it took 0.57 times the energy a cycle, 0.72 times the energy-delay product and about half the leakage. Its CLK to Q is 0.07 ns (tt) and 0.11 ns (ss) longer than the combination's, whose Q comes from a kit flip-flop one inverter after CLK falls. Against sg13g2_dfrbp_1, which does not block a pulse, kb_detff_1 took 1.48 times the energy a cycle at tt and 3.2 times the input energy in that run. The paper's Table 2, at 0.18 um, has the redesigned DET-FF at 0.76 times the energy-delay product of its combination.
 
-The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_timing --schematic`` on 2026-12-23) gives CLK to Q of 0.263 ns at tt and 0.399 ns at ss, so extraction adds 12% at tt and 13% at ss to the drawn cell's CLK to Q. How the added delay divides among the nets was not measured. C and CB run along the latches in Metal2, and CE runs to the C-element in Metal3 across the C inverter. The first drawn cell, with 1.370 ns at ss, was slowed by three 0.50 um PMOS in series against a 0.60 um keeper and by a CEB-gated pull-up behind a chain of minimum-size clock stages. The setup to the rising edge is short, because only the master latch must have taken D when CLK rises, and the cell's noise blocking needs D stable through the high phase as well (the least high time plus the hold).
+The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_timing --schematic`` on 2026-12-24) gives CLK to Q of 0.263 ns at tt and 0.401 ns at ss, so extraction adds 16% at tt and 18% at ss to the drawn cell's CLK to Q. How the added delay divides among the nets was not measured. C and CB run along the latches in Metal2, and CE runs to the C-element in Metal3 across the C inverter. The first drawn cell, with 1.370 ns at ss, was slowed by three 0.50 um PMOS in series against a 0.60 um keeper and by a CEB-gated pull-up behind a chain of minimum-size clock stages. The setup to the rising edge is short, because only the master latch must have taken D when CLK rises, and the cell's noise blocking needs D stable through the high phase as well (the least high time plus the hold).
 
-tests/sim/detff_compare.test (``make crosscheck``) compares two of these figures with figures found another way. Its run on 2026-12-23 printed:
+tests/sim/detff_compare.test (``make crosscheck``) compares two of these figures with figures found another way. Its run on 2026-12-24 printed:
 
 .. list-table::
    :header-rows: 1
@@ -595,16 +595,16 @@ tests/sim/detff_compare.test (``make crosscheck``) compares two of these figures
      - bound
    * - combination energy a cycle (fJ)
      - tt
-     - 120.25
-     - 120.26, a plain deck with a PULSE clock, the trapezoidal rule and ngspice's own integral over the same eight cycles
+     - 117.024
+     - 117.005, a plain deck with a PULSE clock, the trapezoidal rule and ngspice's own integral over the same eight cycles
      - 5%
    * - combination leakage holding 1 and 0 (nW)
      - tt
-     - 1.728, 1.394
+     - 1.716, 1.394
      - 1.754, 1.501, the sum of the kit Liberty's leakage_power of the five cells, each in the state it holds
      - 15%
 
-The two leakage states lie 24% apart, so swapped states fail. The least periods are formulas of the measured figures and have no second simulation.
+The two leakage states lie 23% apart, so swapped states fail. The least periods are formulas of the measured figures and have no second simulation.
 
 Pulse sweep of kb_detffw_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -613,7 +613,7 @@ benches/detff_pulse.sp drives the extracted kb_detffw_1 with rectangular pulses 
 
 Each pulse starts tsu ahead of the rising edge of a CLK pulse that is high for tcw, and its width steps from 0.5 to 1.5 times tsu + th + tcw in 41 widths, high pulses from Q = 0 and low pulses from Q = 1. A pulse is blocked where W is high late in the next low phase and Q keeps its value, and sampled where W stays low and Q takes the pulse's value. Widths 0 to 17, counted from the narrowest, must be blocked and widths 23 to 40 sampled, and widths 18 to 22, within two steps of the sum, are not judged. Every misclassified width is printed in the bench's log. The early changes start 0, 1/4, 1/2, 3/4 and 1 times tcw after the rising edge of a CLK pulse high for 3 tcw, in both directions. In a return case D comes back three steps ahead of the earlier of the falling edge and the return lead, and in a held case it stays until 0.4 ns after the falling edge. early_return_w is the highest W of any return case over the next low phase, and early_held_w the lowest settled W of any held case, taken as 0 where Q moved. Both are fractions of VDD.
 
-Each corner is one ngspice process of 88 transients and takes about 3 minutes of CPU. ``signoff sim signoff/kb_central.toml detff_pulse`` on 2026-12-23 gave:
+Each corner is one ngspice process of 88 transients and takes about 3 minutes of CPU. ``signoff sim signoff/kb_central.toml detff_pulse`` on 2026-12-24 gave:
 
 .. list-table::
    :header-rows: 1
@@ -623,41 +623,41 @@ Each corner is one ngspice process of 88 transients and takes about 3 minutes of
      - ss
      - row
    * - tsu, kb_detffw_1 (ns)
-     - 0.010
-     - 0.017
+     - 0.054
+     - 0.112
      - 
    * - th, kb_detffw_1 (ns)
-     - 0.020
-     - 0.028
+     - 0.033
+     - 0.051
      - 
    * - tcw, kb_detffw_1 (ns)
-     - 0.228
-     - 0.331
+     - 0.229
+     - 0.333
      - 
    * - tsu + th + tcw (ns)
-     - 0.258
-     - 0.376
+     - 0.316
+     - 0.496
      - 
    * - return lead (ns)
-     - 0.062
-     - 0.099
+     - 0.035
+     - 0.060
      - 
    * - misclassified widths
-     - 33
-     - 35
+     - 49
+     - 43
      - pulse_misclassified, at most 0 (missed)
    * - early_return_w
      - 0.010
-     - 1.000
-     - at most 0.1 (missed at ss)
+     - 0.009
+     - at most 0.1
    * - early_held_w
      - 1.000
-     - 0
-     - at least 0.9 (missed at ss)
+     - 0.985
+     - at least 0.9
 
-Every high pulse is classified as it must be at both corners, and every low pulse outside the guard band is not. E never takes a low pulse that starts tsu ahead of a CLK pulse only tcw long. The narrow low pulses (widths 0 to 14 at tt, 0 to 16 at ss) return before F samples, so E and F both keep 1 and the pulse passes with W = 0. The wide ones (23 to 40) leave F at 0 while E keeps 1, and are blocked. The setup search runs with CLK high for 1 ns and the high time search with D 0.6 ns early, and for a falling D the two limits do not add up. The early rows are met at the typical corner. At the slow corner a rising D that crosses 50% together with CLK is still taken by E, so its return case warns and its held case is stored with no warning. Every other early case holds, with W below 0.010 of VDD after a return and above 0.985 after a held change.
+Every high pulse outside the guard band is misclassified at both corners, and so are the low pulses of widths 0 to 9 and 15 to 17 at tt and 0 to 4, 16 and 17 at ss. E never takes a high pulse that starts tsu ahead of a CLK pulse only tcw long. The narrow high pulses (widths 0 to 18) return before F samples, so E and F both keep 0 and the pulse passes with W = 0. The wide ones (19 to 40) leave F at 1 while E keeps 0, and are blocked. The setup search runs with CLK high for 1 ns and the high time search with D 0.6 ns early, and for a rising D the two limits do not add up. The narrowest low pulses (widths 0 to 9 at tt, 0 to 4 at ss) also pass with W = 0 and Q unchanged. The low pulses of widths 16 and 17, and 15 at tt, end less than 0.01 ns ahead of the falling edge or after it, so F takes them and they are sampled. The early rows are met at both corners. Every early case holds, a rising D that crosses 50% together with CLK included, with W below 0.010 of VDD after a return and above 0.98 after a held change.
 
-The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_pulse --schematic`` on 2026-12-23) misclassifies 28 widths at tt and 30 at ss, again only low pulses, and meets both early rows at both corners (early_return_w at most 0.006, early_held_w at least 0.996). The low pulses therefore miss in the circuit itself, and the early change at the rising edge reaches E at the slow corner only after extraction.
+The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_pulse --schematic`` on 2026-12-24) misclassifies 41 widths at each corner, every high pulse outside the guard band and the low pulses of widths 13 to 17, and meets both early rows at both corners (early_return_w below 0.007, early_held_w at least 0.996). The high pulses therefore miss in the circuit itself. On the schematic the narrow low pulses are blocked as they must be, and those of widths 13 and 14 are sampled.
 
 QC of kb_ddc_1 beside the flip-flops
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -704,7 +704,7 @@ In every cycle from cycle 1 to the end of the sequence, QC must take the complem
    * - qc_early_differs_misses
      - the same for cycle 13
 
-``signoff sim signoff/kb_central.toml detff_warn --corner typ_1p20V_25C`` and ``--corner slow_1p08V_125C`` on 2026-12-23 measured the extracted kb_ddc_1 of 91 sites (43.68 by 3.78 um, S's keeper gated), and ``signoff sim signoff/kb_central.toml detff_timing kit_flop`` at the same corners on the same day measured the two flip-flops:
+``signoff sim signoff/kb_central.toml detff_warn --corner typ_1p20V_25C`` and ``--corner slow_1p08V_125C`` on 2026-12-24 measured the extracted kb_ddc_1 of 95 sites (45.60 by 3.78 um), and detff_timing and kit_flop in the same runs measured the two flip-flops:
 
 .. list-table::
    :header-rows: 1
@@ -714,20 +714,20 @@ In every cycle from cycle 1 to the end of the sequence, QC must take the complem
      - ss
      - row
    * - CLK falling to QC settled, kb_ddc_1 (ns)
-     - 0.570
-     - 0.895
+     - 0.559
+     - 0.875
      - tpqc_ns, at most 0.9
    * - CLK falling to Q, kb_detff_1 (ns)
-     - 0.295
-     - 0.452
+     - 0.306
+     - 0.472
      - tpq_ns, at most 0.6
    * - CLK rising to Q, sg13g2_dfrbp_1 (ns)
      - 0.205
-     - 0.309
+     - 0.310
      - kit_tpq_ns, stretch
    * - tpQC over tpQ of kb_detff_1
-     - 1.93
-     - 1.98
+     - 1.82
+     - 1.85
      - 
    * - QC kept through the next high phase
      - 1
@@ -746,7 +746,7 @@ In every cycle from cycle 1 to the end of the sequence, QC must take the complem
      - 0 of 1
      - 
 
-QC takes the intended value after every late change at both corners, and at ss it crosses 50% for the last time 0.81 to 0.90 ns after the falling edge, with EN rising 0.59 to 0.61 ns, ENB falling 0.69 to 0.71 ns and A crossing 0.71 to 0.81 ns after it. 0.1 ns ahead of the next falling edge QC's 1 reads 1.007 to 1.009 V (93% of VDD) at ss and 1.196 to 1.197 V at tt, and VDD where it takes 1 a second time. The 7% left at ss is the dip that the load's D input causes after the rising edge, from which QC recovers. The 89-site cell, whose S keeper was not gated, read 0.915 to 0.919 V (85%) at ss and missed qc_hold and qc_consecutive there. Gating the keeper added two devices and two sites, and the load of the new clocked devices on EN and ENB added 6 ps to tpqc_ns at ss, which the S pass gate at the least width partly took back. On the schematic (``--schematic``) at ss tpqc_ns is 0.616 ns and QC's 1 reads 1.062 to 1.064 V, so extraction adds 45% to the settling there.
+QC takes the intended value after every late change at both corners, and at ss it crosses 50% for the last time 0.79 to 0.88 ns after the falling edge. On the 91-site cell at ss on 2026-12-23, EN rose 0.59 to 0.61 ns, ENB fell 0.69 to 0.71 ns and A crossed 0.71 to 0.81 ns after the falling edge. 0.1 ns ahead of the next falling edge QC's 1 reads 1.043 to 1.045 V (97% of VDD) at ss and 1.197 to 1.199 V at tt, and VDD where it takes 1 a second time. The 3% left at ss is the dip that the load's D input causes after the rising edge, from which QC recovers. The 89-site cell, whose S keeper was not gated, read 0.915 to 0.919 V (85%) at ss and missed qc_hold and qc_consecutive there. Gating the keeper added two devices and two sites, and the load of the new clocked devices on EN and ENB added 6 ps to tpqc_ns at ss, which the S pass gate at the least width partly took back. On the schematic (``--schematic``, 2026-12-24) at ss tpqc_ns is 0.594 ns and QC's 1 reads 1.069 to 1.072 V, so extraction adds 47% to the settling there.
 
 An early change whose intended value (D at the rising edge) equals the value before leaves E and F as a late change does, so W rises and QC takes the complement, which is wrong. E and F cannot tell the two apart, so this is a listed miss of the circuit's principle. The bench prints each such cycle as a "kb_ddc_1 miss" line and counts them in qc_early_same_misses, which no row binds, and signoff/pending lists it as miss:qc_early_same. An early change to a new value is corrected, because the complement of the value before is the new value.
 

@@ -475,7 +475,7 @@ Energy and leakage come from char/flop_energy.tcl, which runs the three designs 
 
 The least period of kb_detff_1 and of the combination is the formula tcw + tsu + max(th, tpQ) of their own figures, because the high phase must carry the rising sample into the stored value and the low phase must carry Q to the next stage's setup. That of sg13g2_dfrbp_1 is tsu + tpQ. The shift chain of benches/detff_period.sp measures the least period of kb_detff_1 by simulation, at the high time that it finds itself (``signoff sim signoff/kb_central.toml detff_period`` at each corner on 2026-12-24, Shift-chain period below).
 
-``make detff_compare`` runs ``signoff sim signoff/kb_central.toml detff_timing kit_flop kit_flop_width etff_timing detff_table etff_table`` and then ``tclsh char/detff_compare.tcl``, which reads the six benches' run logs and runs the decks of char/flop_energy.tcl. Setup, hold, least high time, CLK to Q, the least periods by formula and the last row are from those benches in ``signoff sim signoff/kb_central.toml`` at each corner on 2026-12-24. The other energy figures and the leakage are from ``make detff_compare`` on 2026-12-23, and those of kb_detff_1 were measured before its keepers were clocked. The area of kb_detff_1 is its LEF outline and that of the kit cells the kit's LEF, summed over the five cells of the combination. CLK to Q is the slower of Q's two edges.
+Every figure but the area, the shift chain's period and the last row is from ``make detff_compare`` on 2026-12-24, which runs ``signoff sim signoff/kb_central.toml detff_timing kit_flop kit_flop_width etff_timing detff_table etff_table`` and then ``tclsh char/detff_compare.tcl``, which reads the six benches' run logs and runs the decks of char/flop_energy.tcl. The last row is from detff_timing, kit_flop and etff_timing in ``signoff sim signoff/kb_central.toml`` at each corner on the same day, which gave the same setup, hold, least high time and CLK to Q. The area of kb_detff_1 is its LEF outline and that of the kit cells the kit's LEF, summed over the five cells of the combination. CLK to Q is the slower of Q's two edges.
 
 .. list-table::
    :header-rows: 1
@@ -530,45 +530,45 @@ The least period of kb_detff_1 and of the combination is the formula tcw + tsu +
      - 0.586
      - 1.393
    * - least period of the shift chain, benches/detff_period.sp (ns)
-     - 0.567
+     - 0.5385
      - 
      - 
-     - 0.8845
+     - 0.8835
      - 
      - 
    * - energy a cycle (fJ)
-     - 69.0
-     - 46.7
-     - 120.3
-     - 54.9
-     - 37.5
-     - 96.6
+     - 69.4
+     - 43.3
+     - 117.0
+     - 55.5
+     - 35.1
+     - 94.4
    * - energy-delay product (fJ ns)
-     - 20.4
-     - 9.59
-     - 28.4
-     - 24.8
-     - 11.6
-     - 34.7
+     - 21.3
+     - 8.88
+     - 27.5
+     - 26.2
+     - 10.9
+     - 33.7
    * - CLK and D input energy a cycle (fJ)
-     - 18.0
+     - 15.5
      - 5.65
      - 14.0
-     - 13.8
+     - 12.2
      - 4.42
      - 10.9
    * - leakage holding 1 (nW)
-     - 0.780
-     - 0.611
-     - 1.728
-     - 3.504
-     - 2.998
-     - 8.250
+     - 0.746
+     - 0.599
+     - 1.716
+     - 3.219
+     - 2.895
+     - 8.136
    * - leakage holding 0 (nW)
-     - 0.816
+     - 0.828
      - 0.468
      - 1.394
-     - 3.250
+     - 3.195
      - 2.350
      - 6.149
    * - energy of a cycle in which Q toggles, timing benches (fJ)
@@ -579,7 +579,7 @@ The least period of kb_detff_1 and of the combination is the formula tcw + tsu +
      - 52.0
      - 146.7
 
-The last row is the timing benches' own figure, the supply energy of a 3.5 ns cycle in which Q toggles, mean of up and down, less leakage. Against the combination, kb_detff_1 takes 0.61 times the period at tt (0.58 at ss) and 0.49 times the area, and in the run of 2026-12-23 it took 0.57 times the energy a cycle, 0.72 times the energy-delay product and about half the leakage. Its CLK to Q is 0.07 ns (tt) and 0.11 ns (ss) longer than the combination's, whose Q comes from a kit flip-flop one inverter after CLK falls. Against sg13g2_dfrbp_1, which does not block a pulse, kb_detff_1 took 1.48 times the energy a cycle at tt and 3.2 times the input energy in that run. The paper's Table 2, at 0.18 um, has the redesigned DET-FF at 0.76 times the energy-delay product of its combination.
+The last row is the timing benches' own figure, the supply energy of a 3.5 ns cycle in which Q toggles, mean of up and down, less leakage. Against the combination, kb_detff_1 takes 0.61 times the period at tt (0.58 at ss), 0.59 times the energy a cycle, 0.77 times the energy-delay product and 0.49 times the area, and about half the leakage. Its CLK to Q is 0.07 ns (tt) and 0.11 ns (ss) longer than the combination's, whose Q comes from a kit flip-flop one inverter after CLK falls. Against sg13g2_dfrbp_1, which does not block a pulse, kb_detff_1 takes 1.60 times the energy a cycle at tt and 2.7 times the input energy. The paper's Table 2, at 0.18 um, has the redesigned DET-FF at 0.76 times the energy-delay product of its combination.
 
 The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_timing --schematic`` on 2026-12-24) gives CLK to Q of 0.263 ns at tt and 0.401 ns at ss, so extraction adds 16% at tt and 18% at ss to the drawn cell's CLK to Q. How the added delay divides among the nets was not measured. C and CB run along the latches in Metal2, and CE runs to the C-element in Metal3 across the C inverter. The first drawn cell, with 1.370 ns at ss, was slowed by three 0.50 um PMOS in series against a 0.60 um keeper and by a CEB-gated pull-up behind a chain of minimum-size clock stages. The setup to the rising edge is short, because only the master latch must have taken D when CLK rises, and the cell's noise blocking needs D stable through the high phase as well (the least high time plus the hold).
 
@@ -757,7 +757,7 @@ Shift-chain period
 
 benches/detff_period.sp clocks five extracted kb_detff_1 in a shift chain, each Q loaded by the next stage's D and the last by a sixth cell. CLK is high for the least high time, which the deck finds by detff_timing's search on a pair of cells of its own that stays still while the chain runs. Six pulses of 0.6 ns with D at 0 first set every stage to 0 from any power-up state. D of the first stage then takes the pattern 1 0 0 0 1 0 0 1 1 0 1 0, one bit a cycle, in the middle of each low phase. A run passes when CLK ran at the period and high time asked for, D held each bit at both edges of its cycle, and each stage k held 0 at rising edges 0 to k - 1 and bit n at rising edge n + k, all read at VDD/2. The low phase is bisected from 0.2 to 1.48 ns in nine steps (2.5 ps). Both ends are run first, and the deck prints no period where the short end passes, the long end fails, the result lies at an end or a transient stops short. tests/period.test runs the deck on a stand-in cell of switches and delay lines. The high time must follow whichever stored value needs the longer pulse, and the low phase must grow with the stand-in's CLK to Q. A limit just inside either end of the bracket must be found, and one just past either end must print no period. So must each stage checked a cycle early or a cycle late, a sixth cell inserted after stage 2, a wrong bit on D, a missing D source or stage, a CLK 10 ps wider than asked for and a transient that stops short.
 
-The formula's period is tcw + tsu + max(th, tpQ, tpW), with tcw, tsu, th and tpQ of kb_detff_1 (detff_timing) and tpW of kb_detffw_1 (detff_warn). The chain's least period from ``signoff sim signoff/kb_central.toml detff_period --corner typ_1p20V_25C`` and ``--corner slow_1p08V_125C`` on 2026-12-23 is set against the formula, whose figures come from ``signoff sim signoff/kb_central.toml detff_timing`` and ``detff_warn`` at each corner on the same day:
+The formula's period is tcw + tsu + max(th, tpQ, tpW), with tcw, tsu, th and tpQ of kb_detff_1 (detff_timing) and tpW of kb_detffw_1 (detff_warn). The chain's least period from ``signoff sim signoff/kb_central.toml detff_period --corner typ_1p20V_25C`` and ``--corner slow_1p08V_125C`` on 2026-12-24 is set against the formula, whose figures come from ``signoff sim signoff/kb_central.toml detff_timing`` and ``detff_warn`` at each corner in the same runs:
 
 .. list-table::
    :header-rows: 1
@@ -766,30 +766,30 @@ The formula's period is tcw + tsu + max(th, tpQ, tpW), with tcw, tsu, th and tpQ
      - tt
      - ss
    * - high time found by the deck (ns)
-     - 0.172
-     - 0.242
+     - 0.176
+     - 0.246
    * - least low phase of the chain (ns)
-     - 0.395
-     - 0.6425
+     - 0.3625
+     - 0.6375
    * - least period of the chain (ns)
-     - 0.567
-     - 0.8845
+     - 0.5385
+     - 0.8835
    * - tcw, tsu, th, tpQ, tpW (ns)
-     - 0.174, 0.032, 0.034, 0.295, 0.395
-     - 0.242, 0.034, 0.058, 0.452, 0.598
+     - 0.176, 0.044, 0.066, 0.306, 0.367
+     - 0.246, 0.090, 0.096, 0.472, 0.565
    * - tcw + tsu + tpQ (ns)
-     - 0.501
-     - 0.728
+     - 0.526
+     - 0.808
    * - tcw + tsu + max(th, tpQ, tpW) (ns)
-     - 0.601
-     - 0.874
+     - 0.587
+     - 0.901
    * - chain over formula (goal period_agreement, 0.95 to 1.05)
-     - 0.943 (missed)
-     - 1.012
+     - 0.917 (missed)
+     - 0.980
 
-The deck's high time at tt is one 2 ps step of the search below detff_timing's 0.174 ns, because the chain's cells, though still, change the solver's time steps. The chain's low phase exceeds tpQ + tsu by 68 ps at tt and 156 ps at ss. Held at its least high time, a stage gives Q up to 10% later than its nominal delay, and a stage whose D arrives near its setup time gives it later still, so each stage hands the next a later D. In the runs just under the limit a later stage is the first to lose a bit (the third at tt, the fifth at ss) while the first two still pass. The first stage, whose D changes half a low phase ahead of the edge, shows no such delay.
+At both corners the deck's high time equals detff_timing's tcw. The chain's low phase exceeds tpQ + tsu by 12 ps at tt and 76 ps at ss. Held at its least high time, a stage gives Q up to 10% later than its nominal delay, and a stage whose D arrives near its setup time gives it later still, so each stage hands the next a later D. In the runs of 2026-12-23 just under the limit a later stage was the first to lose a bit (the third at tt, the fifth at ss) while the first two still passed. The first stage, whose D changes half a low phase ahead of the edge, shows no such delay.
 
-The period is therefore steep in the high time near tcw, and less so in the time step. The deck that ``signoff sim`` wrote, run again under ngspice on 2026-12-23 with one setting changed, gave:
+The period is steep in the high time near tcw, and less so in the time step. The deck that ``signoff sim`` wrote on 2026-12-23, when the keepers of M and F were still static, run again under ngspice that day with one setting changed, gave (over the formula of that day, 0.601 ns at tt and 0.874 ns at ss):
 
 .. list-table::
    :header-rows: 1
@@ -823,7 +823,7 @@ The period is therefore steep in the high time near tcw, and less so in the time
      - 0.8795
      - 1.006
 
-Two more picoseconds of high time shorten the period at tt by 35.5 ps, where a finer step moves it by 5 ps. The chain lies between tcw + tsu + tpQ and the formula, which tpW sets although the chain has no W. At tt it lies 6% to 12% under the formula and misses the goal in every run above, and at ss it lies within 1.2% of it. The deck took 5 min 39 s of wall time at tt and 7 min 58 s at ss, one core each.
+In those runs two more picoseconds of high time shortened the period at tt by 35.5 ps, where a finer step moved it by 5 ps, and the chain lay 6% to 12% under the formula at tt. The chain lies between tcw + tsu + tpQ and the formula, which tpW sets although the chain has no W. On 2026-12-24 it lies 2% above tcw + tsu + tpQ and 8% under the formula at tt, which misses the goal, and 9% above the one and 2% under the other at ss. The deck took 5 min 39 s of wall time at tt and 7 min 58 s at ss on 2026-12-23, one core each.
 
 tests/sim/period.test (``make crosscheck``) runs the bench at tt and then a chain deck of its own (tests/cases/sim/detff_chain.sp) with the same time steps and its own check, which must pass at the bench's period and fail 2% under it. Its run of ``tclsh tests/all.tcl -testdir tests/sim -file period.test`` on 2026-12-23 found 0.567 ns, which passed the second deck, and 0.5557 ns failed it.
 

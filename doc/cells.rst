@@ -825,7 +825,7 @@ The period is steep in the high time near tcw, and less so in the time step. The
 
 In those runs two more picoseconds of high time shortened the period at tt by 35.5 ps, where a finer step moved it by 5 ps, and the chain lay 6% to 12% under the formula at tt. The chain lies between tcw + tsu + tpQ and the formula, which tpW sets although the chain has no W. On 2026-12-24 it lies 2% above tcw + tsu + tpQ and 8% under the formula at tt, which misses the goal, and 9% above the one and 2% under the other at ss. The deck took 5 min 39 s of wall time at tt and 7 min 58 s at ss on 2026-12-23, one core each.
 
-tests/sim/period.test (``make crosscheck``) runs the bench at tt and then a chain deck of its own (tests/cases/sim/detff_chain.sp) with the same time steps and its own check, which must pass at the bench's period and fail 2% under it. Its run of ``tclsh tests/all.tcl -testdir tests/sim -file period.test`` on 2026-12-23 found 0.567 ns, which passed the second deck, and 0.5557 ns failed it.
+tests/sim/period.test (``make crosscheck``) runs the bench at tt and then a chain deck of its own (tests/cases/sim/detff_chain.sp) with the same time steps and its own check, which must pass at the bench's period and fail 2% under it. Its run in ``make crosscheck`` on 2026-12-24 found 0.5385 ns, which passed the second deck, and 0.5277 ns failed it.
 
 
 Timing and power views

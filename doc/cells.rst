@@ -32,13 +32,18 @@ Built cells
    * - kb_detff_1
      - Q QB CLK D
      - dual edge triggered flip-flop: Q takes D at the falling edge of CLK when D at the rising edge agrees, and holds otherwise
-     - 48
-     - 16.80 x 3.78
+     - 52
+     - 18.72 x 3.78
    * - kb_detffw_1
      - Q QB W CLK D
      - kb_detff_1 with the warning W, 1 in the low phase after the two samples of D differ
-     - 68
-     - 24.96 x 3.78
+     - 72
+     - 26.88 x 3.78
+   * - kb_ddc_1
+     - Q QB QC W CLK D
+     - kb_detffw_1 with the corrected output QC, which takes the complement of its last value on a warning and Q otherwise
+     - 114
+     - 45.60 x 3.78
 
 kb_c3_1
 ~~~~~~~
@@ -1056,7 +1061,7 @@ The group's LEF, both Liberty files and the built GDS go in through ADDITIONAL_L
 - cts_release.tcl and cts_hold.tcl (around clock tree synthesis) lift dont_touch from the kb\_ cells with a CLK pin and set it again, because the tree must move each sink's CLK pin, which a dont_touch instance refuses. Repair in that stage removes buffers, never flip-flops, and the delay cells stay held.
 - clock_restore.tcl (after global route) reads central.sdc again, because the flow's global route step defines the clock again by its period alone and would drop the 0.6 ns high phase.
 
-central.sdc's period was set for the first drawn kb_detff_1 at the slow corner. The high phase (0.6 ns) covered its least high time (0.51 ns) and the low phase (1.5 ns) its CLK to Q plus setup (1.370 and 0.046 ns), each rounded up to 0.1 ns from ``make test`` on 2026-12-22. The period is kept for the redrawn cell, whose figures at that corner are 0.242, 0.452 and 0.034 ns. D of the first chain stage is launched after the falling edge by an outside flip-flop (-clock_fall), and the delay line has two cycles from its input to the logic outputs.
+central.sdc's period was set for the first drawn kb_detff_1 at the slow corner. The high phase (0.6 ns) covered its least high time (0.51 ns) and the low phase (1.5 ns) its CLK to Q plus setup (1.370 and 0.046 ns), each rounded up to 0.1 ns from ``make test`` on 2026-12-22. The period is kept for the drawn cell, whose figures at that corner are 0.246, 0.472 and 0.090 ns (``signoff sim signoff/kb_central.toml detff_timing`` on 2026-12-24). D of the first chain stage is launched after the falling edge by an outside flip-flop (-clock_fall), and the delay line has two cycles from its input to the logic outputs.
 
 Three checks of block/lib follow the flow in ``make block``. instances.tcl finds every kb\_ instance of central.v in the routed netlist under its name and cell (finding R2). launch.tcl asks OpenSTA for every path into the D pin of each DET-FF and fails any that a rising clock edge launches, because hold_falling is taken against the previous falling edge and would hide it (second review, case 1). slack.tcl reports the worst setup and hold slack at each corner from OpenSTA, with the group's and the kit's Liberty and the flow's parasitics, and fails a negative slack that is not on signoff/pending, or a pending row whose slack is met.
 

@@ -87,7 +87,7 @@ The six cases were found by reading the plan. None of the parts they concern is 
    * - 2
      - With QC = Q XOR WH, the second of two late transitions in a row gives the wrong QC, because Q still holds its old value. A behavioural model of the plan shows it: tests/cases/review/ddc_plan.v under Icarus Verilog (``iverilog tests/cases/review/ddc_plan.v && vvp a.out``) prints QC = 1 in cycle 2, where D at the falling edge is 0.
      - row qc_consecutive on kb_ddc_1
-     - met: kb_ddc_1 keeps QC in its own latch and is drawn. tests/ddc_sequence.test runs two and three late transitions in a row, in both directions, on its schematic at tt and ss and gets every cycle right, and the same deck with QC = Q XOR WH on a warning gets the second of each run wrong (``tclsh tests/all.tcl`` on 2026-12-23). benches/detff_warn.sp runs late changes in a row in both directions on the extracted cell, the sequence of the Verilog model among them, and QC takes the intended value after each of them at both corners. qc_consecutive is 1 at both corners (``signoff sim signoff/kb_central.toml detff_warn`` at both corners on 2026-12-23, on the 91-site cell with S's keeper gated). tests/warn.test holds stand-ins with the plan's formula after late rises alone and after late falls alone, each of which fails the row
+     - met: kb_ddc_1 keeps QC in its own latch and is drawn. tests/ddc_sequence.test runs two and three late transitions in a row, in both directions, on its schematic at tt and ss and gets every cycle right, and the same deck with QC = Q XOR WH on a warning gets the second of each run wrong (``tclsh tests/all.tcl`` on 2026-12-24). benches/detff_warn.sp runs late changes in a row in both directions on the extracted cell, the sequence of the Verilog model among them, and QC takes the intended value after each of them at both corners. qc_consecutive is 1 at both corners (``signoff sim signoff/kb_central.toml detff_warn`` at both corners on 2026-12-24, on the 95-site cell). tests/warn.test holds stand-ins with the plan's formula after late rises alone and after late falls alone, each of which fails the row
    * - 3
      - W falls shortly after CLK rises, but the plan's explicit arcs give W only a CLK falling arc, so a hold failure on a flip-flop that captures W at the rising edge is not seen by timing analysis or by the Verilog delays.
      - the arc CLK rising to W falling in the Liberty of kb_detffw_1 and kb_ddc_1 at every corner, and a routed path that captures W at the rising edge

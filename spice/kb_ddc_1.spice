@@ -12,7 +12,9 @@ XN2 CE CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
 XN3 CE C VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
 * rising-edge sample: latch open while CLK is low, then latch open while CLK is high
 * The keepers of M and F are off while their latch is open, so a kit driver
-* on D writes them without overpowering a keeper.
+* on D writes them without overpowering a keeper. The master gate's PMOS is
+* 0.30 um long, so that a rising D that crosses 50% together with CLK reaches
+* M too late to be taken before C rises and closes the gate.
 XP4 D C M VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
 XN4 D CB M VSS sg13_lv_nmos w=0.38u l=0.13u ng=1
 XP5 MB M VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1

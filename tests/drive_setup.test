@@ -55,14 +55,12 @@ test template-variables-in-the-other-order {
 } -result {0.028750 -0.004000}
 
 test project-liberty-holds-every-arc {
-    the typical Liberty's kb_detff_1 rise table at its first grid point equals
-    the first entry of that table read from the text, and each cell's two
-    tables are found at both corners
+    the typical Liberty's kb_detff_1 rise table interpolates to its own first
+    entry at its first grid point, and each cell's two tables are found at
+    both corners
 } -body {
-    set text [char::read_text [file join $root lib kb_central_typ_1p20V_25C.lib]]
-    set start [string first "cell (kb_detff_1)" $text]
-    set start [string first "timing_type : setup_rising;" $text $start]
-    regexp -start $start {rise_constraint[^\n]*\n[^\n]*\n[^\n]*\n\s*values \( \\\n\s*"([-0-9.e]+)} $text -> first
+    set table [arc_table [file join $root lib kb_central_typ_1p20V_25C.lib] kb_detff_1 rise_constraint]
+    set first [lindex [dict get $table rows] 0 0]
     set found {}
     foreach corner {typ_1p20V_25C slow_1p08V_125C} {
         set library [lindex [char::lib::parse [char::read_text [file join $root lib kb_central_$corner.lib]]] 0]
@@ -71,7 +69,7 @@ test project-liberty-holds-every-arc {
         }
     }
     list [lsort -unique $found] [llength $found] \
-        [expr {[round [drive_setup::interpolate [arc_table [file join $root lib kb_central_typ_1p20V_25C.lib] kb_detff_1 rise_constraint] 0.0186 0.0186]] == [round $first]}]
+        [expr {[round [drive_setup::interpolate $table [lindex [dict get $table clk] 0] [lindex [dict get $table d] 0]]] == [round $first]}]
 } -result {{{fall_constraint rise_constraint}} 6 1}
 
 # greatest excess

@@ -134,6 +134,7 @@ let sampled = 0
 let moved = 0
 let level = 0
 let misclassified = 0
+let misclassified_high = 0
 let return_peak = -1
 let held_least = 2
 
@@ -375,6 +376,7 @@ while run lt runs
       if level eq 1
         let misclassified = misclassified + 1
         if event eq 0
+          let misclassified_high = misclassified_high + 1
           echo "misclassified: high pulse $&index, $&width_ns ns"
         else
           echo "misclassified: low pulse $&index, $&width_ns ns"
@@ -514,6 +516,7 @@ if (measured eq 1) and (primed eq 1) and (unmeasured eq 0)
   let lead_ns = lead*1e9
   echo "return_lead_ns = $&lead_ns"
   echo "misclassified = $&misclassified"
+  echo "misclassified_high = $&misclassified_high"
   echo "early_return_w = $&return_peak"
   echo "early_held_w = $&held_least"
 end

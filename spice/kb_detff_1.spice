@@ -12,16 +12,14 @@ XN2 CE CLK VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
 XN3 CE C VSS VSS sg13_lv_nmos w=0.64u l=0.13u ng=1
 * rising-edge sample: latch open while CLK is low, then latch open while CLK is high
 * The keepers of M and F are off while their latch is open, so a kit driver
-* on D writes them without overpowering a keeper. The master gate's PMOS is
-* 0.30 um long, so that a rising D that crosses 50% together with CLK reaches
-* M too late to be taken before C rises and closes the gate.
-XP4 D C M VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
+* on D writes them without overpowering a keeper.
+XP4 D C M VDD sg13_lv_pmos w=0.44u l=0.13u ng=1
 XN4 D CB M VSS sg13_lv_nmos w=0.38u l=0.13u ng=1
 XP5 MB M VDD VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
 XN5 MB M VSS VSS sg13_lv_nmos w=0.38u l=0.13u ng=1
-XP6 mk1 MB VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
+XP6 mk1 MB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XP56 M CB mk1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XN6 mk2 MB VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
+XN6 mk2 MB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XN56 M C mk2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XP7 MB CB EB VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
 XN7 MB C EB VSS sg13_lv_nmos w=0.38u l=0.13u ng=1
@@ -34,9 +32,9 @@ XP10 D CB F VDD sg13_lv_pmos w=0.74u l=0.13u ng=1
 XN10 D C F VSS sg13_lv_nmos w=0.38u l=0.13u ng=1
 XP11 FB F VDD VDD sg13_lv_pmos w=0.50u l=0.13u ng=1
 XN11 FB F VSS VSS sg13_lv_nmos w=0.42u l=0.13u ng=1
-XP12 fk1 FB VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
+XP12 fk1 FB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XP58 F C fk1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XN12 fk2 FB VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
+XN12 fk2 FB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XN58 F CB fk2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 * clocked C-element on E and F in two fingers: the pull-up opens on C low, the pull-down on CE high
 XP13 pa1 E VDD VDD sg13_lv_pmos w=1.00u l=0.13u ng=1

@@ -494,10 +494,10 @@ foreach cell $real_cells {
 }
 
 test real-cells-have-the-widths-of-their-sites {
-    kb_c3_1, kb_cdly_1, kb_cdly_2 and kb_detff_1 take 8, 9, 10 and 39 sites
+    kb_c3_1, kb_cdly_1, kb_cdly_2 and kb_detff_1 take 8, 9, 10 and 38 sites
 } -body {
     lmap cell $real_cells {dict get [kb::plan $cell] width}
-} -match approx -result {3.84 4.32 4.80 18.72}
+} -match approx -result {3.84 4.32 4.80 18.24}
 
 test real-cells-keep-0.51-between-0.13-gates-on-shared-junctions {
     every contacted junction shared by two 0.13 um gates in the real cells has its gates at least 0.51 um apart
@@ -929,13 +929,13 @@ test real-cells-keep-drawn-spacing {
 # kb_ddc_1, whose latches take EN along the top and ENB along the bottom
 source [file join $root layout cells kb_ddc_1.tcl]
 
-test kb_ddc_1-plans-in-95-sites-and-keeps-drawn-spacing {
-    the description of kb_ddc_1 plans 95 sites wide and passes the spacing check
+test kb_ddc_1-plans-in-94-sites-and-keeps-drawn-spacing {
+    the description of kb_ddc_1 plans 94 sites wide and passes the spacing check
 } -body {
     set plan [kb::plan kb_ddc_1]
     kb::check_spacing $plan
     expr {round([dict get $plan width] / 0.48)}
-} -result 95
+} -result 94
 
 test kb_ddc_1-labels-the-probed-nodes {
     E, EB, F, FB, X, Cd and WH are labelled in the top cell, with the clock phases

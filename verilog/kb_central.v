@@ -81,14 +81,14 @@ module kb_detff_1 (Q, QB, CLK, D);
   // delays: the greatest cell_rise and cell_fall entry at input slew 0.0966 ns and load 0.0234 pF
   // limits: the constraint entry at the second slew of each index, 0.51636 ns
   specify
-    (negedge CLK => (Q : D)) = (0.349543, 0.330933);
-    (negedge CLK => (QB : D)) = (0.389664, 0.45248);
+    (negedge CLK => (Q : D)) = (0.348912, 0.330581);
+    (negedge CLK => (QB : D)) = (0.389471, 0.45185);
     $width(posedge CLK, 0.510393);
-    $width(negedge CLK, 0.595832);
-    $setup(posedge D, posedge CLK, 0.113199);
-    $setup(negedge D, posedge CLK, 0.102268);
-    $hold(negedge CLK, posedge D, -0.107006);
-    $hold(negedge CLK, negedge D, 0.0240212);
+    $width(negedge CLK, 0.599455);
+    $setup(posedge D, posedge CLK, -0.00602875);
+    $setup(negedge D, posedge CLK, 0.0874763);
+    $hold(negedge CLK, posedge D, -0.0970738);
+    $hold(negedge CLK, negedge D, 0.022725);
   endspecify
 endmodule
 
@@ -121,16 +121,16 @@ module kb_detffw_1 (Q, QB, W, CLK, D);
   // delays: the greatest cell_rise and cell_fall entry at input slew 0.0966 ns and load 0.0234 pF
   // limits: the constraint entry at the second slew of each index, 0.51636 ns
   specify
-    (negedge CLK => (Q : D)) = (0.397394, 0.340096);
-    (negedge CLK => (QB : D)) = (0.398831, 0.500402);
-    (negedge CLK => (W : D)) = (0.555601);
-    (posedge CLK => (W : D)) = (0.146315);
+    (negedge CLK => (Q : D)) = (0.397095, 0.34001);
+    (negedge CLK => (QB : D)) = (0.398842, 0.500116);
+    (negedge CLK => (W : D)) = (0.555358);
+    (posedge CLK => (W : D)) = (0.146335);
     $width(posedge CLK, 0.527292);
     $width(negedge CLK, 0.629212);
-    $setup(posedge D, posedge CLK, 0.108562);
-    $setup(negedge D, posedge CLK, 0.096335);
-    $hold(negedge CLK, posedge D, -0.132624);
-    $hold(negedge CLK, negedge D, -0.0037075);
+    $setup(posedge D, posedge CLK, -0.01476);
+    $setup(negedge D, posedge CLK, 0.0770625);
+    $hold(negedge CLK, posedge D, -0.125173);
+    $hold(negedge CLK, negedge D, -0.000145);
   endspecify
 endmodule
 
@@ -167,16 +167,16 @@ module kb_ddc_1 (Q, QB, QC, W, CLK, D);
   // delays: the greatest cell_rise and cell_fall entry at input slew 0.0966 ns and load 0.0234 pF
   // limits: the constraint entry at the second slew of each index, 0.51636 ns
   specify
-    (negedge CLK => (Q : D)) = (0.41293, 0.348907);
-    (negedge CLK => (QB : D)) = (0.408517, 0.516966);
-    (negedge CLK => (QC : D)) = (0.57448, 0.6197);
-    (negedge CLK => (W : D)) = (0.601496);
-    (posedge CLK => (W : D)) = (0.156077);
+    (negedge CLK => (Q : D)) = (0.412829, 0.348729);
+    (negedge CLK => (QB : D)) = (0.408461, 0.516883);
+    (negedge CLK => (QC : D)) = (0.57432, 0.6198);
+    (negedge CLK => (W : D)) = (0.601583);
+    (posedge CLK => (W : D)) = (0.156079);
     $width(posedge CLK, 0.530488);
     $width(negedge CLK, 0.724665);
-    $setup(posedge D, posedge CLK, 0.107532);
-    $setup(negedge D, posedge CLK, 0.0947725);
-    $hold(negedge CLK, posedge D, -0.134298);
-    $hold(negedge CLK, negedge D, -0.0068325);
+    $setup(posedge D, posedge CLK, -0.0160562);
+    $setup(negedge D, posedge CLK, 0.0785812);
+    $hold(negedge CLK, posedge D, -0.129113);
+    $hold(negedge CLK, negedge D, -0.0030475);
   endspecify
 endmodule

@@ -34,9 +34,9 @@ XP4 D C M VDD sg13_lv_pmos w={w_master_p} l={l_master_p} ng=1
 XN4 D CB M VSS sg13_lv_nmos w={w_master_n} l=0.13u ng=1
 XP5 MB M VDD VDD sg13_lv_pmos w={w_mb_p} l=0.13u ng=1
 XN5 MB M VSS VSS sg13_lv_nmos w={w_mb_n} l=0.13u ng=1
-XP6 mk1 MB VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
+XP6 mk1 MB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XP56 M CB mk1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XN6 mk2 MB VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
+XN6 mk2 MB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XN56 M C mk2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XP7 MB CB EB VDD sg13_lv_pmos w={w_slave_p} l=0.13u ng=1
 XN7 MB C EB VSS sg13_lv_nmos w={w_slave_n} l=0.13u ng=1
@@ -48,9 +48,9 @@ XP10 D CB F VDD sg13_lv_pmos w={w_fgate_p} l=0.13u ng=1
 XN10 D C F VSS sg13_lv_nmos w={w_fgate_n} l=0.13u ng=1
 XP11 FB F VDD VDD sg13_lv_pmos w={w_fb_p} l=0.13u ng=1
 XN11 FB F VSS VSS sg13_lv_nmos w={w_fb_n} l=0.13u ng=1
-XP12 fk1 FB VDD VDD sg13_lv_pmos w=0.15u l=0.30u ng=1
+XP12 fk1 FB VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
 XP58 F C fk1 VDD sg13_lv_pmos w=0.15u l=0.13u ng=1
-XN12 fk2 FB VSS VSS sg13_lv_nmos w=0.15u l=0.30u ng=1
+XN12 fk2 FB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XN58 F CB fk2 VSS sg13_lv_nmos w=0.15u l=0.13u ng=1
 XP13 pa1 E VDD VDD sg13_lv_pmos w={w_row_p} l=0.13u ng=1
 XP14 pa2 F pa1 VDD sg13_lv_pmos w={w_row_p} l=0.13u ng=1
@@ -121,8 +121,8 @@ let stop = 11e-9
 * 0.74/0.38 um.
 compose v_stacks     values 1     2     2     2     2     2     2     2     2     2
 compose v_q_fingers  values 1     1     2     2     2     2     2     2     2     2
-compose v_w_master_p values 0.42u 0.42u 0.42u 0.42u 0.42u 0.84u 0.42u 0.42u 0.42u 0.15u
-compose v_l_master_p values 0.13u 0.13u 0.13u 0.13u 0.13u 0.13u 0.13u 0.13u 0.13u 0.30u
+compose v_w_master_p values 0.42u 0.42u 0.42u 0.42u 0.42u 0.84u 0.42u 0.42u 0.42u 0.44u
+compose v_l_master_p values 0.13u 0.13u 0.13u 0.13u 0.13u 0.13u 0.13u 0.13u 0.13u 0.13u
 compose v_w_master_n values 0.42u 0.42u 0.42u 0.42u 0.42u 0.74u 0.42u 0.42u 0.42u 0.38u
 compose v_w_mb_p     values 0.50u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u 0.74u
 compose v_w_mb_n     values 0.42u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.38u

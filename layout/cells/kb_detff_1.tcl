@@ -7,15 +7,15 @@ kb::cell kb_detff_1 {
     probes {E EB F FB C CB CE}
     columns {
         {gate F   p {FB VDD 0.50} n {FB VSS 0.42}}
-        {gate FB  p {VDD fk1 0.15 0.30} n {VSS fk2 0.15 0.30} space 0.03}
+        {gate FB  p {VDD fk1 0.15} n {VSS fk2 0.15} space 0.10}
         {gate CB  n {fk2 F 0.15}}
         {gate C   p {fk1 F 0.15} space 0.26}
         {pgate CB ngate C p {F D 0.74} n {F D 0.38}}
-        {gate C   p {D M 0.15 0.30}}
-        {gate CB  n {D M 0.38} space 0.26}
+        {gate C   p {D M 0.44}}
+        {gate CB  n {D M 0.38} space 0.23}
         {pgate CB ngate C p {M mk1 0.15} n {M mk2 0.15} space 0.03}
-        {gate MB  p {mk1 VDD 0.15 0.30} n {mk2 VSS 0.15 0.30} space 0.03}
-        {gate M   p {VDD MB 0.74} n {VSS MB 0.38}}
+        {gate MB  p {mk1 VDD 0.15} n {mk2 VSS 0.15} space 0.03}
+        {gate M   p {VDD MB 0.74} n {VSS MB 0.38} space 0.04}
         {pgate CB ngate C p {MB EB 0.74} n {MB EB 0.38}}
         {gate E   p {EB VDD 0.15 0.30} n {EB VSS 0.15 0.30}}
         {gate EB  p {VDD E 1.00} n {VSS E 0.64}}

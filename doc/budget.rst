@@ -5,7 +5,7 @@ The architecture budgets CI at 57 minutes of wall time on a two-core machine. .c
 
 kb_detffw_1 adds about 23 core minutes of characterisation and the warning rows of the benches to that run, and kb_ddc_1 about 62 core minutes and QC's rows (below). .ci/run with them was not timed on two cores.
 
-With the keepers of M and F clocked and the master gate's 0.30 um PMOS, the three DET-FF cells were characterised again on 2026-12-24 with ``make -j8`` on their result files and both Liberty files, beside other simulations under a load average of 11 to 30 on the eight-core host. ``make cost`` then printed 3,233 transients and 132.7 core minutes for the six cells: 678.4 s (11.3 core minutes) for kb_detff_1, 1,832.6 s (30.5) for kb_detffw_1 and 5,196.1 s (86.6) for kb_ddc_1, over both corners. The delay deck of kb_ddc_1 took 1,566.2 s of CPU at the typical corner. A busy host raises the CPU time of the same deck, so these figures lie above those of a quiet host, and the per-deck figures below are those of the earlier cells.
+With a 0.15/0.30 um PMOS in the master gate and clocked 0.15/0.30 um keepers of M and F, the three DET-FF cells were characterised on 2026-12-24 with ``make -j8`` on their result files and both Liberty files, beside other simulations under a load average of 11 to 30 on the eight-core host. ``make cost`` then printed 3,233 transients and 132.7 core minutes for the six cells: 678.4 s (11.3 core minutes) for kb_detff_1, 1,832.6 s (30.5) for kb_detffw_1 and 5,196.1 s (86.6) for kb_ddc_1, over both corners. The delay deck of kb_ddc_1 took 1,566.2 s of CPU at the typical corner. A busy host raises the CPU time of the same deck, so these figures lie above those of a quiet host, and the per-deck figures below are those of the earlier cells.
 
 The DET-FF comparison adds tests/sim/detff_compare.test to ``make crosscheck``, which took 48 s of CPU on one core (``taskset -c 0``, 2026-12-23), and the extraction of sg13g2_xor2_1, sg13g2_mux2_1 and sg13g2_inv_1, which took under 5 s with sg13g2_dfrbp_1. ``make detff_compare`` itself is not part of CI. Its run on 2026-12-23 took 8 min 11 s of wall time and 13 min 57 s of CPU on two cores.
 The shift-chain period adds two tests. tests/period.test, 19 runs of benches/detff_period.sp on a stand-in cell, took 1 min 10 s of wall time in ``tclsh tests/all.tcl -file period.test`` on 2026-12-23. tests/sim/period.test, the bench on the extracted kb_detff_1 at the typical corner and two chain decks, took 7 min 45 s of wall time and 6 min 24 s of CPU in ``tclsh tests/all.tcl -testdir tests/sim -file period.test`` on the same day, beside another ngspice job. ``signoff run`` does not run detff_period, because no row of the specification uses it.

@@ -33,17 +33,17 @@ Built cells
      - Q QB CLK D
      - dual edge triggered flip-flop: Q takes D at the falling edge of CLK when D at the rising edge agrees, and holds otherwise
      - 52
-     - 18.72 x 3.78
+     - 18.24 x 3.78
    * - kb_detffw_1
      - Q QB W CLK D
      - kb_detff_1 with the warning W, 1 in the low phase after the two samples of D differ
      - 72
-     - 26.88 x 3.78
+     - 26.40 x 3.78
    * - kb_ddc_1
      - Q QB QC W CLK D
      - kb_detffw_1 with the corrected output QC, which takes the complement of its last value on a warning and Q otherwise
      - 114
-     - 45.60 x 3.78
+     - 45.12 x 3.78
 
 kb_c3_1
 ~~~~~~~
@@ -124,7 +124,7 @@ The schematic run benches/sizing/cdly_length.sp (``make sizing``, slow corner, 1
 kb_detff_1
 ~~~~~~~~~~
 
-CLK is buffered into CB (one inverter) and C (two inverters), both at the kit flip-flop's clock widths as far as the row allows. Three transmission-gate latches hold the samples, each a gate pair into an inverter with a weak feedback inverter (0.15 um wide, 0.30 um long). The feedback inverters of M and F are clocked. Each has a 0.15/0.13 um device in series on either side that turns it off while its latch's gate is open, so D, which is driven by a kit cell, only charges the node and never fights a keeper. The feedback inverter of EB stays static, because EB is written by MB, an inverter of the cell itself. The master gate's PMOS is 0.15 um wide and 0.30 um long. C rises two inverters after CLK, so that PMOS closes the master last, and a rising D that crosses 50% together with CLK must not reach M through it before then (rows early_return_w and early_held_w):
+CLK is buffered into CB (one inverter) and C (two inverters), both at the kit flip-flop's clock widths as far as the row allows. Three transmission-gate latches hold the samples, each a gate pair into an inverter with a weak feedback inverter. The feedback inverters of M and F are 0.15/0.13 um and clocked. Each has a 0.15/0.13 um device in series on either side that turns it off while its latch's gate is open, so D, which is driven by a kit cell, only charges the node and never fights a keeper. The feedback inverter of EB is 0.15 um wide and 0.30 um long and stays static, because EB is written by MB, an inverter of the cell itself:
 
 .. list-table::
    :header-rows: 1
@@ -133,7 +133,7 @@ CLK is buffered into CB (one inverter) and C (two inverters), both at the kit fl
      - latch
      - holds during the low phase
    * - M, MB
-     - open while CLK is low (PMOS on C, NMOS on CB), 0.15/0.30 um PMOS and 0.38 um NMOS gate, keeper on while CLK is high
+     - open while CLK is low (PMOS on C, NMOS on CB), 0.44/0.13 um PMOS and 0.38 um NMOS gate, keeper on while CLK is high
      - master of the rising sample
    * - EB, E
      - open while CLK is high (PMOS on CB, NMOS on C), 0.74/0.38 um gate fed from MB
@@ -144,7 +144,7 @@ CLK is buffered into CB (one inverter) and C (two inverters), both at the kit fl
 
 The output stage is a clocked three-input C-element on the node QI (the complement of Q). Its pull-up has PMOS gates on E, F and C and its pull-down NMOS gates on E, F and CE, where CE = NOR(CLK, C). Each stack has two fingers of 1.00/0.64 um devices. The pull-up is enabled once C has fallen and the pull-down once CE has risen, both after F's latch has closed and settled, and both are cut off at the rising edge (C rising, CE falling) before the slave latch moves E. A feedback inverter of 0.15 um by 0.30 um holds QI otherwise, driven through K. Q is driven from QI by an inverter of two fingers (inv_2's size) and QB from K by one finger, so a disturbance on an output pin does not reach the stored node.
 
-The row holds three Metal1 tracks between the diffusions (y = 1.34, 1.71 and 2.08 um), so the widest devices are PMOS 1.00 um and NMOS 0.64 um against the kit flip-flop's 1.12/0.74 um. The layout (layout/cells/kb_detff_1.tcl) places the F latch, the master and slave latches, the CB inverter and the NOR, then the C inverter, the C-element and the output inverters, 52 devices in 28 poly columns of 39 sites. The transmission gates are contacted outside the diffusions: every gate on CB has its contact above the PMOS row and every gate on C below the NMOS row. The master latch's gate and the clocked devices of F's keeper take their phases the other way round, so each of their PMOS and NMOS stands in a column of its own, and each gate crosses the empty row to the clock phase's side. The clocked devices of M's keeper share one column, and its NMOS gate on C reaches C's Metal2 at y = 1.34 um, because contact pads of M and of the keeper's inner node lie on either side of it below the NMOS row. M runs on the middle track (y = 1.71 um) to the MB inverter. CB then runs in Metal2 along the top of the cell at y = 3.26 um and C along the bottom at y = 0.515 um, with no crossing between them. The narrow transmission gates leave that room by the rails. E, F and CE reach the C-element in Metal3 (y = 2.87, 0.82 and 1.23 um), and QI reaches the output inverters and its keeper in Metal2 at y = 0.865 um. Metal2 and Metal3 keep clear of the rails' via stacks as before. The nodes E, EB, F, FB, C, CB and CE are labelled in the top cell for the benches.
+The row holds three Metal1 tracks between the diffusions (y = 1.34, 1.71 and 2.08 um), so the widest devices are PMOS 1.00 um and NMOS 0.64 um against the kit flip-flop's 1.12/0.74 um. The layout (layout/cells/kb_detff_1.tcl) places the F latch, the master and slave latches, the CB inverter and the NOR, then the C inverter, the C-element and the output inverters, 52 devices in 28 poly columns of 38 sites. The transmission gates are contacted outside the diffusions: every gate on CB has its contact above the PMOS row and every gate on C below the NMOS row. The master latch's gate and the clocked devices of F's keeper take their phases the other way round, so each of their PMOS and NMOS stands in a column of its own, and each gate crosses the empty row to the clock phase's side. The clocked devices of M's keeper share one column, and its NMOS gate on C reaches C's Metal2 at y = 1.34 um, because contact pads of M and of the keeper's inner node lie on either side of it below the NMOS row. M runs on the middle track (y = 1.71 um) to the MB inverter. CB then runs in Metal2 along the top of the cell at y = 3.26 um and C along the bottom at y = 0.515 um, with no crossing between them. The narrow transmission gates leave that room by the rails. E, F and CE reach the C-element in Metal3 (y = 2.87, 0.82 and 1.23 um), and QI reaches the output inverters and its keeper in Metal2 at y = 0.865 um. Metal2 and Metal3 keep clear of the rails' via stacks as before. The nodes E, EB, F, FB, C, CB and CE are labelled in the top cell for the benches.
 
 kb_detffw_1
 ~~~~~~~~~~~
@@ -167,9 +167,9 @@ kb_detffw_1 is kb_detff_1 with the warning W, which is asserted in the low phase
 
 W is therefore X while CLK is low and Cd has fallen. It opens after F has settled, because CE rises only after F's latch has closed, and it closes at CLK rising through the NMOS on CLK, before CB falls and so before any latch moves E, EB, F or FB. Taking the enable from CLK rather than from CB gains one inverter delay in the race at the rising edge (row w_close_margin_ps). Cd taken from CE needs one inverter where a delay chain from C would need two. The gate's FB input is a copy of FB made beside it from F (fbw), because the latch's own FB lies at the other end of the cell.
 
-The layout (layout/cells/kb_detffw_1.tcl) is the layout of kb_detff_1 with the warning logic between the slave latch and the CB inverter: the AOI gate, the fbw and X inverters, and the Cd inverter with the NOR gate. E and F reach the AOI gate in Metal3 on the lanes that already run to the C-element, EB and XB in Metal2, and CLK reaches the NOR gate in Metal2 from the CLK pin. The cell is 26.88 by 3.78 um (56 sites, 101.61 um2), 17 sites more than kb_detff_1, and misses its area row (signoff/pending). E, EB, F, FB, X, Cd, C, CB and CE are labelled in the top cell.
+The layout (layout/cells/kb_detffw_1.tcl) is the layout of kb_detff_1 with the warning logic between the slave latch and the CB inverter: the AOI gate, the fbw and X inverters, and the Cd inverter with the NOR gate. E and F reach the AOI gate in Metal3 on the lanes that already run to the C-element, EB and XB in Metal2, and CLK reaches the NOR gate in Metal2 from the CLK pin. The cell is 26.40 by 3.78 um (55 sites, 99.79 um2), 17 sites more than kb_detff_1, and misses its area row (signoff/pending). E, EB, F, FB, X, Cd, C, CB and CE are labelled in the top cell.
 
-``signoff sim signoff/kb_central.toml`` with the benches detff_warn, detff_timing, kit_flop and detff_race at each corner on 2026-12-24 measured kb_detffw_1 on its extracted netlist:
+``signoff sim signoff/kb_central.toml detff_timing detff_warn`` and ``signoff sim signoff/kb_central.toml detff_race`` at each corner on 2026-12-24 measured kb_detffw_1 on its extracted netlist. The row of sg13g2_dfrbp_1 is from kit_flop in ``signoff sim signoff/kb_central.toml`` on the same day:
 
 .. list-table::
    :header-rows: 1
@@ -179,12 +179,12 @@ The layout (layout/cells/kb_detffw_1.tcl) is the layout of kb_detff_1 with the w
      - ss
      - row
    * - CLK falling to W (ns)
-     - 0.367
-     - 0.565
+     - 0.369
+     - 0.568
      - tpw_ns, at most 0.6
    * - CLK falling to Q of kb_detff_1 (ns)
      - 0.306
-     - 0.472
+     - 0.471
      - tpq_ns, at most 0.6
    * - CLK rising to Q of sg13g2_dfrbp_1 (ns)
      - 0.205
@@ -195,19 +195,19 @@ The layout (layout/cells/kb_detffw_1.tcl) is the layout of kb_detff_1 with the w
      - 1.20
      - tpw_le_tpq, at most 1 (missed)
    * - warning closed before E, EB, F or FB moves (ps)
-     - 63.1
-     - 113.1
+     - 62.5
+     - 121.6
      - w_close_margin_ps, least of 30 samples
    * - F settled before the warning opens (ps)
-     - 235.0
-     - 373.6
+     - 240.6
+     - 385.3
      - w_open_margin_ps, least of 30 samples
    * - cases of 42 where Q moves while W = 1
      - 0
      - 0
      - q_steady_under_w
 
-In benches/detff_race.sp, Q and W carry 7.7 fF, about one D input. Both corners' margins are the least of the 30 mismatch samples that ``signoff sim signoff/kb_central.toml detff_race`` ran at each corner on 2026-12-24. The function table rows of kb_detffw_1 (table_wq1 to table_wq7 and table_w1 to table_w7) pass at both corners in the same runs. With Cd cut inside the cell (tests/faults/cd_cut.patch), the gate's floating input holds W at 0, so the faults check sees w_open_margin_ps fail. W rises later than Q because it waits for Cd, which falls one gate after CE, and then rises through three PMOS in series.
+In benches/detff_race.sp, Q and W carry 7.7 fF, about one D input. Both corners' margins are the least of the 30 mismatch samples that ``signoff sim signoff/kb_central.toml detff_race`` ran at each corner on 2026-12-24. The function table rows of kb_detffw_1 (table_wq1 to table_wq7 and table_w1 to table_w7) pass at both corners in ``signoff sim signoff/kb_central.toml detff_drive_setup detff_table`` on 2026-12-24. With Cd cut inside the cell (tests/faults/cd_cut.patch), the gate's floating input holds W at 0, so the faults check sees w_open_margin_ps fail. W rises later than Q because it waits for Cd, which falls one gate after CE, and then rises through three PMOS in series.
 
 kb_ddc_1
 ~~~~~~~~
@@ -236,7 +236,7 @@ kb_ddc_1 is kb_detffw_1 with the corrected output QC (the noise-block paper's Se
 
 QC changes only while EN is high, from Cd falling to CLK rising, and S then holds QC's last value. On a warning X is 1 and QM is SS, so QC becomes the complement of its last value. Otherwise QM is E, which equals F and so the value that Q takes at the same falling edge. The mux reads X and E rather than WH and Q because both have settled when EN rises, and X equals WH whenever the QC latch is open, so QC moves once. At the rising edge EN falls one gate after CLK and closes the QC latch before E, F or X move. S opens at the same time, and a change of S reaches A only through S's inverter, the mux and the clocked inverter, which is longer than the inverter by which ENB lags EN. The keepers of WH, S and A are turned off by the enable while their gate is open. A plain 0.15/0.30 um keeper held WH and A against their transmission gates for about 0.3 ns at tt in the first schematic runs, so that QC settled after the next rising edge. On S it fought QC's driver through the open gate for the whole high phase: at ss S stayed at 0.61 V, 26.6 uA of QC's 35 uA went into the keeper, and QC read 0.915 to 0.919 V (85% of VDD) just before the next falling edge, on a copy of benches/detff_warn.sp with current probes on 2026-12-23. The cell has 114 devices.
 
-tests/cases/sim/ddc_sequence.sp, run by tests/ddc_sequence.test (``tclsh tests/all.tcl``), checks the function on 21 cycles of 1.6 ns with CLK high for 0.8 ns. D changes on time 0.4 ns before a rising edge, late 0.3 ns after a rising edge or 0.2 ns before a falling edge, and in two and three late transitions in a row in both directions, and each output drives the D input of another kb_ddc_1. Every cycle is checked for Q, W and QC just before the next rising edge and for QC just before the next falling edge, and QC's settling time is its last crossing of 50% after the falling edge. On 2026-12-23, with the keepers of M and F still static (the test passes on the present schematic in ``tclsh tests/all.tcl`` on 2026-12-24, and its settling times were not read again):
+tests/cases/sim/ddc_sequence.sp, run by tests/ddc_sequence.test (``tclsh tests/all.tcl``), checks the function on 21 cycles of 1.6 ns with CLK high for 0.8 ns. D changes on time 0.4 ns before a rising edge, late 0.3 ns after a rising edge or 0.2 ns before a falling edge, and in two and three late transitions in a row in both directions, and each output drives the D input of another kb_ddc_1. Every cycle is checked for Q, W and QC just before the next rising edge and for QC just before the next falling edge, and QC's settling time is its last crossing of 50% after the falling edge. On 2026-12-23, with the keepers of M and F still static (on 2026-12-24 the test passed in ``tclsh tests/all.tcl`` on the schematic with a 0.15/0.30 um PMOS in the master gate and 0.15/0.30 um keepers of M and F, and its settling times were not read again):
 
 .. list-table::
    :header-rows: 1
@@ -256,12 +256,12 @@ tests/cases/sim/ddc_sequence.sp, run by tests/ddc_sequence.test (``tclsh tests/a
 
 With the low phase stretched to 1.6 ns the extracted cell at ss gets every cycle right, and QC settles 0.89 ns after the falling edge, within row tpqc_ns but after the end of a 0.8 ns low phase. EN rises 0.59 to 0.61 ns after the falling edge, ENB 0.68 to 0.70 ns, A 0.71 to 0.79 ns and QC 0.81 to 0.89 ns, so the two stages after the enable take about 0.28 ns. QC then settles in the next high phase, where its keeper completes the move, and stays correct to the next falling edge. The row is measured by benches/detff_warn.sp on the block's clock (QC of kb_ddc_1 beside the flip-flops, below).
 
-The layout (layout/cells/kb_ddc_1.tcl) is that of kb_detffw_1 with the two halves of the EN gate beside the W gate, 6 sites, and the latches, QC's mux and the ENB and xbc inverters, 34 devices in 33 sites, at the right end. EN reaches them in Metal3 at y = 2.80 um, X at y = 3.28 um and E at y = 1.23 um, and E's Metal3 lane from the AOI gate to the C-element runs at y = 2.17 um, so that X and EN pass above it. In the latches every gate on EN has its contact above the PMOS row and every gate on ENB below the NMOS row, so EN runs in Metal2 along the top of the latches and ENB along the bottom, as CB and C do in kb_detff_1. A clocked device whose column partner would need the other phase stands in a column of its own, and its gate crosses the empty row. The cell is 45.60 by 3.78 um (95 sites, 172.37 um2), 39 sites more than kb_detffw_1, and misses its area row (signoff/pending). E, EB, F, FB, X, Cd, WH, C, CB and CE are labelled in the top cell. ``signoff run signoff/kb_central.toml --only drc,lvs,pex,lef,abutment,original`` on 2026-12-23 passes kb_ddc_1 in each check.
+The layout (layout/cells/kb_ddc_1.tcl) is that of kb_detffw_1 with the two halves of the EN gate beside the W gate, 6 sites, and the latches, QC's mux and the ENB and xbc inverters, 34 devices in 33 sites, at the right end. EN reaches them in Metal3 at y = 2.80 um, X at y = 3.28 um and E at y = 1.23 um, and E's Metal3 lane from the AOI gate to the C-element runs at y = 2.17 um, so that X and EN pass above it. In the latches every gate on EN has its contact above the PMOS row and every gate on ENB below the NMOS row, so EN runs in Metal2 along the top of the latches and ENB along the bottom, as CB and C do in kb_detff_1. A clocked device whose column partner would need the other phase stands in a column of its own, and its gate crosses the empty row. The cell is 45.12 by 3.78 um (94 sites, 170.55 um2), 39 sites more than kb_detffw_1, and misses its area row (signoff/pending). E, EB, F, FB, X, Cd, WH, C, CB and CE are labelled in the top cell. The drc, lvs, pex, lef, abutment and original checks of ``signoff run signoff/kb_central.toml`` pass kb_ddc_1 on 2026-12-24.
 
 Sizing of the DET-FF
 ~~~~~~~~~~~~~~~~~~~~
 
-The revised kb_detff_1 enables the C-element's pull-up by C and its pull-down by CE = NOR(CLK, C), and has 52 devices in 27 poly columns. Its widths were set with benches/sizing/detff_stage.sp (``make sizing``), the schematic at the slow corner (ss, 1.08 V, 125 C). CLK and D are ramps of 0.0966 ns from 20% to 80%, and Q drives the D input of a second cell of the same variant. Every variant but drawn has the clock chain, the NOR, each stack finger and QB's inverter at 1.12/0.74 um, and every variant has its keepers at 0.15/0.30 um. The drawn variant has the widths of spice/kb_detff_1.spice. Its row holds three Metal1 tracks between the diffusions, which limits the PMOS to 1.00 um and the NMOS to 0.64 um, and the transmission gates are contacted above and below the diffusions, which limits them to 0.74/0.38 um. ``make sizing`` first compares the drawn column with that netlist device by device (benches/sizing/variant.tcl) and stops on any difference in nodes, model, width, length or fingers:
+The revised kb_detff_1 enables the C-element's pull-up by C and its pull-down by CE = NOR(CLK, C), and has 52 devices in 27 poly columns. Its widths were set with benches/sizing/detff_stage.sp (``make sizing``), the schematic at the slow corner (ss, 1.08 V, 125 C). CLK and D are ramps of 0.0966 ns from 20% to 80%, and Q drives the D input of a second cell of the same variant. Every variant but drawn has the clock chain, the NOR, each stack finger and QB's inverter at 1.12/0.74 um. Every variant has the clocked keepers of M and F at 0.15/0.13 um and the static keepers of EB and QI at 0.15/0.30 um. The drawn variant has the widths of spice/kb_detff_1.spice. Its row holds three Metal1 tracks between the diffusions, which limits the PMOS to 1.00 um and the NMOS to 0.64 um, and the transmission gates are contacted above and below the diffusions, which limits them to 0.74/0.38 um. ``make sizing`` first compares the drawn column with that netlist device by device (benches/sizing/variant.tcl) and stops on any difference in nodes, model, width, length or fingers:
 
 .. list-table::
    :header-rows: 1
@@ -287,9 +287,9 @@ The revised kb_detff_1 enables the C-element's pull-up by C and its pull-down by
    * - slave_p_narrower
      - revised with a 0.60 um PMOS in the slave gate
    * - drawn
-     - two fingers in each stack and in Q's inverter, 1.00/0.64 clock chain, NOR, E inverter, stacks and output inverters, 0.15/0.30 um PMOS and 0.38 um NMOS in the master gate, 0.74/0.38 slave and F gates and MB inverter, 0.50/0.42 FB inverter, 0.42/0.64 K inverter
+     - two fingers in each stack and in Q's inverter, 1.00/0.64 clock chain, NOR, E inverter, stacks and output inverters, 0.44/0.38 master gate, 0.74/0.38 slave and F gates and MB inverter, 0.50/0.42 FB inverter, 0.42/0.64 K inverter
 
-CLK to Q runs from CLK falling to Q, at 50%. The least CLK high time is found by halving a bracket of 512 ps 8 times, and a step passes when Q takes the new value within 1.1 times its delay and still holds it 1.6 ns after the falling edge. For the falling-edge margins D changes in the high phase at F's own setup point, and F counts as settled 1.1 times the open latch's delay from D to FB after that change. The pull-up margin runs from there to C falling and the pull-down margin to CE rising. The cut-off margin runs from the later of C rising and CE falling to the first move of E or EB at the rising edge, and the next column to E alone. The stacks see E and not EB, so the margin to E alone is the one that the specification's row ce_cut_margin_ps holds. EB moves about 100 ps before E, through the slave gate's PMOS once CB falls. CLK to QB is the slower of its two edges. Every figure is in ps, from ``make sizing`` on 2026-12-24, with the clocked keepers of M and F in every variant and the drawn cell's 0.15/0.30 um PMOS in its master gate. The drawn variant takes 28 columns, because the master gate's PMOS and NMOS stand in columns of their own. The search for e24's least high time storing 1 did not close in its bracket:
+CLK to Q runs from CLK falling to Q, at 50%. The least CLK high time is found by halving a bracket of 512 ps 8 times, and a step passes when Q takes the new value within 1.1 times its delay and still holds it 1.6 ns after the falling edge. For the falling-edge margins D changes in the high phase at F's own setup point, and F counts as settled 1.1 times the open latch's delay from D to FB after that change. The pull-up margin runs from there to C falling and the pull-down margin to CE rising. The cut-off margin runs from the later of C rising and CE falling to the first move of E or EB at the rising edge, and the next column to E alone. The stacks see E and not EB, so the margin to E alone is the one that the specification's row ce_cut_margin_ps holds. EB moves about 100 ps before E, through the slave gate's PMOS once CB falls. CLK to QB is the slower of its two edges. Every figure is in ps, from ``make sizing`` on 2026-12-24. The drawn variant takes 28 columns, because the master gate's PMOS and NMOS stand in columns of their own. The search for the least high time storing 1 did not close in its bracket for e24, revised, k_narrower, master_wider and nor_narrower:
 
 .. list-table::
    :header-rows: 1
@@ -307,121 +307,121 @@ CLK to Q runs from CLK falling to Q, at 50%. The least CLK high time is found by
      - CLK to QB
    * - e1
      - 23
+     - 392
+     - 473
+     - 166
      - 394
-     - 472
-     - 184
-     - 404
-     - 54
-     - 50
+     - 56
+     - 53
      - 46
      - 135
      - 559
    * - e24
      - 26
-     - 392
-     - 349
+     - 391
+     - 350
      - not closed
      - 180
-     - 74
-     - 74
-     - 8
+     - 75
+     - 79
+     - 9
      - 108
-     - 477
+     - 476
    * - revised
      - 27
-     - 401
-     - 371
-     - 166
-     - 180
-     - 74
-     - 74
+     - 400
+     - 372
+     - not closed
+     - 178
+     - 75
+     - 79
      - 8
      - 108
-     - 510
+     - 509
    * - fb_wider
      - 27
-     - 400
-     - 371
-     - 182
+     - 399
+     - 372
+     - 170
      - 180
-     - 74
-     - 78
-     - 8
-     - 109
-     - 509
+     - 75
+     - 81
+     - 9
+     - 108
+     - 508
    * - k_narrower
      - 27
-     - 398
-     - 367
-     - 164
-     - 180
-     - 74
-     - 74
+     - 397
+     - 368
+     - not closed
+     - 178
+     - 75
+     - 79
      - 8
      - 108
-     - 537
+     - 536
    * - master_wider
      - 27
      - 413
-     - 385
-     - 166
+     - 386
+     - not closed
      - 182
-     - 79
-     - 78
+     - 82
+     - 81
      - 7
      - 107
-     - 516
+     - 514
    * - nor_narrower
      - 27
-     - 391
-     - 367
-     - 168
+     - 390
+     - 368
+     - not closed
      - 180
+     - 73
      - 71
-     - 68
      - 11
-     - 112
-     - 501
+     - 111
+     - 499
    * - f_gate_narrower
      - 27
-     - 390
-     - 362
-     - 238
-     - 184
-     - 55
-     - 62
+     - 389
+     - 363
+     - 224
+     - 182
+     - 58
+     - 64
      - 10
      - 112
-     - 503
+     - 501
    * - slave_p_narrower
      - 27
-     - 399
-     - 368
-     - 214
-     - 212
-     - 73
+     - 398
+     - 369
+     - 174
+     - 210
      - 74
+     - 77
      - 26
-     - 117
-     - 509
+     - 118
+     - 507
    * - drawn
      - 28
-     - 401
-     - 372
-     - 174
+     - 403
+     - 381
+     - 182
      - 222
+     - 74
      - 69
-     - 64
      - 33
-     - 151
-     - 518
+     - 152
+     - 517
 
-The revised widths were chosen because no change gains in CLK to Q or the least high time without losing in another column. The drawn variant is what the three-track row allows. Against the 1.12/0.74 um revised variant it is as fast to a rising Q and 1 ps slower to a falling Q, needs 8 ps more high time to store 1 and 42 ps more to store 0 and has 10 ps less pull-down margin, while its cut-off margins are 25 ps (to E or EB) and 43 ps (to E alone) longer. The second finger of Q's inverter is slower than one finger under this light load (401/371 against 392/349 ps), and is kept for its drive at heavier loads, which this deck does not set.
+The revised widths were chosen because no change gains in CLK to Q or the least high time without losing in another column. The drawn variant is what the three-track row allows. Against the 1.12/0.74 um revised variant it is 3 ps slower to a rising Q and 9 ps slower to a falling Q, needs 44 ps more high time to store 0 and has 1 ps less pull-up and 10 ps less pull-down margin, while its cut-off margins are 25 ps (to E or EB) and 44 ps (to E alone) longer. Its search for the least high time storing 1 closes at 182 ps, where that of the revised variant does not close. The second finger of Q's inverter is slower than one finger under this light load (400/372 against 391/350 ps), and is kept for its drive at heavier loads, which this deck does not set.
 
 Area beside the kit
 ~~~~~~~~~~~~~~~~~~~
 
-Sizes are the LEF outlines written by ``make lef`` and reported as CELL.area_um2 by the lvs check of ``signoff run signoff/kb_central.toml``. The kit has no C-element, so kb_c3_1 is set beside the kit cells of the same transistor count.
+Sizes are the LEF outlines written by ``make lef`` and reported as CELL.area_um2 by the lvs check of ``signoff run signoff/kb_central.toml``, both on 2026-12-24. The kit has no C-element, so kb_c3_1 is set beside the kit cells of the same transistor count.
 
 .. list-table::
    :header-rows: 1
@@ -452,20 +452,20 @@ Sizes are the LEF outlines written by ``make lef`` and reported as CELL.area_um2
      - 14.52
      - 1.25
    * - kb_detff_1
-     - 70.76
+     - 68.95
      - sg13g2_dfrbp_1
      - 52.62
-     - 1.34
+     - 1.31
    * - kb_detffw_1
-     - 101.61
+     - 99.79
      - sg13g2_dfrbp_1
      - 52.62
-     - 1.93
+     - 1.90
    * - kb_ddc_1
-     - 172.37
+     - 170.55
      - sg13g2_dfrbp_1
      - 52.62
-     - 3.28
+     - 3.24
 
 kb_cdly_1 has the outline of sg13g2_dlygate4sd3_1, the kit's own long-channel delay gate. Its extra width over sg13g2_dlygate4sd1_1 is the diffusion break between the second and third stages, which the layout needs because each inner node must reach the next gate without crossing another output's Metal1.
 
@@ -480,7 +480,7 @@ Energy and leakage come from char/flop_energy.tcl, which runs the three designs 
 
 The least period of kb_detff_1 and of the combination is the formula tcw + tsu + max(th, tpQ) of their own figures, because the high phase must carry the rising sample into the stored value and the low phase must carry Q to the next stage's setup. That of sg13g2_dfrbp_1 is tsu + tpQ. The shift chain of benches/detff_period.sp measures the least period of kb_detff_1 by simulation, at the high time that it finds itself (``signoff sim signoff/kb_central.toml detff_period`` at each corner on 2026-12-24, Shift-chain period below).
 
-Every figure but the area, the shift chain's period and the last row is from ``make detff_compare`` on 2026-12-24, which runs ``signoff sim signoff/kb_central.toml detff_timing kit_flop kit_flop_width etff_timing detff_table etff_table`` and then ``tclsh char/detff_compare.tcl``, which reads the six benches' run logs and runs the decks of char/flop_energy.tcl. The last row is from detff_timing, kit_flop and etff_timing in ``signoff sim signoff/kb_central.toml`` at each corner on the same day, which gave the same setup, hold, least high time and CLK to Q. The area of kb_detff_1 is its LEF outline and that of the kit cells the kit's LEF, summed over the five cells of the combination. CLK to Q is the slower of Q's two edges.
+The setup, hold, least high time and CLK to Q of kb_detff_1 and its last row are from ``signoff sim signoff/kb_central.toml detff_timing detff_warn`` at each corner on 2026-12-24, and its least period by formula is made of them. The figures of sg13g2_dfrbp_1 and of the combination but their last row, and the energy, energy-delay and leakage rows of kb_detff_1, are from ``make detff_compare`` on 2026-12-24, on the kb_detff_1 with a 0.15/0.30 um PMOS in the master gate and 0.15/0.30 um keepers of M and F. That target runs ``signoff sim signoff/kb_central.toml detff_timing kit_flop kit_flop_width etff_timing detff_table etff_table`` and then ``tclsh char/detff_compare.tcl``, which reads the six benches' run logs and runs the decks of char/flop_energy.tcl. The last row of the two other designs is from kit_flop and etff_timing in ``signoff sim signoff/kb_central.toml`` at each corner on the same day, which gave the same setup, hold, least high time and CLK to Q. The area of kb_detff_1 is its LEF outline and that of the kit cells the kit's LEF, summed over the five cells of the combination. CLK to Q is the slower of Q's two edges.
 
 .. list-table::
    :header-rows: 1
@@ -493,52 +493,52 @@ Every figure but the area, the shift chain's period and the last row is from ``m
      - sg13g2_dfrbp_1 ss
      - combination ss
    * - area (um2)
-     - 70.76
+     - 68.95
      - 52.62
      - 143.34
-     - 70.76
+     - 68.95
      - 52.62
      - 143.34
    * - setup (ns)
-     - 0.044
+     - 0.020
      - 0.164
      - 0.124
-     - 0.090
+     - 0.022
      - 0.276
      - 0.212
    * - hold (ns)
-     - 0.066
+     - 0.050
      - -0.022
      - -0.072
-     - 0.096
+     - 0.076
      - -0.012
      - -0.096
    * - least high time (ns)
      - 0.176
      - 0.128
      - 0.504
-     - 0.246
+     - 0.244
      - 0.182
      - 0.824
    * - CLK to Q (ns)
      - 0.306
      - 0.205
      - 0.235
-     - 0.472
+     - 0.471
      - 0.310
      - 0.357
    * - least period by formula (ns)
-     - 0.526
+     - 0.502
      - 0.369
      - 0.863
-     - 0.808
+     - 0.737
      - 0.586
      - 1.393
    * - least period of the shift chain, benches/detff_period.sp (ns)
-     - 0.5385
+     - 0.5185
      - 
      - 
-     - 0.8835
+     - 0.8115
      - 
      - 
    * - energy a cycle (fJ)
@@ -577,16 +577,16 @@ Every figure but the area, the shift chain's period and the last row is from ``m
      - 2.350
      - 6.149
    * - energy of a cycle in which Q toggles, timing benches (fJ)
-     - 95.9
+     - 95.0
      - 64.4
      - 182.0
-     - 76.3
+     - 75.5
      - 52.0
      - 146.7
 
-The last row is the timing benches' own figure, the supply energy of a 3.5 ns cycle in which Q toggles, mean of up and down, less leakage. Against the combination, kb_detff_1 takes 0.61 times the period at tt (0.58 at ss), 0.59 times the energy a cycle, 0.77 times the energy-delay product and 0.49 times the area, and about half the leakage. Its CLK to Q is 0.07 ns (tt) and 0.11 ns (ss) longer than the combination's, whose Q comes from a kit flip-flop one inverter after CLK falls. Against sg13g2_dfrbp_1, which does not block a pulse, kb_detff_1 takes 1.60 times the energy a cycle at tt and 2.7 times the input energy. The paper's Table 2, at 0.18 um, has the redesigned DET-FF at 0.76 times the energy-delay product of its combination.
+The last row is the timing benches' own figure, the supply energy of a 3.5 ns cycle in which Q toggles, mean of up and down, less leakage. Against the combination, kb_detff_1 takes 0.58 times the period at tt (0.53 at ss) and 0.48 times the area, and in the rows of ``make detff_compare`` 0.59 times the energy a cycle, 0.77 times the energy-delay product and about half the leakage. Its CLK to Q is 0.07 ns (tt) and 0.11 ns (ss) longer than the combination's, whose Q comes from a kit flip-flop one inverter after CLK falls. Against sg13g2_dfrbp_1, which does not block a pulse, kb_detff_1 takes 1.60 times the energy a cycle at tt and 2.7 times the input energy. The paper's Table 2, at 0.18 um, has the redesigned DET-FF at 0.76 times the energy-delay product of its combination.
 
-The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_timing --schematic`` on 2026-12-24) gives CLK to Q of 0.263 ns at tt and 0.401 ns at ss, so extraction adds 16% at tt and 18% at ss to the drawn cell's CLK to Q. How the added delay divides among the nets was not measured. C and CB run along the latches in Metal2, and CE runs to the C-element in Metal3 across the C inverter. The first drawn cell, with 1.370 ns at ss, was slowed by three 0.50 um PMOS in series against a 0.60 um keeper and by a CEB-gated pull-up behind a chain of minimum-size clock stages. The setup to the rising edge is short, because only the master latch must have taken D when CLK rises, and the cell's noise blocking needs D stable through the high phase as well (the least high time plus the hold).
+The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_timing --schematic`` on 2026-12-24) gives CLK to Q of 0.265 ns at tt and 0.403 ns at ss, so extraction adds 16% at tt and 17% at ss to the drawn cell's CLK to Q. How the added delay divides among the nets was not measured. C and CB run along the latches in Metal2, and CE runs to the C-element in Metal3 across the C inverter. The first drawn cell, with 1.370 ns at ss, was slowed by three 0.50 um PMOS in series against a 0.60 um keeper and by a CEB-gated pull-up behind a chain of minimum-size clock stages. The setup to the rising edge is short, because only the master latch must have taken D when CLK rises, and the cell's noise blocking needs D stable through the high phase as well (the least high time plus the hold).
 
 tests/sim/detff_compare.test (``make crosscheck``) compares two of these figures with figures found another way. Its run on 2026-12-24 printed:
 
@@ -614,7 +614,7 @@ The two leakage states lie 23% apart, so swapped states fail. The least periods 
 Pulse sweep of kb_detffw_1
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-benches/detff_pulse.sp drives the extracted kb_detffw_1 with rectangular pulses on D and with D changes early in the high phase, and gives the rows pulse_misclassified, early_return_w and early_held_w. It searches tsu, th and tcw on kb_detffw_1 itself, by the criteria of the timing figures, because the sum that divides blocked from sampled pulses must be that of the cell under test. A fourth search finds how far ahead of the falling edge D must return for F to take the return with W low (the return lead). The hold does not give that point, because a rising D that comes back after the return lead but ahead of the hold still leaves F halfway when CLK falls, and W rises. CLK and D have 0.0186 ns edges (20% to 80%), so that the narrowest pulse is flat at VDD, and Q and W each carry 8 fF.
+benches/detff_pulse.sp drives the extracted kb_detffw_1 with rectangular pulses on D and with D changes early in the high phase, and gives the rows pulse_misclassified, pulse_high_misclassified, early_return_w and early_held_w. It searches tsu, th and tcw on kb_detffw_1 itself, by the criteria of the timing figures, because the sum that divides blocked from sampled pulses must be that of the cell under test. A fourth search finds how far ahead of the falling edge D must return for F to take the return with W low (the return lead). The hold does not give that point, because a rising D that comes back after the return lead but ahead of the hold still leaves F halfway when CLK falls, and W rises. CLK and D have 0.0186 ns edges (20% to 80%), so that the narrowest pulse is flat at VDD, and Q and W each carry 8 fF.
 
 Each pulse starts tsu ahead of the rising edge of a CLK pulse that is high for tcw, and its width steps from 0.5 to 1.5 times tsu + th + tcw in 41 widths, high pulses from Q = 0 and low pulses from Q = 1. A pulse is blocked where W is high late in the next low phase and Q keeps its value, and sampled where W stays low and Q takes the pulse's value. Widths 0 to 17, counted from the narrowest, must be blocked and widths 23 to 40 sampled, and widths 18 to 22, within two steps of the sum, are not judged. Every misclassified width is printed in the bench's log. The early changes start 0, 1/4, 1/2, 3/4 and 1 times tcw after the rising edge of a CLK pulse high for 3 tcw, in both directions. In a return case D comes back three steps ahead of the earlier of the falling edge and the return lead, and in a held case it stays until 0.4 ns after the falling edge. early_return_w is the highest W of any return case over the next low phase, and early_held_w the lowest settled W of any held case, taken as 0 where Q moved. Both are fractions of VDD.
 
@@ -628,41 +628,47 @@ Each corner is one ngspice process of 88 transients and takes about 3 minutes of
      - ss
      - row
    * - tsu, kb_detffw_1 (ns)
-     - 0.054
-     - 0.112
+     - 0.006
+     - 0.012
      - 
    * - th, kb_detffw_1 (ns)
-     - 0.033
-     - 0.051
+     - 0.026
+     - 0.040
      - 
    * - tcw, kb_detffw_1 (ns)
-     - 0.229
-     - 0.333
+     - 0.228
+     - 0.331
      - 
    * - tsu + th + tcw (ns)
-     - 0.316
-     - 0.496
+     - 0.260
+     - 0.383
      - 
    * - return lead (ns)
-     - 0.035
-     - 0.060
+     - 0.033
+     - 0.056
      - 
    * - misclassified widths
-     - 49
-     - 43
+     - 33
+     - 34
      - pulse_misclassified, at most 0 (missed)
+   * - misclassified high pulses
+     - 0
+     - 0
+     - pulse_high_misclassified, at most 0
    * - early_return_w
-     - 0.010
-     - 0.009
-     - at most 0.1
-   * - early_held_w
+     - 1.001
      - 1.000
-     - 0.985
-     - at least 0.9
+     - at most 0.1 (missed)
+   * - early_held_w
+     - 0
+     - 0
+     - at least 0.9 (missed)
 
-Every high pulse outside the guard band is misclassified at both corners, and so are the low pulses of widths 0 to 9 and 15 to 17 at tt and 0 to 4, 16 and 17 at ss. E never takes a high pulse that starts tsu ahead of a CLK pulse only tcw long. The narrow high pulses (widths 0 to 18) return before F samples, so E and F both keep 0 and the pulse passes with W = 0. The wide ones (19 to 40) leave F at 1 while E keeps 0, and are blocked. The setup search runs with CLK high for 1 ns and the high time search with D 0.6 ns early, and for a rising D the two limits do not add up. The narrowest low pulses (widths 0 to 9 at tt, 0 to 4 at ss) also pass with W = 0 and Q unchanged. The low pulses of widths 16 and 17, and 15 at tt, end less than 0.01 ns ahead of the falling edge or after it, so F takes them and they are sampled. The early rows are met at both corners. Every early case holds, a rising D that crosses 50% together with CLK included, with W below 0.010 of VDD after a return and above 0.98 after a held change.
+Every high pulse is classified as it must be at both corners, and every misclassified width is a low pulse. The low pulses of widths 0 to 14 at tt and 0 to 15 at ss pass with W = 0 and Q unchanged, so they are neither blocked nor sampled, and those of widths 23 to 40 are blocked where they must be sampled. The setup search runs with CLK high for 1 ns and the high time search with D 0.6 ns early, and for a falling D the two limits do not add up.
 
-The same bench on the schematic (``signoff sim signoff/kb_central.toml detff_pulse --schematic`` on 2026-12-24) misclassifies 41 widths at each corner, every high pulse outside the guard band and the low pulses of widths 13 to 17, and meets both early rows at both corners (early_return_w below 0.007, early_held_w at least 0.996). The high pulses therefore miss in the circuit itself. On the schematic the narrow low pulses are blocked as they must be, and those of widths 13 and 14 are sampled.
+Both early rows are missed at both corners by one case, a rising D that crosses 50% together with CLK. That change lies inside the rising edge's setup window, because the bench's own search puts the setup of a rising D at -0.035 ns at tt and -0.057 ns at ss, so E takes it. Where D returns before the falling edge, W then peaks at 1.0009 of VDD at tt and 0.9996 at ss, and where D stays, Q moves and W stays at 0. Every later offset meets both rows, with W under 0.0096 of VDD after a return and above 0.98 of VDD after a held change, Q kept.
+
+The same bench on the schematic with a 0.15/0.30 um PMOS in the master gate and 0.15/0.30 um keepers of M and F (``signoff sim signoff/kb_central.toml detff_pulse --schematic`` on 2026-12-24) misclassified 41 widths at each corner, every high pulse outside the guard band and the low pulses of widths 13 to 17, and met both early rows at both corners (early_return_w below 0.007, early_held_w at least 0.996). On that schematic the narrow low pulses were blocked as they must be, and those of widths 13 and 14 were sampled.
 
 QC of kb_ddc_1 beside the flip-flops
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -709,7 +715,7 @@ In every cycle from cycle 1 to the end of the sequence, QC must take the complem
    * - qc_early_differs_misses
      - the same for cycle 13
 
-``signoff sim signoff/kb_central.toml detff_warn --corner typ_1p20V_25C`` and ``--corner slow_1p08V_125C`` on 2026-12-24 measured the extracted kb_ddc_1 of 95 sites (45.60 by 3.78 um), and detff_timing and kit_flop in the same runs measured the two flip-flops:
+``signoff sim signoff/kb_central.toml detff_timing detff_warn`` at each corner on 2026-12-24 measured the extracted kb_ddc_1 of 94 sites (45.12 by 3.78 um) and kb_detff_1. The row of sg13g2_dfrbp_1 is from kit_flop in ``signoff sim signoff/kb_central.toml`` on the same day:
 
 .. list-table::
    :header-rows: 1
@@ -719,20 +725,20 @@ In every cycle from cycle 1 to the end of the sequence, QC must take the complem
      - ss
      - row
    * - CLK falling to QC settled, kb_ddc_1 (ns)
-     - 0.559
-     - 0.875
+     - 0.562
+     - 0.881
      - tpqc_ns, at most 0.9
    * - CLK falling to Q, kb_detff_1 (ns)
      - 0.306
-     - 0.472
+     - 0.471
      - tpq_ns, at most 0.6
    * - CLK rising to Q, sg13g2_dfrbp_1 (ns)
      - 0.205
      - 0.310
      - kit_tpq_ns, stretch
    * - tpQC over tpQ of kb_detff_1
-     - 1.82
-     - 1.85
+     - 1.84
+     - 1.87
      - 
    * - QC kept through the next high phase
      - 1
@@ -751,7 +757,7 @@ In every cycle from cycle 1 to the end of the sequence, QC must take the complem
      - 0 of 1
      - 
 
-QC takes the intended value after every late change at both corners, and at ss it crosses 50% for the last time 0.79 to 0.88 ns after the falling edge. On the 91-site cell at ss on 2026-12-23, EN rose 0.59 to 0.61 ns, ENB fell 0.69 to 0.71 ns and A crossed 0.71 to 0.81 ns after the falling edge. 0.1 ns ahead of the next falling edge QC's 1 reads 1.043 to 1.045 V (97% of VDD) at ss and 1.197 to 1.199 V at tt, and VDD where it takes 1 a second time. The 3% left at ss is the dip that the load's D input causes after the rising edge, from which QC recovers. The 89-site cell, whose S keeper was not gated, read 0.915 to 0.919 V (85%) at ss and missed qc_hold and qc_consecutive there. Gating the keeper added two devices and two sites, and the load of the new clocked devices on EN and ENB added 6 ps to tpqc_ns at ss, which the S pass gate at the least width partly took back. On the schematic (``--schematic``, 2026-12-24) at ss tpqc_ns is 0.594 ns and QC's 1 reads 1.069 to 1.072 V, so extraction adds 47% to the settling there.
+QC takes the intended value after every late change at both corners, and at ss it crosses 50% for the last time 0.79 to 0.88 ns after the falling edge. On the 91-site cell at ss on 2026-12-23, EN rose 0.59 to 0.61 ns, ENB fell 0.69 to 0.71 ns and A crossed 0.71 to 0.81 ns after the falling edge. 0.1 ns ahead of the next falling edge QC's 1 reads 1.044 to 1.046 V (97% of VDD) at ss and 1.197 to 1.199 V at tt, and VDD where it takes 1 a second time. The 3% left at ss is the dip that the load's D input causes after the rising edge, from which QC recovers. The 89-site cell, whose S keeper was not gated, read 0.915 to 0.919 V (85%) at ss and missed qc_hold and qc_consecutive there. Gating the keeper added two devices and two sites, and the load of the new clocked devices on EN and ENB added 6 ps to tpqc_ns at ss, which the S pass gate at the least width partly took back. On the schematic with a 0.15/0.30 um PMOS in the master gate and 0.15/0.30 um keepers of M and F (``--schematic``, 2026-12-24), tpqc_ns at ss was 0.594 ns and QC's 1 read 1.069 to 1.072 V.
 
 An early change whose intended value (D at the rising edge) equals the value before leaves E and F as a late change does, so W rises and QC takes the complement, which is wrong. E and F cannot tell the two apart, so this is a listed miss of the circuit's principle. The bench prints each such cycle as a "kb_ddc_1 miss" line and counts them in qc_early_same_misses, which no row binds, and signoff/pending lists it as miss:qc_early_same. An early change to a new value is corrected, because the complement of the value before is the new value.
 
@@ -762,7 +768,7 @@ Shift-chain period
 
 benches/detff_period.sp clocks five extracted kb_detff_1 in a shift chain, each Q loaded by the next stage's D and the last by a sixth cell. CLK is high for the least high time, which the deck finds by detff_timing's search on a pair of cells of its own that stays still while the chain runs. Six pulses of 0.6 ns with D at 0 first set every stage to 0 from any power-up state. D of the first stage then takes the pattern 1 0 0 0 1 0 0 1 1 0 1 0, one bit a cycle, in the middle of each low phase. A run passes when CLK ran at the period and high time asked for, D held each bit at both edges of its cycle, and each stage k held 0 at rising edges 0 to k - 1 and bit n at rising edge n + k, all read at VDD/2. The low phase is bisected from 0.2 to 1.48 ns in nine steps (2.5 ps). Both ends are run first, and the deck prints no period where the short end passes, the long end fails, the result lies at an end or a transient stops short. tests/period.test runs the deck on a stand-in cell of switches and delay lines. The high time must follow whichever stored value needs the longer pulse, and the low phase must grow with the stand-in's CLK to Q. A limit just inside either end of the bracket must be found, and one just past either end must print no period. So must each stage checked a cycle early or a cycle late, a sixth cell inserted after stage 2, a wrong bit on D, a missing D source or stage, a CLK 10 ps wider than asked for and a transient that stops short.
 
-The formula's period is tcw + tsu + max(th, tpQ, tpW), with tcw, tsu, th and tpQ of kb_detff_1 (detff_timing) and tpW of kb_detffw_1 (detff_warn). The chain's least period from ``signoff sim signoff/kb_central.toml detff_period --corner typ_1p20V_25C`` and ``--corner slow_1p08V_125C`` on 2026-12-24 is set against the formula, whose figures come from ``signoff sim signoff/kb_central.toml detff_timing`` and ``detff_warn`` at each corner in the same runs:
+The formula's period is tcw + tsu + max(th, tpQ, tpW), with tcw, tsu, th and tpQ of kb_detff_1 (detff_timing) and tpW of kb_detffw_1 (detff_warn). The chain's least period from ``signoff sim signoff/kb_central.toml detff_period`` at each corner on 2026-12-24 is set against the formula, whose figures come from ``signoff sim signoff/kb_central.toml detff_timing detff_warn`` at each corner on the same day:
 
 .. list-table::
    :header-rows: 1
@@ -772,27 +778,27 @@ The formula's period is tcw + tsu + max(th, tpQ, tpW), with tcw, tsu, th and tpQ
      - ss
    * - high time found by the deck (ns)
      - 0.176
-     - 0.246
+     - 0.244
    * - least low phase of the chain (ns)
-     - 0.3625
-     - 0.6375
+     - 0.3425
+     - 0.5675
    * - least period of the chain (ns)
-     - 0.5385
-     - 0.8835
+     - 0.5185
+     - 0.8115
    * - tcw, tsu, th, tpQ, tpW (ns)
-     - 0.176, 0.044, 0.066, 0.306, 0.367
-     - 0.246, 0.090, 0.096, 0.472, 0.565
+     - 0.176, 0.020, 0.050, 0.306, 0.369
+     - 0.244, 0.022, 0.076, 0.471, 0.568
    * - tcw + tsu + tpQ (ns)
-     - 0.526
-     - 0.808
+     - 0.502
+     - 0.737
    * - tcw + tsu + max(th, tpQ, tpW) (ns)
-     - 0.587
-     - 0.901
+     - 0.565
+     - 0.834
    * - chain over formula (goal period_agreement, 0.95 to 1.05)
-     - 0.917 (missed)
-     - 0.980
+     - 0.918 (missed)
+     - 0.973
 
-At both corners the deck's high time equals detff_timing's tcw. The chain's low phase exceeds tpQ + tsu by 12 ps at tt and 76 ps at ss. Held at its least high time, a stage gives Q up to 10% later than its nominal delay, and a stage whose D arrives near its setup time gives it later still, so each stage hands the next a later D. In the runs of 2026-12-23 just under the limit a later stage was the first to lose a bit (the third at tt, the fifth at ss) while the first two still passed. The first stage, whose D changes half a low phase ahead of the edge, shows no such delay.
+At both corners the deck's high time equals detff_timing's tcw. The chain's low phase exceeds tpQ + tsu by 16 ps at tt and 74 ps at ss. Held at its least high time, a stage gives Q up to 10% later than its nominal delay, and a stage whose D arrives near its setup time gives it later still, so each stage hands the next a later D. In the runs of 2026-12-23 just under the limit a later stage was the first to lose a bit (the third at tt, the fifth at ss) while the first two still passed. The first stage, whose D changes half a low phase ahead of the edge, shows no such delay.
 
 The period is steep in the high time near tcw, and less so in the time step. The deck that ``signoff sim`` wrote on 2026-12-23, when the keepers of M and F were still static, run again under ngspice that day with one setting changed, gave (over the formula of that day, 0.601 ns at tt and 0.874 ns at ss):
 
@@ -828,9 +834,9 @@ The period is steep in the high time near tcw, and less so in the time step. The
      - 0.8795
      - 1.006
 
-In those runs two more picoseconds of high time shortened the period at tt by 35.5 ps, where a finer step moved it by 5 ps, and the chain lay 6% to 12% under the formula at tt. The chain lies between tcw + tsu + tpQ and the formula, which tpW sets although the chain has no W. On 2026-12-24 it lies 2% above tcw + tsu + tpQ and 8% under the formula at tt, which misses the goal, and 9% above the one and 2% under the other at ss. The deck took 5 min 39 s of wall time at tt and 7 min 58 s at ss on 2026-12-23, one core each.
+In those runs two more picoseconds of high time shortened the period at tt by 35.5 ps, where a finer step moved it by 5 ps, and the chain lay 6% to 12% under the formula at tt. The chain lies between tcw + tsu + tpQ and the formula, which tpW sets although the chain has no W. On 2026-12-24 it lies 3% above tcw + tsu + tpQ and 8% under the formula at tt, which misses the goal, and 10% above the one and 3% under the other at ss. The deck took 5 min 39 s of wall time at tt and 7 min 58 s at ss on 2026-12-23, one core each.
 
-tests/sim/period.test (``make crosscheck``) runs the bench at tt and then a chain deck of its own (tests/cases/sim/detff_chain.sp) with the same time steps and its own check, which must pass at the bench's period and fail 2% under it. Its run in ``make crosscheck`` on 2026-12-24 found 0.5385 ns, which passed the second deck, and 0.5277 ns failed it.
+tests/sim/period.test (``make crosscheck``) runs the bench at tt and then a chain deck of its own (tests/cases/sim/detff_chain.sp) with the same time steps and its own check, which must pass at the bench's period and fail 2% under it. Its run in ``make crosscheck`` on 2026-12-24, on the kb_detff_1 with a 0.15/0.30 um PMOS in the master gate and 0.15/0.30 um keepers of M and F, found 0.5385 ns, which passed the second deck, and 0.5277 ns failed it.
 
 
 Timing and power views
@@ -1061,7 +1067,7 @@ The group's LEF, both Liberty files and the built GDS go in through ADDITIONAL_L
 - cts_release.tcl and cts_hold.tcl (around clock tree synthesis) lift dont_touch from the kb\_ cells with a CLK pin and set it again, because the tree must move each sink's CLK pin, which a dont_touch instance refuses. Repair in that stage removes buffers, never flip-flops, and the delay cells stay held.
 - clock_restore.tcl (after global route) reads central.sdc again, because the flow's global route step defines the clock again by its period alone and would drop the 0.6 ns high phase.
 
-central.sdc's period was set for the first drawn kb_detff_1 at the slow corner. The high phase (0.6 ns) covered its least high time (0.51 ns) and the low phase (1.5 ns) its CLK to Q plus setup (1.370 and 0.046 ns), each rounded up to 0.1 ns from ``make test`` on 2026-12-22. The period is kept for the drawn cell, whose figures at that corner are 0.246, 0.472 and 0.090 ns (``signoff sim signoff/kb_central.toml detff_timing`` on 2026-12-24). D of the first chain stage is launched after the falling edge by an outside flip-flop (-clock_fall), and the delay line has two cycles from its input to the logic outputs.
+central.sdc's period was set for the first drawn kb_detff_1 at the slow corner. The high phase (0.6 ns) covered its least high time (0.51 ns) and the low phase (1.5 ns) its CLK to Q plus setup (1.370 and 0.046 ns), each rounded up to 0.1 ns from ``make test`` on 2026-12-22. The period is kept for the drawn cell, whose figures at that corner are 0.244, 0.471 and 0.022 ns (``signoff sim signoff/kb_central.toml detff_timing detff_warn`` on 2026-12-24). D of the first chain stage is launched after the falling edge by an outside flip-flop (-clock_fall), and the delay line has two cycles from its input to the logic outputs.
 
 Three checks of block/lib follow the flow in ``make block``. instances.tcl finds every kb\_ instance of central.v in the routed netlist under its name and cell (finding R2). launch.tcl asks OpenSTA for every path into the D pin of each DET-FF and fails any that a rising clock edge launches, because hold_falling is taken against the previous falling edge and would hide it (second review, case 1). slack.tcl reports the worst setup and hold slack at each corner from OpenSTA, with the group's and the kit's Liberty and the flow's parasitics, and fails a negative slack that is not on signoff/pending, or a pending row whose slack is met.
 

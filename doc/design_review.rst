@@ -29,7 +29,7 @@ Findings of the design review
    * - R4
      - the warning is live across the rising edge, and QC loses its correction
      - detff_warn rows ce_cut_margin_ps, w_close_margin_ps, w_open_margin_ps, qc_hold and the early-pulse rows of detff_pulse
-     - met: ce_cut_margin_ps is met on kb_detff_1 (least 92.8 ps over 30 mismatch samples at the typical corner and 131.1 ps at the slow corner), and w_close_margin_ps and w_open_margin_ps are met on kb_detffw_1 with W loaded by 7.7 fF (least 63.1 and 235.0 ps at the typical corner, 113.1 and 373.6 ps at the slow corner), all from ``signoff sim signoff/kb_central.toml detff_race`` at each corner on 2026-12-24, benches/detff_race.sp. W's enable closes at CLK rising and opens one gate after CE. qc_hold is measured on kb_ddc_1 by benches/detff_warn.sp, whose cycles fail where QC crosses 50% after the next rising edge or does not keep the complement of its value on a warning and Q otherwise (tests/warn.test holds a stand-in with WH open while Cd is low, which fails it). It is met on the extracted cell at both corners (``signoff sim signoff/kb_central.toml detff_warn`` at both corners on 2026-12-24). The early-pulse rows of benches/detff_pulse.sp are met at both corners (early_return_w 0.0098 at tt and 0.0094 at ss, early_held_w 1.000 and 0.985, ``signoff sim signoff/kb_central.toml detff_pulse`` on 2026-12-24), because the master gate's 0.30 um PMOS keeps a rising D that crosses 50% together with CLK out of E (reference manual, kb_detff_1)
+     - met: ce_cut_margin_ps is met on kb_detff_1 (least 93.8 ps over 30 mismatch samples at the typical corner and 132.5 ps at the slow corner), and w_close_margin_ps and w_open_margin_ps are met on kb_detffw_1 with W loaded by 7.7 fF (least 62.5 and 240.6 ps at the typical corner, 121.6 and 385.3 ps at the slow corner), all from ``signoff sim signoff/kb_central.toml detff_race`` at each corner on 2026-12-24, benches/detff_race.sp. W's enable closes at CLK rising and opens one gate after CE. qc_hold is measured on kb_ddc_1 by benches/detff_warn.sp, whose cycles fail where QC crosses 50% after the next rising edge or does not keep the complement of its value on a warning and Q otherwise (tests/warn.test holds a stand-in with WH open while Cd is low, which fails it). It is met on the extracted cell at both corners (``signoff sim signoff/kb_central.toml detff_warn`` at both corners on 2026-12-24). The early-pulse rows of benches/detff_pulse.sp are met at both corners (early_return_w 0.0098 at tt and 0.0094 at ss, early_held_w 1.000 and 0.985, ``signoff sim signoff/kb_central.toml detff_pulse`` on 2026-12-24), because the master gate's 0.30 um PMOS keeps a rising D that crosses 50% together with CLK out of E (reference manual, kb_detff_1)
    * - R5
      - the Cd cut does not change the rows that the fault was aimed at
      - the [[fault]] entry for the Cd cut passing in ``signoff run``
@@ -37,7 +37,7 @@ Findings of the design review
    * - R6
      - the period formula is set by tpW, but the chain has no W
      - detff_timing, detff_warn and detff_period at both corners, and the goals period_agreement and tpw_le_tpq
-     - open: tsu, th, tcw and tpQ are measured on kb_detff_1 and tpW on kb_detffw_1 at both corners. tpW exceeds tpQ (0.367 against 0.306 ns at tt, 0.565 against 0.472 ns at ss, ``signoff sim signoff/kb_central.toml detff_timing detff_warn`` at each corner on 2026-12-24), so tpw_le_tpq is missed. benches/detff_period.sp finds the least period of a five-stage kb_detff_1 chain at the high time that it measures itself, 0.5385 ns at tt (``signoff sim signoff/kb_central.toml detff_period`` on 2026-12-24), 0.917 times the formula's period of 0.587 ns, so period_agreement is missed at tt (reference manual, Shift-chain period). tests/period.test holds the deck's search and pattern check on a stand-in cell, and tests/sim/period.test passes the bench's period and fails 2% under it in a second simulation
+     - open: tsu, th, tcw and tpQ are measured on kb_detff_1 and tpW on kb_detffw_1 at both corners. tpW exceeds tpQ (0.369 against 0.306 ns at tt, 0.568 against 0.471 ns at ss, ``signoff sim signoff/kb_central.toml detff_timing detff_warn`` at each corner on 2026-12-24), so tpw_le_tpq is missed. benches/detff_period.sp finds the least period of a five-stage kb_detff_1 chain at the high time that it measures itself, 0.5185 ns at tt (``signoff sim signoff/kb_central.toml detff_period`` on 2026-12-24), 0.918 times the formula's period of 0.565 ns, so period_agreement is missed at tt (reference manual, Shift-chain period). tests/period.test holds the deck's search and pattern check on a stand-in cell, and tests/sim/period.test passes the bench's period and fails 2% under it in a second simulation
    * - R7
      - a fixed bisection bracket cannot hold the constraints
      - characteriser tests with a value just outside the first bracket on each side, and one that never brackets
@@ -66,6 +66,10 @@ Findings of the design review
      - static keepers of M and F fight a kit cell on D, so sg13g2_buf_1 into three D inputs stores nothing
      - rows drive_wrong_q and drive_setup_excess_ps
      - drive_wrong_q met since the keepers are clocked; drive_setup_excess_ps open (signoff/pending)
+   * - high pulses on D
+     - E misses a rising D when CLK is high only for tcw
+     - row pulse_high_misclassified
+     - met at both corners with a 0.44/0.13 um master PMOS and 0.15/0.13 um keepers of M and F
 
 Cases of the second reading
 ---------------------------
@@ -87,7 +91,7 @@ The six cases were found by reading the plan. None of the parts they concern is 
    * - 2
      - With QC = Q XOR WH, the second of two late transitions in a row gives the wrong QC, because Q still holds its old value. A behavioural model of the plan shows it: tests/cases/review/ddc_plan.v under Icarus Verilog (``iverilog tests/cases/review/ddc_plan.v && vvp a.out``) prints QC = 1 in cycle 2, where D at the falling edge is 0.
      - row qc_consecutive on kb_ddc_1
-     - met: kb_ddc_1 keeps QC in its own latch and is drawn. tests/ddc_sequence.test runs two and three late transitions in a row, in both directions, on its schematic at tt and ss and gets every cycle right, and the same deck with QC = Q XOR WH on a warning gets the second of each run wrong (``tclsh tests/all.tcl`` on 2026-12-24). benches/detff_warn.sp runs late changes in a row in both directions on the extracted cell, the sequence of the Verilog model among them, and QC takes the intended value after each of them at both corners. qc_consecutive is 1 at both corners (``signoff sim signoff/kb_central.toml detff_warn`` at both corners on 2026-12-24, on the 95-site cell). tests/warn.test holds stand-ins with the plan's formula after late rises alone and after late falls alone, each of which fails the row
+     - met: kb_ddc_1 keeps QC in its own latch and is drawn. tests/ddc_sequence.test runs two and three late transitions in a row, in both directions, on its schematic at tt and ss and gets every cycle right, and the same deck with QC = Q XOR WH on a warning gets the second of each run wrong (``tclsh tests/all.tcl`` on 2026-12-24). benches/detff_warn.sp runs late changes in a row in both directions on the extracted cell, the sequence of the Verilog model among them, and QC takes the intended value after each of them at both corners. qc_consecutive is 1 at both corners (``signoff sim signoff/kb_central.toml detff_warn`` at both corners on 2026-12-24, on the 94-site cell). tests/warn.test holds stand-ins with the plan's formula after late rises alone and after late falls alone, each of which fails the row
    * - 3
      - W falls shortly after CLK rises, but the plan's explicit arcs give W only a CLK falling arc, so a hold failure on a flip-flop that captures W at the rising edge is not seen by timing analysis or by the Verilog delays.
      - the arc CLK rising to W falling in the Liberty of kb_detffw_1 and kb_ddc_1 at every corner, and a routed path that captures W at the rising edge
@@ -95,7 +99,7 @@ The six cases were found by reading the plan. None of the parts they concern is 
    * - 4
      - At the falling edge E, F and CB can match for a moment while F still shows its old value, so QB is discharged and the keeper holds the wrong value. The plan's argument covers only a momentary mismatch.
      - rows ce_match_margin_ps and q_steady_under_w
-     - met for kb_detff_1 and kb_detffw_1: ce_match_margin_ps is met on kb_detff_1 (least 44.8 ps over 30 mismatch samples at the typical corner and 71.3 ps at the slow corner, ``signoff sim signoff/kb_central.toml detff_race`` at each corner on 2026-12-24, benches/detff_race.sp); q_steady_under_w is met on kb_detffw_1, no case of 42 in benches/detff_warn.sp with Q moving while W = 1 at either corner (``signoff sim signoff/kb_central.toml detff_warn`` at each corner on 2026-12-24)
+     - met for kb_detff_1 and kb_detffw_1: ce_match_margin_ps is met on kb_detff_1 (least 46.9 ps over 30 mismatch samples at the typical corner and 75.4 ps at the slow corner, ``signoff sim signoff/kb_central.toml detff_race`` at each corner on 2026-12-24, benches/detff_race.sp); q_steady_under_w is met on kb_detffw_1, no case of 42 in benches/detff_warn.sp with Q moving while W = 1 at either corner (``signoff sim signoff/kb_central.toml detff_warn`` at each corner on 2026-12-24)
    * - 5
      - A ring of 32 DET-FFs closed by an inverter has no defined start state and keeps any odd number of edges, so its pad frequency cannot be turned into a clock rate.
      - the gated ring of doc/cells.rst and a test from a mixed start state
@@ -103,7 +107,7 @@ The six cases were found by reading the plan. None of the parts they concern is 
    * - 6
      - Requiring W = 0 for every D change in the first tcw contradicts the warning when D still differs at the falling edge.
      - rows early_return_w and early_held_w, which replace the single early-pulse row
-     - met: benches/detff_pulse.sp measures both rows, and both are met at both corners on the extracted cells (``signoff sim signoff/kb_central.toml detff_pulse`` at each corner on 2026-12-24) and on the schematic (the same command with --schematic). A rising D that crosses 50% together with CLK no longer reaches E, because the master gate's PMOS is 0.30 um long
+     - open at one case: benches/detff_pulse.sp measures both rows on the extracted kb_detffw_1, and every D change from the first offset after the rising edge to tcw meets them at both corners (``signoff sim signoff/kb_central.toml detff_pulse`` at each corner on 2026-12-24). A rising D that crosses 50% together with CLK is taken by E as the rising sample, since it lies inside that edge's setup window, and both rows stand on signoff/pending for it
 
 Findings of the third reading
 -----------------------------
@@ -121,7 +125,7 @@ The third reading reviewed the revised DET-FF output stage, the wider row, the L
    * - T1
      - no studied variant was shown to meet CLK to Q and the area row together
      - detff_area, tpq_ns and tcw_ns on the drawn cell, and the sizing deck's table of variants
-     - open: the drawn kb_detff_1 meets tpq_ns (0.472 ns at ss, 0.306 ns at tt) and tcw_ns (0.246 and 0.176 ns, ``signoff sim signoff/kb_central.toml detff_timing`` on 2026-12-24) but not detff_area. With the keepers of M and F clocked, so that a kit cell can write D, and the master gate's long PMOS it has 52 devices in 28 columns on 39 sites (18.72 by 3.78 um, 70.76 um2 against the row's 65.772), listed on signoff/pending. The drawn widths are a variant of benches/sizing/detff_stage.sp (``make sizing``), checked against the netlist device by device
+     - open: the drawn kb_detff_1 meets tpq_ns (0.471 ns at ss, 0.306 ns at tt) and tcw_ns (0.244 and 0.176 ns, ``signoff sim signoff/kb_central.toml detff_timing`` on 2026-12-24) but not detff_area. With the keepers of M and F clocked, so that a kit cell can write D, it has 52 devices in 28 columns on 38 sites (18.24 by 3.78 um, 68.95 um2 against the row's 65.772), listed on signoff/pending. The drawn widths are a variant of benches/sizing/detff_stage.sp (``make sizing``), checked against the netlist device by device
    * - T2
      - the first cap of 6 core minutes a DET-FF cell lay below the grid's own floor
      - ``make cost``, and .ci/run timed on two cores
@@ -129,8 +133,8 @@ The third reading reviewed the revised DET-FF output stage, the wider row, the L
    * - T3
      - the race margins shrink at the faster corners, so the slow corner alone misses the binding case
      - rows ce_cut_margin_ps, ce_match_margin_ps, w_close_margin_ps and w_open_margin_ps at every corner with 30 mismatch samples, in benches/detff_race.sp
-     - partly met: benches/detff_race.sp is one fixed transient with no search, in which kb_detff_1 and kb_detffw_1 run together. ``signoff run`` draws the 30 mismatch samples of a row with samples at the typical corner only and runs no slow-corner figure for it, so it judges the four rows at tt. ``signoff sim signoff/kb_central.toml detff_race`` runs the 30 samples at each corner; on 2026-12-24 the least were 92.8, 44.8, 63.1 and 235.0 ps at tt and 131.1, 71.3, 113.1 and 373.6 ps at ss, and no check in ``make test`` repeats the slow corner. The fast corner, where the margins are smallest, is not characterised yet (corner:fast_1p32V_m40C)
+     - partly met: benches/detff_race.sp is one fixed transient with no search, in which kb_detff_1 and kb_detffw_1 run together. ``signoff run`` draws the 30 mismatch samples of a row with samples at the typical corner only and runs no slow-corner figure for it, so it judges the four rows at tt. ``signoff sim signoff/kb_central.toml detff_race`` runs the 30 samples at each corner; on 2026-12-24 the least were 93.8, 46.9, 62.5 and 240.6 ps at tt and 132.5, 75.4, 121.6 and 385.3 ps at ss, and no check in ``make test`` repeats the slow corner. The fast corner, where the margins are smallest, is not characterised yet (corner:fast_1p32V_m40C)
    * - T4
      - the 30% that extraction adds to CLK to Q was an estimate
      - the extracted revised cell in ``signoff run``
-     - measured: extraction adds 16% at tt and 18% at ss to the drawn cell's CLK to Q (0.306 against 0.263 ns and 0.472 against 0.401 ns, detff_timing on the extracted netlist and with --schematic, 2026-12-24); no row was tightened on it
+     - measured: extraction adds 16% at tt and 17% at ss to the drawn cell's CLK to Q (0.306 against 0.265 ns and 0.471 against 0.403 ns, detff_timing on the extracted netlist and with --schematic, 2026-12-24); no row was tightened on it

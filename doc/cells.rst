@@ -1097,7 +1097,7 @@ Three checks of block/lib follow the flow in ``make block``. instances.tcl finds
 
 u_warn (kb_detffw_1) takes D from the chain and its W is captured by u_warn_ff (sg13g2_dfrbp_1) at the rising edge, where W falls, so the Liberty's CLK rising to W falling arc is timed for hold (second review, case 3). That path holds the least hold slack at the typical corner. Every path is met at both corners. With the first drawn cell the slow corner missed setup at four outputs by up to 0.272 ns, because its CLK to Q took most of the low phase.
 
-With kb_ddc_1 in the block (u_corr, u_corr_ff) and the three DET-FF cells at 39, 56 and 95 sites, ``make block JOBS=4`` on 2026-12-24 gave a worst setup and hold slack of 0.359 and 0.078 ns at the typical corner (u_kit_latch D, u_warn_ff D) and 0.213 and 0.059 ns at the slow corner (u_kit_latch D, u_kit_latch RESET_B). OpenSTA times u_corr_ff's hold through the CLK rising to W falling arc of kb_ddc_1. Detailed routing of that run ended with no violation, and the routed check passes DRC, LVS and the use of every central cell (``signoff run signoff/kb_central.toml --only routed`` and the other physical checks on 2026-12-24). The CLK pin of kb_ddc_1 lies in Metal2 between the cell's Metal2 lanes, so its access depends on the placement: the 91-site cell of 2026-12-23 routed with one Metal2 short between the block's clock and the cell's top lane, and no Metal3 access point over the pin is drawn yet.
+With kb_ddc_1 in the block (u_corr, u_corr_ff) and the three DET-FF cells at 38, 55 and 94 sites, ``make block JOBS=2`` on 2026-12-24 gave a worst setup and hold slack of 0.359 and 0.075 ns at the typical corner (u_kit_latch D, u_warn_ff D) and 0.213 and 0.053 ns at the slow corner (u_kit_latch D, u_kit_ff D). OpenSTA times u_corr_ff's hold through the CLK rising to W falling arc of kb_ddc_1. Detailed routing of that run ended with two Metal2 shorts inside u_corr, one on the block's clock and one on W (warn_corr), each where the router left the pin downwards across the cell's C lane at y = 0.515 um, and the routed check fails LVS on them (``signoff run signoff/kb_central.toml --only routed`` on 2026-12-24, signoff/pending). The same block with ``JOBS=6`` ended its detailed routing with the same two shorts. CLK and W of kb_ddc_1 lie between the cell's Metal2 lanes along the top and bottom, and every Metal3 track over them is blocked by the F, CE, E, EN and X lanes, so their access depends on the placement.
 
 Row template
 ------------

@@ -17,7 +17,7 @@ Findings of the design review
    * - R1
      - one Liberty file and one routed block for two configurations
      - ``signoff run signoff/kb_central.toml`` passing liberty and routed with only the central views built; lef/kb_central.lef is per group and passes rebuilt
-     - met: the LEF, both Liberty files and the Verilog are written per group and pass rebuilt, and liberty passes for all six central cells (``signoff run signoff/kb_central.toml`` with the physical, model and routed checks on 2026-12-24). block/central holds all six and the routed check passes its DRC, its LVS and the use of every central cell (reference manual, Routed block)
+     - open on the routed block: the LEF, both Liberty files and the Verilog are written per group and pass rebuilt, and liberty passes for all six central cells (``signoff run signoff/kb_central.toml`` with the physical, model and routed checks on 2026-12-24). block/central holds all six, and the routed check passes its DRC and the use of every central cell but fails LVS on two Metal2 shorts at kb_ddc_1's CLK and W pins (reference manual, Routed block; signoff/pending)
    * - R2
      - ORFS removes the delay cells and ignores appended library files
      - a check in the block's make target that the routed netlist holds every kb\_ instance, with a test that a netlist missing one fails

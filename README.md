@@ -8,7 +8,7 @@ Row cells for the IHP SG13G2 process (sg13_lv devices, 1.2 V) that block glitche
 | kb_cdly_1, kb_cdly_2 | delay stage, 1.5 times sg13g2_dlygate4sd1_1, drive 1 and 2 | drawn, DRC and LVS clean, characterised at tt and ss |
 | kb_detff_1 | DET-FF | drawn, DRC and LVS clean, characterised at tt and ss; its area misses, and its setup with D from sg13g2_buf_1 exceeds the Liberty's (signoff/pending) |
 | kb_detffw_1 | DET-FF with warning | drawn, DRC and LVS clean, characterised at tt and ss; its area, tpW against tpQ, the early rows at a D change that crosses 50% together with CLK, and its setup with D from sg13g2_buf_1 miss (signoff/pending) |
-| kb_ddc_1 | DET-FF with delay correction | drawn, DRC and LVS clean, characterised at tt and ss; its area and its setup with D from sg13g2_buf_1 miss (signoff/pending) |
+| kb_ddc_1 | DET-FF with delay correction | drawn, DRC and LVS clean, characterised at tt and ss; its area and its setup with D from sg13g2_buf_1 miss, and the routed block shorts at its CLK and W pins (signoff/pending) |
 
 The views of the central group are lef/kb_central.lef, lib/kb_central_typ_1p20V_25C.lib, lib/kb_central_slow_1p08V_125C.lib and verilog/kb_central.v. doc/cells.rst is the reference manual of the cells, doc/design_review.rst tracks the findings of the design review, and signoff/pending lists every open item with its reason.
 

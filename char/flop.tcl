@@ -395,13 +395,20 @@ proc char::constraint_plan {flop kind edge clock_slew data_slew value nominal vd
         setup {
             # Criterion: Q takes D's new value within push_out times its
             # nominal delay after the falling edge that follows.
+            # The trial opens in the high phase, and the clock falls a gap
+            # before D may move. An operating point in the low phase would
+            # leave the inner nets of M's clocked keeper at their leakage
+            # level near VDD, not where a high phase storing 0 pulls them,
+            # and they would help a rising D into M at the rising edge.
             if {$reference} {set value [expr {$rd + 2 * $gap}]}
-            set plan [new_plan $flop 0 $w $w $w $w $load $vdd]
-            set rise [expr {$begin + max($rc / 2.0, $rd / 2.0 + $value)}]
+            set plan [new_plan $flop 1 $w $w $w $w $load $vdd]
+            set prime [expr {$lead + $rc / 2.0}]
+            set rise [expr {$begin + $rc + max($rc / 2.0, $rd / 2.0 + $value)}]
             set fall [expr {$rise + $high}]
             set change [expr {$rise - $value}]
             dict set plan waves $data [wave_edge [dict get $plan waves $data] $change $v $rd]
-            dict set plan waves $clock [wave_edge [wave_edge [dict get $plan waves $clock] $rise 1 $rc] $fall 0 $rc]
+            set clk [wave_edge [dict get $plan waves $clock] $prime 0 $rc]
+            dict set plan waves $clock [wave_edge [wave_edge $clk $rise 1 $rc] $fall 0 $rc]
             set end [expr {max($fall + [dict get $wait s], $change + $rd / 2.0 + 0.2)}]
             check_moves plan s $out $v $fall $end $nominal $vdd
         }

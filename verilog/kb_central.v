@@ -85,8 +85,8 @@ module kb_detff_1 (Q, QB, CLK, D);
     (negedge CLK => (QB : D)) = (0.389471, 0.45185);
     $width(posedge CLK, 0.510393);
     $width(negedge CLK, 0.599455);
-    $setup(posedge D, posedge CLK, -0.00602875);
-    $setup(negedge D, posedge CLK, 0.0874763);
+    $setup(posedge D, posedge CLK, 0.00086625);
+    $setup(negedge D, posedge CLK, 0.0844025);
     $hold(negedge CLK, posedge D, -0.0970738);
     $hold(negedge CLK, negedge D, 0.022725);
   endspecify
@@ -127,8 +127,8 @@ module kb_detffw_1 (Q, QB, W, CLK, D);
     (posedge CLK => (W : D)) = (0.146335);
     $width(posedge CLK, 0.527292);
     $width(negedge CLK, 0.629212);
-    $setup(posedge D, posedge CLK, -0.01476);
-    $setup(negedge D, posedge CLK, 0.0770625);
+    $setup(posedge D, posedge CLK, -0.00419125);
+    $setup(negedge D, posedge CLK, 0.0778775);
     $hold(negedge CLK, posedge D, -0.125173);
     $hold(negedge CLK, negedge D, -0.000145);
   endspecify
@@ -174,8 +174,8 @@ module kb_ddc_1 (Q, QB, QC, W, CLK, D);
     (posedge CLK => (W : D)) = (0.156079);
     $width(posedge CLK, 0.530488);
     $width(negedge CLK, 0.724665);
-    $setup(posedge D, posedge CLK, -0.0160562);
-    $setup(negedge D, posedge CLK, 0.0785812);
+    $setup(posedge D, posedge CLK, -0.00575375);
+    $setup(negedge D, posedge CLK, 0.0777225);
     $hold(negedge CLK, posedge D, -0.129113);
     $hold(negedge CLK, negedge D, -0.0030475);
   endspecify

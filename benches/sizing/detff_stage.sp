@@ -17,7 +17,7 @@
 * revised cell.
 .param stacks=2 q_fingers=2
 .param w_row_p=1.12u w_row_n=0.74u
-.param w_master_p=0.42u l_master_p=0.13u w_master_n=0.42u w_slave_p=0.84u w_slave_n=0.74u w_fgate_p=0.84u w_fgate_n=0.74u
+.param w_master_p=0.42u w_master_n=0.42u w_slave_p=0.84u w_slave_n=0.74u w_fgate_p=0.84u w_fgate_n=0.74u
 .param w_mb_p=1.12u w_mb_n=0.74u w_e_p=1.12u w_e_n=0.74u w_fb_p=0.50u w_fb_n=0.42u
 .param w_k_p=0.42u w_k_n=0.42u w_nor_n=0.74u
 
@@ -30,7 +30,7 @@ XP2 ce1 CLK VDD VDD sg13_lv_pmos w={w_row_p} l=0.13u ng=1
 XP3 CE C ce1 VDD sg13_lv_pmos w={w_row_p} l=0.13u ng=1
 XN2 CE CLK VSS VSS sg13_lv_nmos w={w_row_n} l=0.13u ng=1
 XN3 CE C VSS VSS sg13_lv_nmos w={w_nor_n} l=0.13u ng=1
-XP4 D C M VDD sg13_lv_pmos w={w_master_p} l={l_master_p} ng=1
+XP4 D C M VDD sg13_lv_pmos w={w_master_p} l=0.13u ng=1
 XN4 D CB M VSS sg13_lv_nmos w={w_master_n} l=0.13u ng=1
 XP5 MB M VDD VDD sg13_lv_pmos w={w_mb_p} l=0.13u ng=1
 XN5 MB M VSS VSS sg13_lv_nmos w={w_mb_n} l=0.13u ng=1
@@ -122,7 +122,6 @@ let stop = 11e-9
 compose v_stacks     values 1     2     2     2     2     2     2     2     2     2
 compose v_q_fingers  values 1     1     2     2     2     2     2     2     2     2
 compose v_w_master_p values 0.42u 0.42u 0.42u 0.42u 0.42u 0.84u 0.42u 0.42u 0.42u 0.44u
-compose v_l_master_p values 0.13u 0.13u 0.13u 0.13u 0.13u 0.13u 0.13u 0.13u 0.13u 0.13u
 compose v_w_master_n values 0.42u 0.42u 0.42u 0.42u 0.42u 0.74u 0.42u 0.42u 0.42u 0.38u
 compose v_w_mb_p     values 0.50u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u 1.12u 0.74u
 compose v_w_mb_n     values 0.42u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.74u 0.38u
@@ -173,7 +172,7 @@ let up_margin = 0
 let down_margin = 0
 
 foreach name e1 e24 revised fb_wider k_narrower master_wider nor_narrower f_gate_narrower slave_p_narrower drawn
-  foreach p stacks q_fingers w_master_p l_master_p w_master_n w_mb_p w_mb_n w_slave_p w_slave_n w_e_p w_e_n w_fgate_p w_fgate_n w_fb_p w_fb_n w_k_p w_k_n w_nor_n w_row_p w_row_n
+  foreach p stacks q_fingers w_master_p w_master_n w_mb_p w_mb_n w_slave_p w_slave_n w_e_p w_e_n w_fgate_p w_fgate_n w_fb_p w_fb_n w_k_p w_k_n w_nor_n w_row_p w_row_n
     let value = v_{$p}[index]
     alterparam $p = $&value
   end

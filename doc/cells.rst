@@ -916,6 +916,47 @@ Second simulations
 
 The delay and energy points were chosen where rise and fall differ by more than twice the bound, so a swapped edge fails. The second energy run integrates the supply over each half period of a pulse and subtracts the load's C V\ :sup:`2` itself, and the capacitance run charges A with a constant current. The leakage run is an operating point like the characteriser's, so it checks the states, the sum over sources and the units rather than the solver.
 
+The setup_rising tables of the three DET-FF cells are compared at typ_1p20V_25C with bisections inside ngspice (tests/cases/sim/detff_setup.sp and the decks beside it) that ask only whether the cell stores the new D 2.5 ns after the falling edge, within 10 ps or 5%. CLK has the fastest slew, 18.6 ps. At the middle D slew the two tables lie within 11 ps of each other, so a rising and a falling D are both bisected there. At the slowest D slew they lie 0.11 to 0.13 ns apart, and a rising D is bisected there as well, so a table with its edges swapped fails. The run of ``make crosscheck`` on 2026-12-24 printed (ns):
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - D slew (ns)
+     - D edge
+     - Liberty
+     - second run
+   * - kb_detff_1
+     - 0.516
+     - rise, fall
+     - 0.1349, 0.1245
+     - 0.1311, 0.1252
+   * - kb_detff_1
+     - 2.507
+     - rise
+     - 0.3994
+     - 0.3986
+   * - kb_detffw_1
+     - 0.516
+     - rise, fall
+     - 0.1354, 0.1281
+     - 0.1330, 0.1252
+   * - kb_detffw_1
+     - 2.507
+     - rise
+     - 0.4154
+     - 0.4143
+   * - kb_ddc_1
+     - 0.516
+     - rise, fall
+     - 0.1365, 0.1265
+     - 0.1340, 0.1242
+   * - kb_ddc_1
+     - 2.507
+     - rise
+     - 0.4165
+     - 0.4172
+
 Delay cells beside the kit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 

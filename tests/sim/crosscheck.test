@@ -8,8 +8,14 @@ foreach part {corners results ngspice lib_reader} {
 
 # a second simulation: the case deck under the corner's models, in its own
 # folder, and the "name = value" lines that its .meas statements print
-proc simulate {name cell corner} {
-    set body [lrange [split [char::read_text [file join $::root tests cases sim $name.sp]] \n] 1 end]
+proc simulate {name cell corner {replace {}}} {
+    set text [char::read_text [file join $::root tests cases sim $name.sp]]
+    if {$replace ne {}} {
+        set changed [string map $replace $text]
+        if {$changed eq $text} {error "$name: none of $replace is in the deck"}
+        set text $changed
+    }
+    set body [lrange [split $text \n] 1 end]
     set lines [list "* crosscheck $name at $corner"]
     lappend lines {*}[char::model_lines $corner]
     lappend lines ".param vdd=[dict get [char::corner $corner] vdd]"
@@ -213,48 +219,68 @@ test delay-of-kb_detff_1-from-the-falling-edge {
         [expr {abs($measured_rise - $measured_fall) / $measured_fall > 0.04}]
 } -result {agrees agrees 1}
 
-# A rising D's setup against the setup_rising rise_constraint, within 10 ps
-# or 5%, and the fall_constraint further than that. The entry is the fastest
-# CLK against the middle D slew, where the rising and falling entries of
-# kb_detff_1 lie about 0.1 ns apart; at the middle entry they are within 3 ps.
-proc setup_agrees {case cell} {
-    set corner typ_1p20V_25C
-    set run [simulate $case $cell $corner]
+# The setup of a rising and of a falling D, each bisected in its own deck,
+# against the setup_rising tables within 10 ps or 5%. At the fastest CLK and
+# the middle D slew both edges are compared; there the rise_constraint and
+# fall_constraint of kb_detff_1 lie within 11 ps of each other, so a swap of
+# the two edges cannot show. At the fastest CLK and the slowest D slew they
+# lie about 0.11 ns apart: a rising D is bisected there too, and the
+# fall_constraint must lie further than the allowance from it.
+proc bisect {case cell corner {replace {}}} {
+    set run [simulate $case $cell $corner $replace]
     set low [dict get $run setup_low]
     set high [dict get $run setup]
     if {$high - $low > 2e-12 || $low < -0.199e-9 || $high > 0.799e-9} {
-        error "the second bisection did not close inside its bracket: $low to $high s"
+        error "$case: the bisection did not close inside its bracket: $low to $high s"
     }
-    set rise [lindex [constraint $corner $cell D setup_rising rise_constraint] 1]
-    set fall [lindex [constraint $corner $cell D setup_rising fall_constraint] 1]
-    set measured [expr {$high * 1e9}]
-    set tolerance [expr {max(0.010, 0.05 * abs($measured))}]
-    puts [format "  %-52s Liberty %-10s second run %-10.6g %+.1f ps" "$cell setup_rising rise_constraint, ns" $rise $measured [expr {1000 * ($rise - $measured)}]]
-    return [list [expr {abs($rise - $measured) <= $tolerance ? "agrees" : "differs by [format %.1f [expr {1000 * abs($rise - $measured)}]] ps"}] \
-        [expr {abs($fall - $measured) > $tolerance}]]
+    return [expr {$high * 1e9}]
 }
 
-test setup-of-kb_detff_1-for-a-rising-d {
-    at 18.6 ps on CLK and 516 ps on D, typical corner, the setup_rising rise_constraint
-    within 10 ps or 5% of a bisection inside ngspice that asks only for the
-    stored level 2.5 ns after the falling edge, and the fall_constraint
-    further than that from it so that a swapped edge cannot pass
+proc tolerance {measured} {
+    return [expr {max(0.010, 0.05 * abs($measured))}]
+}
+
+proc compared {label entry measured} {
+    puts [format "  %-52s Liberty %-10s second run %-10.6g %+.1f ps" $label $entry $measured [expr {1000 * ($entry - $measured)}]]
+    if {abs($entry - $measured) <= [tolerance $measured]} {return agrees}
+    return "differs by [format %.1f [expr {1000 * abs($entry - $measured)}]] ps"
+}
+
+proc setup_agrees {case cell} {
+    set corner typ_1p20V_25C
+    set rise [constraint $corner $cell D setup_rising rise_constraint]
+    set fall [constraint $corner $cell D setup_rising fall_constraint]
+    set result {}
+    # the middle D slew, index 1 of the row of the fastest CLK
+    lappend result [compared "$cell setup_rising rise_constraint, ns" [lindex $rise 1] [bisect $case $cell $corner]]
+    lappend result [compared "$cell setup_rising fall_constraint, ns" [lindex $fall 1] [bisect ${case}_fall $cell $corner]]
+    # the slowest D slew, index 2
+    set slow [bisect $case $cell $corner {dslew=0.51636n dslew=2.5074n}]
+    lappend result [compared "$cell setup_rising rise_constraint, ns, D 2.5074 ns" [lindex $rise 2] $slow]
+    lappend result [expr {abs([lindex $fall 2] - $slow) > [tolerance $slow]}]
+    return $result
+}
+
+test setup-of-kb_detff_1 {
+    at 18.6 ps on CLK, typical corner, the setup_rising rise_constraint and
+    fall_constraint at 516 ps on D and the rise_constraint at 2507 ps on D,
+    each within 10 ps or 5% of a bisection inside ngspice that asks only for
+    the stored level 2.5 ns after the falling edge, and at 2507 ps the
+    fall_constraint further than that from the rising D's bisection
 } -body {
     setup_agrees detff_setup kb_detff_1
-} -result {agrees 1}
+} -result {agrees agrees agrees 1}
 
-test setup-of-kb_detffw_1-for-a-rising-d {
-    the same bisection on kb_detffw_1, with W loaded as Q and QB, against its
-    setup_rising rise_constraint, and the fall_constraint further from it
+test setup-of-kb_detffw_1 {
+    the same bisections on kb_detffw_1, with W loaded as Q and QB
 } -body {
     setup_agrees detffw_setup kb_detffw_1
-} -result {agrees 1}
+} -result {agrees agrees agrees 1}
 
-test setup-of-kb_ddc_1-for-a-rising-d {
-    the same bisection on kb_ddc_1, with QC and W loaded as Q and QB, against
-    its setup_rising rise_constraint, and the fall_constraint further from it
+test setup-of-kb_ddc_1 {
+    the same bisections on kb_ddc_1, with QC and W loaded as Q and QB
 } -body {
     setup_agrees ddc_setup kb_ddc_1
-} -result {agrees 1}
+} -result {agrees agrees agrees 1}
 
 cleanupTests

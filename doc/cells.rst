@@ -916,7 +916,7 @@ Second simulations
 
 The delay and energy points were chosen where rise and fall differ by more than twice the bound, so a swapped edge fails. The second energy run integrates the supply over each half period of a pulse and subtracts the load's C V\ :sup:`2` itself, and the capacitance run charges A with a constant current. The leakage run is an operating point like the characteriser's, so it checks the states, the sum over sources and the units rather than the solver.
 
-The setup_rising tables of the three DET-FF cells are compared at typ_1p20V_25C with bisections inside ngspice (tests/cases/sim/detff_setup.sp and the decks beside it) that ask only whether the cell stores the new D 2.5 ns after the falling edge, within 10 ps or 5%. CLK has the fastest slew, 18.6 ps. At the middle D slew the two tables lie within 11 ps of each other, so a rising and a falling D are both bisected there. At the slowest D slew they lie 0.11 to 0.13 ns apart, and a rising D is bisected there as well, so a table with its edges swapped fails. The run of ``make crosscheck`` on 2026-12-24 printed (ns):
+The setup_rising tables of the three DET-FF cells are compared at typ_1p20V_25C with bisections inside ngspice (tests/cases/sim/detff_setup.sp, detffw_setup.sp and ddc_setup.sp, each with a parameter that turns the rising D into a falling one) that ask only whether the cell stores the new D 2.5 ns after the falling edge, within 10 ps or 5%. CLK has the fastest slew, 18.6 ps. At the middle D slew the two tables lie within 11 ps of each other, so a rising and a falling D are both bisected there. At the slowest D slew they lie 0.11 to 0.13 ns apart, and a rising D is bisected there as well, so a table with its edges swapped fails. The run of ``make crosscheck`` on 2026-12-24 printed (ns):
 
 .. list-table::
    :header-rows: 1

@@ -10,11 +10,10 @@ foreach part {corners results ngspice lib_reader} {
 # folder, and the "name = value" lines that its .meas statements print
 proc simulate {name cell corner {replace {}}} {
     set text [char::read_text [file join $::root tests cases sim $name.sp]]
-    if {$replace ne {}} {
-        set changed [string map $replace $text]
-        if {$changed eq $text} {error "$name: none of $replace is in the deck"}
-        set text $changed
+    foreach {from to} $replace {
+        if {[string first $from $text] < 0} {error "$name: no $from in the deck"}
     }
+    set text [string map $replace $text]
     set body [lrange [split $text \n] 1 end]
     set lines [list "* crosscheck $name at $corner"]
     lappend lines {*}[char::model_lines $corner]
@@ -219,7 +218,7 @@ test delay-of-kb_detff_1-from-the-falling-edge {
         [expr {abs($measured_rise - $measured_fall) / $measured_fall > 0.04}]
 } -result {agrees agrees 1}
 
-# The setup of a rising and of a falling D, each bisected in its own deck,
+# The setup of a rising and of a falling D, bisected by one deck each cell,
 # against the setup_rising tables within 10 ps or 5%. At the fastest CLK and
 # the middle D slew both edges are compared; there the rise_constraint and
 # fall_constraint of kb_detff_1 lie within 11 ps of each other, so a swap of
@@ -253,13 +252,20 @@ proc setup_agrees {case cell} {
     set result {}
     # the middle D slew, index 1 of the row of the fastest CLK
     lappend result [compared "$cell setup_rising rise_constraint, ns" [lindex $rise 1] [bisect $case $cell $corner]]
-    lappend result [compared "$cell setup_rising fall_constraint, ns" [lindex $fall 1] [bisect ${case}_fall $cell $corner]]
+    lappend result [compared "$cell setup_rising fall_constraint, ns" [lindex $fall 1] [bisect $case $cell $corner {rising=1 rising=0}]]
     # the slowest D slew, index 2
     set slow [bisect $case $cell $corner {dslew=0.51636n dslew=2.5074n}]
     lappend result [compared "$cell setup_rising rise_constraint, ns, D 2.5074 ns" [lindex $rise 2] $slow]
     lappend result [expr {abs([lindex $fall 2] - $slow) > [tolerance $slow]}]
     return $result
 }
+
+test simulate-refuses-a-replacement-missing-from-the-deck {
+    a string to replace that the deck does not hold stops the run, even
+    beside one that it holds
+} -body {
+    simulate detff_setup kb_detff_1 typ_1p20V_25C {rising=1 rising=0 dslew=9n dslew=1n}
+} -returnCodes error -result {detff_setup: no dslew=9n in the deck}
 
 test setup-of-kb_detff_1 {
     at 18.6 ps on CLK, typical corner, the setup_rising rise_constraint and

@@ -55,18 +55,34 @@ build/extracted/sg13g2_%.spice:
 build/char/%/result.tcl: build/extracted/$$(word 2,$$(subst /, ,$$*)).spice $(CHAR_SIM)
 	tclsh char/run.tcl result $*
 
+# A flop's delay job runs as seven jobs, one a clock slew, which its
+# result then reduces; the rows of the heaviest decks go first.
+FLOPS := kb_detff_1 kb_detffw_1 kb_ddc_1
+ROWS := 6 5 4 3 2 1 0
+define clock_rules
+build/char/$(1)/$(2)/CLK/result.tcl: $(foreach row,$(ROWS),build/char/$(1)/$(2)/CLK/row_$(row)/part.tcl) $(CHAR_SIM)
+	tclsh char/run.tcl result $(1)/$(2)/CLK
+build/char/$(1)/$(2)/CLK/row_%/part.tcl: build/extracted/$(2).spice $(CHAR_SIM)
+	tclsh char/run.tcl row $(1)/$(2)/CLK $$*
+endef
+$(foreach corner,$(CORNERS),$(foreach flop,$(FLOPS),$(eval $(call clock_rules,$(corner),$(flop)))))
+rows = $(foreach corner,$(CORNERS),$(foreach row,$(ROWS),build/char/$(corner)/$(1)/CLK/row_$(row)/part.tcl))
+LONG_FIRST := $(call rows,kb_ddc_1) \
+  $(foreach corner,$(CORNERS),$(foreach arc,hold_fall hold_rise,build/char/$(corner)/kb_ddc_1/$(arc)/result.tcl)) \
+  $(call rows,kb_detffw_1) \
+  $(foreach corner,$(CORNERS),$(foreach arc,setup_fall setup_rise,build/char/$(corner)/kb_ddc_1/$(arc)/result.tcl)) \
+  $(call rows,kb_detff_1)
+
 build/lib/kb_central_%.lib: $$(call results,$$*) build/lef/kb_central.lef char/liberty.tcl char/results.tcl char/flop.tcl layout/lib/lef.tcl
 	tclsh char/run.tcl liberty $* build/lef/kb_central.lef $@ $(CENTRAL)
 
-liberty: extract lef
-	$(MAKE) -j$(JOBS) $(LIBS)
+liberty: $(LONG_FIRST) $(LIBS)
 
 $(VERILOG): build/lib/kb_central_typ_1p20V_25C.lib char/verilog.tcl char/lib_reader.tcl char/results.tcl
 	mkdir -p $(dir $@)
 	tclsh char/verilog.tcl $@ $<
 
-verilog: liberty
-	$(MAKE) $(VERILOG)
+verilog: liberty $(VERILOG)
 
 # copies the built views over the committed ones, after a change to a cell
 views: lef verilog
@@ -77,9 +93,12 @@ views: lef verilog
 # the kit cells of the DET-FF comparison's ET-FF combination
 ETFF_CELLS := sg13g2_dfrbp_1 sg13g2_xor2_1 sg13g2_mux2_1 sg13g2_inv_1
 
-# the characteriser's and the comparison's figures against second simulations
-crosscheck: verilog $(ETFF_CELLS:%=build/extracted/%.spice)
-	tclsh tests/all.tcl -testdir tests/sim
+# the committed Liberty's and the comparison's figures against second
+# simulations, one job a test file
+SIM_TESTS := period.test $(filter-out period.test,$(notdir $(wildcard tests/sim/*.test)))
+crosscheck: $(SIM_TESTS:%=crosscheck/%)
+$(SIM_TESTS:%=crosscheck/%): crosscheck/%: $(EXTRACTED) $(ETFF_CELLS:%=build/extracted/%.spice)
+	tclsh tests/all.tcl -testdir tests/sim -file $*
 
 # kb_cdly_1 and kb_cdly_2 beside the kit's delay gate, through the same decks
 compare: liberty build/extracted/sg13g2_dlygate4sd1_1.spice
@@ -120,14 +139,25 @@ block: layout
 	    $$corner signoff/pending $(KIT_LIB)/sg13g2_stdcell_$$corner.lib lib/kb_central_$$corner.lib || status=1; \
 	done > $(BLOCK)/slack.rpt; cat $(BLOCK)/slack.rpt; exit $$status
 
-unit:
-	tclsh tests/all.tcl
+# the own tests, one job a test file
+UNIT_TESTS := ddc_sequence.test $(filter-out ddc_sequence.test,$(notdir $(wildcard tests/*.test)))
+unit: $(UNIT_TESTS:%=unit/%)
+$(UNIT_TESTS:%=unit/%): unit/%:
+	tclsh tests/all.tcl -file $*
+.PHONY: $(UNIT_TESTS:%=unit/%) $(SIM_TESTS:%=crosscheck/%)
 
 # stands in for the area rows that the sign-off command takes from the bounding box
 outline: lef
 	tclsh layout/outline_area.tcl build/lef/kb_central.lef signoff/kb_central.limits.toml cdly1_area cdly2_area
 
-test: unit crosscheck outline signoff
+# The tests, the characterisation and the block share the cores, and make
+# starts jobs in the order of its goals: the longest single jobs first (the
+# shift-chain period's second simulations, the flow, the own tests), then
+# the characterisation's heaviest decks. The sign-off then runs alone,
+# since its benches run against time-outs.
+test:
+	$(MAKE) --no-print-directory --output-sync=target -j$(JOBS) crosscheck block unit liberty verilog outline
+	signoff run signoff/kb_central.toml
 
 clean:
 	rm -rf build

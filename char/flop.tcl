@@ -604,10 +604,25 @@ proc char::session_plan {session plan} {
 # The delay, power and capacitance job of a flop: its 49 trials in one
 # session. Returns the figures, the transients and the CPU and wall seconds.
 proc char::clock_job {cellname cornername netlist folder} {
+    set part [clock_part $cellname $cornername $netlist $folder {0 1 2 3 4 5 6}]
+    return [clock_figures $cellname $cornername $folder [list $part]]
+}
+
+# The trials of the clock slews ROWS (indices into slews), each at the
+# seven loads, in one session in FOLDER. Each slew's lightest load starts
+# from the plan's own step and each heavier load from the trial before it,
+# so a slew's trials do not depend on another slew's, and the rows may run
+# in sessions of their own. Returns a dict of the points ("I J" to the
+# measures), the transients and the CPU and wall seconds.
+proc char::clock_part {cellname cornername netlist folder rows} {
     variable slews
     variable loads
     check_index slew $slews 7
     check_index load $loads 7
+    if {[llength $rows] == 0} {error "no clock slew row given"}
+    foreach i $rows {
+        if {![string is integer -strict $i] || $i < 0 || $i > 6} {error "clock slew row $i is not one of 0 to 6"}
+    }
     set flop [dict get [cell $cellname] flop]
     set corner [corner $cornername]
     set vdd [dict get $corner vdd]
@@ -616,7 +631,7 @@ proc char::clock_job {cellname cornername netlist folder} {
     set session [session_open $folder [join [concat $head .end] \n]\n]
     if {[catch {
         set points {}
-        for {set i 0} {$i < 7} {incr i} {
+        foreach i $rows {
             for {set j 0} {$j < 7} {incr j} {
                 set plan [clock_plan $flop [lindex $slews $i] [lindex $loads $j] $vdd [expr {$j == 0}]]
                 same_state $plan $sample
@@ -631,6 +646,38 @@ proc char::clock_job {cellname cornername netlist folder} {
         return -options $options $message
     }
     lassign [session_close $session] cpu wall transients
+    return [dict create points $points transients $transients cpu_s $cpu wall_s $wall]
+}
+
+# The figures of the delay job from its PARTS, the results of clock_part
+# that together hold each of the 49 grid points once. FOLDER names the job
+# in messages. The transients and the CPU and wall seconds are the parts'
+# sums.
+proc char::clock_figures {cellname cornername folder parts} {
+    set flop [dict get [cell $cellname] flop]
+    set corner [corner $cornername]
+    set points {}
+    set transients 0
+    set cpu 0.0
+    set wall 0.0
+    foreach part $parts {
+        foreach key {points transients cpu_s wall_s} {
+            if {![dict exists $part $key]} {error "$folder: a part of the delay job has no $key"}
+        }
+        dict for {key values} [dict get $part points] {
+            if {[dict exists $points $key]} {error "$folder: grid point $key is in two parts of the delay job"}
+            dict set points $key $values
+        }
+        incr transients [dict get $part transients]
+        set cpu [expr {$cpu + [dict get $part cpu_s]}]
+        set wall [expr {$wall + [dict get $part wall_s]}]
+    }
+    for {set i 0} {$i < 7} {incr i} {
+        for {set j 0} {$j < 7} {incr j} {
+            if {![dict exists $points "$i $j"]} {error "$folder: no part of the delay job holds grid point $i $j"}
+        }
+    }
+    if {[dict size $points] != 49} {error "$folder: the parts of the delay job hold [dict size $points] grid points, not 49"}
     set figures [reduce_clock [file join $folder session.sp] $flop $corner $points]
     return [dict merge $figures [dict create transients $transients cpu_s $cpu wall_s $wall]]
 }

@@ -17,6 +17,23 @@ proc netlist {cell} {
 }
 
 lassign $argv command target
+# one slew row of a flop's delay job, in a folder of its own under the job's
+if {$command eq "row"} {
+    set parts [file split $target]
+    if {[llength $parts] != 3 || [llength $argv] != 3} {fail "usage: run.tcl row CORNER/CELL/ARC ROW"}
+    lassign $parts corner cell arc
+    set row [lindex $argv 2]
+    if {[catch {char::cell $cell} description] || ![dict exists $description flop]
+        || $arc ne [dict get $description flop clock]} {
+        fail "$target is not the delay job of a flop"
+    }
+    set folder [file join $root build char $corner $cell $arc row_$row]
+    if {[catch {char::clock_part $cell $corner [netlist $cell] $folder [list $row]} part]} {fail $part}
+    char::write_text [file join $folder part.tcl] "$part\n"
+    puts [format "%-16s %-22s %-8s %3d transients %7.1f s CPU %7.1f s wall" \
+        $corner $cell "$arc row $row" [dict get $part transients] [dict get $part cpu_s] [dict get $part wall_s]]
+    exit 0
+}
 if {$command eq "result"} {
     set parts [file split $target]
     if {[llength $parts] != 3} {fail "a result is CORNER/CELL/ARC, not $target"}
@@ -50,7 +67,16 @@ switch -- $command {
     clock {
         lassign $argv - corner cell arc
         set folder [file join $root build char $corner $cell $arc]
-        if {[catch {char::clock_job $cell $corner [netlist $cell] $folder} figures]} {fail $figures}
+        # the rows written by "run.tcl row", which make runs as jobs of their own
+        set parts {}
+        for {set row 0} {$row < 7} {incr row} {
+            set path [file join $folder row_$row part.tcl]
+            if {[catch {char::read_result $path} part]} {
+                fail "$part (run.tcl row $corner/$cell/$arc $row writes it)"
+            }
+            lappend parts $part
+        }
+        if {[catch {char::clock_figures $cell $corner $folder $parts} figures]} {fail $figures}
         set transients [dict get $figures transients]
         set cpu [dict get $figures cpu_s]
         set wall [dict get $figures wall_s]
@@ -105,7 +131,7 @@ switch -- $command {
         exit 0
     }
     default {
-        fail "usage: run.tcl result CORNER/CELL/ARC | arc CORNER CELL ARC | clock CORNER CELL ARC | constraint CORNER CELL JOB | leakage CORNER CELL | liberty CORNER LEF OUT CELL..."
+        fail "usage: run.tcl result CORNER/CELL/ARC | row CORNER/CELL/ARC ROW | arc CORNER CELL ARC | clock CORNER CELL ARC | constraint CORNER CELL JOB | leakage CORNER CELL | liberty CORNER LEF OUT CELL..."
     }
 }
 

@@ -64,8 +64,8 @@ Findings of the design review
      - met for kb_detff_1: the seven rows pass at both corners, and the C and CB swap (tests/faults/c_cb_swap.patch, which now clocks the revised pull-up by CB) is caught by table_q4 and by lvs in the faults check of ``signoff run``; the kb_detffw_1 rows wait for that cell
    * - kit driver on D
      - static keepers of M and F fight a kit cell on D, so sg13g2_buf_1 into three D inputs stores nothing
-     - rows drive_wrong_q and drive_setup_excess_ps
-     - drive_wrong_q met since the keepers are clocked; drive_setup_excess_ps open (signoff/pending)
+     - rows drive_wrong_q_detff, drive_wrong_q_detffw, drive_wrong_q_ddc and drive_setup_excess_ps
+     - the three drive_wrong_q rows met since the keepers are clocked; drive_setup_excess_ps open (signoff/pending)
    * - high pulses on D
      - E misses a rising D when CLK is high only for tcw
      - row pulse_high_misclassified

@@ -31,9 +31,10 @@ proc simulate {name cell corner {replace {}}} {
     return $values
 }
 
-# the group of one cell in the built Liberty of a corner
+# the group of one cell in the committed Liberty of a corner, which the
+# sign-off's rebuilt check holds to the characteriser's output
 proc cell_group {corner cell} {
-    set path [file join $::root build lib kb_central_$corner.lib]
+    set path [file join $::root lib kb_central_$corner.lib]
     set library [lindex [char::lib::parse [char::read_text $path]] 0]
     foreach group [char::lib::children $library group cell] {
         if {[dict get $group args] eq $cell} {return $group}

@@ -120,7 +120,9 @@ signoff: layout lef verilog block
 	signoff run signoff/kb_central.toml
 
 # the central group placed and routed beside kit cells by the installed flow,
-# in a run folder of its own, then its kb_ instances, launch edges and slack
+# in a run folder of its own, then its kb_ instances, launch edges and slack;
+# the flow's steps run one after another (-j1), whatever jobs the make above
+# it has, since they are not written to run side by side
 FLOW_HOME ?= /opt/orfs/flow
 KIT_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 BLOCK := build/block/central
@@ -130,7 +132,7 @@ TYP_LIBS := $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib lib/kb_central_typ_1p20V
 block: layout
 	rm -rf $(BLOCK)
 	mkdir -p $(BLOCK)
-	$(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=block/central/config.mk WORK_HOME=$(BLOCK) NUM_CORES=$(JOBS) \
+	$(MAKE) -j1 -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=block/central/config.mk WORK_HOME=$(BLOCK) NUM_CORES=$(JOBS) \
 	  > $(BLOCK)/flow.log 2>&1 || { tail -n 40 $(BLOCK)/flow.log; exit 1; }
 	tclsh block/lib/instances.tcl block/central/central.v $(ROUTED)/6_final.v central $(TYP_LIBS)
 	tclsh block/lib/launch.tcl $(ROUTED)/6_final.v central block/central/central.sdc $(TYP_LIBS)

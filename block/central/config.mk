@@ -30,3 +30,10 @@ export CORE_AREA = 20 20 130 130
 export PLACE_DENSITY = 0.30
 
 export OR_SEED = 1
+
+# The router stops after 25 of its 64 iterations. The Metal2 shorts at
+# kb_ddc_1's CLK and W pins (signoff/pending, routed) reached their floor
+# of one to four violations by the 21st iteration in a clean-clone make
+# test of 2026-12-25, and all 64 iterations took 23 min 15 s of wall time
+# and 5,617 s of CPU there.
+export DETAILED_ROUTE_END_ITERATION = 25

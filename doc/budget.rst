@@ -1,9 +1,15 @@
 CI budget
 =========
 
-The architecture budgets CI at 57 minutes of wall time on a two-core machine. .ci/run on a clean clone of commit b82314e (the redrawn kb_detff_1, before the shorter CLK deck below and before kb_detffw_1 was drawn), run as ``taskset -c 0,1 bash .ci/run`` with CI=true, an empty HOME and no other environment than PATH, on 2026-12-23, took 18 min 35 s of wall time and 33 min 32 s of CPU, and passed. That run covers the layout, LEF and extraction of the four drawn cells, their characterisation at two corners, the own tests, the second simulations, block/central through the flow from its synthesis, and ``signoff run signoff/kb_central.toml`` with its benches and faults. Other jobs shared the machine's remaining six cores during the run. The stages were not timed one by one on two cores.
+The architecture budgets CI at 57 minutes of wall time on a two-core machine, and the CI runner stops a run after 7,200 s. .ci/run is far over the first figure. On a clean clone of 5387e51 on the eight-core host, with ``make test`` running its stages one after another, it took 210 min: the own tests 14 min, the characterisation 77 min, the second simulations 37 min, the block 15 min and ``signoff run`` 65 min. The CI runner then stopped 941a0f2 in the flow.
 
-kb_detffw_1 adds about 23 core minutes of characterisation and the warning rows of the benches to that run, and kb_ddc_1 about 62 core minutes and QC's rows (below). .ci/run with them was not timed on two cores.
+``make test`` now runs the second simulations, the flow, the own tests (one job a file), the characterisation and the outline check in one ``make -j$(JOBS)``, with the longest single jobs first. The sign-off then runs alone, because its benches run against time-outs. The characteriser runs the delay job of each DET-FF cell and corner as seven jobs, one a clock slew. Before this, the delay jobs of kb_ddc_1 (3,122 s and 2,830 s of CPU) set the length of the whole characterisation. .ci/run on a clean clone of 5e53a7e, with CI=true, an empty HOME and no other environment than PATH, on 2026-12-25 on the eight-core host, took 104 min 0 s of wall time and 658 min of CPU, and passed:
+
+- The ``make -j8`` part took 51.6 min.
+- ``signoff run`` took 52.4 min. Its spec check took 1,856 s, and its faults check 1,287 s, most of it the Cd-cut fault's 30 race samples.
+- The flow's detailed routing took 23 min 15 s of wall time and 5,617 s of CPU in that run: all 64 iterations against the two shorts at kb_ddc_1's pins (signoff/pending). It now stops after 25 iterations. On 2026-12-25, with JOBS=4, the route step then took 3 min 52 s and 842 s of CPU, and the routed check failed as before.
+
+After that run, the spec check gained the benches detff_plain, detffw_plain, ddc_plain and detff_wfall, which the rows plain_outside_ps_detff, plain_outside_ps_detffw, plain_outside_ps_ddc and w_fall_outside_pct use. The stages were not timed on two cores.
 
 With a 0.15/0.30 um PMOS in the master gate and clocked 0.15/0.30 um keepers of M and F, the three DET-FF cells were characterised on 2026-12-24 with ``make -j8`` on their result files and both Liberty files, beside other simulations under a load average of 11 to 30 on the eight-core host. ``make cost`` then printed 3,233 transients and 132.7 core minutes for the six cells: 678.4 s (11.3 core minutes) for kb_detff_1, 1,832.6 s (30.5) for kb_detffw_1 and 5,196.1 s (86.6) for kb_ddc_1, over both corners. The delay deck of kb_ddc_1 took 1,566.2 s of CPU at the typical corner. A busy host raises the CPU time of the same deck, so these figures lie above those of a quiet host, and the per-deck figures below are those of the earlier cells.
 

@@ -70,6 +70,10 @@ Findings of the design review
      - E misses a rising D when CLK is high only for tcw
      - row pulse_high_misclassified
      - met at both corners with a 0.44/0.13 um master PMOS and 0.15/0.13 um keepers of M and F
+   * - Liberty against transients
+     - setup, hold and W's fall entries miss a plain transient or a kit driver
+     - rows plain_outside_ps_detff, _detffw, _ddc, drive_setup_excess_ps, w_fall_outside_pct
+     - open where signoff/pending lists them
 
 Cases of the second reading
 ---------------------------
@@ -129,7 +133,7 @@ The third reading reviewed the revised DET-FF output stage, the wider row, the L
    * - T2
      - the first cap of 6 core minutes a DET-FF cell lay below the grid's own floor
      - ``make cost``, and .ci/run timed on two cores
-     - met for kb_detff_1 at 8.6 core minutes for both corners, under the cap of 10, and missed for kb_detffw_1 at 23.0 (R8); .ci/run took 18 min 35 s of wall time on two cores on a clean clone before kb_detffw_1 was drawn (CI budget)
+     - met for kb_detff_1 at 8.6 core minutes for both corners, under the cap of 10, and missed for kb_detffw_1 at 23.0 (R8) and kb_ddc_1; .ci/run took 104 min on eight cores on a clean clone of 5e53a7e, far over the 57 min on two cores (CI budget)
    * - T3
      - the race margins shrink at the faster corners, so the slow corner alone misses the binding case
      - rows ce_cut_margin_ps, ce_match_margin_ps, w_close_margin_ps and w_open_margin_ps at every corner with 30 mismatch samples, in benches/detff_race.sp

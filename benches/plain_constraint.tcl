@@ -7,7 +7,8 @@ namespace eval plain_constraint {
     # the bench's flops: the deck's prefix and the cell
     variable cells {detff kb_detff_1 detffw kb_detffw_1 ddc kb_ddc_1}
 
-    # each search of a flop: the Liberty arc and table of its entry
+    # each search of a flop, of the kind that its name begins with: the
+    # Liberty arc and table of its entry
     variable searches {
         setup_rise {setup_rising rise_constraint}
         setup_fall {setup_rising fall_constraint}
@@ -25,14 +26,21 @@ namespace eval plain_constraint {
 
 # bench output
 
-# The figures of the bench's log as a dict of search name and value in
-# ps, for the flops of PREFIXES (each deck's prefix of a cell). Every
-# search of those needs exactly one.
-proc plain_constraint::bench_figures {text prefixes} {
+# the searches of KINDS, as a dict of search name and entry
+proc plain_constraint::searches_of {kinds} {
     variable searches
+    dict filter $searches script {search entry} {
+        expr {[lindex [split $search _] 0] in $kinds}
+    }
+}
+
+# The figures of the bench's log as a dict of search name and value in
+# ps, for the flops of PREFIXES (each deck's prefix of a cell) and the
+# searches of KINDS. Every one of those needs exactly one.
+proc plain_constraint::bench_figures {text prefixes {kinds {setup hold}}} {
     set names {}
     foreach prefix $prefixes {
-        foreach search [dict keys $searches] {lappend names ${prefix}_${search}_ps}
+        foreach search [dict keys [searches_of $kinds]] {lappend names ${prefix}_${search}_ps}
     }
     set figures {}
     set number 0
@@ -89,20 +97,23 @@ proc plain_constraint::outside {plain liberty} {
 # report
 
 # The lines that the post script prints for a Liberty and a bench log: one
-# for each cell of PREFIXES (default: all three) and search with the plain
-# figure, the Liberty's and their signed difference, then the greatest
-# amount outside the allowance.
-proc plain_constraint::report {lib_path log_path {prefixes {detff detffw ddc}}} {
+# for each cell of PREFIXES (default: all three) and search of KINDS
+# (default: setup and hold) with the plain figure, the Liberty's and their
+# signed difference, then the greatest amount outside the allowance.
+proc plain_constraint::report {lib_path log_path {prefixes {detff detffw ddc}} {kinds {setup hold}}} {
     variable cells
-    variable searches
     variable slew
     if {[llength $prefixes] == 0} {error "no cell given"}
     foreach prefix $prefixes {
         if {![dict exists $cells $prefix]} {error "no cell of the bench has the prefix $prefix"}
     }
+    if {[llength $kinds] == 0} {error "no kind of search given"}
+    foreach kind $kinds {
+        if {$kind ni {setup hold}} {error "no search of the bench has the kind $kind (setup or hold)"}
+    }
     if {![file readable $lib_path]} {error "no Liberty $lib_path"}
     if {![file readable $log_path]} {error "no bench log $log_path"}
-    set figures [bench_figures [char::read_text $log_path] $prefixes]
+    set figures [bench_figures [char::read_text $log_path] $prefixes $kinds]
     if {[catch {char::lib::parse [char::read_text $lib_path]} nodes]} {error "$lib_path, $nodes"}
     set libraries {}
     foreach node $nodes {
@@ -113,7 +124,7 @@ proc plain_constraint::report {lib_path log_path {prefixes {detff detffw ddc}}} 
     set amounts {}
     foreach prefix $prefixes {
         set cell [dict get $cells $prefix]
-        dict for {search entry} $searches {
+        dict for {search entry} [searches_of $kinds] {
             lassign $entry type name
             set table [dict get [arc $library $cell $type] $name]
             set liberty [expr {[drive_setup::interpolate $table $slew $slew] * 1000.0}]
@@ -129,15 +140,21 @@ proc plain_constraint::report {lib_path log_path {prefixes {detff detffw ddc}}} 
     return $lines
 }
 
-# The post script of one cell's deck: its prefix is the one argument.
+# The post script of one cell's deck: the cell's prefix, then the kind of
+# search where the deck holds the flops of one kind alone.
 proc plain_constraint::main {arguments} {
     global env plain_constraint_root
-    if {[llength $arguments] != 1} {error "usage: plain_constraint.tcl PREFIX (detff, detffw or ddc)"}
+    if {[llength $arguments] ni {1 2}} {
+        error "usage: plain_constraint.tcl PREFIX ?KIND? (detff, detffw or ddc; setup or hold)"
+    }
+    set prefix [lindex $arguments 0]
+    set kinds {setup hold}
+    if {[llength $arguments] == 2} {set kinds [lrange $arguments 1 1]}
     foreach name {SIGNOFF_DIR SIGNOFF_CORNER} {
         if {![info exists env($name)] || $env($name) eq ""} {error "$name is not set"}
     }
     set lib [file join $plain_constraint_root lib kb_central_$env(SIGNOFF_CORNER).lib]
-    puts [join [report $lib [file join $env(SIGNOFF_DIR) run.log] $arguments] \n]
+    puts [join [report $lib [file join $env(SIGNOFF_DIR) run.log] [list $prefix] $kinds] \n]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

@@ -9,7 +9,20 @@ The architecture budgets CI at 57 minutes of wall time on a two-core machine, an
 - ``signoff run`` took 52.4 min. Its spec check took 1,856 s, and its faults check 1,287 s, most of it the Cd-cut fault's 30 race samples.
 - The flow's detailed routing took 23 min 15 s of wall time and 5,617 s of CPU in that run: all 64 iterations against the two shorts at kb_ddc_1's pins (signoff/pending). It now stops after 25 iterations. On 2026-12-25, with JOBS=4, the route step then took 3 min 52 s and 842 s of CPU, and the routed check failed as before.
 
-After that run, the spec check gained the benches detff_plain, detffw_plain, ddc_plain and detff_wfall, which the rows plain_outside_ps_detff, plain_outside_ps_detffw, plain_outside_ps_ddc and w_fall_outside_pct use. The stages were not timed on two cores.
+After that run, the spec check gained the benches detff_plain, detffw_plain, ddc_plain_setup, ddc_plain_hold and detff_wfall, which the rows plain_outside_ps_detff, plain_outside_ps_detffw, plain_outside_ps_ddc_setup, plain_outside_ps_ddc_hold and w_fall_outside_pct use. The stages were not timed on two cores. ``signoff sim -j 2 signoff/kb_central.toml ddc_plain_setup ddc_plain_hold`` took 12 min 51 s of wall time on 2026-12-25 on the eight-core host beside other jobs (a load average of about 6), with each deck and corner on one core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - typ_1p20V_25C
+     - slow_1p08V_125C
+   * - ddc_plain_setup
+     - 3 min 46 s
+     - 5 min 35 s
+   * - ddc_plain_hold
+     - 6 min 9 s
+     - 7 min 12 s
 
 With a 0.15/0.30 um PMOS in the master gate and clocked 0.15/0.30 um keepers of M and F, the three DET-FF cells were characterised on 2026-12-24 with ``make -j8`` on their result files and both Liberty files, beside other simulations under a load average of 11 to 30 on the eight-core host. ``make cost`` then printed 3,233 transients and 132.7 core minutes for the six cells: 678.4 s (11.3 core minutes) for kb_detff_1, 1,832.6 s (30.5) for kb_detffw_1 and 5,196.1 s (86.6) for kb_ddc_1, over both corners. The delay deck of kb_ddc_1 took 1,566.2 s of CPU at the typical corner. A busy host raises the CPU time of the same deck, so these figures lie above those of a quiet host, and the per-deck figures below are those of the earlier cells.
 

@@ -166,14 +166,15 @@ test script-exits-non-zero-without-figure {
 } -result {1 {CHILDSTATUS 1} 0 1}
 
 test script-needs-one-cell {
-    the post script without a prefix, or with two, exits 1 before it reads anything
+    the post script without a prefix, or with a prefix and two kinds, exits 1
+    before it reads anything
 } -body {
     set env(SIGNOFF_DIR) $cases
     set env(SIGNOFF_CORNER) typ_1p20V_25C
     set one [catch {exec tclsh [file join $root benches plain_constraint.tcl]} first]
-    set two [catch {exec tclsh [file join $root benches plain_constraint.tcl] detff ddc} second]
+    set three [catch {exec tclsh [file join $root benches plain_constraint.tcl] ddc setup hold} second]
     unset env(SIGNOFF_DIR) env(SIGNOFF_CORNER)
-    list $one [string match "plain_constraint: usage:*" $first] $two [string match "plain_constraint: usage:*" $second]
+    list $one [string match "plain_constraint: usage:*" $first] $three [string match "plain_constraint: usage:*" $second]
 } -result {1 1 1 1}
 
 test one-cell-of-a-log-that-holds-only-it {
@@ -194,5 +195,95 @@ test unknown-prefix-fails {
 } -body {
     plain_constraint::report [case small.lib] [case agree.out] nocell
 } -returnCodes error -result {no cell of the bench has the prefix nocell}
+
+# one kind of search
+test kind-restricts-figures-read {
+    the kind reads only its two figures of a log of all twelve: kb_ddc_1's
+    setup figures equal their entries, and its hold of a falling D lies 8 ps
+    outside
+} -body {
+    set setup [plain_constraint::report [case small.lib] [case worst_last.out] ddc setup]
+    set hold [plain_constraint::report [case small.lib] [case worst_last.out] ddc hold]
+    list [llength $setup] [lmap line [lrange $setup 0 1] {lrange $line 0 2}] [lindex $setup end] \
+        [llength $hold] [lmap line [lrange $hold 0 1] {lrange $line 0 2}] [lindex $hold end]
+} -result {3 {{kb_ddc_1 setup_rising rise_constraint:} {kb_ddc_1 setup_rising fall_constraint:}} {outside_ps = -2.000} 3 {{kb_ddc_1 hold_falling rise_constraint:} {kb_ddc_1 hold_falling fall_constraint:}} {outside_ps = 8.000}}
+
+test setup-rise-worst {
+    the setup deck's log with a rising D 4.65 ps outside (47 against 40 ps)
+    and a falling D 1 ps outside (9 against 6 ps)
+} -body {
+    lindex [plain_constraint::report [case small.lib] [case ddc_setup_rise_worse.out] ddc setup] end
+} -result {outside_ps = 4.650}
+
+test setup-fall-worst {
+    the setup deck's log with a rising D 1.05 ps inside (41 against 40 ps)
+    and a falling D 3 ps outside (11 against 6 ps)
+} -body {
+    lindex [plain_constraint::report [case small.lib] [case ddc_setup_fall_worse.out] ddc setup] end
+} -result {outside_ps = 3.000}
+
+test hold-rise-worst {
+    the hold deck's log with a rising D 4.4 ps outside (-52 against -45 ps)
+    and a falling D 1 ps outside (18 against 15 ps)
+} -body {
+    lindex [plain_constraint::report [case small.lib] [case ddc_hold_rise_worse.out] ddc hold] end
+} -result {outside_ps = 4.400}
+
+test hold-fall-worst {
+    the hold deck's log with a rising D 1.3 ps inside (-46 against -45 ps)
+    and a falling D 4 ps outside (21 against 15 ps)
+} -body {
+    lindex [plain_constraint::report [case small.lib] [case ddc_hold_fall_worse.out] ddc hold] end
+} -result {outside_ps = 4.000}
+
+test missing-figure-of-the-kind-fails {
+    a setup log without the falling D's figure fails
+} -body {
+    plain_constraint::report [case small.lib] [case ddc_setup_missing.out] ddc setup
+} -returnCodes error -result {no figure ddc_setup_fall_ps in the bench's log}
+
+test other-kind-of-a-log-fails {
+    the setup deck's log asked for the hold figures, or for all four, names
+    the hold figures as missing
+} -body {
+    set hold [catch {plain_constraint::report [case small.lib] [case ddc_setup_rise_worse.out] ddc hold} first]
+    set all [catch {plain_constraint::report [case small.lib] [case ddc_setup_rise_worse.out] ddc} second]
+    list $hold $first $all $second
+} -result {1 {no figure ddc_hold_rise_ps, ddc_hold_fall_ps in the bench's log} 1 {no figure ddc_hold_rise_ps, ddc_hold_fall_ps in the bench's log}}
+
+test unknown-kind-fails {
+    a kind other than setup or hold fails
+} -body {
+    plain_constraint::report [case small.lib] [case agree.out] ddc clock
+} -returnCodes error -result {no search of the bench has the kind clock (setup or hold)}
+
+test script-refuses-unknown-kind {
+    the post script with a kind other than setup or hold exits 1 and prints
+    no figure
+} -body {
+    set env(SIGNOFF_DIR) $cases
+    set env(SIGNOFF_CORNER) typ_1p20V_25C
+    set code [catch {exec tclsh [file join $root benches plain_constraint.tcl] ddc detff} message]
+    unset env(SIGNOFF_DIR) env(SIGNOFF_CORNER)
+    list $code $message
+} -result {1 {plain_constraint: no search of the bench has the kind detff (setup or hold)}}
+
+test script-with-a-kind {
+    the post script of the hold deck reads the hold figures of run.log
+    against the project's typical Liberty
+} -setup {
+    set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] plain_hold_[pid]]
+    file mkdir $folder
+    file copy -force [case ddc_hold_fall_worse.out] [file join $folder run.log]
+} -body {
+    set env(SIGNOFF_DIR) $folder
+    set env(SIGNOFF_CORNER) typ_1p20V_25C
+    set output [exec tclsh [file join $root benches plain_constraint.tcl] ddc hold]
+    unset env(SIGNOFF_DIR) env(SIGNOFF_CORNER)
+    set lines [split $output \n]
+    list [llength $lines] [lmap line [lrange $lines 0 1] {lrange $line 0 4}] [string match "outside_ps = *" [lindex $lines end]]
+} -cleanup {
+    file delete -force $folder
+} -result {3 {{kb_ddc_1 hold_falling rise_constraint: plain -46.0} {kb_ddc_1 hold_falling fall_constraint: plain 21.0}} 1}
 
 cleanupTests

@@ -1,4 +1,4 @@
-* kb_ddc_1 setup and hold at the first constraint entry by plain transients
+* kb_ddc_1 hold at the first constraint entry by plain transients
 
 * CLK and D are straight ramps of 0.0186 ns from 20% to 80%, the first
 * entry of the constraint tables, and every output carries 1 fF, the
@@ -6,7 +6,7 @@
 * seeded: priming cycles store the state that the characteriser's trial
 * seeds, and the trial's own edges follow at the characteriser's times.
 .param rc='0.0186n/0.6' rd='0.0186n/0.6'
-.param gap=1n lead=0.2n
+.param gap=1n
 .csparam rc='rc' rd='rd' gap='gap'
 
 * The characteriser's settling window at the lightest load: its wait of
@@ -14,16 +14,9 @@
 .param settle='3n + 2*rc + 0.06n'
 .csparam settle='settle'
 
-* priming clock edges and priming D edges of the hold flops (50% times)
+* priming clock edges and priming D edges (50% times)
 .param t1=0.2n t2=1.2n t3=2.2n t4=3.2n
 .param u2=1.7n u3=2.7n u4=3.7n
-
-* A setup flop holds the old D from the start. Its priming rise at t3
-* opens the high phase in which the characteriser's trial starts. That
-* trial centres its first fall, here t4, lead + rc/2 after its start, and
-* counts its later edges from lead + gap after its start. s is the lead of
-* D before CLK rises, and CLK then stays high for a ramp and a gap.
-.param tsetup='t4 - rc/2 + gap'
 
 * A hold flop stores at t2 the value to which the trial moves D, samples
 * the other value at t3 and the first again in the high phase, so that
@@ -36,36 +29,6 @@
 vdd vdd 0 {vdd}
 
 * kb_ddc_1
-.param s_ddc_setup_rise=0.1n wait_ddc_setup_rise=3.1375n
-.param rise_ddc_setup_rise='tsetup + rc + max(rc/2, rd/2 + s_ddc_setup_rise)'
-.param fall_ddc_setup_rise='rise_ddc_setup_rise + rc + gap' change_ddc_setup_rise='rise_ddc_setup_rise - s_ddc_setup_rise'
-.param end_ddc_setup_rise='max(fall_ddc_setup_rise + wait_ddc_setup_rise, change_ddc_setup_rise + rd/2 + 0.2n)'
-.csparam fall_ddc_setup_rise='fall_ddc_setup_rise' end_ddc_setup_rise='end_ddc_setup_rise'
-vclk_ddc_setup_rise clk_ddc_setup_rise 0 pwl(0 0 {t1-rc/2} 0 {t1+rc/2} {vdd} {t2-rc/2} {vdd} {t2+rc/2} 0
-+ {t3-rc/2} 0 {t3+rc/2} {vdd} {t4-rc/2} {vdd} {t4+rc/2} 0
-+ {rise_ddc_setup_rise-rc/2} 0 {rise_ddc_setup_rise+rc/2} {vdd} {fall_ddc_setup_rise-rc/2} {vdd} {fall_ddc_setup_rise+rc/2} 0)
-vd_ddc_setup_rise d_ddc_setup_rise 0 pwl(0 0 {change_ddc_setup_rise-rd/2} 0 {change_ddc_setup_rise+rd/2} {vdd})
-xdut_ddc_setup_rise q_ddc_setup_rise qb_ddc_setup_rise qc_ddc_setup_rise w_ddc_setup_rise clk_ddc_setup_rise d_ddc_setup_rise vdd 0 kb_ddc_1
-cq_ddc_setup_rise q_ddc_setup_rise 0 1f
-cqb_ddc_setup_rise qb_ddc_setup_rise 0 1f
-cqc_ddc_setup_rise qc_ddc_setup_rise 0 1f
-cw_ddc_setup_rise w_ddc_setup_rise 0 1f
-
-.param s_ddc_setup_fall=0.1n wait_ddc_setup_fall=3.1375n
-.param rise_ddc_setup_fall='tsetup + rc + max(rc/2, rd/2 + s_ddc_setup_fall)'
-.param fall_ddc_setup_fall='rise_ddc_setup_fall + rc + gap' change_ddc_setup_fall='rise_ddc_setup_fall - s_ddc_setup_fall'
-.param end_ddc_setup_fall='max(fall_ddc_setup_fall + wait_ddc_setup_fall, change_ddc_setup_fall + rd/2 + 0.2n)'
-.csparam fall_ddc_setup_fall='fall_ddc_setup_fall' end_ddc_setup_fall='end_ddc_setup_fall'
-vclk_ddc_setup_fall clk_ddc_setup_fall 0 pwl(0 0 {t1-rc/2} 0 {t1+rc/2} {vdd} {t2-rc/2} {vdd} {t2+rc/2} 0
-+ {t3-rc/2} 0 {t3+rc/2} {vdd} {t4-rc/2} {vdd} {t4+rc/2} 0
-+ {rise_ddc_setup_fall-rc/2} 0 {rise_ddc_setup_fall+rc/2} {vdd} {fall_ddc_setup_fall-rc/2} {vdd} {fall_ddc_setup_fall+rc/2} 0)
-vd_ddc_setup_fall d_ddc_setup_fall 0 pwl(0 {vdd} {change_ddc_setup_fall-rd/2} {vdd} {change_ddc_setup_fall+rd/2} 0)
-xdut_ddc_setup_fall q_ddc_setup_fall qb_ddc_setup_fall qc_ddc_setup_fall w_ddc_setup_fall clk_ddc_setup_fall d_ddc_setup_fall vdd 0 kb_ddc_1
-cq_ddc_setup_fall q_ddc_setup_fall 0 1f
-cqb_ddc_setup_fall qb_ddc_setup_fall 0 1f
-cqc_ddc_setup_fall qc_ddc_setup_fall 0 1f
-cw_ddc_setup_fall w_ddc_setup_fall 0 1f
-
 .param h_ddc_hold_rise=0.1n wait_ddc_hold_rise=3.1375n
 .param rise_ddc_hold_rise='thold + max(rc/2, rd/2 - h_ddc_hold_rise - high)' fall_ddc_hold_rise='rise_ddc_hold_rise + high'
 .param change_ddc_hold_rise='fall_ddc_hold_rise + h_ddc_hold_rise' enda_ddc_hold_rise='max(fall_ddc_hold_rise + wait_ddc_hold_rise, change_ddc_hold_rise + rd/2 + gap)'
@@ -105,8 +68,7 @@ cqc_ddc_hold_fall qc_ddc_hold_fall 0 1f
 cw_ddc_hold_fall w_ddc_hold_fall 0 1f
 
 * every check reads Q alone
-.save v(q_detff_setup_rise) v(q_detff_setup_fall) v(q_detff_hold_rise) v(q_detff_hold_fall) v(q_detffw_setup_rise) v(q_detffw_setup_fall)
-.save v(q_detffw_hold_rise) v(q_detffw_hold_fall) v(q_ddc_setup_rise) v(q_ddc_setup_fall) v(q_ddc_hold_rise) v(q_ddc_hold_fall)
+.save v(q_ddc_hold_rise) v(q_ddc_hold_fall)
 
 .control
 set num_threads=1
@@ -114,57 +76,46 @@ let half = 0.5*@vdd[dc]
 let near = 0.1*@vdd[dc]
 let tmax = 10e-12
 let reference = rc/2 + settle
-let nominal_lead = rd + 2*gap
 
 * vectors that outlive an analysis are made before the first one
 let sound = 1
 let stop = 0
 let level = 0
 let step = 0
-let late = 0
 let result = 0
 let edge_at = 0
 let end_at = 0
 let stand_at = 0
 let stop_at = 0
 foreach cell ddc
-  foreach kind setup hold
-    foreach edge rise fall
-      let n_{$cell}_{$kind}_{$edge} = 0
-      let lo_{$cell}_{$kind}_{$edge} = -0.1e-9
-      let hi_{$cell}_{$kind}_{$edge} = 0.3e-9
-      let passed_{$cell}_{$kind}_{$edge} = 0
-      let failed_{$cell}_{$kind}_{$edge} = 0
-      let pass_{$cell}_{$kind}_{$edge} = 0
-      let step_{$cell}_{$kind}_{$edge} = 0
-    end
+  foreach edge rise fall
+    let n_{$cell}_hold_{$edge} = 0
+    let lo_{$cell}_hold_{$edge} = -0.1e-9
+    let hi_{$cell}_hold_{$edge} = 0.3e-9
+    let passed_{$cell}_hold_{$edge} = 0
+    let failed_{$cell}_hold_{$edge} = 0
+    let pass_{$cell}_hold_{$edge} = 0
+    let step_{$cell}_hold_{$edge} = 0
   end
 end
 
-* Nominal run, as the characteriser's: a setup flop's D leads CLK by a
-* ramp and two gaps, a hold flop's D trails CLK's fall by half a ramp and
-* the settling window, and each check waits that window.
+* Nominal run, as the characteriser's: D trails CLK's fall by half a ramp
+* and the settling window, and each check waits that window.
 foreach cell ddc
   foreach edge rise fall
-    alterparam s_{$cell}_setup_{$edge} = $&nominal_lead
-    alterparam wait_{$cell}_setup_{$edge} = $&reference
     alterparam h_{$cell}_hold_{$edge} = $&reference
     alterparam wait_{$cell}_hold_{$edge} = $&reference
   end
 end
 
 * Runs 0 to 10: the nominal run, then 10 halvings of the bracket of
-* -0.1 to 0.3 ns, 0.39 ps at the end, for every flop at once.
+* -0.1 to 0.3 ns, 0.39 ps at the end, for both flops at once.
 let run = 0
 repeat 11
   reset
   let stop = 0
   foreach cell ddc
     foreach edge rise fall
-      set x = {$cell}_setup_{$edge}
-      if end_$x gt stop
-        let stop = end_$x
-      end
       set x = {$cell}_hold_{$edge}
       if endb_$x gt stop
         let stop = endb_$x
@@ -174,27 +125,11 @@ repeat 11
   let stop = stop + 10e-12
   tran 1p $&stop 0 $&tmax
 
+  * Q takes the old D and keeps it to the end of the first cycle, and
+  * stays at it through the second
   foreach cell ddc
     let level = 1
     foreach edge rise fall
-      * setup: Q past 50% towards D within 1.1 times its nominal delay
-      * after CLK falls, and within 10% of VDD of that rail at the end
-      set x = {$cell}_setup_{$edge}
-      let edge_at = fall_$x
-      let end_at = end_$x
-      if run eq 0
-        meas tran nominal trig at=$&edge_at targ v(q_$x) val=$&half td=$&edge_at {$edge}=1
-        let n_$x = nominal
-        let late = edge_at + 2*n_$x
-      else
-        let late = edge_at + 1.1*n_$x
-      end
-      meas tran late_$x find v(q_$x) at=$&late
-      meas tran end_q_$x find v(q_$x) at=$&end_at
-      let pass_$x = (abs(end_q_$x - level*@vdd[dc]) lt near) and (abs(late_$x - level*@vdd[dc]) lt half)
-
-      * hold: Q takes the old D and keeps it to the end of the first
-      * cycle, and stays at it through the second
       set x = {$cell}_hold_{$edge}
       let edge_at = fall_$x
       let end_at = enda_$x
@@ -226,34 +161,27 @@ repeat 11
   * falls, as the characteriser's, and its flop's bracket keeps the
   * half where the boundary lies.
   foreach cell ddc
-    foreach kind setup hold
-      foreach edge rise fall
-        set x = {$cell}_{$kind}_{$edge}
-        if run eq 0
-          if pass_$x eq 0
-            echo "$x fails its nominal run"
-            let sound = 0
-          end
-          let step = rc/2 + 2*n_$x + 0.2e-9
-          alterparam wait_$x = $&step
-        else
-          if pass_$x eq 1
-            let hi_$x = step_$x
-            let passed_$x = 1
-          else
-            let lo_$x = step_$x
-            let failed_$x = 1
-          end
+    foreach edge rise fall
+      set x = {$cell}_hold_{$edge}
+      if run eq 0
+        if pass_$x eq 0
+          echo "$x fails its nominal run"
+          let sound = 0
         end
-        let step = (lo_$x + hi_$x)/2
-        let step_$x = step
-        strcmp other $kind setup
-        if $other = 0
-          alterparam s_$x = $&step
+        let step = rc/2 + 2*n_$x + 0.2e-9
+        alterparam wait_$x = $&step
+      else
+        if pass_$x eq 1
+          let hi_$x = step_$x
+          let passed_$x = 1
         else
-          alterparam h_$x = $&step
+          let lo_$x = step_$x
+          let failed_$x = 1
         end
       end
+      let step = (lo_$x + hi_$x)/2
+      let step_$x = step
+      alterparam h_$x = $&step
     end
   end
   let run = run + 1
@@ -262,16 +190,14 @@ end
 * A flop's figure, the passing end of its bracket, stands only where its
 * search both passed and failed.
 foreach cell ddc
-  foreach kind setup hold
-    foreach edge rise fall
-      set x = {$cell}_{$kind}_{$edge}
-      if (passed_$x eq 0) or (failed_$x eq 0)
-        echo "the $x search ended at a bracket end"
-      end
-      if (sound eq 1) and (passed_$x eq 1) and (failed_$x eq 1)
-        let result = hi_$x*1e12
-        echo "{$x}_ps = $&result"
-      end
+  foreach edge rise fall
+    set x = {$cell}_hold_{$edge}
+    if (passed_$x eq 0) or (failed_$x eq 0)
+      echo "the $x search ended at a bracket end"
+    end
+    if (sound eq 1) and (passed_$x eq 1) and (failed_$x eq 1)
+      let result = hi_$x*1e12
+      echo "{$x}_ps = $&result"
     end
   end
 end

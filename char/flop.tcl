@@ -22,11 +22,11 @@ namespace eval char {
     variable planar_halfwidth 0.016
     variable planar_resolutions 4
 
-    # Searches stop at 2 ps or 1% of the constraint, whichever is more. A
-    # finer search would resolve differences below the rebuilt Liberty's 1%
-    # tolerance and below the 5 ps by which the trials' 50 ps largest step
-    # moves a boundary.
-    variable search_resolution 0.002
+    # Searches stop at 0.5 ps or 1% of the constraint, whichever is more.
+    # A result is the passing end of its last bracket: at 2 ps the hold of
+    # a falling D of kb_detff_1 at the first entry came out 1.2 ps above
+    # that at 0.5 ps at the typical corner.
+    variable search_resolution 0.0005
     variable search_share 0.01
 
     # least spacing of two breakpoints of a wave, ns
@@ -34,8 +34,10 @@ namespace eval char {
 
     # Largest time step of a constraint trial, ns. Against 10 ps, 50 ps
     # moved the slow corner's setup and pulse width boundaries of the
-    # kb_detff_1 schematic by at most 5 ps for a third of the CPU time,
-    # inside the sign-off command's margin of 5% or 3% of the cell's delay.
+    # kb_detff_1 schematic by at most 5 ps for a third of the CPU time. It
+    # leaves the extracted kb_detff_1's hold of a falling D at the first
+    # entry 1.2 ps (typical) and 2.7 ps (slow corner) above that at 25 ps,
+    # which costs 1.6 times the CPU time of the hold job.
     variable search_step 0.05
 
     # A trial that stops with "Timestep too small" runs again at these

@@ -23,9 +23,8 @@ namespace eval char {
     variable planar_resolutions 4
 
     # Searches stop at 0.5 ps or 1% of the constraint, whichever is more.
-    # A result is the passing end of its last bracket: at 2 ps the hold of
-    # a falling D of kb_detff_1 at the first entry came out 1.2 ps above
-    # that at 0.5 ps at the typical corner.
+    # A result is the passing end of its last bracket, so the stop adds up
+    # to itself to every constraint.
     variable search_resolution 0.0005
     variable search_share 0.01
 

@@ -258,43 +258,28 @@ The leakage deck steps each state at a fiftieth of its 50 ns, in place of a five
 
 Each constraint search starts from a bracket that the points searched before it predict. The first point of a job starts from its kind's first bracket. A point whose row before holds both it and the neighbour just searched starts 16 ps either side of the neighbour's result moved as the row before moved (wider where four resolutions are more). Any other point starts around its neighbour's result, a tenth of the change of input ramp between the two points either side, and at least 64 ps. A bracket is doubled at most 8 times, and bisection then starts from the half that holds the boundary, since the middle of a doubled bracket is an end already simulated. A boundary within the resolution of an end of its first bracket is searched once more from a bracket of the same width centred on that end. The nominal delays, which only set the criterion and the waiting time of a trial, are taken once a clock slew.
 
-Bisection stops at 0.5 ps or 1% of the constraint, whichever is more. A result is the passing end of its last bracket, so a coarser stop moves every small constraint toward pessimism by up to the stop. At 2 ps, kb_detff_1's hold_falling fall_constraint at the first entry came out 2.7 ps above the plain transient of the detff_plain bench at both corners, 0.7 ps past its allowance (signoff/pending). The hold jobs of the extracted cells were run again on 2026-12-25 with ``tclsh char/run.tcl`` on the results of commit 941a0f2, changing only the stop and the largest time step of a trial. The first entry of hold_falling fall_constraint, in ps:
+Bisection stops at 0.5 ps or 1% of the constraint, whichever is more. A result is the passing end of its last bracket, so each constraint lies up to the stop above its boundary. The largest time step of a constraint trial also moves small constraints. For kb_detff_1's hold_falling fall_constraint at the first entry, the hold jobs of the extracted cell of commit 941a0f2, run on 2026-12-25 with ``tclsh char/run.tcl`` and only the step changed, gave in ps:
 
 .. list-table::
    :header-rows: 1
 
-   * - cell, corner
-     - 2 ps, 50 ps step
-     - 0.5 ps, 50 ps step
-     - 0.5 ps, 25 ps step
-     - 0.5 ps, 10 ps step
-     - plain transient
-   * - kb_detff_1, typical
-     - 29.7
+   * - corner
+     - 50 ps step
+     - 25 ps step
+     - 10 ps step
+     - plain transient (detff_plain)
+   * - typical
      - 28.5
      - 27.3
      - 26.6
      - 27.0
-   * - kb_detff_1, slow
+   * - slow
      - 37.5
-     - 37.5
      - 34.8
      - 34.8
      - 34.8
-   * - kb_ddc_1, typical
-     - 14.1
-     - 13.3
-     -
-     -
-     - 11.7
-   * - kb_ddc_1, slow
-     - 9.4
-     - 8.6
-     -
-     -
-     - 8.6
 
-The hold job of kb_detff_1 took 150 s (typical) and 166 s (slow) of CPU at 0.5 ps and a 50 ps step, against 111 and 130 s at 2 ps; a 25 ps step took 1.6 times and a 10 ps step 3.5 to 3.7 times as long as 0.5 ps at 50 ps. The project keeps 0.5 ps and the 50 ps step: a 25 ps step on every constraint job would add about 7 minutes to CI, and at 0.5 ps and 50 ps the one entry of the table still outside its allowance is kb_detff_1's slow hold_falling fall_constraint. The sign-off's arcs check needs less resolution, because it disturbs the cell 30% short of each constraint.
+The hold job took 150 s (typical) and 166 s (slow) of CPU with the 50 ps step, 1.6 times that with 25 ps and 3.5 to 3.7 times with 10 ps. The characteriser keeps the 50 ps step, because a 25 ps step on every constraint job would add about 7 minutes to CI, so the slow entry stays outside its allowance (signoff/pending). The sign-off's arcs check needs less resolution, because it disturbs the cell 30% short of each constraint.
 
 The following changes were measured at the slow corner on the previous drawing of kb_detff_1, with the energy method before the one above, and not taken, because each moved a figure by more than 1%. A settling time of 40 ns/pF in place of 60 ns/pF (122 s against 131 s, energy at 300 fF by 3.8%) and the quiet third clock pulse only at the lightest load of each slew (112 s against 131 s, energy at 300 fF by 1.4%) were tried then too. That method multiplied the supply current before each edge, taken as leakage, by the length of the edge's window. Both changes are part of the deck above.
 

@@ -85,10 +85,10 @@ module kb_detff_1 (Q, QB, CLK, D);
     (negedge CLK => (QB : D)) = (0.389471, 0.45185);
     $width(posedge CLK, 0.510393);
     $width(negedge CLK, 0.599455);
-    $setup(posedge D, posedge CLK, 0.00086625);
-    $setup(negedge D, posedge CLK, 0.0844025);
-    $hold(negedge CLK, posedge D, -0.0970738);
-    $hold(negedge CLK, negedge D, 0.022725);
+    $setup(posedge D, posedge CLK, 0.0009925);
+    $setup(negedge D, posedge CLK, 0.083325);
+    $hold(negedge CLK, posedge D, -0.0975738);
+    $hold(negedge CLK, negedge D, 0.0228494);
   endspecify
 endmodule
 
@@ -123,14 +123,14 @@ module kb_detffw_1 (Q, QB, W, CLK, D);
   specify
     (negedge CLK => (Q : D)) = (0.397095, 0.34001);
     (negedge CLK => (QB : D)) = (0.398842, 0.500116);
-    (negedge CLK => (W : D)) = (0.555358);
-    (posedge CLK => (W : D)) = (0.146335);
+    (negedge CLK => (W : D)) = (0.556998);
+    (posedge CLK => (W : D)) = (0.146635);
     $width(posedge CLK, 0.527292);
     $width(negedge CLK, 0.629212);
-    $setup(posedge D, posedge CLK, -0.00419125);
-    $setup(negedge D, posedge CLK, 0.0778775);
-    $hold(negedge CLK, posedge D, -0.125173);
-    $hold(negedge CLK, negedge D, -0.000145);
+    $setup(posedge D, posedge CLK, -0.00517625);
+    $setup(negedge D, posedge CLK, 0.0755425);
+    $hold(negedge CLK, posedge D, -0.126173);
+    $hold(negedge CLK, negedge D, -0.00152063);
   endspecify
 endmodule
 
@@ -169,14 +169,14 @@ module kb_ddc_1 (Q, QB, QC, W, CLK, D);
   specify
     (negedge CLK => (Q : D)) = (0.412829, 0.348729);
     (negedge CLK => (QB : D)) = (0.408461, 0.516883);
-    (negedge CLK => (QC : D)) = (0.57432, 0.6198);
-    (negedge CLK => (W : D)) = (0.601583);
+    (negedge CLK => (QC : D)) = (0.57432, 0.6199);
+    (negedge CLK => (W : D)) = (0.601688);
     (posedge CLK => (W : D)) = (0.156079);
     $width(posedge CLK, 0.530488);
     $width(negedge CLK, 0.724665);
-    $setup(posedge D, posedge CLK, -0.00575375);
-    $setup(negedge D, posedge CLK, 0.0777225);
+    $setup(posedge D, posedge CLK, -0.00705188);
+    $setup(negedge D, posedge CLK, 0.0772225);
     $hold(negedge CLK, posedge D, -0.129113);
-    $hold(negedge CLK, negedge D, -0.0030475);
+    $hold(negedge CLK, negedge D, -0.00388438);
   endspecify
 endmodule

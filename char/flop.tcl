@@ -31,13 +31,16 @@ namespace eval char {
     # least spacing of two breakpoints of a wave, ns
     variable epsilon 1e-6
 
-    # Largest time step of a constraint trial, ns. Against 10 ps, 50 ps
-    # moved the slow corner's setup and pulse width boundaries of the
-    # kb_detff_1 schematic by at most 5 ps for a third of the CPU time. It
-    # leaves the extracted kb_detff_1's hold of a falling D at the first
-    # entry 1.2 ps (typical) and 2.7 ps (slow corner) above that at 25 ps,
-    # which costs 1.6 times the CPU time of the hold job.
+    # Largest time step of a setup or pulse width trial, ns. Against 10 ps,
+    # 50 ps moved the slow corner's setup and pulse width boundaries of the
+    # kb_detff_1 schematic by at most 5 ps for a third of the CPU time.
     variable search_step 0.05
+
+    # Largest time step of a hold trial, ns. The 50 ps step left the
+    # extracted kb_detff_1's hold of a falling D at the first entry 1.2 ps
+    # (typical) and 2.7 ps (slow corner) above that at 25 ps, while 10 ps
+    # moved it by no more than another 0.7 ps.
+    variable hold_step 0.025
 
     # A trial that stops with "Timestep too small" runs again at these
     # fractions of its largest step; with 10 ps, one slow clock fall of
@@ -513,7 +516,7 @@ proc char::constraint_plan {flop kind edge clock_slew data_slew value nominal vd
         }
         default {error "unknown constraint $kind"}
     }
-    dict set plan step $char::search_step
+    dict set plan step [expr {$kind eq "hold" ? $char::hold_step : $char::search_step}]
     return $plan
 }
 

@@ -279,7 +279,7 @@ Bisection stops at 0.5 ps or 1% of the constraint, whichever is more. A result i
      - 34.8
      - 34.8
 
-The hold job took 150 s (typical) and 166 s (slow) of CPU with the 50 ps step, 1.6 times that with 25 ps and 3.5 to 3.7 times with 10 ps. The characteriser keeps the 50 ps step, because a 25 ps step on every constraint job would add about 7 minutes to CI, so the slow entry stays outside its allowance (signoff/pending). The sign-off's arcs check needs less resolution, because it disturbs the cell 30% short of each constraint.
+The hold job took 150 s (typical) and 166 s (slow) of CPU with the 50 ps step, 1.6 times that with 25 ps and 3.5 to 3.7 times with 10 ps. Hold trials therefore run at a 25 ps step. Setup and pulse width trials keep 50 ps, because 25 ps on every constraint job would add about 7 minutes to CI. The sign-off's arcs check needs less resolution, because it disturbs the cell 30% short of each constraint.
 
 The following changes were measured at the slow corner on the previous drawing of kb_detff_1, with the energy method before the one above, and not taken, because each moved a figure by more than 1%. A settling time of 40 ns/pF in place of 60 ns/pF (122 s against 131 s, energy at 300 fF by 3.8%) and the quiet third clock pulse only at the lightest load of each slew (112 s against 131 s, energy at 300 fF by 1.4%) were tried then too. That method multiplied the supply current before each edge, taken as leakage, by the length of the edge's window. Both changes are part of the deck above.
 

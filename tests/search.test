@@ -471,13 +471,13 @@ proc with_fake_session {script} {
 }
 
 test grid-search-finds-every-boundary {
-    each of the nine points ends at or above its boundary, within 2 ps or 1% of its value, in the table's row order
+    each of the nine points ends at or above its boundary, within the search's 0.5 ps or 1% of its value, in the table's row order
 } -body {
     set result [with_fake_session {char::constraint_search kb_detff_1 setup_rise typ_1p20V_25C /nowhere.spice /nowhere}]
     set wrong {}
     foreach point [lsort [dict keys $boundaries]] value [dict get $result table] {
         set offset [expr {$value - [dict get $boundaries $point]}]
-        if {$offset < 0 || $offset > max(0.002, 0.01 * abs($value))} {lappend wrong $point}
+        if {$offset < 0 || $offset > max($char::search_resolution, $char::search_share * abs($value))} {lappend wrong $point}
     }
     list [llength [dict get $result table]] $wrong [dict get $result transients] [dict get $result cpu_s]
 } -result {9 {} 99 1.5}
@@ -505,10 +505,10 @@ test grid-search-counts-the-nominal-run {
 } -body {
     set result [with_fake_session {char::constraint_search kb_detff_1 setup_rise typ_1p20V_25C /nowhere.spice /nowhere}]
     set evaluations [dict get $result evaluations]
-    set bare [char::bracket_search {works_above 0.01} -0.1 0.3 -resolution 0.002 -share 0.01]
+    set bare [char::bracket_search {works_above 0.01} -0.1 0.3 -resolution $char::search_resolution -share $char::search_share]
     set table [dict get $result table]
     lassign [char::bracket_around [lindex $table 0] 0.08296] low high
-    set next [char::bracket_search {works_above 0.30} $low $high -resolution 0.002 -share 0.01]
+    set next [char::bracket_search {works_above 0.30} $low $high -resolution $char::search_resolution -share $char::search_share]
     list [expr {[dict get $evaluations {0 0}] - [dict get $bare evaluations]}] \
         [expr {[dict get $evaluations {0 1}] - [dict get $next evaluations]}] $nominal_runs
 } -result {1 0 3}
@@ -592,14 +592,14 @@ test point-at-a-bracket-end-is-searched-again {
     set ::calls 0
     set result [char::search_point {works_above 0.1005} {0.1 0.132}]
     list [format %.4f [dict get $result low]] [format %.4f [dict get $result high]] [dict get $result evaluations] $::calls
-} -result {0.1000 0.1020 12 12}
+} -result {0.1000 0.1010 14 14}
 
 test point-at-the-high-end-is-searched-again {
     a boundary just under the high end is found from a bracket centred on that end
 } -body {
     set result [char::search_point {works_above 0.1315} {0.1 0.132}]
     list [format %.4f [dict get $result low]] [format %.4f [dict get $result high]]
-} -result {0.1300 0.1320}
+} -result {0.1310 0.1320}
 
 test point-at-an-end-twice-fails {
     a test whose boundary follows the bracket to its end again is an error
@@ -607,7 +607,7 @@ test point-at-an-end-twice-fails {
     set ::calls 0
     proc follows {value} {
         incr ::calls
-        expr {$value >= ($::calls <= 6 ? 0.1005 : 0.0845)}
+        expr {$value >= ($::calls <= 7 ? 0.1005 : 0.0842)}
     }
     catch {char::search_point follows {0.1 0.132}} message options
     list [lrange [dict get $options -errorcode] 0 3] [string match "*result at a bracket end*" $message]

@@ -87,8 +87,8 @@ module kb_detff_1 (Q, QB, CLK, D);
     $width(negedge CLK, 0.599455);
     $setup(posedge D, posedge CLK, 0.0009925);
     $setup(negedge D, posedge CLK, 0.083325);
-    $hold(negedge CLK, posedge D, -0.0975738);
-    $hold(negedge CLK, negedge D, 0.0228494);
+    $hold(negedge CLK, posedge D, -0.0960925);
+    $hold(negedge CLK, negedge D, 0.0257144);
   endspecify
 endmodule
 
@@ -129,8 +129,8 @@ module kb_detffw_1 (Q, QB, W, CLK, D);
     $width(negedge CLK, 0.629212);
     $setup(posedge D, posedge CLK, -0.00517625);
     $setup(negedge D, posedge CLK, 0.0755425);
-    $hold(negedge CLK, posedge D, -0.126173);
-    $hold(negedge CLK, negedge D, -0.00152063);
+    $hold(negedge CLK, posedge D, -0.124691);
+    $hold(negedge CLK, negedge D, 0.00199437);
   endspecify
 endmodule
 
@@ -176,7 +176,7 @@ module kb_ddc_1 (Q, QB, QC, W, CLK, D);
     $width(negedge CLK, 0.724665);
     $setup(posedge D, posedge CLK, -0.00705188);
     $setup(negedge D, posedge CLK, 0.0772225);
-    $hold(negedge CLK, posedge D, -0.129113);
-    $hold(negedge CLK, negedge D, -0.00388438);
+    $hold(negedge CLK, posedge D, -0.126816);
+    $hold(negedge CLK, negedge D, 0.00022125);
   endspecify
 endmodule

@@ -21,12 +21,9 @@ namespace eval char {
 #             edge), iq (the stored output) and f (the sample of the falling
 #             edge), and the outputs settle within W ns and S ns/pF of load
 #             after the clock's ramp; an optional {warning P
-#             warning_settle S warning_nets {N X}} names an output that is
-#             1 while the clock is low and the two samples differ, whose
-#             rise settles within W ns and S ns/pF, with the inner net N
-#             that closes the rising edge's master and the net X of its
-#             pull-down that follows the samples; an optional
-#             {correction P} names an
+#             warning_settle S} names an output that is 1 while the clock
+#             is low and the two samples differ, and its rise settles
+#             within W ns and S ns/pF; an optional {correction P} names an
 #             output with its own stored value ic, which after a falling
 #             edge takes the complement of ic where the two samples differ
 #             and the new stored value otherwise, so seeds may also name ic
@@ -84,9 +81,6 @@ proc char::check_flop {name description} {
         set settle [dict get $flop warning_settle]
         if {![string is double -strict $settle] || !($settle > 0)} {
             error "flop of $name: warning_settle must be a positive number"
-        }
-        if {![dict exists $flop warning_nets] || [llength [dict get $flop warning_nets]] != 2} {
-            error "flop of $name: warning_nets must name two inner nets"
         }
     }
     if {[dict exists $flop correction]} {
@@ -260,7 +254,7 @@ char::define kb_detff_1 [dict create \
 # W rises through three PMOS in series. At 300 fF its 20% to 80% rise is
 # three times QB's at both corners, and a window of Q's length left it 4%
 # short of VDD at the typical corner, so its rise waits four times as long.
-set char::detffw_flop [dict merge $char::detff_flop {warning W warning_settle 240 warning_nets {C XB}}]
+set char::detffw_flop [dict merge $char::detff_flop {warning W warning_settle 240}]
 char::define kb_detffw_1 [dict create \
     ports {Q QB W CLK D VDD VSS} \
     inputs {CLK D} \

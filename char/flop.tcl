@@ -248,23 +248,11 @@ proc char::judge {plan values vdd reference} {
 # falling edge f_w finds the samples 1 and 0 and W rises, and the rising
 # edge r_x takes E to 0 and W falls. Here XB rises only once E has
 # fallen, one inverter after EB, so W's third pull-down comes late.
-# In r_x D rises again, so the samples are 0 and 1 in f_v, the warning W
-# rises again from the other pair, and r_y takes E to 1 and W falls while
-# D falls. Each edge of W takes the slower of its two windows.
-# D moves in r_x and r_y as a flop launched by the same edge would move
-# it, after the master has closed. F is open in the high phase and
-# follows it, so XB stays low and W falls on CLK and Cd alone: at CLK
-# 0.174 ns and 300 fF on the extracted kb_detffw_1 at the typical corner
-# W fell in 0.739 ns, against 0.669 ns with D held (delay jobs of
-# 2026-12-25 and 2026-12-24). At the lightest load of each slew D first
-# waits a gap after the ramp, and that trial measures when C closes the
-# master and XB rises. Every load of the slew, the lightest run again
-# among them, then moves D halfway between the two. XB rises in the first
-# trial, and its charge would otherwise stay in W's fall energy at the
-# lightest load alone.
 # A corrected output follows Q in f_1 and f_2, rises on its own
 # complement in f_w and falls on it in f_v, and each of its edges takes
-# the slower of its windows.
+# the slower of its windows. For f_v, D rises in the high phase after r_x,
+# so the samples are 0 and 1, the warning W rises again from the other
+# pair, and r_y takes E to 1 and W falls.
 # On the extracted kb_ddc_1 at the typical corner the fall on its own
 # complement came out 2% slower than the fall after Q's sample, where the
 # schematic had it 2% to 3% faster. Its delay is its settling time: the last
@@ -284,7 +272,7 @@ proc char::judge {plan values vdd reference} {
 # where no output moves lasts its ramp and half a gap; in traces of the
 # kb_detff_1 schematic its stored nets settled within 0.2 ns of the
 # clock's ramp.
-proc char::clock_plan {flop slew load vdd {lightest 1} {follow {}}} {
+proc char::clock_plan {flop slew load vdd {lightest 1}} {
     variable gap
     variable lead
     set clock [dict get $flop clock]
@@ -296,25 +284,18 @@ proc char::clock_plan {flop slew load vdd {lightest 1} {follow {}}} {
     set windows {}
     set steps {{D 1 d_r} {CLK 1 r_1} {CLK 0 f_1} {D 0 d_f} {CLK 1 r_2} {CLK 0 f_2}}
     if {$lightest} {lappend steps {CLK 1 r_3} {CLK 0 f_3}}
-    if {[dict exists $flop warning]} {
-        lappend steps {D 1 d_w} {CLK 1 r_w} {D 0 d_h} {CLK 0 f_w} {CLK 1 r_x 1} {CLK 0 f_v} {CLK 1 r_y 0}
-    }
+    if {[dict exists $flop warning]} {lappend steps {D 1 d_w} {CLK 1 r_w} {D 0 d_h} {CLK 0 f_w} {CLK 1 r_x}}
+    if {[dict exists $flop correction]} {lappend steps {D 1 d_v} {CLK 0 f_v} {CLK 1 r_y}}
     set warning 0
     set ic 0
     set disturbed 0
-    set followed {}
     foreach step $steps {
-        lassign $step which level tag next
+        lassign $step which level tag
         set pin [expr {$which eq "D" ? $data : $clock}]
         set duration [ramp [expr {$which eq "D" ? $fast : $slew}]]
         set t [expr {$t + $gap}]
         set waves [dict get $plan waves]
         dict set waves $pin [wave_edge [dict get $waves $pin] [expr {$t + $duration / 2.0}] $level $duration]
-        if {$next ne ""} {
-            set lag [expr {[dict exists $follow $tag] ? [dict get $follow $tag] : $duration / 2.0 + $gap}]
-            dict set waves $data [wave_edge [dict get $waves $data] [expr {$t + $duration / 2.0 + $lag}] $next [ramp $fast]]
-            if {![dict exists $follow $tag]} {lappend followed $tag}
-        }
         dict set plan waves $waves
         if {$tag in {f_1 f_2 f_w r_x f_v r_y} || ($disturbed && $pin eq $clock && $level)} {
             set wait [expr {$lightest ? [dict get $flop wait] : $char::clock_settle_share * [dict get $flop wait]}]
@@ -368,12 +349,6 @@ proc char::clock_plan {flop slew load vdd {lightest 1} {follow {}}} {
                 add_measure plan u${o}_$tag "find v($o) at=$from"
             }
             add_measure plan v${o}_$tag "find v($o) at=$to"
-        }
-        if {$tag in $followed} {
-            set middle [spice_time [expr {$start + [ramp $slew] / 2.0}]]
-            foreach name {gc gx} node [dict get $flop warning_nets] {
-                add_measure plan ${name}_$tag "trig at=$middle targ v(xdut.[string tolower $node]) val=$mid td=$from rise=1"
-            }
         }
         set before $levels
     }
@@ -661,22 +636,13 @@ proc char::clock_part {cellname cornername netlist folder rows} {
     if {[catch {
         set points {}
         foreach i $rows {
-            set follow {}
             for {set j 0} {$j < 7} {incr j} {
-                set plan [clock_plan $flop [lindex $slews $i] [lindex $loads $j] $vdd [expr {$j == 0}] $follow]
+                set plan [clock_plan $flop [lindex $slews $i] [lindex $loads $j] $vdd [expr {$j == 0}]]
                 same_state $plan $sample
                 if {$j > 0} {
                     dict set plan step [clock_step [dict get $points "$i [expr {$j - 1}]"] [dict get $plan step]]
                 }
                 dict set points "$i $j" [session_plan $session $plan]
-                if {$j > 0} continue
-                set follow [follow_lags $plan [dict get $points "$i 0"]]
-                if {[dict size $follow] == 0} continue
-
-                # the lightest load again, with D moving at the lags
-                set plan [clock_plan $flop [lindex $slews $i] [lindex $loads 0] $vdd 1 $follow]
-                same_state $plan $sample
-                dict set points "$i 0" [session_plan $session $plan]
             }
         }
     } message options]} {
@@ -720,26 +686,6 @@ proc char::clock_figures {cellname cornername folder parts} {
     return [dict merge $figures [dict create transients $transients cpu_s $cpu wall_s $wall]]
 }
 
-# The lags after the clock's 50% time at which D moves in the warning
-# cycle's rising edges away from the lightest load: halfway between the
-# closing of the master (C at 50%) and the rise of XB at the lightest load
-# of the same slew, where D stands still until both have moved. E keeps
-# its sample, and F, open in the high phase, follows D before XB can
-# rise.
-proc char::follow_lags {plan values} {
-    set lags {}
-    foreach window [dict get $plan windows] {
-        set tag [lindex $window 0]
-        if {![dict exists $values gx_$tag]} {continue}
-        foreach name {gc gx} {
-            set value [dict get $values ${name}_$tag]
-            if {![is_number $value] || !($value > 0)} {error "$name of window $tag is not a positive time: $value"}
-        }
-        dict set lags $tag [expr {([dict get $values gc_$tag] + [dict get $values gx_$tag]) / 2.0 * 1e9}]
-    }
-    return $lags
-}
-
 # Largest step of a delay trial from the measures of the trial at the next
 # lighter load: the least output transition there over transition_steps,
 # and no less than FLOOR ns.
@@ -763,12 +709,9 @@ proc char::clock_step {values floor} {
 # lightest load of the same slew, is shared equally by the outputs that
 # move.
 # A warning's rise in f_w or f_v takes out the quiet fall's energy, and its fall in
-# r_x or r_y the clock's rise energy at the lightest load of the same slew.
-# The window of the fall also holds D's move in the high phase and the
-# switching of F's inverter that follows it, while XB stays low. The
-# warning cycle's edges give no
-# capacitance, which comes from the edges before it, as for a flop without
-# a warning.
+# r_x or r_y the clock's rise energy at the lightest load of the same slew. The
+# warning cycle's edges give no capacitance, which comes from the edges
+# before it, as for a flop without a warning.
 # Every window takes out the leakage current of the seeded state, measured
 # before the first edge. The half gap before a later edge still carries the
 # tail of the edge before it: at the slow corner 1 ns after a clock rise the
@@ -817,7 +760,7 @@ proc char::reduce_clock {deck flop corner points} {
                 set c [dict get $values c_$tag]
                 set input [expr {$edge eq "rise" ? -$c : $c}]
                 if {$input <= 0} {error "$deck: input charge of window $tag has the wrong sign $where ($c C)"}
-                if {$tag ni {d_w r_w d_h f_w r_x f_v r_y}} {dict lappend charge "$pin $edge" [expr {$input / $vdd * 1e12}]}
+                if {$tag ni {d_w r_w d_h f_w r_x d_v f_v r_y}} {dict lappend charge "$pin $edge" [expr {$input / $vdd * 1e12}]}
                 dict set moves $tag $moved
                 dict set after $tag $levels
                 set before $levels
@@ -827,7 +770,8 @@ proc char::reduce_clock {deck flop corner points} {
                     r [tcl::mathfunc::max {*}[lmap tag {r_1 r_2 r_3} {dict get $energy $tag}]]]
             }
             set timed {f_1 f_2}
-            if {[dict exists $flop warning]} {lappend timed f_w r_x f_v r_y}
+            if {[dict exists $flop warning]} {lappend timed f_w r_x}
+            if {[dict exists $flop correction]} {lappend timed f_v r_y}
             set worst {}
             foreach tag $timed {
                 set moved [dict get $moves $tag]

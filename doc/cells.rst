@@ -855,7 +855,7 @@ The largest time step is 10 ps. One run of the kb_c3_1 deck for C at tt with a 4
 
 kb_c3_1 is a ``statetable`` cell with the node IY. The node is written as an internal pin and Y as ``state_function : "IY"``, the form of the kit's sg13g2_lgcp_1, because Yosys's ``read_liberty`` with the options of the flow's synthesis stops on a ``function`` that names a statetable node ("Can't resolve wire name IY in kb_c3_1"). Yosys takes both statetable cells as black boxes, as it takes sg13g2_lgcp_1. kb_detff_1 is written the same way, with IQ as its internal pin and the state functions IQ and !IQ on Q and QB. char/verilog.tcl refuses a ``function`` that names a node and an ``internal_node`` on an output pin. Y rises from A, B or C only while the other two are high and falls only while they are low, so each input has a rise arc with ``when`` B&C (for A) and a fall arc with ``when`` !B&!C, and leakage is given for all 14 input and held states. Its Verilog model starts in state 0, which is the state that the sign-off logic check assumes for a cell without a reset. The specify delay of each path is the table entry at 0.0966 ns and 23.4 fF.
 
-kb_detffw_1 and kb_ddc_1 carry the statetable of kb_detff_1 with the two samples as nodes IR (the rising-edge sample E) and IF (the falling-edge sample F), and W is the state function (IR ^ IF) & !CLK. kb_ddc_1 adds the node IC, QC's own stored value, with QC as ``state_function : "IC"``. At a falling edge IC takes D where D equals IR, and the complement of its previous value where the two differ, as in the table below. Each delay trial of a flop with a warning ends with two warning cycles after Q's two samples. In the first, E = 1 and F = 0, and the rising edge takes E to 0. In the second, E = 0 and F = 1, and the rising edge takes E to 1. W rises after each falling edge and falls after the next rising edge, and each edge of W takes the slower cycle. At both rising edges D moves to its next value once the master has closed, as it does when a flip-flop on the same clock drives it. F is open in the high phase and follows D, so XB stays low and W falls on CLK and Cd alone, which is the slowest fall of W. A first trial at the lightest load of each slew holds D until a gap after the clock's ramp and measures when C and XB rise. Every load of the slew, the lightest again among them, then moves D halfway between those two times. QC of kb_ddc_1 rises on its own complement in the first cycle, falls on it in the second, and follows Q in Q's two samples.
+kb_detffw_1 and kb_ddc_1 carry the statetable of kb_detff_1 with the two samples as nodes IR (the rising-edge sample E) and IF (the falling-edge sample F), and W is the state function (IR ^ IF) & !CLK. kb_ddc_1 adds the node IC, QC's own stored value, with QC as ``state_function : "IC"``. At a falling edge IC takes D where D equals IR, and the complement of its previous value where the two differ, as in the table below. Each delay trial of a flop with a warning ends with a warning cycle after Q's two samples, in which W rises after the falling edge and falls after the next rising edge. In that cycle QC of kb_ddc_1 rises on its own complement, in a second warning cycle it falls on it, and in Q's two samples it follows Q.
 
 .. list-table::
    :header-rows: 1

@@ -157,8 +157,8 @@ test leakage-of-kb_cdly_1-in-both-states {
 
 test delay-of-kb_detffw_1-warning-from-the-falling-edge {
     at 96.6 ps and 23.4 fF, typical corner, W's cell_rise from CLK falling
-    within 2% of a plain transient whose samples are 0 and 1, the order of
-    the characteriser's second warning cycle, and W's cell_fall from CLK
+    within 2% of a plain transient whose samples are 0 and 1, the other
+    order from the characteriser's warning cycle, and W's cell_fall from CLK
     rising in the same run more than 4% from it so that a swapped edge
     cannot pass
 } -body {

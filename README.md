@@ -37,7 +37,7 @@ Run the project's own tests, the second simulations of the committed Liberty's f
 
 ## Characterisation
 
-char/ holds the characteriser. For each cell, arc and corner it writes one ngspice deck that loops over the 7 by 7 slew and load grid inside one process, runs it in its own folder under build/char, and reads the printed measures. The Liberty writer collects the results of a corner into one file of the group, and char/verilog.tcl turns the typical Liberty, read by char/lib_reader.tcl, into the group's Verilog. The cells and their arcs are described in char/cells.tcl. char/flop.tcl characterises the DET-FF cells. The delay job of a cell and corner runs in seven ngspice sessions, one a clock slew with its seven loads, which make runs as jobs of their own before one step reduces them. The lightest load of each slew adds a third, quiet clock pulse for the clock's own energy. Setup, hold and pulse-width searches (char/search.tcl) drive one ngspice session a search through its pipe mode. Each point starts from a bracket predicted from the points already searched and stops at 0.5 ps or 1% of the value. A result at an end of its first bracket is searched once more around that end, and a result at an end of the second bracket is an error. For kb_detffw_1 the same trial then runs two warning cycles, one for each pair of differing samples, so that W rises after each falling edge (CLK falling to W) and falls after the next rising edge (CLK rising to W falling). At those rising edges D moves once the master has closed, as a flip-flop on the same clock would move it, so F follows D and W falls on CLK and Cd alone. W is written as a state_function of the two samples IR and IF and of CLK, and the Verilog gives it a negedge and a posedge path. In the trial of kb_ddc_1 QC follows Q at the first two falling edges, rises on its own complement in the first warning cycle and falls on it in the second. Each edge of QC takes the slower of its windows, and its delay is its settling time, the last 50% crossing in its own direction within the window. QC is written as a state_function of its own statetable node IC, which a falling edge sets to its complement where the samples differ and to D otherwise. The low pulse search of kb_ddc_1 also waits for QC, whose latch is open only from Cd falling to CLK rising.
+char/ holds the characteriser. For each cell, arc and corner it writes one ngspice deck that loops over the 7 by 7 slew and load grid inside one process, runs it in its own folder under build/char, and reads the printed measures. The Liberty writer collects the results of a corner into one file of the group, and char/verilog.tcl turns the typical Liberty, read by char/lib_reader.tcl, into the group's Verilog. The cells and their arcs are described in char/cells.tcl. char/flop.tcl characterises the DET-FF cells. The delay job of a cell and corner runs in seven ngspice sessions, one a clock slew with its seven loads, which make runs as jobs of their own before one step reduces them. The lightest load of each slew adds a third, quiet clock pulse for the clock's own energy. Setup, hold and pulse-width searches (char/search.tcl) drive one ngspice session a search through its pipe mode. Each point starts from a bracket predicted from the points already searched and stops at 0.5 ps or 1% of the value. A result at an end of its first bracket is searched once more around that end, and a result at an end of the second bracket is an error. For kb_detffw_1 the same trial then runs a warning cycle, in which D rises in the low phase and falls in the high phase, so that W rises after the falling edge (CLK falling to W) and falls after the next rising edge (CLK rising to W falling). W is written as a state_function of the two samples IR and IF and of CLK, and the Verilog gives it a negedge and a posedge path. In the trial of kb_ddc_1 QC follows Q at the first two falling edges, rises on its own complement in the warning cycle and falls on it in a second warning cycle. Each edge of QC takes the slower of its windows, and its delay is its settling time, the last 50% crossing in its own direction within the window. QC is written as a state_function of its own statetable node IC, which a falling edge sets to its complement where the samples differ and to D otherwise. The low pulse search of kb_ddc_1 also waits for QC, whose latch is open only from Cd falling to CLK rising.
 
 ## Layout
 

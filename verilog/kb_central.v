@@ -123,8 +123,8 @@ module kb_detffw_1 (Q, QB, W, CLK, D);
   specify
     (negedge CLK => (Q : D)) = (0.397095, 0.34001);
     (negedge CLK => (QB : D)) = (0.398842, 0.500116);
-    (negedge CLK => (W : D)) = (0.556998);
-    (posedge CLK => (W : D)) = (0.146635);
+    (negedge CLK => (W : D)) = (0.555358);
+    (posedge CLK => (W : D)) = (0.146335);
     $width(posedge CLK, 0.527292);
     $width(negedge CLK, 0.629212);
     $setup(posedge D, posedge CLK, -0.00517625);
@@ -169,8 +169,8 @@ module kb_ddc_1 (Q, QB, QC, W, CLK, D);
   specify
     (negedge CLK => (Q : D)) = (0.412829, 0.348729);
     (negedge CLK => (QB : D)) = (0.408461, 0.516883);
-    (negedge CLK => (QC : D)) = (0.57432, 0.6199);
-    (negedge CLK => (W : D)) = (0.601688);
+    (negedge CLK => (QC : D)) = (0.57432, 0.6198);
+    (negedge CLK => (W : D)) = (0.601583);
     (posedge CLK => (W : D)) = (0.156079);
     $width(posedge CLK, 0.530488);
     $width(negedge CLK, 0.724665);

@@ -72,8 +72,8 @@ Findings of the design review
      - met at both corners with a 0.44/0.13 um master PMOS and 0.15/0.13 um keepers of M and F
    * - Liberty against transients
      - setup, hold and W's fall entries miss a plain transient or a kit driver
-     - rows plain_outside_ps_detff, _detffw, _ddc_setup, _ddc_hold, drive_setup_excess_ps, w_fall_outside_pct
-     - open where signoff/pending lists them
+     - rows plain_outside_ps_*, drive_setup_excess_ps, w_fall_outside_pct
+     - plain rows met (hold trials at a 25 ps step); drive_setup_excess_ps and w_fall_outside_pct open (signoff/pending)
 
 Cases of the second reading
 ---------------------------

@@ -24,6 +24,8 @@ After that run, the spec check gained the benches detff_plain, detffw_plain, ddc
      - 6 min 9 s
      - 7 min 12 s
 
+A clean-clone ``.ci/run`` of commit f360a9f, with the split benches and hold trials at a 25 ps step, took 67 min 4 s of wall time and 436 min of CPU on the eight-core host on 2026-12-25. In its ``signoff run`` the spec check took 1,496 s, the faults check 741 s, the arcs check 808 s and the logic check 714 s.
+
 With a 0.15/0.30 um PMOS in the master gate and clocked 0.15/0.30 um keepers of M and F, the three DET-FF cells were characterised on 2026-12-24 with ``make -j8`` on their result files and both Liberty files, beside other simulations under a load average of 11 to 30 on the eight-core host. ``make cost`` then printed 3,233 transients and 132.7 core minutes for the six cells: 678.4 s (11.3 core minutes) for kb_detff_1, 1,832.6 s (30.5) for kb_detffw_1 and 5,196.1 s (86.6) for kb_ddc_1, over both corners. The delay deck of kb_ddc_1 took 1,566.2 s of CPU at the typical corner. A busy host raises the CPU time of the same deck, so these figures lie above those of a quiet host, and the per-deck figures below are those of the earlier cells.
 
 The DET-FF comparison adds tests/sim/detff_compare.test to ``make crosscheck``, which took 48 s of CPU on one core (``taskset -c 0``, 2026-12-23), and the extraction of sg13g2_xor2_1, sg13g2_mux2_1 and sg13g2_inv_1, which took under 5 s with sg13g2_dfrbp_1. ``make detff_compare`` itself is not part of CI. Its run on 2026-12-23 took 8 min 11 s of wall time and 13 min 57 s of CPU on two cores.
@@ -279,7 +281,7 @@ Bisection stops at 0.5 ps or 1% of the constraint, whichever is more. A result i
      - 34.8
      - 34.8
 
-The hold job took 150 s (typical) and 166 s (slow) of CPU with the 50 ps step, 1.6 times that with 25 ps and 3.5 to 3.7 times with 10 ps. Hold trials therefore run at a 25 ps step. Setup and pulse width trials keep 50 ps, because 25 ps on every constraint job would add about 7 minutes to CI. The sign-off's arcs check needs less resolution, because it disturbs the cell 30% short of each constraint.
+The hold job took 150 s (typical) and 166 s (slow) of CPU with the 50 ps step. It took 1.6 times as long with 25 ps and 3.5 to 3.7 times with 10 ps. Hold trials therefore run at a 25 ps step. Setup and pulse width trials keep 50 ps, because 25 ps on every constraint job would add about 7 minutes to CI. The sign-off's arcs check needs less resolution, because it disturbs the cell 30% short of each constraint.
 
 The following changes were measured at the slow corner on the previous drawing of kb_detff_1, with the energy method before the one above, and not taken, because each moved a figure by more than 1%. A settling time of 40 ns/pF in place of 60 ns/pF (122 s against 131 s, energy at 300 fF by 3.8%) and the quiet third clock pulse only at the lightest load of each slew (112 s against 131 s, energy at 300 fF by 1.4%) were tried then too. That method multiplied the supply current before each edge, taken as leakage, by the length of the edge's window. Both changes are part of the deck above.
 

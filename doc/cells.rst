@@ -144,7 +144,7 @@ CLK is buffered into CB (one inverter) and C (two inverters), both at the kit fl
 
 The output stage is a clocked three-input C-element on the node QI (the complement of Q). Its pull-up has PMOS gates on E, F and C and its pull-down NMOS gates on E, F and CE, where CE = NOR(CLK, C). Each stack has two fingers of 1.00/0.64 um devices. The pull-up is enabled once C has fallen and the pull-down once CE has risen, both after F's latch has closed and settled, and both are cut off at the rising edge (C rising, CE falling) before the slave latch moves E. A feedback inverter of 0.15 um by 0.30 um holds QI otherwise, driven through K. Q is driven from QI by an inverter of two fingers (inv_2's size) and QB from K by one finger, so a disturbance on an output pin does not reach the stored node.
 
-The row holds three Metal1 tracks between the diffusions (y = 1.34, 1.71 and 2.08 um), so the widest devices are PMOS 1.00 um and NMOS 0.64 um against the kit flip-flop's 1.12/0.74 um. The layout (layout/cells/kb_detff_1.tcl) places the F latch, the master and slave latches, the CB inverter and the NOR, then the C inverter, the C-element and the output inverters, 52 devices in 28 poly columns of 38 sites. The transmission gates are contacted outside the diffusions: every gate on CB has its contact above the PMOS row and every gate on C below the NMOS row. The master latch's gate and the clocked devices of F's keeper take their phases the other way round, so each of their PMOS and NMOS stands in a column of its own, and each gate crosses the empty row to the clock phase's side. The clocked devices of M's keeper share one column, and its NMOS gate on C reaches C's Metal2 at y = 1.34 um, because contact pads of M and of the keeper's inner node lie on either side of it below the NMOS row. M runs on the middle track (y = 1.71 um) to the MB inverter. CB then runs in Metal2 along the top of the cell at y = 3.26 um and C along the bottom at y = 0.515 um, with no crossing between them. The narrow transmission gates leave that room by the rails. E, F and CE reach the C-element in Metal3 (y = 2.87, 0.82 and 1.23 um), and QI reaches the output inverters and its keeper in Metal2 at y = 0.865 um. Metal2 and Metal3 keep clear of the rails' via stacks as before. The nodes E, EB, F, FB, C, CB and CE are labelled in the top cell for the benches.
+The row holds three Metal1 tracks between the diffusions (y = 1.34, 1.71 and 2.08 um), so the widest devices are PMOS 1.00 um and NMOS 0.64 um against the kit flip-flop's 1.12/0.74 um. The layout (layout/cells/kb_detff_1.tcl) places the F latch, the master and slave latches, the CB inverter and the NOR, then the C inverter, the C-element and the output inverters, 52 devices in 28 poly columns of 38 sites. The transmission gates are contacted outside the diffusions: every gate on CB has its contact above the PMOS row and every gate on C below the NMOS row. The master latch's gate and the clocked devices of F's keeper take their phases the other way round, so each of their PMOS and NMOS stands in a column of its own, and each gate crosses the empty row to the clock phase's side. The clocked devices of M's keeper share one column, and its NMOS gate on C reaches C's Metal2 at y = 1.34 um, because contact pads of M and of the keeper's inner node lie on either side of it below the NMOS row. M runs on the middle track (y = 1.71 um) to the MB inverter. CB then runs in Metal2 along the top of the cell at y = 3.26 um and C along the bottom at y = 0.52 um, with no crossing between them. C's Metal1 on that track runs 1.34 um beside the VSS rail, so its lower edge keeps 0.22 um from the rail (M1.e), and only the pads of its Via1 come closer, each over 0.29 um. The narrow transmission gates leave that room by the rails. E, F and CE reach the C-element in Metal3 (y = 2.87, 0.82 and 1.23 um), and QI reaches the output inverters and its keeper in Metal2 at y = 0.865 um. Metal2 and Metal3 keep clear of the rails' via stacks as before. The nodes E, EB, F, FB, C, CB and CE are labelled in the top cell for the benches.
 
 kb_detffw_1
 ~~~~~~~~~~~
@@ -1138,7 +1138,7 @@ Three checks of block/lib follow the flow in ``make block``. instances.tcl finds
 
 u_warn (kb_detffw_1) takes D from the chain and its W is captured by u_warn_ff (sg13g2_dfrbp_1) at the rising edge, where W falls, so the Liberty's CLK rising to W falling arc is timed for hold (second review, case 3). That path holds the least hold slack at the typical corner. Every path is met at both corners. With the first drawn cell the slow corner missed setup at four outputs by up to 0.272 ns, because its CLK to Q took most of the low phase.
 
-With kb_ddc_1 in the block (u_corr, u_corr_ff) and the three DET-FF cells at 38, 55 and 94 sites, ``make block JOBS=2`` on 2026-12-24 gave a worst setup and hold slack of 0.359 and 0.075 ns at the typical corner (u_kit_latch D, u_warn_ff D) and 0.213 and 0.053 ns at the slow corner (u_kit_latch D, u_kit_ff D). OpenSTA times u_corr_ff's hold through the CLK rising to W falling arc of kb_ddc_1. Detailed routing of that run ended with two Metal2 shorts inside u_corr, one on the block's clock and one on W (warn_corr), each where the router left the pin downwards across the cell's C lane at y = 0.515 um, and the routed check fails LVS on them (``signoff run signoff/kb_central.toml --only routed`` on 2026-12-24, signoff/pending). The same block with ``JOBS=6`` ended its detailed routing with the same two shorts. CLK and W of kb_ddc_1 lie between the cell's Metal2 lanes along the top and bottom, and every Metal3 track over them is blocked by the F, CE, E, EN and X lanes, so their access depends on the placement.
+With kb_ddc_1 in the block (u_corr, u_corr_ff) and the three DET-FF cells at 38, 55 and 94 sites, ``make block JOBS=2`` on 2026-12-24 gave a worst setup and hold slack of 0.359 and 0.075 ns at the typical corner (u_kit_latch D, u_warn_ff D) and 0.213 and 0.053 ns at the slow corner (u_kit_latch D, u_kit_ff D). OpenSTA times u_corr_ff's hold through the CLK rising to W falling arc of kb_ddc_1. Detailed routing of that run ended with two Metal2 shorts inside u_corr, one on the block's clock and one on W (warn_corr), each where the router left the pin downwards across the cell's C lane along the bottom, and the routed check fails LVS on them (``signoff run signoff/kb_central.toml --only routed`` on 2026-12-24, signoff/pending). The same block with ``JOBS=6`` ended its detailed routing with the same two shorts. CLK and W of kb_ddc_1 lie between the cell's Metal2 lanes along the top and bottom, and every Metal3 track over them is blocked by the F, CE, E, EN and X lanes, so their access depends on the placement.
 
 Row template
 ------------
@@ -1174,11 +1174,11 @@ Cell descriptions
 
 A description in layout/cells/ lists device columns from left to right and wires by track. A column gives its gate net (or a pgate and an ngate), its PMOS and NMOS as left net, right net, width and length, and an optional extra space before it. Neighbouring devices whose facing nets agree share one contacted diffusion. The generator always contacts source and drain, so gates that share a diffusion are at least 0.51 um apart for 0.13 um gates (finding R9), and a description that places them closer is refused with the rule it breaks. A diffusion shared by devices of two heights keeps the taller diffusion 0.07 um from the shorter device's gate (Gat.d), and a broken diffusion keeps 0.21 um (Act.b).
 
-A wire names a net, a track and its terminals: ``gK`` is a poly contact on column K's gate (``gK+D`` shifts it by D um, ``gK:L`` bridges the gates of columns K to L in poly), and ``KL.n`` or ``KR.p`` is the left or right source or drain contact of column K in the NMOS or PMOS row, reached by a vertical Metal1 strap. Power contacts go to their rail without a wire. A gate contact may also sit on a track below the NMOS or above the PMOS, where the column's device is narrow enough to leave room by the rail (``bot`` at 0.515 um and ``top`` at 3.26 um in kb_detff_1, below a 0.38 um NMOS and above a 0.74 um PMOS). A column with one device may take its gate across the empty row to such a track. The planner refuses a track that crosses a device and a gate that would have to pass the other device of its own column. A lone gate contact is a pin and grows to the 0.09 um2 Metal1 area in the direction given (``-up``, ``-down``, ``-left`` or ``-right``). A point ``pK+D`` only stretches a Metal1 wire along its track, for instance to bring a pin over a site line. A shared diffusion set further apart than its least pitch is bridged in diffusion, and its two contacts must overlap or lie at least 0.44 um apart (Cnt.b, and M1.b between their pads).
+A wire names a net, a track and its terminals: ``gK`` is a poly contact on column K's gate (``gK+D`` shifts it by D um, ``gK:L`` bridges the gates of columns K to L in poly), and ``KL.n`` or ``KR.p`` is the left or right source or drain contact of column K in the NMOS or PMOS row, reached by a vertical Metal1 strap. Power contacts go to their rail without a wire. A gate contact may also sit on a track below the NMOS or above the PMOS, where the column's device is narrow enough to leave room by the rail (``bot`` at 0.52 um and ``top`` at 3.26 um in kb_detff_1, below a 0.38 um NMOS and above a 0.74 um PMOS). A column with one device may take its gate across the empty row to such a track. The planner refuses a track that crosses a device and a gate that would have to pass the other device of its own column. A lone gate contact is a pin and grows to the 0.09 um2 Metal1 area in the direction given (``-up``, ``-down``, ``-left`` or ``-right``). A point ``pK+D`` only stretches a Metal1 wire along its track, for instance to bring a pin over a site line. A shared diffusion set further apart than its least pitch is bridged in diffusion, and its two contacts must overlap or lie at least 0.44 um apart (Cnt.b, and M1.b between their pads).
 
 A Metal2 wire ``{NET m2 Y TERMINAL ...}`` joins terminals that Metal1 cannot reach without crossing another net. Each terminal names the Metal1 track of its Via1 (``g7.n@t2`` puts a poly contact and a via on track t2, ``5L.p@t5`` runs a strap from the contact to t5, and ``p17@t1`` lands on a Metal1 wire of the same net), and a source or drain contact of at least 0.43 um takes its via directly. Metal2 runs along Y and drops to each via. A gate pad that carries only a via is widened to the 0.09 um2 Metal1 area, and a drop is as wide as the via pads so that no notch forms between two pads of one net. Metal2 in a cell is an obstruction in the LEF, except on a pin's own net. A Metal3 wire ``{NET m3 Y TERMINAL ...}`` is read the same way and stacks a Via2 on each Via1. The Metal2 under such a stack carries nothing else, so it is drawn upright at 0.29 by 0.50 um to meet the 0.144 um2 Metal2 area (M2.d), and grown away from a rail where it would come within 0.355 um of it.
 
-The planner refuses a net left in pieces, a gate net that nothing drives, a port without a Metal1 pin, and Metal1, Metal2 or Metal3 of two nets that touch. Before drawing, the build also refuses Metal1 shapes of two nets closer than 0.18 um (M1.b), Metal2 or Metal3 closer than 0.21 um (M2.b, M3.b) and drawn poly closer than 0.18 um, corner to corner included. It refuses Metal2 within 0.355 um of either rail and Metal3 within 0.31 um, because the platform's power grid drops a via stack on the rails wherever a stripe crosses a row. That stack holds Metal2 0.145 um and Metal3 0.10 um either side of the rail, and a cell cannot know where the stripes will fall. Spacing to the generator's own shapes, and a poly contact that reaches past the outline, are left to the kit's DRC in sign-off.
+The planner refuses a net left in pieces, a gate net that nothing drives, a port without a Metal1 pin, and Metal1, Metal2 or Metal3 of two nets that touch. Before drawing, the build also refuses Metal1 shapes of two nets closer than 0.18 um (M1.b), Metal2 or Metal3 closer than 0.21 um (M2.b, M3.b) and drawn poly closer than 0.18 um, corner to corner included. Beside a part of a line wider than 0.30 um, such as a rail, Metal1 of another net must keep 0.22 um over a run of more than 1.0 um (M1.e), and Metal2 or Metal3 0.24 um beside a part wider than 0.39 um (M2.e, M3.e). The wide parts are those that a square of that width fits in, and the run of a net is the union of its shapes' spans along the side, so a line drawn in pieces counts in full. Shapes of the wide line's own net are not compared. It refuses Metal2 within 0.355 um of either rail and Metal3 within 0.31 um, because the platform's power grid drops a via stack on the rails wherever a stripe crosses a row. That stack holds Metal2 0.145 um and Metal3 0.10 um either side of the rail, and a cell cannot know where the stripes will fall. Spacing to the generator's own shapes, and a poly contact that reaches past the outline, are left to the kit's DRC in sign-off.
 
 Known traps of the kit's generator and the remedy in layout/lib/draw.tcl:
 

@@ -792,6 +792,127 @@ test metal3-0.31-above-the-lower-rail-is-clear {
     rail_case m3 0.31 0.51
 } -result clear
 
+# shapes of net a beside the rails or beside a wide line of net w
+proc wide_case {rects} {
+    set plan [dict create name wide width 4.8 height 3.78 rects $rects]
+    if {[catch {kb::check_spacing $plan} message]} {return $message}
+    return clear
+}
+
+test metal1-0.215-above-the-rail-over-1.2-is-refused {
+    0.005 um short of M1.e beside the 0.44 um VSS rail
+} -body {
+    wide_case {{m1 a 1.0 0.435 2.2 0.595}}
+} -result {wide: Metal1 of a (1.000 0.435 2.200 0.595) runs 1.200 um beside the wide Metal1 of VSS (0.000 -0.220 4.800 0.220), 0.215 um from it, less than 0.220 um (M1.e)}
+
+test metal1-0.22-above-the-rail-over-1.2-is-clear {
+    exactly M1.e beside the rail
+} -body {
+    wide_case {{m1 a 1.0 0.44 2.2 0.60}}
+} -result clear
+
+test metal1-0.215-below-the-upper-rail-is-refused {
+    the same run under the VDD rail
+} -body {
+    wide_case {{m1 a 1.0 3.185 2.2 3.345}}
+} -match glob -result {wide: Metal1 of a * runs 1.200 um beside the wide Metal1 of VDD (0.000 3.560 4.800 4.000), 0.215 um from it, *}
+
+test metal1-run-of-1.005-beside-the-rail-is-refused {
+    0.005 um past the parallel run of M1.e
+} -body {
+    wide_case {{m1 a 1.0 0.435 2.005 0.595}}
+} -match glob -result {wide: Metal1 of a * runs 1.005 um beside *}
+
+test metal1-run-of-1.0-beside-the-rail-is-clear {
+    exactly the parallel run of M1.e
+} -body {
+    wide_case {{m1 a 1.0 0.435 2.0 0.595}}
+} -result clear
+
+test metal1-line-in-two-pieces-counts-its-whole-run {
+    two abutting pieces of 0.6 um, each short of the run alone
+} -body {
+    wide_case {{m1 a 1.0 0.435 1.6 0.595} {m1 a 1.6 0.435 2.2 0.595}}
+} -match glob -result {wide: Metal1 of a * runs 1.200 um beside *}
+
+test metal1-pieces-0.2-apart-are-two-runs {
+    two pieces of 0.6 um with 0.2 um between them, each clear of the run
+} -body {
+    wide_case {{m1 a 1.0 0.435 1.6 0.595} {m1 a 1.8 0.435 2.4 0.595}}
+} -result clear
+
+test metal1-run-reports-the-nearer-piece-first-in-x {
+    a pad 0.19 um from the rail, then a wire 0.215 um from it
+} -body {
+    wide_case {{m1 a 1.0 0.41 1.6 0.57} {m1 a 1.6 0.435 2.2 0.595}}
+} -result {wide: Metal1 of a (1.000 0.410 1.600 0.570) runs 1.200 um beside the wide Metal1 of VSS (0.000 -0.220 4.800 0.220), 0.190 um from it, less than 0.220 um (M1.e)}
+
+test metal1-run-reports-the-nearer-piece-last-in-x {
+    a wire 0.215 um from the rail, then a pad 0.19 um from it
+} -body {
+    wide_case {{m1 a 1.0 0.435 1.6 0.595} {m1 a 1.6 0.41 2.2 0.57}}
+} -result {wide: Metal1 of a (1.600 0.410 2.200 0.570) runs 1.200 um beside the wide Metal1 of VSS (0.000 -0.220 4.800 0.220), 0.190 um from it, less than 0.220 um (M1.e)}
+
+test metal1-line-0.30-wide-is-not-wide {
+    exactly the width of M1.e, built of two halves, with a 0.2 um neighbour over 1.2 um
+} -body {
+    wide_case {{m1 w 0.5 1.5 2.5 1.65} {m1 w 0.5 1.65 2.5 1.8} {m1 a 1.0 2.0 2.2 2.16}}
+} -result clear
+
+test metal1-line-0.305-wide-of-two-narrow-pieces-is-wide {
+    0.005 um past the width of M1.e, built of two pieces narrower than it
+} -body {
+    wide_case {{m1 w 0.5 1.5 2.5 1.65} {m1 w 0.5 1.65 2.5 1.805} {m1 a 1.0 2.005 2.2 2.165}}
+} -result {wide: Metal1 of a (1.000 2.005 2.200 2.165) runs 1.200 um beside the wide Metal1 of w (0.500 1.500 2.500 1.805), 0.200 um from it, less than 0.220 um (M1.e)}
+
+test metal1-upright-wide-line-is-checked-on-its-right {
+    a 0.4 um upright line with a neighbour 0.2 um to its right over 1.2 um
+} -body {
+    wide_case {{m1 w 1.0 0.6 1.4 2.0} {m1 a 1.6 0.7 1.76 1.9}}
+} -match glob -result {wide: Metal1 of a (1.600 0.700 1.760 1.900) runs 1.200 um beside the wide Metal1 of w *}
+
+test metal1-upright-wide-line-is-checked-on-its-left {
+    the same neighbour 0.2 um to its left
+} -body {
+    wide_case {{m1 w 1.0 0.6 1.4 2.0} {m1 a 0.64 0.7 0.8 1.9}}
+} -match glob -result {wide: Metal1 of a (0.640 0.700 0.800 1.900) runs 1.200 um beside the wide Metal1 of w *}
+
+test metal1-wide-line-of-an-l-keeps-its-corner {
+    an L of a 0.4 um foot and a 0.16 um upright: the foot alone is wide, and a neighbour over the upright's side is not beside it
+} -body {
+    wide_case {{m1 w 0.5 1.5 2.5 1.9} {m1 w 0.5 1.9 0.66 3.0} {m1 a 0.86 2.1 1.02 3.3}}
+} -result clear
+
+test metal2-0.235-beside-a-0.395-line-is-refused {
+    0.005 um short of M2.e beside a line 0.005 um past its width
+} -body {
+    wide_case {{m2 w 0.5 1.5 2.5 1.895} {m2 a 1.0 2.13 2.2 2.33}}
+} -match glob -result {wide: Metal2 of a * runs 1.200 um beside the wide Metal2 of w *, 0.235 um from it, less than 0.240 um (M2.e)}
+
+test metal2-beside-a-0.39-line-is-clear {
+    a line of exactly the width of M2.e is not wide
+} -body {
+    wide_case {{m2 w 0.5 1.5 2.5 1.89} {m2 a 1.0 2.125 2.2 2.325}}
+} -result clear
+
+test metal3-0.235-beside-a-0.395-line-is-refused {
+    the same case on Metal3 (M3.e)
+} -body {
+    wide_case {{m3 w 0.5 1.5 2.5 1.895} {m3 a 1.0 2.13 2.2 2.33}}
+} -match glob -result {wide: Metal3 of a * (M3.e)}
+
+test wide-line-check-refuses-a-garbled-shape {
+    a shape with a word for a coordinate is an error, not a pass
+} -body {
+    catch {kb::check_spacing [dict create name wide width 4.8 height 3.78 rects {{m1 a 1.0 0.44 two 0.60}}]}
+} -result 1
+
+test wide-line-check-refuses-a-plan-without-shapes {
+    a plan with no rects is an error, not a pass
+} -body {
+    catch {kb::check_spacing [dict create name wide width 4.8 height 3.78]}
+} -result 1
+
 test metal3-wire-stacks-via2-on-via1 {
     the Metal2 wire of m2_buf drawn in Metal3: three Via1, a Via2 on each, and Metal3 joining them
 } -body {
@@ -925,6 +1046,14 @@ test real-cells-keep-drawn-spacing {
     foreach cell $real_cells {kb::check_spacing [kb::plan $cell]}
     set real_cells
 } -result {kb_c3_1 kb_cdly_1 kb_cdly_2 kb_detff_1}
+
+test kb_detffw_1-keeps-drawn-spacing {
+    the description of kb_detffw_1 passes the spacing check, wide lines included
+} -body {
+    source [file join $root layout cells kb_detffw_1.tcl]
+    kb::check_spacing [kb::plan kb_detffw_1]
+    dict get [kb::plan kb_detffw_1] name
+} -result kb_detffw_1
 
 # kb_ddc_1, whose latches take EN along the top and ENB along the bottom
 source [file join $root layout cells kb_ddc_1.tcl]

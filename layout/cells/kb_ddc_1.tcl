@@ -3,7 +3,7 @@ kb::cell kb_ddc_1 {
     inputs {D}
     nmos_top 1.12
     pmos_bottom 2.30
-    tracks {bot 0.515 t1 1.34 t2 1.71 t3 2.08 top 3.26 pm 2.52 b1 0.865 m1 0.82 m2 1.23 m6 2.87}
+    tracks {bot 0.52 t1 1.34 t2 1.71 t3 2.08 top 3.26 pm 2.52 b1 0.865 m1 0.82 m2 1.23 m6 2.87}
     probes {E EB F FB X Cd WH C CB CE}
     columns {
         {gate F   p {FB VDD 0.50} n {FB VSS 0.42}}
@@ -84,7 +84,7 @@ kb::cell kb_ddc_1 {
         {X t2 18R.n 18R.p}
         {Cd t2 19R.n 19R.p g21}
         {W t1 20R.n 22R.n 22R.p}
-        {CLK m2 0.925 p27+0.33@t1 g22-0.22@t2 g24:25@t1}
+        {CLK m2 0.93 p27+0.33@t1 g22-0.22@t2 g24:25@t1}
         {Cd m2 2.12 p21+0.12@t2 g23-0.25@t1 g26+0.25@t1}
         {EN t2 23L.p 23R.n 25R.n 26R.p}
         {EN m3 2.80 23L.p g42-0.25@t3}

@@ -3,7 +3,7 @@ kb::cell kb_detff_1 {
     inputs {D}
     nmos_top 1.12
     pmos_bottom 2.30
-    tracks {bot 0.515 t1 1.34 t2 1.71 t3 2.08 top 3.26 pm 2.52 b1 0.865 m1 0.82 m2 1.23 m6 2.87}
+    tracks {bot 0.52 t1 1.34 t2 1.71 t3 2.08 top 3.26 pm 2.52 b1 0.865 m1 0.82 m2 1.23 m6 2.87}
     probes {E EB F FB C CB CE}
     columns {
         {gate F   p {FB VDD 0.50} n {FB VSS 0.42}}

@@ -963,8 +963,9 @@ proc kb::check_shorts {name rects} {
     }
 }
 
-# drawn shapes of two nets keep the kit's least space (M1.b, M2.b, Gat.b);
-# the build runs it on each plan before drawing
+# drawn shapes of two nets keep the kit's least space (M1.b, M2.b, Gat.b),
+# and more beside a wide line (M1.e, M2.e); the build runs it on each plan
+# before drawing
 proc kb::check_spacing {plan} {
     set name [dict get $plan name]
     set rects [concat [dict get $plan rects] [rails [dict get $plan width]]]
@@ -991,6 +992,137 @@ proc kb::check_spacing {plan} {
             fail $name "[shape_text $label $r] comes within [fmt $keep] um of a rail, where the power grid's rail vias sit"
         }
     }
+
+    # wide lines (M1.e, M2.e, M3.e)
+    foreach {layer label least wide run rule_name} {
+        m1 Metal1 0.22 0.30 1.0 M1.e
+        m2 Metal2 0.24 0.39 1.0 M2.e
+        m3 Metal3 0.24 0.39 1.0 M3.e
+    } {
+        set found [wide_neighbour $rects $layer $least $wide $run]
+        if {$found ne ""} {
+            lassign $found line other length gap
+            fail $name "[shape_text $label $other] runs [fmt $length] um beside the wide [shape_text $label $line],\
+                [fmt $gap] um from it, less than [fmt $least] um ($rule_name)"
+        }
+    }
+}
+
+# The parts of a union of boxes that are wider than LIMIT in both directions,
+# as the inscribed rectangles that no row of the grid can extend: this is the
+# kit's opening by half the limit, done on a grid of the boxes' own edges.
+proc kb::wide_parts {boxes limit} {
+    set xs [lsort -real -unique [concat {*}[lmap b $boxes {list [lindex $b 0] [lindex $b 2]}]]]
+    set ys [lsort -real -unique [concat {*}[lmap b $boxes {list [lindex $b 1] [lindex $b 3]}]]]
+    set nx [expr {[llength $xs] - 1}]
+    set ny [expr {[llength $ys] - 1}]
+    for {set j 0} {$j < $ny} {incr j} {
+        set ya [lindex $ys $j]
+        set yb [lindex $ys [expr {$j + 1}]]
+        for {set i 0} {$i < $nx} {incr i} {
+            set xa [lindex $xs $i]
+            set xb [lindex $xs [expr {$i + 1}]]
+            set full($i,$j) 0
+            foreach b $boxes {
+                lassign $b x1 y1 x2 y2
+                if {$x1 <= $xa + 1e-9 && $x2 >= $xb - 1e-9 && $y1 <= $ya + 1e-9 && $y2 >= $yb - 1e-9} {
+                    set full($i,$j) 1
+                    break
+                }
+            }
+        }
+    }
+
+    set parts {}
+    for {set j1 0} {$j1 < $ny} {incr j1} {
+        for {set i 0} {$i < $nx} {incr i} {set column($i) 1}
+        for {set j2 $j1} {$j2 < $ny} {incr j2} {
+            for {set i 0} {$i < $nx} {incr i} {
+                if {!$full($i,$j2)} {set column($i) 0}
+            }
+            set y1 [lindex $ys $j1]
+            set y2 [lindex $ys [expr {$j2 + 1}]]
+            if {$y2 - $y1 <= $limit + 1e-9} {continue}
+            set start -1
+            for {set i 0} {$i <= $nx} {incr i} {
+                if {$i < $nx && $column($i)} {
+                    if {$start < 0} {set start $i}
+                    continue
+                }
+                if {$start < 0} {continue}
+                set x1 [lindex $xs $start]
+                set x2 [lindex $xs $i]
+                set last [expr {$i - 1}]
+                set start -1
+                if {$x2 - $x1 <= $limit + 1e-9} {continue}
+
+                # kept only where the row below and the row above cannot both
+                # be added over the whole run
+                set taller 0
+                foreach j [list [expr {$j1 - 1}] [expr {$j2 + 1}]] {
+                    if {$j < 0 || $j >= $ny} {continue}
+                    set whole 1
+                    for {set k [lsearch -exact -real $xs $x1]} {$k <= $last} {incr k} {
+                        if {!$full($k,$j)} {set whole 0; break}
+                    }
+                    if {$whole} {set taller 1}
+                }
+                if {!$taller} {lappend parts [list $x1 $y1 $x2 $y2]}
+            }
+        }
+    }
+    return $parts
+}
+
+# The first shape on LAYER that comes closer than LEAST um to a part wider than
+# WIDE um of another net's metal, over a run of more than RUN um along that
+# part's side: {line other run gap}, or "" where there is none. The run of a
+# net is the union of its shapes' spans within LEAST of the side, so a line
+# cut into pieces counts in full.
+proc kb::wide_neighbour {rects layer least wide run} {
+    set nets [dict create]
+    foreach r $rects {
+        if {[lindex $r 0] eq $layer} {dict lappend nets [lindex $r 1] [lrange $r 2 5]}
+    }
+    dict for {net boxes} $nets {
+        foreach part [wide_parts $boxes $wide] {
+            lassign $part px1 py1 px2 py2
+            foreach side {top bottom right left} {
+                set spans [dict create]
+                set nearest [dict create]
+                foreach r $rects {
+                    lassign $r rlayer other x1 y1 x2 y2
+                    if {$rlayer ne $layer || $other eq $net} {continue}
+                    switch -- $side {
+                        top {set gap [expr {$y1 - $py2}]; set a [expr {max($x1, $px1)}]; set b [expr {min($x2, $px2)}]}
+                        bottom {set gap [expr {$py1 - $y2}]; set a [expr {max($x1, $px1)}]; set b [expr {min($x2, $px2)}]}
+                        right {set gap [expr {$x1 - $px2}]; set a [expr {max($y1, $py1)}]; set b [expr {min($y2, $py2)}]}
+                        left {set gap [expr {$px1 - $x2}]; set a [expr {max($y1, $py1)}]; set b [expr {min($y2, $py2)}]}
+                    }
+                    if {$gap < -1e-9 || $gap >= $least - 1e-6 || $b - $a <= 1e-9} {continue}
+                    dict lappend spans $other [list $a $b $r $gap]
+                }
+                dict for {other list} $spans {
+                    set list [lsort -real -index 0 $list]
+                    lassign [lindex $list 0] a b shape gap
+                    foreach span [lrange $list 1 end] {
+                        lassign $span sa sb sshape sgap
+                        if {$sa <= $b + 1e-9} {
+                            set b [expr {max($b, $sb)}]
+                            if {$sgap < $gap} {set gap $sgap; set shape $sshape}
+                            continue
+                        }
+                        if {$b - $a > $run + 1e-6} {break}
+                        lassign $span a b shape gap
+                    }
+                    if {$b - $a > $run + 1e-6} {
+                        return [list [list $layer $net {*}$part] $shape [expr {$b - $a}] $gap]
+                    }
+                }
+            }
+        }
+    }
+    return ""
 }
 
 # wells, implant hints and taps of the row template

@@ -81,14 +81,14 @@ module kb_detff_1 (Q, QB, CLK, D);
   // delays: the greatest cell_rise and cell_fall entry at input slew 0.0966 ns and load 0.0234 pF
   // limits: the constraint entry at the second slew of each index, 0.51636 ns
   specify
-    (negedge CLK => (Q : D)) = (0.348912, 0.330581);
-    (negedge CLK => (QB : D)) = (0.389471, 0.45185);
+    (negedge CLK => (Q : D)) = (0.348888, 0.330541);
+    (negedge CLK => (QB : D)) = (0.389432, 0.451827);
     $width(posedge CLK, 0.510393);
     $width(negedge CLK, 0.599455);
     $setup(posedge D, posedge CLK, 0.0009925);
-    $setup(negedge D, posedge CLK, 0.083325);
-    $hold(negedge CLK, posedge D, -0.0960925);
-    $hold(negedge CLK, negedge D, 0.0257144);
+    $setup(negedge D, posedge CLK, 0.0837694);
+    $hold(negedge CLK, posedge D, -0.0958888);
+    $hold(negedge CLK, negedge D, 0.0258625);
   endspecify
 endmodule
 
@@ -121,14 +121,14 @@ module kb_detffw_1 (Q, QB, W, CLK, D);
   // delays: the greatest cell_rise and cell_fall entry at input slew 0.0966 ns and load 0.0234 pF
   // limits: the constraint entry at the second slew of each index, 0.51636 ns
   specify
-    (negedge CLK => (Q : D)) = (0.397095, 0.34001);
-    (negedge CLK => (QB : D)) = (0.398842, 0.500116);
-    (negedge CLK => (W : D)) = (0.555358);
-    (posedge CLK => (W : D)) = (0.146335);
+    (negedge CLK => (Q : D)) = (0.397092, 0.339982);
+    (negedge CLK => (QB : D)) = (0.398814, 0.500113);
+    (negedge CLK => (W : D)) = (0.555354);
+    (posedge CLK => (W : D)) = (0.146337);
     $width(posedge CLK, 0.527292);
     $width(negedge CLK, 0.629212);
     $setup(posedge D, posedge CLK, -0.00517625);
-    $setup(negedge D, posedge CLK, 0.0755425);
+    $setup(negedge D, posedge CLK, 0.0768944);
     $hold(negedge CLK, posedge D, -0.124691);
     $hold(negedge CLK, negedge D, 0.00199437);
   endspecify
@@ -167,10 +167,10 @@ module kb_ddc_1 (Q, QB, QC, W, CLK, D);
   // delays: the greatest cell_rise and cell_fall entry at input slew 0.0966 ns and load 0.0234 pF
   // limits: the constraint entry at the second slew of each index, 0.51636 ns
   specify
-    (negedge CLK => (Q : D)) = (0.412829, 0.348729);
-    (negedge CLK => (QB : D)) = (0.408461, 0.516883);
-    (negedge CLK => (QC : D)) = (0.57432, 0.6198);
-    (negedge CLK => (W : D)) = (0.601583);
+    (negedge CLK => (Q : D)) = (0.412832, 0.348698);
+    (negedge CLK => (QB : D)) = (0.408431, 0.516887);
+    (negedge CLK => (QC : D)) = (0.57436, 0.6198);
+    (negedge CLK => (W : D)) = (0.601604);
     (posedge CLK => (W : D)) = (0.156079);
     $width(posedge CLK, 0.530488);
     $width(negedge CLK, 0.724665);

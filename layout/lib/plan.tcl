@@ -964,8 +964,8 @@ proc kb::check_shorts {name rects} {
 }
 
 # drawn shapes of two nets keep the kit's least space (M1.b, M2.b, Gat.b),
-# and more beside a wide line (M1.e, M2.e); the build runs it on each plan
-# before drawing
+# and more beside a wide line (M1.e, M2.e, M3.e); the build runs it on each
+# plan before drawing
 proc kb::check_spacing {plan} {
     set name [dict get $plan name]
     set rects [concat [dict get $plan rects] [rails [dict get $plan width]]]
@@ -1009,8 +1009,9 @@ proc kb::check_spacing {plan} {
 }
 
 # The parts of a union of boxes that are wider than LIMIT in both directions,
-# as the inscribed rectangles that no row of the grid can extend: this is the
-# kit's opening by half the limit, done on a grid of the boxes' own edges.
+# found on a grid of the boxes' own edges. They are the inscribed rectangles
+# that no row of the grid can extend, and their union is the kit's opening by
+# half the limit.
 proc kb::wide_parts {boxes limit} {
     set xs [lsort -real -unique [concat {*}[lmap b $boxes {list [lindex $b 0] [lindex $b 2]}]]]
     set ys [lsort -real -unique [concat {*}[lmap b $boxes {list [lindex $b 1] [lindex $b 3]}]]]
@@ -1056,8 +1057,8 @@ proc kb::wide_parts {boxes limit} {
                 set start -1
                 if {$x2 - $x1 <= $limit + 1e-9} {continue}
 
-                # kept only where the row below and the row above cannot both
-                # be added over the whole run
+                # kept only where neither the row below nor the row above
+                # covers the whole run
                 set taller 0
                 foreach j [list [expr {$j1 - 1}] [expr {$j2 + 1}]] {
                     if {$j < 0 || $j >= $ny} {continue}
@@ -1076,8 +1077,8 @@ proc kb::wide_parts {boxes limit} {
 
 # The first shape on LAYER that comes closer than LEAST um to a part wider than
 # WIDE um of another net's metal, over a run of more than RUN um along that
-# part's side: {line other run gap}, or "" where there is none. The run of a
-# net is the union of its shapes' spans within LEAST of the side, so a line
+# part's side, as {line other run gap}, or "" where there is none. The run of
+# a net is the union of its shapes' spans within LEAST of the side, so a line
 # cut into pieces counts in full.
 proc kb::wide_neighbour {rects layer least wide run} {
     set nets [dict create]

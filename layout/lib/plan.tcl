@@ -1051,9 +1051,9 @@ proc kb::wide_parts {boxes limit} {
                     continue
                 }
                 if {$start < 0} {continue}
-                set x1 [lindex $xs $start]
+                set first $start
+                set x1 [lindex $xs $first]
                 set x2 [lindex $xs $i]
-                set last [expr {$i - 1}]
                 set start -1
                 if {$x2 - $x1 <= $limit + 1e-9} {continue}
 
@@ -1063,7 +1063,7 @@ proc kb::wide_parts {boxes limit} {
                 foreach j [list [expr {$j1 - 1}] [expr {$j2 + 1}]] {
                     if {$j < 0 || $j >= $ny} {continue}
                     set whole 1
-                    for {set k [lsearch -exact -real $xs $x1]} {$k <= $last} {incr k} {
+                    for {set k $first} {$k < $i} {incr k} {
                         if {!$full($k,$j)} {set whole 0; break}
                     }
                     if {$whole} {set taller 1}
@@ -1090,7 +1090,6 @@ proc kb::wide_neighbour {rects layer least wide run} {
             lassign $part px1 py1 px2 py2
             foreach side {top bottom right left} {
                 set spans [dict create]
-                set nearest [dict create]
                 foreach r $rects {
                     lassign $r rlayer other x1 y1 x2 y2
                     if {$rlayer ne $layer || $other eq $net} {continue}

@@ -41,7 +41,7 @@ char/ holds the characteriser. For each cell, arc and corner it writes one ngspi
 
 ## Layout
 
-layout/lib/plan.tcl turns a cell description (an ordered list of device columns and a list of wires by track, in layout/cells/) into device placements and shapes, and refuses a description that breaks a spacing rule it knows or leaves a net in pieces. layout/lib/draw.tcl draws the plan in Magic: transistors from `magic::gencell sg13g2::sg13_lv_nmos` and `sg13g2::sg13_lv_pmos`, then poly, contacts, Metal1, Metal2 with Via1 and Metal3 with Via2 where Metal1 cannot cross, rails, taps, NWell and the pSD hint, and writes a flat cell to build/mag, build/gds and build/lef. Gate contacts sit on tracks between the two rows, or above a PMOS and below an NMOS where the device is narrow enough to leave room by the rail, and the gate of a column with one device may cross the empty row to such a track. The build refuses Metal1, Metal2, Metal3 and poly of two nets closer than the kit's spacing, also beside a rail or another wide line (M1.e, M2.e), and Metal2 or Metal3 where the power grid's rail vias land, before it draws.
+layout/lib/plan.tcl turns a cell description (an ordered list of device columns and a list of wires by track, in layout/cells/) into device placements and shapes, and refuses a description that breaks a spacing rule it knows or leaves a net in pieces. layout/lib/draw.tcl draws the plan in Magic: transistors from `magic::gencell sg13g2::sg13_lv_nmos` and `sg13g2::sg13_lv_pmos`, then poly, contacts, Metal1, Metal2 with Via1 and Metal3 with Via2 where Metal1 cannot cross, rails, taps, NWell and the pSD hint, and writes a flat cell to build/mag, build/gds and build/lef. Gate contacts sit on tracks between the two rows, or above a PMOS and below an NMOS where the device is narrow enough to leave room by the rail, and the gate of a column with one device may cross the empty row to such a track. The build refuses Metal1, Metal2, Metal3 and poly of two nets closer than the kit's spacing, also beside a rail or another wide line (M1.e, M2.e, M3.e), and Metal2 or Metal3 where the power grid's rail vias land, before it draws.
 
 ## Routed block
 

@@ -902,12 +902,12 @@ test metal3-0.235-beside-a-0.395-line-is-refused {
 } -match glob -result {wide: Metal3 of a * (M3.e)}
 
 test wide-line-check-refuses-a-garbled-shape {
-    a shape with a word for a coordinate is an error, not a pass
+    the wide-line search itself, given a shape with a word for a coordinate, is an error, not a pass
 } -body {
-    catch {kb::check_spacing [dict create name wide width 4.8 height 3.78 rects {{m1 a 1.0 0.44 two 0.60}}]}
+    catch {kb::wide_neighbour {{m1 VSS 0 -0.22 4.8 0.22} {m1 a 1.0 0.44 two 0.60}} m1 0.22 0.30 1.0}
 } -result 1
 
-test wide-line-check-refuses-a-plan-without-shapes {
+test spacing-check-refuses-a-plan-without-shapes {
     a plan with no rects is an error, not a pass
 } -body {
     catch {kb::check_spacing [dict create name wide width 4.8 height 3.78]}
